@@ -1,0 +1,29 @@
+# KOMPA: `make` builds and verifies the library; `make test` runs the tests.
+PY    ?= python3
+J     ?= $(shell nproc 2>/dev/null || echo 2)
+CELL  ?=
+KOMPA  = $(PY) -m kompa
+CELLS  = $(if $(CELL),--cell "$(CELL)")
+DEPS   = build/.deps
+
+.PHONY: all deps gds cdl drc lvs pex sim abut report cell test clean
+all: $(DEPS)
+	$(KOMPA) all -j $(J) $(CELLS)
+
+deps: $(DEPS)
+$(DEPS): requirements.txt
+	$(PY) -m pip install -q -r requirements.txt
+	@mkdir -p build && touch $@
+
+gds cdl drc lvs pex sim abut report: $(DEPS)
+	$(KOMPA) $@ -j $(J) $(CELLS)
+
+cell: $(DEPS)
+	@test -n "$(CELL)" || { echo "kompa: error: give the cell: make cell CELL=<name>" >&2; exit 2; }
+	$(KOMPA) cell -j $(J) $(CELLS)
+
+test: $(DEPS)
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

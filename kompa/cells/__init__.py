@@ -1,0 +1,34 @@
+"""The cell library: every module here defines CELLS, a list of CellSpec.
+
+A new cell needs only its description in one of these modules; every view and check
+picks it up from this registry."""
+import importlib
+import pkgutil
+
+from ..errors import KompaError
+
+
+def _load():
+    cells = {}
+    for mod in sorted(m.name for m in pkgutil.iter_modules(__path__)):
+        for spec in importlib.import_module(f"{__name__}.{mod}").CELLS:
+            if spec.name in cells:
+                raise KompaError(f"cell {spec.name} defined twice")
+            cells[spec.name] = spec
+    return cells
+
+
+CELLS = _load()
+
+
+def get(name):
+    name = name[len("kompa__"):] if name.startswith("kompa__") else name
+    if name not in CELLS:
+        raise KompaError(f"unknown cell '{name}' (known: {', '.join(sorted(CELLS))})")
+    return CELLS[name]
+
+
+def names(selection=None):
+    if selection:
+        return [get(n).name for n in selection.replace(",", " ").split()]
+    return sorted(CELLS)

@@ -1,0 +1,69 @@
+"""ngspice driver: runs decks in batch mode (in parallel when asked) and reads wrdata tables."""
+import os
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+
+from . import need_tool, pdk_file
+from ..errors import KompaError
+
+
+def models(section="tt"):
+    return f'.lib "{pdk_file("libs.tech", "combined", "sky130.lib.spice")}" {section}'
+
+
+def run(deck, what, files=None, timeout=1800):
+    """Run one deck; returns (stdout, {name: text}) for files the deck writes into its cwd."""
+    need_tool("ngspice")
+    with tempfile.TemporaryDirectory(prefix="kompa_spice_") as tmp:
+        path = os.path.join(tmp, "tb.spice")
+        with open(path, "w") as f:
+            f.write(deck)
+        p = subprocess.run(["ngspice", "-b", path], cwd=tmp, capture_output=True, text=True, timeout=timeout)
+        out = p.stdout + p.stderr
+        data = {}
+        for name in files or []:
+            fp = os.path.join(tmp, name)
+            if not os.path.exists(fp):
+                tail = "\n".join(l for l in out.splitlines() if "rror" in l)[-400:]
+                raise KompaError(f"ngspice run for {what} wrote no {name}: {tail or out[-300:]}")
+            data[name] = open(fp).read()
+    return out, data
+
+
+def run_many(jobs, n_jobs=None, progress=None):
+    """jobs: list of (deck, what, files).  Runs them on n_jobs cores, keeps the order."""
+    n_jobs = n_jobs or os.cpu_count() or 1
+    results = [None] * len(jobs)
+    with ThreadPoolExecutor(max_workers=n_jobs) as ex:
+        futs = {ex.submit(run, d, w, f): k for k, (d, w, f) in enumerate(jobs)}
+        done = 0
+        for fut in futs:
+            k = futs[fut]
+            results[k] = fut.result()
+            done += 1
+            if progress:
+                progress(done, len(jobs), jobs[k][1])
+    return results
+
+
+def read_table(text):
+    """wrdata table -> list of rows of floats (x y x y ... columns)."""
+    rows = []
+    for line in text.splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        try:
+            rows.append([float(v) for v in parts])
+        except ValueError:
+            continue
+    return rows
+
+
+def subckt_ports(spice_text, cell):
+    for line in spice_text.splitlines():
+        t = line.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == cell:
+            return t[2:]
+    raise KompaError(f"no .subckt {cell} in the extracted netlist")

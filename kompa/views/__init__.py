@@ -1,0 +1,1 @@
+"""Views generated from the cell descriptions: CDL, LEF, Liberty, Verilog, datasheets."""

@@ -1,0 +1,57 @@
+# KOMPA
+
+A standard-cell library and a tiled tag-compare / parity macro for SKY130 (sky130A), generated in Python.
+Every layout is drawn by our own code (gdstk) from a short cell description; CDL, LEF, Liberty and
+Verilog come from the same description. Checks use the kit's own tool setups: Magic DRC (`drc(full)`),
+Magic extraction + netgen LVS, ngspice with the kit models.
+
+## Two commands on a fresh machine
+
+    make          # installs the Python packages it imports, then builds and verifies the library
+    make test     # the tests (.ci/run calls this)
+
+Needs `magic`, `netgen`, `ngspice` on PATH and `PDK_ROOT` pointing at the folder holding `sky130A`
+(`/opt/pdk` is taken when PDK_ROOT is unset in CI).
+
+## Targets
+
+| target | what it does |
+|---|---|
+| `make gds` | build/gds/kompa__<cell>.gds per cell and build/gds/kompa.gds with all cells |
+| `make cdl` | lib/kompa.cdl |
+| `make drc` | Magic drc(full); each cell between two tap cells, as a row places it; 0 errors required |
+| `make lvs` | Magic extraction + netgen against the cell's subckt; "Circuits match uniquely" and no property errors |
+| `make pex` | extraction with parasitic C to build/pex/<cell>.spice |
+| `make sim` | ngspice (tt, 1.8 V, 25 C) on the extracted netlist: every input vector, worst delay at 10 fF |
+| `make abut` | every ordered pair of cells side by side (R0 and mirrored), rows flipped to share rails: Magic DRC |
+| `make report` | reports/cells.md |
+| `make cell CELL=xor2_1` | every step for one cell (any target takes `CELL=a,b`) |
+
+`J=N` sets the number of parallel jobs (default: all cores). Results go under build/ (git-ignored).
+
+## Layout of the code
+
+    kompa/tech.py        the one rule table: GDS layers, rule values by rule id, the 16-track template
+    kompa/primitives.py  contacts, via stacks, diffusion strips / fingered FETs, poly contacts, tap strips
+    kompa/cell.py        the cell description (transistor rows = netlist + placement, function)
+    kompa/assembler.py   description -> layout: islands, gates, poly contacts, in-cell li1/met1 router
+    kompa/cells/         the library, one module per family; each defines CELLS
+    kompa/views/         CDL (and the other views)
+    kompa/verify/        one thin driver per tool: magic.py, netgen.py, ngspice.py
+    kompa/sim.py         functional bench on extracted netlists
+    kompa/flow.py        the command line behind the Makefile (python -m kompa <step>)
+
+## The template
+
+Height 5.44 um (16 tracks of 0.34 um), site `kompa_core` 0.46 x 5.44. met1 rails 0.65 um wide centred on
+y = 0 (VGND) and y = 5.44 (VPWR). n-well from mid-height (2.72) to the top. Pins are li1 shapes with a label on a
+pin track x = 0.23 + k * 0.46. nfets are nfet_01v8 at L = 0.18 um; pfets are pfet_01v8_hvt (L = 0.15 um).
+Cells carry no taps: `kompa__tap` goes at each row end and every 12 sites; bodies are the VPB/VNB pins.
+
+## Describing a cell
+
+    CellSpec("inv_1", ["A"], ["Y"], n="VGND A Y", p="VPWR A Y", wn=0.65, wp=1.0, function={"Y": "~A"})
+
+A row lists layout columns from left to right: diffusion nets on contact columns and gate nets in between
+(`A:0.84` sets a gate's width, `K:0.42:0.5` width and length, `.` leaves a column empty, `. .` breaks the
+diffusion). Each gate is one transistor between its neighbours, so the CDL is read off the same text.
