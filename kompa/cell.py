@@ -46,6 +46,12 @@ class CellSpec:
     kit_twin: str = ""                # nearest sky130_fd_sc_hd cell
     draw: object = None               # custom drawing function for cells without rows
     route_hint: dict = field(default_factory=dict)
+    # clocked (domino / conditional-precharge) cells
+    clock: str = ""                   # clock pin (kind == "clocked")
+    clock_delayed: str = ""           # CLKd pin of conditional-precharge cells
+    sleep: str = ""                   # SLEEP pin, if any
+    dynamic_nodes: list = field(default_factory=list)   # internal dynamic nets, for hold/sleep checks
+    precharge: dict = field(default_factory=dict)       # output -> value while the clock is low ("hold": keeps)
 
     @property
     def full(self):
