@@ -130,3 +130,13 @@ def col_x(i):
 def row_y(j):
     """y of horizontal track j (0 = VGND rail track, 15 = VPWR rail track)."""
     return snap(TRACK_OFFSET + j * TRACK_PITCH)
+
+# --- Macro: tiler and channel router ---------------------------------------------------
+TAP_PITCH_SITES = 12                # a tap on every 12th site (and at each row end)
+STRAP_WIDTH = 0.32                  # met2 power straps on the tap-grid columns
+M2_PITCH = SITE_WIDTH               # vertical met2 wires on the pin tracks x = 0.23 + k * 0.46
+M2_WIDTH = 0.14                     # m2.1
+M3_PITCH = 0.68                     # horizontal met3 channel tracks (hd met3 pitch)
+M3_WIDTH = 0.30                     # m3.1
+M3_MIN_GAP_COLS = 2                 # different nets on one track: ends >= 2 columns apart (m3.2 with via2 pads)
+MACRO_PIN_DEPTH = 0.50              # length of a boundary met2 pin shape
