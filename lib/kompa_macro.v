@@ -1,0 +1,44 @@
+// kompa_macro: 16-bit tag compare (MATCH = A == B) and parity (PAR = ^A) for sky130A, KOMPA library.
+// Behavioural model of the tiled macro (kompa/macro.py); the transistor netlist is netlist/kompa_macro.spice.
+//
+// Timing protocol (as the circuit works): inputs settle while CLK is low; the compare evaluates while
+// CLK is high (the dynamic node is precharged only for Td after CLK rises, then a mismatch discharges
+// it); MATCH holds its value while CLK is low (conditional precharge: no precharge pulse at the
+// output).  Sample MATCH at the end of the CLK-high phase or while CLK is low.  A mismatch that appears
+// during CLK high pulls MATCH low at once (a dynamic node can only fall); it cannot rise again before
+// the next CLK rise.  SLEEP = 1 holds the dynamic node low, so MATCH = 0.  PAR is static: XOR of A.
+`ifndef KOMPA_MACRO_V
+`define KOMPA_MACRO_V
+`timescale 1ns / 1ps
+module kompa_macro (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+`endif
+    input  [15:0] A,
+    input  [15:0] B,
+    input  CLK,
+    input  SLEEP,
+    output MATCH,
+    output PAR
+);
+    reg match_r;
+    wire eq = (A == B);
+    always @(posedge CLK or posedge SLEEP)
+        if (SLEEP) match_r <= 1'b0;
+        else       match_r <= eq;
+    // during evaluation a mismatch discharges the node (monotonic fall)
+    always @(A or B or SLEEP)
+        if (SLEEP) match_r <= 1'b0;
+        else if (CLK && !eq) match_r <= 1'b0;
+    assign MATCH = match_r;
+    assign PAR = ^A;
+    specify
+        (posedge CLK => (MATCH +: eq)) = (0.30, 0.30);
+        (A *> PAR) = (0.30, 0.30);
+        (A *> MATCH) = (0.30, 0.30);
+        (B *> MATCH) = (0.30, 0.30);
+        (SLEEP => MATCH) = (0.20, 0.20);
+    endspecify
+endmodule
+`endif
