@@ -27,10 +27,10 @@ module kompa_macro (
     always @(posedge CLK or posedge SLEEP)
         if (SLEEP) match_r <= 1'b0;
         else       match_r <= eq;
-    // during evaluation a mismatch discharges the node (monotonic fall)
+    // a mismatch discharges the node at any time (monotonic fall until the next precharge)
     always @(A or B or SLEEP)
         if (SLEEP) match_r <= 1'b0;
-        else if (CLK && !eq) match_r <= 1'b0;
+        else if (!eq) match_r <= 1'b0;
     assign MATCH = match_r;
     assign PAR = ^A;
     specify

@@ -1,0 +1,188 @@
+"""kompa_macro: the tiled and routed tag-compare / parity macro, and its checks.
+
+Structure (see reports/macro.md for the measured figures):
+  compare  16 static xor2_1 mismatch legs -> dor16_cp (conditional-precharge 16-input OR with
+           keeper and SLEEP) -> inv_4 -> MATCH.  dor16_cp takes its pull-down inputs on gates,
+           so the per-bit legs are static XORs feeding those gates (the cell set has no shared
+           dynamic-node pin for cmpbit_1 legs); its dynamic node is precharged only for Td after
+           CLK rises (CLKd from ckdly_1), so MATCH shows no precharge pulse.
+  parity   four par4_1 (4-input XOR) on A[15:0] and one par4_1 merging them -> PAR.
+  SLEEP    goes to dor16_cp, which holds its dynamic node low (MATCH = 0).
+
+Floorplan: two units (kompa/block.py): unit 0 = the parity leaves (lower row) and the 16 legs
+(upper row) around channel 0, where A and B arrive; unit 1 = ckdly_1, dor16_cp, the output
+inverter and the parity root.  Inputs enter on met2 at the bottom edge, outputs leave at the top.
+
+Steps (python -m kompa.macro <step>): build (GDS, LEF, CDL of the top), drc, lvs, pex, vectors,
+glitch, sleep, report, all.
+"""
+import argparse
+import json
+import os
+import re
+import sys
+
+from . import cells, tech
+from .block import Block, Inst, build
+from .errors import KompaError
+from .layout import write_atomic
+
+NAME = "kompa_macro"
+OUT = os.path.join("build", "macro")
+HAND = os.path.join("netlist", "kompa_macro.spice")
+NEEDS = ["xor2_1", "dor16_cp", "ckdly_1", "par4_1", "inv_4"]
+INPUTS = [f"A[{i}]" for i in range(16)] + [f"B[{i}]" for i in range(16)] + ["CLK", "SLEEP"]
+OUTPUTS = ["MATCH", "PAR"]
+
+
+def log(msg):
+    print(msg, flush=True)
+
+
+def _need_cells():
+    missing = [c for c in NEEDS if c not in cells.CELLS]
+    if missing:
+        raise KompaError(f"the macro needs cells not in the library yet: {', '.join(missing)}")
+
+
+def _io(cell):
+    spec = cells.get(cell)
+    return list(spec.inputs), list(spec.outputs)
+
+
+def block():
+    """The macro as instances + floorplan (the generator's view; the LVS reference is the
+    hand-written netlist/kompa_macro.spice)."""
+    _need_cells()
+    insts = []
+    xi, xo = _io("xor2_1")
+    for i in range(16):
+        insts.append(Inst(f"leg{i}", "xor2_1", {xi[0]: f"A[{i}]", xi[1]: f"B[{i}]", xo[0]: f"mm{i}"}))
+    conn = {f"A{i}": f"mm{i}" for i in range(16)}
+    conn.update(CLK="CLK", CLKd="CLKd", SLEEP="SLEEP", X="miss")
+    insts.append(Inst("cmp", "dor16_cp", conn))
+    di, do = _io("ckdly_1")
+    insts.append(Inst("dly", "ckdly_1", {di[0]: "CLK", do[0]: "CLKd"}))
+    ii, io = _io("inv_4")
+    insts.append(Inst("omatch", "inv_4", {ii[0]: "miss", io[0]: "MATCH"}))
+    pi, po = _io("par4_1")
+    for k in range(4):
+        insts.append(Inst(f"par{k}", "par4_1", {pi[j]: f"A[{4 * k + j}]" for j in range(4)} | {po[0]: f"pp{k}"}))
+    insts.append(Inst("par4", "par4_1", {pi[j]: f"pp{j}" for j in range(4)} | {po[0]: "PAR"}))
+    units = [
+        ([f"par{k}" for k in range(4)], [f"leg{i}" for i in range(16)]),
+        (["dly", "cmp", "omatch"], ["par4"]),
+    ]
+    return Block(NAME, insts, units, inputs=INPUTS, outputs=OUTPUTS)
+
+
+def _layout_of(name):
+    from . import flow
+    return flow.layout(name)
+
+
+def path(ext):
+    return os.path.join(OUT, f"{NAME}{ext}")
+
+
+# ------------------------------------------------------------------------------------------
+def step_build():
+    b = block()
+    built = build(b, _layout_of, progress=log)
+    built.layout.write_gds(path(".gds"))
+    from .views import macro_views
+    write_atomic(os.path.join("lib", f"{NAME}.lef"), macro_views.lef(built, b))
+    info = {"width": built.width, "height": built.height, "area": built.width * built.height,
+            "rows": built.rows, "sites": built.sites,
+            "channels": [{"tracks": c.tracks, "density": c.density, "density_spaced": c.density_spaced,
+                          "doglegs": len(c.doglegs), "columns": c.ncols} for c in built.channels],
+            "cells": {i.name: i.cell for i in b.insts}}
+    save("build", info)
+    log(f"macro: {path('.gds')} ({built.width:.2f} x {built.height:.2f} um), lib/{NAME}.lef")
+    return built
+
+
+def save(step, data):
+    write_atomic(os.path.join(OUT, f"{step}.json"), json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def load(step):
+    p = os.path.join(OUT, f"{step}.json")
+    return json.load(open(p)) if os.path.exists(p) else None
+
+
+def _ensure_gds():
+    if not os.path.exists(path(".gds")):
+        step_build()
+
+
+def step_drc():
+    from .verify import magic
+    _ensure_gds()
+    errs = magic.drc(path(".gds"), NAME)
+    save("drc", {"errors": len(errs), "list": [f"{w} @ {b}" for w, b in errs[:200]]})
+    log(f"macro drc: {len(errs)} errors" + (f" (first: {errs[0][0]} @ {errs[0][1]})" if errs else ""))
+    return errs
+
+
+def reference_netlist(hand=HAND):
+    """lib/kompa.cdl (cell subckts) + the hand-written top, as one file for netgen."""
+    from . import flow
+    flow.step_cdl()
+    text = open(os.path.join("lib", "kompa.cdl")).read() + "\n" + open(hand).read()
+    ref = path(".ref.spice")
+    write_atomic(ref, text)
+    return ref
+
+
+def step_lvs(hand=HAND):
+    from .verify import magic, netgen
+    _ensure_gds()
+    if not os.path.exists(hand):
+        raise KompaError(f"no hand-written netlist {hand}")
+    ext = magic.extract(path(".gds"), NAME, path(".lvs.spice"))
+    ref = reference_netlist(hand)
+    ok, summary = netgen.lvs(ext, NAME, ref, NAME, path(".lvs.out"))
+    save("lvs", {"ok": ok, "summary": summary, "reference": hand})
+    log(f"macro lvs: {summary}")
+    return ok, summary
+
+
+def step_pex():
+    from .verify import magic
+    _ensure_gds()
+    return magic.extract(path(".gds"), NAME, path(".pex.spice"), pex=True)
+
+
+STEPS = {"build": step_build, "drc": step_drc, "lvs": step_lvs, "pex": step_pex}
+
+
+def main(argv=None):
+    from . import macro_sim
+    steps = dict(STEPS)
+    steps.update(macro_sim.STEPS)
+    ap = argparse.ArgumentParser(prog="kompa.macro")
+    ap.add_argument("step", choices=sorted(steps) + ["all"])
+    args = ap.parse_args(argv)
+    try:
+        order = ["build", "drc", "lvs"] if args.step == "all" else [args.step]
+        bad = 0
+        for st in order:
+            r = steps[st]()
+            if st == "drc" and r:
+                bad += 1
+            if st == "lvs" and not r[0]:
+                bad += 1
+            if isinstance(r, dict) and r.get("ok") is False:
+                bad += 1
+        if bad:
+            print(f"kompa.macro: FAIL in {' '.join(order)}", file=sys.stderr)
+            return 1
+        return 0
+    except KompaError as e:
+        print(f"kompa.macro: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
