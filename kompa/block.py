@@ -64,6 +64,8 @@ class Built:
 
 
 def _overlap(a, b, gap):
+    """True when a and b are closer than gap (exactly gap apart is fine)."""
+    gap -= 1e-6
     return a[0] < b[2] + gap and b[0] < a[2] + gap and a[1] < b[3] + gap and b[1] < a[3] + gap
 
 
@@ -97,6 +99,33 @@ def pin_candidates(cell_lay, pin):
     return sorted(out)
 
 
+_NET_M1 = {}
+
+
+def same_net_met1(cell_lay, pin):
+    """Indices of the cell's met1 rectangles on the pin's net: met1 over an mcon that sits on
+    the pin's li1, and met1 touching those (cells are flat)."""
+    key = (cell_lay.name, pin)
+    if key in _NET_M1:
+        return _NET_M1[key]
+    li = cell_lay.meta["pins"].get(pin, [])
+    m1 = _flat_rects(cell_lay, "met1")
+    seeds = set()
+    for mc in _flat_rects(cell_lay, "mcon"):
+        cx, cy = (mc[0] + mc[2]) / 2, (mc[1] + mc[3]) / 2
+        if any(r[0] <= cx <= r[2] and r[1] <= cy <= r[3] for r in li):
+            seeds |= {k for k, r in enumerate(m1) if r[0] <= cx <= r[2] and r[1] <= cy <= r[3]}
+    todo = list(seeds)
+    while todo:
+        k = todo.pop()
+        for j, r in enumerate(m1):
+            if j not in seeds and _overlap(m1[k], r, 2e-6):
+                seeds.add(j)
+                todo.append(j)
+    _NET_M1[key] = seeds
+    return seeds
+
+
 def _m1_rect(xv, xm, y):
     a, b = min(xv, xm), max(xv, xm)
     return (a - PAD_M1[0] / 2, y - PAD_M1[1] / 2, b + PAD_M1[0] / 2, y + PAD_M1[1] / 2)
@@ -123,18 +152,18 @@ def build(block: Block, layout_of, progress=print):
     for lo, hi in block.units:
         row_lists += [[(n, inst[n].cell) for n in lo], [(n, inst[n].cell) for n in hi]]
     rows, W = tiler.tile(row_lists, layout_of)
-    straps = {s for s, _ in tiler.strap_columns(W)}
+    straps = {s for s, _ in tiler.strap_columns(W, rows)}
     for r in rows:
         r.flip = (r.index % 2 == 0)             # lower row of each unit mirrored
     # ---- pin access: choose a column and row for every signal pin ----------------------
     access = {}                                   # (inst, pin) -> (row, col, x_local, y_local)
     row_cols = [set() for _ in rows]
     for r in rows:
-        obst_m1 = []
+        obst_m1 = []                              # (owner instance, met1 index, rect)
         for p in r.placed:
             cl = layout_of(p.cell)
-            for rr in _flat_rects(cl, "met1"):
-                obst_m1.append((p.site * SW + rr[0], rr[1], p.site * SW + rr[2], rr[3]))
+            for k, rr in enumerate(_flat_rects(cl, "met1")):
+                obst_m1.append((p.inst, k, (p.site * SW + rr[0], rr[1], p.site * SW + rr[2], rr[3])))
         mcons = []
         for p in r.placed:
             cl = layout_of(p.cell)
@@ -152,6 +181,8 @@ def build(block: Block, layout_of, progress=print):
                     raise KompaError(f"{block.name}: {p.inst} ({p.cell}) has no pin {q}")
             cands = {}
             for q in pins:
+                own = same_net_met1(cl, q)
+                obst = [o for (oi, k, o) in obst_m1 if not (oi == p.inst and k in own)]
                 cs = []
                 for k, x, xm, y in pin_candidates(cl, q):
                     col = p.site + k
@@ -160,10 +191,11 @@ def build(block: Block, layout_of, progress=print):
                     xg = p.site * SW + x
                     xmg = p.site * SW + xm
                     pad = _m1_rect(xg, xmg, y)
-                    if any(_overlap(pad, o, R["m1.2"]) for o in obst_m1):
+                    if any(_overlap(pad, o, R["m1.2"]) for o in obst):
                         continue
                     mc = (xmg - R["ct.1"] / 2, y - R["ct.1"] / 2, xmg + R["ct.1"] / 2, y + R["ct.1"] / 2)
-                    if any(_overlap(mc, o, R["ct.2"]) for o in mcons):
+                    if any(_overlap(mc, o, R["ct.2"]) and
+                           max(abs(a - b) for a, b in zip(mc, o)) > 1e-6 for o in mcons):
                         continue
                     # both rows of a unit face their channel with the VGND edge (local y = 0)
                     cs.append((y + (0.1 if xm != x else 0), col, xg, y, xmg))
@@ -173,7 +205,9 @@ def build(block: Block, layout_of, progress=print):
                 cands[q] = cs
             choice = _match(pins, cands, pads)
             if choice is None:
-                raise KompaError(f"{block.name}: pins of {p.inst} ({p.cell}) cannot all get a column")
+                raise KompaError(f"{block.name}: pins of {p.inst} ({p.cell}) cannot all get a column "
+                                 f"(candidate columns: " + ", ".join(
+                                     f"{q}:{sorted({c[1] - p.site for c in cands[q]})}" for q in pins) + ")")
             for q, (_, col, xg, y, xmg) in choice.items():
                 access[(p.inst, q)] = (r.index, col, xg, y, xmg)
                 row_cols[r.index].add(col)

@@ -2,15 +2,15 @@
 
 What it does:
   * packs each row's cells left to right in the given order on the 0.46 um site grid;
-  * puts a kompa__tap at every tap-grid site (site 0, P, 2P, ... with P = tech.TAP_PITCH_SITES
-    and the last site of the row), so no cell is further than P - 1 sites from a tap; a cell
-    wider than the space between two tap sites straddles a tap site (the tap there is left out
-    and the cell's own span is checked by Magic's latch-up rules, LU.2/LU.3, in the macro DRC);
+  * puts a kompa__tap at each row end and between cells so that at most P - 1 cell sites
+    (P = tech.TAP_PITCH_SITES = 12) lie between two taps; a cell wider than that gets a tap
+    on each side (its own span is checked by Magic's latch-up rules LU.2/LU.3 in the macro DRC);
   * closes every gap with fill4/fill2/fill1;
   * draws rows at the y given by the caller, mirrored (MX) when asked, so neighbouring rows
     share a rail;
-  * draws the power straps: met2, one per tap-grid column, alternating VGND / VPWR, running the
-    full height of the block, with via1 pairs onto every met1 rail of the strap's net.
+  * draws the power straps: met2, on every column where all rows have a tap (always the two
+    row ends), alternating VGND / VPWR, running the full height of the block, with via1 pairs
+    onto every met1 rail of the strap's net.
 
 What it does not do: choose the row order or the cell order (the macro does), or route
 signals (kompa/router.py).
@@ -46,57 +46,50 @@ class Row:
         return ("VPWR", "VGND") if self.flip else ("VGND", "VPWR")
 
 
-def tap_sites(width):
-    """Tap-grid sites of a row of `width` sites: 0, P, 2P, ... and the last site."""
-    P = tech.TAP_PITCH_SITES
-    return list(range(0, width - 1, P)) + [width - 1]
-
-
 def pack_row(cells, layout_of, width=None):
-    """Place [(inst, cell)] left to right between tap sites.  Returns (placed, used width).
+    """Place [(inst, cell)] left to right with a tap at the start, one whenever the next cell
+    would leave more than P - 1 cell sites since the last tap, one right after a cell wider
+    than that, and one at the row end.  Returns (placed, width).
 
-    If width is None the row is as short as the cells allow; otherwise the row is filled
+    If width is None the row is as short as the cells allow; otherwise fills close the row
     to `width` sites (an error if the cells do not fit)."""
     P = tech.TAP_PITCH_SITES
-    out = []
-    site = 1                       # after the first tap
+    out = [Placed("", "tap", 0, 1, "tap")]
+    site, run = 1, 0
     for inst, cell in cells:
         n = layout_of(cell).meta["sites"]
-        # next tap-grid site at or after `site`
-        while True:
-            nxt = ((site + P - 1) // P) * P
-            if nxt == site:        # on a tap site: leave it to the tap
-                site += 1
-                continue
-            room = nxt - site
-            if n <= room or n > P - 1:
-                break
-            site = nxt + 1         # does not fit before the tap: go past it
+        if run and run + n > P - 1:
+            out.append(Placed("", "tap", site, 1, "tap"))
+            site, run = site + 1, 0
         out.append(Placed(inst, cell, site, n))
-        site += n
-    used = site + 1                # room for the last tap
+        site, run = site + n, run + n
+        if n > P - 1:
+            out.append(Placed("", "tap", site, 1, "tap"))
+            site, run = site + 1, 0
+    need = site + 1
     if width is None:
-        width = used
-    # the last tap must not land inside a cell: widen until it does not
-    return _finish(out, width, layout_of, used)
+        width = need
+    if need > width:
+        raise KompaError(f"row needs {need} sites but the block is {width} wide")
+    # the gap before the end tap: more taps if it grows past P - 1 sites
+    while width - 1 - site + run > P - 1:
+        gap_end = site + (P - 1 - run)
+        if gap_end >= width - 1:
+            break
+        out.append(Placed("", "tap", gap_end, 1, "tap"))
+        site, run = gap_end + 1, 0
+    out.append(Placed("", "tap", width - 1, 1, "tap"))
+    return _fill(out, width), width
 
 
-def _finish(cells, width, layout_of, used):
-    if used > width:
-        raise KompaError(f"row needs {used} sites but the block is {width} wide")
-    taps = tap_sites(width)
+def _fill(placed, width):
     occupied = {}
-    for p in cells:
+    for p in placed:
         for s in range(p.site, p.site + p.sites):
             if s in occupied:
-                raise KompaError(f"tiler: {p.inst} overlaps {occupied[s]}")
-            occupied[s] = p.inst
-    placed = list(cells)
-    for t in taps:
-        if t not in occupied:
-            placed.append(Placed("", "tap", t, 1, "tap"))
-            occupied[t] = "tap"
-    # fills in the gaps
+                raise KompaError(f"tiler: {p.inst or p.cell} overlaps {occupied[s]} at site {s}")
+            occupied[s] = p.inst or p.cell
+    placed = list(placed)
     s = 0
     while s < width:
         if s in occupied:
@@ -114,11 +107,13 @@ def _finish(cells, width, layout_of, used):
                 gap -= fsz
         s = e
     placed.sort(key=lambda p: p.site)
-    # sanity: every site covered once
-    cover = sum(p.sites for p in placed)
-    if cover != width:
-        raise KompaError(f"tiler: row covers {cover} of {width} sites")
-    return placed, width
+    if sum(p.sites for p in placed) != width:
+        raise KompaError(f"tiler: row does not cover its {width} sites")
+    return placed
+
+
+def tap_sites(row):
+    return [p.site for p in row.placed if p.kind == "tap"]
 
 
 def tile(row_cells, layout_of, width=None):
@@ -136,9 +131,11 @@ def tile(row_cells, layout_of, width=None):
     return rows, W
 
 
-def strap_columns(width):
-    """Site indices of the power straps (the tap-grid sites) and their nets."""
-    return [(s, "VGND" if k % 2 == 0 else "VPWR") for k, s in enumerate(tap_sites(width))]
+def strap_columns(width, rows):
+    """Site indices of the power straps and their nets: the sites where every row has a tap
+    (always both row ends), VGND and VPWR in turn."""
+    sites = [s for s in range(width) if all(s in tap_sites(r) for r in rows)]
+    return [(s, "VGND" if k % 2 == 0 else "VPWR") for k, s in enumerate(sites)]
 
 
 def draw_rows(lay, rows, layout_of, x0=0.0):
@@ -171,7 +168,7 @@ def draw_straps(lay, rows, width, y0, y1, x0=0.0, shapes=None):
     w = tech.STRAP_WIDTH
     v = R["via.1a"]
     out = []
-    for site, net in strap_columns(width):
+    for site, net in strap_columns(width, rows):
         xc = x0 + site * SW + SW / 2
         r = (xc - w / 2, y0, xc + w / 2, y1)
         lay.rect("met2", *r)
