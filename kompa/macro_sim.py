@@ -34,8 +34,19 @@ def _pex():
     return p
 
 
-def _ports(text):
-    return ngspice.subckt_ports(text, NAME)
+def _ports(text, cell=NAME):
+    """Port list of a subckt, continuation lines included."""
+    lines = text.splitlines()
+    for k, line in enumerate(lines):
+        t = line.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == cell:
+            ports = t[2:]
+            for nxt in lines[k + 1:]:
+                if not nxt.startswith("+"):
+                    break
+                ports += nxt[1:].split()
+            return ports
+    raise KompaError(f"no .subckt {cell} in the extracted netlist")
 
 
 def _node(n):
