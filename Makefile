@@ -27,3 +27,10 @@ test: $(DEPS)
 
 clean:
 	rm -rf build
+
+# --- kompa_macro (kompa/macro.py): build + DRC + LVS; benches on the extracted macro ---------
+.PHONY: macro macro-drc macro-lvs macro-vectors macro-glitch macro-sleep macro-leakage macro-baseline macro-report
+macro: $(DEPS)
+	$(PY) -m kompa.macro all
+macro-drc macro-lvs macro-vectors macro-glitch macro-sleep macro-leakage macro-baseline macro-report: $(DEPS)
+	$(PY) -m kompa.macro $(subst macro-,,$@)

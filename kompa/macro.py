@@ -154,7 +154,22 @@ def step_pex():
     return magic.extract(path(".gds"), NAME, path(".pex.spice"), pex=True)
 
 
-STEPS = {"build": step_build, "drc": step_drc, "lvs": step_lvs, "pex": step_pex}
+def step_baseline():
+    from . import baseline
+    res = baseline.run()
+    save("baseline", res)
+    log(f"hd baseline: {res['instances']} cells, {res['area_um2']:.1f} um2, leakage Liberty "
+        f"{res['leakage_liberty_tt_pW']:.1f} pW, ngspice tt {res['leakage_spice_pW']['tt_025C_1v80']:.1f} pW")
+    return res
+
+
+def step_report():
+    from . import macro_report
+    return macro_report.write()
+
+
+STEPS = {"build": step_build, "drc": step_drc, "lvs": step_lvs, "pex": step_pex,
+         "baseline": step_baseline, "report": step_report}
 
 
 def main(argv=None):

@@ -63,13 +63,13 @@ def liberty(name, area, width, height, res, corner="tt_025C_1v80"):
              '    dont_touch : true ;', '    dont_use : true ;',
              '    pg_pin (VPWR) { pg_type : primary_power ; voltage_name : "VPWR" ; }',
              '    pg_pin (VGND) { pg_type : primary_ground ; voltage_name : "VGND" ; }']
-    cin = res.get("cin_pf", 0.002)
+    # input capacitance is not characterized for the macro yet: no capacitance attribute
     for bus in ("A", "B"):
         lines += [f'    bus ({bus}) {{', '      bus_type : bus16 ;', '      direction : input ;',
-                  f'      capacitance : {cin:.5f} ;', '      related_power_pin : "VPWR" ;',
+                  '      related_power_pin : "VPWR" ;',
                   '      related_ground_pin : "VGND" ;', '    }']
-    lines += ['    pin (CLK) { direction : input ; clock : true ; capacitance : %.5f ; related_power_pin : "VPWR" ; related_ground_pin : "VGND" ; }' % cin,
-              '    pin (SLEEP) { direction : input ; capacitance : %.5f ; related_power_pin : "VPWR" ; related_ground_pin : "VGND" ; }' % cin,
+    lines += ['    pin (CLK) { direction : input ; clock : true ; related_power_pin : "VPWR" ; related_ground_pin : "VGND" ; }',
+              '    pin (SLEEP) { direction : input ; related_power_pin : "VPWR" ; related_ground_pin : "VGND" ; }',
               '    pin (MATCH) {', '      direction : output ;', '      related_power_pin : "VPWR" ;', '      related_ground_pin : "VGND" ;',
               '      timing () {', '        related_pin : "CLK" ;', '        timing_type : rising_edge ;',
               f'        cell_rise (scalar) {{ values ("{cm:.4f}") ; }}',
