@@ -324,8 +324,9 @@ class Router:
         return {k for k, v in self.owner.items() if v == net and (layer is None or k[0] == layer)}
 
 
-def route_cell(pl: Placement, groups, seed_orders=60):
-    """Route every net; returns a Router.  Tries net orders until all nets connect."""
+def route_cell(pl: Placement, groups, seed_orders=60, cut=()):
+    """Route every net; returns a Router.  Tries net orders until all nets connect.
+    Nets in `cut` (fault variants only) keep their terminals but get no wiring."""
     spec = pl.spec
     terminals = {}          # net -> list of node sets
     fixed = []              # (node, net)
@@ -367,6 +368,8 @@ def route_cell(pl: Placement, groups, seed_orders=60):
         _enclose_licons(rt, pl, groups)
         try:
             for net in order:
+                if net in cut:
+                    continue
                 groups_left = [set(s) for s in terminals[net]]
                 tree = groups_left.pop(0)
                 while groups_left:
@@ -510,25 +513,49 @@ def _merge_npc(boxes):
     return boxes
 
 
-def assemble(spec: CellSpec):
-    """Layout of a row-described cell.  Tries wider cells if the router needs room."""
+FAULT_KEYS = {"drop_contacts", "cut_net", "swap_pins"}
+
+
+def assemble(spec: CellSpec, fault=None):
+    """Layout of a row-described cell.  Tries wider cells if the router needs room.
+
+    fault (test variants only, never a library cell): a dict with any of
+      drop_contacts: [(kind, column), ...]  draw no licons at those diffusion contact columns
+      cut_net: net                          leave that net's terminals unwired (an open)
+      swap_pins: (a, b)                     pin a's label and pin shapes go on net b and vice versa"""
+    fault = fault or {}
+    if set(fault) - FAULT_KEYS:
+        raise AssemblyError(f"{spec.name}: unknown fault option(s) {sorted(set(fault) - FAULT_KEYS)}")
     if spec.draw is not None:
+        if fault:
+            raise AssemblyError(f"{spec.name}: fault variants need a row-described cell")
         return spec.draw(spec)
     err = None
     for extra in range(0, 3):
         pl = Placement(spec, extra)
         try:
             groups = assign_poly_contacts(pl, gate_groups(pl))
-            rt = route_cell(pl, groups)
+            rt = route_cell(pl, groups, cut=[fault["cut_net"]] if "cut_net" in fault else ())
         except AssemblyError as e:
             err = e
             continue
-        return _draw(pl, groups, rt)
+        return _draw(pl, groups, rt, fault)
     raise err
 
 
-def _draw(pl, groups, rt):
+def _draw(pl, groups, rt, fault=None):
     spec = pl.spec
+    fault = fault or {}
+    dropped = {tuple(k) for k in fault.get("drop_contacts", ())}
+    for k in dropped:
+        if k not in pl.contacts:
+            raise AssemblyError(f"{spec.name}: fault drop_contacts: no contact at {k}")
+    pin_net = {p: p for p in spec.pins}
+    if "swap_pins" in fault:
+        a, b = fault["swap_pins"]
+        if a not in pin_net or b not in pin_net:
+            raise AssemblyError(f"{spec.name}: fault swap_pins: {a}, {b} are not both pins")
+        pin_net[a], pin_net[b] = b, a
     lay = Layout(spec.full)
     W = pl.width()
     lay.meta = {"sites": pl.sites, "width": W, "pins": {}}
@@ -537,6 +564,8 @@ def _draw(pl, groups, rt):
         for r in pl.diff_rects[kind]:
             lay.rect("diff", *r)
     for (kind, c), (net, rows) in pl.contacts.items():
+        if (kind, c) in dropped:
+            continue
         for j in rows:
             prim.licon(lay, tech.col_x(c), tech.row_y(j))
     # gate poly
@@ -581,18 +610,29 @@ def _draw(pl, groups, rt):
         lay.rect("li1" if layer == LI else "met1", *r)
         if layer == LI:
             nets_rects.setdefault(net, []).append(r)
+    # li.3: four same-net li1 nodes in a square leave a 0.06 um hole between the columns; fill it
+    for (layer, i, j), net in rt.owner.items():
+        if layer == LI and all(rt.owner.get((LI, i + di, j + dj)) == net for di, dj in ((1, 0), (0, 1), (1, 1))):
+            lay.rect("li1", tech.col_x(i), tech.row_y(j), tech.col_x(i + 1), tech.row_y(j + 1))
     for (i, j), net in rt.mcons.items():
         prim.mcon(lay, tech.col_x(i), tech.row_y(j))
     # signal pins: pin shapes over the net's li1, label on a pin track
     for p in spec.pins:
-        nodes = sorted((i, j) for (l, i, j) in rt.nodes_of(p, LI) if i % 2 and 2 <= j <= 13)
+        net = pin_net[p]
+        nodes = sorted((i, j) for (l, i, j) in rt.nodes_of(net, LI) if i % 2 and 2 <= j <= 13)
         if not nodes:
             raise AssemblyError(f"{spec.name}: pin {p} has no li1 on a pin track")
         i, j = nodes[len(nodes) // 2]
-        for r in nets_rects[p]:
+        for r in nets_rects[net]:
             lay.rect("li1.pin", *r)
         lay.label("li1.label", p, tech.col_x(i), tech.row_y(j))
-        lay.meta["pins"][p] = [tuple(r) for r in nets_rects[p]]
+        lay.meta["pins"][p] = [tuple(r) for r in nets_rects[net]]
+    # internal nets that benches probe (dynamic nodes): a text label (no pin shape, so no port)
+    for net in getattr(spec, "dynamic_nodes", None) or []:
+        nodes = sorted((i, j) for (l, i, j) in rt.nodes_of(net, LI))
+        if net not in spec.pins and nodes:
+            i, j = nodes[len(nodes) // 2]
+            lay.label("li1.label", net, tech.col_x(i), tech.row_y(j))
     lay.meta["obs_li"] = [tuple(r) for n, rs in nets_rects.items() if n not in spec.pins for r in rs]
     lay.meta["has_met1"] = any(k[0] == M1 for k in rt.owner)
     return lay
