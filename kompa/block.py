@@ -30,6 +30,7 @@ MARGIN_Y = 0.68                     # below the first rail and above the last
 PAD_M1 = (R["via.1a"] + 2 * R["via.5a"], R["ct.1"] + 2 * R["m1.5"] - 0.0)   # 0.32 x 0.29
 PAD_M2 = (R["via.1a"] + 2 * R["m2.4"], R["via.1a"] + 2 * R["m2.5"])          # 0.26 x 0.32
 POWER = {"VGND", "VPWR", "VNB", "VPB"}
+JOG_MAX = 3 * SW / 2                # via1 at most 0.69 um from the mcon (met1 jog inside the cell)
 
 
 @dataclass
@@ -78,7 +79,7 @@ def pin_candidates(cell_lay, pin):
     """Cell-local access points of a pin: (column k, x_via, x_mcon, y).
 
     The mcon sits on a centre of one of the pin's li1 track nodes (rows 2..13); the via1
-    sits on the pin track k at the same y (on the mcon, or 0.23 um beside it, joined by met1)."""
+    sits on a pin track k at the same y, on the mcon or up to JOG_MAX beside it (met1 jog)."""
     out = set()
     for r in cell_lay.meta["pins"].get(pin, []):
         x0, y0, x1, y1 = r
@@ -89,13 +90,10 @@ def pin_candidates(cell_lay, pin):
         if abs(j - round(j)) > 1e-6 or not 2 <= round(j) <= 13:
             continue
         k = (x - tech.PIN_TRACK_OFFSET) / SW
-        if abs(k - round(k)) < 1e-6:
-            out.add((int(round(k)), x, x, y))
-        else:
-            for kk in (int(k // 1), int(k // 1) + 1):
-                xv = tech.snap(tech.PIN_TRACK_OFFSET + kk * SW)
-                if 0 < xv < cell_lay.meta["width"]:
-                    out.add((kk, xv, x, y))
+        for kk in range(int(k // 1) - 1, int(k // 1) + 3):
+            xv = tech.snap(tech.PIN_TRACK_OFFSET + kk * SW)
+            if 0 < xv < cell_lay.meta["width"] and abs(xv - x) <= JOG_MAX + 1e-6:
+                out.add((kk, xv, x, y))
     return sorted(out)
 
 
@@ -198,7 +196,7 @@ def build(block: Block, layout_of, progress=print):
                            max(abs(a - b) for a, b in zip(mc, o)) > 1e-6 for o in mcons):
                         continue
                     # both rows of a unit face their channel with the VGND edge (local y = 0)
-                    cs.append((y + (0.1 if xm != x else 0), col, xg, y, xmg))
+                    cs.append((y + abs(xm - x), col, xg, y, xmg))
                 cs.sort()
                 if not cs:
                     raise KompaError(f"{block.name}: pin {p.inst}/{q} ({p.cell}) has no access point")

@@ -6,12 +6,14 @@ Structure (see reports/macro.md for the measured figures):
            so the per-bit legs are static XORs feeding those gates (the cell set has no shared
            dynamic-node pin for cmpbit_1 legs); its dynamic node is precharged only for Td after
            CLK rises (CLKd from ckdly_1), so MATCH shows no precharge pulse.
-  parity   four par4_1 (4-input XOR) on A[15:0] and one par4_1 merging them -> PAR.
+  parity   a balanced tree of 15 xor2_1 (8 + 4 + 2 + 1) on A[15:0] -> PAR (par4_1 was the plan;
+           its pin A had no via access clear of the cell's own met1 when the macro was built,
+           and four xor2_1 take the same 36 sites as one par4_1).
   SLEEP    goes to dor16_cp, which holds its dynamic node low (MATCH = 0).
 
-Floorplan: two units (kompa/block.py): unit 0 = the parity leaves (lower row) and the 16 legs
-(upper row) around channel 0, where A and B arrive; unit 1 = ckdly_1, dor16_cp, the output
-inverter and the parity root.  Inputs enter on met2 at the bottom edge, outputs leave at the top.
+Floorplan: two units (kompa/block.py): unit 0 = the first parity level (lower row) and legs 0-9
+(upper row) around channel 0; unit 1 = legs 10-15, ckdly_1, dor16_cp and the output inverter
+(lower row) and the rest of the parity tree (upper row) around channel 1.  Inputs enter on met2 at the bottom edge, outputs leave at the top.
 
 Steps (python -m kompa.macro <step>): build (GDS, LEF, CDL of the top), drc, lvs, pex, vectors,
 glitch, sleep, report, all.
@@ -30,7 +32,7 @@ from .layout import write_atomic
 NAME = "kompa_macro"
 OUT = os.path.join("build", "macro")
 HAND = os.path.join("netlist", "kompa_macro.spice")
-NEEDS = ["xor2_1", "dor16_cp", "ckdly_1", "par4_1", "inv_4"]
+NEEDS = ["xor2_1", "dor16_cp", "ckdly_1", "inv_4"]
 INPUTS = [f"A[{i}]" for i in range(16)] + [f"B[{i}]" for i in range(16)] + ["CLK", "SLEEP"]
 OUTPUTS = ["MATCH", "PAR"]
 
@@ -65,13 +67,22 @@ def block():
     insts.append(Inst("dly", "ckdly_1", {di[0]: "CLK", do[0]: "CLKd"}))
     ii, io = _io("inv_4")
     insts.append(Inst("omatch", "inv_4", {ii[0]: "miss", io[0]: "MATCH"}))
-    pi, po = _io("par4_1")
-    for k in range(4):
-        insts.append(Inst(f"par{k}", "par4_1", {pi[j]: f"A[{4 * k + j}]" for j in range(4)} | {po[0]: f"pp{k}"}))
-    insts.append(Inst("par4", "par4_1", {pi[j]: f"pp{j}" for j in range(4)} | {po[0]: "PAR"}))
+    # parity: a balanced xor2_1 tree, 8 + 4 + 2 + 1
+    level = [f"A[{i}]" for i in range(16)]
+    names = []
+    lv = 0
+    while len(level) > 1:
+        nxt = []
+        for k in range(0, len(level), 2):
+            out = "PAR" if len(level) == 2 else f"p{lv}_{k // 2}"
+            insts.append(Inst(f"par{lv}_{k // 2}", "xor2_1", {xi[0]: level[k], xi[1]: level[k + 1], xo[0]: out}))
+            names.append(f"par{lv}_{k // 2}")
+            nxt.append(out)
+        level = nxt
+        lv += 1
     units = [
-        ([f"par{k}" for k in range(4)], [f"leg{i}" for i in range(16)]),
-        (["dly", "cmp", "omatch"], ["par4"]),
+        (names[:8], [f"leg{i}" for i in range(10)]),
+        ([f"leg{i}" for i in range(10, 16)] + ["dly", "cmp", "omatch"], names[8:]),
     ]
     return Block(NAME, insts, units, inputs=INPUTS, outputs=OUTPUTS)
 
@@ -126,10 +137,11 @@ def step_drc():
 
 
 def reference_netlist(hand=HAND):
-    """lib/kompa.cdl (cell subckts) + the hand-written top, as one file for netgen."""
-    from . import flow
-    flow.step_cdl()
-    text = open(os.path.join("lib", "kompa.cdl")).read() + "\n" + open(hand).read()
+    """The cell subckts (the text `make cdl` writes to lib/kompa.cdl, made afresh here so the
+    reference matches the cells just drawn) + the hand-written top, as one file for netgen."""
+    from .views import cdl
+    specs = [cells.get(n) for n in cells.names()]
+    text = cdl.library(specs) + "\n" + open(hand).read()
     ref = path(".ref.spice")
     write_atomic(ref, text)
     return ref

@@ -58,7 +58,13 @@ def _dynamic_nodes(text):
     nfet whose gate is A0 inside the dor16_cp subckt, reached through the top instance."""
     subs = {}
     cur = None
+    joined = []
     for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
         t = line.split()
         if not t:
             continue
@@ -79,6 +85,8 @@ def _dynamic_nodes(text):
     if dn is None:
         raise KompaError("no A0 pull-down found in kompa__dor16_cp")
     insts = [t[0] for t in subs[NAME]["lines"] if t[0][0] in "Xx" and t[-1] == cp]
+    if not insts:
+        raise KompaError("no kompa__dor16_cp instance in the extracted macro")
     return [f"x1.{i}.{dn}".lower() for i in insts]
 
 
@@ -148,7 +156,7 @@ def run_vectors(first=None, corner="tt_025C_1v80"):
     lines, vdd, _ = _head(text, corner)
     lines += _wave_sources(seq, vdd)
     tstop = T0 + len(seq) * T
-    lines += [".control", "set wr_singlescale", f"tran 5p {tstop:.5g}",
+    lines += [".control", "set wr_singlescale", f"tran 50p {tstop:.5g}",
               "wrdata wave.txt v(MATCH) v(PAR) v(CLK) v(A_0) i(Vvpwr)", "quit", ".endc", ".end"]
     log(f"macro vectors: ngspice on {len(seq)} cycles ({tstop * 1e9:.0f} ns) ...")
     import time
@@ -214,7 +222,7 @@ def step_glitch():
     lines, vdd, _ = _head(text)
     lines += _wave_sources(seq, vdd)
     tstop = T0 + len(seq) * T
-    lines += [".control", "set wr_singlescale", f"tran 5p {tstop:.5g}",
+    lines += [".control", "set wr_singlescale", f"tran 50p {tstop:.5g}",
               "wrdata wave.txt v(MATCH)", "quit", ".endc", ".end"]
     log(f"macro glitch: {len(GLITCH_STATES)} held states x {HOLD} cycles ...")
     _, data = ngspice.run("\n".join(lines) + "\n", f"{NAME} glitch", ["wave.txt"], timeout=7200)

@@ -6,7 +6,7 @@
 *   mm0..mm15  -> dor16_cp (CLK, CLKd, SLEEP) -> miss    (conditional-precharge OR)
 *   CLK        -> ckdly_1 -> CLKd
 *   miss       -> inv_4 -> MATCH
-*   A[4k..4k+3] -> par4_1 -> pp<k>;  pp0..pp3 -> par4_1 -> PAR
+*   parity: xor2_1 tree, level 0 on A pairs -> p0_k, level 1 -> p1_k, level 2 -> p2_k, root -> PAR
 *
 .subckt kompa_macro A[0] A[1] A[2] A[3] A[4] A[5] A[6] A[7] A[8] A[9] A[10] A[11] A[12] A[13]
 + A[14] A[15] B[0] B[1] B[2] B[3] B[4] B[5] B[6] B[7] B[8] B[9] B[10] B[11] B[12] B[13] B[14] B[15]
@@ -35,10 +35,20 @@ Xcmp mm0 mm1 mm2 mm3 mm4 mm5 mm6 mm7 mm8 mm9 mm10 mm11 mm12 mm13 mm14 mm15
 Xdly CLK VGND VGND VPWR VPWR CLKd kompa__ckdly_1
 * output inverter
 Xomatch miss VGND VGND VPWR VPWR MATCH kompa__inv_4
-* parity tree
-Xpar0 A[0]  A[1]  A[2]  A[3]  VGND VGND VPWR VPWR pp0 kompa__par4_1
-Xpar1 A[4]  A[5]  A[6]  A[7]  VGND VGND VPWR VPWR pp1 kompa__par4_1
-Xpar2 A[8]  A[9]  A[10] A[11] VGND VGND VPWR VPWR pp2 kompa__par4_1
-Xpar3 A[12] A[13] A[14] A[15] VGND VGND VPWR VPWR pp3 kompa__par4_1
-Xpar4 pp0 pp1 pp2 pp3 VGND VGND VPWR VPWR PAR kompa__par4_1
+* parity tree (xor2_1: A B VGND VNB VPB VPWR X)
+Xpar0_0 A[0]  A[1]  VGND VGND VPWR VPWR p0_0 kompa__xor2_1
+Xpar0_1 A[2]  A[3]  VGND VGND VPWR VPWR p0_1 kompa__xor2_1
+Xpar0_2 A[4]  A[5]  VGND VGND VPWR VPWR p0_2 kompa__xor2_1
+Xpar0_3 A[6]  A[7]  VGND VGND VPWR VPWR p0_3 kompa__xor2_1
+Xpar0_4 A[8]  A[9]  VGND VGND VPWR VPWR p0_4 kompa__xor2_1
+Xpar0_5 A[10] A[11] VGND VGND VPWR VPWR p0_5 kompa__xor2_1
+Xpar0_6 A[12] A[13] VGND VGND VPWR VPWR p0_6 kompa__xor2_1
+Xpar0_7 A[14] A[15] VGND VGND VPWR VPWR p0_7 kompa__xor2_1
+Xpar1_0 p0_0 p0_1 VGND VGND VPWR VPWR p1_0 kompa__xor2_1
+Xpar1_1 p0_2 p0_3 VGND VGND VPWR VPWR p1_1 kompa__xor2_1
+Xpar1_2 p0_4 p0_5 VGND VGND VPWR VPWR p1_2 kompa__xor2_1
+Xpar1_3 p0_6 p0_7 VGND VGND VPWR VPWR p1_3 kompa__xor2_1
+Xpar2_0 p1_0 p1_1 VGND VGND VPWR VPWR p2_0 kompa__xor2_1
+Xpar2_1 p1_2 p1_3 VGND VGND VPWR VPWR p2_1 kompa__xor2_1
+Xpar3_0 p2_0 p2_1 VGND VGND VPWR VPWR PAR  kompa__xor2_1
 .ends kompa_macro
