@@ -33,6 +33,39 @@ XMP18 VPWR n1 X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMP19 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ends kompa__buf_8
 
+* kompa__ckdly_1: Clock delay: CLKd = CLK delayed by Td (4-stack inverter + inverter).
+.subckt kompa__ckdly_1 CLK VGND VNB VPB VPWR CLKd
+XMN0 VGND CLK s0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN1 s0 CLK s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN2 s1 CLK s2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN3 s2 CLK n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN4 VGND n1 CLKd VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMP5 VPWR CLK t0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP6 t0 CLK t1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP7 t1 CLK t2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP8 t2 CLK n1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP9 VPWR n1 u0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+XMP10 u0 n1 CLKd VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+.ends kompa__ckdly_1
+
+* kompa__cmpbit_1: Bit-compare leg: pulls the shared dynamic node Z low when A != B (AN, BN complements).
+.subckt kompa__cmpbit_1 A AN B BN VGND VNB VPB VPWR Z
+XMN0 VGND BN m1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN1 m1 A Z VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN2 Z AN m2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN3 m2 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+.ends kompa__cmpbit_1
+
+* kompa__dbuf_1: Footless domino 1-input OR with keeper: dn precharged while CLK is low.
+.subckt kompa__dbuf_1 A CLK VGND VNB VPB VPWR X
+XMN0 VGND A dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN1 VGND dn X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMP2 VPWR CLK dn VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+XMP3 VPWR dn X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMP4 VPWR X k0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP5 k0 X dn VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends kompa__dbuf_1
+
 * kompa__decap4: Decoupling capacitor: cross-tied gates, no gate on a rail.
 .subckt kompa__decap4 VGND VNB VPB VPWR
 XMN0 VGND nh nl VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
@@ -40,6 +73,67 @@ XMN1 nl nh VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
 XMP2 VPWR nl nh VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMP3 nh nl VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ends kompa__decap4
+
+* kompa__dor16_cp: Conditional-precharge 16-input OR buffer: dn precharged only for Td after CLK rises (pfet CLKd + nfet CLK in series), keeper, SLEEP holds dn low.
+.subckt kompa__dor16_cp A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 CLK CLKd SLEEP VGND VNB VPB VPWR X
+XMN0 VGND A0 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN1 dn A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN2 VGND A2 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN3 dn A3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN4 VGND A4 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN5 dn A5 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN6 VGND A6 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN7 dn A7 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN8 VGND A8 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN9 dn A9 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN10 VGND A10 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN11 dn A11 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN12 VGND A12 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN13 dn A13 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN14 VGND A14 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN15 dn A15 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN16 VGND SLEEP dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN17 dn CLK pu VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN18 VGND dn X VNB sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMP19 dn X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP20 VPWR CLKd pu VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+XMP21 VPWR dn X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends kompa__dor16_cp
+
+* kompa__dor8_1: Footless domino 8-input OR with keeper: dn precharged while CLK is low.
+.subckt kompa__dor8_1 A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR X
+XMN0 VGND A0 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN1 dn A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN2 VGND A2 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN3 dn A3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN4 VGND A4 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN5 dn A5 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN6 VGND A6 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN7 dn A7 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN8 VGND dn X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMP9 dn X k0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP10 k0 X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP11 VPWR CLK dn VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+XMP12 VPWR dn X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends kompa__dor8_1
+
+* kompa__dor8_cp: Conditional-precharge 8-input OR buffer: dn precharged only for Td after CLK rises (pfet CLKd + nfet CLK in series), keeper, SLEEP holds dn low.
+.subckt kompa__dor8_cp A0 A1 A2 A3 A4 A5 A6 A7 CLK CLKd SLEEP VGND VNB VPB VPWR X
+XMN0 VGND A0 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN1 dn A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN2 VGND A2 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN3 dn A3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN4 VGND A4 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN5 dn A5 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN6 VGND A6 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN7 dn A7 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN8 VGND SLEEP dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN9 dn CLK pu VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN10 VGND dn X VNB sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMP11 dn X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP12 VPWR CLKd pu VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+XMP13 VPWR dn X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends kompa__dor8_cp
 
 * kompa__fill1
 .subckt kompa__fill1 VGND VNB VPB VPWR
@@ -71,6 +165,40 @@ XMP6 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMP7 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ends kompa__inv_4
 
+* kompa__par4_1
+.subckt kompa__par4_1 A B C D VGND VNB VPB VPWR X
+XMN0 P nab t1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN1 t1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN2 VGND A t1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN3 VGND A s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN4 s1 B nab VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN5 R ncd t2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN6 t2 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN7 VGND C t2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN8 VGND C s2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN9 s2 D ncd VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN10 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN11 X R m3 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN12 m3 P VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN13 VGND P n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN14 n1 R VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMP15 VPWR nab P VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP16 P B r1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP17 r1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP18 VPWR A nab VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP19 nab B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP20 VPWR ncd R VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP21 R D r2 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP22 r2 C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP23 VPWR C ncd VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP24 ncd D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP25 X n1 pp3 VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP26 pp3 R VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP27 VPWR P pp3 VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP28 VPWR P q3 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP29 q3 R n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+.ends kompa__par4_1
+
 * kompa__tap: Well tap: n-well to VPWR, substrate to VGND.
 .subckt kompa__tap VGND VPWR
 .ends kompa__tap
@@ -86,3 +214,71 @@ XMP1 VPWR nl HI VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN0 VGND nh LO VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMP1 VPWR LO nh VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends kompa__tielo
+
+* kompa__xnor2_1
+.subckt kompa__xnor2_1 A B VGND VNB VPB VPWR Y
+XMN0 Y n2 t VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN1 t B VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN2 VGND A t VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN3 VGND A s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN4 s B n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMP5 VPWR n2 Y VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP6 Y B r VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP7 r A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP8 VPWR A n2 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP9 n2 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+.ends kompa__xnor2_1
+
+* kompa__xnor2_2
+.subckt kompa__xnor2_2 A B VGND VNB VPB VPWR Y
+XMN0 Y n2 t VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN1 t B VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN2 VGND A t VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN3 t A VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN4 VGND B t VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN5 t n2 Y VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN6 VGND A s VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN7 s B n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMP8 VPWR n2 Y VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP9 Y B r VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP10 r A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP11 VPWR A r VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP12 r B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP13 Y n2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP14 VPWR A n2 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
+XMP15 n2 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
+.ends kompa__xnor2_2
+
+* kompa__xor2_1
+.subckt kompa__xor2_1 A B VGND VNB VPB VPWR X
+XMN0 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN1 X B m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN2 m A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN3 VGND A n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN4 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMP5 X n1 pp VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP6 pp B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP7 VPWR A pp VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP8 VPWR A q VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP9 q B n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+.ends kompa__xor2_1
+
+* kompa__xor2_2
+.subckt kompa__xor2_2 A B VGND VNB VPB VPWR X
+XMN0 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN1 X B m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN2 m A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN3 VGND A m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN4 m B X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN5 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN6 VGND A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN7 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMP8 X n1 pp VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP9 pp B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP10 VPWR A pp VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP11 pp A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP12 VPWR B pp VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP13 pp n1 X VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP14 VPWR A q VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
+XMP15 q B n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
+.ends kompa__xor2_2

@@ -1,0 +1,150 @@
+"""Static XOR family: xor2_1, xor2_2, xnor2_1, xnor2_2, xor3_1, xnor3_1, par4_1.
+
+Device facts behind every size here (tt, 25 C, measured with gmin 1e-15 S; the default 1e-12 S
+adds 1.8 pA per junction and hides them):
+- pfet_01v8_hvt at L = 0.15 leaks 1.3-2.3 pA at |Vds| = 1.8 V whatever its width; at L = 0.18 a
+  W = 1.0 device leaks 0.34 pA and at L = 0.19 0.22 pA, for 10 % and 16 % less on-current.  A
+  narrow pfet (W = 0.42) leaks more than a wide one (1.8 pA).  So pull-ups here are W >= 1.0 at
+  L = 0.18 (speed-critical) or 0.19 (the rest); L = 0.19 is the longest gate that still keeps
+  licon.11 (0.05 um) to the contacts on the 0.46 um column pitch.
+- nfet_01v8 at L = 0.18 leaks 13-100 fA (W = 0.42: 13 fA, W = 0.65: 97 fA, W = 1.0: 19 fA): the
+  pull-downs hardly matter for leakage; they are sized for speed and input capacitance.
+- The 16-track template holds one n-row and one p-row: every gate is one column of 0.46 um, so
+  the width is set by the device count and the diffusion breaks, not by W (up to 1.29 / 1.85).
+
+Topologies were chosen with the bench of kompa/compare.py on extracted layouts (numbers in the
+`about` text are from that bench at 50 ps / 20 fF, before the final sizing pass; the report
+reports/compare_hd.md has the final ones).
+"""
+from ..cell import CellSpec
+
+BREAK = ". . ."          # diffusion break: the next island starts four columns on
+
+
+def _rows(*islands):
+    """Join (n, p) island pairs; the shorter side of a pair is padded so the next island starts
+    on the same column in both rows (keeps gates of one net in one column: one poly contact)."""
+    n_out, p_out = [], []
+    for k, (n, p) in enumerate(islands):
+        nt, pt = n.split(), p.split()
+        m = max(len(nt), len(pt))
+        nt += ["."] * (m - len(nt))
+        pt += ["."] * (m - len(pt))
+        if k:
+            n_out += BREAK.split()
+            p_out += BREAK.split()
+        n_out += nt
+        p_out += pt
+    while n_out and n_out[-1] == ".":
+        n_out.pop()
+    while p_out and p_out[-1] == ".":
+        p_out.pop()
+    return " ".join(n_out), " ".join(p_out)
+
+
+def _g(net, w, l=None):
+    return f"{net}:{w:g}" + (f":{l:g}" if l else "")
+
+
+# ------------------------------------------------------------------------------------------
+# Two-input cells: NOR + AOI21 (xor) and NAND + OAI21 (xnor)
+# ------------------------------------------------------------------------------------------
+def xor2_islands(a, b, out, n1, fingers=1, wno=0.65, wnn=0.42, po=(1.29, 0.18), pn=(1.0, 0.19),
+                 tag=""):
+    """out = a ^ b as n1 = NOR(a, b), out = AOI21(n1; a, b) = ~(n1 | a & b).
+
+    Output island (n): VGND -n1- out -b- m -a- VGND (the n1 pull-down and the a.b stack share the
+    out contact); (p): out -n1- pp -b- VPWR -a- pp.  NOR island: VGND -a- n1 -b- VGND over
+    VPWR -a- q -b- n1.  Gates line up column by column, so each gate net has one poly contact."""
+    m, pp, q = f"m{tag}", f"pp{tag}", f"q{tag}"
+    G = lambda net: _g(net, wno)
+    P = lambda net: _g(net, *po)
+    if fingers == 1:
+        n_out = f"VGND {G(n1)} {out} {G(b)} {m} {G(a)} VGND"
+        p_out = f"{out} {P(n1)} {pp} {P(b)} VPWR {P(a)} {pp}"
+    else:
+        n_out = f"VGND {G(n1)} {out} {G(b)} {m} {G(a)} VGND {G(a)} {m} {G(b)} {out} {G(n1)} VGND"
+        p_out = f"{out} {P(n1)} {pp} {P(b)} VPWR {P(a)} {pp} {P(a)} VPWR {P(b)} {pp} {P(n1)} {out}"
+    n_nor = f"VGND {_g(a, wnn)} {n1} {_g(b, wnn)} VGND"
+    p_nor = f"VPWR {_g(a, *pn)} {q} {_g(b, *pn)} {n1}"
+    return [(n_out, p_out), (n_nor, p_nor)]
+
+
+def xnor2_islands(a, b, out, n2, fingers=1, wno=0.84, wnn=0.42, po=(1.29, 0.18), pn=(1.0, 0.19),
+                  tag=""):
+    """out = ~(a ^ b) as n2 = NAND(a, b), out = OAI21(n2; a, b) = ~(n2 & (a | b)).
+
+    Output island (n): out -n2- t -b- VGND -a- t; (p): VPWR -n2- out -b- r -a- VPWR.
+    NAND island: VGND -a- s -b- n2 over VPWR -a- n2 -b- VPWR."""
+    t, r, s = f"t{tag}", f"r{tag}", f"s{tag}"
+    G = lambda net: _g(net, wno)
+    P = lambda net: _g(net, *po)
+    if fingers == 1:
+        n_out = f"{out} {G(n2)} {t} {G(b)} VGND {G(a)} {t}"
+        p_out = f"VPWR {P(n2)} {out} {P(b)} {r} {P(a)} VPWR"
+    else:
+        n_out = f"{out} {G(n2)} {t} {G(b)} VGND {G(a)} {t} {G(a)} VGND {G(b)} {t} {G(n2)} {out}"
+        p_out = f"VPWR {P(n2)} {out} {P(b)} {r} {P(a)} VPWR {P(a)} {r} {P(b)} {out} {P(n2)} VPWR"
+    n_nand = f"VGND {_g(a, wnn)} {s} {_g(b, wnn)} {n2}"
+    p_nand = f"VPWR {_g(a, *pn)} {n2} {_g(b, *pn)} VPWR"
+    return [(n_out, p_out), (n_nand, p_nand)]
+
+
+def xor2(name, fingers=1, **kw):
+    n, p = _rows(*xor2_islands("A", "B", "X", "n1", fingers, **kw))
+    return CellSpec(name, ["A", "B"], ["X"], n=n, p=p, function={"X": "A ^ B"},
+                    kit_twin="sky130_fd_sc_hd__" + name)
+
+
+def xnor2(name, fingers=1, **kw):
+    n, p = _rows(*xnor2_islands("A", "B", "Y", "n2", fingers, **kw))
+    return CellSpec(name, ["A", "B"], ["Y"], n=n, p=p, function={"Y": "~(A ^ B)"},
+                    kit_twin="sky130_fd_sc_hd__" + name)
+
+
+# ------------------------------------------------------------------------------------------
+# Three inputs: transmission-gate muxes (A buffered twice, B and C inverted, output inverter)
+# ------------------------------------------------------------------------------------------
+def tg3(name, out, invert, wi=0.42, pi=(1.0, 0.19), wa=0.65, pa=(1.29, 0.18), wt=0.42, pt=(1.0, 0.19),
+        wo=0.65, po=(1.29, 0.18)):
+    """P = A ^ B and Q = ~(A ^ B) from a mux on B of An = ~A and Ab = A (both driven by
+    inverters, so no input pin drives a diffusion); Y0 = C ? P : Q (or the other way round for
+    xnor3); out = ~Y0.  Each mux pair puts n and p gates of one net in one column (the p row
+    takes the mirrored source order), so every column has one poly contact."""
+    c1, c2 = ("C", "Cn") if not invert else ("Cn", "C")
+    T = lambda net: _g(net, wt)
+    Tp = lambda net: _g(net, *pt)
+    n_tg = f"P {T('B')} An {T('Bn')} Q {T('B')} Ab {T('Bn')} P {T(c1)} Y0 {T(c2)} Q"
+    p_tg = f"Q {Tp('B')} An {Tp('Bn')} P {Tp('B')} Ab {Tp('Bn')} Q {Tp(c1)} Y0 {Tp(c2)} P"
+    n_i1 = f"An {_g('A', wa)} VGND {_g('An', wa)} Ab"
+    p_i1 = f"An {_g('A', *pa)} VPWR {_g('An', *pa)} Ab"
+    n_i2 = f"Bn {_g('B', wi)} VGND {_g('C', wi)} Cn"
+    p_i2 = f"Bn {_g('B', *pi)} VPWR {_g('C', *pi)} Cn"
+    n_o = f"VGND {_g('Y0', wo)} {out}"
+    p_o = f"VPWR {_g('Y0', *po)} {out}"
+    n, p = _rows((n_i1, p_i1), (n_i2, p_i2), (n_tg, p_tg), (n_o, p_o))
+    fn = "A ^ B ^ C" if not invert else "~(A ^ B ^ C)"
+    return CellSpec(name, ["A", "B", "C"], [out], n=n, p=p, function={out: fn},
+                    kit_twin="sky130_fd_sc_hd__" + name)
+
+
+# ------------------------------------------------------------------------------------------
+# Four inputs: a tree, P = ~(A ^ B), R = ~(C ^ D), X = P ^ R
+# ------------------------------------------------------------------------------------------
+def par4(name):
+    isl = []
+    isl += xnor2_islands("A", "B", "P", "nab", wno=0.65, po=(1.0, 0.19), tag="1")
+    isl += xnor2_islands("C", "D", "R", "ncd", wno=0.65, po=(1.0, 0.19), tag="2")
+    isl += xor2_islands("P", "R", "X", "n1", tag="3")
+    n, p = _rows(*isl)
+    return CellSpec(name, ["A", "B", "C", "D"], ["X"], n=n, p=p, function={"X": "A ^ B ^ C ^ D"},
+                    kit_twin="3 x sky130_fd_sc_hd__xor2_1")
+
+
+CELLS = [
+    xor2("xor2_1"),
+    xor2("xor2_2", fingers=2, wnn=0.65, pn=(1.0, 0.18)),
+    xnor2("xnor2_1"),
+    xnor2("xnor2_2", fingers=2, wnn=0.65, pn=(1.0, 0.18)),
+    par4("par4_1"),
+]
