@@ -84,10 +84,19 @@ def _dynamic_nodes(text):
             dn = t[3] if t[1] == "VGND" else t[1]
     if dn is None:
         raise KompaError("no A0 pull-down found in kompa__dor16_cp")
-    insts = [t[0] for t in subs[NAME]["lines"] if t[0][0] in "Xx" and t[-1] == cp]
-    if not insts:
+    out = []
+    top_ports = set(subs[NAME]["ports"])
+    for t in subs[NAME]["lines"]:
+        if t[0][0] in "Xx" and t[-1] == cp:
+            ports = subs[cp]["ports"]
+            if dn in ports:                      # exported (parasitic C in the parent): the parent's net
+                net = t[1 + ports.index(dn)]
+                out.append(net if net in top_ports else f"x1.{net}")
+            else:
+                out.append(f"x1.{t[0]}.{dn}")
+    if not out:
         raise KompaError("no kompa__dor16_cp instance in the extracted macro")
-    return [f"x1.{i}.{dn}".lower() for i in insts]
+    return [n.lower() for n in out]
 
 
 def _head(text, corner="tt_025C_1v80"):
@@ -269,8 +278,8 @@ def _op_deck(text, states, corner, nodes, clk=0.0):
             ctl.append(f"alter Va{i} = {vdd * ((a >> i) & 1)}")
             ctl.append(f"alter Vb{i} = {vdd * ((b >> i) & 1)}")
         ctl.append("op")
-        vals = " ".join(f"v({n})" for n in nodes)
-        ctl.append(f"echo STATE {k} $&i(Vvpwr) {' '.join('$&v(' + n + ')' for n in nodes)} >> out.txt")
+        ctl.append(f"echo STATE {k} >> out.txt")
+        ctl.append("print all >> out.txt")   # node names may hold '/', which expressions cannot
         ctl.append("destroy all")
     ctl += ["quit", ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n", vdd
@@ -283,12 +292,21 @@ def run_sleep(corner="tt_025C_1v80", states=None):
     deck, vdd = _op_deck(text, states, corner, nodes)
     _, data = ngspice.run(deck, f"{NAME} sleep {corner}", ["out.txt"], timeout=7200)
     rows = []
-    for line in data["out.txt"].splitlines():
+    vals = {}
+    want = ["vvpwr#branch"] + nodes
+    for line in data["out.txt"].splitlines() + ["STATE end"]:
         t = line.split()
         if t and t[0] == "STATE":
-            rows.append([float(x) for x in t[2:]])
-    if len(rows) != len(states):
-        raise KompaError(f"sleep bench: {len(rows)} of {len(states)} operating points")
+            if vals:
+                rows.append([vals.get(n) for n in want])
+            vals = {}
+        elif len(t) == 3 and t[1] == "=":
+            vals[t[0].lower()] = float(t[2])
+    if any(v is None for r in rows for v in r):
+        raise KompaError(f"sleep bench: a node of {want} is missing from the operating points")
+    if len(rows) != len(states) or any(len(r) != 1 + len(nodes) for r in rows):
+        raise KompaError(f"sleep bench: {len(rows)} of {len(states)} operating points, "
+                         f"or node voltages missing (want {len(nodes)} per point)")
     worst = 0.0
     bad = []
     for (a, b), r in zip(states, rows):
