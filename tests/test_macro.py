@@ -153,3 +153,16 @@ def test_macro_sleep(macro_built):
     from kompa import macro_sim
     res = macro_sim.step_sleep()
     assert res["nodes"] and res["ok"], res["bad"][:5]
+
+
+@needs_cells
+def test_macro_lef_pins_on_the_boundary(macro_built):
+    from kompa.macro import INPUTS, OUTPUTS
+    text = open("lib/kompa_macro.lef").read()
+    H = macro_built.height
+    for pin in INPUTS + OUTPUTS:
+        m = re.search(rf"PIN {re.escape(pin)}\n.*?LAYER (met\d) ;\s+RECT ([\d. ]+) ;", text, re.S)
+        assert m and m.group(1) in ("met2", "met3"), pin
+        x0, y0, x1, y1 = map(float, m.group(2).split())
+        assert (y0 == 0.0) if pin in INPUTS else (abs(y1 - H) < 1e-3), pin
+    assert "OBS" in text and "USE POWER" in text and "USE GROUND" in text

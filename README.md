@@ -55,3 +55,15 @@ Cells carry no taps: `kompa__tap` goes at each row end and every 12 sites; bodie
 A row lists layout columns from left to right: diffusion nets on contact columns and gate nets in between
 (`A:0.84` sets a gate's width, `K:0.42:0.5` width and length, `.` leaves a column empty, `. .` breaks the
 diffusion). Each gate is one transistor between its neighbours, so the CDL is read off the same text.
+
+## The macro (kompa_macro)
+
+    make macro            # build/macro/kompa_macro.gds + lib/kompa_macro.lef, Magic DRC, netgen LVS
+    make macro-vectors    # all 288 cycles of netlist/kompa_macro.vec on the extracted macro (ngspice, 200 MHz, ~8 min)
+    make macro-glitch macro-sleep macro-leakage macro-baseline macro-report   # reports/macro.md
+
+kompa/tiler.py (rows, taps, fills, straps), kompa/router.py (left-edge channel router with doglegs:
+met3 tracks, met2 verticals), kompa/block.py (units of two rows around a channel, pin access,
+feedthroughs), kompa/macro.py (the macro), kompa/macro_sim.py (benches), kompa/baseline.py (the
+sky130_fd_sc_hd baseline through Yosys). The LVS reference is the hand-written netlist/kompa_macro.spice;
+the Verilog model lib/kompa_macro.v runs on the same vectors under Icarus (tests/test_macro.py).
