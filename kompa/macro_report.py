@@ -28,7 +28,7 @@ def write():
     if b:
         L += ["## Structure and area", "",
               "16 static xor2_1 legs -> dor16_cp (conditional-precharge OR, keeper, SLEEP) -> inv_4 -> MATCH; "
-              "ckdly_1 makes CLKd; parity: 4 x par4_1 -> par4_1 -> PAR. Two units of two rows around one "
+              "ckdly_1 makes CLKd; parity: a balanced tree of 15 xor2_1 -> PAR. Two units of two rows around one "
               "channel each (kompa/block.py).", "",
               f"| area (um2) | width x height (um) | rows x sites |", "|---|---|---|",
               f"| {b['area']:.1f} | {b['width']:.2f} x {b['height']:.2f} | {b['rows']} x {b['sites']} |", "",
@@ -90,7 +90,10 @@ def _leakage_section(lk):
     path = os.path.join("reports", "leakage.md")
     if not lk:
         return
-    text = open(path).read() if os.path.exists(path) else "# Leakage\n"
+    if not os.path.exists(path):
+        log("report: reports/leakage.md does not exist yet (the leaf-cell table makes it); macro section not added")
+        return
+    text = open(path).read()
     if SECTION in text:
         text = text[:text.index(SECTION)].rstrip() + "\n"
     sec = [SECTION, "", "## kompa_macro (SLEEP = 1, CLK parked low)", "",

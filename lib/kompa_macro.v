@@ -33,12 +33,10 @@ module kompa_macro (
         else if (!eq) match_r <= 1'b0;
     assign MATCH = match_r;
     assign PAR = ^A;
+    // measured on the extracted macro (tt, 10 fF): make macro-vectors macro-report writes these
     specify
-        (posedge CLK => (MATCH +: eq)) = (0.30, 0.30);
-        (A *> PAR) = (0.30, 0.30);
-        (A *> MATCH) = (0.30, 0.30);
-        (B *> MATCH) = (0.30, 0.30);
-        (SLEEP => MATCH) = (0.20, 0.20);
+        (posedge CLK => (MATCH +: eq)) = (0.864, 0.864);
+        (A *> PAR) = (1.465, 1.465);
     endspecify
 endmodule
 `endif

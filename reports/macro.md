@@ -1,0 +1,50 @@
+# kompa_macro: 16-bit tag compare and parity
+
+Made by `make macro-report` from the result files of `make macro macro-vectors macro-glitch macro-sleep macro-leakage macro-baseline` (build/macro/*.json). Extracted netlists carry parasitic C (Magic); models: the kit's combined sky130 library; tt = 1.80 V 25 C, ss = 1.60 V 100 C, ff = 1.95 V -40 C.
+
+## Structure and area
+
+16 static xor2_1 legs -> dor16_cp (conditional-precharge OR, keeper, SLEEP) -> inv_4 -> MATCH; ckdly_1 makes CLKd; parity: a balanced tree of 15 xor2_1 -> PAR. Two units of two rows around one channel each (kompa/block.py).
+
+| area (um2) | width x height (um) | rows x sites |
+|---|---|---|
+| 2419.3 | 50.14 x 48.25 | 4 x 107 |
+
+## Router
+
+Left-edge with doglegs, met3 tracks (pitch 0.68) and met2 verticals (pitch 0.46).
+
+| channel | columns | tracks | density (lower bound) | spaced density | doglegs |
+|---|---|---|---|---|---|
+| 0 | 107 | 16 | 15 | 16 | 0 |
+| 1 | 107 | 18 | 17 | 18 | 0 |
+
+## Checks
+
+| check | result |
+|---|---|
+| Magic DRC (drc(full), whole macro) | 0 errors |
+| netgen LVS vs netlist/kompa_macro.spice | Final result: Circuits match uniquely. |
+| vectors (ngspice, 200 MHz, extracted + C) | 288/288 cycles agree |
+| glitch (MATCH within 10% of rail, >= 20 held cycles) | 1234/1234: 0.09%; 1234/1236: 0.08%; ffff/ffff: 0.09%; 0000/8000: 0.08% |
+| sleep (.op, 64 input states, dynamic nodes within 10% of a rail) | pass, worst 0.0 mV from a rail |
+
+## Timing and energy (tt, 10 fF on MATCH and PAR)
+
+| figure | value |
+|---|---|
+| CLK -> MATCH (rising MATCH, 50%-50%), max | 863.7 ps |
+| A -> PAR, max | 1465.2 ps |
+| energy per cycle at 200 MHz (mean over the run) | 509.2 fJ |
+| run | 288 cycles, 393 s ngspice |
+
+## Sleep leakage and the hd baseline
+
+Ours: SLEEP = 1, CLK parked low, mean VPWR leakage power over 16 input states (.op). Baseline: the same function in sky130_fd_sc_hd cells as Yosys/ABC maps it with the kit's tt Liberty; its leakage summed from the Liberty, and from ngspice (.op, mean over 16 input states) on the kit's SPICE netlists, read from $PDK_ROOT at run time.
+
+| | area (um2) | leakage tt (pW) | leakage ss (pW) | leakage ff (pW) | leakage Liberty tt (pW) |
+|---|---|---|---|---|---|
+| kompa_macro (sleep) | 2419.3 | 454.8 | 680.6 | 598.0 | - |
+| hd baseline (42 cells) | 325.3 | 592.9 | 619.6 | 949.4 | 106.2 |
+
+hd cells: a221oi_1 x3, clkinv_1 x6, nand2b_1 x1, nand4_1 x1, nor2_1 x1, nor3b_1 x1, nor4_1 x1, o211ai_1 x1, o221a_1 x1, o221ai_1 x1, xnor2_1 x12, xor2_1 x13
