@@ -324,9 +324,11 @@ class Router:
         return {k for k, v in self.owner.items() if v == net and (layer is None or k[0] == layer)}
 
 
-def route_cell(pl: Placement, groups, seed_orders=60, cut=()):
+def route_cell(pl: Placement, groups, seed_orders=60, cut=(), negotiated=False):
     """Route every net; returns a Router.  Tries net orders until all nets connect.
-    Nets in `cut` (fault variants only) keep their terminals but get no wiring."""
+    Nets in `cut` (fault variants only) keep their terminals but get no wiring.
+    negotiated: route with rip-up and reroute instead (kompa/negotiate.py), for dense cells
+    the net-by-net router cannot finish at any width."""
     spec = pl.spec
     terminals = {}          # net -> list of node sets
     fixed = []              # (node, net)
@@ -349,6 +351,12 @@ def route_cell(pl: Placement, groups, seed_orders=60, cut=()):
             raise AssemblyError(f"{spec.name}: pin {p} touches no device")
 
     nets = sorted(terminals, key=lambda n: (n not in POWER, -len(terminals[n]), n))
+    if negotiated:
+        from .negotiate import fallback
+        rt = fallback(pl, groups, terminals, fixed, [n for n in nets if n not in cut], set(spec.pins))
+        if rt is None:
+            raise AssemblyError(f"{spec.name}: negotiated routing found no legal solution")
+        return rt
     rng = random.Random(1)
     last_err = None
     for attempt in range(seed_orders):
@@ -396,10 +404,11 @@ def route_cell(pl: Placement, groups, seed_orders=60, cut=()):
     raise AssemblyError(f"{last_err} (after {seed_orders} net orders)")
 
 
-def _enclose_licons(rt, pl, groups):
+def _enclose_licons(rt, pl, groups, horizontal_first=False):
     """li.5: li1 must pass every licon by 0.08 on both sides of one axis.  Strips of
     diffusion licons take one more node at each end; a poly contact takes the nodes
-    above and below it (or left and right when those are taken)."""
+    above and below it (or left and right when those are taken; left and right first
+    with horizontal_first)."""
     for (kind, c), (net, rows) in pl.contacts.items():
         for j, nb in ((rows[0], rows[0] - 1), (rows[-1], rows[-1] + 1)):
             if not rt.free_for(LI, c, nb, net):
@@ -408,7 +417,8 @@ def _enclose_licons(rt, pl, groups):
             rt.edges.add((LI, (c, j), (c, nb), net))
     for g in groups:
         i, j, net = g["pc_col"], g["row"], g["seg"][1]
-        for pair in (((i, j - 1), (i, j + 1)), ((i - 1, j), (i + 1, j))):
+        pairs = (((i, j - 1), (i, j + 1)), ((i - 1, j), (i + 1, j)))
+        for pair in (pairs[::-1] if horizontal_first else pairs):
             if all(rt.free_for(LI, a, b, net) for a, b in pair):
                 for a, b in pair:
                     rt.claim(LI, a, b, net)
@@ -531,15 +541,19 @@ def assemble(spec: CellSpec, fault=None):
             raise AssemblyError(f"{spec.name}: fault variants need a row-described cell")
         return spec.draw(spec)
     err = None
-    for extra in range(0, 3):
-        pl = Placement(spec, extra)
-        try:
-            groups = assign_poly_contacts(pl, gate_groups(pl))
-            rt = route_cell(pl, groups, cut=[fault["cut_net"]] if "cut_net" in fault else ())
-        except AssemblyError as e:
-            err = e
-            continue
-        return _draw(pl, groups, rt, fault)
+    # net-by-net routing at each width first; negotiated rip-up and reroute only if that fails
+    # everywhere (so every cell that routed before keeps its layout)
+    for negotiated in (False, True):
+        for extra in range(0, 3):
+            pl = Placement(spec, extra)
+            try:
+                groups = assign_poly_contacts(pl, gate_groups(pl))
+                rt = route_cell(pl, groups, cut=[fault["cut_net"]] if "cut_net" in fault else (),
+                                negotiated=negotiated)
+            except AssemblyError as e:
+                err = err if negotiated else e
+                continue
+            return _draw(pl, groups, rt, fault)
     raise err
 
 

@@ -249,6 +249,32 @@ XMP14 VPWR A n2 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
 XMP15 n2 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
 .ends kompa__xnor2_2
 
+* kompa__xnor3_1
+.subckt kompa__xnor3_1 A B C VGND VNB VPB VPWR Y
+XMN0 An A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN1 VGND An Ab VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN2 P B An VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN3 An Bn Q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN4 Q B Ab VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN5 Ab Bn P VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN6 P Cn Y0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN7 Y0 C Q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN8 Bn B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN9 VGND C Cn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN10 VGND Y0 Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMP11 An A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP12 VPWR An Ab VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP13 Q B An VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP14 An Bn P VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP15 P B Ab VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP16 Ab Bn Q VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP17 Q Cn Y0 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP18 Y0 C P VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP19 Bn B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP20 VPWR C Cn VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP21 VPWR Y0 Y VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+.ends kompa__xnor3_1
+
 * kompa__xor2_1
 .subckt kompa__xor2_1 A B VGND VNB VPB VPWR X
 XMN0 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
@@ -282,3 +308,29 @@ XMP13 pp n1 X VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
 XMP14 VPWR A q VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
 XMP15 q B n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
 .ends kompa__xor2_2
+
+* kompa__xor3_1
+.subckt kompa__xor3_1 A B C VGND VNB VPB VPWR X
+XMN0 An A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN1 VGND An Ab VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN2 P B An VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN3 An Bn Q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN4 Q B Ab VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN5 Ab Bn P VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN6 P C Y0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN7 Y0 Cn Q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN8 Bn B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN9 VGND C Cn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN10 VGND Y0 X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMP11 An A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP12 VPWR An Ab VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP13 Q B An VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP14 An Bn P VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP15 P B Ab VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP16 Ab Bn Q VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP17 Q C Y0 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP18 Y0 Cn P VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP19 Bn B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP20 VPWR C Cn VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMP21 VPWR Y0 X VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+.ends kompa__xor3_1

@@ -122,7 +122,7 @@ def tg3(name, out, invert, wi=0.42, pi=(1.0, 0.19), wa=0.65, pa=(1.29, 0.18), wt
     p_i2 = f"Bn {_g('B', *pi)} VPWR {_g('C', *pi)} Cn"
     n_o = f"VGND {_g('Y0', wo)} {out}"
     p_o = f"VPWR {_g('Y0', *po)} {out}"
-    n, p = _rows((n_i1, p_i1), (n_i2, p_i2), (n_tg, p_tg), (n_o, p_o))
+    n, p = _rows((n_i1, p_i1), (n_tg, p_tg), (n_i2, p_i2), (n_o, p_o))
     fn = "A ^ B ^ C" if not invert else "~(A ^ B ^ C)"
     return CellSpec(name, ["A", "B", "C"], [out], n=n, p=p, function={out: fn},
                     kit_twin="sky130_fd_sc_hd__" + name)
@@ -146,5 +146,7 @@ CELLS = [
     xor2("xor2_2", fingers=2, wnn=0.65, pn=(1.0, 0.18)),
     xnor2("xnor2_1"),
     xnor2("xnor2_2", fingers=2, wnn=0.65, pn=(1.0, 0.18)),
+    tg3("xor3_1", "X", False),
+    tg3("xnor3_1", "Y", True),
     par4("par4_1"),
 ]
