@@ -34,3 +34,14 @@ macro: $(DEPS)
 	$(PY) -m kompa.macro all
 macro-drc macro-lvs macro-vectors macro-glitch macro-sleep macro-leakage macro-baseline macro-report: $(DEPS)
 	$(PY) -m kompa.macro $(subst macro-,,$@)
+
+# --- the source paper's comparison (kompa/paper.py): benches on extracted cells -> reports/paper.md,
+#     plots in build/paper/; at most 3 ngspice runs at once
+PJ = $(if $(filter-out 1 2,$(J)),3,$(J))
+.PHONY: paper paper-temp paper-noise
+paper: $(DEPS)
+	$(PY) -m kompa.paper table -j $(PJ)
+paper-temp: $(DEPS)
+	$(PY) -m kompa.paper temp -j $(PJ)
+paper-noise: $(DEPS)
+	$(PY) -m kompa.paper noise -j $(PJ)
