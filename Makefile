@@ -9,6 +9,7 @@ DEPS   = build/.deps
 .PHONY: all deps gds cdl drc lvs pex sim abut report cell test clean
 all: $(DEPS)
 	$(KOMPA) all -j $(J) $(CELLS)
+	$(PY) -m kompa.views views
 
 deps: $(DEPS)
 $(DEPS): requirements.txt
@@ -45,3 +46,14 @@ paper-temp: $(DEPS)
 	$(PY) -m kompa.paper temp -j $(PJ)
 paper-noise: $(DEPS)
 	$(PY) -m kompa.paper noise -j $(PJ)
+
+# --- views (kompa/characterize.py, kompa/views): Liberty per corner from our ngspice runs on the
+#     extracted cells, LEF + Verilog + CDL, datasheets (pictures in build/datasheets/)
+CORNERS = $(if $(CORNER),--corner "$(CORNER)")
+.PHONY: lib views datasheets
+lib: $(DEPS)
+	$(PY) -m kompa.characterize -j $(J) $(CELLS) $(CORNERS)
+views: $(DEPS)
+	$(PY) -m kompa.views views
+datasheets: $(DEPS)
+	$(PY) -m kompa.views datasheets $(CELLS)
