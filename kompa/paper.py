@@ -776,7 +776,8 @@ def report_text(table, temp, noise):
         P = table["points"]
         td = [v["summary"]["td_ps"] for k, v in P.items() if k.startswith("cp_") and v["summary"]["td_ps"]]
         if td:
-            L += [f"ckdly_1 Td (CLK rise -> CLKd rise, 50 %) in the benches: {min(td):.0f}-{max(td):.0f} ps.", ""]
+            rng = f"{min(td):.0f}" if round(min(td)) == round(max(td)) else f"{min(td):.0f}-{max(td):.0f}"
+            L += [f"ckdly_1 Td (CLK rise -> CLKd rise, 50 %) in the benches: {rng} ps.", ""]
         for ld in LOADS:
             lt = f"{ld * 1e15:.0f}fF"
             L += [f"## Table 1 at {ld * 1e15:.0f} fF: power with the 50 MHz input (uW)", "",
@@ -823,8 +824,9 @@ def report_text(table, temp, noise):
             L.append("")
         fails = [(k, v["summary"]["function_fails"]) for k, v in P.items() if not v["summary"]["function_ok"]]
         if fails:
-            L += ["Function check (X against the function at the end of every CLK high and low; standard domino "
-                  "X low while precharged) failed in:", ""]
+            L += ["Function check failed in the runs below (X within 10 % of VDD of the expected value at the end "
+                  "of every measured CLK high and CLK low; expected = f(inputs at the cycle start) OR f(inputs now), "
+                  "and for standard domino X low in CLK low when the inputs allow the precharge):", ""]
             for k, f in sorted(fails):
                 L.append(f"- {k}: " + "; ".join(f))
             L.append("")
@@ -930,7 +932,10 @@ DIFFERENCES = """\
   our delays are 4-5x the paper's, and at 500 fF neither style swings within a 200 MHz half cycle: the domino
   output does not reach 50 % before the next precharge, and the CP output does not come back low (below).
   The 500 fF numbers are the power these cells draw there, not a working design point; a fair 500 fF
-  comparison needs a fingered output stage in domino_spec / cp_spec (not there yet).
+  comparison needs a fingered output stage in domino_spec / cp_spec (not there yet). At 100 fF the A.B
+  cells (two 0.42 / 0.65 um nfets in series, same widths as the OR pull-downs) only bring X to about
+  1.6 V by the end of the evaluate phase, and a 500 ps input pulse into evaluate leaves the domino AND
+  half-discharged (X 1.3 V): both are marked as failing the function check, not hidden.
 - **Where the power goes.** Standard footless domino pays the precharge pulse on X (C V^2 per clock cycle
   while the input is high) plus the contention of the footless precharge pfet against the pull-down all
   through CLK low; with two or four parallel pull-downs on, the precharge loses outright and X stays high
@@ -940,8 +945,9 @@ DIFFERENCES = """\
   CLKd costs about 9 uW on its own, more than the CP cell's standby, so it must be shared across many cells.
 - **The CP reset is slow in SKY130.** The CP pull-up is pfet M1 in series with nfet M2: M2 passes dn only
   to about VDD - Vtn (with body effect, about 1.05 V at tt), and the keeper (gate X) cannot finish the job
-  until X has fallen. With the _1 output inverter X falls in about 1.7 ns at 100 fF (CLK rise -> X fall) and
-  stalls near 1.1-1.2 V at 500 fF. In the paper's 0.18 um PTM with much larger devices this does not show.
+  until X has fallen. With the _1 output inverter X falls in about 1.7 ns at 100 fF (CLK rise -> X fall; for
+  A+B+C+D X is still at 0.23 V at the end of that CLK high, a function-check failure) and stalls near
+  1.1-1.2 V at 500 fF. In the paper's 0.18 um PTM with much larger devices this does not show.
 - **Temperature.** The paper's std power falls with temperature and its delays rise by about 25 %. Ours:
   std power falls a little, CP power rises a little (as in the paper), but the delays fall by about 5 %
   from 30 to 110 C. The evaluate delay is mostly the hvt pfet of the output inverter charging 100 fF at a

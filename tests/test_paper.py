@@ -46,8 +46,25 @@ def reported():
             "ung": _num(un["UNG at X (V)"])}
 
 
+def _sizes_in_report():
+    text = open(REPORT).read()
+    m = re.search(r"^Sizes \(um.*?\): domino (.*?); CP (.*?); ckdly_1 (.*?)\. ", text, re.M)
+    assert m, "reports/paper.md: no 'Sizes' line"
+    return [dict(kv.split("=") for kv in g.split(", ")) for g in m.groups()]
+
+
+def test_report_is_for_the_current_cell_sizes():
+    """The report's numbers belong to the generator sizes it lists; a change of sizes in
+    kompa/cells/dynamic.py needs `make paper paper-temp paper-noise` again."""
+    from kompa.cells import dynamic as dyn
+    for got, want in zip(_sizes_in_report(), (dyn.DOM_DEFAULT, dyn.CP_DEFAULT, dyn.CKDLY_DEFAULT)):
+        assert got == {k: str(v) for k, v in want.items()}, \
+            f"cell sizes changed since reports/paper.md was made: report {got}, now {want}"
+
+
 @pytest.fixture(scope="module")
 def measured(reported):
+    test_report_is_for_the_current_cell_sizes()
     return paper.spot_check(reported["ung"], jobs=2)
 
 

@@ -26,6 +26,7 @@ Needs `magic`, `netgen`, `ngspice` on PATH and `PDK_ROOT` pointing at the folder
 | `make abut` | every ordered pair of cells side by side (R0 and mirrored), rows flipped to share rails: Magic DRC |
 | `make report` | reports/cells.md |
 | `make cell CELL=xor2_1` | every step for one cell (any target takes `CELL=a,b`) |
+| `make paper` / `paper-temp` / `paper-noise` | the source paper's domino vs conditional-precharge comparison, temperature sweep and unity noise gain on extracted cells -> reports/paper.md (kompa/paper.py) |
 
 `J=N` sets the number of parallel jobs (default: all cores). Results go under build/ (git-ignored).
 
