@@ -221,7 +221,8 @@ def cap_phases(stim):
     return [k for k in range(1, len(ph)) if ph[k][p] != ph[k - 1][p]]
 
 
-BISECT_STEPS = 11
+BISECT_STEPS = 10
+CONSTRAINT_TMAX = 5e-12                 # a constraint is read off final values: a coarser step
 TAU_LO, TAU_HI = -0.5e-9, 1.5e-9       # search range of a constraint, beyond the ramps
 
 
@@ -243,7 +244,7 @@ def constraint_script(spec, pt, corner, idx):
     tl = dict(stim, measure=[(r, ref)])
     starts, tstop = _timeline(spec, corner, tl, s_rel, pt["load"],
                               extra={first: hi + c_ramp, r if not after else c: -lo + c_ramp})
-    tmax = _tmax(spec, corner, min(s_rel, s_con), pt["load"])
+    tmax = CONSTRAINT_TMAX
     t_ref50 = starts[r] + r_ramp / 2
     o = stim["check"]["out"]
     val = stim["check"]["value"] * vdd

@@ -155,7 +155,7 @@ def macro(spec, lay):
 def library(specs, layouts):
     """Text of lib/kompa.lef.  layouts: {cell name: Layout}."""
     L = ["# KOMPA standard cells for sky130A: generated from kompa/cells by kompa.views (do not edit)",
-         "VERSION 5.7 ;", "NOWIREEXTENSIONATPIN ON ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "",
+         "VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "",
          f"SITE {tech.SITE_NAME}", "  CLASS CORE ;", "  SYMMETRY Y ;",
          f"  SIZE {tech.SITE_WIDTH:.3f} BY {tech.CELL_HEIGHT:.3f} ;", f"END {tech.SITE_NAME}", ""]
     for spec in sorted(specs, key=lambda s: s.name):
