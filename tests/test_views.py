@@ -159,6 +159,42 @@ puts "PLACED [llength [get_cells *]]"
     assert f"site {tech.SITE_NAME}" in out
 
 
+def test_openroad_pin_access(tmp_path):
+    """TritonRoute (OpenROAD pin_access) finds an access point for every signal pin of every
+    cell with the kit's tech LEF and the li1..met2 tracks of sky130hd."""
+    tool("openroad")
+    wires, inst = [], []
+    for n in ALL:
+        s = cells.get(n)
+        wires += [f"  wire {n}_{p};" for p in s.pins]
+        inst.append(f"  {s.full} u_{n} ({', '.join(f'.{p}({n}_{p})' for p in s.pins)});")
+    (tmp_path / "row.v").write_text("module row_all ();\n" + "\n".join(wires + inst) + "\nendmodule\n")
+    width = sum(flow.layout(n).meta["width"] for n in ALL) + 10
+    tracks = [("li1", 0.23, 0.46, 0.17, 0.34), ("met1", 0.17, 0.34, 0.17, 0.34), ("met2", 0.23, 0.46, 0.23, 0.46),
+              ("met3", 0.34, 0.68, 0.34, 0.68), ("met4", 0.46, 0.92, 0.46, 0.92), ("met5", 1.70, 3.40, 1.70, 3.40)]
+    (tmp_path / "pa.tcl").write_text(f"""
+read_lef {TLEF}
+read_lef {os.path.abspath('lib/kompa.lef')}
+read_verilog row.v
+link_design row_all
+initialize_floorplan -die_area {{0 0 {width + 6:.2f} 21.76}} -core_area {{2.76 5.44 {width + 2.76:.2f} 16.32}} -site {tech.SITE_NAME}
+""" + "".join(f"make_tracks {l} -x_offset {a} -x_pitch {b} -y_offset {c} -y_pitch {d}\n" for l, a, b, c, d in tracks) + """
+set x 2760
+foreach inst [[ord::get_db_block] getInsts] {
+  $inst setLocation $x 5440
+  $inst setPlacementStatus PLACED
+  set x [expr {$x + [[$inst getMaster] getWidth]}]
+}
+set_routing_layers -signal li1-met2
+pin_access
+puts "PIN_ACCESS_DONE"
+""")
+    rc, out = run([tool("openroad"), "-no_init", "-exit", "pa.tcl"], str(tmp_path), timeout=600)
+    bad = re.findall(r"No access point for (\S+)", out)
+    assert not bad, f"pins without an access point: {bad}"
+    assert rc == 0 and "PIN_ACCESS_DONE" in out, out[-2000:]
+
+
 def test_lef_pins_on_li1_tracks():
     """Every signal pin has li1 on a pin track (x = 0.23 + k*0.46) spanning a row track
     (y = 0.17 + j*0.34), the kit tech LEF's li1 grid; every macro has our SITE."""

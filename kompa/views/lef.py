@@ -89,6 +89,42 @@ def diff_area(spec, net):
     return area
 
 
+def _touch(a, b):
+    return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9
+
+
+def met1_of_pins(spec, lay, skip):
+    """{pin: [met1 rects]}: the in-cell met1 connected through an mcon to a pin's li1
+    (a pin's pieces joined in met1 are one pin, and a router may land on that met1)."""
+    m1 = [r for r in lay.layer_rects("met1") if tuple(round(v, 4) for v in r) not in skip]
+    parent = list(range(len(m1)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for i in range(len(m1)):
+        for j in range(i + 1, len(m1)):
+            if _touch(m1[i], m1[j]):
+                parent[find(i)] = find(j)
+    owner = {}
+    pins = lay.meta.get("pins", {})
+    for c in lay.layer_rects("mcon"):
+        for p, rects in pins.items():
+            if any(r[0] <= c[0] + 1e-9 and c[2] <= r[2] + 1e-9 and r[1] <= c[1] + 1e-9 and c[3] <= r[3] + 1e-9
+                   for r in rects):
+                for i, r in enumerate(m1):
+                    if _touch(r, c):
+                        owner[find(i)] = p
+    out = {}
+    for i, r in enumerate(m1):
+        p = owner.get(find(i))
+        if p:
+            out.setdefault(p, []).append(r)
+    return out
+
+
 def macro(spec, lay):
     W = lay.meta["width"]
     H = tech.CELL_HEIGHT
@@ -114,6 +150,11 @@ def macro(spec, lay):
             body.append(f"    ANTENNADIFFAREA {da:.6f} ;")
         pins.append((o, body, [("li1", pins_meta[o])]))
     rail_gnd, rail_pwr = (0.0, -rw, W, rw), (0.0, H - rw, W, H + rw)
+    rails = {tuple(round(v, 4) for v in r) for r in (rail_gnd, rail_pwr)}
+    pin_m1 = met1_of_pins(spec, lay, rails)
+    for name_, body_, shapes in pins:
+        if pin_m1.get(name_):
+            shapes.append(("met1", pin_m1[name_]))
     if spec.kind == "tap":
         pins.append(("VGND", ["    DIRECTION INOUT ;", "    USE GROUND ;", "    SHAPE ABUTMENT ;"],
                      [("pwell", [pwell]), ("met1", [rail_gnd])]))
@@ -138,8 +179,8 @@ def macro(spec, lay):
     # obstructions: li1 not in a signal pin (power nets, internal nets, the rails), in-cell met1
     pin_li = {tuple(round(v, 4) for v in r) for p in spec.pins for r in pins_meta.get(p, [])}
     obs_li = [r for r in lay.layer_rects("li1") if tuple(round(v, 4) for v in r) not in pin_li]
-    rails = {tuple(round(v, 4) for v in r) for r in (rail_gnd, rail_pwr)}
-    obs_m1 = [r for r in lay.layer_rects("met1") if tuple(round(v, 4) for v in r) not in rails]
+    in_pins = {tuple(round(v, 4) for v in r) for rs in pin_m1.values() for r in rs}
+    obs_m1 = [r for r in lay.layer_rects("met1") if tuple(round(v, 4) for v in r) not in rails | in_pins]
     if obs_li or obs_m1:
         L.append("  OBS")
         for layer, rects in (("li1", obs_li), ("met1", obs_m1)):
