@@ -23,6 +23,12 @@ cell: $(DEPS)
 	@test -n "$(CELL)" || { echo "kompa: error: give the cell: make cell CELL=<name>" >&2; exit 2; }
 	$(KOMPA) cell -j $(J) $(CELLS)
 
+# the XOR family against sky130_fd_sc_hd (kompa/compare.py) -> reports/compare_hd.md; at most 3 ngspice at once
+CJ = $(if $(filter-out 1 2,$(J)),3,$(J))
+.PHONY: compare
+compare: $(DEPS)
+	$(PY) -m kompa.compare -j $(CJ) $(CELLS)
+
 test: $(DEPS)
 	$(PY) -m pytest -q tests
 

@@ -563,6 +563,9 @@ def main(argv=None):
     ap.add_argument("--quick", action="store_true",
                     help="only 50 ps / 20 fF against the kit netlist (no report written)")
     ap.add_argument("--no-report", action="store_true")
+    ap.add_argument("--render", action="store_true",
+                    help="rewrite reports/compare_hd.md from the last full run (build/compare/results.pkl) "
+                         "and the notes, without simulating")
     args = ap.parse_args(argv)
     try:
         from . import cells
@@ -570,6 +573,15 @@ def main(argv=None):
         pdk_root()
         for t in ("magic", "ngspice"):
             need_tool(t)
+        import pickle
+        saved = os.path.join(WORK, "results.pkl")
+        if args.render:
+            if not os.path.exists(saved):
+                raise KompaError(f"{saved} not found: run python3 -m kompa.compare first")
+            from .layout import write_atomic
+            write_atomic(REPORT, report(pickle.load(open(saved, "rb")), _notes()))
+            log(f"compare: {REPORT} (from {saved})")
+            return 0
         names = [cells.get(n).name for n in args.cell.replace(",", " ").split()] if args.cell else list(KIT_TWIN)
         for n in names:
             if n not in KIT_TWIN:
@@ -586,12 +598,20 @@ def main(argv=None):
                 msg += f"; vs the kit's extracted layout: delay {qx['delay']:.2f}  energy {qx['energy']:.2f}"
             log(msg)
         if not quick and not args.no_report:
-            if args.cell and os.path.exists(REPORT):
-                log("compare: a subset of cells was run; reports/compare_hd.md is only written for the whole family")
-            else:
+            # a subset updates its cells in the last full run's results; the report is written
+            # once every cell of the family has a result
+            merged = pickle.load(open(saved, "rb")) if args.cell and os.path.exists(saved) else {}
+            merged.update(res)
+            merged = {n: merged[n] for n in KIT_TWIN if n in merged}
+            os.makedirs(WORK, exist_ok=True)
+            with open(saved, "wb") as f:
+                pickle.dump(merged, f)
+            if set(merged) == set(KIT_TWIN):
                 from .layout import write_atomic
-                write_atomic(REPORT, report(res, _notes()))
-                log(f"compare: {REPORT}")
+                write_atomic(REPORT, report(merged, _notes()))
+                log(f"compare: {REPORT}" + (f" (cells {', '.join(res)} rerun)" if args.cell else ""))
+            else:
+                log(f"compare: results for {', '.join(merged)} kept in {saved}; the report needs the whole family")
         return 0
     except KompaError as e:
         print(f"kompa.compare: error: {e}", file=sys.stderr)

@@ -165,38 +165,38 @@ XMP6 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMP7 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ends kompa__inv_4
 
-* kompa__par4_1
+* kompa__par4_1: X = A ^ B ^ C ^ D (even parity bit) as a balanced tree in one cell: P = ~(A^B) and R = ~(C^D) from NAND + OAI21 stages, X = P ^ R from a NOR + AOI21 stage (xnor ^ xnor = xor, so no inverter is needed). Chosen by measurement against the kit's own answer (three hd xor2_1): the same four gate levels; the first level's output stage is sized to drive the second (nfets 0.84, pfets 1.29 at L 0.18) and the last stage's output stack widened (pfets 1.85) for delay: the extracted delay at 20 fF went from 708 ps to 604 ps for +25 % energy. Wider first-level pull-ups (1.5) gave 572 ps but raised the leakage to half the tree's (the L 0.18 hvt pfet leaks 0.6 pA at W 1.5 against 0.34 pA at W 1.0), so they were not kept.
 .subckt kompa__par4_1 A B C D VGND VNB VPB VPWR X
-XMN0 P nab t1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN1 t1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN2 VGND A t1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN0 P nab t1 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN1 t1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN2 VGND A t1 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
 XMN3 VGND A s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMN4 s1 B nab VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMN5 R ncd t2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN6 t2 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN7 VGND C t2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN5 R ncd t2 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN6 t2 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN7 VGND C t2 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
 XMN8 VGND C s2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMN9 s2 D ncd VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMN10 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN11 X R m3 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN12 m3 P VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN13 VGND P n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMN14 n1 R VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMP15 VPWR nab P VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
-XMP16 P B r1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
-XMP17 r1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
-XMP18 VPWR A nab VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
-XMP19 nab B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
-XMP20 VPWR ncd R VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
-XMP21 R D r2 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
-XMP22 r2 C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
-XMP23 VPWR C ncd VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
-XMP24 ncd D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
-XMP25 X n1 pp3 VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
-XMP26 pp3 R VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
-XMP27 VPWR P pp3 VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
-XMP28 VPWR P q3 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
-XMP29 q3 R n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
+XMN10 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN11 X R m3 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN12 m3 P VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMN13 VGND P n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN14 n1 R VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMP15 VPWR nab P VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP16 P B r1 VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP17 r1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP18 VPWR A nab VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
+XMP19 nab B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
+XMP20 VPWR ncd R VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP21 R D r2 VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP22 r2 C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP23 VPWR C ncd VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
+XMP24 ncd D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
+XMP25 X n1 pp3 VPB sky130_fd_pr__pfet_01v8_hvt w=1.85 l=0.18
+XMP26 pp3 R VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.85 l=0.18
+XMP27 VPWR P pp3 VPB sky130_fd_pr__pfet_01v8_hvt w=1.85 l=0.18
+XMP28 VPWR P q3 VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP29 q3 R n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
 .ends kompa__par4_1
 
 * kompa__tap: Well tap: n-well to VPWR, substrate to VGND.
@@ -215,7 +215,7 @@ XMN0 VGND nh LO VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMP1 VPWR LO nh VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends kompa__tielo
 
-* kompa__xnor2_1
+* kompa__xnor2_1: Y = ~(A ^ B) as NAND(A,B) -> n2, Y = OAI21(n2; A, B), 10 devices (the dual of xor2, chosen for the same measured reasons: lowest energy of the three topologies tried, delay recovered by sizing the output stage; hvt pfets at L 0.18/0.19 for 4x lower leakage than the kit).
 .subckt kompa__xnor2_1 A B VGND VNB VPB VPWR Y
 XMN0 Y n2 t VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
 XMN1 t B VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
@@ -229,7 +229,7 @@ XMP8 VPWR A n2 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
 XMP9 n2 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
 .ends kompa__xnor2_1
 
-* kompa__xnor2_2
+* kompa__xnor2_2: Y = ~(A ^ B) as NAND(A,B) -> n2, Y = OAI21(n2; A, B), 10 devices (the dual of xor2, chosen for the same measured reasons: lowest energy of the three topologies tried, delay recovered by sizing the output stage; hvt pfets at L 0.18/0.19 for 4x lower leakage than the kit). Drive 2: every output device doubled (two fingers); the NAND widened to 0.65 / 1.0 at L 0.18.
 .subckt kompa__xnor2_2 A B VGND VNB VPB VPWR Y
 XMN0 Y n2 t VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
 XMN1 t B VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
@@ -249,7 +249,7 @@ XMP14 VPWR A n2 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
 XMP15 n2 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
 .ends kompa__xnor2_2
 
-* kompa__xnor3_1
+* kompa__xnor3_1: Y = ~(A ^ B ^ C) with transmission-gate muxes: A buffered twice (An, Ab), B and C inverted, a B-mux gives P = A^B and Q = ~(A^B), a C-mux picks one, an output inverter drives. Chosen by measurement (schematic level, 20 fF / 50 ps): two cascaded NOR + AOI21 xor2 stages 554 ps / 17.7 fJ / 1.05 pW, an xor2 stage + inverter + C-mux 570-625 ps (extracted), the mux tree 347 ps / 22 fJ / 3.4 pW: only the muxes come near the kit's delay. Every mux column carries one gate net in both rows (the p row takes the mirrored source order), so each has one poly contact; the dense wiring needs the assembler's negotiated router.
 .subckt kompa__xnor3_1 A B C VGND VNB VPB VPWR Y
 XMN0 An A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
 XMN1 VGND An Ab VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
@@ -275,7 +275,7 @@ XMP20 VPWR C Cn VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
 XMP21 VPWR Y0 Y VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
 .ends kompa__xnor3_1
 
-* kompa__xor2_1
+* kompa__xor2_1: X = A ^ B as NOR(A,B) -> n1, X = AOI21(n1; A, B), 10 devices, the kit's own topology. Chosen by measurement (compare bench, schematic level, 20 fF / 50 ps): NOR + AOI21 459 ps / 11.4 fJ / 0.60 pW, XNOR complex gate + output inverter 307 ps / 14.6 fJ / 0.97 pW, transmission gates + inverters 285 ps / 14.4 fJ / 1.28 pW; only NOR + AOI21 can come near the energy target, and upsizing its output stack (pfets 1.29 at L 0.18, nfets 0.65) buys the delay back. Leakage: hvt pfets at L 0.18/0.19 (W >= 1.0) leak 4-7x less than the kit's L 0.15 ones; nfets are negligible. One diffusion break in each row keeps the small NOR devices off the output devices' contacts (poly.7), and every column carries one gate net in both rows (one poly contact each).
 .subckt kompa__xor2_1 A B VGND VNB VPB VPWR X
 XMN0 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
 XMN1 X B m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
@@ -289,7 +289,7 @@ XMP8 VPWR A q VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
 XMP9 q B n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
 .ends kompa__xor2_1
 
-* kompa__xor2_2
+* kompa__xor2_2: X = A ^ B as NOR(A,B) -> n1, X = AOI21(n1; A, B), 10 devices, the kit's own topology. Chosen by measurement (compare bench, schematic level, 20 fF / 50 ps): NOR + AOI21 459 ps / 11.4 fJ / 0.60 pW, XNOR complex gate + output inverter 307 ps / 14.6 fJ / 0.97 pW, transmission gates + inverters 285 ps / 14.4 fJ / 1.28 pW; only NOR + AOI21 can come near the energy target, and upsizing its output stack (pfets 1.29 at L 0.18, nfets 0.65) buys the delay back. Leakage: hvt pfets at L 0.18/0.19 (W >= 1.0) leak 4-7x less than the kit's L 0.15 ones; nfets are negligible. One diffusion break in each row keeps the small NOR devices off the output devices' contacts (poly.7), and every column carries one gate net in both rows (one poly contact each). Drive 2: every output device doubled (two fingers) and the NOR doubled (two stacks, L 0.18) so that n1 keeps up with twice its load: with one NOR stack the extracted delay at 20 fF was 336 ps (1.52x the kit), with wider single stacks 269-280 ps, with two stacks 247 ps, for two more columns.
 .subckt kompa__xor2_2 A B VGND VNB VPB VPWR X
 XMN0 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
 XMN1 X B m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
@@ -299,17 +299,21 @@ XMN4 m B X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
 XMN5 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
 XMN6 VGND A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
 XMN7 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMP8 X n1 pp VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
-XMP9 pp B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
-XMP10 VPWR A pp VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
-XMP11 pp A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
-XMP12 VPWR B pp VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
-XMP13 pp n1 X VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
-XMP14 VPWR A q VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
-XMP15 q B n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
+XMN8 VGND B n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN9 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMP10 X n1 pp VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP11 pp B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP12 VPWR A pp VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP13 pp A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP14 VPWR B pp VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP15 pp n1 X VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
+XMP16 VPWR A q VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
+XMP17 q B n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
+XMP18 n1 B qb VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
+XMP19 qb A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18
 .ends kompa__xor2_2
 
-* kompa__xor3_1
+* kompa__xor3_1: X = A ^ B ^ C with transmission-gate muxes: A buffered twice (An, Ab), B and C inverted, a B-mux gives P = A^B and Q = ~(A^B), a C-mux picks one, an output inverter drives. Chosen by measurement (schematic level, 20 fF / 50 ps): two cascaded NOR + AOI21 xor2 stages 554 ps / 17.7 fJ / 1.05 pW, an xor2 stage + inverter + C-mux 570-625 ps (extracted), the mux tree 347 ps / 22 fJ / 3.4 pW: only the muxes come near the kit's delay. Every mux column carries one gate net in both rows (the p row takes the mirrored source order), so each has one poly contact; the dense wiring needs the assembler's negotiated router.
 .subckt kompa__xor3_1 A B C VGND VNB VPB VPWR X
 XMN0 An A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
 XMN1 VGND An Ab VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18

@@ -50,7 +50,7 @@ def _g(net, w, l=None):
 # Two-input cells: NOR + AOI21 (xor) and NAND + OAI21 (xnor)
 # ------------------------------------------------------------------------------------------
 def xor2_islands(a, b, out, n1, fingers=1, wno=0.65, wnn=0.42, po=(1.29, 0.18), pn=(1.0, 0.19),
-                 tag=""):
+                 tag="", nor_fingers=1):
     """out = a ^ b as n1 = NOR(a, b), out = AOI21(n1; a, b) = ~(n1 | a & b).
 
     Output island (n): VGND -n1- out -b- m -a- VGND (the n1 pull-down and the a.b stack share the
@@ -67,6 +67,9 @@ def xor2_islands(a, b, out, n1, fingers=1, wno=0.65, wnn=0.42, po=(1.29, 0.18), 
         p_out = f"{out} {P(n1)} {pp} {P(b)} VPWR {P(a)} {pp} {P(a)} VPWR {P(b)} {pp} {P(n1)} {out}"
     n_nor = f"VGND {_g(a, wnn)} {n1} {_g(b, wnn)} VGND"
     p_nor = f"VPWR {_g(a, *pn)} {q} {_g(b, *pn)} {n1}"
+    if nor_fingers == 2:        # two NOR stacks side by side: VPWR -a- q -b- n1 -b- q2 -a- VPWR
+        n_nor += f" {_g(b, wnn)} {n1} {_g(a, wnn)} VGND"
+        p_nor += f" {_g(b, *pn)} {q}b {_g(a, *pn)} VPWR"
     return [(n_out, p_out), (n_nor, p_nor)]
 
 
@@ -90,16 +93,31 @@ def xnor2_islands(a, b, out, n2, fingers=1, wno=0.84, wnn=0.42, po=(1.29, 0.18),
     return [(n_out, p_out), (n_nand, p_nand)]
 
 
-def xor2(name, fingers=1, **kw):
+ABOUT_XOR2 = (
+    "X = A ^ B as NOR(A,B) -> n1, X = AOI21(n1; A, B), 10 devices, the kit's own topology. Chosen by "
+    "measurement (compare bench, schematic level, 20 fF / 50 ps): NOR + AOI21 459 ps / 11.4 fJ / 0.60 pW, "
+    "XNOR complex gate + output inverter 307 ps / 14.6 fJ / 0.97 pW, transmission gates + inverters "
+    "285 ps / 14.4 fJ / 1.28 pW; only NOR + AOI21 can come near the energy target, and upsizing its output "
+    "stack (pfets 1.29 at L 0.18, nfets 0.65) buys the delay back. Leakage: hvt pfets at L 0.18/0.19 "
+    "(W >= 1.0) leak 4-7x less than the kit's L 0.15 ones; nfets are negligible. One diffusion break in "
+    "each row keeps the small NOR devices off the output devices' contacts (poly.7), and every column "
+    "carries one gate net in both rows (one poly contact each).")
+ABOUT_XNOR2 = (
+    "Y = ~(A ^ B) as NAND(A,B) -> n2, Y = OAI21(n2; A, B), 10 devices (the dual of xor2, chosen for the "
+    "same measured reasons: lowest energy of the three topologies tried, delay recovered by sizing the "
+    "output stage; hvt pfets at L 0.18/0.19 for 4x lower leakage than the kit).")
+
+
+def xor2(name, fingers=1, about=ABOUT_XOR2, **kw):
     n, p = _rows(*xor2_islands("A", "B", "X", "n1", fingers, **kw))
     return CellSpec(name, ["A", "B"], ["X"], n=n, p=p, function={"X": "A ^ B"},
-                    kit_twin="sky130_fd_sc_hd__" + name)
+                    kit_twin="sky130_fd_sc_hd__" + name, about=about)
 
 
-def xnor2(name, fingers=1, **kw):
+def xnor2(name, fingers=1, about=ABOUT_XNOR2, **kw):
     n, p = _rows(*xnor2_islands("A", "B", "Y", "n2", fingers, **kw))
     return CellSpec(name, ["A", "B"], ["Y"], n=n, p=p, function={"Y": "~(A ^ B)"},
-                    kit_twin="sky130_fd_sc_hd__" + name)
+                    kit_twin="sky130_fd_sc_hd__" + name, about=about)
 
 
 # ------------------------------------------------------------------------------------------
@@ -125,27 +143,49 @@ def tg3(name, out, invert, wi=0.42, pi=(1.0, 0.19), wa=0.65, pa=(1.29, 0.18), wt
     n, p = _rows((n_i1, p_i1), (n_tg, p_tg), (n_i2, p_i2), (n_o, p_o))
     fn = "A ^ B ^ C" if not invert else "~(A ^ B ^ C)"
     return CellSpec(name, ["A", "B", "C"], [out], n=n, p=p, function={out: fn},
-                    kit_twin="sky130_fd_sc_hd__" + name)
+                    kit_twin="sky130_fd_sc_hd__" + name, about=(
+                        f"{out} = {fn} with transmission-gate muxes: A buffered twice (An, Ab), B and C "
+                        "inverted, a B-mux gives P = A^B and Q = ~(A^B), a C-mux picks one, an output "
+                        "inverter drives. Chosen by measurement (schematic level, 20 fF / 50 ps): two "
+                        "cascaded NOR + AOI21 xor2 stages 554 ps / 17.7 fJ / 1.05 pW, an xor2 stage + "
+                        "inverter + C-mux 570-625 ps (extracted), the mux tree 347 ps / 22 fJ / 3.4 pW: "
+                        "only the muxes come near the kit's delay. Every mux column carries one gate net "
+                        "in both rows (the p row takes the mirrored source order), so each has one poly "
+                        "contact; the dense wiring needs the assembler's negotiated router."))
 
 
 # ------------------------------------------------------------------------------------------
 # Four inputs: a tree, P = ~(A ^ B), R = ~(C ^ D), X = P ^ R
 # ------------------------------------------------------------------------------------------
 def par4(name):
+    first = dict(wno=0.84, po=(1.29, 0.18), wnn=0.42, pn=(1.0, 0.18))
     isl = []
-    isl += xnor2_islands("A", "B", "P", "nab", wno=0.65, po=(1.0, 0.19), tag="1")
-    isl += xnor2_islands("C", "D", "R", "ncd", wno=0.65, po=(1.0, 0.19), tag="2")
-    isl += xor2_islands("P", "R", "X", "n1", tag="3")
+    isl += xnor2_islands("A", "B", "P", "nab", tag="1", **first)
+    isl += xnor2_islands("C", "D", "R", "ncd", tag="2", **first)
+    isl += xor2_islands("P", "R", "X", "n1", tag="3", wnn=0.65, pn=(1.29, 0.18), wno=0.84, po=(1.85, 0.18))
     n, p = _rows(*isl)
     return CellSpec(name, ["A", "B", "C", "D"], ["X"], n=n, p=p, function={"X": "A ^ B ^ C ^ D"},
-                    kit_twin="3 x sky130_fd_sc_hd__xor2_1")
+                    kit_twin="3 x sky130_fd_sc_hd__xor2_1", about=(
+                        "X = A ^ B ^ C ^ D (even parity bit) as a balanced tree in one cell: P = ~(A^B) and "
+                        "R = ~(C^D) from NAND + OAI21 stages, X = P ^ R from a NOR + AOI21 stage "
+                        "(xnor ^ xnor = xor, so no inverter is needed). Chosen by measurement against the "
+                        "kit's own answer (three hd xor2_1): the same four gate levels; the first level's "
+                        "output stage is sized to drive the second (nfets 0.84, pfets 1.29 at L 0.18) and the "
+                        "last stage's output stack widened (pfets 1.85) for delay: the extracted delay at "
+                        "20 fF went from 708 ps to 604 ps for +25 % energy. Wider first-level pull-ups "
+                        "(1.5) gave 572 ps but raised the leakage to half the tree's (the L 0.18 hvt pfet "
+                        "leaks 0.6 pA at W 1.5 against 0.34 pA at W 1.0), so they were not kept."))
 
 
 CELLS = [
     xor2("xor2_1"),
-    xor2("xor2_2", fingers=2, wnn=0.65, pn=(1.0, 0.18)),
+    xor2("xor2_2", fingers=2, wnn=0.65, pn=(1.0, 0.18), nor_fingers=2, about=ABOUT_XOR2 + (
+        " Drive 2: every output device doubled (two fingers) and the NOR doubled (two stacks, L 0.18) so that "
+        "n1 keeps up with twice its load: with one NOR stack the extracted delay at 20 fF was 336 ps "
+        "(1.52x the kit), with wider single stacks 269-280 ps, with two stacks 247 ps, for two more columns.")),
     xnor2("xnor2_1"),
-    xnor2("xnor2_2", fingers=2, wnn=0.65, pn=(1.0, 0.18)),
+    xnor2("xnor2_2", fingers=2, wnn=0.65, pn=(1.0, 0.18), about=ABOUT_XNOR2 + (
+        " Drive 2: every output device doubled (two fingers); the NAND widened to 0.65 / 1.0 at L 0.18.")),
     tg3("xor3_1", "X", False),
     tg3("xnor3_1", "Y", True),
     par4("par4_1"),

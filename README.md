@@ -26,6 +26,7 @@ Needs `magic`, `netgen`, `ngspice` on PATH and `PDK_ROOT` pointing at the folder
 | `make abut` | every ordered pair of cells side by side (R0 and mirrored), rows flipped to share rails: Magic DRC |
 | `make report` | reports/cells.md |
 | `make cell CELL=xor2_1` | every step for one cell (any target takes `CELL=a,b`) |
+| `make compare` | the XOR family against its sky130_fd_sc_hd twins (same ngspice bench on our extracted cells, the kit's SPICE netlists and the kit's extracted layouts): reports/compare_hd.md |
 | `make paper` / `paper-temp` / `paper-noise` | the source paper's domino vs conditional-precharge comparison, temperature sweep and unity noise gain on extracted cells -> reports/paper.md (kompa/paper.py) |
 
 `J=N` sets the number of parallel jobs (default: all cores). Results go under build/ (git-ignored).
@@ -36,6 +37,8 @@ Needs `magic`, `netgen`, `ngspice` on PATH and `PDK_ROOT` pointing at the folder
     kompa/primitives.py  contacts, via stacks, diffusion strips / fingered FETs, poly contacts, tap strips
     kompa/cell.py        the cell description (transistor rows = netlist + placement, function)
     kompa/assembler.py   description -> layout: islands, gates, poly contacts, in-cell li1/met1 router
+    kompa/negotiate.py   the router's fallback for dense cells: negotiated rip-up and reroute
+    kompa/compare.py     bench against the kit's cells (make compare)
     kompa/cells/         the library, one module per family; each defines CELLS
     kompa/views/         CDL (and the other views)
     kompa/verify/        one thin driver per tool: magic.py, netgen.py, ngspice.py
