@@ -275,7 +275,7 @@ XMP20 VPWR C Cn VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
 XMP21 VPWR Y0 Y VPB sky130_fd_pr__pfet_01v8_hvt w=1.29 l=0.18
 .ends kompa__xnor3_1
 
-* kompa__xor2_1: X = A ^ B as NOR(A,B) -> n1, X = AOI21(n1; A, B), 10 devices, the kit's own topology. Chosen by measurement (compare bench, schematic level, 20 fF / 50 ps): NOR + AOI21 459 ps / 11.4 fJ / 0.60 pW, XNOR complex gate + output inverter 307 ps / 14.6 fJ / 0.97 pW, transmission gates + inverters 285 ps / 14.4 fJ / 1.28 pW; only NOR + AOI21 can come near the energy target, and upsizing its output stack (pfets 1.29 at L 0.18, nfets 0.65) buys the delay back. Leakage: hvt pfets at L 0.18/0.19 (W >= 1.0) leak 4-7x less than the kit's L 0.15 ones; nfets are negligible. One diffusion break in each row keeps the small NOR devices off the output devices' contacts (poly.7), and every column carries one gate net in both rows (one poly contact each).
+* kompa__xor2_1: X = A ^ B as NOR(A,B) -> n1, X = AOI21(n1; A, B), 10 devices, the kit's own topology. Chosen by measurement (compare bench, schematic level, 20 fF / 50 ps): NOR + AOI21 459 ps / 8.2 fJ / 0.60 pW, XNOR complex gate + output inverter 312 ps / 12.5 fJ / 0.97 pW, transmission gates + inverters 285 ps / 11.5 fJ / 1.28 pW; only NOR + AOI21 can come near the energy target, and upsizing its output stack (pfets 1.29 at L 0.18, nfets 0.65) buys the delay back. Leakage: hvt pfets at L 0.18/0.19 (W >= 1.0) leak 4-7x less than the kit's L 0.15 ones; nfets are negligible. One diffusion break in each row keeps the small NOR devices off the output devices' contacts (poly.7), and every column carries one gate net in both rows (one poly contact each).
 .subckt kompa__xor2_1 A B VGND VNB VPB VPWR X
 XMN0 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
 XMN1 X B m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
@@ -289,7 +289,7 @@ XMP8 VPWR A q VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
 XMP9 q B n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.19
 .ends kompa__xor2_1
 
-* kompa__xor2_2: X = A ^ B as NOR(A,B) -> n1, X = AOI21(n1; A, B), 10 devices, the kit's own topology. Chosen by measurement (compare bench, schematic level, 20 fF / 50 ps): NOR + AOI21 459 ps / 11.4 fJ / 0.60 pW, XNOR complex gate + output inverter 307 ps / 14.6 fJ / 0.97 pW, transmission gates + inverters 285 ps / 14.4 fJ / 1.28 pW; only NOR + AOI21 can come near the energy target, and upsizing its output stack (pfets 1.29 at L 0.18, nfets 0.65) buys the delay back. Leakage: hvt pfets at L 0.18/0.19 (W >= 1.0) leak 4-7x less than the kit's L 0.15 ones; nfets are negligible. One diffusion break in each row keeps the small NOR devices off the output devices' contacts (poly.7), and every column carries one gate net in both rows (one poly contact each). Drive 2: every output device doubled (two fingers) and the NOR doubled (two stacks, L 0.18) so that n1 keeps up with twice its load: with one NOR stack the extracted delay at 20 fF was 336 ps (1.52x the kit), with wider single stacks 269-280 ps, with two stacks 247 ps, for two more columns.
+* kompa__xor2_2: X = A ^ B as NOR(A,B) -> n1, X = AOI21(n1; A, B), 10 devices, the kit's own topology. Chosen by measurement (compare bench, schematic level, 20 fF / 50 ps): NOR + AOI21 459 ps / 8.2 fJ / 0.60 pW, XNOR complex gate + output inverter 312 ps / 12.5 fJ / 0.97 pW, transmission gates + inverters 285 ps / 11.5 fJ / 1.28 pW; only NOR + AOI21 can come near the energy target, and upsizing its output stack (pfets 1.29 at L 0.18, nfets 0.65) buys the delay back. Leakage: hvt pfets at L 0.18/0.19 (W >= 1.0) leak 4-7x less than the kit's L 0.15 ones; nfets are negligible. One diffusion break in each row keeps the small NOR devices off the output devices' contacts (poly.7), and every column carries one gate net in both rows (one poly contact each). Drive 2: every output device doubled (two fingers) and the NOR doubled (two stacks, L 0.18) so that n1 keeps up with twice its load: with one NOR stack the extracted delay at 20 fF was 336 ps (1.52x the kit), with wider single stacks 269-280 ps, with two stacks 247 ps, for two more columns.
 .subckt kompa__xor2_2 A B VGND VNB VPB VPWR X
 XMN0 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
 XMN1 X B m VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18

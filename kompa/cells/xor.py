@@ -12,9 +12,9 @@ adds 1.8 pA per junction and hides them):
 - The 16-track template holds one n-row and one p-row: every gate is one column of 0.46 um, so
   the width is set by the device count and the diffusion breaks, not by W (up to 1.29 / 1.85).
 
-Topologies were chosen with the bench of kompa/compare.py on extracted layouts (numbers in the
-`about` text are from that bench at 50 ps / 20 fF, before the final sizing pass; the report
-reports/compare_hd.md has the final ones).
+Topologies were chosen with the bench of kompa/compare.py (50 ps / 20 fF): candidates first as
+schematics (the CDL of a row description, no wiring), then as extracted layouts; the `about` texts
+quote those numbers (marked schematic or extracted), reports/compare_hd.md has the final cells'.
 """
 from ..cell import CellSpec
 
@@ -95,9 +95,9 @@ def xnor2_islands(a, b, out, n2, fingers=1, wno=0.84, wnn=0.42, po=(1.29, 0.18),
 
 ABOUT_XOR2 = (
     "X = A ^ B as NOR(A,B) -> n1, X = AOI21(n1; A, B), 10 devices, the kit's own topology. Chosen by "
-    "measurement (compare bench, schematic level, 20 fF / 50 ps): NOR + AOI21 459 ps / 11.4 fJ / 0.60 pW, "
-    "XNOR complex gate + output inverter 307 ps / 14.6 fJ / 0.97 pW, transmission gates + inverters "
-    "285 ps / 14.4 fJ / 1.28 pW; only NOR + AOI21 can come near the energy target, and upsizing its output "
+    "measurement (compare bench, schematic level, 20 fF / 50 ps): NOR + AOI21 459 ps / 8.2 fJ / 0.60 pW, "
+    "XNOR complex gate + output inverter 312 ps / 12.5 fJ / 0.97 pW, transmission gates + inverters "
+    "285 ps / 11.5 fJ / 1.28 pW; only NOR + AOI21 can come near the energy target, and upsizing its output "
     "stack (pfets 1.29 at L 0.18, nfets 0.65) buys the delay back. Leakage: hvt pfets at L 0.18/0.19 "
     "(W >= 1.0) leak 4-7x less than the kit's L 0.15 ones; nfets are negligible. One diffusion break in "
     "each row keeps the small NOR devices off the output devices' contacts (poly.7), and every column "
