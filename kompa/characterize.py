@@ -22,6 +22,7 @@ import json
 import math
 import os
 import re
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -117,8 +118,10 @@ def _timeline(spec, corner, stim, slew_ns, load_pf, extra=None):
     starts, t = [0.0], T0
     for k in range(1, len(stim["phases"])):
         starts.append(t)
-        ramp = _ramp(slew_ns if k in measured else OTHER_SLEW)
-        t += ramp + 4 * est + SETTLE + (extra or {}).get(k, 0.0)
+        if k in measured or (extra and k in extra):
+            t += _ramp(slew_ns) + 4 * est + SETTLE + (extra or {}).get(k, 0.0)
+        else:                     # a set-up phase: fast ramp, outputs must still settle (checked)
+            t += _ramp(OTHER_SLEW) + 2 * est + SETTLE / 3
     return starts, t
 
 
@@ -221,9 +224,9 @@ def cap_phases(stim):
     return [k for k in range(1, len(ph)) if ph[k][p] != ph[k - 1][p]]
 
 
-BISECT_STEPS = 10
-CONSTRAINT_TMAX = 5e-12                 # a constraint is read off final values: a coarser step
-TAU_LO, TAU_HI = -0.5e-9, 1.5e-9       # search range of a constraint, beyond the ramps
+BISECT_STEPS = 9
+CONSTRAINT_TMAX = 20e-12                # a constraint is read off final values: a coarser step
+TAU_LO, TAU_HI = -0.5e-9, 1.0e-9       # search range of a constraint, beyond the ramps
 
 
 def constraint_script(spec, pt, corner, idx):
@@ -577,9 +580,18 @@ def characterize(names, corners, jobs, fresh=False, log=print):
     def one(job):
         name, corner, b, batch, ports, _ = job
         w = work[(name, corner)]
-        return job, run_batch(w["spec"], pex[name], ports, corner, batch, w["points"], w["states"])
+        # a finished run is kept (build/char/<corner>/<cell>.runs/), so an interrupted
+        # characterization resumes where it stopped
+        rp = os.path.join(CHAR_DIR, corner, f"{name}.runs", f"{w['key'][:16]}-{b}.out")
+        if not fresh and os.path.exists(rp):
+            return job, open(rp).read()
+        out = run_batch(w["spec"], pex[name], ports, corner, batch, w["points"], w["states"])
+        out = "\n".join(l for l in out.splitlines() if l[:2] in ("P ", "L ", "C ", "V ")) + "\n"
+        write_atomic(rp, out)
+        return job, out
 
     errors = []
+    nb = [0]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         futs = [ex.submit(one, j) for j in job_list]
         for fut in as_completed(futs):
@@ -591,6 +603,10 @@ def characterize(names, corners, jobs, fresh=False, log=print):
             name, corner, b = job[0], job[1], job[2]
             w = work[(name, corner)]
             w["outs"][b] = out
+            nb[0] += 1
+            if len(w["outs"]) < w["nbatch"]:
+                log(f"  run {nb[0]}/{len(job_list)}: {w['spec'].full} {corner} "
+                    f"({len(w['outs'])}/{w['nbatch']} of its runs; cells done {finished[0]}/{total_cells})")
             if len(w["outs"]) == w["nbatch"]:
                 try:
                     res = reduce_cell(w["spec"], corner, w["points"], w["states"],
@@ -600,6 +616,7 @@ def characterize(names, corners, jobs, fresh=False, log=print):
                     continue
                 res["key"] = w["key"]
                 write_atomic(char_path(corner, name), json.dumps(res, indent=0, sort_keys=True) + "\n")
+                shutil.rmtree(os.path.join(CHAR_DIR, corner, f"{name}.runs"), ignore_errors=True)
                 w["done"] = res
                 finished[0] += 1
                 log(f"[{finished[0]}/{total_cells}] cell {w['spec'].full} {corner}: "

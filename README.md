@@ -26,6 +26,9 @@ Needs `magic`, `netgen`, `ngspice` on PATH and `PDK_ROOT` pointing at the folder
 | `make abut` | every ordered pair of cells side by side (R0 and mirrored), rows flipped to share rails: Magic DRC |
 | `make report` | reports/cells.md |
 | `make cell CELL=xor2_1` | every step for one cell (any target takes `CELL=a,b`) |
+| `make lib` | characterization: our ngspice benches on the extracted cells (parasitic C) at every corner of `kompa/tech.py` CORNERS -> lib/kompa__<corner>.lib (NLDM 7x7, internal energy, pin caps, leakage per state; clocked cells: edge arcs, setup / non-seq constraints). `CORNER=` picks corners; results cached in build/char/ |
+| `make views` | lib/kompa.lef (SITE kompa_core + a MACRO per cell), lib/kompa.v (functional models, specify from the tt Liberty, `USE_POWER_PINS`), lib/kompa.cdl; part of `make` |
+| `make datasheets` | docs/datasheets/<cell>.md with the kit twin side by side; layout pictures in build/datasheets/ (KLayout) |
 | `make compare` | the XOR family against its sky130_fd_sc_hd twins (same ngspice bench on our extracted cells, the kit's SPICE netlists and the kit's extracted layouts): reports/compare_hd.md |
 | `make paper` / `paper-temp` / `paper-noise` | the source paper's domino vs conditional-precharge comparison, temperature sweep and unity noise gain on extracted cells -> reports/paper.md (kompa/paper.py) |
 
