@@ -23,6 +23,18 @@ cell: $(DEPS)
 	@test -n "$(CELL)" || { echo "kompa: error: give the cell: make cell CELL=<name>" >&2; exit 2; }
 	$(KOMPA) cell -j $(J) $(CELLS)
 
+# dynamic cells (kompa/dynamic_bench.py): invariant benches, faults, sizing study, leakage; at most 3 tools at once
+DJ = $(if $(filter-out 1 2,$(J)),3,$(J))
+.PHONY: dynamic faults sizing leakage
+dynamic: $(DEPS)
+	$(PY) -m kompa.dynamic_bench dynamic -j $(DJ)
+faults: $(DEPS)
+	$(PY) -m kompa.dynamic_bench faults -j $(DJ)
+sizing: $(DEPS)
+	$(PY) -m kompa.dynamic_bench sizing -j $(DJ)
+leakage: $(DEPS)
+	$(PY) -m kompa.dynamic_bench leakage -j $(DJ)
+
 # the XOR family against sky130_fd_sc_hd (kompa/compare.py) -> reports/compare_hd.md; at most 3 ngspice at once
 CJ = $(if $(filter-out 1 2,$(J)),3,$(J))
 .PHONY: compare

@@ -31,15 +31,13 @@ def _row(*islands):
     return " ".join(out)
 
 
-def _placed(length, items):
-    """A row of `length` tokens with islands placed at given token indices: [(index, tokens)]."""
-    toks = ["."] * length
-    for idx, isl in items:
-        for k, t in enumerate(isl):
-            if toks[idx + k] != ".":
-                raise ValueError(f"islands overlap at token {idx + k}")
-            toks[idx + k] = t
-    return " ".join(toks)
+def _align(n_islands, p_islands):
+    """n and p rows from their islands, right-aligned (the output inverter ends both rows);
+    the shorter row is padded on the left.  Every island has an odd token count, so the
+    padding is even and contact columns stay on even columns."""
+    n, p = _row(*n_islands).split(), _row(*p_islands).split()
+    m = max(len(n), len(p))
+    return " ".join(["."] * (m - len(n)) + n), " ".join(["."] * (m - len(p)) + p)
 
 
 def _g(net, w, l=None):
@@ -62,7 +60,7 @@ def _pulldowns(inputs, w):
     return toks
 
 
-CP_DEFAULT = dict(wpd=0.65, w1=0.65, w2=0.65, wk=0.42, kstack=1, wno=1.0, wpo=1.0, ostack=1, wsl=0.42)
+CP_DEFAULT = dict(wpd=0.42, w1=0.65, w2=0.65, wk=0.42, kstack=1, wno=1.0, wpo=1.0, ostack=1, wsl=0.42)   # = dor8_cp
 
 
 def _out_p(w, stack):
@@ -82,19 +80,19 @@ def cp_spec(name, n_in, wpd, w1, w2, wk, kstack, wno, wpo, ostack, wsl, about=""
     ins = [f"A{k}" for k in range(n_in)]
     pd = _pulldowns(ins, wpd)
     # n row: pull-downs | SLEEP + M2 (shared dn) | output inverter n
-    mid = [["VGND", _g("SLEEP", wsl), "dn", _g("CLK", w2), "pu"]] if wsl == w2 else \
-        [["VGND", _g("SLEEP", wsl), "dn"], ["dn", _g("CLK", w2), "pu"]]
-    out_n = ["VGND", _g("dn", wno), "X"] + ["."] * (2 * ostack - 2)
-    n = _row(pd, *mid, out_n)
-    ntok = n.split()
-    # p row: keeper stack and M1 over the pull-downs' right end, output inverter p over its n
-    kp = list(reversed(_keeper(wk, kstack)))                # dn X k0 X VPWR
+    # SLEEP nfet (dn -> VGND) and M2 (pu -> dn): share diffusion where the widths allow (poly.7)
+    if wsl == wpd and pd[-1] == "VGND":
+        pd = pd + [_g("SLEEP", wsl), "dn"]
+        mid = [["dn", _g("CLK", w2), "pu"]]
+    elif wsl == w2:
+        mid = [["VGND", _g("SLEEP", wsl), "dn", _g("CLK", w2), "pu"]]
+    else:
+        mid = [["VGND", _g("SLEEP", wsl), "dn"], ["dn", _g("CLK", w2), "pu"]]
+    kp = list(reversed(_keeper(wk, kstack)))                # dn X k0 X VPWR: dn column is the keeper's alone
     m1 = ["VPWR", _g("CLKd", w1), "pu"]
     out_p = _out_p(wpo, ostack)
-    i_out = len(ntok) - len(out_p)
-    i_m1 = i_out - len(BREAK) - len(m1)
-    i_k = i_m1 - len(BREAK) - len(kp)
-    p = _placed(len(ntok), [(i_k, kp), (i_m1, m1), (i_out, out_p)])
+    out_n = ["VGND", _g("dn", wno), "X"] + ["."] * (len(out_p) - 3)
+    n, p = _align([pd, *mid, out_n], [kp, m1, out_p])
     return CellSpec(name, ins + ["CLK", "CLKd", "SLEEP"], ["X"], n=n, p=p,
                     function={"X": " | ".join(ins)}, kind="clocked", clock="CLK", clock_delayed="CLKd",
                     sleep="SLEEP", dynamic_nodes=["dn"], precharge={"X": "hold"},
@@ -102,27 +100,19 @@ def cp_spec(name, n_in, wpd, w1, w2, wk, kstack, wno, wpo, ostack, wsl, about=""
                                    "after CLK rises (pfet CLKd + nfet CLK in series), keeper, SLEEP holds dn low.")
 
 
-DOM_DEFAULT = dict(wpd=0.65, wpc=0.65, wk=0.42, kstack=2, wno=0.42, wpo=1.0)
+DOM_DEFAULT = dict(wpd=0.42, wpc=1.0, pcf=2, wk=0.42, kstack=2, wno=0.42, wpo=1.0)
 
 
-def domino_spec(name, n_in, wpd, wpc, wk, kstack, wno, wpo, about=""):
+def domino_spec(name, n_in, wpd, wpc, pcf, wk, kstack, wno, wpo, about=""):
     """Standard footless domino OR with keeper: precharge pfet on CLK, pull-downs, keeper, inverter."""
     ins = ["A"] if n_in == 1 else [f"A{k}" for k in range(n_in)]
     pd = _pulldowns(ins, wpd)
-    n = _row(pd, ["VGND", _g("dn", wno), "X"])
-    ntok = n.split()
     kp = list(reversed(_keeper(wk, kstack)))
-    pc = ["VPWR", _g("CLK", wpc), "dn"]
+    pc = ["VPWR", _g("CLK", wpc), "dn"]          # precharge pfet, pcf fingers
+    for f in range(1, pcf):
+        pc += [_g("CLK", wpc), "VPWR" if f % 2 else "dn"]
     out_p = ["VPWR", _g("dn", wpo), "X"]
-    i_out = len(ntok) - 3
-    i_pc = i_out - len(BREAK) - len(pc)
-    i_k = i_pc - len(BREAK) - len(kp)
-    if i_k < 0:                      # narrow cell: keeper after the output inverter
-        ntok += ["."] * (len(BREAK) + len(kp))
-        n = " ".join(ntok)
-        p = _placed(len(ntok), [(i_pc, pc), (i_out, out_p), (i_out + 3 + len(BREAK), list(reversed(kp)))])
-    else:
-        p = _placed(len(ntok), [(i_k, kp), (i_pc, pc), (i_out, out_p)])
+    n, p = _align([pd, ["VGND", _g("dn", wno), "X"]], [kp, pc, out_p])
     return CellSpec(name, ins + ["CLK"], ["X"], n=n, p=p,
                     function={"X": " | ".join(ins)}, kind="clocked", clock="CLK",
                     dynamic_nodes=["dn"], precharge={"X": 0},
@@ -151,13 +141,46 @@ def ckdly_spec(name, k1, wn1, wp1, k2, wn2, wp2, about=""):
                     about=about or f"Clock delay: CLKd = CLK delayed by Td ({k1}-stack inverter + inverter).")
 
 
+# the sizes chosen by the sizing study (reports/sizing_cp.md; `make sizing` checks they agree)
+CP_SIZES = {
+    "dor8_cp": dict(CP_DEFAULT),
+    "dor16_cp": dict(CP_DEFAULT, w1=1.0, w2=1.0),      # 16 drains on dn: the wider pull-up pair precharges in time at ss
+}
+
 CELLS = [
     CellSpec("cmpbit_1", ["A", "AN", "B", "BN"], ["Z"], n="VGND BN:0.65 m1 A:0.65 Z AN:0.65 m2 B:0.65 VGND",
              function={"Z": "~(A ^ B)"}, kind="clocked", dynamic_nodes=["Z"],
              about="Bit-compare leg: pulls the shared dynamic node Z low when A != B (AN, BN complements)."),
     domino_spec("dbuf_1", 1, **DOM_DEFAULT),
     domino_spec("dor8_1", 8, **DOM_DEFAULT),
-    cp_spec("dor8_cp", 8, **CP_DEFAULT),
-    cp_spec("dor16_cp", 16, **CP_DEFAULT),
+    cp_spec("dor8_cp", 8, **CP_SIZES["dor8_cp"]),
+    cp_spec("dor16_cp", 16, **CP_SIZES["dor16_cp"]),
     ckdly_spec("ckdly_1", **CKDLY_DEFAULT),
 ]
+
+
+# --- fault variants (test layouts only: built by kompa.dynamic_bench faults, never part of the library)
+def _keeper_drain(spec):
+    """The p-row contact column of the keeper's drain (dn next to a gate X)."""
+    toks = spec.rows()["p"]
+    for k, t in enumerate(toks):
+        if t == "dn" and k + 1 < len(toks) and toks[k + 1].split(":")[0] == "X":
+            return 2 + k
+    raise ValueError(f"{spec.name}: no keeper drain column")
+
+
+FAULTS = {
+    "keeper_open": ("dor8_cp", lambda s: {"drop_contacts": [("p", _keeper_drain(s))]},
+                    "dor8_cp with the keeper's only drain contact (licons on dn at the keeper) removed"),
+    "ckdly_cut": ("ckdly_1", lambda s: {"cut_net": "n1"},
+                  "ckdly_1 with its inner node n1 cut (stage-1 drains and the stage-2 gate left unwired)"),
+    "clk_swap": ("dor8_cp", lambda s: {"swap_pins": ("CLK", "CLKd")},
+                 "dor8_cp with its CLK and CLKd pins swapped (labels and pin shapes exchanged)"),
+}
+
+
+# --- limits on the CLKd delay Td of ckdly_1 (checked by kompa.dynamic_bench ckdly), from the sizing study
+PRECHARGE_MARGIN = 1.5  # Td over the shortest window that completes the precharge (Td_min), at ss
+TD_MIN_SS_PS = 250      # Td_min at ss of both chosen CP cells (reports/sizing_cp.md)
+TD_SS_MIN_PS = PRECHARGE_MARGIN * TD_MIN_SS_PS    # ss 1.60 V 100 C: 375 ps
+TD_FF_MAX_PS = 200      # ff 1.95 V -40 C: the contention window (an input high at CLK rise) stays short

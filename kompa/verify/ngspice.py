@@ -62,8 +62,14 @@ def read_table(text):
 
 
 def subckt_ports(spice_text, cell):
-    for line in spice_text.splitlines():
+    lines = spice_text.splitlines()
+    for k, line in enumerate(lines):
         t = line.split()
         if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == cell:
-            return t[2:]
+            ports = t[2:]
+            for more in lines[k + 1:]:          # '+' continuation lines (wide cells)
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return ports
     raise KompaError(f"no .subckt {cell} in the extracted netlist")
