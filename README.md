@@ -30,6 +30,7 @@ Needs `magic`, `netgen`, `ngspice` on PATH and `PDK_ROOT` pointing at the folder
 | `make views` | lib/kompa.lef (SITE kompa_core + a MACRO per cell), lib/kompa.v (functional models, specify from the tt Liberty, `USE_POWER_PINS`), lib/kompa.cdl; part of `make` |
 | `make datasheets` | docs/datasheets/<cell>.md with the kit twin side by side; layout pictures in build/datasheets/ (KLayout) |
 | `make compare` | the XOR family against its sky130_fd_sc_hd twins (same ngspice bench on our extracted cells, the kit's SPICE netlists and the kit's extracted layouts): reports/compare_hd.md |
+| `make dynamic` / `faults` / `sizing` / `leakage` | the dynamic cells (cmpbit_1, dbuf_1, dor8_1, dor8_cp, dor16_cp, ckdly_1) on extracted netlists: no-glitch, hold droop, sleep, function, CLKd delay -> reports/dynamic.md; the three layout faults each against its check; the conditional-precharge sizing sweep -> reports/sizing_cp.md; per-state leakage -> reports/leakage.md (kompa/dynamic_bench.py) |
 | `make paper` / `paper-temp` / `paper-noise` | the source paper's domino vs conditional-precharge comparison, temperature sweep and unity noise gain on extracted cells -> reports/paper.md (kompa/paper.py) |
 
 `J=N` sets the number of parallel jobs (default: all cores). Results go under build/ (git-ignored).
@@ -43,6 +44,7 @@ Needs `magic`, `netgen`, `ngspice` on PATH and `PDK_ROOT` pointing at the folder
     kompa/negotiate.py   the router's fallback for dense cells: negotiated rip-up and reroute
     kompa/compare.py     bench against the kit's cells (make compare)
     kompa/cells/         the library, one module per family; each defines CELLS
+    kompa/dynamic_bench.py  benches of the dynamic cells (make dynamic / faults / sizing / leakage)
     kompa/views/         CDL (and the other views)
     kompa/verify/        one thin driver per tool: magic.py, netgen.py, ngspice.py
     kompa/sim.py         functional bench on extracted netlists
@@ -60,8 +62,25 @@ Cells carry no taps: `kompa__tap` goes at each row end and every 12 sites; bodie
     CellSpec("inv_1", ["A"], ["Y"], n="VGND A Y", p="VPWR A Y", wn=0.65, wp=1.0, function={"Y": "~A"})
 
 A row lists layout columns from left to right: diffusion nets on contact columns and gate nets in between
-(`A:0.84` sets a gate's width, `K:0.42:0.5` width and length, `.` leaves a column empty, `. .` breaks the
-diffusion). Each gate is one transistor between its neighbours, so the CDL is read off the same text.
+(`A:0.84` sets a gate's width, `K:0.42:0.5` width and length, `.` leaves a column empty, `. . .` breaks the
+diffusion: the next island starts on the contact column four columns on). Each gate is one transistor between
+its neighbours, so the CDL is read off the same text. A gate longer than about 0.19 um does not fit between
+two contact columns (0.46 um apart: Magic reports diff/tap.2); weaken a device by stacking instead
+(`VPWR X:0.42 k0 X:0.42 dn`: the middle column has no contact).
+
+## Dynamic cells (kompa/cells/dynamic.py)
+
+| cell | pins | what |
+|---|---|---|
+| `cmpbit_1` | A AN B BN -> Z | one compare leg: Z (the shared dynamic node, an nfet drain) is pulled low when A != B (A.BN + AN.B stacks) |
+| `dbuf_1` | A CLK -> X | footless domino buffer with keeper: precharge pfet on CLK (low = precharge) |
+| `dor8_1` | A0..A7 CLK -> X | 8-input footless domino OR with keeper |
+| `dor8_cp`, `dor16_cp` | A0..A7 / A0..A15 CLK CLKd SLEEP -> X | conditional-precharge OR: dn pulled up only through pfet(CLKd) + nfet(CLK) in series, i.e. for Td after CLK rises; keeper; SLEEP = 1 holds dn low (X = 1) |
+| `ckdly_1` | CLK -> CLKd | CLKd = CLK delayed by Td (tt 258 ps, ss 462 ps, ff 168 ps) |
+
+X of the CP cells is static: it rises as soon as an input rises and falls only at a CLK rise after every
+input went low. Sizes, the sweep that chose them and the benches: reports/sizing_cp.md, reports/dynamic.md,
+reports/leakage.md (`make sizing`, `make dynamic`, `make faults`, `make leakage`).
 
 ## The macro (kompa_macro)
 
