@@ -75,3 +75,8 @@ views: $(DEPS)
 	$(PY) -m kompa.views views
 datasheets: $(DEPS)
 	$(PY) -m kompa.views datasheets $(CELLS)
+
+# a real block through Yosys + OpenROAD with our library, and the same RTL with sky130_fd_sc_hd -> reports/block.md
+.PHONY: block
+block: $(DEPS)
+	$(PY) -m kompa.block_flow all

@@ -24,6 +24,7 @@ Needs `magic`, `netgen`, `ngspice` on PATH and `PDK_ROOT` pointing at the folder
 | `make pex` | extraction with parasitic C to build/pex/<cell>.spice |
 | `make sim` | ngspice (tt, 1.8 V, 25 C) on the extracted netlist: every input vector, worst delay at 10 fF |
 | `make abut` | every ordered pair of cells side by side (R0 and mirrored), rows flipped to share rails: Magic DRC |
+| `make block` | the SECDED encoder + syndrome block (flow/block) through Yosys + OpenROAD with our LEF/Liberty: route DRC, Magic DRC, LVS, gate-level sim, STA at 3 corners; the same RTL through sky130_fd_sc_hd; reports/block.md |
 | `make report` | reports/cells.md |
 | `make cell CELL=xor2_1` | every step for one cell (any target takes `CELL=a,b`) |
 | `make lib` | characterization: our ngspice benches on the extracted cells (parasitic C) at every corner of `kompa/tech.py` CORNERS -> lib/kompa__<corner>.lib (NLDM 7x7, internal energy, pin caps, leakage per state; clocked cells: edge arcs, setup / non-seq constraints). `CORNER=` picks corners; results cached in build/char/ |
