@@ -1214,7 +1214,8 @@ def sizing_report(data, confirm=None):
          "  cycle with an input held high (the contention of the precharge window).",
          "- UNG: unity noise gain, the amplitude of a 50 ps pulse (10 ps edges) on every input at once, dn held",
          "  by the keeper (CLK parked low), at which the noise peak at X equals it; '>' = above the swept range",
-         f"  ({UNG_RANGE[0]}-{UNG_RANGE[1]} VDD).",
+         f"  ({UNG_RANGE[0]}-{UNG_RANGE[1]} VDD, {UNG_STEPS} amplitudes: the response is a step, so the resolution is "
+         f"{(UNG_RANGE[1] - UNG_RANGE[0]) / (UNG_STEPS - 1):.3f} VDD).",
          "- bump: dn's peak while an input is held high across the precharge window (contention), at ff.",
          f"- droop: hold test at ff 1.95 V 100 C, CLK parked low, {SWEEP_HOLD_TIME * 1e9:.0f} ns with a noise pulse of "
          f"{NOISE_FRACTION} VDD on every input every {NOISE_EVERY * 1e9:.0f} ns (the invariant bench holds 1 us).", "",
@@ -1231,7 +1232,7 @@ def sizing_report(data, confirm=None):
             cs = [c[k] for k in SIZING_CORNERS]
             u = lambda x: (_f(x["ung_v"], "{:.2f}") if x["ung_v"] is not None else
                            (f">{x['ung_above_v']:.2f}" if x.get("ung_above_v") else "-"))
-            verdict = "**chosen**" if ch is not None and pt["tag"] == ch["tag"] else \
+            verdict = f"**chosen** ({pt['score'] / 1e3:.1f} ps.pJ)" if ch is not None and pt["tag"] == ch["tag"] else \
                 ("; ".join(pt["rejected"]) if pt["rejected"] else f"ok ({pt['score'] / 1e3:.1f} ps.pJ)")
             L.append(f"| {p['wk']:g} x {p['kstack']} | {p['w1']:g}/{p['w2']:g} | {p['wpd']:g} | {pt['keeper_ratio']:.2f} | "
                      + "/".join(_f(x["td_min_ps"]) for x in (cs[1], cs[0], cs[2])) + " | "
@@ -1461,11 +1462,8 @@ def cmd_sizing(jobs, rerun=True):
     short = {"choice": {n: (c["params"] if c else None) for n, c in choice.items()},
              "rule": " ".join(sizing_choice.__doc__.split()),
              "confirm": {n: {c: {k: v for k, v in x.items() if k in keep} for c, x in rs.items()}
-                         for n, rs in confirm.items()},
-             "sweep": {n: [{"tag": p["tag"], "params": p["params"], "rejected": p.get("rejected"),
-                            "corners": {c: {k: v for k, v in x.items() if k in keep} for c, x in p["corners"].items()}}
-                           for p in pts] for n, pts in data.items()}}
-    write_atomic(os.path.join(REPORTS, "sizing_cp.json"), json.dumps(short, indent=0, sort_keys=True) + "\n")
+                         for n, rs in confirm.items()}}
+    write_atomic(os.path.join(REPORTS, "sizing_cp.json"), json.dumps(short, indent=1, sort_keys=True) + "\n")
     bad = []
     for n, ch in choice.items():
         if ch is None:

@@ -58,12 +58,13 @@ XMN3 m2 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
 
 * kompa__dbuf_1: Footless domino 1-input OR with keeper: dn precharged while CLK is low.
 .subckt kompa__dbuf_1 A CLK VGND VNB VPB VPWR X
-XMN0 VGND A dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN0 VGND A dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMN1 VGND dn X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMP2 VPWR CLK dn VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-XMP3 VPWR dn X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-XMP4 VPWR X k0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP5 k0 X dn VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP2 dn X k0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP3 k0 X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP4 VPWR CLK dn VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMP5 dn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMP6 VPWR dn X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ends kompa__dbuf_1
 
 * kompa__decap4: Decoupling capacitor: cross-tied gates, no gate on a rail.
@@ -76,57 +77,58 @@ XMP3 nh nl VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 
 * kompa__dor16_cp: Conditional-precharge 16-input OR buffer: dn precharged only for Td after CLK rises (pfet CLKd + nfet CLK in series), keeper, SLEEP holds dn low.
 .subckt kompa__dor16_cp A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 CLK CLKd SLEEP VGND VNB VPB VPWR X
-XMN0 VGND A0 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN1 dn A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN2 VGND A2 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN3 dn A3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN4 VGND A4 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN5 dn A5 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN6 VGND A6 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN7 dn A7 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN8 VGND A8 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN9 dn A9 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN10 VGND A10 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN11 dn A11 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN12 VGND A12 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN13 dn A13 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN14 VGND A14 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN15 dn A15 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN0 VGND A0 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN1 dn A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN2 VGND A2 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN3 dn A3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN4 VGND A4 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN5 dn A5 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN6 VGND A6 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN7 dn A7 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN8 VGND A8 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN9 dn A9 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN10 VGND A10 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN11 dn A11 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN12 VGND A12 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN13 dn A13 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN14 VGND A14 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN15 dn A15 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMN16 VGND SLEEP dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMN17 dn CLK pu VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN17 dn CLK pu VNB sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMN18 VGND dn X VNB sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMP19 dn X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP20 VPWR CLKd pu VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+XMP20 VPWR CLKd pu VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMP21 VPWR dn X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ends kompa__dor16_cp
 
 * kompa__dor8_1: Footless domino 8-input OR with keeper: dn precharged while CLK is low.
 .subckt kompa__dor8_1 A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR X
-XMN0 VGND A0 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN1 dn A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN2 VGND A2 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN3 dn A3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN4 VGND A4 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN5 dn A5 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN6 VGND A6 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN7 dn A7 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN0 VGND A0 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN1 dn A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN2 VGND A2 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN3 dn A3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN4 VGND A4 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN5 dn A5 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN6 VGND A6 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN7 dn A7 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMN8 VGND dn X VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMP9 dn X k0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP10 k0 X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP11 VPWR CLK dn VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-XMP12 VPWR dn X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMP11 VPWR CLK dn VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMP12 dn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMP13 VPWR dn X VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 .ends kompa__dor8_1
 
 * kompa__dor8_cp: Conditional-precharge 8-input OR buffer: dn precharged only for Td after CLK rises (pfet CLKd + nfet CLK in series), keeper, SLEEP holds dn low.
 .subckt kompa__dor8_cp A0 A1 A2 A3 A4 A5 A6 A7 CLK CLKd SLEEP VGND VNB VPB VPWR X
-XMN0 VGND A0 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN1 dn A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN2 VGND A2 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN3 dn A3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN4 VGND A4 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN5 dn A5 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN6 VGND A6 dn VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
-XMN7 dn A7 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
+XMN0 VGND A0 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN1 dn A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN2 VGND A2 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN3 dn A3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN4 VGND A4 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN5 dn A5 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN6 VGND A6 dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN7 dn A7 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMN8 VGND SLEEP dn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMN9 dn CLK pu VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
 XMN10 VGND dn X VNB sky130_fd_pr__nfet_01v8 w=1 l=0.18
