@@ -266,7 +266,9 @@ def step_report(names=None, jobs=None):
         d, l, s = load_result("drc", n), load_result("lvs", n), load_result("sim", n)
         drc = str(d["errors"]) if d else "not run"
         lvs = ("match" if l["ok"] else "FAIL") + (" (no devices)" if l and "no devices" in l["summary"] else "") if l else "not run"
-        if s is None:
+        if spec.kind == "clocked":
+            vec, dly = "clocked: reports/dynamic.md", ""
+        elif s is None:
             vec, dly = "not run", ""
         elif s["total"] == 0:
             vec, dly = "n/a", ""
