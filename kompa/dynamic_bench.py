@@ -1361,7 +1361,14 @@ def dynamic_report():
                          f"{(('PASS' if good['pass'] else 'FAIL') + ': ' + good['summary']) if good else '-'} | "
                          f"{('PASS' if v['faulty']['pass'] else 'FAIL')}: {v['faulty']['summary']} | {r['drc_errors_faulty']} | "
                          f"{r['lvs_faulty']['summary']} | {', '.join(r['caught_by'])} |")
-        L.append("")
+        L += ["",
+              "How each is caught: keeper_open leaves dn with nothing but leakage and noise to hold it; the hold",
+              "test sees it droop even without noise pulses (second row). ckdly_cut leaves the stage-2 gate floating:",
+              "CLKd never switches, and the extracted netlist no longer matches. clk_swap puts CLK on M1 (pfet) and",
+              "CLKd on M2 (nfet): the pull-up then conducts for Td after CLK *falls*. With 50 % duty and inputs held,",
+              "the steady output is the same; what the no-glitch bench sees is the state change: after the inputs",
+              "fall, the faulty cell's X stays high through the first CLK-high phase (101 % of VDD off its rail at",
+              "the end of it), where the good cell has precharged at the CLK rise.", ""]
     write_atomic(os.path.join(REPORTS, "dynamic.md"), "\n".join(L) + "\n")
 
 

@@ -1,0 +1,90 @@
+# KOMPA leakage per parked state
+
+Made by `make leakage` (`python3 -m kompa.dynamic_bench leakage`). ngspice operating point on the
+extracted netlists (build/pex, Magic with parasitic C), kit models; leakage power = DC power from the
+cell's supply (VPWR and VPB) plus every input held high, at gmin = 1e-15 S (ngspice's default 1e-12 S
+would add about 1.8 pA across every junction, more than the off current being measured).
+Bistable dynamic nodes are steered into the named state with .nodeset; the table lists the node
+voltage the operating point settled at, so a state that cannot hold shows it.
+CLKd is parked with CLK (it has followed it by the time the clock is parked).
+
+Corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95 (section, temperature, VDD as named).
+
+## Dynamic cells (this library's domino and conditional-precharge cells)
+
+| cell | state | kind | tt_025C_1v80 (pW) | ss_100C_1v60 (pW) | ff_n40C_1v95 (pW) | ff_100C_1v95 (pW) | dn at tt (V) |
+|---|---|---|---|---|---|---|---|
+| kompa__cmpbit_1 | A=0 B=0, Z held high | parked | 0.3 | 11.5 | 0.0 | 66.6 | - |
+| kompa__cmpbit_1 | A=0 B=1, Z held low | parked | -0.0 | -0.0 | -0.0 | -0.0 | - |
+| kompa__cmpbit_1 | A=1 B=0, Z held low | parked | -0.0 | -0.0 | -0.0 | -0.0 | - |
+| kompa__cmpbit_1 | A=1 B=1, Z held high | parked | 0.3 | 11.5 | 0.0 | 66.6 | - |
+| kompa__dbuf_1 | CLK=0 (precharge), inputs low | parked | 2.7 | 5.4 | 9.9 | 500.0 | dn 1.800 |
+| kompa__dbuf_1 | CLK=1 (evaluate), inputs low, dn high (keeper) | parked | 2.7 | 5.4 | 9.9 | 500.0 | dn 1.800 |
+| kompa__dbuf_1 | CLK=1 (evaluate), inputs high, dn low | parked | 9.5 | 7.7 | 29.1 | 1001.4 | dn 0.000 |
+| kompa__dbuf_1 | CLK=0, inputs high (footless: precharge fights the pull-down) | contention | 2.87e+08 | 1.31e+08 | 4.9e+08 | 4.06e+08 | dn 1.409 |
+| kompa__dor8_1 | CLK=0 (precharge), inputs low | parked | 2.8 | 8.6 | 9.9 | 638.7 | dn 1.800 |
+| kompa__dor8_1 | CLK=1 (evaluate), inputs low, dn high (keeper) | parked | 2.8 | 8.6 | 9.9 | 638.7 | dn 1.800 |
+| kompa__dor8_1 | CLK=1 (evaluate), inputs high, dn low | parked | 9.5 | 7.7 | 29.1 | 1001.4 | dn 0.000 |
+| kompa__dor8_1 | CLK=0, inputs high (footless: precharge fights the pull-down) | contention | 4.74e+08 | 2.68e+08 | 6.15e+08 | 6.14e+08 | dn 0.091 |
+| kompa__dor8_cp | CLK=0, inputs low, dn high (keeper) | parked | 2.8 | 14.2 | 9.9 | 664.9 | dn 1.800 |
+| kompa__dor8_cp | CLK=0, A0 high, dn low | parked | 4.2 | 13.1 | 9.3 | 148.8 | dn 0.000 |
+| kompa__dor8_cp | CLK=0, inputs high, dn low | parked | 4.2 | 13.1 | 9.3 | 148.8 | dn 0.000 |
+| kompa__dor8_cp | CLK=1, inputs low, dn high (keeper) | parked | 2.8 | 14.2 | 9.9 | 664.9 | dn 1.800 |
+| kompa__dor8_cp | CLK=1, A0 high, dn low | parked | 6.7 | 9.5 | 16.7 | 351.0 | dn 0.000 |
+| kompa__dor8_cp | CLK=1, inputs high, dn low | parked | 6.7 | 9.5 | 16.7 | 351.0 | dn 0.000 |
+| kompa__dor8_cp | SLEEP, CLK=0, inputs low | sleep | 4.2 | 13.1 | 9.3 | 148.8 | dn 0.000 |
+| kompa__dor8_cp | SLEEP, CLK=0, inputs high | sleep | 4.2 | 13.1 | 9.3 | 148.8 | dn 0.000 |
+| kompa__dor8_cp | SLEEP, CLK=1, inputs low | sleep | 6.7 | 9.5 | 16.7 | 351.0 | dn 0.000 |
+| kompa__dor8_cp | SLEEP, CLK=1, inputs high | sleep | 6.7 | 9.5 | 16.7 | 351.0 | dn 0.000 |
+| kompa__dor16_cp | CLK=0, inputs low, dn high (keeper) | parked | 2.9 | 20.6 | 10.0 | 826.6 | dn 1.800 |
+| kompa__dor16_cp | CLK=0, A0 high, dn low | parked | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
+| kompa__dor16_cp | CLK=0, inputs high, dn low | parked | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
+| kompa__dor16_cp | CLK=1, inputs low, dn high (keeper) | parked | 2.9 | 20.6 | 10.0 | 826.6 | dn 1.800 |
+| kompa__dor16_cp | CLK=1, A0 high, dn low | parked | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
+| kompa__dor16_cp | CLK=1, inputs high, dn low | parked | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
+| kompa__dor16_cp | SLEEP, CLK=0, inputs low | sleep | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
+| kompa__dor16_cp | SLEEP, CLK=0, inputs high | sleep | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
+| kompa__dor16_cp | SLEEP, CLK=1, inputs low | sleep | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
+| kompa__dor16_cp | SLEEP, CLK=1, inputs high | sleep | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
+| kompa__ckdly_1 | CLK=0 | parked | 2.6 | 4.6 | 7.4 | 35.7 | n1 1.800 |
+| kompa__ckdly_1 | CLK=1 | parked | 4.1 | 4.3 | 9.3 | 40.0 | n1 0.000 |
+
+## Static cells
+
+Support cells measured by the same bench. Other static cells (e.g. the XOR family, whose
+engineer measures leakage in reports/compare_hd.md) may be added as further rows here.
+
+| cell | state | kind | tt_025C_1v80 (pW) | ss_100C_1v60 (pW) | ff_n40C_1v95 (pW) | ff_100C_1v95 (pW) | dn at tt (V) |
+|---|---|---|---|---|---|---|---|
+| kompa__inv_1 | A=0 | parked | 0.2 | 6.9 | 0.0 | 38.0 | - |
+| kompa__inv_1 | A=1 | parked | 2.7 | 3.9 | 9.9 | 478.9 | - |
+| kompa__inv_4 | A=0 | parked | 0.6 | 22.3 | 0.0 | 145.5 | - |
+| kompa__inv_4 | A=1 | parked | 10.8 | 6.7 | 39.5 | 1904.8 | - |
+| kompa__buf_2 | A=0 | parked | 5.6 | 10.3 | 19.8 | 990.4 | - |
+| kompa__buf_2 | A=1 | parked | 3.0 | 15.0 | 9.9 | 551.6 | - |
+| kompa__buf_8 | A=0 | parked | 22.0 | 24.5 | 79.1 | 3882.4 | - |
+| kompa__buf_8 | A=1 | parked | 6.7 | 48.0 | 19.8 | 1243.3 | - |
+| kompa__tiehi | (no inputs) | parked | -0.0 | 0.0 | 0.0 | -0.0 | - |
+| kompa__tielo | (no inputs) | parked | -0.0 | 0.0 | 0.0 | -0.0 | - |
+| kompa__decap4 | (no inputs) | parked | 0.0 | 0.0 | 0.0 | 0.0 | - |
+
+## SLEEP against the normal parked states (conditional-precharge cells)
+
+| cell | corner | lowest SLEEP state (pW) | parked, dn high (pW) | parked, dn low (pW) | saving vs dn high |
+|---|---|---|---|---|---|
+| kompa__dor8_cp | tt_025C_1v80 | 4.2 | 2.8..2.8 | 4.2..6.7 | 0.7x |
+| kompa__dor8_cp | ss_100C_1v60 | 9.5 | 14.2..14.2 | 9.5..13.1 | 1.5x |
+| kompa__dor8_cp | ff_n40C_1v95 | 9.3 | 9.9..9.9 | 9.3..16.7 | 1.1x |
+| kompa__dor8_cp | ff_100C_1v95 | 148.8 | 664.9..664.9 | 148.8..351.0 | 4.5x |
+| kompa__dor16_cp | tt_025C_1v80 | 4.1 | 2.9..2.9 | 4.1..6.8 | 0.7x |
+| kompa__dor16_cp | ss_100C_1v60 | 9.6 | 20.6..20.6 | 9.6..10.1 | 2.1x |
+| kompa__dor16_cp | ff_n40C_1v95 | 9.3 | 10.0..10.0 | 9.3..19.2 | 1.1x |
+| kompa__dor16_cp | ff_100C_1v95 | 128.6 | 826.6..826.6 | 128.6..589.8 | 6.4x |
+
+SLEEP parks dn low (X = 1): every pull-down then sees Vds = 0, and what is left to leak is the
+keeper pfet (off, Vds = VDD), the output nfet and, with CLK low, M2 (with CLK high: M1). The lowest
+SLEEP state is the one with CLK parked low. Where the hvt pfets' off current dominates (25 C, ff -40 C)
+the SLEEP state is not below the dn-high parked state, whose only full-Vds pfet is the output pfet;
+where the nfets dominate (100 C) SLEEP is the lowest state by the factor in the last column.
+A factor below 1 is reported as measured, not hidden.
+
