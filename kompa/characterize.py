@@ -31,7 +31,7 @@ from . import arcs, cells, tech
 from .errors import KompaError
 from .layout import write_atomic
 
-BENCH_VERSION = "kompa-char-1"
+BENCH_VERSION = "kompa-char-2"
 N_IDX = 7
 SLEW_MIN, SLEW_MAX = 0.01, 1.5                 # ns, 20-80 %
 LOAD_MIN, LOAD_MAX = 0.0005, 0.08              # pF, for drive strength 1 (scaled by drive)
@@ -78,6 +78,54 @@ def _f(x):
 # ------------------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------------------
+def canonical_netlist(text):
+    """The extracted netlist with its elements in a fixed order and numbered afresh: Magic
+    writes the same coupling capacitors in a different order from run to run, and the
+    order changes ngspice's last digits.  Sorting makes the decks (and the Liberty) repeat."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    out, body = [], []
+    for line in lines:
+        t = line.split()
+        if not t or line.startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            out.append(" ".join(t))
+        elif t[0].lower() == ".ends":
+            devs = sorted(_canon_mos(b[1]) for b in body if b[0] in "Xx")
+            caps = []
+            for b in body:
+                if b[0] in "Cc":
+                    n1, n2, v = b[1].split()
+                    caps.append(" ".join(sorted((n1, n2)) + [v]))
+            other = sorted(b for b in body if b[0] not in "XxCc")
+            out += [f"X{k} {d}" for k, d in enumerate(devs)]
+            out += [f"C{k} {c}" for k, c in enumerate(sorted(caps))]
+            out += [f"{b[0]}{k} {b[1]}" for k, b in enumerate(other)]
+            out.append(".ends")
+            body = []
+        else:
+            body.append((t[0][0], " ".join(t[1:])))
+    return "\n".join(out) + "\n"
+
+
+def _canon_mos(text):
+    """'d g s b model k=v ...' with drain and source in name order (their ad/as, pd/ps too)."""
+    t = text.split()
+    if len(t) < 5 or t[0] <= t[2]:
+        return text
+    kv = dict(x.split("=", 1) for x in t[5:] if "=" in x)
+    for a, b in (("ad", "as"), ("pd", "ps")):
+        if a in kv and b in kv:
+            kv[a], kv[b] = kv[b], kv[a]
+    rest = [f"{k}={v}" for k, v in ((x.split("=", 1)[0], kv[x.split("=", 1)[0]]) for x in t[5:] if "=" in x)]
+    return " ".join([t[2], t[1], t[0], t[3], t[4]] + rest)
+
+
 def _pwl(points):
     return "[ " + " ".join(f"{_f(t)} {_f(v)}" for t, v in points) + " ]"
 
@@ -536,7 +584,7 @@ def characterize(names, corners, jobs, fresh=False, log=print):
     pex = {}
 
     def ext(s):
-        return s.name, open(flow.pex_one(s.name)).read()
+        return s.name, canonical_netlist(open(flow.pex_one(s.name)).read())
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         for name, text in ex.map(ext, active):

@@ -234,6 +234,17 @@ def test_lef_merge_rects():
 
 
 # --- Yosys ---------------------------------------------------------------------------------------
+_ARC = ('timing () { related_pin : "%s"; timing_sense : "positive_unate"; cell_rise (scalar) { values ("1000.0"); } '
+        'cell_fall (scalar) { values ("1000.0"); } rise_transition (scalar) { values ("1.0"); } '
+        'fall_transition (scalar) { values ("1.0"); } }')
+BASIS_LIB = ('library (abc_basis_only) {\n  delay_model : "table_lookup";\n  time_unit : "1ns";\n'
+             '  voltage_unit : "1V";\n  current_unit : "1mA";\n  capacitive_load_unit (1.0, "pf");\n'
+             '  cell ("abc_basis_and2") {\n    area : 100000.0;\n'
+             '    pin ("A") { direction : "input"; capacitance : 1.0; }\n'
+             '    pin ("B") { direction : "input"; capacitance : 1.0; }\n'
+             '    pin ("Y") { direction : "output"; function : "(A&B)";\n      ' + _ARC % "A" + "\n      " +
+             _ARC % "B" + '\n    }\n  }\n}\n')
+
 def test_yosys_maps_xor_design(tmp_path):
     tool("yosys")
     tool("iverilog")
@@ -245,13 +256,18 @@ endmodule
 """
     (tmp_path / "xors.v").write_text(rtl)
     lib = os.path.abspath(LIBS["tt_025C_1v80"])
+    # ABC's mappers need every AIG node matchable, i.e. an AND-class gate; our cells are
+    # XOR/XNOR/INV/BUF only.  A test-only library adds one 2-input AND with prohibitive area
+    # and delay so the mapper can run; the mapped netlist must not use it.
+    (tmp_path / "basis.lib").write_text(BASIS_LIB)
     script = (f"read_liberty -lib {lib}; read_verilog xors.v; synth -top xors -flatten; "
-              f"abc -liberty {lib}; opt_clean; stat -liberty {lib}; write_verilog -noattr mapped.v")
+              f"abc -liberty {lib} -liberty basis.lib; opt_clean; stat -liberty {lib}; write_verilog -noattr mapped.v")
     rc, out = run([tool("yosys"), "-q", "-p", script], str(tmp_path), env={"TMPDIR": "/tmp"})
     assert rc == 0, out[-2000:]
     mapped = (tmp_path / "mapped.v").read_text()
-    insts = re.findall(r"^\s*(\S+)\s+\S+\s*\(", mapped, re.M)
+    insts = re.findall(r"^\s*([A-Za-z_]\w*)\s+\S+\s*\(\s*$", mapped, re.M)
     used = [i for i in insts if i not in ("module",)]
+    assert "abc_basis_and2" not in used
     assert used and all(i.startswith("kompa__") for i in used), used
     assert any("xor" in i or "xnor" in i or "par" in i for i in used), used
     # the mapped netlist computes the RTL (Icarus, our Verilog models)
@@ -407,11 +423,12 @@ def test_liberty_delay_remeasured_by_ngspice(tmp_path):
     lines += [f"CL {s.outputs[0]} 0 {load}p", f"X1 {' '.join(ports)} {s.full}",
               f".tran 1p {4 + 3 * ramp:.3f}n", f".meas tran d TRIG v({rel}) VAL={vdd / 2} "
               f"{'RISE' if rising_in else 'FALL'}=1 TARG v({s.outputs[0]}) VAL={vdd / 2} RISE=1",
-              ".control", "run", "echo \"DELAY $&d\"", "quit", ".endc", ".end"]
+              ".end"]
     out, _ = ngspice.run("* re-measure\n" + "\n".join(lines) + "\n", f"{pick} re-measure")
-    m = re.search(r"^DELAY\s+([-\d.eE+]+)", out, re.M)
+    m = re.search(r"^d\s+=\s+([-\d.eE+]+)", out, re.M)
     assert m, out[-1500:]
     got = float(m.group(1)) * 1e9
+    print(f"REMEASURE {s.full} {rel}->{s.outputs[0]} when {when!r} slew {slew} load {load}: liberty {want:.5f} ngspice {got:.5f} ns ({(got - want) / want * 100:+.2f} %)")
     assert abs(got - want) <= 0.03 * abs(want), f"{s.full} {rel}->{s.outputs[0]} rise at slew {slew} load {load}: " \
                                                f"Liberty {want:.5f} ns, ngspice {got:.5f} ns"
 
