@@ -10,6 +10,7 @@ DEPS   = build/.deps
 all: $(DEPS)
 	$(KOMPA) all -j $(J) $(CELLS)
 	$(PY) -m kompa.views views
+	$(if $(CELL),,$(PY) -m kompa.macro all)
 
 deps: $(DEPS)
 $(DEPS): requirements.txt

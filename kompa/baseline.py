@@ -98,7 +98,7 @@ def spice_leakage(cells, corner="tt_025C_1v80", states=16, seed=5):
     ports = _subckt_ports()
     lines = [f"* {HD} baseline leakage", ngspice.models(section),
              f'.include "{pdk_file("libs.ref", HD, "spice", f"{HD}.spice")}"', f".temp {temp}",
-             f"Vvpwr VPWR 0 {vdd}", "Vvgnd VGND 0 0"]
+             f".option gmin={ngspice.LEAK_GMIN:g}", f"Vvpwr VPWR 0 {vdd}", "Vvgnd VGND 0 0"]
     for k, (inst, (cell, conn)) in enumerate(sorted(cells.items())):
         full = dict(conn)
         full.update(VGND="VGND", VNB="VGND", VPB="VPWR", VPWR="VPWR")

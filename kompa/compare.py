@@ -30,6 +30,7 @@ import sys
 import time
 from itertools import product
 
+from .verify import ngspice as _ngspice
 from . import tech
 from .errors import KompaError
 
@@ -39,7 +40,7 @@ REF_SLEW, REF_LOAD = 50e-12, 20e-15        # the point the ratio table uses
 VDD, TEMP, SECTION = 1.8, 25.0, "tt"
 PERIOD = 2.5e-9
 T0 = 0.3e-9
-GMIN_LEAK = 1e-15
+GMIN_LEAK = _ngspice.LEAK_GMIN
 
 KIT_LIB = "sky130_fd_sc_hd"
 # our cell -> (kit cells forming the reference, how they are wired)

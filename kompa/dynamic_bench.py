@@ -33,6 +33,7 @@ from concurrent.futures import ThreadPoolExecutor
 from . import cells, tech
 from .errors import KompaError
 from .layout import write_atomic
+from .verify import ngspice
 
 WORK = os.path.join("build", "dynamic")
 REPORTS = "reports"
@@ -40,7 +41,7 @@ PERIOD = 5e-9            # 200 MHz
 EDGE = 10e-12
 T0 = 1e-9                # first CLK rise
 TOL = 0.10               # 10 % of VDD
-GMIN_LEAK = 1e-15        # leakage: ngspice's default gmin (1e-12 S) would add pA across every junction
+GMIN_LEAK = ngspice.LEAK_GMIN
 
 CORNERS = dict(tech.CORNERS)
 CORNERS["ff_100C_1v95"] = ("ff", 100.0, 1.95)     # worst leakage corner for the hold test
@@ -923,7 +924,9 @@ def sleep_one(name, corners=("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", HOL
 
 
 LEAK_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", HOLD_CORNER)
-STATIC_LEAK_CELLS = ["inv_1", "inv_4", "buf_2", "buf_8", "tiehi", "tielo", "decap4"]
+# every static cell with devices (tap and fill cells have none: they are listed as such)
+STATIC_LEAK_CELLS = [n for n in cells.names() if cells.get(n).kind != "clocked" and any(True for _ in cells.get(n).devices())]
+NO_DEVICE_CELLS = [n for n in cells.names() if not any(True for _ in cells.get(n).devices())]
 
 
 def static_states(spec):
@@ -966,8 +969,9 @@ def leakage_report(results):
                          ("Static cells", stat)):
         lines += [f"## {title}", ""]
         if title.startswith("Static"):
-            lines += ["Support cells measured by the same bench. Other static cells (e.g. the XOR family, whose",
-                      "engineer measures leakage in reports/compare_hd.md) may be added as further rows here.", ""]
+            lines += ["Every static cell, by the same bench, one row per input state. "
+                      + ", ".join(cells.get(c).full for c in NO_DEVICE_CELLS)
+                      + " hold no devices and leak nothing.", ""]
         lines += ["| cell | state | kind | " + " | ".join(f"{c} (pW)" for c in LEAK_CORNERS) + " | dn at tt (V) |",
                   "|---|---|---|" + "---|" * len(LEAK_CORNERS) + "---|"]
         for c in group:
@@ -1000,7 +1004,47 @@ def leakage_report(results):
                   "the SLEEP state is not below the dn-high parked state, whose only full-Vds pfet is the output pfet;",
                   "where the nfets dominate (100 C) SLEEP is the lowest state by the factor in the last column.",
                   "A factor below 1 is reported as measured, not hidden.", ""]
+    lines += leg_study(results)
     write_atomic(os.path.join(REPORTS, "leakage.md"), "\n".join(lines) + "\n")
+
+
+def leg_study(results):
+    """The macro's compare leg per bit: a static xor2_1 against cmpbit_1 plus the two inv_1 that
+    make its AN and BN, mean leakage over the four (A, B) states, from the rows above."""
+    if not all(c in results for c in ("xor2_1", "cmpbit_1", "inv_1")):
+        return []
+    from . import flow
+
+    def by_state(c, cn):
+        return {tuple(int(x.split("=")[1]) for x in r["state"].split(",")[0:2] if "=" in x): r["power_pw"]
+                for r in results[c]["corners"][cn]}
+
+    def mean(v):
+        return sum(v) / len(v)
+    sites = {c: flow.layout(c).meta["sites"] for c in ("xor2_1", "cmpbit_1", "inv_1")}
+    lines = ["## Compare leg per bit: xor2_1 against cmpbit_1 + 2 inv_1", "",
+             "The macro needs A != B per bit. A static xor2_1 leg takes A and B; a cmpbit_1 leg (pull-down",
+             "stacks on a shared dynamic node) also needs AN and BN, i.e. two inv_1 per bit. Mean over the four",
+             "(A, B) states of the rows above (the inverters at A and at B).", "",
+             "| leg | sites | " + " | ".join(f"{c} (pW)" for c in LEAK_CORNERS) + " |",
+             "|---|---|" + "---|" * len(LEAK_CORNERS)]
+    xo, cm = [], []
+    for cn in LEAK_CORNERS:
+        x = by_state("xor2_1", cn)
+        c = by_state("cmpbit_1", cn)
+        i = {k[0]: v for k, v in by_state("inv_1", cn).items()}
+        states = [(a, b) for a in (0, 1) for b in (0, 1)]
+        xo.append(mean([x[s] for s in states]))
+        cm.append(mean([c[s] + i[s[0]] + i[s[1]] for s in states]))
+    lines.append(f"| xor2_1 | {sites['xor2_1']} | " + " | ".join(f"{v:.1f}" for v in xo) + " |")
+    lines.append(f"| cmpbit_1 + 2 inv_1 | {sites['cmpbit_1'] + 2 * sites['inv_1']} | "
+                 + " | ".join(f"{v:.1f}" for v in cm) + " |")
+    lower = [cn for cn, a, b in zip(LEAK_CORNERS, xo, cm) if b < a]
+    lines += ["", f"The cmpbit_1 leg leaks less at: {', '.join(lower) or 'no corner'}; the xor2_1 leg at the rest. "
+              f"The cmpbit_1 leg takes {sites['cmpbit_1'] + 2 * sites['inv_1'] - sites['xor2_1']:+d} sites per bit and",
+              "hangs sixteen drains and a macro-wide wire on one keeper (charge sharing, noise margin), which a",
+              "static leg feeding dor16_cp's gates avoids. The macro uses xor2_1 legs (reports/macro.md).", ""]
+    return lines
 
 
 # ------------------------------------------------------------------------------------------
@@ -1441,6 +1485,7 @@ def cmd_leakage(names, jobs):
     res = run_parallel([(n, (lambda n=n: leakage_one(n))) for n in names], jobs, "leakage")
     bad = [k for k, r in res.items() if "error" in r]
     if not bad:
+        write_atomic(os.path.join(WORK, "leakage.json"), json.dumps(res, indent=1, sort_keys=True) + "\n")
         leakage_report(res)
         log("leakage: reports/leakage.md")
     return bad

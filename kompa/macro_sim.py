@@ -267,6 +267,7 @@ def sleep_states(n=64, seed=11):
 
 def _op_deck(text, states, corner, nodes, clk=0.0):
     lines, vdd, _ = _head(text, corner)
+    lines.append(f".option gmin={ngspice.LEAK_GMIN:g}")
     lines.append(f"Vclk CLK 0 {clk * vdd}")
     lines.append(f"Vsleep SLEEP 0 {vdd}")
     for i in range(16):

@@ -8,6 +8,10 @@ from . import need_tool, pdk_file
 from ..errors import KompaError
 
 
+# leakage operating points: ngspice's default gmin (1e-12 S) puts about 1.8 pA across every junction
+LEAK_GMIN = 1e-15
+
+
 def models(section="tt"):
     return f'.lib "{pdk_file("libs.tech", "combined", "sky130.lib.spice")}" {section}'
 

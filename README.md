@@ -7,7 +7,7 @@ Magic extraction + netgen LVS, ngspice with the kit models.
 
 ## Two commands on a fresh machine
 
-    make          # installs the Python packages it imports, then builds and verifies the library
+    make          # installs the Python packages it imports, then builds and verifies the library and the macro
     make test     # the tests (.ci/run calls this)
 
 Needs `magic`, `netgen`, `ngspice` on PATH and `PDK_ROOT` pointing at the folder holding `sky130A`
