@@ -7,7 +7,7 @@ description alone (kompa.arcs), runs them in batches (one ngspice session loads 
 once and runs many transients), and writes lib/kompa__<corner>.lib (kompa.views.liberty).
 
 Conventions (those of sky130_fd_sc_hd): time 1 ns, capacitance 1 pF, energy 1 pJ,
-leakage 1 nW; delay 50 % input to 50 % output; transition 20 %-80 %; input slews
+leakage 1 nW (operating points at gmin 1e-15 S); delay 50 % input to 50 % output; transition 20 %-80 %; input slews
 0.01..1.5 ns (20-80 %), driven as linear ramps.  Internal energy of an output edge is the
 energy drawn from VPWR and VPB during the edge window minus the energy that charges the
 output loads (C_L * VDD^2 for each output that rises), so internal + C*V^2/2 per
@@ -31,7 +31,7 @@ from . import arcs, cells, tech
 from .errors import KompaError
 from .layout import write_atomic
 
-BENCH_VERSION = "kompa-char-2"
+BENCH_VERSION = "kompa-char-3"
 N_IDX = 7
 SLEW_MIN, SLEW_MAX = 0.01, 1.5                 # ns, 20-80 %
 LOAD_MIN, LOAD_MAX = 0.0005, 0.08              # pF, for drive strength 1 (scaled by drive)
@@ -354,11 +354,11 @@ def open_drain(spec):
     return SwitchModel(spec).open_drain
 
 
-def deck(spec, pex_text, ports, corner, body, nodeset=None):
+def deck(spec, pex_text, ports, corner, body, nodeset=None, gmin=None):
     section, temp, vdd = tech.CORNERS[corner]
     from .verify import ngspice
     lines = [f"* {BENCH_VERSION}: {spec.full} at {corner}", ngspice.models(section), pex_text,
-             f".temp {_f(temp)}", ".option method=gear",
+             f".temp {_f(temp)}", ".option method=gear" + (f" gmin={gmin:g}" if gmin else ""),
              f"Vvpwr VPWR 0 {_f(vdd)}", "Vvgnd VGND 0 0", f"Vvpb VPB 0 {_f(vdd)}", "Vvnb VNB 0 0"]
     for p in spec.inputs:
         lines.append(f"V{p} {p} 0 DC 0 PWL(0 0 1 0)")
@@ -477,7 +477,9 @@ def run_batch(spec, pex_text, ports, corner, batch, points, states):
         for k in ks:
             pt = points[k]
             body += (constraint_script if pt["kind"] == "c" else point_script)(spec, pt, corner, k)
-    out, _ = ngspice.run(deck(spec, pex_text, ports, corner, body, nodeset), f"{spec.full} {corner}")
+    # leakage at gmin 1e-15 S: the default 1e-12 S adds about 1.8 pA across every junction
+    gmin = ngspice.LEAK_GMIN if kind == "leak" else None
+    out, _ = ngspice.run(deck(spec, pex_text, ports, corner, body, nodeset, gmin), f"{spec.full} {corner}")
     return out
 
 
