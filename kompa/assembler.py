@@ -238,6 +238,7 @@ class Router:
         self.edges = set()       # (layer, (i, j), (i2, j2), net)
         self.mcons = {}          # (i, j) -> net
         self.licon_nodes = set()
+        self.reserved = {}       # (M1, i, j) -> pin net: a pin's access spot, kept free of other nets' met1 (not drawn)
 
     def claim(self, layer, i, j, net):
         cur = self.owner.get((layer, i, j))
@@ -260,6 +261,8 @@ class Router:
         for di in (-1, 0, 1):
             for dj in (-1, 0, 1):
                 if self.owner.get((M1, i + di, j + dj)) not in (None, net):
+                    return False
+                if self.reserved.get((M1, i + di, j + dj)) not in (None, net):
                     return False
         return True
 
@@ -374,6 +377,7 @@ def route_cell(pl: Placement, groups, seed_orders=60, cut=(), negotiated=False):
         for g in groups:
             rt.licon_nodes.add((g["pc_col"], g["row"]))
         _enclose_licons(rt, pl, groups)
+        reserve_pin_access(rt, pl, groups)
         try:
             for net in order:
                 if net in cut:
@@ -402,6 +406,35 @@ def route_cell(pl: Placement, groups, seed_orders=60, cut=(), negotiated=False):
         except AssemblyError as e:
             last_err = e
     raise AssemblyError(f"{last_err} (after {seed_orders} net orders)")
+
+
+def reserve_pin_access(rt, pl, groups):
+    """Keep an access spot free for each pin the cell's route_hint["pin_access"] names
+    (a list of input pins, or True for every input).
+
+    A router outside the cell reaches an li1 pin with an mcon and a met1 pad; the pad needs
+    the spacing to the cell's own met1 (LEF OBS).  The pin's poly contact sits on a pin track
+    (gate columns are odd: x = 0.23 + k * 0.46) and on a met1 row, so the met1 node above it is
+    reserved for the pin: no other net's met1 or mcon may come within one column or row of it
+    (the same halo Router.free_for keeps between two nets).  Nothing is drawn there.  Cells
+    without the hint route exactly as before."""
+    pins = (pl.spec.route_hint or {}).get("pin_access", ())
+    if pins is True:
+        pins = pl.spec.inputs
+    for p in pins:
+        if p not in pl.spec.inputs:
+            raise AssemblyError(f"{pl.spec.name}: pin_access names {p}, not an input pin")
+        cands = [g for g in groups if g["seg"][1] == p and g["pc_col"] % 2 and g["row"] in tech.MET1_ROWS]
+        if not cands:
+            raise AssemblyError(f"{pl.spec.name}: pin {p} has no poly contact on a pin track and met1 row")
+        for g in cands:
+            i, j = g["pc_col"], g["row"]
+            if rt.free_for(M1, i, j, p) and not any(
+                    (i + di, j + dj) in rt.mcons for di in (-1, 0, 1) for dj in (-1, 0, 1)):
+                rt.reserved[(M1, i, j)] = p
+                break
+        else:
+            raise AssemblyError(f"{pl.spec.name}: no free met1 spot over a poly contact of {p}")
 
 
 def _enclose_licons(rt, pl, groups, horizontal_first=False):

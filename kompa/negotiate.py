@@ -30,6 +30,7 @@ class Negotiator:
         self.base = base                  # Router holding only the fixed parts
         self.ncols = ncols
         self.hard = dict(base.owner)      # node -> net
+        self.hard.update({n: net for n, net in base.reserved.items() if n not in self.hard})   # pin access spots
         self.hist = {}
         self.pres = 0.6
         self.users = {}                   # node -> {net: count} of routed (soft) nodes
@@ -194,7 +195,7 @@ def fallback(pl, groups, terminals, fixed, nets, pins):
     """The assembler's last resort for one placement: negotiated routing, first with the poly
     contacts' li1 enclosure taken sideways (it then blocks one row of the mid band instead of
     three), then with it vertical as the first router does.  Returns a Router or None."""
-    from .assembler import Router, AssemblyError, _enclose_licons, _grow_small, _fill_notches
+    from .assembler import Router, AssemblyError, _enclose_licons, _grow_small, _fill_notches, reserve_pin_access
     for horizontal in (True, False):
         rt = Router(pl.ncols, pl.spec.name)
         for n, net in fixed:
@@ -207,6 +208,7 @@ def fallback(pl, groups, terminals, fixed, nets, pins):
             rt.licon_nodes.add((g["pc_col"], g["row"]))
         try:
             _enclose_licons(rt, pl, groups, horizontal_first=horizontal)
+            reserve_pin_access(rt, pl, groups)
         except AssemblyError:
             continue
         hard = set(rt.owner)

@@ -16,6 +16,8 @@ input is high.  SLEEP pulls dn to VGND (X = 1): every pull-down then sees Vds = 
 Every size comes from the generator functions below; the sizing study (kompa/dynamic_bench.py,
 reports/sizing_cp.md) calls the same functions with other parameters.
 """
+from dataclasses import replace
+
 from ..cell import CellSpec
 
 BREAK = [".", ".", "."]      # diffusion break between two islands (contact columns 4 apart)
@@ -152,7 +154,10 @@ CELLS = [
              function={"Z": "~(A ^ B)"}, kind="clocked", dynamic_nodes=["Z"],
              about="Bit-compare leg: pulls the shared dynamic node Z low when A != B (AN, BN complements)."),
     domino_spec("dbuf_1", 1, **DOM_DEFAULT),
-    domino_spec("dor8_1", 8, **DOM_DEFAULT),
+    # the in-cell router ran dn's met1 riser beside A7's poly contact (no mcon could land on A7:
+    # OpenROAD pin_access); a met1 spot is kept free over one poly contact of every input
+    # (kompa/assembler.py reserve_pin_access)
+    replace(domino_spec("dor8_1", 8, **DOM_DEFAULT), route_hint={"pin_access": True}),
     cp_spec("dor8_cp", 8, **CP_SIZES["dor8_cp"]),
     cp_spec("dor16_cp", 16, **CP_SIZES["dor16_cp"]),
     ckdly_spec("ckdly_1", **CKDLY_DEFAULT),

@@ -16,6 +16,8 @@ Topologies were chosen with the bench of kompa/compare.py (50 ps / 20 fF): candi
 schematics (the CDL of a row description, no wiring), then as extracted layouts; the `about` texts
 quote those numbers (marked schematic or extracted), reports/compare_hd.md has the final cells'.
 """
+from dataclasses import replace
+
 from ..cell import CellSpec
 
 BREAK = ". . ."          # diffusion break: the next island starts four columns on
@@ -187,6 +189,9 @@ CELLS = [
     xnor2("xnor2_2", fingers=2, wnn=0.65, pn=(1.0, 0.18), about=ABOUT_XNOR2 + (
         " Drive 2: every output device doubled (two fingers); the NAND widened to 0.65 / 1.0 at L 0.18.")),
     tg3("xor3_1", "X", False),
-    tg3("xnor3_1", "Y", True),
-    par4("par4_1"),
+    # the in-cell router left A's li1 between (xnor3_1) or under (par4_1) other nets' met1, so no
+    # mcon could land on it (OpenROAD pin_access); a met1 spot is kept free over one poly contact
+    # of every input (kompa/assembler.py reserve_pin_access)
+    replace(tg3("xnor3_1", "Y", True), route_hint={"pin_access": True}),
+    replace(par4("par4_1"), route_hint={"pin_access": True}),
 ]
