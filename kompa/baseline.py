@@ -6,7 +6,6 @@ leakage from ngspice on the kit's SPICE netlists (the same bench style as ours: 
 input states, op analysis) at tt, ss and ff.  Kit files are read from $PDK_ROOT at run time."""
 import json
 import os
-import random
 import re
 import shutil
 import subprocess
@@ -92,8 +91,12 @@ def _subckt_ports():
     return ports
 
 
-def spice_leakage(cells, corner="tt_025C_1v80", states=16, seed=5):
-    """Mean VPWR leakage power (pW) over random input states, ngspice op on the kit netlists."""
+def spice_leakage(cells, corner="tt_025C_1v80", states=None):
+    """Mean VPWR leakage power (pW) over the input states [(A, B), ...] (default: the macro's
+    leakage states), ngspice op on the kit netlists."""
+    if states is None:
+        from .macro_sim import leakage_states
+        states = leakage_states()
     section, temp, vdd = tech.CORNERS[corner]
     ports = _subckt_ports()
     lines = [f"* {HD} baseline leakage", ngspice.models(section),
@@ -106,18 +109,15 @@ def spice_leakage(cells, corner="tt_025C_1v80", states=16, seed=5):
         lines.append(f"Xb{k} " + " ".join(re.sub(r"[^A-Za-z0-9_]", "_", n) for n in nets) + f" {cell}")
     for i in range(16):
         lines += [f"Va{i} A_{i}_ 0 0", f"Vb{i} B_{i}_ 0 0"]
-    rng = random.Random(seed)
     ctl = [".control", "echo > out.txt"]
-    for s in range(states):
-        a = rng.randrange(1 << 16)
-        b = a if s % 2 else rng.randrange(1 << 16)
+    for a, b in states:
         for i in range(16):
             ctl += [f"alter Va{i} = {vdd * ((a >> i) & 1)}", f"alter Vb{i} = {vdd * ((b >> i) & 1)}"]
         ctl += ["op", "echo STATE $&i(Vvpwr) >> out.txt", "destroy all"]
     ctl += ["quit", ".endc", ".end"]
     _, data = ngspice.run("\n".join(lines + ctl) + "\n", f"hd baseline {corner}", ["out.txt"])
     vals = [float(l.split()[1]) for l in data["out.txt"].splitlines() if l.startswith("STATE")]
-    if len(vals) != states:
+    if len(vals) != len(states):
         raise KompaError("hd baseline leakage: missing operating points")
     return sum(-v * vdd for v in vals) / len(vals) * 1e12
 

@@ -1016,8 +1016,11 @@ def leg_study(results):
     from . import flow
 
     def by_state(c, cn):
-        return {tuple(int(x.split("=")[1]) for x in r["state"].split(",")[0:2] if "=" in x): r["power_pw"]
-                for r in results[c]["corners"][cn]}
+        out = {}
+        for r in results[c]["corners"][cn]:
+            v = dict(re.findall(r"\b(A|B)=([01])\b", r["state"]))
+            out[tuple(int(v[p]) for p in ("A", "B") if p in v)] = r["power_pw"]
+        return out
 
     def mean(v):
         return sum(v) / len(v)
@@ -1040,8 +1043,9 @@ def leg_study(results):
     lines.append(f"| cmpbit_1 + 2 inv_1 | {sites['cmpbit_1'] + 2 * sites['inv_1']} | "
                  + " | ".join(f"{v:.1f}" for v in cm) + " |")
     lower = [cn for cn, a, b in zip(LEAK_CORNERS, xo, cm) if b < a]
-    lines += ["", f"The cmpbit_1 leg leaks less at: {', '.join(lower) or 'no corner'}; the xor2_1 leg at the rest. "
-              f"The cmpbit_1 leg takes {sites['cmpbit_1'] + 2 * sites['inv_1'] - sites['xor2_1']:+d} sites per bit and",
+    who = (f"The cmpbit_1 leg leaks less at {', '.join(lower)}, the xor2_1 leg at the other corners."
+           if lower else "The xor2_1 leg leaks less at every corner.")
+    lines += ["", f"{who} The cmpbit_1 leg takes {sites['cmpbit_1'] + 2 * sites['inv_1'] - sites['xor2_1']:+d} sites per bit and",
               "hangs sixteen drains and a macro-wide wire on one keeper (charge sharing, noise margin), which a",
               "static leg feeding dor16_cp's gates avoids. The macro uses xor2_1 legs (reports/macro.md).", ""]
     return lines

@@ -29,7 +29,9 @@ def write():
         L += ["## Structure and area", "",
               "16 static xor2_1 legs -> dor16_cp (conditional-precharge OR, keeper, SLEEP) -> inv_4 -> MATCH; "
               "ckdly_1 makes CLKd; parity: a balanced tree of 15 xor2_1 -> PAR. Two units of two rows around one "
-              "channel each (kompa/block.py).", "",
+              "channel each (kompa/block.py). Why static xor2_1 legs and not cmpbit_1 legs on a shared dynamic "
+              "node: reports/leakage.md, 'Compare leg per bit' (the xor2_1 leg leaks less per bit at the measured "
+              "corners and needs no AN/BN inverters).", "",
               f"| area (um2) | width x height (um) | rows x sites |", "|---|---|---|",
               f"| {b['area']:.1f} | {b['width']:.2f} x {b['height']:.2f} | {b['rows']} x {b['sites']} |", "",
               "## Router", "",
@@ -74,6 +76,15 @@ def write():
         s = base["leakage_spice_pW"]
         L.append(f"| hd baseline ({base['instances']} cells) | {base['area_um2']:.1f} | {s['tt_025C_1v80']:.1f} | "
                  f"{s['ss_100C_1v60']:.1f} | {s['ff_n40C_1v95']:.1f} | {base['leakage_liberty_tt_pW']:.1f} |")
+        if lk:
+            r = {c: lk[c]["mean_pW"] / s[c] for c in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95") if s.get(c)}
+            L += ["", "Ours / baseline: " + ", ".join(f"{c} {v:.2f}" for c, v in r.items()) + ". Both sides at "
+                  "gmin 1e-15 S on the same 16 input states."
+                  + (" Where the ratio is above 1 the macro leaks more than the baseline: at "
+                     + ", ".join(c for c, v in r.items() if v > 1) + " the nfet off current dominates; "
+                     + _xor_share(lk, [c for c, v in r.items() if v > 1],
+                                  sum(1 for c in (b or {}).get("cells", {}).values() if c == "xor2_1"))
+                     if any(v > 1 for v in r.values()) else "")]
         L += ["", "hd cells: " + ", ".join(f"{n.replace('sky130_fd_sc_hd__', '')} x{k}" for n, k in sorted(base["cells"].items()))]
     else:
         L.append("| hd baseline | not run | | | | |")
@@ -84,6 +95,22 @@ def write():
         _liberty(b, src, lk)
         _specify(src)
     return {"ok": True}
+
+
+def _xor_share(lk, corners, n):
+    """How much of the macro's leakage its n xor2_1 carry at those corners (make leakage's results)."""
+    import json
+    p = os.path.join("build", "dynamic", "leakage.json")
+    if not os.path.exists(p):
+        return "the per-cell figures are in reports/leakage.md."
+    rows = json.load(open(p)).get("xor2_1", {}).get("corners", {})
+    parts = []
+    for c in corners:
+        if c in rows:
+            m = sum(r["power_pw"] for r in rows[c]) / len(rows[c])
+            parts.append(f"at {c} an xor2_1 leaks {m:.1f} pW on average over its input states, "
+                         f"{n} of them {n * m:.0f} pW of the macro's {lk[c]['mean_pW']:.0f} pW")
+    return ("; ".join(parts) + " (reports/leakage.md).") if parts else "the per-cell figures are in reports/leakage.md."
 
 
 def _leakage_section(lk):

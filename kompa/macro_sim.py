@@ -265,6 +265,11 @@ def sleep_states(n=64, seed=11):
     return st
 
 
+def leakage_states():
+    """The input states of the leakage figure; the hd baseline uses the same ones."""
+    return sleep_states(16, seed=3)
+
+
 def _op_deck(text, states, corner, nodes, clk=0.0):
     lines, vdd, _ = _head(text, corner)
     lines.append(f".option gmin={ngspice.LEAK_GMIN:g}")
@@ -334,7 +339,7 @@ def step_sleep():
 def step_leakage():
     out = {}
     for corner in tech.CORNERS:
-        r = run_sleep(corner, sleep_states(16, seed=3))
+        r = run_sleep(corner, leakage_states())
         out[corner] = {"mean_pW": r["leakage_W_mean"] * 1e12, "max_pW": r["leakage_W_max"] * 1e12,
                        "min_pW": r["leakage_W_min"] * 1e12, "nodes_ok": r["ok"]}
         log(f"macro leakage {corner}: mean {out[corner]['mean_pW']:.1f} pW")
