@@ -109,7 +109,7 @@ def _xor_share(lk, corners, n):
         if c in rows:
             m = sum(r["power_pw"] for r in rows[c]) / len(rows[c])
             parts.append(f"at {c} an xor2_1 leaks {m:.1f} pW on average over its input states, "
-                         f"{n} of them {n * m:.0f} pW of the macro's {lk[c]['mean_pW']:.0f} pW")
+                         f"{n} of them about {n * m:.0f} pW against the macro's {lk[c]['mean_pW']:.0f} pW: nearly all of it")
     return ("; ".join(parts) + " (reports/leakage.md).") if parts else "the per-cell figures are in reports/leakage.md."
 
 

@@ -111,7 +111,7 @@ def _head(text, corner="tt_025C_1v80"):
 
 
 def _pwl(times_vals):
-    return "PWL(" + " ".join(f"{t:.5g} {v:g}" for t, v in times_vals) + ")"
+    return "PWL(" + " ".join(f"{t:.9g} {v:g}" for t, v in times_vals) + ")"
 
 
 def _wave_sources(seq, vdd, clk=True):

@@ -6,7 +6,7 @@ MACRO kompa_macro
   CLASS BLOCK ;
   FOREIGN kompa_macro 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 50.140 BY 48.250 ;
+  SIZE 49.220 BY 48.250 ;
   SYMMETRY X Y ;
   PIN A[0]
     DIRECTION INPUT ;
@@ -277,7 +277,7 @@ MACRO kompa_macro
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 42.020 0.000 42.160 0.500 ;
+        RECT 42.940 0.000 43.080 0.500 ;
     END
   END SLEEP
   PIN MATCH
@@ -285,7 +285,7 @@ MACRO kompa_macro
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 48.460 47.750 48.600 48.250 ;
+        RECT 47.540 47.750 47.680 48.250 ;
     END
   END MATCH
   PIN PAR
@@ -304,7 +304,7 @@ MACRO kompa_macro
         RECT 5.130 0.000 5.450 48.250 ;
         RECT 14.330 0.000 14.650 48.250 ;
         RECT 23.530 0.000 23.850 48.250 ;
-        RECT 49.290 0.000 49.610 48.250 ;
+        RECT 48.370 0.000 48.690 48.250 ;
     END
   END VPWR
   PIN VGND
@@ -320,13 +320,13 @@ MACRO kompa_macro
   END VGND
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 50.140 48.250 ;
+      RECT 0.000 0.000 49.220 48.250 ;
     LAYER met1 ;
-      RECT 0.000 0.000 50.140 48.250 ;
+      RECT 0.000 0.000 49.220 48.250 ;
     LAYER met2 ;
-      RECT 0.000 0.640 50.140 47.610 ;
+      RECT 0.000 0.640 49.220 47.610 ;
     LAYER met3 ;
-      RECT 0.000 0.000 50.140 48.250 ;
+      RECT 0.000 0.000 49.220 48.250 ;
   END
 END kompa_macro
 

@@ -35,7 +35,7 @@ module kompa_macro (
     assign PAR = ^A;
     // measured on the extracted macro (tt, 10 fF): make macro-vectors macro-report writes these
     specify
-        (posedge CLK => (MATCH +: eq)) = (0.864, 0.864);
+        (posedge CLK => (MATCH +: eq)) = (0.730, 0.730);
         (A *> PAR) = (1.465, 1.465);
     endspecify
 endmodule

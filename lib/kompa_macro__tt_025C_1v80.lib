@@ -21,8 +21,8 @@ library (kompa_macro__tt_025C_1v80) {
   slew_upper_threshold_pct_fall : 80 ;
   type (bus16) { base_type : array ; data_type : bit ; bit_width : 16 ; bit_from : 15 ; bit_to : 0 ; downto : true ; }
   cell (kompa_macro) {
-    area : 2419.2550 ;
-    cell_leakage_power : 0.454764 ;
+    area : 2374.8650 ;
+    cell_leakage_power : 0.036625 ;
     dont_touch : true ;
     dont_use : true ;
     pg_pin (VPWR) { pg_type : primary_power ; voltage_name : "VPWR" ; }
@@ -48,8 +48,8 @@ library (kompa_macro__tt_025C_1v80) {
       timing () {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.8637") ; }
-        cell_fall (scalar) { values ("0.8637") ; }
+        cell_rise (scalar) { values ("0.7301") ; }
+        cell_fall (scalar) { values ("0.7301") ; }
       }
     }
     pin (PAR) {
@@ -60,8 +60,8 @@ library (kompa_macro__tt_025C_1v80) {
       timing () {
         related_pin : "A" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("1.4652") ; }
-        cell_fall (scalar) { values ("1.4652") ; }
+        cell_rise (scalar) { values ("1.4653") ; }
+        cell_fall (scalar) { values ("1.4653") ; }
       }
     }
   }

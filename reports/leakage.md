@@ -14,6 +14,8 @@ Corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95 (section, temper
 
 | cell | state | kind | tt_025C_1v80 (pW) | ss_100C_1v60 (pW) | ff_n40C_1v95 (pW) | ff_100C_1v95 (pW) | dn at tt (V) |
 |---|---|---|---|---|---|---|---|
+| kompa__ckdly_1 | CLK=0 | parked | 2.6 | 4.6 | 7.4 | 35.7 | n1 1.800 |
+| kompa__ckdly_1 | CLK=1 | parked | 4.1 | 4.3 | 9.3 | 40.0 | n1 0.000 |
 | kompa__cmpbit_1 | A=0 B=0, Z held high | parked | 0.3 | 11.5 | 0.0 | 66.6 | - |
 | kompa__cmpbit_1 | A=0 B=1, Z held low | parked | -0.0 | -0.0 | -0.0 | -0.0 | - |
 | kompa__cmpbit_1 | A=1 B=0, Z held low | parked | -0.0 | -0.0 | -0.0 | -0.0 | - |
@@ -22,6 +24,16 @@ Corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95 (section, temper
 | kompa__dbuf_1 | CLK=1 (evaluate), inputs low, dn high (keeper) | parked | 2.7 | 5.4 | 9.9 | 500.0 | dn 1.800 |
 | kompa__dbuf_1 | CLK=1 (evaluate), inputs high, dn low | parked | 9.5 | 7.7 | 29.1 | 1001.4 | dn 0.000 |
 | kompa__dbuf_1 | CLK=0, inputs high (footless: precharge fights the pull-down) | contention | 2.87e+08 | 1.31e+08 | 4.9e+08 | 4.06e+08 | dn 1.409 |
+| kompa__dor16_cp | CLK=0, inputs low, dn high (keeper) | parked | 2.9 | 20.6 | 10.0 | 826.6 | dn 1.800 |
+| kompa__dor16_cp | CLK=0, A0 high, dn low | parked | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
+| kompa__dor16_cp | CLK=0, inputs high, dn low | parked | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
+| kompa__dor16_cp | CLK=1, inputs low, dn high (keeper) | parked | 2.9 | 20.6 | 10.0 | 826.6 | dn 1.800 |
+| kompa__dor16_cp | CLK=1, A0 high, dn low | parked | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
+| kompa__dor16_cp | CLK=1, inputs high, dn low | parked | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
+| kompa__dor16_cp | SLEEP, CLK=0, inputs low | sleep | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
+| kompa__dor16_cp | SLEEP, CLK=0, inputs high | sleep | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
+| kompa__dor16_cp | SLEEP, CLK=1, inputs low | sleep | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
+| kompa__dor16_cp | SLEEP, CLK=1, inputs high | sleep | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
 | kompa__dor8_1 | CLK=0 (precharge), inputs low | parked | 2.8 | 8.6 | 9.9 | 638.7 | dn 1.800 |
 | kompa__dor8_1 | CLK=1 (evaluate), inputs low, dn high (keeper) | parked | 2.8 | 8.6 | 9.9 | 638.7 | dn 1.800 |
 | kompa__dor8_1 | CLK=1 (evaluate), inputs high, dn low | parked | 9.5 | 7.7 | 29.1 | 1001.4 | dn 0.000 |
@@ -36,50 +48,85 @@ Corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95 (section, temper
 | kompa__dor8_cp | SLEEP, CLK=0, inputs high | sleep | 4.2 | 13.1 | 9.3 | 148.8 | dn 0.000 |
 | kompa__dor8_cp | SLEEP, CLK=1, inputs low | sleep | 6.7 | 9.5 | 16.7 | 351.0 | dn 0.000 |
 | kompa__dor8_cp | SLEEP, CLK=1, inputs high | sleep | 6.7 | 9.5 | 16.7 | 351.0 | dn 0.000 |
-| kompa__dor16_cp | CLK=0, inputs low, dn high (keeper) | parked | 2.9 | 20.6 | 10.0 | 826.6 | dn 1.800 |
-| kompa__dor16_cp | CLK=0, A0 high, dn low | parked | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
-| kompa__dor16_cp | CLK=0, inputs high, dn low | parked | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
-| kompa__dor16_cp | CLK=1, inputs low, dn high (keeper) | parked | 2.9 | 20.6 | 10.0 | 826.6 | dn 1.800 |
-| kompa__dor16_cp | CLK=1, A0 high, dn low | parked | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
-| kompa__dor16_cp | CLK=1, inputs high, dn low | parked | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
-| kompa__dor16_cp | SLEEP, CLK=0, inputs low | sleep | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
-| kompa__dor16_cp | SLEEP, CLK=0, inputs high | sleep | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
-| kompa__dor16_cp | SLEEP, CLK=1, inputs low | sleep | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
-| kompa__dor16_cp | SLEEP, CLK=1, inputs high | sleep | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
-| kompa__ckdly_1 | CLK=0 | parked | 2.6 | 4.6 | 7.4 | 35.7 | n1 1.800 |
-| kompa__ckdly_1 | CLK=1 | parked | 4.1 | 4.3 | 9.3 | 40.0 | n1 0.000 |
 
 ## Static cells
 
-Support cells measured by the same bench. Other static cells (e.g. the XOR family, whose
-engineer measures leakage in reports/compare_hd.md) may be added as further rows here.
+Every static cell, by the same bench, one row per input state. kompa__fill1, kompa__fill2, kompa__fill4, kompa__tap hold no devices and leak nothing.
 
 | cell | state | kind | tt_025C_1v80 (pW) | ss_100C_1v60 (pW) | ff_n40C_1v95 (pW) | ff_100C_1v95 (pW) | dn at tt (V) |
 |---|---|---|---|---|---|---|---|
-| kompa__inv_1 | A=0 | parked | 0.2 | 6.9 | 0.0 | 38.0 | - |
-| kompa__inv_1 | A=1 | parked | 2.7 | 3.9 | 9.9 | 478.9 | - |
-| kompa__inv_4 | A=0 | parked | 0.6 | 22.3 | 0.0 | 145.5 | - |
-| kompa__inv_4 | A=1 | parked | 10.8 | 6.7 | 39.5 | 1904.8 | - |
 | kompa__buf_2 | A=0 | parked | 5.6 | 10.3 | 19.8 | 990.4 | - |
 | kompa__buf_2 | A=1 | parked | 3.0 | 15.0 | 9.9 | 551.6 | - |
 | kompa__buf_8 | A=0 | parked | 22.0 | 24.5 | 79.1 | 3882.4 | - |
 | kompa__buf_8 | A=1 | parked | 6.7 | 48.0 | 19.8 | 1243.3 | - |
+| kompa__decap4 | (no inputs) | parked | 0.0 | 0.0 | 0.0 | 0.0 | - |
+| kompa__inv_1 | A=0 | parked | 0.2 | 6.9 | 0.0 | 38.0 | - |
+| kompa__inv_1 | A=1 | parked | 2.7 | 3.9 | 9.9 | 478.9 | - |
+| kompa__inv_4 | A=0 | parked | 0.6 | 22.3 | 0.0 | 145.5 | - |
+| kompa__inv_4 | A=1 | parked | 10.8 | 6.7 | 39.5 | 1904.8 | - |
+| kompa__par4_1 | A=0, B=0, C=0, D=0 | parked | 1.1 | 33.8 | 4.0 | 126.1 | - |
+| kompa__par4_1 | A=0, B=0, C=0, D=1 | parked | 2.0 | 23.3 | 7.8 | 142.0 | - |
+| kompa__par4_1 | A=0, B=0, C=1, D=0 | parked | 1.1 | 23.0 | 4.0 | 141.0 | - |
+| kompa__par4_1 | A=0, B=0, C=1, D=1 | parked | 2.3 | 29.2 | 10.1 | 129.1 | - |
+| kompa__par4_1 | A=0, B=1, C=0, D=0 | parked | 2.8 | 23.9 | 11.6 | 143.7 | - |
+| kompa__par4_1 | A=0, B=1, C=0, D=1 | parked | 5.3 | 24.8 | 20.0 | 179.7 | - |
+| kompa__par4_1 | A=0, B=1, C=1, D=0 | parked | 4.4 | 24.5 | 16.2 | 178.7 | - |
+| kompa__par4_1 | A=0, B=1, C=1, D=1 | parked | 4.0 | 19.2 | 17.7 | 146.6 | - |
+| kompa__par4_1 | A=1, B=0, C=0, D=0 | parked | 2.0 | 23.6 | 7.8 | 142.7 | - |
+| kompa__par4_1 | A=1, B=0, C=0, D=1 | parked | 4.4 | 24.5 | 16.2 | 178.7 | - |
+| kompa__par4_1 | A=1, B=0, C=1, D=0 | parked | 3.6 | 24.3 | 12.4 | 177.7 | - |
+| kompa__par4_1 | A=1, B=0, C=1, D=1 | parked | 3.1 | 18.9 | 13.9 | 145.7 | - |
+| kompa__par4_1 | A=1, B=1, C=0, D=0 | parked | 2.3 | 29.2 | 10.1 | 129.1 | - |
+| kompa__par4_1 | A=1, B=1, C=0, D=1 | parked | 3.1 | 18.6 | 13.9 | 144.9 | - |
+| kompa__par4_1 | A=1, B=1, C=1, D=0 | parked | 2.3 | 18.4 | 10.1 | 143.9 | - |
+| kompa__par4_1 | A=1, B=1, C=1, D=1 | parked | 3.4 | 24.5 | 16.2 | 132.0 | - |
 | kompa__tiehi | (no inputs) | parked | -0.0 | 0.0 | 0.0 | -0.0 | - |
 | kompa__tielo | (no inputs) | parked | -0.0 | 0.0 | 0.0 | -0.0 | - |
-| kompa__decap4 | (no inputs) | parked | 0.0 | 0.0 | 0.0 | 0.0 | - |
+| kompa__xnor2_1 | A=0, B=0 | parked | 0.1 | 10.2 | 0.0 | 44.4 | - |
+| kompa__xnor2_1 | A=0, B=1 | parked | 1.8 | 4.5 | 7.7 | 44.0 | - |
+| kompa__xnor2_1 | A=1, B=0 | parked | 0.9 | 4.2 | 3.9 | 43.0 | - |
+| kompa__xnor2_1 | A=1, B=1 | parked | 0.8 | 5.1 | 2.2 | 39.6 | - |
+| kompa__xnor2_2 | A=0, B=0 | parked | 0.2 | 17.7 | 0.0 | 82.2 | - |
+| kompa__xnor2_2 | A=0, B=1 | parked | 3.6 | 10.7 | 15.4 | 82.5 | - |
+| kompa__xnor2_2 | A=1, B=0 | parked | 2.0 | 12.2 | 7.8 | 81.8 | - |
+| kompa__xnor2_2 | A=1, B=1 | parked | 1.3 | 9.2 | 6.1 | 69.8 | - |
+| kompa__xnor3_1 | A=0, B=0, C=0 | parked | 2.4 | 30.7 | 7.2 | 227.5 | - |
+| kompa__xnor3_1 | A=0, B=0, C=1 | parked | 3.5 | 28.9 | 12.2 | 195.8 | - |
+| kompa__xnor3_1 | A=0, B=1, C=0 | parked | 3.5 | 28.9 | 12.2 | 195.8 | - |
+| kompa__xnor3_1 | A=0, B=1, C=1 | parked | 3.1 | 33.4 | 9.4 | 207.7 | - |
+| kompa__xnor3_1 | A=1, B=0, C=0 | parked | 3.1 | 27.5 | 11.1 | 205.7 | - |
+| kompa__xnor3_1 | A=1, B=0, C=1 | parked | 2.8 | 32.0 | 8.3 | 217.6 | - |
+| kompa__xnor3_1 | A=1, B=1, C=0 | parked | 2.8 | 32.0 | 8.3 | 217.6 | - |
+| kompa__xnor3_1 | A=1, B=1, C=1 | parked | 3.9 | 30.3 | 13.3 | 186.0 | - |
+| kompa__xor2_1 | A=0, B=0 | parked | 0.9 | 4.8 | 3.8 | 55.9 | - |
+| kompa__xor2_1 | A=0, B=1 | parked | 0.7 | 14.4 | 1.1 | 77.8 | - |
+| kompa__xor2_1 | A=1, B=0 | parked | 0.3 | 15.0 | 0.0 | 83.2 | - |
+| kompa__xor2_1 | A=1, B=1 | parked | 0.4 | 10.9 | 1.2 | 30.1 | - |
+| kompa__xor2_2 | A=0, B=0 | parked | 2.4 | 29.5 | 7.7 | 177.4 | - |
+| kompa__xor2_2 | A=0, B=1 | parked | 1.8 | 24.7 | 6.1 | 158.0 | - |
+| kompa__xor2_2 | A=1, B=0 | parked | 0.7 | 25.9 | 0.1 | 164.9 | - |
+| kompa__xor2_2 | A=1, B=1 | parked | 1.3 | 12.1 | 6.3 | 53.3 | - |
+| kompa__xor3_1 | A=0, B=0, C=0 | parked | 3.1 | 27.5 | 11.1 | 205.7 | - |
+| kompa__xor3_1 | A=0, B=0, C=1 | parked | 2.8 | 32.0 | 8.3 | 217.6 | - |
+| kompa__xor3_1 | A=0, B=1, C=0 | parked | 2.8 | 32.0 | 8.3 | 217.6 | - |
+| kompa__xor3_1 | A=0, B=1, C=1 | parked | 3.9 | 30.3 | 13.3 | 186.0 | - |
+| kompa__xor3_1 | A=1, B=0, C=0 | parked | 2.4 | 30.7 | 7.2 | 227.5 | - |
+| kompa__xor3_1 | A=1, B=0, C=1 | parked | 3.5 | 28.9 | 12.2 | 195.8 | - |
+| kompa__xor3_1 | A=1, B=1, C=0 | parked | 3.5 | 28.9 | 12.2 | 195.8 | - |
+| kompa__xor3_1 | A=1, B=1, C=1 | parked | 3.1 | 33.4 | 9.4 | 207.7 | - |
 
 ## SLEEP against the normal parked states (conditional-precharge cells)
 
 | cell | corner | lowest SLEEP state (pW) | parked, dn high (pW) | parked, dn low (pW) | saving vs dn high |
 |---|---|---|---|---|---|
-| kompa__dor8_cp | tt_025C_1v80 | 4.2 | 2.8..2.8 | 4.2..6.7 | 0.7x |
-| kompa__dor8_cp | ss_100C_1v60 | 9.5 | 14.2..14.2 | 9.5..13.1 | 1.5x |
-| kompa__dor8_cp | ff_n40C_1v95 | 9.3 | 9.9..9.9 | 9.3..16.7 | 1.1x |
-| kompa__dor8_cp | ff_100C_1v95 | 148.8 | 664.9..664.9 | 148.8..351.0 | 4.5x |
 | kompa__dor16_cp | tt_025C_1v80 | 4.1 | 2.9..2.9 | 4.1..6.8 | 0.7x |
 | kompa__dor16_cp | ss_100C_1v60 | 9.6 | 20.6..20.6 | 9.6..10.1 | 2.1x |
 | kompa__dor16_cp | ff_n40C_1v95 | 9.3 | 10.0..10.0 | 9.3..19.2 | 1.1x |
 | kompa__dor16_cp | ff_100C_1v95 | 128.6 | 826.6..826.6 | 128.6..589.8 | 6.4x |
+| kompa__dor8_cp | tt_025C_1v80 | 4.2 | 2.8..2.8 | 4.2..6.7 | 0.7x |
+| kompa__dor8_cp | ss_100C_1v60 | 9.5 | 14.2..14.2 | 9.5..13.1 | 1.5x |
+| kompa__dor8_cp | ff_n40C_1v95 | 9.3 | 9.9..9.9 | 9.3..16.7 | 1.1x |
+| kompa__dor8_cp | ff_100C_1v95 | 148.8 | 664.9..664.9 | 148.8..351.0 | 4.5x |
 
 SLEEP parks dn low (X = 1): every pull-down then sees Vds = 0, and what is left to leak is the
 keeper pfet (off, Vds = VDD), the output nfet and, with CLK low, M2 (with CLK high: M1). The lowest
@@ -88,3 +135,29 @@ the SLEEP state is not below the dn-high parked state, whose only full-Vds pfet 
 where the nfets dominate (100 C) SLEEP is the lowest state by the factor in the last column.
 A factor below 1 is reported as measured, not hidden.
 
+## Compare leg per bit: xor2_1 against cmpbit_1 + 2 inv_1
+
+The macro needs A != B per bit. A static xor2_1 leg takes A and B; a cmpbit_1 leg (pull-down
+stacks on a shared dynamic node) also needs AN and BN, i.e. two inv_1 per bit. Mean over the four
+(A, B) states of the rows above (the inverters at A and at B).
+
+| leg | sites | tt_025C_1v80 (pW) | ss_100C_1v60 (pW) | ff_n40C_1v95 (pW) | ff_100C_1v95 (pW) |
+|---|---|---|---|---|---|
+| xor2_1 | 9 | 0.6 | 11.2 | 1.6 | 61.8 |
+| cmpbit_1 + 2 inv_1 | 12 | 3.0 | 16.5 | 9.9 | 550.2 |
+
+The xor2_1 leg leaks less at every corner. The cmpbit_1 leg takes +3 sites per bit and
+hangs sixteen drains and a macro-wide wire on one keeper (charge sharing, noise margin), which a
+static leg feeding dor16_cp's gates avoids. The macro uses xor2_1 legs (reports/macro.md).
+
+<!-- kompa_macro section (kompa/macro_report.py) -->
+
+## kompa_macro (SLEEP = 1, CLK parked low)
+
+Mean VPWR leakage power over 16 input states, extracted macro (kompa/macro_sim.py).
+
+| corner | mean (pW) | min (pW) | max (pW) |
+|---|---|---|---|
+| ff_n40C_1v95 | 113.2 | 89.0 | 175.8 |
+| ss_100C_1v60 | 342.5 | 169.0 | 417.1 |
+| tt_025C_1v80 | 36.6 | 32.8 | 45.3 |
