@@ -149,7 +149,13 @@ CP_SIZES = {
     "dor16_cp": dict(CP_DEFAULT, w1=1.0, w2=1.0),      # 16 drains on dn: the wider pull-up pair precharges in time at ss
 }
 
-CELLS = [
+# nearest sky130_fd_sc_hd cells for the datasheets: an 8- / 16-input OR as a tree of or4_1
+# (2 + 1 and 4 + 1 cells), the compare leg beside xnor2_1 (its function), CLKd beside a clock delay buffer
+_TWIN = {"cmpbit_1": "sky130_fd_sc_hd__xnor2_1", "dbuf_1": "sky130_fd_sc_hd__buf_1",
+         "dor8_1": "3 x sky130_fd_sc_hd__or4_1", "dor8_cp": "3 x sky130_fd_sc_hd__or4_1",
+         "dor16_cp": "5 x sky130_fd_sc_hd__or4_1", "ckdly_1": "sky130_fd_sc_hd__clkdlybuf4s15_1"}
+
+CELLS = [replace(s, kit_twin=_TWIN[s.name]) for s in [
     CellSpec("cmpbit_1", ["A", "AN", "B", "BN"], ["Z"], n="VGND BN:0.65 m1 A:0.65 Z AN:0.65 m2 B:0.65 VGND",
              function={"Z": "~(A ^ B)"}, kind="clocked", dynamic_nodes=["Z"],
              about="Bit-compare leg: pulls the shared dynamic node Z low when A != B (AN, BN complements)."),
@@ -161,7 +167,7 @@ CELLS = [
     cp_spec("dor8_cp", 8, **CP_SIZES["dor8_cp"]),
     cp_spec("dor16_cp", 16, **CP_SIZES["dor16_cp"]),
     ckdly_spec("ckdly_1", **CKDLY_DEFAULT),
-]
+]]
 
 
 # --- fault variants (test layouts only: built by kompa.dynamic_bench faults, never part of the library)
