@@ -36,15 +36,15 @@ On dbuf_1 / dor8_1 (standard footless domino) the same bench is the reference: t
 | dbuf_1 | ss_100C_1v60 | low | 1.3 | 0 | 1.40..1.87 | -0.1 | reference |
 | dbuf_1 | ff_n40C_1v95 | high | 101.3 | 20 | -0.07..1.34 | 1284.2 | reference |
 | dbuf_1 | ff_n40C_1v95 | low | 1.2 | 0 | 1.71..2.27 | -0.2 | reference |
-| dor8_1 | tt_025C_1v80 | all high | 0.3 | 0 | -0.02..0.10 | 1183.7 | reference |
-| dor8_1 | tt_025C_1v80 | one high | 101.8 | 20 | -0.06..1.48 | 781.0 | reference |
-| dor8_1 | tt_025C_1v80 | all low | 1.0 | 0 | 1.63..2.02 | -0.2 | reference |
-| dor8_1 | ss_100C_1v60 | all high | 0.4 | 0 | -0.03..0.12 | 668.8 | reference |
-| dor8_1 | ss_100C_1v60 | one high | 102.2 | 20 | -0.06..1.44 | 381.2 | reference |
-| dor8_1 | ss_100C_1v60 | all low | 1.0 | 0 | 1.45..1.79 | -0.0 | reference |
-| dor8_1 | ff_n40C_1v95 | all high | 0.2 | 0 | -0.02..0.08 | 1535.6 | reference |
-| dor8_1 | ff_n40C_1v95 | one high | 101.0 | 20 | -0.05..1.33 | 1287.7 | reference |
-| dor8_1 | ff_n40C_1v95 | all low | 0.9 | 0 | 1.77..2.19 | -0.2 | reference |
+| dor8_1 | tt_025C_1v80 | all high | 0.6 | 0 | -0.02..0.10 | 1183.7 | reference |
+| dor8_1 | tt_025C_1v80 | one high | 102.1 | 20 | -0.05..1.47 | 783.5 | reference |
+| dor8_1 | tt_025C_1v80 | all low | 1.5 | 0 | 1.64..2.00 | -0.1 | reference |
+| dor8_1 | ss_100C_1v60 | all high | 0.7 | 0 | -0.03..0.12 | 668.8 | reference |
+| dor8_1 | ss_100C_1v60 | one high | 102.5 | 20 | -0.05..1.43 | 383.2 | reference |
+| dor8_1 | ss_100C_1v60 | all low | 1.5 | 0 | 1.46..1.78 | -0.0 | reference |
+| dor8_1 | ff_n40C_1v95 | all high | 0.5 | 0 | -0.01..0.08 | 1535.6 | reference |
+| dor8_1 | ff_n40C_1v95 | one high | 100.9 | 20 | -0.04..1.32 | 1289.9 | reference |
+| dor8_1 | ff_n40C_1v95 | all low | 1.4 | 0 | 1.78..2.17 | -0.2 | reference |
 
 ## Hold droop (ff_100C_1v95: ff, 1.95 V, 100 C)
 
@@ -55,7 +55,7 @@ dn precharged, clock parked (CP cells: CLK low, SLEEP low; standard domino: CLK 
 | dor8_cp | 1005 | 100 | 0.49 | 60.8 | 3.12 | 1.950 | 0.006 | PASS |
 | dor16_cp | 1005 | 100 | 0.49 | 77.5 | 3.98 | 1.950 | 0.009 | PASS |
 | dbuf_1 | 1005 | 100 | 0.49 | 11.8 | 0.60 | 1.950 | 0.001 | PASS |
-| dor8_1 | 1005 | 100 | 0.49 | 54.4 | 2.79 | 1.950 | 0.007 | PASS |
+| dor8_1 | 1005 | 100 | 0.49 | 50.8 | 2.60 | 1.950 | 0.010 | PASS |
 
 Information (not a check of the issue): the keeper holds dn only high. After a CP cell evaluated low, with CLK parked low and the inputs falling, nothing drives dn; it starts below VGND (the inputs' gate-drain coupling) and drifts:
 

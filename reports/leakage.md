@@ -14,8 +14,6 @@ Corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95 (section, temper
 
 | cell | state | kind | tt_025C_1v80 (pW) | ss_100C_1v60 (pW) | ff_n40C_1v95 (pW) | ff_100C_1v95 (pW) | dn at tt (V) |
 |---|---|---|---|---|---|---|---|
-| kompa__ckdly_1 | CLK=0 | parked | 2.6 | 4.6 | 7.4 | 35.7 | n1 1.800 |
-| kompa__ckdly_1 | CLK=1 | parked | 4.1 | 4.3 | 9.3 | 40.0 | n1 0.000 |
 | kompa__cmpbit_1 | A=0 B=0, Z held high | parked | 0.3 | 11.5 | 0.0 | 66.6 | - |
 | kompa__cmpbit_1 | A=0 B=1, Z held low | parked | -0.0 | -0.0 | -0.0 | -0.0 | - |
 | kompa__cmpbit_1 | A=1 B=0, Z held low | parked | -0.0 | -0.0 | -0.0 | -0.0 | - |
@@ -24,16 +22,6 @@ Corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95 (section, temper
 | kompa__dbuf_1 | CLK=1 (evaluate), inputs low, dn high (keeper) | parked | 2.7 | 5.4 | 9.9 | 500.0 | dn 1.800 |
 | kompa__dbuf_1 | CLK=1 (evaluate), inputs high, dn low | parked | 9.5 | 7.7 | 29.1 | 1001.4 | dn 0.000 |
 | kompa__dbuf_1 | CLK=0, inputs high (footless: precharge fights the pull-down) | contention | 2.87e+08 | 1.31e+08 | 4.9e+08 | 4.06e+08 | dn 1.409 |
-| kompa__dor16_cp | CLK=0, inputs low, dn high (keeper) | parked | 2.9 | 20.6 | 10.0 | 826.6 | dn 1.800 |
-| kompa__dor16_cp | CLK=0, A0 high, dn low | parked | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
-| kompa__dor16_cp | CLK=0, inputs high, dn low | parked | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
-| kompa__dor16_cp | CLK=1, inputs low, dn high (keeper) | parked | 2.9 | 20.6 | 10.0 | 826.6 | dn 1.800 |
-| kompa__dor16_cp | CLK=1, A0 high, dn low | parked | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
-| kompa__dor16_cp | CLK=1, inputs high, dn low | parked | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
-| kompa__dor16_cp | SLEEP, CLK=0, inputs low | sleep | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
-| kompa__dor16_cp | SLEEP, CLK=0, inputs high | sleep | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
-| kompa__dor16_cp | SLEEP, CLK=1, inputs low | sleep | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
-| kompa__dor16_cp | SLEEP, CLK=1, inputs high | sleep | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
 | kompa__dor8_1 | CLK=0 (precharge), inputs low | parked | 2.8 | 8.6 | 9.9 | 638.7 | dn 1.800 |
 | kompa__dor8_1 | CLK=1 (evaluate), inputs low, dn high (keeper) | parked | 2.8 | 8.6 | 9.9 | 638.7 | dn 1.800 |
 | kompa__dor8_1 | CLK=1 (evaluate), inputs high, dn low | parked | 9.5 | 7.7 | 29.1 | 1001.4 | dn 0.000 |
@@ -48,6 +36,18 @@ Corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95 (section, temper
 | kompa__dor8_cp | SLEEP, CLK=0, inputs high | sleep | 4.2 | 13.1 | 9.3 | 148.8 | dn 0.000 |
 | kompa__dor8_cp | SLEEP, CLK=1, inputs low | sleep | 6.7 | 9.5 | 16.7 | 351.0 | dn 0.000 |
 | kompa__dor8_cp | SLEEP, CLK=1, inputs high | sleep | 6.7 | 9.5 | 16.7 | 351.0 | dn 0.000 |
+| kompa__dor16_cp | CLK=0, inputs low, dn high (keeper) | parked | 2.9 | 20.6 | 10.0 | 826.6 | dn 1.800 |
+| kompa__dor16_cp | CLK=0, A0 high, dn low | parked | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
+| kompa__dor16_cp | CLK=0, inputs high, dn low | parked | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
+| kompa__dor16_cp | CLK=1, inputs low, dn high (keeper) | parked | 2.9 | 20.6 | 10.0 | 826.6 | dn 1.800 |
+| kompa__dor16_cp | CLK=1, A0 high, dn low | parked | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
+| kompa__dor16_cp | CLK=1, inputs high, dn low | parked | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
+| kompa__dor16_cp | SLEEP, CLK=0, inputs low | sleep | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
+| kompa__dor16_cp | SLEEP, CLK=0, inputs high | sleep | 4.1 | 9.6 | 9.3 | 128.6 | dn 0.000 |
+| kompa__dor16_cp | SLEEP, CLK=1, inputs low | sleep | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
+| kompa__dor16_cp | SLEEP, CLK=1, inputs high | sleep | 6.8 | 10.1 | 19.2 | 589.8 | dn 0.000 |
+| kompa__ckdly_1 | CLK=0 | parked | 2.6 | 4.6 | 7.4 | 35.7 | n1 1.800 |
+| kompa__ckdly_1 | CLK=1 | parked | 4.1 | 4.3 | 9.3 | 40.0 | n1 0.000 |
 
 ## Static cells
 
@@ -119,14 +119,14 @@ Every static cell, by the same bench, one row per input state. kompa__fill1, kom
 
 | cell | corner | lowest SLEEP state (pW) | parked, dn high (pW) | parked, dn low (pW) | saving vs dn high |
 |---|---|---|---|---|---|
-| kompa__dor16_cp | tt_025C_1v80 | 4.1 | 2.9..2.9 | 4.1..6.8 | 0.7x |
-| kompa__dor16_cp | ss_100C_1v60 | 9.6 | 20.6..20.6 | 9.6..10.1 | 2.1x |
-| kompa__dor16_cp | ff_n40C_1v95 | 9.3 | 10.0..10.0 | 9.3..19.2 | 1.1x |
-| kompa__dor16_cp | ff_100C_1v95 | 128.6 | 826.6..826.6 | 128.6..589.8 | 6.4x |
 | kompa__dor8_cp | tt_025C_1v80 | 4.2 | 2.8..2.8 | 4.2..6.7 | 0.7x |
 | kompa__dor8_cp | ss_100C_1v60 | 9.5 | 14.2..14.2 | 9.5..13.1 | 1.5x |
 | kompa__dor8_cp | ff_n40C_1v95 | 9.3 | 9.9..9.9 | 9.3..16.7 | 1.1x |
 | kompa__dor8_cp | ff_100C_1v95 | 148.8 | 664.9..664.9 | 148.8..351.0 | 4.5x |
+| kompa__dor16_cp | tt_025C_1v80 | 4.1 | 2.9..2.9 | 4.1..6.8 | 0.7x |
+| kompa__dor16_cp | ss_100C_1v60 | 9.6 | 20.6..20.6 | 9.6..10.1 | 2.1x |
+| kompa__dor16_cp | ff_n40C_1v95 | 9.3 | 10.0..10.0 | 9.3..19.2 | 1.1x |
+| kompa__dor16_cp | ff_100C_1v95 | 128.6 | 826.6..826.6 | 128.6..589.8 | 6.4x |
 
 SLEEP parks dn low (X = 1): every pull-down then sees Vds = 0, and what is left to leak is the
 keeper pfet (off, Vds = VDD), the output nfet and, with CLK low, M2 (with CLK high: M1). The lowest
