@@ -27,7 +27,7 @@ Needs `magic`, `netgen`, `ngspice` on PATH and `PDK_ROOT` pointing at the folder
 | `make block` | the SECDED encoder + syndrome block (flow/block) through Yosys + OpenROAD with our LEF/Liberty: route DRC, Magic DRC, LVS, gate-level sim, STA at 3 corners; the same RTL through sky130_fd_sc_hd; reports/block.md |
 | `make report` | reports/cells.md |
 | `make cell CELL=xor2_1` | every step for one cell (any target takes `CELL=a,b`) |
-| `make lib` | characterization: our ngspice benches on the extracted cells (parasitic C) at every corner of `kompa/tech.py` CORNERS -> lib/kompa__<corner>.lib (NLDM 7x7, internal energy, pin caps, leakage per state; clocked cells: edge arcs, setup / non-seq constraints). `CORNER=` picks corners; results cached in build/char/ |
+| `make lib` | characterization: our ngspice benches on the extracted cells (parasitic C) at every corner of `kompa/tech.py` CORNERS -> lib/kompa__<corner>.lib (NLDM 7x7, internal energy, pin caps, leakage per state; clocked cells: edge arcs, setup / non-seq constraints). `CORNER=` picks corners; results cached in build/char/. From scratch: 24 cells x 3 corners, 280 ngspice runs, about an hour on 8 cores (dor16_cp, par4_1, dor8_cp, dor8_1 take most of it); the output is bit-identical run to run. Leakage operating points at gmin 1e-15 S |
 | `make views` | lib/kompa.lef (SITE kompa_core + a MACRO per cell), lib/kompa.v (functional models, specify from the tt Liberty, `USE_POWER_PINS`), lib/kompa.cdl; part of `make` |
 | `make datasheets` | docs/datasheets/<cell>.md with the kit twin side by side; layout pictures in build/datasheets/ (KLayout) |
 | `make compare` | the XOR family against its sky130_fd_sc_hd twins (same ngspice bench on our extracted cells, the kit's SPICE netlists and the kit's extracted layouts): reports/compare_hd.md |
