@@ -622,19 +622,21 @@ def function_vectors(spec, quick=False):
     Up to 8 data inputs: the whole truth table (256 vectors for OR8), each odd-indexed vector
     followed by all-zero so the output falls as often as it rises.  16 inputs: all-zero,
     all-one, every one-hot and every one-cold vector and 64 random vectors (seed 16),
-    interleaved the same way.  cmpbit_1: every (A, B) pair in every order."""
+    interleaved the same way.  cmpbit_1: every (A, B) pair in every order.
+    quick (the test suite's sample; `make dynamic` runs the full set): every width gets the
+    16-input rule with 8 random vectors: all-zero, all-one, one-hot, one-cold."""
     ins = data_inputs(spec)
     if spec.name == "cmpbit_1":
         pairs = [(0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (1, 1), (0, 1), (1, 0), (0, 0)]
         return [{"A": a, "AN": 1 - a, "B": b, "BN": 1 - b} for a, b in pairs]
     n = len(ins)
-    if n <= 8:
+    if n <= 8 and not (quick and n > 2):
         vals = list(range(2 ** n)) * (1 if n > 2 else 3)
     else:
         full = 2 ** n - 1
         rnd = random.Random(16)
         vals = [0, full] + [1 << k for k in range(n)] + [full ^ (1 << k) for k in range(n)] + \
-            [rnd.randrange(1, full) for _ in range(64)]
+            [rnd.randrange(1, full) for _ in range(8 if quick else 64)]
     seq = []
     for k, v in enumerate(vals):
         seq.append(v)

@@ -14,7 +14,7 @@ from kompa import cells
 from kompa import dynamic_bench as B
 from kompa.cells import dynamic as D
 
-JOBS = min(3, os.cpu_count() or 2)
+JOBS = min(3, len(os.sched_getaffinity(0)))
 TT = "tt_025C_1v80"
 
 
@@ -30,7 +30,9 @@ def res():
         jobs[("hold", n)] = lambda n=n: B.hold_one(B.lib_dut(n), ck)
         jobs[("sleep", n)] = lambda n=n: B.sleep_one(n, corners=(TT, B.HOLD_CORNER))
     for n in ("cmpbit_1", "dbuf_1", "dor8_1", "dor8_cp", "dor16_cp"):
-        jobs[("function", n)] = lambda n=n: B.function_one(n, TT)
+        # a sample of the vectors (every one-hot / one-cold, all-zero, all-one, 8 random);
+        # the whole truth table runs in `make dynamic` (reports/dynamic.md)
+        jobs[("function", n)] = lambda n=n: B.function_one(n, TT, quick=True)
     jobs[("ckdly", "ckdly_1")] = B.ckdly_one
     for f in D.FAULTS:
         jobs[("fault", f)] = lambda f=f: B.fault_one(f)
@@ -96,8 +98,19 @@ def test_sleep_holds_dn_at_a_rail(res, name):
 def test_function(res, name):
     r = res[("function", name)]
     assert r["pass"], r["fails"][:5]
-    if name in ("dor8_1", "dor8_cp"):
-        assert r["vectors"] >= 256
+    assert r["vectors"] == len(B.function_vectors(cells.get(name), quick=True))
+
+
+@pytest.mark.parametrize("name", ["cmpbit_1", "dbuf_1", "dor8_1", "dor8_cp", "dor16_cp"])
+def test_function_report_covers_the_full_vector_set(name):
+    """reports/dynamic.md (make dynamic) holds the whole vector set, passing, at every corner."""
+    import re
+    text = open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "reports", "dynamic.md")).read()
+    rows = re.findall(rf"^\| {name} \| (\S+) \| (\d+) \| (\d+)/(\d+) \| (\w+) \|$", text, re.M)
+    assert {r[0] for r in rows} == set(B.SIZING_CORNERS), rows
+    full = len(B.function_vectors(cells.get(name)))
+    for corner, cycles, good, total, verdict in rows:
+        assert int(cycles) == full and good == total and verdict == "PASS", (corner, cycles, good, total, verdict)
 
 
 def test_ckdly(res):
