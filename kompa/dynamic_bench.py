@@ -630,7 +630,7 @@ def function_vectors(spec, quick=False):
         pairs = [(0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (1, 1), (0, 1), (1, 0), (0, 0)]
         return [{"A": a, "AN": 1 - a, "B": b, "BN": 1 - b} for a, b in pairs]
     n = len(ins)
-    if n <= 8 and not (quick and n > 2):
+    if n <= (2 if quick else 8):
         vals = list(range(2 ** n)) * (1 if n > 2 else 3)
     else:
         full = 2 ** n - 1

@@ -6,6 +6,7 @@ once per module, in parallel (at most 3 ngspice/magic processes), and the tests 
 """
 import json
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -104,8 +105,7 @@ def test_function(res, name):
 @pytest.mark.parametrize("name", ["cmpbit_1", "dbuf_1", "dor8_1", "dor8_cp", "dor16_cp"])
 def test_function_report_covers_the_full_vector_set(name):
     """reports/dynamic.md (make dynamic) holds the whole vector set, passing, at every corner."""
-    import re
-    text = open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "reports", "dynamic.md")).read()
+    text = open(os.path.join("reports", "dynamic.md")).read()
     rows = re.findall(rf"^\| {name} \| (\S+) \| (\d+) \| (\d+)/(\d+) \| (\w+) \|$", text, re.M)
     assert {r[0] for r in rows} == set(B.SIZING_CORNERS), rows
     full = len(B.function_vectors(cells.get(name)))
