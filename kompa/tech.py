@@ -164,6 +164,12 @@ N_OUTER_BOTTOM = snap(row_y(1) - RULES["licon.1"] / 2 - RULES["licon.5c"])      
 P_OUTER_TOP = snap(row_y(TOP_TRACK - 1) + RULES["licon.1"] / 2 + RULES["licon.5c"])   # outer p strips grow down from here
 N_INNER_TOP = snap(NWELL_Y - RULES["difftap.9"])                                  # inner n strips grow down from here
 P_INNER_BOTTOM = snap(PDIFF_BOTTOM_MIN)                                           # inner p strips grow up from here
+# A half of one strip in a tall cell (CellSpec.tall_strips without an inner row in that half) fills
+# the half: from the rail side, where the gate's end cap stays poly.2 / 2 from the cell edge (the row
+# below or above is mirrored onto the shared rail: its end caps face ours), up to the well-edge limit.
+# Its contacts start on the track next to the rail (tracks 1 / 14: licon.5c), as in two-row cells.
+TALL_N_BOTTOM = snap(RULES["poly.2"] / 2 + RULES["poly.8"])                       # 0.235
+TALL_P_TOP = snap(CELL_HEIGHT - TALL_N_BOTTOM)                                     # 5.205
 
 
 def gap_limits(pol, gap_row):

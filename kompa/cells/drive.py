@@ -1,27 +1,38 @@
 """Inverters, buffers, clock-tree cells and the two-output tie cell (kit names, kompa__<name>).
 
-Sizing: see kompa/cells/_rowkit.py.  A finger of ours (nfet L 0.18, hvt pfet L 0.18) is about as
-strong as the kit's finger at 1.3x its width, so drive-N cells have fewer, wider fingers
-(inv_8: 6 fingers of 1.12 / 1.72 for the kit's 8 of 0.65 / 1.0).  Buffers share one rail contact
-between the input and the output inverter, which keeps them one diffusion island (so both stages
-have the same finger width).  Clock cells are sized for equal rise and fall delay
-(pull-up / pull-down width ratio measured on the compare bench, see the about texts)."""
+Most of them are tall (kompa/draw/cell.py `tall_strips`): each gate column is one nfet that fills
+the n half (tech.TALL_N_BOTTOM up, up to 2.04 um) and one hvt pfet that fills the p half
+(tech.TALL_P_TOP down, up to 2.305 um), one poly line through both with its contact in the band
+between the halves; the template's height is spent on width per column, so a drive-N cell needs
+fewer columns than the kit's N fingers (inv_16: 8 columns, 10 sites against the kit's 16).  A
+cell is (gate columns + 2) sites whatever the placement: f gates at the contacted pitch span
+0.46 f + 0.25 um of diffusion, 0.135 um (difftap.3 / 2) from each edge, more than 0.46 (f + 1);
+at L 0.18 the closest legal pitch is 0.45 (licon.1 + 2 x licon.11 + L).  So a buffer (two gate
+columns) takes 4 sites, and one gate column at the half's full height drives like 2 of the kit's
+fingers on the pull-up side.
+
+Sizes (measured on the compare bench against the kit twin's layout extracted like ours, 20 fF /
+50 ps, see reports/compare_hd.md): the smallest widths whose worst delay stays within 1.2x of the
+kit's, for the least energy; pull-ups at L 0.15 like the kit's (tall cells: their leakage stays
+within 0.5x of the kit's), at L 0.18 where the pull-up length would break that (clkbuf_16).
+Buffers share one rail contact between the input and the output inverter, so both stages have
+the same width per column."""
 from kompa.cells._rowkit import LP, buffer_rows, inverter_row, sized
 from kompa.draw.cell import CellSpec
 
 KIT = "sky130_fd_sc_hd__"
 
 
-def inv(name, fingers, wn, wp, about, lp=LP):
+def inv(name, fingers, wn, wp, about, lp=LP, tall=False):
     n, _ = inverter_row("A", "Y", fingers, "VGND")
     p, _ = inverter_row("A", "Y", fingers, "VPWR")
-    return CellSpec(name, ["A"], ["Y"], n=sized(" ".join(n), wn), p=sized(" ".join(p), wp, lp),
+    return CellSpec(name, ["A"], ["Y"], n=sized(" ".join(n), wn), p=sized(" ".join(p), wp, lp), tall=tall,
                     function={"Y": "~A"}, kit_twin=KIT + name, about=about)
 
 
-def buf(name, f_in, f_out, wn, wp, about, lp=LP):
+def buf(name, f_in, f_out, wn, wp, about, lp=LP, tall=False):
     n, p = buffer_rows("A", "n1", "X", f_in, f_out)
-    return CellSpec(name, ["A"], ["X"], n=sized(n, wn), p=sized(p, wp, lp),
+    return CellSpec(name, ["A"], ["X"], n=sized(n, wn), p=sized(p, wp, lp), tall=tall,
                     function={"X": "A"}, kit_twin=KIT + name, about=about)
 
 
@@ -34,18 +45,39 @@ def _buf_about(fi, fo, wn, wp):
             f"(nfet {wn:g} / hvt pfet {wp:g} at L 0.18 per finger).")
 
 
+def _tall_inv(f, wn, wp, lp):
+    return (f"Inverter in tall strips: {f} gate column{'s' if f > 1 else ''}, each an nfet {wn:g} (L 0.18) "
+            f"in the n half and an hvt pfet {wp:g} (L {lp:g}) in the p half.")
+
+
+def _tall_buf(fi, fo, wn, wp, lp):
+    return (f"Buffer in tall strips: {fi} input and {fo} output gate column{'s' if fo > 1 else ''} sharing a "
+            f"rail contact, each an nfet {wn:g} (L 0.18) and an hvt pfet {wp:g} (L {lp:g}).")
+
+
+def tinv(name, f, wn, wp, lp, why=""):
+    return inv(name, f, wn, wp, _tall_inv(f, wn, wp, lp) + why, lp=lp, tall=True)
+
+
+def tbuf(name, fi, fo, wn, wp, lp, why=""):
+    return buf(name, fi, fo, wn, wp, _tall_buf(fi, fo, wn, wp, lp) + why, lp=lp, tall=True)
+
+
 CELLS = [
-    inv("inv_2", 2, 0.84, 1.29, _inv_about(2, 0.84, 1.29)),
-    inv("inv_8", 6, 1.12, 1.72, _inv_about(6, 1.12, 1.72)),
-    inv("inv_16", 12, 1.12, 1.72, _inv_about(12, 1.12, 1.72)),
+    tinv("inv_2", 1, 0.95, 1.7, 0.15),
+    tinv("inv_4", 2, 1.0, 1.8, 0.15, " 4 sites: 3 hold one gate column, half the kit's pull-up (1.8x its delay)."),
+    tinv("inv_8", 3, 1.5, 2.2, 0.15),
+    tinv("inv_16", 8, 1.1, 1.8, 0.15),
     buf("buf_1", 1, 1, 0.84, 1.29, _buf_about(1, 1, 0.84, 1.29)),
-    buf("buf_4", 1, 3, 1.12, 1.72, _buf_about(1, 3, 1.12, 1.72)),
-    buf("buf_16", 3, 12, 1.12, 1.72, _buf_about(3, 12, 1.12, 1.72)),
+    tbuf("buf_4", 1, 1, 1.3, 1.7, 0.15, " 4 sites: a buffer has two gate columns."),
+    tbuf("buf_8", 2, 3, 1.2, 2.0, 0.15),
+    tbuf("buf_16", 3, 8, 1.1, 1.8, 0.15),
     buf("clkbuf_1", 1, 1, 0.65, 1.5, "Clock buffer, balanced rise/fall: " + _buf_about(1, 1, 0.65, 1.5)),
-    buf("clkbuf_4", 1, 4, 0.65, 1.5, "Clock buffer, balanced rise/fall: " + _buf_about(1, 4, 0.65, 1.5)),
-    buf("clkbuf_16", 3, 12, 0.84, 1.85, "Clock buffer, balanced rise/fall: " + _buf_about(3, 12, 0.84, 1.85)),
+    tbuf("clkbuf_4", 1, 1, 1.0, 1.9, 0.15, " Clock buffer; 4 sites: a buffer has two gate columns."),
+    tbuf("clkbuf_16", 3, 8, 0.7, 1.6, 0.18, " Clock buffer; pull-ups at L 0.18 (at 0.15 its leakage is 0.48x "
+         "the kit's)."),
     inv("clkinv_1", 1, 0.65, 1.5, "Clock inverter, balanced rise/fall: " + _inv_about(1, 0.65, 1.5)),
-    inv("clkinv_4", 3, 0.84, 1.85, "Clock inverter, balanced rise/fall: " + _inv_about(3, 0.84, 1.85)),
+    tinv("clkinv_4", 2, 0.84, 2.3, 0.15, " Clock inverter."),
     CellSpec("conb_1", [], ["HI", "LO"], n="nl HI:0.42 VGND nh:0.42 LO",
              p="HI nl:0.42 VPWR LO:0.42 nh", function={"HI": "1", "LO": "0"}, kind="tie",
              kit_twin=KIT + "conb_1",

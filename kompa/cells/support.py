@@ -36,9 +36,6 @@ CELLS = [
     CellSpec("inv_1", ["A"], ["Y"], n="VGND A Y", p="VPWR A Y", wn=0.65, wp=1.0,
              function={"Y": "~A"}, kit_twin="sky130_fd_sc_hd__inv_1",
              about="Inverter, one finger each side."),
-    CellSpec("inv_4", ["A"], ["Y"], n="VGND A Y A VGND A Y A VGND", p="VPWR A Y A VPWR A Y A VPWR",
-             wn=0.65, wp=1.0, function={"Y": "~A"}, kit_twin="sky130_fd_sc_hd__inv_4",
-             about="Inverter, four fingers sharing source/drain."),
     # two rows per polarity (kompa/draw/cell.py): 4 sites against 5 in one row
     CellSpec("buf_2", ["A"], ["X"], n="n1 A:0.65 VGND n1:0.65 X", ni="n1 A:0.42 VGND n1:0.42 X",
              pi="n1 A:0.69 VPWR n1:0.69 X", p="n1 A:0.84 VPWR n1:0.84 X", function={"X": "A"},
@@ -47,17 +44,6 @@ CELLS = [
                    "(A and n1 each one poly line through all four; a one-row input inverter would need its own "
                    "poly contacts in both gaps, leaving none for n1's column beside it). 4 sites against 5; "
                    "compare bench (20 fF / 50 ps): 1.14x the kit's delay (one row: 1.10x), 1.63x its energy (1.71x)."),
-    # two rows per polarity: 8 sites against 12 in one row
-    CellSpec("buf_8", ["A"], ["X"],
-             n="VGND A:0.65 n1 A:0.65 VGND n1:0.65 X n1:0.65 VGND n1:0.65 X n1:0.65 VGND",
-             ni=". . . . VGND n1:0.5 X n1:0.5 VGND n1:0.5 X n1:0.5 VGND",
-             pi=". . . . VPWR n1:0.69 X n1:0.69 VPWR n1:0.69 X n1:0.69 VPWR",
-             p="VPWR A:0.84 n1 A:0.84 VPWR n1:0.84 X n1:0.84 VPWR n1:0.84 X n1:0.84 VPWR",
-             function={"X": "A"}, route_hint={"pin_access": True}, kit_twin="sky130_fd_sc_hd__buf_8",
-             about="Buffer in two rows per polarity: a two-finger input inverter in the outer strips, an "
-                   "eight-finger output inverter (four poly lines through all four strips, joined by one bar). "
-                   "8 sites against 12; compare bench (20 fF / 50 ps): 1.58x the kit's delay (one row: 1.62x), "
-                   "1.10x its energy (1.36x); wider outer nfets (0.89) were slower (1.63x)."),
     CellSpec("tiehi", [], ["HI"], n="VGND HI:0.42 nl", p="VPWR nl:0.42 HI", function={"HI": "1"},
              kind="tie", kit_twin="sky130_fd_sc_hd__conb_1",
              about="Tie-high: the output is a pfet drain; no gate sees a rail directly."),

@@ -73,12 +73,15 @@ class Placement:
                    "p": (tech.P_OUTER_TOP - w, w), "pi": (tech.P_INNER_BOTTOM, w)}
             y0, w = two[kind]
             return tech.snap(y0), tech.snap(y0 + w)
+        tall = self.spec.tall_strips()
         if kind == "n":
-            y0, y1 = tech.NDIFF_BOTTOM, tech.snap(tech.NDIFF_BOTTOM + w)
-            if y1 > tech.NDIFF_TOP_MAX + 1e-9:
+            y0 = tech.TALL_N_BOTTOM if tall else tech.NDIFF_BOTTOM
+            y1 = tech.snap(y0 + w)
+            if y1 > (tech.N_INNER_TOP if tall else tech.NDIFF_TOP_MAX) + 1e-9:
                 raise AssemblyError(f"{self.spec.name}: nfet W={w} exceeds the template")
         else:
-            y0, y1 = tech.snap(tech.PDIFF_TOP - w), tech.PDIFF_TOP
+            y1 = tech.TALL_P_TOP if tall else tech.PDIFF_TOP
+            y0 = tech.snap(y1 - w)
             if y0 < tech.PDIFF_BOTTOM_MIN - 1e-9:
                 raise AssemblyError(f"{self.spec.name}: pfet W={w} exceeds the template")
         return y0, y1

@@ -289,7 +289,7 @@ def _enclose_licons(rt, pl, groups, horizontal_first=False):
     drawn 0.08 wider on both sides in x instead (rt.wide).  That takes no grid node: the
     neighbours in its row are kept free by the router's halo anyway, and the next column
     but one stays li.3 away (0.46 - 0.165 - 0.085 = 0.21)."""
-    if pl.spec.two_row("n") or pl.spec.two_row("p"):
+    if pl.spec.tall_strips():
         _enclose_wide(rt, pl, groups)
         return
     for (kind, c), (net, rows) in pl.contacts.items():

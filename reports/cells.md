@@ -17,16 +17,16 @@ DRC: Magic drc(full), the cell between two tap cells. LVS: Magic extraction + ne
 | kompa__and3_1 | 15.014 | 6 | 0 | match | 36 / 36 | 184.2 (A->X rise) |
 | kompa__and4_1 | 17.517 | 7 | 0 | match | 96 / 96 | 225.3 (A->X rise) |
 | kompa__buf_1 | 10.010 | 4 | 0 | match | 3 / 3 | 128.5 (A->X rise) |
-| kompa__buf_16 | 42.541 | 17 | 0 | match | 3 / 3 | 144.5 (A->X fall) |
+| kompa__buf_16 | 32.531 | 13 | 0 | match | 3 / 3 | 101.6 (A->X fall) |
 | kompa__buf_2 | 10.010 | 4 | 0 | match | 3 / 3 | 108.0 (A->X rise) |
-| kompa__buf_4 | 15.014 | 6 | 0 | match | 3 / 3 | 141.3 (A->X fall) |
-| kompa__buf_8 | 20.019 | 8 | 0 | match | 3 / 3 | 142.0 (A->X fall) |
+| kompa__buf_4 | 10.010 | 4 | 0 | match | 3 / 3 | 98.6 (A->X rise) |
+| kompa__buf_8 | 17.517 | 7 | 0 | match | 3 / 3 | 82.0 (A->X fall) |
 | kompa__ckdly_1 | 25.024 | 10 | 0 | match | clocked: reports/dynamic.md |  |
 | kompa__clkbuf_1 | 10.010 | 4 | 0 | match | 3 / 3 | 124.0 (A->X rise) |
-| kompa__clkbuf_16 | 42.541 | 17 | 0 | match | 3 / 3 | 137.2 (A->X fall) |
-| kompa__clkbuf_4 | 17.517 | 7 | 0 | match | 3 / 3 | 159.3 (A->X fall) |
+| kompa__clkbuf_16 | 32.531 | 13 | 0 | match | 3 / 3 | 114.6 (A->X fall) |
+| kompa__clkbuf_4 | 10.010 | 4 | 0 | match | 3 / 3 | 97.5 (A->X fall) |
 | kompa__clkinv_1 | 7.507 | 3 | 0 | match | 3 / 3 | 86.8 (A->Y rise) |
-| kompa__clkinv_4 | 12.512 | 5 | 0 | match | 3 / 3 | 43.9 (A->Y rise) |
+| kompa__clkinv_4 | 10.010 | 4 | 0 | match | 3 / 3 | 40.5 (A->Y rise) |
 | kompa__cmpbit_1 | 15.014 | 6 | 0 | match | clocked: reports/dynamic.md |  |
 | kompa__conb_1 | 10.010 | 4 | 0 | match | 1 / 1 |  |
 | kompa__dbuf_1 | 27.526 | 11 | 0 | match | clocked: reports/dynamic.md |  |
@@ -51,10 +51,10 @@ DRC: Magic drc(full), the cell between two tap cells. LVS: Magic extraction + ne
 | kompa__fill4 | 10.010 | 4 | 0 | match (no devices) | n/a |  |
 | kompa__ha_1 | 35.034 | 14 | 0 | match | 12 / 12 | 267.1 (B->SUM rise) |
 | kompa__inv_1 | 7.507 | 3 | 0 | match | 3 / 3 | 108.3 (A->Y rise) |
-| kompa__inv_16 | 35.034 | 14 | 0 | match | 3 / 3 | 33.0 (A->Y rise) |
-| kompa__inv_2 | 10.010 | 4 | 0 | match | 3 / 3 | 62.6 (A->Y rise) |
-| kompa__inv_4 | 15.014 | 6 | 0 | match | 3 / 3 | 47.1 (A->Y rise) |
-| kompa__inv_8 | 20.019 | 8 | 0 | match | 3 / 3 | 37.3 (A->Y rise) |
+| kompa__inv_16 | 25.024 | 10 | 0 | match | 3 / 3 | 31.2 (A->Y rise) |
+| kompa__inv_2 | 7.507 | 3 | 0 | match | 3 / 3 | 73.2 (A->Y rise) |
+| kompa__inv_4 | 10.010 | 4 | 0 | match | 3 / 3 | 46.8 (A->Y rise) |
+| kompa__inv_8 | 12.512 | 5 | 0 | match | 3 / 3 | 38.7 (A->Y rise) |
 | kompa__maj3_1 | 20.019 | 8 | 0 | match | 36 / 36 | 241.5 (B->X fall) |
 | kompa__mux2_1 | 25.024 | 10 | 0 | match | 36 / 36 | 280.5 (S->X fall) |
 | kompa__mux2_4 | 30.029 | 12 | 0 | match | 36 / 36 | 335.6 (S->X fall) |
