@@ -130,14 +130,13 @@ def test_two_row_bad_descriptions_fail_clearly(rows, why):
         assemble(spec)
 
 
-def test_two_row_cell_drc_and_lvs(tmp_path):
+def _drc_and_lvs(spec, tmp_path):
     """Magic DRC with the cell between two taps (as a row places it) and netgen LVS."""
     from kompa import cells
     from kompa.verify import magic, netgen
-    spec = two_row_inv()
     lay = assemble(spec)
     tap = assemble(cells.get("tap"))
-    top = Layout("ctx_t2inv")
+    top = Layout(f"ctx_{spec.name}")
     top.place(tap, 0, 0)
     top.place(lay, tap.meta["width"], 0)
     top.place(tap, tap.meta["width"] + lay.meta["width"], 0)
@@ -152,3 +151,92 @@ def test_two_row_cell_drc_and_lvs(tmp_path):
     ref.write_text(cdl.subckt(spec))
     ok, summary = netgen.lvs(ext, spec.full, str(ref), spec.full, str(tmp_path / "lvs.out"))
     assert ok, summary
+
+
+def test_two_row_cell_drc_and_lvs(tmp_path):
+    _drc_and_lvs(two_row_inv(), tmp_path)
+
+
+# --- tall strips (CellSpec.tall): one strip filling each half ------------------------------------
+def tall_inv(wn=1.0, wp=1.8, name="ttinv"):
+    return CellSpec(name, ["A"], ["Y"], function={"Y": "~A"}, tall=True,
+                    n=f"VGND A:{wn:g} Y A:{wn:g} VGND", p=f"VPWR A:{wp:g}:0.15 Y A:{wp:g}:0.15 VPWR")
+
+
+def test_tall_strips_fill_each_half():
+    """The n strip grows up from TALL_N_BOTTOM, the p strip down from TALL_P_TOP; contacts from the
+    tracks next to the rails (1 and 14); the gate's contact in the band between the halves."""
+    pl = Placement(tall_inv())
+    assert pl.sites == 4
+    span = {k: {(round(g[3], 3), round(g[4], 3)) for (r, c), g in pl.gates.items() if r == k} for k in pl.tok}
+    assert span["n"] == {(tech.TALL_N_BOTTOM, tech.snap(tech.TALL_N_BOTTOM + 1.0))}
+    assert span["p"] == {(tech.snap(tech.TALL_P_TOP - 1.8), tech.TALL_P_TOP)}
+    rows = {k: {j for (kind, c), (net, js) in pl.contacts.items() if kind == k for j in js} for k in ("n", "p")}
+    assert min(rows["n"]) == 1 and max(rows["p"]) == tech.TOP_TRACK - 1
+    groups = assign_poly_contacts(pl, gate_groups(pl))
+    assert len(groups) == 1 and 5 <= groups[0]["row"] <= 9
+    # the end caps keep poly.2 / 2 from the cell edge: a mirrored row's face ours across the rail
+    assert tech.TALL_N_BOTTOM - tech.RULES["poly.8"] == pytest.approx(tech.RULES["poly.2"] / 2)
+    assert tech.CELL_HEIGHT - tech.TALL_P_TOP - tech.RULES["poly.8"] == pytest.approx(tech.RULES["poly.2"] / 2)
+
+
+def test_tall_is_off_by_default_one_row_cells_keep_their_strips():
+    spec = CellSpec("t1", ["A"], ["Y"], function={"Y": "~A"}, n="VGND A:1.0 Y", p="VPWR A:1.8 Y")
+    pl = Placement(spec)
+    assert {g[3] for (r, c), g in pl.gates.items() if r == "n"} == {tech.NDIFF_BOTTOM}
+    assert {g[4] for (r, c), g in pl.gates.items() if r == "p"} == {tech.PDIFF_TOP}
+
+
+@pytest.mark.parametrize("pol, w, ok", [
+    ("n", tech.snap(tech.N_INNER_TOP - tech.TALL_N_BOTTOM), True),            # up to the well-edge limit
+    ("n", tech.snap(tech.N_INNER_TOP - tech.TALL_N_BOTTOM + tech.GRID), False),
+    ("p", tech.snap(tech.TALL_P_TOP - tech.P_INNER_BOTTOM), True),
+    ("p", tech.snap(tech.TALL_P_TOP - tech.P_INNER_BOTTOM + tech.GRID), False),
+])
+def test_tall_strip_widths_up_to_the_half(pol, w, ok):
+    spec = tall_inv(**({"wn": w} if pol == "n" else {"wp": w}))
+    if ok:
+        Placement(spec)
+    else:
+        with pytest.raises(AssemblyError, match=f"{pol}fet W={w:g} exceeds the template"):
+            Placement(spec)
+
+
+def _mirrored_rows(lay):
+    """The cell between taps, in a row and in its two mirrored neighbours: one flipped onto the VGND
+    rail (below), one onto the VPWR rail (above), as the tiler and OpenROAD place rows."""
+    from kompa import cells
+    tap = assemble(cells.get("tap"))
+    H = tech.CELL_HEIGHT
+    top = Layout(f"rows_{lay.name}")
+    for base, flip in ((0.0, False), (0.0, True), (2 * H, True)):
+        x = 0.0
+        for part in (tap, lay, tap):
+            top.place(part, x, base, mirror_x=flip)
+            x += part.meta["width"]
+    return top
+
+
+def test_tall_cell_drc_lvs_and_mirrored_rows(tmp_path):
+    from kompa.verify import magic
+    spec = tall_inv()
+    _drc_and_lvs(spec, tmp_path)
+    top = _mirrored_rows(assemble(spec))
+    path = str(tmp_path / "rows.gds")
+    top.write_gds(path)
+    errs = magic.drc(path, top.name)
+    assert errs == [], errs[:5]
+
+
+@pytest.mark.parametrize("name, value", [("TALL_N_BOTTOM", tech.snap(tech.TALL_N_BOTTOM - tech.GRID)),
+                                         ("TALL_P_TOP", tech.snap(tech.TALL_P_TOP + tech.GRID))])
+def test_tall_strip_one_grid_step_nearer_the_rail_breaks_poly_spacing(tmp_path, monkeypatch, name, value):
+    """Planted: the strip one grid step nearer its rail puts the end caps of two mirrored rows
+    0.2 um apart; Magic names poly.2 (the rows' own check passes at the template's numbers above)."""
+    from kompa.verify import magic
+    monkeypatch.setattr(tech, name, value)
+    top = _mirrored_rows(assemble(tall_inv(name=f"ttinv_{name.lower()}")))
+    path = str(tmp_path / "rows.gds")
+    top.write_gds(path)
+    errs = magic.drc(path, top.name)
+    assert errs and all("poly.2" in why for why, box in errs), errs[:5]
