@@ -168,6 +168,23 @@ Rules of the four rows (the assembler fails naming the cell and the column other
 One-row descriptions (no `ni` / `pi`) draw exactly what they drew before (tests/draw/test_rows.py checks
 the geometry of every former library cell against tests/cases/one_row_layouts.json).
 
+### Tall strips (`tall=True`)
+
+A cell marked `tall` (and any half without an inner row in a two-row cell) draws each half as one
+strip that may fill it: n from `tech.TALL_N_BOTTOM` (0.235 um: the gate's end cap then stays poly.2 / 2
+from the cell edge, where the mirrored row below puts its own) up to `tech.N_INNER_TOP`, p from
+`tech.TALL_P_TOP` (5.205) down to `tech.P_INNER_BOTTOM`: up to 2.145 um of nfet and 2.305 um of pfet per
+gate column, against 1.29 / 1.85 in the one-row template. Contacts start on the tracks next to the rails
+(1 and 14); the poly contacts go wherever they fit, for full-height strips the band between the halves
+(n up to about 2.04 um with a contact on track 7). The inverters and buffers of drive.py are tall:
+
+    CellSpec("inv_8", ["A"], ["Y"], tall=True, function={"Y": "~A"},
+             n="VGND A:1.5 Y A:1.5 VGND A:1.5 Y", p="VPWR A:2.2:0.15 Y A:2.2:0.15 VPWR A:2.2:0.15 Y")
+
+Three gate columns in 5 sites where the kit's inv_8 has eight fingers in 9. A cell is (gate columns + 2)
+sites whatever the placement (f gates at the contacted pitch span 0.46 f + 0.25 um of diffusion, 0.135 from
+each edge), so height per column is what lowers the width of a single-island cell.
+
 ### Pin access (every cell, no hint needed)
 
 Blocks route on met1..met4 (kompa/blocks/pnr.tcl, platforms/kompa), so a router reaches an li1 pin
@@ -190,7 +207,7 @@ Named and pinned as their sky130_fd_sc_hd twins (kompa__nand2_1 is sky130_fd_sc_
 
 | module | cells |
 |---|---|
-| drive.py | inv_2, inv_8, inv_16, buf_1, buf_4, buf_16, clkbuf_1, clkbuf_4, clkbuf_16, clkinv_1, clkinv_4, conb_1 (HI and LO) |
+| drive.py | inv_2, inv_4, inv_8, inv_16, buf_1, buf_4, buf_8, buf_16, clkbuf_1, clkbuf_4, clkbuf_16, clkinv_1, clkinv_4, conb_1 (HI and LO); tall except buf_1, clkbuf_1, clkinv_1, conb_1 |
 | logic.py | nand2_1/2/4, nand3_1, nand4_1, nor2_1/2/4, nor3_1, nor4_1, and2_1/2, and3_1, and4_1, or2_1/2, or3_1, or4_1 |
 | complex.py | a21oi_1/2, a22oi_1, a211oi_1, a21o_1, a22o_1, o21ai_1/2, o22ai_1, o211ai_1, o21a_1, o22a_1, a2bb2oi_1, o2bb2ai_1 |
 | arith.py | mux2_1, mux2_4, mux2i_1, mux4_1, maj3_1, ha_1, fa_1 |
