@@ -170,6 +170,12 @@ P_INNER_BOTTOM = snap(PDIFF_BOTTOM_MIN)                                         
 # Its contacts start on the track next to the rail (tracks 1 / 14: licon.5c), as in two-row cells.
 TALL_N_BOTTOM = snap(RULES["poly.2"] / 2 + RULES["poly.8"])                       # 0.235
 TALL_P_TOP = snap(CELL_HEIGHT - TALL_N_BOTTOM)                                     # 5.205
+# Two rows in a half of a tall cell: the outer strips from the same rail-side limits, the inner n strip
+# from below the band between the halves, which then holds a poly contact on TALL_MID_ROW (licon.14 to the
+# n strip, licon.9 to the p strip at P_INNER_BOTTOM): a gate line through ni and pi has its contact there,
+# so the outer rows of its column can carry another net (two stages stacked in one column).
+TALL_MID_ROW = 7
+TALL_N_INNER_TOP = snap(row_y(TALL_MID_ROW) - RULES["licon.1"] / 2 - RULES["licon.14"])   # 2.275
 
 
 def gap_limits(pol, gap_row):

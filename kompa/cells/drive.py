@@ -9,7 +9,7 @@ cell is (gate columns + 2) sites whatever the placement: f gates at the contacte
 0.46 f + 0.25 um of diffusion, 0.135 um (difftap.3 / 2) from each edge, more than 0.46 (f + 1);
 at L 0.18 the closest legal pitch is 0.45 (licon.1 + 2 x licon.11 + L).  So a buffer (two gate
 columns) takes 4 sites, and one gate column at the half's full height drives like 2 of the kit's
-fingers on the pull-up side.
+fingers on the pull-up side.  buf_1 and clkbuf_1 stack their two stages in one column (sbuf): 3 sites.
 
 Sizes (measured on the compare bench against the kit twin's layout extracted like ours, 20 fF /
 50 ps, see reports/compare_hd.md): the smallest widths whose worst delay stays within 1.2x of the
@@ -30,19 +30,15 @@ def inv(name, fingers, wn, wp, about, lp=LP, tall=False):
                     function={"Y": "~A"}, kit_twin=KIT + name, about=about)
 
 
-def buf(name, f_in, f_out, wn, wp, about, lp=LP, tall=False):
+def tbuf(name, f_in, f_out, wn, wp, lp, why=""):
+    """A tall buffer: the input and the output inverter side by side, sharing a rail contact."""
     n, p = buffer_rows("A", "n1", "X", f_in, f_out)
-    return CellSpec(name, ["A"], ["X"], n=sized(n, wn), p=sized(p, wp, lp), tall=tall,
-                    function={"X": "A"}, kit_twin=KIT + name, about=about)
+    return CellSpec(name, ["A"], ["X"], n=sized(n, wn), p=sized(p, wp, lp), tall=True,
+                    function={"X": "A"}, kit_twin=KIT + name, about=_tall_buf(f_in, f_out, wn, wp, lp) + why)
 
 
 def _inv_about(f, wn, wp):
     return f"Inverter, {f} finger{'s' if f > 1 else ''} of nfet {wn:g} / hvt pfet {wp:g} at L 0.18."
-
-
-def _buf_about(fi, fo, wn, wp):
-    return (f"Buffer: a {fi}-finger input inverter and a {fo}-finger output inverter sharing a rail contact "
-            f"(nfet {wn:g} / hvt pfet {wp:g} at L 0.18 per finger).")
 
 
 def _tall_inv(f, wn, wp, lp):
@@ -55,12 +51,26 @@ def _tall_buf(fi, fo, wn, wp, lp):
             f"rail contact, each an nfet {wn:g} (L 0.18) and an hvt pfet {wp:g} (L {lp:g}).")
 
 
+def sbuf(name, wn, wp, wn_in, wp_in, lp, about):
+    """A buffer of one gate column, its stages stacked (tall, two rows per half): the input inverter
+    in the inner rows (one poly line through ni and pi, its contact between the halves on
+    tech.TALL_MID_ROW), the output inverter in the outer rows (a poly line each, contacts in the
+    gaps of the halves).  3 sites where two columns side by side take 4."""
+    return CellSpec(name, ["A"], ["X"], tall=True, function={"X": "A"}, kit_twin=KIT + name, about=about,
+                    n=f"VGND n1:{wn:g} X", ni=f"VGND A:{wn_in:g} n1",
+                    pi=f"VPWR A:{wp_in:g}:{lp:g} n1", p=f"VPWR n1:{wp:g}:{lp:g} X")
+
+
+def _stacked_about(wn, wp, wn_in, wp_in, lp):
+    return (f"Buffer in one gate column, stages stacked: the input inverter in the inner rows (nfet {wn_in:g}, "
+            f"hvt pfet {wp_in:g}), the output inverter in the outer rows (nfet {wn:g}, hvt pfet {wp:g}); "
+            f"nfets at L 0.18, pfets at L {lp:g}. The inner pfet is as wide as the p gap's poly contact "
+            f"allows (0.505: poly.2 to its end cap), and narrow hvt pfets leak more per device (W 0.5: 1.6 pA, "
+            f"W 1.0: 0.34 pA at L 0.18).")
+
+
 def tinv(name, f, wn, wp, lp, why=""):
     return inv(name, f, wn, wp, _tall_inv(f, wn, wp, lp) + why, lp=lp, tall=True)
-
-
-def tbuf(name, fi, fo, wn, wp, lp, why=""):
-    return buf(name, fi, fo, wn, wp, _tall_buf(fi, fo, wn, wp, lp) + why, lp=lp, tall=True)
 
 
 CELLS = [
@@ -68,12 +78,13 @@ CELLS = [
     tinv("inv_4", 2, 1.0, 1.8, 0.15, " 4 sites: 3 hold one gate column, half the kit's pull-up (1.8x its delay)."),
     tinv("inv_8", 3, 1.5, 2.2, 0.15),
     tinv("inv_16", 8, 1.1, 1.8, 0.15),
-    buf("buf_1", 1, 1, 0.84, 1.29, _buf_about(1, 1, 0.84, 1.29)),
-    tbuf("buf_4", 1, 1, 1.3, 1.7, 0.15, " 4 sites: a buffer has two gate columns."),
+    sbuf("buf_1", 0.68, 0.975, 0.55, 0.505, 0.18, _stacked_about(0.68, 0.975, 0.55, 0.505, 0.18)),
+    tbuf("buf_4", 1, 1, 1.3, 1.7, 0.15, " 4 sites: stacked in one column (3 sites, like buf_1) its output "
+         "inverter would have the outer rows only (nfet 0.68, pfet 0.975), a quarter of the kit's."),
     tbuf("buf_8", 2, 3, 1.2, 2.0, 0.15),
     tbuf("buf_16", 3, 8, 1.1, 1.8, 0.15),
-    buf("clkbuf_1", 1, 1, 0.65, 1.5, "Clock buffer, balanced rise/fall: " + _buf_about(1, 1, 0.65, 1.5)),
-    tbuf("clkbuf_4", 1, 1, 1.0, 1.9, 0.15, " Clock buffer; 4 sites: a buffer has two gate columns."),
+    sbuf("clkbuf_1", 0.6, 0.975, 0.55, 0.505, 0.18, "Clock buffer. " + _stacked_about(0.6, 0.975, 0.55, 0.505, 0.18)),
+    tbuf("clkbuf_4", 1, 1, 1.0, 1.9, 0.15, " Clock buffer; 4 sites (see buf_4)."),
     tbuf("clkbuf_16", 3, 8, 0.7, 1.6, 0.18, " Clock buffer; pull-ups at L 0.18 (at 0.15 its leakage is 0.48x "
          "the kit's)."),
     inv("clkinv_1", 1, 0.65, 1.5, "Clock inverter, balanced rise/fall: " + _inv_about(1, 0.65, 1.5)),

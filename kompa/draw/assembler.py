@@ -47,6 +47,14 @@ class Placement:
         self.gap_rows = {}       # polarity -> poly-contact track between its two strips (two-row halves)
         self._islands()
 
+    def anchors(self):
+        """Where the strips of two-row halves start: {row key: y}, outer n and inner p from their
+        bottom, inner n and outer p from their top (tall cells: tech.TALL_*)."""
+        tall = self.spec.tall
+        return {"n": tech.TALL_N_BOTTOM if tall else tech.N_OUTER_BOTTOM,
+                "ni": tech.TALL_N_INNER_TOP if tall else tech.N_INNER_TOP,
+                "p": tech.TALL_P_TOP if tall else tech.P_OUTER_TOP, "pi": tech.P_INNER_BOTTOM}
+
     def _gap_row(self, pol):
         """The poly-contact track between the two strips of a two-row half: the first of the
         template's candidates where every gate of both rows fits."""
@@ -57,11 +65,10 @@ class Placement:
         rows = tech.N_GAP_ROWS if pol == "n" else tech.P_GAP_ROWS
         for j in rows:
             lo, hi = tech.gap_limits(pol, j)
-            if pol == "n" and tech.snap(tech.N_OUTER_BOTTOM + wo) <= lo + 1e-9 and \
-                    tech.snap(tech.N_INNER_TOP - wi) >= hi - 1e-9:
+            a = self.anchors()
+            if pol == "n" and tech.snap(a["n"] + wo) <= lo + 1e-9 and tech.snap(a["ni"] - wi) >= hi - 1e-9:
                 return j
-            if pol == "p" and tech.snap(tech.P_OUTER_TOP - wo) >= lo - 1e-9 and \
-                    tech.snap(tech.P_INNER_BOTTOM + wi) <= hi + 1e-9:
+            if pol == "p" and tech.snap(a["p"] - wo) >= lo - 1e-9 and tech.snap(a["pi"] + wi) <= hi + 1e-9:
                 return j
         raise AssemblyError(f"{sp.name}: {'nfet' if pol == 'n' else 'pfet'} widths outer {wo:g} / inner {wi:g} "
                             "do not fit the two-row template")
@@ -69,8 +76,8 @@ class Placement:
     def _span(self, kind, w):
         """(y0, y1) of a gate of width w in row `kind` (n, ni, p, pi) on the template."""
         if self.spec.two_row(polarity(kind)):
-            two = {"n": (tech.N_OUTER_BOTTOM, w), "ni": (tech.N_INNER_TOP - w, w),
-                   "p": (tech.P_OUTER_TOP - w, w), "pi": (tech.P_INNER_BOTTOM, w)}
+            a = self.anchors()
+            two = {"n": (a["n"], w), "ni": (a["ni"] - w, w), "p": (a["p"] - w, w), "pi": (a["pi"], w)}
             y0, w = two[kind]
             return tech.snap(y0), tech.snap(y0 + w)
         tall = self.spec.tall_strips()
@@ -260,7 +267,9 @@ def assign_poly_contacts(pl: Placement, groups, rng=None):
                     return True
                 if kinds == ("p", "n") and not j >= jm + 2:
                     return True
-                if "np" in kinds or kinds[0] == kinds[1]:
+                # a line through both halves beside another in its column: only in tall cells, whose
+                # inner n strip leaves the band between the halves for its contact (the poly check below)
+                if ("np" in kinds and not pl.spec.tall) or kinds[0] == kinds[1]:
                     return True
                 if any(_overlap_or_near(poly_span(pl, g, c, tech.row_y(j)), poly_span(pl, h, c, tech.row_y(jm)),
                                         R["poly.2"]) for c in shared):

@@ -240,3 +240,46 @@ def test_tall_strip_one_grid_step_nearer_the_rail_breaks_poly_spacing(tmp_path, 
     top.write_gds(path)
     errs = magic.drc(path, top.name)
     assert errs and all("poly.2" in why for why, box in errs), errs[:5]
+
+
+# --- stages stacked in one column (tall two-row cells, kompa/cells/drive.py sbuf) ----------------
+def stacked_buf(wp_in=0.505, tall=True, wn=0.68, wp=0.975):
+    return CellSpec("tsbuf", ["A"], ["X"], function={"X": "A"}, tall=tall, n=f"VGND n1:{wn:g} X",
+                    ni="VGND A:0.55 n1", pi=f"VPWR A:{wp_in:g}:0.18 n1", p=f"VPWR n1:{wp:g}:0.18 X")
+
+
+def test_stacked_stages_share_one_column():
+    """The input line through ni and pi has its contact between the halves (TALL_MID_ROW), the output's
+    two lines theirs in the gaps of the halves: three contacts in column 3, 3 sites."""
+    pl = Placement(stacked_buf())
+    assert pl.sites == 3
+    groups = assign_poly_contacts(pl, gate_groups(pl))
+    rows = {(g["seg"], tuple(g["rows"][3])): g["row"] for g in groups}
+    assert rows[(("np", "A"), ("ni", "pi"))] == tech.TALL_MID_ROW
+    assert rows[(("n", "n1"), ("n",))] == pl.gap_rows["n"]
+    assert rows[(("p", "n1"), ("p",))] == pl.gap_rows["p"]
+    span = {k: {(round(g[3], 3), round(g[4], 3)) for (r, c), g in pl.gates.items() if r == k} for k in pl.tok}
+    assert span["n"] == {(tech.TALL_N_BOTTOM, tech.snap(tech.TALL_N_BOTTOM + 0.68))}
+    assert span["ni"] == {(tech.snap(tech.TALL_N_INNER_TOP - 0.55), tech.TALL_N_INNER_TOP)}
+    assert span["p"] == {(tech.snap(tech.TALL_P_TOP - 0.975), tech.TALL_P_TOP)}
+
+
+@pytest.mark.parametrize("spec", [stacked_buf(wp_in=tech.snap(0.505 + tech.GRID)), stacked_buf(tall=False, wn=0.5, wp=0.5)],
+                         ids=["inner pfet one grid step wider", "not tall"])
+def test_stacked_stages_past_the_limits_fail_clearly(spec):
+    """Planted: an inner pfet one grid step wider brings its end cap within poly.2 of the p gap's contact;
+    without `tall` the inner n strip keeps to the well edge and a line through both halves may not
+    share its column with another."""
+    with pytest.raises(AssemblyError, match="poly contact"):
+        assemble(spec)
+
+
+def test_stacked_cell_drc_lvs_and_mirrored_rows(tmp_path):
+    from kompa.verify import magic
+    spec = stacked_buf()
+    _drc_and_lvs(spec, tmp_path)
+    top = _mirrored_rows(assemble(spec))
+    path = str(tmp_path / "rows.gds")
+    top.write_gds(path)
+    errs = magic.drc(path, top.name)
+    assert errs == [], errs[:5]

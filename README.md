@@ -185,6 +185,20 @@ Three gate columns in 5 sites where the kit's inv_8 has eight fingers in 9. A ce
 sites whatever the placement (f gates at the contacted pitch span 0.46 f + 0.25 um of diffusion, 0.135 from
 each edge), so height per column is what lowers the width of a single-island cell.
 
+Two rows per half in a tall cell (`tall=True` with `ni` / `pi`): the outer strips start at the same
+rail-side limits, and the inner n strip ends at `tech.TALL_N_INNER_TOP` (2.275) so that the band between
+the halves holds a poly contact on `tech.TALL_MID_ROW`. A gate line through ni and pi then has its contact
+there, and the outer rows of its column may carry another net, each line with its contact in its half's
+gap: two stages stacked in one column. buf_1 and clkbuf_1 (drive.py `sbuf`) are 3 sites so:
+
+    CellSpec("buf_1", ["A"], ["X"], tall=True, function={"X": "A"},
+             n="VGND n1:0.68 X", ni="VGND A:0.55 n1", pi="VPWR A:0.505:0.18 n1", p="VPWR n1:0.975:0.18 X")
+
+The limits are the contacts': the inner n strip needs 0.55 um to hold a licon on the track grid, which
+puts the n gap's contact on track 3 and leaves the outer nfet 0.68; the inner pfet's end cap keeps poly.2
+from the p gap's contact (0.505). Only tall cells may put a line through both halves beside another in
+its column (tests/draw/test_rows.py plants both limits).
+
 ### Pin access (every cell, no hint needed)
 
 Blocks route on met1..met4 (kompa/blocks/pnr.tcl, platforms/kompa), so a router reaches an li1 pin
@@ -207,7 +221,7 @@ Named and pinned as their sky130_fd_sc_hd twins (kompa__nand2_1 is sky130_fd_sc_
 
 | module | cells |
 |---|---|
-| drive.py | inv_2, inv_4, inv_8, inv_16, buf_1, buf_4, buf_8, buf_16, clkbuf_1, clkbuf_4, clkbuf_16, clkinv_1, clkinv_4, conb_1 (HI and LO); tall except buf_1, clkbuf_1, clkinv_1, conb_1 |
+| drive.py | inv_2, inv_4, inv_8, inv_16, buf_1, buf_4, buf_8, buf_16, clkbuf_1, clkbuf_4, clkbuf_16, clkinv_1, clkinv_4, conb_1 (HI and LO); tall except clkinv_1 and conb_1; buf_1 and clkbuf_1 stack their stages in one column |
 | logic.py | nand2_1/2/4, nand3_1, nand4_1, nor2_1/2/4, nor3_1, nor4_1, and2_1/2, and3_1, and4_1, or2_1/2, or3_1, or4_1 |
 | complex.py | a21oi_1/2, a22oi_1, a211oi_1, a21o_1, a22o_1, o21ai_1/2, o22ai_1, o211ai_1, o21a_1, o22a_1, a2bb2oi_1, o2bb2ai_1 |
 | arith.py | mux2_1, mux2_4, mux2i_1, mux4_1, maj3_1, ha_1, fa_1 |

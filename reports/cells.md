@@ -16,13 +16,13 @@ DRC: Magic drc(full), the cell between two tap cells. LVS: Magic extraction + ne
 | kompa__and2_2 | 15.014 | 6 | 0 | match | 12 / 12 | 152.3 (A->X fall) |
 | kompa__and3_1 | 15.014 | 6 | 0 | match | 36 / 36 | 184.2 (A->X rise) |
 | kompa__and4_1 | 17.517 | 7 | 0 | match | 96 / 96 | 225.3 (A->X rise) |
-| kompa__buf_1 | 10.010 | 4 | 0 | match | 3 / 3 | 128.5 (A->X rise) |
+| kompa__buf_1 | 7.507 | 3 | 0 | match | 3 / 3 | 174.9 (A->X fall) |
 | kompa__buf_16 | 32.531 | 13 | 0 | match | 3 / 3 | 101.6 (A->X fall) |
 | kompa__buf_2 | 10.010 | 4 | 0 | match | 3 / 3 | 108.0 (A->X rise) |
 | kompa__buf_4 | 10.010 | 4 | 0 | match | 3 / 3 | 98.6 (A->X rise) |
 | kompa__buf_8 | 17.517 | 7 | 0 | match | 3 / 3 | 82.0 (A->X fall) |
 | kompa__ckdly_1 | 25.024 | 10 | 0 | match | clocked: reports/dynamic.md |  |
-| kompa__clkbuf_1 | 10.010 | 4 | 0 | match | 3 / 3 | 124.0 (A->X rise) |
+| kompa__clkbuf_1 | 7.507 | 3 | 0 | match | 3 / 3 | 178.1 (A->X fall) |
 | kompa__clkbuf_16 | 32.531 | 13 | 0 | match | 3 / 3 | 114.6 (A->X fall) |
 | kompa__clkbuf_4 | 10.010 | 4 | 0 | match | 3 / 3 | 97.5 (A->X fall) |
 | kompa__clkinv_1 | 7.507 | 3 | 0 | match | 3 / 3 | 86.8 (A->Y rise) |
