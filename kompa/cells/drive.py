@@ -89,10 +89,9 @@ CELLS = [
          "the kit's)."),
     inv("clkinv_1", 1, 0.65, 1.5, "Clock inverter, balanced rise/fall: " + _inv_about(1, 0.65, 1.5)),
     tinv("clkinv_4", 2, 0.84, 2.3, 0.15, " Clock inverter."),
-    CellSpec("conb_1", [], ["HI", "LO"], n="nl HI:0.42 VGND nh:0.42 LO",
-             p="HI nl:0.42 VPWR LO:0.42 nh", function={"HI": "1", "LO": "0"}, kind="tie",
-             kit_twin=KIT + "conb_1",
-             about="Tie-high and tie-low in one cell: HI is a pfet drain held on by nl (an nfet drain held "
-                   "low by HI), LO an nfet drain held on by nh (a pfet drain held high by LO); no gate sees "
-                   "a rail directly."),
+    CellSpec("conb_1", [], ["HI", "LO"], n="VGND HI:0.42 LO", p="VPWR LO:0.42 HI",
+             function={"HI": "1", "LO": "0"}, kind="tie", kit_twin=KIT + "conb_1",
+             about="Tie-high and tie-low in one column (3 sites): HI is a pfet drain held on by LO, LO an nfet "
+                   "drain held on by HI; no gate sees a rail directly (the two-loop form, a pfet and an nfet per "
+                   "output, took two columns: 4 sites)."),
 ]

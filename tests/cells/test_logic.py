@@ -41,7 +41,7 @@ def test_rows_implement_the_function(name):
     """The devices read off the rows, settled at switch level for every input state, give the
     function on every output, with no fight and no floating output."""
     spec = cells.get(name)
-    if spec.kind == "tie":      # conb_1: two cross-held loops; the switch model starts them unknown
+    if spec.kind == "tie":      # conb_1: a cross-held loop (HI holds LO low, LO holds HI high); the switch model starts it unknown
         assert spec.evaluate({}) == {"HI": 1, "LO": 0}
         return
     sm = SwitchModel(spec)

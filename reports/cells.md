@@ -28,7 +28,7 @@ DRC: Magic drc(full), the cell between two tap cells. LVS: Magic extraction + ne
 | kompa__clkinv_1 | 7.507 | 3 | 0 | match | 3 / 3 | 86.8 (A->Y rise) |
 | kompa__clkinv_4 | 10.010 | 4 | 0 | match | 3 / 3 | 40.5 (A->Y rise) |
 | kompa__cmpbit_1 | 15.014 | 6 | 0 | match | clocked: reports/dynamic.md |  |
-| kompa__conb_1 | 10.010 | 4 | 0 | match | 1 / 1 |  |
+| kompa__conb_1 | 7.507 | 3 | 0 | match | 1 / 1 |  |
 | kompa__dbuf_1 | 27.526 | 11 | 0 | match | clocked: reports/dynamic.md |  |
 | kompa__decap4 | 10.010 | 4 | 0 | match | n/a |  |
 | kompa__dfrbp_1 | 72.570 | 29 | 0 | match | n/a |  |
