@@ -434,7 +434,7 @@ module kompa__buf_1 (X, A
 endmodule
 `endcelldefine
 
-// kompa__buf_16: Buffer: a 3-finger input inverter and a 12-finger output inverter sharing a rail contact (nfet 1.12 / hvt pfet 1.72 at L 0.18 per finger).
+// kompa__buf_16: Buffer in tall strips: 3 input and 8 output gate columns sharing a rail contact, each an nfet 1.1 (L 0.18) and an hvt pfet 1.8 (L 0.15).
 `celldefine
 module kompa__buf_16 (X, A
 `ifdef USE_POWER_PINS
@@ -458,7 +458,7 @@ module kompa__buf_16 (X, A
   assign X = X_f;
 `endif
   specify
-    (A +=> X) = (0.1710, 0.2230);
+    (A +=> X) = (0.1589, 0.1803);
   endspecify
 endmodule
 `endcelldefine
@@ -492,7 +492,7 @@ module kompa__buf_2 (X, A
 endmodule
 `endcelldefine
 
-// kompa__buf_4: Buffer: a 1-finger input inverter and a 3-finger output inverter sharing a rail contact (nfet 1.12 / hvt pfet 1.72 at L 0.18 per finger).
+// kompa__buf_4: Buffer in tall strips: 1 input and 1 output gate column sharing a rail contact, each an nfet 1.3 (L 0.18) and an hvt pfet 1.7 (L 0.15). 4 sites: a buffer has two gate columns.
 `celldefine
 module kompa__buf_4 (X, A
 `ifdef USE_POWER_PINS
@@ -516,12 +516,12 @@ module kompa__buf_4 (X, A
   assign X = X_f;
 `endif
   specify
-    (A +=> X) = (0.1623, 0.2042);
+    (A +=> X) = (0.1909, 0.1666);
   endspecify
 endmodule
 `endcelldefine
 
-// kompa__buf_8: Buffer in two rows per polarity: a two-finger input inverter in the outer strips, an eight-finger output inverter (four poly lines through all four strips, joined by one bar). 8 sites against 12; compare bench (20 fF / 50 ps): 1.58x the kit's delay (one row: 1.62x), 1.10x its energy (1.36x); wider outer nfets (0.89) were slower (1.63x).
+// kompa__buf_8: Buffer in tall strips: 2 input and 3 output gate columns sharing a rail contact, each an nfet 1.2 (L 0.18) and an hvt pfet 2 (L 0.15).
 `celldefine
 module kompa__buf_8 (X, A
 `ifdef USE_POWER_PINS
@@ -545,7 +545,7 @@ module kompa__buf_8 (X, A
   assign X = X_f;
 `endif
   specify
-    (A +=> X) = (0.1807, 0.2185);
+    (A +=> X) = (0.1487, 0.1552);
   endspecify
 endmodule
 `endcelldefine
@@ -608,7 +608,7 @@ module kompa__clkbuf_1 (X, A
 endmodule
 `endcelldefine
 
-// kompa__clkbuf_16: Clock buffer, balanced rise/fall: Buffer: a 3-finger input inverter and a 12-finger output inverter sharing a rail contact (nfet 0.84 / hvt pfet 1.85 at L 0.18 per finger).
+// kompa__clkbuf_16: Buffer in tall strips: 3 input and 8 output gate columns sharing a rail contact, each an nfet 0.7 (L 0.18) and an hvt pfet 1.6 (L 0.18). Clock buffer; pull-ups at L 0.18 (at 0.15 its leakage is 0.48x the kit's).
 `celldefine
 module kompa__clkbuf_16 (X, A
 `ifdef USE_POWER_PINS
@@ -632,12 +632,12 @@ module kompa__clkbuf_16 (X, A
   assign X = X_f;
 `endif
   specify
-    (A +=> X) = (0.1815, 0.2194);
+    (A +=> X) = (0.1902, 0.2100);
   endspecify
 endmodule
 `endcelldefine
 
-// kompa__clkbuf_4: Clock buffer, balanced rise/fall: Buffer: a 1-finger input inverter and a 4-finger output inverter sharing a rail contact (nfet 0.65 / hvt pfet 1.5 at L 0.18 per finger).
+// kompa__clkbuf_4: Buffer in tall strips: 1 input and 1 output gate column sharing a rail contact, each an nfet 1 (L 0.18) and an hvt pfet 1.9 (L 0.15). Clock buffer; 4 sites: a buffer has two gate columns.
 `celldefine
 module kompa__clkbuf_4 (X, A
 `ifdef USE_POWER_PINS
@@ -661,7 +661,7 @@ module kompa__clkbuf_4 (X, A
   assign X = X_f;
 `endif
   specify
-    (A +=> X) = (0.1883, 0.2261);
+    (A +=> X) = (0.1860, 0.1758);
   endspecify
 endmodule
 `endcelldefine
@@ -695,7 +695,7 @@ module kompa__clkinv_1 (Y, A
 endmodule
 `endcelldefine
 
-// kompa__clkinv_4: Clock inverter, balanced rise/fall: Inverter, 3 fingers of nfet 0.84 / hvt pfet 1.85 at L 0.18.
+// kompa__clkinv_4: Inverter in tall strips: 2 gate columns, each an nfet 0.84 (L 0.18) in the n half and an hvt pfet 2.3 (L 0.15) in the p half. Clock inverter.
 `celldefine
 module kompa__clkinv_4 (Y, A
 `ifdef USE_POWER_PINS
@@ -719,7 +719,7 @@ module kompa__clkinv_4 (Y, A
   assign Y = Y_f;
 `endif
   specify
-    (A -=> Y) = (0.1131, 0.0771);
+    (A -=> Y) = (0.1084, 0.0914);
   endspecify
 endmodule
 `endcelldefine
@@ -1665,7 +1665,7 @@ module kompa__inv_1 (Y, A
 endmodule
 `endcelldefine
 
-// kompa__inv_16: Inverter, 12 fingers of nfet 1.12 / hvt pfet 1.72 at L 0.18.
+// kompa__inv_16: Inverter in tall strips: 8 gate columns, each an nfet 1.1 (L 0.18) in the n half and an hvt pfet 1.8 (L 0.15) in the p half.
 `celldefine
 module kompa__inv_16 (Y, A
 `ifdef USE_POWER_PINS
@@ -1689,12 +1689,12 @@ module kompa__inv_16 (Y, A
   assign Y = Y_f;
 `endif
   specify
-    (A -=> Y) = (0.1165, 0.0655);
+    (A -=> Y) = (0.1217, 0.0788);
   endspecify
 endmodule
 `endcelldefine
 
-// kompa__inv_2: Inverter, 2 fingers of nfet 0.84 / hvt pfet 1.29 at L 0.18.
+// kompa__inv_2: Inverter in tall strips: 1 gate column, each an nfet 0.95 (L 0.18) in the n half and an hvt pfet 1.7 (L 0.15) in the p half.
 `celldefine
 module kompa__inv_2 (Y, A
 `ifdef USE_POWER_PINS
@@ -1718,12 +1718,12 @@ module kompa__inv_2 (Y, A
   assign Y = Y_f;
 `endif
   specify
-    (A -=> Y) = (0.1165, 0.0659);
+    (A -=> Y) = (0.1272, 0.0870);
   endspecify
 endmodule
 `endcelldefine
 
-// kompa__inv_4: Inverter, four fingers sharing source/drain.
+// kompa__inv_4: Inverter in tall strips: 2 gate columns, each an nfet 1 (L 0.18) in the n half and an hvt pfet 1.8 (L 0.15) in the p half. 4 sites: 3 hold one gate column, half the kit's pull-up (1.8x its delay).
 `celldefine
 module kompa__inv_4 (Y, A
 `ifdef USE_POWER_PINS
@@ -1747,12 +1747,12 @@ module kompa__inv_4 (Y, A
   assign Y = Y_f;
 `endif
   specify
-    (A -=> Y) = (0.1183, 0.0722);
+    (A -=> Y) = (0.1212, 0.0832);
   endspecify
 endmodule
 `endcelldefine
 
-// kompa__inv_8: Inverter, 6 fingers of nfet 1.12 / hvt pfet 1.72 at L 0.18.
+// kompa__inv_8: Inverter in tall strips: 3 gate columns, each an nfet 1.5 (L 0.18) in the n half and an hvt pfet 2.2 (L 0.15) in the p half.
 `celldefine
 module kompa__inv_8 (Y, A
 `ifdef USE_POWER_PINS
@@ -1776,7 +1776,7 @@ module kompa__inv_8 (Y, A
   assign Y = Y_f;
 `endif
   specify
-    (A -=> Y) = (0.1165, 0.0655);
+    (A -=> Y) = (0.1275, 0.0766);
   endspecify
 endmodule
 `endcelldefine

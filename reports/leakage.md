@@ -180,24 +180,24 @@ Every static cell, by the same bench, one row per input state. kompa__fill1, kom
 | kompa__and4_1 | A=1, B=1, C=1, D=1 | parked | 3.6 | 7.7 | 15.4 | 81.7 | - |
 | kompa__buf_1 | A=0 | parked | 0.9 | 7.3 | 3.8 | 38.5 | - |
 | kompa__buf_1 | A=1 | parked | 0.9 | 7.3 | 3.8 | 38.5 | - |
-| kompa__buf_16 | A=0 | parked | 15.7 | 18.7 | 53.3 | 241.2 | - |
-| kompa__buf_16 | A=1 | parked | 4.3 | 26.4 | 13.4 | 335.7 | - |
+| kompa__buf_16 | A=0 | parked | 18.8 | 22.7 | 57.9 | 1062.8 | - |
+| kompa__buf_16 | A=1 | parked | 7.2 | 22.4 | 21.7 | 561.2 | - |
 | kompa__buf_2 | A=0 | parked | 5.4 | 15.5 | 16.5 | 683.5 | - |
 | kompa__buf_2 | A=1 | parked | 5.4 | 15.5 | 16.5 | 683.5 | - |
-| kompa__buf_4 | A=0 | parked | 3.9 | 10.2 | 13.3 | 72.5 | - |
-| kompa__buf_4 | A=1 | parked | 1.4 | 11.6 | 4.5 | 93.2 | - |
-| kompa__buf_8 | A=0 | parked | 21.3 | 25.0 | 65.9 | 2552.6 | - |
-| kompa__buf_8 | A=1 | parked | 6.4 | 29.9 | 17.6 | 1123.2 | - |
+| kompa__buf_4 | A=0 | parked | 2.4 | 10.2 | 7.5 | 171.2 | - |
+| kompa__buf_4 | A=1 | parked | 2.4 | 10.2 | 7.5 | 171.2 | - |
+| kompa__buf_8 | A=0 | parked | 6.8 | 14.1 | 20.0 | 406.5 | - |
+| kompa__buf_8 | A=1 | parked | 4.6 | 12.3 | 13.3 | 317.7 | - |
 | kompa__clkbuf_1 | A=0 | parked | 1.2 | 10.9 | 4.1 | 54.9 | - |
 | kompa__clkbuf_1 | A=1 | parked | 1.2 | 10.9 | 4.1 | 54.9 | - |
-| kompa__clkbuf_16 | A=0 | parked | 17.2 | 19.9 | 55.5 | 235.8 | - |
-| kompa__clkbuf_16 | A=1 | parked | 4.8 | 31.6 | 13.9 | 293.7 | - |
-| kompa__clkbuf_4 | A=0 | parked | 4.5 | 10.5 | 16.5 | 90.5 | - |
-| kompa__clkbuf_4 | A=1 | parked | 1.7 | 26.3 | 4.2 | 162.4 | - |
+| kompa__clkbuf_16 | A=0 | parked | 9.8 | 20.7 | 34.2 | 200.5 | - |
+| kompa__clkbuf_16 | A=1 | parked | 4.4 | 37.7 | 12.9 | 287.8 | - |
+| kompa__clkbuf_4 | A=0 | parked | 2.3 | 9.2 | 6.9 | 141.3 | - |
+| kompa__clkbuf_4 | A=1 | parked | 2.3 | 9.2 | 6.9 | 141.3 | - |
 | kompa__clkinv_1 | A=0 | parked | 0.2 | 6.9 | 0.0 | 38.0 | - |
 | kompa__clkinv_1 | A=1 | parked | 1.1 | 4.0 | 4.1 | 16.9 | - |
-| kompa__clkinv_4 | A=0 | parked | 0.1 | 7.9 | 0.0 | 63.5 | - |
-| kompa__clkinv_4 | A=1 | parked | 4.3 | 6.7 | 13.9 | 47.6 | - |
+| kompa__clkinv_4 | A=0 | parked | 0.1 | 4.1 | 0.0 | 41.0 | - |
+| kompa__clkinv_4 | A=1 | parked | 4.2 | 4.4 | 11.6 | 215.0 | - |
 | kompa__conb_1 | (no inputs) | parked | -0.0 | 0.0 | 0.0 | -0.0 | - |
 | kompa__decap4 | (no inputs) | parked | -0.0 | 0.0 | 0.0 | 0.0 | - |
 | kompa__ebufn_1 | A=0, TE_B=0 | parked | 1.0 | 13.9 | 3.7 | 73.8 | - |
@@ -222,14 +222,14 @@ Every static cell, by the same bench, one row per input state. kompa__fill1, kom
 | kompa__ha_1 | A=1, B=1 | parked | 2.2 | 16.1 | 8.9 | 73.1 | - |
 | kompa__inv_1 | A=0 | parked | 0.2 | 6.9 | 0.0 | 38.0 | - |
 | kompa__inv_1 | A=1 | parked | 2.7 | 3.9 | 9.9 | 478.9 | - |
-| kompa__inv_16 | A=0 | parked | 0.4 | 20.1 | 0.1 | 289.9 | - |
-| kompa__inv_16 | A=1 | parked | 15.6 | 11.6 | 53.3 | 166.2 | - |
-| kompa__inv_2 | A=0 | parked | 0.1 | 4.1 | 0.0 | 41.0 | - |
-| kompa__inv_2 | A=1 | parked | 1.8 | 1.8 | 7.7 | 25.3 | - |
-| kompa__inv_4 | A=0 | parked | 0.6 | 22.3 | 0.0 | 145.5 | - |
-| kompa__inv_4 | A=1 | parked | 10.8 | 6.7 | 39.5 | 1904.8 | - |
-| kompa__inv_8 | A=0 | parked | 0.2 | 10.0 | 0.0 | 145.0 | - |
-| kompa__inv_8 | A=1 | parked | 7.8 | 5.8 | 26.7 | 83.1 | - |
+| kompa__inv_16 | A=0 | parked | 0.2 | 12.8 | 0.0 | 185.2 | - |
+| kompa__inv_16 | A=1 | parked | 18.7 | 15.8 | 57.8 | 990.9 | - |
+| kompa__inv_2 | A=0 | parked | 0.0 | 3.4 | 0.0 | 18.6 | - |
+| kompa__inv_2 | A=1 | parked | 2.4 | 5.4 | 7.5 | 134.5 | - |
+| kompa__inv_4 | A=0 | parked | 0.0 | 3.0 | 0.0 | 30.8 | - |
+| kompa__inv_4 | A=1 | parked | 4.7 | 3.9 | 14.5 | 247.7 | - |
+| kompa__inv_8 | A=0 | parked | 0.3 | 12.8 | 0.0 | 139.1 | - |
+| kompa__inv_8 | A=1 | parked | 6.5 | 10.8 | 18.3 | 333.6 | - |
 | kompa__maj3_1 | A=0, B=0, C=0 | parked | 1.2 | 7.4 | 4.4 | 29.9 | - |
 | kompa__maj3_1 | A=0, B=0, C=1 | parked | 1.3 | 12.5 | 4.4 | 55.9 | - |
 | kompa__maj3_1 | A=0, B=1, C=0 | parked | 1.3 | 7.8 | 4.4 | 53.7 | - |
