@@ -405,7 +405,7 @@ module kompa__and4_1 (X, A, B, C, D
 endmodule
 `endcelldefine
 
-// kompa__buf_1: Buffer: a 1-finger input inverter and a 1-finger output inverter sharing a rail contact (nfet 0.84 / hvt pfet 1.29 at L 0.18 per finger).
+// kompa__buf_1: Buffer in one gate column, stages stacked: the input inverter in the inner rows (nfet 0.55, hvt pfet 0.505), the output inverter in the outer rows (nfet 0.68, hvt pfet 0.975); nfets at L 0.18, pfets at L 0.18. The inner pfet is as wide as the p gap's poly contact allows (0.505: poly.2 to its end cap), and narrow hvt pfets leak more per device (W 0.5: 1.6 pA, W 1.0: 0.34 pA at L 0.18).
 `celldefine
 module kompa__buf_1 (X, A
 `ifdef USE_POWER_PINS
@@ -429,7 +429,7 @@ module kompa__buf_1 (X, A
   assign X = X_f;
 `endif
   specify
-    (A +=> X) = (0.1336, 0.1523);
+    (A +=> X) = (0.1502, 0.2019);
   endspecify
 endmodule
 `endcelldefine
@@ -492,7 +492,7 @@ module kompa__buf_2 (X, A
 endmodule
 `endcelldefine
 
-// kompa__buf_4: Buffer in tall strips: 1 input and 1 output gate column sharing a rail contact, each an nfet 1.3 (L 0.18) and an hvt pfet 1.7 (L 0.15). 4 sites: a buffer has two gate columns.
+// kompa__buf_4: Buffer in tall strips: 1 input and 1 output gate column sharing a rail contact, each an nfet 1.3 (L 0.18) and an hvt pfet 1.7 (L 0.15). 4 sites: stacked in one column (3 sites, like buf_1) its output inverter would have the outer rows only (nfet 0.68, pfet 0.975), a quarter of the kit's.
 `celldefine
 module kompa__buf_4 (X, A
 `ifdef USE_POWER_PINS
@@ -579,7 +579,7 @@ module kompa__ckdly_1 (CLKd, CLK
 endmodule
 `endcelldefine
 
-// kompa__clkbuf_1: Clock buffer, balanced rise/fall: Buffer: a 1-finger input inverter and a 1-finger output inverter sharing a rail contact (nfet 0.65 / hvt pfet 1.5 at L 0.18 per finger).
+// kompa__clkbuf_1: Clock buffer. Buffer in one gate column, stages stacked: the input inverter in the inner rows (nfet 0.55, hvt pfet 0.505), the output inverter in the outer rows (nfet 0.6, hvt pfet 0.975); nfets at L 0.18, pfets at L 0.18. The inner pfet is as wide as the p gap's poly contact allows (0.505: poly.2 to its end cap), and narrow hvt pfets leak more per device (W 0.5: 1.6 pA, W 1.0: 0.34 pA at L 0.18).
 `celldefine
 module kompa__clkbuf_1 (X, A
 `ifdef USE_POWER_PINS
@@ -603,7 +603,7 @@ module kompa__clkbuf_1 (X, A
   assign X = X_f;
 `endif
   specify
-    (A +=> X) = (0.1341, 0.1522);
+    (A +=> X) = (0.1481, 0.2038);
   endspecify
 endmodule
 `endcelldefine
@@ -637,7 +637,7 @@ module kompa__clkbuf_16 (X, A
 endmodule
 `endcelldefine
 
-// kompa__clkbuf_4: Buffer in tall strips: 1 input and 1 output gate column sharing a rail contact, each an nfet 1 (L 0.18) and an hvt pfet 1.9 (L 0.15). Clock buffer; 4 sites: a buffer has two gate columns.
+// kompa__clkbuf_4: Buffer in tall strips: 1 input and 1 output gate column sharing a rail contact, each an nfet 1 (L 0.18) and an hvt pfet 1.9 (L 0.15). Clock buffer; 4 sites (see buf_4).
 `celldefine
 module kompa__clkbuf_4 (X, A
 `ifdef USE_POWER_PINS
@@ -759,7 +759,7 @@ module kompa__cmpbit_1 (Z, A, AN, B, BN
 endmodule
 `endcelldefine
 
-// kompa__conb_1: Tie-high and tie-low in one cell: HI is a pfet drain held on by nl (an nfet drain held low by HI), LO an nfet drain held on by nh (a pfet drain held high by LO); no gate sees a rail directly.
+// kompa__conb_1: Tie-high and tie-low in one column (3 sites): HI is a pfet drain held on by LO, LO an nfet drain held on by HI; no gate sees a rail directly (the two-loop form, a pfet and an nfet per output, took two columns: 4 sites).
 `celldefine
 module kompa__conb_1 (HI, LO
 `ifdef USE_POWER_PINS

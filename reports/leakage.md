@@ -178,8 +178,8 @@ Every static cell, by the same bench, one row per input state. kompa__fill1, kom
 | kompa__and4_1 | A=1, B=1, C=0, D=1 | parked | 0.9 | 9.9 | 3.9 | 44.6 | - |
 | kompa__and4_1 | A=1, B=1, C=1, D=0 | parked | 0.9 | 7.8 | 3.8 | 47.1 | - |
 | kompa__and4_1 | A=1, B=1, C=1, D=1 | parked | 3.6 | 7.7 | 15.4 | 81.7 | - |
-| kompa__buf_1 | A=0 | parked | 0.9 | 7.3 | 3.8 | 38.5 | - |
-| kompa__buf_1 | A=1 | parked | 0.9 | 7.3 | 3.8 | 38.5 | - |
+| kompa__buf_1 | A=0 | parked | 1.1 | 7.2 | 3.2 | 151.7 | - |
+| kompa__buf_1 | A=1 | parked | 2.9 | 8.5 | 6.4 | 58.0 | - |
 | kompa__buf_16 | A=0 | parked | 18.8 | 22.7 | 57.9 | 1062.8 | - |
 | kompa__buf_16 | A=1 | parked | 7.2 | 22.4 | 21.7 | 561.2 | - |
 | kompa__buf_2 | A=0 | parked | 5.4 | 15.5 | 16.5 | 683.5 | - |
@@ -188,8 +188,8 @@ Every static cell, by the same bench, one row per input state. kompa__fill1, kom
 | kompa__buf_4 | A=1 | parked | 2.4 | 10.2 | 7.5 | 171.2 | - |
 | kompa__buf_8 | A=0 | parked | 6.8 | 14.1 | 20.0 | 406.5 | - |
 | kompa__buf_8 | A=1 | parked | 4.6 | 12.3 | 13.3 | 317.7 | - |
-| kompa__clkbuf_1 | A=0 | parked | 1.2 | 10.9 | 4.1 | 54.9 | - |
-| kompa__clkbuf_1 | A=1 | parked | 1.2 | 10.9 | 4.1 | 54.9 | - |
+| kompa__clkbuf_1 | A=0 | parked | 1.1 | 7.2 | 3.2 | 151.7 | - |
+| kompa__clkbuf_1 | A=1 | parked | 3.0 | 12.3 | 6.4 | 69.8 | - |
 | kompa__clkbuf_16 | A=0 | parked | 9.8 | 20.7 | 34.2 | 200.5 | - |
 | kompa__clkbuf_16 | A=1 | parked | 4.4 | 37.7 | 12.9 | 287.8 | - |
 | kompa__clkbuf_4 | A=0 | parked | 2.3 | 9.2 | 6.9 | 141.3 | - |
