@@ -59,3 +59,17 @@ def test_met4_straps_stay_inside_the_core():
             x += 27.14 / 2
         assert len(centres) == n, (w, offset, n, centres)
         assert centres[0] - 0.8 >= keep - 1e-9 and centres[-1] + 0.8 <= w - keep + 1e-9, (w, centres)
+
+
+def test_a_failed_flow_names_its_error_line_not_a_warning_before_it():
+    # the gcd run of issue 23's re-laid buffers stopped on GRT-0232; RSZ-0062 (a warning with
+    # "Unable to" in it) came first in the log and was named instead
+    log = ("[INFO RSZ-0040] Inserted 49 buffers.\n"
+           "[WARNING RSZ-0062] Unable to repair all setup violations.\n"
+           "[WARNING GRT-0704] Try reduce the layer adjustment from 20% to 18%\n"
+           "[ERROR GRT-0232] Routing congestion too high. Check the congestion heatmap in the GUI.\n"
+           "Error: global_route.tcl, 121 GRT-0232\n")
+    assert orfs.flow_error(log) == "[ERROR GRT-0232] Routing congestion too high. Check the congestion heatmap in the GUI."
+    # no [ERROR line: the generic first error line, as before
+    assert orfs.flow_error("step 1\nmake: *** [Makefile:549: do-5_1_grt] Error 1\nlast\n") == \
+        "make: *** [Makefile:549: do-5_1_grt] Error 1"
