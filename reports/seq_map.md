@@ -6,36 +6,42 @@ Made by `make seqmap` (kompa/blocks/seqmap.py): `synth -flatten`, `dfflibmap -li
 
 ### seq_design
 
-`yosys failed on tests/cases/seq_design.v: ERROR: ABC failed with status 6 -- counts after dfflibmap only (no abc)`
-
-**9 unmapped cells**: $_XNOR_ x3, $_XOR_ x6
+Mapped completely.
 
 | cell | count |
 |---|---|
-| $_XNOR_ | 3 |
-| $_XOR_ | 6 |
 | kompa__dfrtp_1 | 4 |
 | kompa__dfstp_1 | 1 |
 | kompa__dfxtp_1 | 4 |
 | kompa__dlxtp_1 | 1 |
 | kompa__edfxtp_1 | 4 |
+| kompa__par4_1 | 1 |
+| kompa__xnor2_1 | 1 |
+| kompa__xor2_1 | 6 |
 
 ### gcd
 
-`yosys failed on /opt/orfs/flow/designs/src/gcd/gcd.v: ERROR: ABC failed with status 6 -- counts after dfflibmap only (no abc)`
-
-**214 unmapped cells**: $_ANDNOT_ x4, $_AND_ x27, $_MUX_ x16, $_NAND_ x105, $_NOR_ x10, $_ORNOT_ x26, $_OR_ x2, $_XNOR_ x15, $_XOR_ x9
+Mapped completely.
 
 | cell | count |
 |---|---|
-| $_ANDNOT_ | 4 |
-| $_AND_ | 27 |
-| $_MUX_ | 16 |
-| $_NAND_ | 105 |
-| $_NOR_ | 10 |
-| $_ORNOT_ | 26 |
-| $_OR_ | 2 |
-| $_XNOR_ | 15 |
-| $_XOR_ | 9 |
+| kompa__a21o_1 | 1 |
+| kompa__a21oi_1 | 3 |
+| kompa__a22o_1 | 1 |
+| kompa__and2_1 | 1 |
+| kompa__and3_1 | 1 |
+| kompa__clkinv_1 | 29 |
 | kompa__dfxtp_1 | 3 |
 | kompa__edfxtp_1 | 32 |
+| kompa__maj3_1 | 9 |
+| kompa__mux2_1 | 5 |
+| kompa__nand2_1 | 36 |
+| kompa__nand3_1 | 1 |
+| kompa__nand4_1 | 18 |
+| kompa__nor2_1 | 5 |
+| kompa__nor4_1 | 3 |
+| kompa__o211ai_1 | 19 |
+| kompa__o21ai_1 | 16 |
+| kompa__or3_1 | 1 |
+| kompa__xnor2_1 | 22 |
+| kompa__xor2_1 | 9 |
