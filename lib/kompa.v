@@ -492,7 +492,7 @@ module kompa__buf_2 (X, A
 endmodule
 `endcelldefine
 
-// kompa__buf_4: Buffer in tall strips: 1 input and 1 output gate column sharing a rail contact, each an nfet 1.3 (L 0.18) and an hvt pfet 1.7 (L 0.15). 4 sites: stacked in one column (3 sites, like buf_1) its output inverter would have the outer rows only (nfet 0.68, pfet 0.975), a quarter of the kit's.
+// kompa__buf_4: Buffer in tall strips: 1 input and 2 output gate columns sharing a rail contact, each an nfet 1.4 (L 0.18) and an hvt pfet 2.2 (L 0.15). 5 sites: with one output column (4 sites) it drives like the kit's buf_1 (1.43x the kit's delay at 50 fF), stacked in one column (3 sites) 1.39x at 20 fF.
 `celldefine
 module kompa__buf_4 (X, A
 `ifdef USE_POWER_PINS
@@ -516,12 +516,12 @@ module kompa__buf_4 (X, A
   assign X = X_f;
 `endif
   specify
-    (A +=> X) = (0.1909, 0.1666);
+    (A +=> X) = (0.1377, 0.1587);
   endspecify
 endmodule
 `endcelldefine
 
-// kompa__buf_8: Buffer in tall strips: 2 input and 3 output gate columns sharing a rail contact, each an nfet 1.2 (L 0.18) and an hvt pfet 2 (L 0.15).
+// kompa__buf_8: Buffer in tall strips: 2 input and 3 output gate columns sharing a rail contact, each an nfet 1.5 (L 0.18) and an hvt pfet 2.3 (L 0.15).
 `celldefine
 module kompa__buf_8 (X, A
 `ifdef USE_POWER_PINS
@@ -545,7 +545,7 @@ module kompa__buf_8 (X, A
   assign X = X_f;
 `endif
   specify
-    (A +=> X) = (0.1487, 0.1552);
+    (A +=> X) = (0.1380, 0.1488);
   endspecify
 endmodule
 `endcelldefine
@@ -637,7 +637,7 @@ module kompa__clkbuf_16 (X, A
 endmodule
 `endcelldefine
 
-// kompa__clkbuf_4: Buffer in tall strips: 1 input and 1 output gate column sharing a rail contact, each an nfet 1 (L 0.18) and an hvt pfet 1.9 (L 0.15). Clock buffer; 4 sites (see buf_4).
+// kompa__clkbuf_4: Buffer in tall strips: 1 input and 2 output gate columns sharing a rail contact, each an nfet 0.8 (L 0.18) and an hvt pfet 2 (L 0.18). Clock buffer; 5 sites (see buf_4).
 `celldefine
 module kompa__clkbuf_4 (X, A
 `ifdef USE_POWER_PINS
@@ -661,7 +661,7 @@ module kompa__clkbuf_4 (X, A
   assign X = X_f;
 `endif
   specify
-    (A +=> X) = (0.1860, 0.1758);
+    (A +=> X) = (0.1704, 0.1890);
   endspecify
 endmodule
 `endcelldefine
@@ -1723,7 +1723,7 @@ module kompa__inv_2 (Y, A
 endmodule
 `endcelldefine
 
-// kompa__inv_4: Inverter in tall strips: 2 gate columns, each an nfet 1 (L 0.18) in the n half and an hvt pfet 1.8 (L 0.15) in the p half. 4 sites: 3 hold one gate column, half the kit's pull-up (1.8x its delay).
+// kompa__inv_4: Inverter in tall strips: 2 gate columns, each an nfet 1 (L 0.18) in the n half and an hvt pfet 1.8 (L 0.15) in the p half. 4 sites: 3 hold one gate column (nfet 2.04, pfet 2.305 at most), 1.47x the kit's delay.
 `celldefine
 module kompa__inv_4 (Y, A
 `ifdef USE_POWER_PINS

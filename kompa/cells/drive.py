@@ -11,9 +11,10 @@ at L 0.18 the closest legal pitch is 0.45 (licon.1 + 2 x licon.11 + L).  So a bu
 columns) takes 4 sites, and one gate column at the half's full height drives like 2 of the kit's
 fingers on the pull-up side.  buf_1 and clkbuf_1 stack their two stages in one column (sbuf): 3 sites.
 
-Sizes (measured on the compare bench against the kit twin's layout extracted like ours, 20 fF /
-50 ps, see reports/compare_hd.md): the smallest widths whose worst delay stays within 1.2x of the
-kit's, for the least energy; pull-ups at L 0.15 like the kit's (tall cells: their leakage stays
+Sizes (measured on the compare bench against the kit twin's layout extracted like ours, 50 ps
+inputs, see reports/compare_hd.md): the smallest widths whose worst delay stays within 1.2x of the
+kit's at 20 fF and at 50 fF and whose delay grows from 20 to 50 fF by at most about 1.2x the kit's
+(the drive a block's timing repair counts on), for the least energy; pull-ups at L 0.15 like the kit's (tall cells: their leakage stays
 within 0.5x of the kit's), at L 0.18 where the pull-up length would break that (clkbuf_16).
 Buffers share one rail contact between the input and the output inverter, so both stages have
 the same width per column."""
@@ -75,16 +76,16 @@ def tinv(name, f, wn, wp, lp, why=""):
 
 CELLS = [
     tinv("inv_2", 1, 0.95, 1.7, 0.15),
-    tinv("inv_4", 2, 1.0, 1.8, 0.15, " 4 sites: 3 hold one gate column, half the kit's pull-up (1.8x its delay)."),
+    tinv("inv_4", 2, 1.0, 1.8, 0.15, " 4 sites: 3 hold one gate column (nfet 2.04, pfet 2.305 at most), 1.47x the kit's delay."),
     tinv("inv_8", 3, 1.5, 2.2, 0.15),
     tinv("inv_16", 8, 1.1, 1.8, 0.15),
     sbuf("buf_1", 0.68, 0.975, 0.55, 0.505, 0.18, _stacked_about(0.68, 0.975, 0.55, 0.505, 0.18)),
-    tbuf("buf_4", 1, 1, 1.3, 1.7, 0.15, " 4 sites: stacked in one column (3 sites, like buf_1) its output "
-         "inverter would have the outer rows only (nfet 0.68, pfet 0.975), a quarter of the kit's."),
-    tbuf("buf_8", 2, 3, 1.2, 2.0, 0.15),
+    tbuf("buf_4", 1, 2, 1.4, 2.2, 0.15, " 5 sites: with one output column (4 sites) it drives like the kit's "
+         "buf_1 (1.43x the kit's delay at 50 fF), stacked in one column (3 sites) 1.39x at 20 fF."),
+    tbuf("buf_8", 2, 3, 1.5, 2.3, 0.15),
     tbuf("buf_16", 3, 8, 1.1, 1.8, 0.15),
     sbuf("clkbuf_1", 0.6, 0.975, 0.55, 0.505, 0.18, "Clock buffer. " + _stacked_about(0.6, 0.975, 0.55, 0.505, 0.18)),
-    tbuf("clkbuf_4", 1, 1, 1.0, 1.9, 0.15, " Clock buffer; 4 sites (see buf_4)."),
+    tbuf("clkbuf_4", 1, 2, 0.8, 2.0, 0.18, " Clock buffer; 5 sites (see buf_4)."),
     tbuf("clkbuf_16", 3, 8, 0.7, 1.6, 0.18, " Clock buffer; pull-ups at L 0.18 (at 0.15 its leakage is 0.48x "
          "the kit's)."),
     inv("clkinv_1", 1, 0.65, 1.5, "Clock inverter, balanced rise/fall: " + _inv_about(1, 0.65, 1.5)),

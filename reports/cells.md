@@ -19,12 +19,12 @@ DRC: Magic drc(full), the cell between two tap cells. LVS: Magic extraction + ne
 | kompa__buf_1 | 7.507 | 3 | 0 | match | 3 / 3 | 174.9 (A->X fall) |
 | kompa__buf_16 | 32.531 | 13 | 0 | match | 3 / 3 | 101.6 (A->X fall) |
 | kompa__buf_2 | 10.010 | 4 | 0 | match | 3 / 3 | 108.0 (A->X rise) |
-| kompa__buf_4 | 10.010 | 4 | 0 | match | 3 / 3 | 98.6 (A->X rise) |
-| kompa__buf_8 | 17.517 | 7 | 0 | match | 3 / 3 | 82.0 (A->X fall) |
+| kompa__buf_4 | 12.512 | 5 | 0 | match | 3 / 3 | 99.2 (A->X fall) |
+| kompa__buf_8 | 17.517 | 7 | 0 | match | 3 / 3 | 80.2 (A->X fall) |
 | kompa__ckdly_1 | 25.024 | 10 | 0 | match | clocked: reports/dynamic.md |  |
 | kompa__clkbuf_1 | 7.507 | 3 | 0 | match | 3 / 3 | 178.1 (A->X fall) |
 | kompa__clkbuf_16 | 32.531 | 13 | 0 | match | 3 / 3 | 114.6 (A->X fall) |
-| kompa__clkbuf_4 | 10.010 | 4 | 0 | match | 3 / 3 | 97.5 (A->X fall) |
+| kompa__clkbuf_4 | 12.512 | 5 | 0 | match | 3 / 3 | 117.4 (A->X fall) |
 | kompa__clkinv_1 | 7.507 | 3 | 0 | match | 3 / 3 | 86.8 (A->Y rise) |
 | kompa__clkinv_4 | 10.010 | 4 | 0 | match | 3 / 3 | 40.5 (A->Y rise) |
 | kompa__cmpbit_1 | 15.014 | 6 | 0 | match | clocked: reports/dynamic.md |  |
