@@ -5,8 +5,9 @@ buffers) against their nearest sky130_fd_sc_hd cells.
 
 The same ngspice test runs on both sides: the kit models (libs.tech/combined, tt), 1.8 V, 25 C,
 ideal input ramps of 50 ps and 200 ps (0-100 %), loads of 5, 20 and 50 fF.  Our side is the
-Magic extraction with parasitic C (build/pex, kompa.flow.pex_one); the kit side is its SPICE
-netlist, read from $PDK_ROOT at run time (nothing of the kit is copied into the repository).
+Magic extraction with parasitic C (build/pex, kompa.flow.pex_one); the kit sides are its SPICE
+netlist and its own layout through the same extraction (`kitx`: the reference the targets read,
+with the sites to the site limit), read from $PDK_ROOT at run time (nothing of the kit is copied).
 
 Per cell and side:
   area       ours: layout width x 5.44; kit: SIZE from the kit LEF (par4: three xor2_1)
@@ -25,6 +26,7 @@ Leakage runs at gmin = 1e-15 S: ngspice's default 1e-12 S puts 1.8 pA across eve
 more than the real off current of an nfet at L = 0.18 um, and would hide the difference.
 """
 import argparse
+import math
 import os
 import re
 import sys
@@ -54,9 +56,15 @@ KIT_TWIN = {
     "par4_1": "tree",       # X = (A ^ B) ^ (C ^ D) from three sky130_fd_sc_hd__xor2_1
     "inv_1": "inv_1", "inv_4": "inv_4", "buf_2": "buf_2", "buf_8": "buf_8",
 }
-XOR_FAMILY = ("xor2_1", "xor2_2", "xnor2_1", "xnor2_2", "xor3_1", "xnor3_1", "par4_1")
-# targets (ratio ours / kit netlist at 20 fF, 50 ps); area only for the XOR family
-TARGETS = {"area": 1.3, "delay": 1.2, "energy": 1.3, "leakage": 0.5}
+# the targets of targets.toml: sites to the site limit, and delay / energy (20 fF, 50 ps) and leakage
+# as ratios ours / the kit cell's own layout extracted like ours (the `kitx` side)
+TARGETS = {"sites": 1.0, "delay": 1.2, "energy": 1.0, "leakage": 0.5}
+# the kit's site (sky130_fd_sc_hd unithd, um); ours: tech.SITE_WIDTH x tech.CELL_HEIGHT (twice as tall)
+KIT_SITE_W, KIT_SITE_H = 0.46, 2.72
+# the issue's area rule, area <= 1.3x the twin, in sites: ours are twice the kit's height, so
+# sites <= 0.65x the twin's, never below the template's floor of 3 (one contacted gate column with
+# 0.135 um diffusion margins needs about 0.94 um, more than two sites)
+SITE_FRACTION, SITE_FLOOR = 0.65, 3
 # our cells as main held them before two-row cells (17baa7c), measured by this bench then
 BEFORE = os.path.join("reports", "compare_hd_before.json")
 # the logic families (kompa/cells/drive.py, logic.py, complex.py, arith.py): same name, same pins as the kit
@@ -209,6 +217,22 @@ def kit_dut(name, extracted=False):
         raise KompaError(f"{name}: cannot pair the outputs with {sub} ({outs})")
     return Dut(f"{tag} {twin}", sub, text, ports, spec.inputs, outs,
                {outs[0]: spec.function[spec.outputs[0]]}, kit_area(twin))
+
+
+def our_sites(area):        # our width in sites from the area (width x tech.CELL_HEIGHT)
+    return round(area / tech.CELL_HEIGHT / tech.SITE_WIDTH)
+
+
+def kit_sites(area):        # the kit cell's width in its own sites (0.46 x 2.72) from its LEF area
+    return round(area / KIT_SITE_H / KIT_SITE_W)
+
+
+def site_limit(kit):        # the most sites a cell may take: max(3, floor(0.65 x the twin's sites))
+    return max(SITE_FLOOR, math.floor(SITE_FRACTION * kit + 1e-9))
+
+
+def sites_to_limit(ours, kit):      # <= 1.0: the area rule is met
+    return ours / site_limit(kit)
 
 
 def our_dut(name):
@@ -472,7 +496,10 @@ def compare_cells(names, jobs=3, slews=SLEWS, loads=LOADS, with_layout=True):
 # ------------------------------------------------------------------------------------------
 SUMMARY_HEAD = ("| cell | kit reference | area um2 ours / kit | area ratio | delay ps ours / kit | delay ratio | "
                 "energy fJ ours / kit | energy ratio | avg leakage pW ours / kit | leakage ratio | "
-                "delay ratio vs kit layout | energy ratio vs kit layout |")
+                "delay ratio vs kit layout | energy ratio vs kit layout | leakage ratio vs kit layout | "
+                "sites ours / kit | site limit | sites to limit |")
+TARGET_COLUMNS = ("sites to limit", "delay ratio vs kit layout", "energy ratio vs kit layout",
+                  "leakage ratio vs kit layout")
 
 
 def _f(v, scale, digits):
@@ -487,8 +514,8 @@ def report(results, notes=None):
          "Made by `make compare` (`python3 -m kompa.bench.compare`); the prose sections come from "
          "reports/compare_hd_notes.md. The same ngspice bench runs on our cell (Magic extraction with "
          "parasitic C, build/pex) and on the kit's cell: its SPICE netlist read at run time from "
-         "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice (the reference the ratios use) and, as a second "
-         "reference, the kit cell's own layout (libs.ref/.../mag) through the same Magic extraction as ours. "
+         "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice and the kit cell's own layout (libs.ref/.../mag) "
+         "through the same Magic extraction as ours (the columns 'vs kit layout'). "
          "tt models (libs.tech/combined/sky130.lib.spice), 1.8 V, 25 C, ideal input ramps (0-100 %) of 50 ps "
          "and 200 ps, loads 5 / 20 / 50 fF; every input rises and falls once under every assignment of the "
          "others (an Euler circuit of the input cube, one input changing per step).",
@@ -503,29 +530,42 @@ def report(results, notes=None):
          f"at {ref}; Miller charge included).",
          f"- par4_1 is compared with {TREE_NOTE} (of the kit's options the smaller one: "
          "xor3_1 + xor2_1 take 32.5 um2).",
-         "- The kit's SPICE netlists carry no junction areas (no ad/as) and no wiring; ours are extracted "
-         "layouts. The last two columns compare with the kit cell's layout extracted the same way.",
+         "- **sites**: ours = layout width / 0.46 um; the kit's = its LEF width / 0.46 (its site is "
+         f"0.46 x 2.72 um, ours 0.46 x {tech.CELL_HEIGHT:g}). **site limit** = max({SITE_FLOOR}, "
+         f"floor({SITE_FRACTION} x kit sites)); **sites to limit** = ours / limit (<= 1.0: met).",
+         "",
+         "**What the targets read** (targets.toml, reports/unmet.md): "
+         + ", ".join(f"'{c}'" for c in TARGET_COLUMNS) + ". The kit's SPICE netlists carry no wiring and no "
+         "junction parasitics (no ad / as, no wire capacitance); ours are extracted layouts, so a ratio against "
+         "the netlist charges our cell with what the kit's netlist leaves out. The kit cell's own layout "
+         "extracted by the same Magic deck as ours is the like-for-like reference, so delay, energy and "
+         "leakage targets read the 'vs kit layout' columns; the ratios against the kit netlist stay reported "
+         "beside them and are not targets. The site limit is the issue's area rule: area <= 1.3x the twin; "
+         f"our cells are {tech.CELL_HEIGHT / KIT_SITE_H:g}x the kit's height, so at most "
+         f"{SITE_FRACTION} x the twin's sites, with {SITE_FLOOR} sites as the template's floor (one contacted "
+         "gate column with 0.135 um diffusion margins needs about 0.94 um, more than two sites). The "
+         "'area ratio' column stays as it was (um2 against um2).",
          "",
          f"## Summary: ratio ours / kit (delay and energy at {ref})",
          "",
          SUMMARY_HEAD,
-         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "|" + "---|" * SUMMARY_HEAD.count(" | ") + "---|"]
     for n, r in results.items():
         o, k = r["ours"], r["kit"]
         q = ratios(o, k)
         ot, kt = o["tran"][(REF_SLEW, REF_LOAD)], k["tran"][(REF_SLEW, REF_LOAD)]
-        if "kitx" in r:
-            qx = ratios(o, r["kitx"])
-            xd, xe = _f(qx['delay'], 1, 2), _f(qx['energy'], 1, 2)
-        else:
-            xd = xe = "-"
+        t = target_ratios(r)
+        xd, xe, xl = (_f(t[key], 1, 2) for key in ("delay", "energy", "leakage"))
+        so, sk = our_sites(o["area"]), kit_sites(k["area"])
         L.append(f"| {n} | {k['dut'].label} | {o['area']:.2f} / {k['area']:.2f} | {q['area']:.2f} | "
                  f"{_f(ot['delay'][0], 1e12, 1)} / {_f(kt['delay'][0], 1e12, 1)} | {_f(q['delay'], 1, 2)} | "
                  f"{_f(q['energy'] and ot['energy'], 1e15, 2)} / {_f(q['energy'] and kt['energy'], 1e15, 2)} | "
                  f"{_f(q['energy'], 1, 2)} | "
-                 f"{o['leak']['avg'] * 1e12:.2f} / {k['leak']['avg'] * 1e12:.2f} | {_f(q['leakage'], 1, 2)} | {xd} | {xe} |")
-    L += ["", f"Targets: area <= {TARGETS['area']} (XOR family), delay <= {TARGETS['delay']}, "
-          f"energy <= {TARGETS['energy']}, leakage <= {TARGETS['leakage']} (ratio to the kit netlist).", ""]
+                 f"{o['leak']['avg'] * 1e12:.2f} / {k['leak']['avg'] * 1e12:.2f} | {_f(q['leakage'], 1, 2)} | {xd} | {xe} | "
+                 f"{xl} | {so} / {sk} | {site_limit(sk)} | {t['sites']:.2f} |")
+    L += ["", f"TARGETS (targets.toml): sites to limit <= {TARGETS['sites']}, and against the kit's layout "
+          f"extracted like ours delay <= {TARGETS['delay']}, energy <= {TARGETS['energy']}, leakage <= "
+          f"{TARGETS['leakage']}; the ratios to the kit netlist are reported, not targets.", ""]
     long = [n for n, r in results.items() if any(v.get("period", PERIOD) != PERIOD for v in r.values()
                                                   if isinstance(v, dict))]
     if long:
@@ -561,8 +601,30 @@ def report(results, notes=None):
     return "\n".join(L) + "\n"
 
 
-def _misses(n, q):
-    return [k for k, lim in TARGETS.items() if (k != "area" or n in XOR_FAMILY) and q[k] > lim + 1e-9]
+def target_ratios(r):
+    """The figures targets.toml reads for one cell's result r ({'ours', 'kit'[, 'kitx']}): sites to
+    the site limit, and delay / energy / leakage against the kit's own layout extracted like ours
+    (None without that side, or where nothing switches / the kit cell does not leak)."""
+    o = r["ours"]
+    qx = ratios(o, r["kitx"]) if "kitx" in r else {}
+    return {"sites": sites_to_limit(our_sites(o["area"]), kit_sites(r["kit"]["area"])),
+            "delay": qx.get("delay"), "energy": qx.get("energy"), "leakage": qx.get("leakage")}
+
+
+def _misses(r):
+    """The targets (TARGETS) the cell misses, as the report states them (two decimals), with the value."""
+    q = target_ratios(r)
+    return [(k, q[k]) for k, lim in TARGETS.items() if q[k] is not None and round(q[k], 2) > lim]
+
+
+def rows_label(spec):
+    """How a cell's halves are laid: 'tall' (CellSpec.tall: one strip filling each half), '2+2' (an
+    inner row in both halves), '1+1' (the one-row template) or 'mixed'."""
+    if spec.tall:
+        return "tall"
+    if spec.two_row("n") and spec.two_row("p"):
+        return "2+2"
+    return "1+1" if not (spec.two_row("n") or spec.two_row("p")) else "mixed"
 
 
 def before_after(results, path=BEFORE):
@@ -573,8 +635,11 @@ def before_after(results, path=BEFORE):
     import json
     before = json.load(open(path))["cells"]
     L = ["## Before / after two rows per polarity", "",
-         f"Before: {json.load(open(path))['about']} After: this run. Ratios against the kit netlist at "
-         f"{REF_LOAD * 1e15:.0f} fF, {REF_SLEW * 1e12:.0f} ps; 'misses' lists the targets the cell misses now.", "",
+         f"Before: {json.load(open(path))['about']} After: this run. Rows: 2+2 / 1+1 / mixed inner rows per "
+         "half, tall: one strip filling each half (CellSpec.tall). Ratios against the kit cell's layout extracted "
+         f"like ours (the targets' reference; the kit netlist where a run has no such side) at "
+         f"{REF_LOAD * 1e15:.0f} fF, {REF_SLEW * 1e12:.0f} ps; 'misses' lists the targets the cell misses now "
+         "(sites: ours / the site limit).", "",
          "| cell | rows | sites | area um2 | area ratio | delay ps | delay ratio | energy fJ | energy ratio | "
          "leakage pW | leakage ratio | misses |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -582,14 +647,11 @@ def before_after(results, path=BEFORE):
     for n, r in results.items():
         if n not in before:          # a cell that did not exist before two rows: the summary has it
             continue
-        o, k = r["ours"], r["kit"]
-        q = ratios(o, k)
+        o, k = r["ours"], r.get("kitx", r["kit"])
         ot, kt = o["tran"][(REF_SLEW, REF_LOAD)], k["tran"][(REF_SLEW, REF_LOAD)]
         now = {"area_um2": o["area"], "delay_ps": ot["delay"][0] * 1e12, "energy_fJ": ot["energy"] * 1e15,
-               "leakage_pW": o["leak"]["avg"] * 1e12, "sites": round(o["area"] / tech.CELL_HEIGHT / tech.SITE_WIDTH)}
-        spec = cells.get(n)
-        rows = "2+2" if spec.two_row("n") and spec.two_row("p") else (
-            "1+1" if not (spec.two_row("n") or spec.two_row("p")) else "mixed")
+               "leakage_pW": o["leak"]["avg"] * 1e12, "sites": our_sites(o["area"])}
+        rows = rows_label(cells.get(n))
         b = before.get(n)
         kitv = {"area_um2": k["area"], "delay_ps": kt["delay"][0] * 1e12, "energy_fJ": kt["energy"] * 1e15,
                 "leakage_pW": k["leak"]["avg"] * 1e12}
@@ -599,7 +661,7 @@ def before_after(results, path=BEFORE):
 
         def rat(key):
             return (f"{b[key] / kitv[key]:.2f} -> {now[key] / kitv[key]:.2f}" if b else f"{now[key] / kitv[key]:.2f}")
-        miss = ", ".join(f"{m} {q[m]:.2f}" for m in _misses(n, q)) or "none"
+        miss = ", ".join(f"{m} {v:.2f}" for m, v in _misses(r)) or "none"
         L.append(f"| {n} | {rows} | {cell('sites', 'd')} | {cell('area_um2', '.2f')} | {rat('area_um2')} | "
                  f"{cell('delay_ps', '.1f')} | {rat('delay_ps')} | {cell('energy_fJ', '.2f')} | {rat('energy_fJ')} | "
                  f"{cell('leakage_pW', '.2f')} | {rat('leakage_pW')} | {miss} |")
@@ -632,19 +694,33 @@ def merge_rows(old, new, names):
     return "\n".join(lines) + "\n"
 
 
+PARSED = (("area", "area ratio"), ("delay", "delay ratio"), ("energy", "energy ratio"), ("leakage", "leakage ratio"),
+          ("delay_x", "delay ratio vs kit layout"), ("energy_x", "energy ratio vs kit layout"),
+          ("leakage_x", "leakage ratio vs kit layout"), ("site_limit", "site limit"),
+          ("sites_to_limit", "sites to limit"))
+
+
 def parse_report(path=REPORT):
-    """{cell: {'area': r, 'delay': r, 'energy': r, 'leakage': r}} from the summary table."""
+    """{cell: {'area', 'delay', 'energy', 'leakage' (ratios to the kit netlist), 'delay_x', 'energy_x',
+    'leakage_x' (to the kit's extracted layout), 'sites' (ours, kit), 'site_limit', 'sites_to_limit'}}
+    from the summary table (the one headed SUMMARY_HEAD); '-' (nothing switches: conb_1) is None."""
     if not os.path.exists(path):
         raise KompaError(f"{path} not found (run make compare)")
+    lines = open(path).read().splitlines()
+    if SUMMARY_HEAD not in lines:
+        raise KompaError(f"{path}: no summary table with the columns of this bench (run make compare)")
+    head = [c.strip() for c in SUMMARY_HEAD.strip("|").split("|")]
     out = {}
-    for line in open(path):
-        t = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(t) == 12 and re.match(r"^[a-z0-9_]+$", t[0]) and t[0] != "cell":
-            try:
-                out[t[0]] = {k: None if t[c] == "-" else float(t[c])     # '-': nothing switches (conb_1)
-                             for k, c in (("area", 3), ("delay", 5), ("energy", 7), ("leakage", 9))}
-            except ValueError:
-                continue
+    for line in lines[lines.index(SUMMARY_HEAD) + 2:]:
+        if not line.startswith("|"):
+            break
+        t = dict(zip(head, (c.strip() for c in line.strip().strip("|").split("|"))))
+        try:
+            row = {k: None if t[c] == "-" else float(t[c]) for k, c in PARSED}
+            row["sites"] = tuple(int(x) for x in t["sites ours / kit"].split("/"))
+        except (KeyError, ValueError):
+            raise KompaError(f"{path}: summary row {line[:60]!r} does not read as numbers")
+        out[t["cell"]] = row
     return out
 
 
@@ -701,12 +777,11 @@ def main(argv=None):
                             with_layout=not quick)
         for n, r in res.items():
             q = ratios(r["ours"], r["kit"])
-            msg = (f"{n}: area {q['area']:.2f}  delay@20fF {_f(q['delay'], 1, 2)}  energy {_f(q['energy'], 1, 2)}  "
-                   f"leakage {_f(q['leakage'], 1, 2)}  (ours/kit)")
-            if "kitx" in r:
-                qx = ratios(r["ours"], r["kitx"])
-                msg += f"; vs the kit's extracted layout: delay {_f(qx['delay'], 1, 2)}  energy {_f(qx['energy'], 1, 2)}"
-            log(msg)
+            t = target_ratios(r)
+            log(f"{n}: area {q['area']:.2f}  delay@20fF {_f(q['delay'], 1, 2)}  energy {_f(q['energy'], 1, 2)}  "
+                f"leakage {_f(q['leakage'], 1, 2)}  (ours/kit netlist); sites to limit {t['sites']:.2f}"
+                + ("; vs the kit's extracted layout: " + "  ".join(f"{k} {_f(t[k], 1, 2)}" for k in
+                                                                     ("delay", "energy", "leakage")) if "kitx" in r else ""))
         if not quick and not args.no_report:
             # a subset updates its cells in the last full run's results; the report is written
             # once every cell of the family has a result

@@ -24,7 +24,7 @@ def test_committed_targets_read_from_committed_reports():
 def test_known_misses_are_listed():
     rows = U.unmet(U.load())
     figs = [r[0] for r in rows]
-    assert any("xor2_1 area ratio" in f for f in figs)
+    assert any("xor2_1 sites to its site limit" in f for f in figs)      # 5 sites, limit 4 (twin 7)
     assert any("ss_100C_1v60" in f and "kompa_macro" in f for f in figs)
 
 

@@ -45,7 +45,7 @@ OMP_NUM_THREADS=1 and needs nothing in HOME.
 | `make corners` | our cells at the kit's 16 NLDM corners (default inv_1, buf_2, xor2_1; `CELL=`): worst delay, leakage, one arc per corner re-simulated by a separate deck: reports/corners.md |
 | `make views` | lib/kompa.lef (SITE kompa_core + a MACRO per cell), lib/kompa.v (functional models, specify from the tt Liberty, `USE_POWER_PINS`), lib/kompa.cdl; part of `make` |
 | `make datasheets` | docs/datasheets/<cell>.md with the kit twin side by side; layout pictures in build/datasheets/ (KLayout) |
-| `make compare` | every static cell with a kit twin (the XOR family and the logic families; `KIT_TWIN` in kompa/bench/compare.py) against its sky130_fd_sc_hd twin (same ngspice bench on our extracted cells, the kit's SPICE netlists and the kit's extracted layouts): reports/compare_hd.md with a before/after table against reports/compare_hd_before.json; `CELL=` reruns some cells and merges them into the last full run (build/compare/results.pkl) |
+| `make compare` | every static cell with a kit twin (the XOR family and the logic families; `KIT_TWIN` in kompa/bench/compare.py) against its sky130_fd_sc_hd twin (same ngspice bench on our extracted cells, the kit's SPICE netlists and the kit's extracted layouts): reports/compare_hd.md with a before/after table against reports/compare_hd_before.json. The targets read the ratios against the kit's layout extracted like ours (the kit's netlists carry no wiring or junction parasitics; their ratios stay reported, not targets) and "sites to limit": our sites / max(3, floor(0.65 x the twin's sites)), the area rule (1.3x) at twice the kit's height; `CELL=` reruns some cells and merges them into the last full run (build/compare/results.pkl) |
 | `make dynamic` / `faults` / `sizing` / `leakage` | the dynamic cells (cmpbit_1, dbuf_1, dor8_1, dor8_cp, dor16_cp, ckdly_1) on extracted netlists: no-glitch, hold droop, sleep, function, CLKd delay -> reports/dynamic.md; the three layout faults each against its check; the conditional-precharge sizing sweep -> reports/sizing_cp.md; per-state leakage -> reports/leakage.md (kompa/bench/dynamic.py): `make leakage [CELL=]` measures the 6 dynamic and the 68 static cells with devices (the 9 sequential cells' leakage depends on the stored bit: lib/, `make seqlib`) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95, one operating point per state; all 74 cells in 89 CPU s with their extraction; `CELL=` rewrites those cells' rows and keeps every other row and the macro sections (tests/bench/test_leakage_report.py). The static rows agree with lib/kompa__<corner>.lib leakage_power at the three committed corners: 1542 of 1542 states within 0.04 pW |
 | `make signoff` | the user's CI order in one pytest run (tests/signoff + the foundation, views and dynamic tests): see "Sign-off" below |
 | `make damage` | the damage campaign of tests/cases/damages.toml on copies under build/damage/: each damage against the checks named beside it |
@@ -55,7 +55,7 @@ OMP_NUM_THREADS=1 and needs nothing in HOME.
 | `make release VERSION=x.y` | CHANGELOG.md and reports/unmet.md; refuses with one line while a figure is unmet (the list then goes to build/unmet.md only) |
 | `make seq` | the sequential cells (kompa/cells/seq.py: dfxtp_1/2/4, dfrtp_1, dfstp_1, dfrbp_1, edfxtp_1, dlxtp_1, dlclkp_1) on their extracted netlists against their Verilog models (lib/kompa.v under Icarus) on one stimulus at tt and ss: capture, hold of state, asynchronous clear / preset, enable, latch transparency, clock gating without glitch -> reports/seq.md (kompa/bench/seqsim.py) |
 | `make seqlib` | their Liberty groups (ff / latch / clock_gating_integrated_cell, clock-to-output and clear / preset tables, setup / hold / recovery / removal, minimum pulse width, clock energy, leakage per state; kompa/char/seqlib.py on the measurements of kompa/bench/seqchar.py): `make lib` for the sequential cells (same job pool, cache build/char/ and Liberty writer; the other cells' groups stay as they are); `CORNER=` picks corners; one ngspice session per cell and corner (the models parsed once, cut to the cell's devices), constraints by bisection on a 0.02 ns grid: the nine cells at the three corners from scratch in 481 CPU s (reports/char_speed.md, section 6). The kit's dfxtp_1 in `make char-validate` runs through the same code |
-| `make seqcompare` | the sequential cells against their sky130_fd_sc_hd twins on the same bench -> reports/compare_hd.md, section "Sequential cells" |
+| `make seqcompare` | the sequential cells against their sky130_fd_sc_hd twins on the same bench (the kit's netlist and its layout extracted like ours, kompa/bench/compare.py `kit_extracted_text`) -> reports/compare_hd.md, section "Sequential cells"; the same site columns and "vs kit layout" targets as `make compare` |
 | `make seqmap` | Yosys `dfflibmap` + `abc` onto the tt Liberty alone: tests/cases/seq_design.v and ORFS's gcd -> reports/seq_map.md |
 | `make paper` / `paper-temp` / `paper-noise` | the source paper's domino vs conditional-precharge comparison, temperature sweep and unity noise gain on extracted cells -> reports/paper.md (kompa/bench/paper.py) |
 

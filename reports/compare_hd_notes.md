@@ -3,12 +3,14 @@ Hand-written analysis for reports/compare_hd.md (kompa/bench/compare.py puts the
 the run the report shows.
 
 ## _summary
+The ratios quoted below (issue 14) are to the kit's SPICE netlist and area in um2, as the targets read
+them then; the targets now read the 'vs kit layout' columns and 'sites to limit' (see the summary).
+
 **Where we stand (issue 14, two rows per polarity).** The two-row assembler takes xor2_1 and xnor2_1 from 9
-to 5 sites, xor2_2 from 14 and xnor2_2 from 12 to 8, par4_1 from 27 to 15, buf_2 from 5 to 4 and buf_8 from
-12 to 8. Area now meets the 1.3x target for xor2_2 and xnor2_2 (1.23x) and misses it for xor2_1 / xnor2_1
+to 5 sites, xor2_2 from 14 and xnor2_2 from 12 to 8, par4_1 from 27 to 15 and buf_2 from 5 to 4. Area now meets the 1.3x target for xor2_2 and xnor2_2 (1.23x) and misses it for xor2_1 / xnor2_1
 (1.43x), par4_1 (1.43x) and xor3_1 / xnor3_1 (2.00x / 2.11x, still one row). Delay meets 1.2x for xor2_1
-(1.19x), xnor2_1 (1.17x), xnor2_2 (1.18x), inv_1, inv_4 and buf_2; it misses for xor2_2 (1.32x), xor3_1 /
-xnor3_1 (1.33x / 1.31x, from 1.63x), par4_1 (1.37x) and buf_8 (1.61x). Energy meets 1.3x nowhere among the
+(1.19x), xnor2_1 (1.17x), xnor2_2 (1.18x), inv_1 and buf_2; it misses for xor2_2 (1.32x), xor3_1 /
+xnor3_1 (1.33x / 1.31x, from 1.63x) and par4_1 (1.37x). Energy meets 1.3x nowhere among the
 XOR cells (xor2_2 1.33x, xor2_1 1.66x, xnor2 1.70-1.90x; xor3 2.8-2.9x). Leakage is where two rows cost most: the
 one-row cells were at 0.20-0.40x; the two-row cells are at 0.79-1.09x and only xor3_1 / xnor3_1 (one row)
 stay under 0.5x.
@@ -37,8 +39,11 @@ stay under 0.5x.
   stand side by side. The A inverters and the output inverter were upsized (nfets 0.84, pfets 1.85 at
   L 0.15), which took the delay from 537 to 440 ps: 1.33x the kit netlist, 0.90x the kit's extracted layout
   (487 ps); with every pfet at L 0.15 it was 426 ps at 0.94x leakage.
-- *Inverters and buffers*: inv_1 cannot get narrower; inv_4 stays in one row (two rows give 4 sites instead of
-  6 but hold only 2 x (0.84 + 0.69) um of pull-up against the kit's 4 x 1.0: 1.28x delay against 1.09x).
+- *Inverters and buffers*: inv_1 cannot get narrower. inv_2/4/8/16, clkinv_4, buf_4/8/16 and clkbuf_4/16 are
+  tall since issue 23 (one strip fills each half, kompa/cells/drive.py): against the kit's layouts extracted
+  like ours 0.81-1.14x delay, 0.73-0.99x energy, 0.26-0.41x leakage; all within their site limit except
+  inv_4, buf_4 and clkbuf_4, 4 sites against a limit of 3 (a buffer has two gate columns; inv_4 in 3 sites
+  would hold one, half the kit's pull-up).
 
 ## xor2_1
 Two rows, 5 sites (was 9): area 1.43x, delay 1.19x (443 ps), energy 1.66x (1.02x the kit's layout),
@@ -75,8 +80,8 @@ pull-ups at L 0.18, 1.52x delay). Neither meets the delay or leakage target; the
 2.57x area.
 
 ## buf_8
-Two rows, 8 sites (was 12): delay 1.61x (1.62x before; the kit's buf_8 has 2.7 um of input-stage pull-up),
-energy 1.13x, leakage 0.85x.
+Tall, 7 sites (limit 7; 12 in one row, 8 in two): against the kit's extracted layout delay 0.81x, energy
+0.84x, leakage 0.36x.
 
 
 ## _tail

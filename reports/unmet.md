@@ -4,153 +4,118 @@ Made by `make unmet` from targets.toml (369 figures) and the committed reports; 
 
 | figure | target | measured | report |
 |---|---|---|---|
-| xor2_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 1.43 | reports/compare_hd.md |
-| xnor2_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 1.43 | reports/compare_hd.md |
-| xor3_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| xnor3_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.11 | reports/compare_hd.md |
-| par4_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 1.43 | reports/compare_hd.md |
-| inv_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| inv_4 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.40 | reports/compare_hd.md |
-| buf_2 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| buf_8 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 1.33 | reports/compare_hd.md |
-| inv_2 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.67 | reports/compare_hd.md |
-| inv_8 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 1.78 | reports/compare_hd.md |
-| inv_16 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 1.75 | reports/compare_hd.md |
-| buf_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.67 | reports/compare_hd.md |
-| buf_4 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| buf_16 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 1.55 | reports/compare_hd.md |
-| clkbuf_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.67 | reports/compare_hd.md |
-| clkbuf_4 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.33 | reports/compare_hd.md |
-| clkbuf_16 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 1.70 | reports/compare_hd.md |
-| clkinv_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| clkinv_4 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 1.43 | reports/compare_hd.md |
-| conb_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.67 | reports/compare_hd.md |
-| nand2_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.67 | reports/compare_hd.md |
-| nand2_2 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.40 | reports/compare_hd.md |
-| nand2_4 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.22 | reports/compare_hd.md |
-| nand3_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.50 | reports/compare_hd.md |
-| nand4_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.40 | reports/compare_hd.md |
-| nor2_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.67 | reports/compare_hd.md |
-| nor2_2 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.40 | reports/compare_hd.md |
-| nor2_4 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.22 | reports/compare_hd.md |
-| nor3_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.50 | reports/compare_hd.md |
-| nor4_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.40 | reports/compare_hd.md |
-| and2_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| and2_2 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| and3_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.40 | reports/compare_hd.md |
-| and4_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| or2_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| or2_2 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.40 | reports/compare_hd.md |
-| or3_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.40 | reports/compare_hd.md |
-| or4_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.33 | reports/compare_hd.md |
-| a21oi_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.50 | reports/compare_hd.md |
-| a21oi_2 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.29 | reports/compare_hd.md |
-| a22oi_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| a211oi_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| a21o_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.67 | reports/compare_hd.md |
-| a22o_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.57 | reports/compare_hd.md |
-| o21ai_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.50 | reports/compare_hd.md |
-| o21ai_2 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.29 | reports/compare_hd.md |
-| o22ai_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.40 | reports/compare_hd.md |
-| o211ai_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| o21a_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.67 | reports/compare_hd.md |
-| o22a_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.57 | reports/compare_hd.md |
-| a2bb2oi_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.57 | reports/compare_hd.md |
-| o2bb2ai_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.57 | reports/compare_hd.md |
-| mux2_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.22 | reports/compare_hd.md |
-| mux2_4 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| mux2i_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.25 | reports/compare_hd.md |
-| mux4_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.10 | reports/compare_hd.md |
-| maj3_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| ha_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.80 | reports/compare_hd.md |
-| fa_1 area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.25 | reports/compare_hd.md |
-| xor2_2 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.32 | reports/compare_hd.md |
-| xor3_1 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.33 | reports/compare_hd.md |
-| xnor3_1 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.31 | reports/compare_hd.md |
-| par4_1 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.37 | reports/compare_hd.md |
-| buf_8 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.61 | reports/compare_hd.md |
-| buf_16 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.71 | reports/compare_hd.md |
-| clkbuf_4 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.29 | reports/compare_hd.md |
-| clkbuf_16 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.33 | reports/compare_hd.md |
-| clkinv_4 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.28 | reports/compare_hd.md |
-| a22o_1 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.28 | reports/compare_hd.md |
-| o21a_1 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.22 | reports/compare_hd.md |
-| o22a_1 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.25 | reports/compare_hd.md |
-| mux2_4 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.26 | reports/compare_hd.md |
-| mux4_1 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.32 | reports/compare_hd.md |
-| ha_1 delay ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.2 | 1.23 | reports/compare_hd.md |
-| xor2_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.66 | reports/compare_hd.md |
-| xor2_2 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.33 | reports/compare_hd.md |
-| xnor2_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.90 | reports/compare_hd.md |
-| xnor2_2 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.70 | reports/compare_hd.md |
-| xor3_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.89 | reports/compare_hd.md |
-| xnor3_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.81 | reports/compare_hd.md |
-| par4_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.68 | reports/compare_hd.md |
-| inv_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.88 | reports/compare_hd.md |
-| inv_4 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.56 | reports/compare_hd.md |
-| buf_2 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.63 | reports/compare_hd.md |
-| buf_8 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.13 | reports/compare_hd.md |
-| inv_2 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.91 | reports/compare_hd.md |
-| inv_8 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.90 | reports/compare_hd.md |
-| inv_16 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.97 | reports/compare_hd.md |
-| buf_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.87 | reports/compare_hd.md |
-| buf_4 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.98 | reports/compare_hd.md |
-| buf_16 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.67 | reports/compare_hd.md |
-| clkbuf_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.83 | reports/compare_hd.md |
-| clkbuf_4 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.21 | reports/compare_hd.md |
-| clkbuf_16 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.97 | reports/compare_hd.md |
-| clkinv_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.94 | reports/compare_hd.md |
-| clkinv_4 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 1.74 | reports/compare_hd.md |
-| nand2_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.30 | reports/compare_hd.md |
-| nand2_2 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.45 | reports/compare_hd.md |
-| nand2_4 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.35 | reports/compare_hd.md |
-| nand3_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.79 | reports/compare_hd.md |
-| nand4_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.72 | reports/compare_hd.md |
-| nor2_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.32 | reports/compare_hd.md |
-| nor2_2 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.46 | reports/compare_hd.md |
-| nor2_4 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.33 | reports/compare_hd.md |
-| nor3_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.46 | reports/compare_hd.md |
-| nor4_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.38 | reports/compare_hd.md |
-| and2_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.86 | reports/compare_hd.md |
-| and2_2 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.40 | reports/compare_hd.md |
-| and3_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 3.34 | reports/compare_hd.md |
-| and4_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 3.47 | reports/compare_hd.md |
-| or2_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.95 | reports/compare_hd.md |
-| or2_2 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.52 | reports/compare_hd.md |
-| or3_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 3.35 | reports/compare_hd.md |
-| or4_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 3.44 | reports/compare_hd.md |
-| a21oi_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.55 | reports/compare_hd.md |
-| a21oi_2 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.33 | reports/compare_hd.md |
-| a22oi_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.49 | reports/compare_hd.md |
-| a211oi_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.54 | reports/compare_hd.md |
-| a21o_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.31 | reports/compare_hd.md |
-| a22o_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.30 | reports/compare_hd.md |
-| o21ai_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.78 | reports/compare_hd.md |
-| o21ai_2 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.41 | reports/compare_hd.md |
-| o22ai_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.42 | reports/compare_hd.md |
-| o211ai_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.71 | reports/compare_hd.md |
-| o21a_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.34 | reports/compare_hd.md |
-| o22a_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.27 | reports/compare_hd.md |
-| a2bb2oi_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.44 | reports/compare_hd.md |
-| o2bb2ai_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.50 | reports/compare_hd.md |
-| mux2_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 3.60 | reports/compare_hd.md |
-| mux2_4 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.13 | reports/compare_hd.md |
-| mux2i_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.60 | reports/compare_hd.md |
-| mux4_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 4.32 | reports/compare_hd.md |
-| maj3_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.70 | reports/compare_hd.md |
-| ha_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 2.08 | reports/compare_hd.md |
-| fa_1 energy ratio to its sky130_fd_sc_hd twin (20 fF, 50 ps) | <= 1.0 | 3.78 | reports/compare_hd.md |
-| xor2_1 leakage ratio to its sky130_fd_sc_hd twin | <= 0.5 | 0.79 | reports/compare_hd.md |
-| xor2_2 leakage ratio to its sky130_fd_sc_hd twin | <= 0.5 | 0.89 | reports/compare_hd.md |
-| xnor2_1 leakage ratio to its sky130_fd_sc_hd twin | <= 0.5 | 0.83 | reports/compare_hd.md |
-| xnor2_2 leakage ratio to its sky130_fd_sc_hd twin | <= 0.5 | 0.99 | reports/compare_hd.md |
-| par4_1 leakage ratio to its sky130_fd_sc_hd twin | <= 0.5 | 1.09 | reports/compare_hd.md |
-| inv_1 leakage ratio to its sky130_fd_sc_hd twin | <= 0.5 | 0.97 | reports/compare_hd.md |
-| inv_4 leakage ratio to its sky130_fd_sc_hd twin | <= 0.5 | 0.97 | reports/compare_hd.md |
-| buf_2 leakage ratio to its sky130_fd_sc_hd twin | <= 0.5 | 1.26 | reports/compare_hd.md |
-| buf_8 leakage ratio to its sky130_fd_sc_hd twin | <= 0.5 | 0.85 | reports/compare_hd.md |
-| einvp_1 (tristate) area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
-| ebufn_1 (tristate) area ratio to its sky130_fd_sc_hd twin | <= 1.3 | 2.00 | reports/compare_hd.md |
+| xor2_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.25 | reports/compare_hd.md |
+| xnor2_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.25 | reports/compare_hd.md |
+| xor3_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.58 | reports/compare_hd.md |
+| xnor3_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.73 | reports/compare_hd.md |
+| par4_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.15 | reports/compare_hd.md |
+| inv_4 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
+| buf_2 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
+| buf_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
+| buf_4 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
+| clkbuf_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
+| clkbuf_4 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
+| conb_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
+| nand2_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
+| nand2_2 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| nand2_4 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| nand3_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.67 | reports/compare_hd.md |
+| nand4_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| nor2_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
+| nor2_2 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| nor2_4 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| nor3_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.67 | reports/compare_hd.md |
+| nor4_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| and2_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.67 | reports/compare_hd.md |
+| and2_2 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| and3_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| and4_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.75 | reports/compare_hd.md |
+| or2_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.67 | reports/compare_hd.md |
+| or2_2 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| or3_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| or4_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.33 | reports/compare_hd.md |
+| a21oi_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.67 | reports/compare_hd.md |
+| a21oi_2 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| a22oi_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| a211oi_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| a21o_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.67 | reports/compare_hd.md |
+| a22o_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.25 | reports/compare_hd.md |
+| o21ai_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.67 | reports/compare_hd.md |
+| o21ai_2 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| o22ai_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| o211ai_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| o21a_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.67 | reports/compare_hd.md |
+| o22a_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.25 | reports/compare_hd.md |
+| a2bb2oi_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.25 | reports/compare_hd.md |
+| o2bb2ai_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.25 | reports/compare_hd.md |
+| mux2_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
+| mux2_4 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.71 | reports/compare_hd.md |
+| mux2i_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.80 | reports/compare_hd.md |
+| mux4_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.69 | reports/compare_hd.md |
+| maj3_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.60 | reports/compare_hd.md |
+| ha_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.33 | reports/compare_hd.md |
+| fa_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.80 | reports/compare_hd.md |
+| xor2_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.02 | reports/compare_hd.md |
+| xnor2_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.23 | reports/compare_hd.md |
+| xnor2_2 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.11 | reports/compare_hd.md |
+| xor3_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.48 | reports/compare_hd.md |
+| xnor3_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.47 | reports/compare_hd.md |
+| par4_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.11 | reports/compare_hd.md |
+| inv_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.15 | reports/compare_hd.md |
+| buf_2 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.20 | reports/compare_hd.md |
+| buf_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.70 | reports/compare_hd.md |
+| clkbuf_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.68 | reports/compare_hd.md |
+| clkinv_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.17 | reports/compare_hd.md |
+| nand2_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.49 | reports/compare_hd.md |
+| nand2_2 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.59 | reports/compare_hd.md |
+| nand2_4 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.56 | reports/compare_hd.md |
+| nand3_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.66 | reports/compare_hd.md |
+| nand4_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.81 | reports/compare_hd.md |
+| nor2_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.58 | reports/compare_hd.md |
+| nor2_2 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.65 | reports/compare_hd.md |
+| nor2_4 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.57 | reports/compare_hd.md |
+| nor3_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.55 | reports/compare_hd.md |
+| nor4_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.68 | reports/compare_hd.md |
+| and2_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.81 | reports/compare_hd.md |
+| and2_2 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.78 | reports/compare_hd.md |
+| and3_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 2.12 | reports/compare_hd.md |
+| and4_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 2.25 | reports/compare_hd.md |
+| or2_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.91 | reports/compare_hd.md |
+| or2_2 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.89 | reports/compare_hd.md |
+| or3_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 2.11 | reports/compare_hd.md |
+| or4_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 2.18 | reports/compare_hd.md |
+| a21oi_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.67 | reports/compare_hd.md |
+| a21oi_2 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.66 | reports/compare_hd.md |
+| a22oi_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.54 | reports/compare_hd.md |
+| a211oi_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.65 | reports/compare_hd.md |
+| a21o_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.53 | reports/compare_hd.md |
+| a22o_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.52 | reports/compare_hd.md |
+| o21ai_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.81 | reports/compare_hd.md |
+| o21ai_2 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.69 | reports/compare_hd.md |
+| o22ai_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.66 | reports/compare_hd.md |
+| o211ai_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.58 | reports/compare_hd.md |
+| o21a_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.55 | reports/compare_hd.md |
+| o22a_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.54 | reports/compare_hd.md |
+| a2bb2oi_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.64 | reports/compare_hd.md |
+| o2bb2ai_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.69 | reports/compare_hd.md |
+| mux2_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 2.34 | reports/compare_hd.md |
+| mux2_4 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.59 | reports/compare_hd.md |
+| mux2i_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.75 | reports/compare_hd.md |
+| mux4_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 2.12 | reports/compare_hd.md |
+| maj3_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.76 | reports/compare_hd.md |
+| ha_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.36 | reports/compare_hd.md |
+| fa_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 2.15 | reports/compare_hd.md |
+| xor2_1 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 0.81 | reports/compare_hd.md |
+| xor2_2 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 0.92 | reports/compare_hd.md |
+| xnor2_1 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 0.85 | reports/compare_hd.md |
+| xnor2_2 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 1.01 | reports/compare_hd.md |
+| par4_1 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 1.12 | reports/compare_hd.md |
+| inv_1 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 0.98 | reports/compare_hd.md |
+| buf_2 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 1.28 | reports/compare_hd.md |
+| nor3_1 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 0.51 | reports/compare_hd.md |
+| nor4_1 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 0.51 | reports/compare_hd.md |
+| einvp_1 (tristate) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.67 | reports/compare_hd.md |
+| ebufn_1 (tristate) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.60 | reports/compare_hd.md |
 | kompa_macro8 sleep leakage / hd baseline (extracted), ss_100C_1v60 | <= 0.5 | 0.53x | reports/macro.md |
 | kompa_macro8 sleep leakage / hd baseline (kit SPICE netlists, no junction areas), ss_100C_1v60 | <= 0.5 | 0.99x | reports/macro.md |
 | kompa_macro16 sleep leakage / hd baseline (kit SPICE netlists, no junction areas), ss_100C_1v60 | <= 0.5 | 0.88x | reports/macro.md |
@@ -170,31 +135,26 @@ Made by `make unmet` from targets.toml (369 figures) and the committed reports; 
 | characterizer validation, tt_025C_1v80 (first table: the kit netlist): worst delay difference, % | <= 15 | 1582.2 % | reports/char_validation.md |
 | characterizer validation, tt_025C_1v80 (first table: the kit netlist): worst transition difference, % | <= 15 | 41.8 % | reports/char_validation.md |
 | the three committed Liberty corners from scratch (the lib-check test of .ci/run) under taskset -c 0,1, seconds | <= 900 | 1429 | reports/bench_ci.md |
-| kompa__dfxtp_1 area ratio to its sky130_fd_sc_hd twin (sequential) | <= 1.3 | 2.00 | reports/compare_hd.md |
-| kompa__dfxtp_2 area ratio to its sky130_fd_sc_hd twin (sequential) | <= 1.3 | 2.00 | reports/compare_hd.md |
-| kompa__dfxtp_4 area ratio to its sky130_fd_sc_hd twin (sequential) | <= 1.3 | 2.00 | reports/compare_hd.md |
-| kompa__dfrtp_1 area ratio to its sky130_fd_sc_hd twin (sequential) | <= 1.3 | 2.40 | reports/compare_hd.md |
-| kompa__dfstp_1 area ratio to its sky130_fd_sc_hd twin (sequential) | <= 1.3 | 2.57 | reports/compare_hd.md |
-| kompa__dfrbp_1 area ratio to its sky130_fd_sc_hd twin (sequential) | <= 1.3 | 2.52 | reports/compare_hd.md |
-| kompa__edfxtp_1 area ratio to its sky130_fd_sc_hd twin (sequential) | <= 1.3 | 2.17 | reports/compare_hd.md |
-| kompa__dlxtp_1 area ratio to its sky130_fd_sc_hd twin (sequential) | <= 1.3 | 2.00 | reports/compare_hd.md |
-| kompa__dlclkp_1 area ratio to its sky130_fd_sc_hd twin (sequential) | <= 1.3 | 1.86 | reports/compare_hd.md |
-| kompa__dfxtp_1 clock-to-output ratio to its sky130_fd_sc_hd twin (worse edge, 20 fF, 0.1 ns clock) | <= 1.2 | 1.56 | reports/compare_hd.md |
-| kompa__dfxtp_2 clock-to-output ratio to its sky130_fd_sc_hd twin (worse edge, 20 fF, 0.1 ns clock) | <= 1.2 | 1.79 | reports/compare_hd.md |
-| kompa__dfxtp_4 clock-to-output ratio to its sky130_fd_sc_hd twin (worse edge, 20 fF, 0.1 ns clock) | <= 1.2 | 1.98 | reports/compare_hd.md |
-| kompa__dfrtp_1 clock-to-output ratio to its sky130_fd_sc_hd twin (worse edge, 20 fF, 0.1 ns clock) | <= 1.2 | 1.70 | reports/compare_hd.md |
-| kompa__dfstp_1 clock-to-output ratio to its sky130_fd_sc_hd twin (worse edge, 20 fF, 0.1 ns clock) | <= 1.2 | 1.31 | reports/compare_hd.md |
-| kompa__dfrbp_1 clock-to-output ratio to its sky130_fd_sc_hd twin (worse edge, 20 fF, 0.1 ns clock) | <= 1.2 | 1.75 | reports/compare_hd.md |
-| kompa__edfxtp_1 clock-to-output ratio to its sky130_fd_sc_hd twin (worse edge, 20 fF, 0.1 ns clock) | <= 1.2 | 1.48 | reports/compare_hd.md |
-| kompa__dlxtp_1 clock-to-output ratio to its sky130_fd_sc_hd twin (worse edge, 20 fF, 0.1 ns clock) | <= 1.2 | 1.30 | reports/compare_hd.md |
-| kompa__dlclkp_1 clock-to-output ratio to its sky130_fd_sc_hd twin (worse edge, 20 fF, 0.1 ns clock) | <= 1.2 | 1.45 | reports/compare_hd.md |
-| kompa__dfxtp_1 setup + hold ratio to its sky130_fd_sc_hd twin | <= 1.2 | 2.00 | reports/compare_hd.md |
-| kompa__dfxtp_2 setup + hold ratio to its sky130_fd_sc_hd twin | <= 1.2 | 2.00 | reports/compare_hd.md |
-| kompa__dfxtp_4 setup + hold ratio to its sky130_fd_sc_hd twin | <= 1.2 | 1.75 | reports/compare_hd.md |
-| kompa__dfrtp_1 setup + hold ratio to its sky130_fd_sc_hd twin | <= 1.2 | 2.75 | reports/compare_hd.md |
-| kompa__dfstp_1 setup + hold ratio to its sky130_fd_sc_hd twin | <= 1.2 | 3.33 | reports/compare_hd.md |
-| kompa__dfrbp_1 setup + hold ratio to its sky130_fd_sc_hd twin | <= 1.2 | 2.75 | reports/compare_hd.md |
-| kompa__edfxtp_1 setup + hold ratio to its sky130_fd_sc_hd twin | <= 1.2 | 2.33 | reports/compare_hd.md |
-| kompa__dlxtp_1 setup + hold ratio to its sky130_fd_sc_hd twin | <= 1.2 | 1.83 | reports/compare_hd.md |
-| kompa__dlclkp_1 setup + hold ratio to its sky130_fd_sc_hd twin | <= 1.2 | 2.25 | reports/compare_hd.md |
-| kompa__dlxtp_1 leakage ratio to its sky130_fd_sc_hd twin (sequential) | <= 0.5 | 0.52 | reports/compare_hd.md |
+| kompa__dfxtp_1 (sequential) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.60 | reports/compare_hd.md |
+| kompa__dfxtp_2 (sequential) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.55 | reports/compare_hd.md |
+| kompa__dfxtp_4 (sequential) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.58 | reports/compare_hd.md |
+| kompa__dfrtp_1 (sequential) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.85 | reports/compare_hd.md |
+| kompa__dfstp_1 (sequential) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.08 | reports/compare_hd.md |
+| kompa__dfrbp_1 (sequential) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.07 | reports/compare_hd.md |
+| kompa__edfxtp_1 (sequential) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.73 | reports/compare_hd.md |
+| kompa__dlxtp_1 (sequential) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.71 | reports/compare_hd.md |
+| kompa__dlclkp_1 (sequential) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.44 | reports/compare_hd.md |
+| kompa__dfxtp_2 clock-to-output ratio to its sky130_fd_sc_hd twin's extracted layout (worse edge, 20 fF, 0.1 ns clock) | <= 1.2 | 1.31 | reports/compare_hd.md |
+| kompa__dfxtp_4 clock-to-output ratio to its sky130_fd_sc_hd twin's extracted layout (worse edge, 20 fF, 0.1 ns clock) | <= 1.2 | 1.38 | reports/compare_hd.md |
+| kompa__dfrbp_1 clock-to-output ratio to its sky130_fd_sc_hd twin's extracted layout (worse edge, 20 fF, 0.1 ns clock) | <= 1.2 | 1.22 | reports/compare_hd.md |
+| kompa__dlclkp_1 clock-to-output ratio to its sky130_fd_sc_hd twin's extracted layout (worse edge, 20 fF, 0.1 ns clock) | <= 1.2 | 1.27 | reports/compare_hd.md |
+| kompa__dfxtp_1 setup + hold ratio to its sky130_fd_sc_hd twin's extracted layout | <= 1.2 | 1.33 | reports/compare_hd.md |
+| kompa__dfxtp_2 setup + hold ratio to its sky130_fd_sc_hd twin's extracted layout | <= 1.2 | 1.33 | reports/compare_hd.md |
+| kompa__dfxtp_4 setup + hold ratio to its sky130_fd_sc_hd twin's extracted layout | <= 1.2 | 1.40 | reports/compare_hd.md |
+| kompa__dfrtp_1 setup + hold ratio to its sky130_fd_sc_hd twin's extracted layout | <= 1.2 | 1.83 | reports/compare_hd.md |
+| kompa__dfstp_1 setup + hold ratio to its sky130_fd_sc_hd twin's extracted layout | <= 1.2 | 2.50 | reports/compare_hd.md |
+| kompa__dfrbp_1 setup + hold ratio to its sky130_fd_sc_hd twin's extracted layout | <= 1.2 | 2.20 | reports/compare_hd.md |
+| kompa__edfxtp_1 setup + hold ratio to its sky130_fd_sc_hd twin's extracted layout | <= 1.2 | 1.27 | reports/compare_hd.md |
+| kompa__dlxtp_1 setup + hold ratio to its sky130_fd_sc_hd twin's extracted layout | <= 1.2 | 1.22 | reports/compare_hd.md |
+| kompa__dlclkp_1 setup + hold ratio to its sky130_fd_sc_hd twin's extracted layout | <= 1.2 | 1.50 | reports/compare_hd.md |
+| kompa__dlxtp_1 (sequential) leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 0.52 | reports/compare_hd.md |
