@@ -217,14 +217,19 @@ def _mirrored_rows(lay):
     return top
 
 
-def test_tall_cell_drc_lvs_and_mirrored_rows(tmp_path):
+def _mirrored_rows_drc(spec, tmp_path):
+    """Magic DRC of the cell in a row and its two mirrored neighbour rows: the list of errors."""
     from kompa.verify import magic
-    spec = tall_inv()
-    _drc_and_lvs(spec, tmp_path)
     top = _mirrored_rows(assemble(spec))
     path = str(tmp_path / "rows.gds")
     top.write_gds(path)
-    errs = magic.drc(path, top.name)
+    return magic.drc(path, top.name)
+
+
+def test_tall_cell_drc_lvs_and_mirrored_rows(tmp_path):
+    spec = tall_inv()
+    _drc_and_lvs(spec, tmp_path)
+    errs = _mirrored_rows_drc(spec, tmp_path)
     assert errs == [], errs[:5]
 
 
@@ -233,12 +238,8 @@ def test_tall_cell_drc_lvs_and_mirrored_rows(tmp_path):
 def test_tall_strip_one_grid_step_nearer_the_rail_breaks_poly_spacing(tmp_path, monkeypatch, name, value):
     """Planted: the strip one grid step nearer its rail puts the end caps of two mirrored rows
     0.2 um apart; Magic names poly.2 (the rows' own check passes at the template's numbers above)."""
-    from kompa.verify import magic
     monkeypatch.setattr(tech, name, value)
-    top = _mirrored_rows(assemble(tall_inv(name=f"ttinv_{name.lower()}")))
-    path = str(tmp_path / "rows.gds")
-    top.write_gds(path)
-    errs = magic.drc(path, top.name)
+    errs = _mirrored_rows_drc(tall_inv(name=f"ttinv_{name.lower()}"), tmp_path)
     assert errs and all("poly.2" in why for why, box in errs), errs[:5]
 
 
@@ -275,11 +276,7 @@ def test_stacked_stages_past_the_limits_fail_clearly(spec):
 
 
 def test_stacked_cell_drc_lvs_and_mirrored_rows(tmp_path):
-    from kompa.verify import magic
     spec = stacked_buf()
     _drc_and_lvs(spec, tmp_path)
-    top = _mirrored_rows(assemble(spec))
-    path = str(tmp_path / "rows.gds")
-    top.write_gds(path)
-    errs = magic.drc(path, top.name)
+    errs = _mirrored_rows_drc(spec, tmp_path)
     assert errs == [], errs[:5]
