@@ -7,7 +7,10 @@ add_global_connection -net {VGND} -inst_pattern {.*} -pin_pattern {^VNB$}
 global_connect
 set_voltage_domain -name {CORE} -power {VPWR} -ground {VGND}
 define_pdn_grid -name {grid} -voltage_domains {CORE}
-add_pdn_stripe -grid {grid} -layer {met1} -width {0.48} -followpins
+# as wide as the rails (tech.RAIL_WIDTH): ORFS inserts the fill cells after detailed routing, so
+# between cells the router sees only these; at 0.48 it routed gcd's net212 on the track next to a
+# rail, 0.115 um from the fill cells' 0.65 um rails (met1.2)
+add_pdn_stripe -grid {grid} -layer {met1} -width {0.65} -followpins
 # met4 straps at the kit platform's width and pitch, inside the core (straps.tcl); keep: met3's
 # minimum spacing from the technology LEF
 source [file join [file dirname [info script]] straps.tcl]

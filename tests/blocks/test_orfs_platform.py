@@ -32,6 +32,22 @@ def test_cts_buffers_are_our_clock_buffers():
         assert used and used <= set(flow.library("kompa").cells), (m, used)
 
 
+def _followpin_width(text):
+    return float(re.search(r"-layer \{met1\} -width \{([\d.]+)\} -followpins", text).group(1))
+
+
+def test_met1_followpins_as_wide_as_the_cell_rails():
+    """ORFS puts the fill cells in after detailed routing (5_3_fillcell), so between cells its router
+    sees only the followpins: narrower than the cells' rails, it routes met1 on the track next to a
+    rail, which the fill cells' rails then come within met1.2 of (ORFS gcd: 0.48 um followpins,
+    Magic 18 / KLayout 3 errors)."""
+    from kompa import tech
+    text = open(os.path.join(orfs.PLATFORM, "pdn.tcl")).read()
+    assert _followpin_width(text) == tech.RAIL_WIDTH
+    planted = re.sub(r"(-layer \{met1\} -width \{)[\d.]+", r"\g<1>0.48", text)
+    assert _followpin_width(planted) == 0.48 != tech.RAIL_WIDTH
+
+
 def _straps(widths, keep):
     """kompa_straps (platforms/kompa/straps.tcl) under tclsh for each core width."""
     import shutil

@@ -46,7 +46,7 @@ RTL: tests/cases/secded.v, top `secded`, clock none (virtual clock), period 10.0
 | KLayout DRC (sky130A_mr) | 0 | 0 |  |
 | netgen LVS | match | match |  |
 | gate-level vs RTL (vectors pass / fail) | 300 / 0 | 300 / 0 | |
-| flow run time (s) | 150 | 227 | 0.66 |
+| flow run time (s) | 71 | 76 | 0.93 |
 
 Targets missed: fmax_mhz KOMPA / hd (target >= 0.8, measured 0.69); leakage_nw KOMPA / hd (target <= 0.3, measured 0.62).
 
@@ -58,29 +58,29 @@ ORFS runs gcd at 1.1 ns on sky130hd; here both libraries get 5 ns.
 
 | | KOMPA | sky130_fd_sc_hd | KOMPA / hd |
 |---|---|---|---|
-| cells (logic and buffers) | 268 | 219 | 1.22 |
-| cell area (um2) | 5710.0 | 2626.0 | 2.17 |
+| cells (logic and buffers) | 271 | 219 | 1.24 |
+| cell area (um2) | 5600.0 | 2626.0 | 2.13 |
 | die area (um2) | 12881.1 | 6492.3 | 1.98 |
-| utilization (%) | 52 | 51 |  |
+| utilization (%) | 51 | 51 |  |
 | map | abc | abc |  |
 | tap pitch (sites) | 27 | 14 um | |
-| worst slack tt_025C_1v80 (ns) | 0.094 | 0.059 | |
+| worst slack tt_025C_1v80 (ns) | 0.084 | 0.059 | |
 | TNS tt_025C_1v80 (ns) | 0.000 | 0.000 | |
-| worst slack ss_100C_1v60 (ns) | -2.737 | -5.453 | |
-| TNS ss_100C_1v60 (ns) | -89.961 | -193.531 | |
-| worst slack ff_n40C_1v95 (ns) | 1.574 | 2.082 | |
+| worst slack ss_100C_1v60 (ns) | -2.706 | -5.453 | |
+| TNS ss_100C_1v60 (ns) | -87.722 | -193.531 | |
+| worst slack ff_n40C_1v95 (ns) | 1.536 | 2.082 | |
 | TNS ff_n40C_1v95 (ns) | 0.000 | 0.000 | |
-| fmax tt (MHz) | 203.8 | 202.4 | 1.01 |
-| leakage tt (nW) | 0.5712 | 0.8792 | 0.65 |
-| power tt (mW) | 1.42797 | 0.96486 | 1.48 |
+| fmax tt (MHz) | 203.4 | 202.4 | 1.00 |
+| leakage tt (nW) | 0.6080 | 0.8792 | 0.69 |
+| power tt (mW) | 1.32803 | 0.96486 | 1.38 |
 | detailed-route violations | 0 | 0 |  |
 | Magic DRC (drc(full)) | 0 | 0 |  |
 | KLayout DRC (sky130A_mr) | 0 | 2 |  |
 | netgen LVS | match | match |  |
 | gate-level vs RTL (vectors pass / fail) | 300 / 0 | 300 / 0 | |
-| flow run time (s) | 306 | 575 | 0.53 |
+| flow run time (s) | 99 | 145 | 0.68 |
 
-Targets missed: die_area_um2 KOMPA / hd (target <= 1.5, measured 1.98); leakage_nw KOMPA / hd (target <= 0.3, measured 0.65).
+Targets missed: die_area_um2 KOMPA / hd (target <= 1.5, measured 1.98); leakage_nw KOMPA / hd (target <= 0.3, measured 0.69).
 
 ## allcells (every row cell of the library)
 
@@ -90,29 +90,29 @@ The RTL instantiates every row cell by name (tap and fill come from the flow; te
 
 | | KOMPA | sky130_fd_sc_hd | KOMPA / hd |
 |---|---|---|---|
-| cells (logic and buffers) | 161 | 206 | 0.78 |
-| cell area (um2) | 3871.0 | 1685.0 | 2.30 |
-| die area (um2) | 6388.8 | 3479.2 | 1.84 |
-| utilization (%) | 83 | 68 |  |
+| cells (logic and buffers) | 178 | 206 | 0.86 |
+| cell area (um2) | 3606.0 | 1685.0 | 2.14 |
+| die area (um2) | 6193.7 | 3479.2 | 1.78 |
+| utilization (%) | 78 | 68 |  |
 | map | abc | abc |  |
 | tap pitch (sites) | 30 | 14 um | |
-| worst slack tt_025C_1v80 (ns) | 0.746 | 0.339 | |
+| worst slack tt_025C_1v80 (ns) | 0.667 | 0.339 | |
 | TNS tt_025C_1v80 (ns) | 0.000 | 0.000 | |
-| worst slack ss_100C_1v60 (ns) | 1.140 | -6.460 | |
+| worst slack ss_100C_1v60 (ns) | 1.022 | -6.460 | |
 | TNS ss_100C_1v60 (ns) | 0.000 | -8.073 | |
-| worst slack ff_n40C_1v95 (ns) | 0.533 | 0.233 | |
+| worst slack ff_n40C_1v95 (ns) | 0.474 | 0.233 | |
 | TNS ff_n40C_1v95 (ns) | 0.000 | 0.000 | |
-| fmax tt (MHz) | 108.1 | 103.5 | 1.04 |
-| leakage tt (nW) | 0.5980 | 0.6518 | 0.92 |
-| power tt (mW) | 1.06299 | 0.25122 | 4.23 |
+| fmax tt (MHz) | 107.1 | 103.5 | 1.03 |
+| leakage tt (nW) | 0.5786 | 0.6518 | 0.89 |
+| power tt (mW) | 0.81870 | 0.25122 | 3.26 |
 | detailed-route violations | 0 | 0 |  |
 | Magic DRC (drc(full)) | 0 | 0 |  |
 | KLayout DRC (sky130A_mr) | 0 | 1 |  |
 | netgen LVS | match | match |  |
 | gate-level vs RTL (vectors pass / fail) | 300 / 0 | 0 / 300 | |
-| flow run time (s) | 230 | 126 | 1.83 |
+| flow run time (s) | 485 | 120 | 4.06 |
 
-Targets missed: die_area_um2 KOMPA / hd (target <= 1.5, measured 1.84); leakage_nw KOMPA / hd (target <= 0.3, measured 0.92).
+Targets missed: die_area_um2 KOMPA / hd (target <= 1.5, measured 1.78); leakage_nw KOMPA / hd (target <= 0.3, measured 0.89).
 
 ## block_small (the small test design of tests/blocks)
 
@@ -121,28 +121,28 @@ RTL: tests/cases/block_small.v, top `block_small`, clock none (virtual clock), p
 | | KOMPA | sky130_fd_sc_hd | KOMPA / hd |
 |---|---|---|---|
 | cells (logic and buffers) | 15 | 19 | 0.79 |
-| cell area (um2) | 273.0 | 166.0 | 1.64 |
-| die area (um2) | 998.2 | 736.0 | 1.36 |
-| utilization (%) | 54 | 54 |  |
+| cell area (um2) | 268.0 | 166.0 | 1.61 |
+| die area (um2) | 981.6 | 736.0 | 1.33 |
+| utilization (%) | 53 | 54 |  |
 | map | abc | abc |  |
 | tap pitch (sites) | 16 | 14 um | |
-| worst slack tt_025C_1v80 (ns) | 9.075 | 9.508 | |
+| worst slack tt_025C_1v80 (ns) | 9.074 | 9.508 | |
 | TNS tt_025C_1v80 (ns) | 0.000 | 0.000 | |
-| worst slack ss_100C_1v60 (ns) | 8.460 | 9.095 | |
+| worst slack ss_100C_1v60 (ns) | 8.456 | 9.095 | |
 | TNS ss_100C_1v60 (ns) | 0.000 | 0.000 | |
 | worst slack ff_n40C_1v95 (ns) | 9.355 | 9.688 | |
 | TNS ff_n40C_1v95 (ns) | 0.000 | 0.000 | |
-| fmax tt (MHz) | 1081.2 | 2030.6 | 0.53 |
-| leakage tt (nW) | 0.0426 | 0.0465 | 0.92 |
-| power tt (mW) | 0.00984 | 0.00987 | 1.00 |
+| fmax tt (MHz) | 1080.4 | 2030.6 | 0.53 |
+| leakage tt (nW) | 0.0448 | 0.0465 | 0.96 |
+| power tt (mW) | 0.00974 | 0.00987 | 0.99 |
 | detailed-route violations | 0 | 0 |  |
 | Magic DRC (drc(full)) | 0 | 0 |  |
 | KLayout DRC (sky130A_mr) | 0 | 0 |  |
 | netgen LVS | match | match |  |
 | gate-level vs RTL (vectors pass / fail) | 300 / 0 | 300 / 0 | |
-| flow run time (s) | 61 | 60 | 1.01 |
+| flow run time (s) | 89 | 32 | 2.82 |
 
-Targets missed: fmax_mhz KOMPA / hd (target >= 0.8, measured 0.53); leakage_nw KOMPA / hd (target <= 0.3, measured 0.92).
+Targets missed: fmax_mhz KOMPA / hd (target >= 0.8, measured 0.53); leakage_nw KOMPA / hd (target <= 0.3, measured 0.96).
 
 ## secded_dec ([72,64] SECDED decoder: single-error correction, single/double-error flags, registered)
 
@@ -150,29 +150,29 @@ RTL: tests/cases/secded_dec.v, top `secded_dec`, clock clk, period 5.0 ns, utili
 
 | | KOMPA | sky130_fd_sc_hd | KOMPA / hd |
 |---|---|---|---|
-| cells (logic and buffers) | 862 | 716 | 1.20 |
-| cell area (um2) | 17659.0 | 7881.0 | 2.24 |
+| cells (logic and buffers) | 861 | 716 | 1.20 |
+| cell area (um2) | 16663.0 | 7881.0 | 2.11 |
 | die area (um2) | 32668.8 | 17329.1 | 1.89 |
-| utilization (%) | 61 | 53 |  |
+| utilization (%) | 57 | 53 |  |
 | map | abc | abc |  |
 | tap pitch (sites) | 20 | 14 um | |
-| worst slack tt_025C_1v80 (ns) | 0.025 | 0.777 | |
+| worst slack tt_025C_1v80 (ns) | 0.007 | 0.777 | |
 | TNS tt_025C_1v80 (ns) | 0.000 | 0.000 | |
-| worst slack ss_100C_1v60 (ns) | -3.217 | -3.143 | |
-| TNS ss_100C_1v60 (ns) | -189.035 | -126.409 | |
-| worst slack ff_n40C_1v95 (ns) | 1.547 | 2.382 | |
+| worst slack ss_100C_1v60 (ns) | -3.343 | -3.143 | |
+| TNS ss_100C_1v60 (ns) | -203.137 | -126.409 | |
+| worst slack ff_n40C_1v95 (ns) | 1.470 | 2.382 | |
 | TNS ff_n40C_1v95 (ns) | 0.000 | 0.000 | |
-| fmax tt (MHz) | 201.0 | 236.8 | 0.85 |
-| leakage tt (nW) | 2.0293 | 3.2108 | 0.63 |
-| power tt (mW) | 7.49348 | 4.43714 | 1.69 |
+| fmax tt (MHz) | 200.3 | 236.8 | 0.85 |
+| leakage tt (nW) | 2.1692 | 3.2108 | 0.68 |
+| power tt (mW) | 6.66463 | 4.43714 | 1.50 |
 | detailed-route violations | 0 | 0 |  |
 | Magic DRC (drc(full)) | 0 | 0 |  |
 | KLayout DRC (sky130A_mr) | 0 | 7 |  |
 | netgen LVS | match | match |  |
 | gate-level vs RTL (vectors pass / fail) | 300 / 0 | 300 / 0 | |
-| flow run time (s) | 723 | 590 | 1.23 |
+| flow run time (s) | 346 | 316 | 1.10 |
 
-Targets missed: die_area_um2 KOMPA / hd (target <= 1.5, measured 1.89); leakage_nw KOMPA / hd (target <= 0.3, measured 0.63).
+Targets missed: die_area_um2 KOMPA / hd (target <= 1.5, measured 1.89); leakage_nw KOMPA / hd (target <= 0.3, measured 0.68).
 
 ## ORFS with PLATFORM=kompa
 
@@ -180,5 +180,5 @@ Targets missed: die_area_um2 KOMPA / hd (target <= 1.5, measured 1.89); leakage_
 
 | design | result | route violations | cell area (um2) | utilization | Magic DRC | KLayout DRC | LVS |
 |---|---|---|---|---|---|---|---|
-| gcd | routed | 0 | 8813.0 | 69.0 % | 0 | 0 | match |
-| secded | routed | 0 | 3035.0 | 74.0 % | 0 | 0 | match |
+| gcd | routed | 0 | 8964.0 | 70.0 % | 0 | 0 | match |
+| secded | routed | 0 | 2815.0 | 69.0 % | 0 | 0 | match |

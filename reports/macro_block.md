@@ -1,6 +1,6 @@
 # kompa_cmp64: four kompa_macro16 hard macros through OpenROAD (make macro-block)
 
-Written by `make macro-block` (kompa/blocks/macroblock.py) from build/block/kompa_cmp64/result.json; the run took 410 s wall on this machine (6 cores allowed, OpenROAD on 2 threads).
+Written by `make macro-block` (kompa/blocks/macroblock.py) from build/block/kompa_cmp64/result.json; the run took 76 s wall on this machine (6 cores allowed, OpenROAD on 2 threads).
 
 RTL tests/cases/kompa_cmp64.v: A[63:0] and B[63:0] go 16 bits to each of four kompa_macro16 (lib/kompa_macro16.lef, lib/kompa_macro16__<corner>.lib, lib/kompa_macro16.v, build/macro/kompa_macro16.gds); the glue in our cells makes MATCH64 = AND of the four MATCH and PAR64 = XOR of the four PAR, both registered in kompa__dfxtp_1 on the falling edge of CLK (a clock inverter before each flop). The model tests/cases/kompa_cmp64_model.v says what the block must do without the macros.
 
@@ -19,17 +19,17 @@ RTL tests/cases/kompa_cmp64.v: A[63:0] and B[63:0] go 16 bits to each of four ko
 | gate-level vectors wrong | 0 |
 | glue cells kept from synthesis for want of router pin access | 0 |
 | sequential cells missing from our Liberty at a corner | 0 |
-| setup slack tt_025C_1v80 (ns) | 1.522 |
-| setup slack ss_100C_1v60 (ns) | 0.705 |
-| setup slack ff_n40C_1v95 (ns) | 1.805 |
-| hold slack tt_025C_1v80 (ns) | 0.544 |
-| hold slack ss_100C_1v60 (ns) | 0.949 |
-| hold slack ff_n40C_1v95 (ns) | 0.334 |
-| shortest period tt_025C_1v80 (ns) | 2.04 |
-| shortest period ss_100C_1v60 (ns) | 3.60 |
-| shortest period ff_n40C_1v95 (ns) | 1.39 |
+| setup slack tt_025C_1v80 (ns) | 1.596 |
+| setup slack ss_100C_1v60 (ns) | 0.557 |
+| setup slack ff_n40C_1v95 (ns) | 1.892 |
+| hold slack tt_025C_1v80 (ns) | 0.112 |
+| hold slack ss_100C_1v60 (ns) | 0.226 |
+| hold slack ff_n40C_1v95 (ns) | 0.090 |
+| shortest period tt_025C_1v80 (ns) | 2.15 |
+| shortest period ss_100C_1v60 (ns) | 3.89 |
+| shortest period ff_n40C_1v95 (ns) | 1.36 |
 | die area (um2) | 26853.25 |
-| leakage tt (nW, OpenSTA, macros' Liberty included) | 0.14 |
+| leakage tt (nW, OpenSTA, macros' Liberty included) | 0.17 |
 
 Checks of the block failing (make macro-block exits 1 on any): none.
 
@@ -47,9 +47,9 @@ Worst setup path at ss: _12_/CLK (kompa_macro16) -> _12_/MATCH (kompa_macro16) -
 
 | corner | our Liberty | setup slack (ns) | hold slack (ns) | shortest period (ns) |
 |---|---|---|---|---|
-| tt_025C_1v80 | lib/kompa__tt_025C_1v80.lib | 1.522 | 0.544 | 2.04 |
-| ss_100C_1v60 | lib/kompa__ss_100C_1v60.lib | 0.705 | 0.949 | 3.60 |
-| ff_n40C_1v95 | lib/kompa__ff_n40C_1v95.lib | 1.805 | 0.334 | 1.39 |
+| tt_025C_1v80 | lib/kompa__tt_025C_1v80.lib | 1.596 | 0.112 | 2.15 |
+| ss_100C_1v60 | lib/kompa__ss_100C_1v60.lib | 0.557 | 0.226 | 3.89 |
+| ff_n40C_1v95 | lib/kompa__ff_n40C_1v95.lib | 1.892 | 0.090 | 1.36 |
 
 ## LVS
 
@@ -79,10 +79,10 @@ Per step, of the run above (the OpenROAD time includes every synthesis and route
 
 | step | s |
 |---|---|
-| yosys | 344.0 |
-| openroad | 17.6 |
-| magic (merge, DRC, extraction) | 34.2 |
-| klayout | 6.4 |
+| yosys | 2.1 |
+| openroad | 21.7 |
+| magic (merge, DRC, extraction) | 31.1 |
+| klayout | 8.8 |
 | netgen | 0.2 |
 | icarus | 0.1 |
-| opensta (3 corners, shortest period) | 7.3 |
+| opensta (3 corners, shortest period) | 11.5 |

@@ -11,11 +11,8 @@ Made by `make unmet` from targets.toml (369 figures) and the committed reports; 
 | par4_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.15 | reports/compare_hd.md |
 | inv_4 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
 | buf_2 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
-| buf_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
-| buf_4 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
-| clkbuf_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
-| clkbuf_4 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
-| conb_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
+| buf_4 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.67 | reports/compare_hd.md |
+| clkbuf_4 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.67 | reports/compare_hd.md |
 | nand2_1 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.33 | reports/compare_hd.md |
 | nand2_2 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
 | nand2_4 sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 2.00 | reports/compare_hd.md |
@@ -63,8 +60,10 @@ Made by `make unmet` from targets.toml (369 figures) and the committed reports; 
 | par4_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.11 | reports/compare_hd.md |
 | inv_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.15 | reports/compare_hd.md |
 | buf_2 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.20 | reports/compare_hd.md |
-| buf_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.70 | reports/compare_hd.md |
-| clkbuf_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.68 | reports/compare_hd.md |
+| buf_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.25 | reports/compare_hd.md |
+| buf_4 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.26 | reports/compare_hd.md |
+| clkbuf_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.21 | reports/compare_hd.md |
+| clkbuf_4 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.20 | reports/compare_hd.md |
 | clkinv_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.17 | reports/compare_hd.md |
 | nand2_1 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.49 | reports/compare_hd.md |
 | nand2_2 energy ratio to its sky130_fd_sc_hd twin's extracted layout (20 fF, 50 ps) | <= 1.0 | 1.59 | reports/compare_hd.md |
@@ -112,6 +111,8 @@ Made by `make unmet` from targets.toml (369 figures) and the committed reports; 
 | par4_1 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 1.12 | reports/compare_hd.md |
 | inv_1 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 0.98 | reports/compare_hd.md |
 | buf_2 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 1.28 | reports/compare_hd.md |
+| buf_1 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 0.73 | reports/compare_hd.md |
+| clkbuf_1 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 0.76 | reports/compare_hd.md |
 | nor3_1 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 0.51 | reports/compare_hd.md |
 | nor4_1 leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 0.51 | reports/compare_hd.md |
 | einvp_1 (tristate) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.67 | reports/compare_hd.md |
@@ -123,13 +124,13 @@ Made by `make unmet` from targets.toml (369 figures) and the committed reports; 
 | block secded: fmax KOMPA / sky130_fd_sc_hd (tt) | >= 0.8 | 0.69 | reports/block.md |
 | block secded: leakage KOMPA / sky130_fd_sc_hd (tt) | <= 0.3 | 0.62 | reports/block.md |
 | block gcd: routed die area KOMPA / sky130_fd_sc_hd | <= 1.5 | 1.98 | reports/block.md |
-| block gcd: leakage KOMPA / sky130_fd_sc_hd (tt) | <= 0.3 | 0.65 | reports/block.md |
-| block allcells: routed die area KOMPA / sky130_fd_sc_hd | <= 1.5 | 1.84 | reports/block.md |
-| block allcells: leakage KOMPA / sky130_fd_sc_hd (tt) | <= 0.3 | 0.92 | reports/block.md |
+| block gcd: leakage KOMPA / sky130_fd_sc_hd (tt) | <= 0.3 | 0.69 | reports/block.md |
+| block allcells: routed die area KOMPA / sky130_fd_sc_hd | <= 1.5 | 1.78 | reports/block.md |
+| block allcells: leakage KOMPA / sky130_fd_sc_hd (tt) | <= 0.3 | 0.89 | reports/block.md |
 | block block_small: fmax KOMPA / sky130_fd_sc_hd (tt) | >= 0.8 | 0.53 | reports/block.md |
-| block block_small: leakage KOMPA / sky130_fd_sc_hd (tt) | <= 0.3 | 0.92 | reports/block.md |
+| block block_small: leakage KOMPA / sky130_fd_sc_hd (tt) | <= 0.3 | 0.96 | reports/block.md |
 | block secded_dec: routed die area KOMPA / sky130_fd_sc_hd | <= 1.5 | 1.89 | reports/block.md |
-| block secded_dec: leakage KOMPA / sky130_fd_sc_hd (tt) | <= 0.3 | 0.63 | reports/block.md |
+| block secded_dec: leakage KOMPA / sky130_fd_sc_hd (tt) | <= 0.3 | 0.68 | reports/block.md |
 | characterizer validation, tt_025C_1v80 (first table: the kit netlist): median delay difference, % | <= 5 | 12.8 % | reports/char_validation.md |
 | characterizer validation, tt_025C_1v80 (first table: the kit netlist): median transition difference, % | <= 5 | 10.5 % | reports/char_validation.md |
 | characterizer validation, tt_025C_1v80 (first table: the kit netlist): worst delay difference, % | <= 15 | 1582.2 % | reports/char_validation.md |
