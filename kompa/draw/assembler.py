@@ -63,9 +63,9 @@ class Placement:
                   if c % 2 and t != "."] for k in (pol, pol + "i")}
         wo, wi = max(ws[pol] + [0]), max(ws[pol + "i"] + [0])
         rows = tech.N_GAP_ROWS if pol == "n" else tech.P_GAP_ROWS
+        a = self.anchors()
         for j in rows:
             lo, hi = tech.gap_limits(pol, j)
-            a = self.anchors()
             if pol == "n" and tech.snap(a["n"] + wo) <= lo + 1e-9 and tech.snap(a["ni"] - wi) >= hi - 1e-9:
                 return j
             if pol == "p" and tech.snap(a["p"] - wo) >= lo - 1e-9 and tech.snap(a["pi"] + wi) <= hi + 1e-9:

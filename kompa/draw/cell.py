@@ -53,7 +53,7 @@ class CellSpec:
     wp: float = 1.0
     function: dict = field(default_factory=dict)   # output -> expression over inputs (~ & | ^)
     sites: int = 0                    # 0: as narrow as the rows allow
-    tall: bool = False                # strips from the rails' contact tracks (as in two-row cells), see tall_strips
+    tall: bool = False                # each half's strips fill the half (tall_strips; assembler Placement.anchors)
     kind: str = "comb"               # comb, tie, tap, fill, decap, clocked
     about: str = ""
     kit_twin: str = ""                # nearest sky130_fd_sc_hd cell
@@ -88,11 +88,11 @@ class CellSpec:
 
     def tall_strips(self):
         """True for every cell with an inner row and a cell marked tall: its halves use the whole
-        height.  A two-row half places its strips as the N_OUTER_BOTTOM ... P_INNER_BOTTOM numbers of tech say; a half without an
-        inner row holds one strip that may fill the half, from tech.TALL_N_BOTTOM up to
-        tech.N_INNER_TOP (n) or from tech.TALL_P_TOP down to tech.P_INNER_BOTTOM (p), instead of the
-        one-row template's NDIFF_BOTTOM / PDIFF_TOP; its poly contacts sit wherever they fit (the
-        band between the halves, or the gap of the other half's two rows)."""
+        height.  A half without an inner row then holds one strip that may fill the half, from
+        tech.TALL_N_BOTTOM up to tech.N_INNER_TOP (n) or from tech.TALL_P_TOP down to
+        tech.P_INNER_BOTTOM (p), instead of the one-row template's NDIFF_BOTTOM / PDIFF_TOP; its poly
+        contacts sit wherever they fit (the band between the halves, or the gap of the other half's
+        two rows).  Two-row halves place their strips at the assembler's Placement.anchors."""
         return self.tall or self.two_row("n") or self.two_row("p")
 
     def rows(self):
