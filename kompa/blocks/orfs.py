@@ -42,13 +42,6 @@ def write_dont_use():
     return path
 
 
-def flow_error(text):
-    """The line that stopped the flow: OpenROAD's first [ERROR ...] line, else verify.first_error
-    (a [WARNING ...] such as RSZ-0062 "Unable to repair all setup violations" is not the cause)."""
-    return next((l.strip()[:300] for l in text.splitlines() if l.strip().startswith("[ERROR")), None) \
-        or first_error(text)
-
-
 def run(design, target="route"):
     home = os.environ.get("FLOW_HOME")
     if not home or not os.path.exists(os.path.join(home, "Makefile")):
@@ -71,7 +64,7 @@ def run(design, target="route"):
     text = open(logp).read()
     if p.returncode != 0:
         raise KompaError(f"make failed (exit {p.returncode}) on {design} (ORFS {target}, PLATFORM=kompa): "
-                         f"{flow_error(text)} (log {os.path.relpath(logp, flow.ROOT)})")
+                         f"{first_error(text)} (log {os.path.relpath(logp, flow.ROOT)})")
     res = os.path.join(work, "results", "kompa", design, "base")
     print(f"orfs: {design} through {target}: {os.path.relpath(res, flow.ROOT)}", flush=True)
     return res

@@ -14,8 +14,9 @@ fingers on the pull-up side.  buf_1 and clkbuf_1 stack their two stages in one c
 Sizes (measured on the compare bench against the kit twin's layout extracted like ours, 50 ps
 inputs, see reports/compare_hd.md): the smallest widths whose worst delay stays within 1.2x of the
 kit's at 20 fF and at 50 fF and whose delay grows from 20 to 50 fF by at most about 1.2x the kit's
-(the drive a block's timing repair counts on), for the least energy; pull-ups at L 0.15 like the kit's (tall cells: their leakage stays
-within 0.5x of the kit's), at L 0.18 where the pull-up length would break that (clkbuf_16).
+(the drive a block's timing repair counts on), for the least energy; pull-ups at L 0.15 like the
+kit's (tall cells: their leakage stays within 0.5x of the kit's), at L 0.18 where the pull-up length
+would break that (clkbuf_16).
 Buffers share one rail contact between the input and the output inverter, so both stages have
 the same width per column."""
 from kompa.cells._rowkit import LP, buffer_rows, inverter_row, sized

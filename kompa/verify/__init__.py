@@ -103,15 +103,19 @@ def unbatch(out, names, check):
 
 # a line of a tool's output that says what went wrong
 ERROR_LINE = re.compile(r"(?i)\b(error|fatal|exception|no such file|cannot|can't|unable to|not found)\b")
+TAGGED_NOTE = re.compile(r"\[(WARNING|INFO) ")
 
 
 def first_error(text, marker=None):
     """The first line of a tool's output that names an error, else its last line: one line.
     marker: the text after the first line that starts with it comes first (a script's own
-    error line)."""
+    error line).  A tool that tags its lines (OpenROAD, OpenSTA: '[ERROR GRT-0232] ...') is named
+    by its first [ERROR ...] line; its [WARNING ...] / [INFO ...] lines name no error even where
+    their words match (RSZ-0062 "Unable to repair all setup violations")."""
     lines = [l.strip() for l in text.splitlines() if l.strip()]
     line = next((l[len(marker):].strip() for l in lines if marker and l.startswith(marker)), None) or \
-        next((l for l in lines if ERROR_LINE.search(l)),
+        next((l for l in lines if l.startswith("[ERROR")), None) or \
+        next((l for l in lines if ERROR_LINE.search(l) and not TAGGED_NOTE.match(l)),
              lines[-1] if lines else "no output")
     return line[:300]
 

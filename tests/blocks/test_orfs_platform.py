@@ -4,6 +4,7 @@ import os
 import re
 
 from kompa.blocks import orfs, flow
+from kompa.verify import first_error
 
 
 def test_dont_use_list_is_current():
@@ -85,7 +86,7 @@ def test_a_failed_flow_names_its_error_line_not_a_warning_before_it():
            "[WARNING GRT-0704] Try reduce the layer adjustment from 20% to 18%\n"
            "[ERROR GRT-0232] Routing congestion too high. Check the congestion heatmap in the GUI.\n"
            "Error: global_route.tcl, 121 GRT-0232\n")
-    assert orfs.flow_error(log) == "[ERROR GRT-0232] Routing congestion too high. Check the congestion heatmap in the GUI."
+    assert first_error(log) == "[ERROR GRT-0232] Routing congestion too high. Check the congestion heatmap in the GUI."
     # no [ERROR line: the generic first error line, as before
-    assert orfs.flow_error("step 1\nmake: *** [Makefile:549: do-5_1_grt] Error 1\nlast\n") == \
+    assert first_error("step 1\nmake: *** [Makefile:549: do-5_1_grt] Error 1\nlast\n") == \
         "make: *** [Makefile:549: do-5_1_grt] Error 1"
