@@ -112,6 +112,11 @@ class Point:
         return f"Point({self.where()} = {self.value})"
 
 
+def lib_path(corner):
+    """The committed Liberty file of a corner."""
+    return os.path.join("lib", f"kompa__{corner}.lib")
+
+
 # --- reading a Liberty file -------------------------------------------------------------------------
 def read_lib(path):
     """{cell full name: cell Group} of a Liberty file, and its templates {name: (var1, var2)}."""
@@ -277,8 +282,9 @@ def _cache_key(spec, corner, points, netlist, mod):
     return h.hexdigest()
 
 
-def _cache_path(corner, spec):
-    return os.path.join(WORK, corner, f"{spec.name}.json")
+def _cache_path(corner, spec, key):
+    """One file per cell, corner and key: a damaged copy's measurement never replaces the good one's."""
+    return os.path.join(WORK, corner, f"{spec.name}.{key[:16]}.json")
 
 
 def measure_cell(spec, corner, points, netlist, fresh=False, usage=None):
@@ -287,7 +293,7 @@ def measure_cell(spec, corner, points, netlist, fresh=False, usage=None):
     mod = deck_module(spec)
     todo = [p for p in points if p.entry not in DERIVED]
     key = _cache_key(spec, corner, todo, netlist, mod)
-    path = _cache_path(corner, spec)
+    path = _cache_path(corner, spec, key)
     if not fresh and os.path.exists(path):
         try:
             old = json.load(open(path))
@@ -348,7 +354,7 @@ def verdict(p, measured):
     return ok, line
 
 
-def check_lib(lib_path, corner, names=None, jobs=None, fresh=False, progress=print, usage=None, start=0):
+def check_lib(path, corner, names=None, jobs=None, fresh=False, progress=print, usage=None, start=0):
     """Check one Liberty file at its corner: returns (failure lines, results) where results is a list
     of (point, measured, passes, line) for every chosen point.  names: cells (default every cell
     of the library with a deck module)."""
@@ -356,18 +362,14 @@ def check_lib(lib_path, corner, names=None, jobs=None, fresh=False, progress=pri
     from kompa.verify import run_jobs
     if corner not in tech.CORNERS:
         raise KompaError(f"libcheck: unknown corner {corner} (known: {', '.join(tech.CORNERS)})")
-    libcells, templates = read_lib(lib_path)
-    specs = []
-    for n in (names or cells.names()):
-        spec = cells.get(n)
-        if spec.full not in libcells:
-            if names:
-                raise KompaError(f"libcheck: {spec.full} is not in {lib_path}")
-            continue
-        if spec.kind in DECKS:
-            specs.append(spec)
-    all_pts = {s.name: entries(libcells[s.full], corner, templates) for s in specs}
-    chosen = plan([p for s in specs for p in all_pts[s.name]], start=start)
+    libcells, templates = read_lib(path)
+    for n in names or ():
+        if cells.get(n).full not in libcells:
+            raise KompaError(f"libcheck: {cells.get(n).full} is not in {path}")
+    # the plan is made over the whole library (the rotation does not depend on `names`)
+    every = [s for s in (cells.get(n) for n in cells.names()) if s.full in libcells and s.kind in DECKS]
+    chosen = plan([p for s in every for p in entries(libcells[s.full], corner, templates)], start=start)
+    specs = [s for s in every if not names or s.name in names]
     by_cell = {}
     for p in chosen:
         by_cell.setdefault(p.cell, []).append(p)
@@ -437,7 +439,6 @@ def summary(results_by_corner):
 
 
 def main(argv=None):
-    from kompa.char.liberty import lib_path
     from kompa.verify import cpu_count, run_main
     ap = argparse.ArgumentParser(prog="kompa.signoff.libcheck")
     ap.add_argument("--corner", default=",".join(CORNERS))
