@@ -56,7 +56,11 @@ test: $(DEPS)
 #     every committed Liberty regenerated from scratch and compared byte for byte (make lib-check).
 SIGNOFF_TESTS = tests/signoff tests/check/test_foundation.py tests/views/test_views.py tests/bench/test_dynamic.py \
                 tests/bench/test_seqsim.py tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner
-.PHONY: signoff damage unmet unmet-check release
+.PHONY: signoff damage unmet unmet-check release libcheck
+# every entry type of every cell's Liberty re-simulated by the check's own decks at tt and ss
+# (kompa/signoff/libcheck.py; make test runs it in tests/signoff/test_libcheck.py with its planted damages)
+libcheck: $(DEPS)
+	$(PY) -m kompa.signoff.libcheck -j $(J) $(CELLS) $(CORNERS)
 signoff: $(DEPS)
 	$(PY) -m pytest -q $(SIGNOFF_TESTS)
 damage: $(DEPS)

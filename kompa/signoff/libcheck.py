@@ -356,7 +356,7 @@ def verdict(p, measured):
 
 def check_lib(path, corner, names=None, jobs=None, fresh=False, progress=print, usage=None, start=0):
     """Check one Liberty file at its corner: returns (failure lines, results) where results is a list
-    of (point, measured, passes, line) for every chosen point.  names: cells (default every cell
+    of (point, measured, passes, line, raw values) for every chosen point.  names: cells (default every cell
     of the library with a deck module)."""
     from kompa.check import flow
     from kompa.verify import run_jobs
@@ -397,7 +397,7 @@ def check_lib(path, corner, names=None, jobs=None, fresh=False, progress=print, 
         red = reduce(pts, done[s.name])
         for p in pts:
             ok, line = verdict(p, red.get(p.skey))
-            results.append((p, red.get(p.skey), ok, line))
+            results.append((p, red.get(p.skey), ok, line, done[s.name].get(p.skey, [])))
             if not ok:
                 fails.append(line)
     return fails, results
@@ -416,14 +416,14 @@ def category(p):
 def summary(results_by_corner):
     """Markdown table: entry type x corner, points checked and the worst ratio (Liberty / deck,
     the one farthest from 1 in units of its tolerance)."""
-    cats = sorted({category(p) for res in results_by_corner.values() for p, *_ in res})
+    cats = sorted({category(r[0]) for res in results_by_corner.values() for r in res})
     corners = list(results_by_corner)
     head = "| entry type | " + " | ".join(f"{c}: points | {c}: worst Liberty / deck" for c in corners) + " |"
     lines = [head, "|" + "---|" * (1 + 2 * len(corners))]
     for cat in cats:
         row = [cat]
         for c in corners:
-            pts = [(p, m) for p, m, ok, _ in results_by_corner[c] if category(p) == cat]
+            pts = [(r[0], r[1]) for r in results_by_corner[c] if category(r[0]) == cat]
             worst, ws = None, -1.0
             for p, m in pts:
                 if m is None:
