@@ -389,7 +389,8 @@ empty and otherwise refuses with one line.
 The figure targets.toml reads is measured, never typed: `make bench-ci` runs `.ci/run` on a clean clone of the
 committed HEAD under `taskset -c 0,1` with CI=true and an empty HOME and writes its rows of reports/bench_ci.md
 (wall time, CPU seconds, pass count, and the lib-check test's duration, which is the "three committed corners
-from scratch on 2 cores" figure). Last measured: 43.4 min, 1077 passed, lib-check 1429 s (commit 03929cb).
+from scratch on 2 cores" figure). Last measured: 47.7 min, 5175 CPU s, 1105 passed, lib-check 1515 s (commit 3f1d26b,
+nothing else running on the machine).
 
 One thread per ngspice run (issue 22), on 2 cores (`taskset -c 0,1`, fresh clones, empty HOME):
 
@@ -398,6 +399,8 @@ One thread per ngspice run (issue 22), on 2 cores (`taskset -c 0,1`, fresh clone
 | 2b6adba, before: ngspice on its default 2 threads (by hand: `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`; cores 2-7 busy with four helpers' test runs) | 53.5 | 1748 | 1017 passed |
 | 03929cb, after: one thread per run (`make bench-ci`; cores 2-7 mostly idle) | 43.4 | 1429 | 1077 passed |
 | ab5d6e7 on 6 cores (`taskset -c 2-7`, by hand, cores 0,1 running the 2-core run above) | 23.8 | 565 | 1077 passed |
+| 8fa7c8f (`make bench-ci`; cores 2-7 busy with a 6-core `.ci/run` and helpers' runs the whole time): 8435 CPU s | 78.0 | 2481 | 1105 passed |
+| 3f1d26b (`make bench-ci`; nothing else running on the machine): 5175 CPU s, the same tests' work as the row above | 47.7 | 1515 | 1105 passed |
 
 Earlier runs, measured on fresh clones on this 8-core machine (87 cells, 3 macro widths, 5 block designs and the
 macro block: about 990 tests then):
