@@ -889,8 +889,8 @@ module kompa__dfrbp_1 (Q, Q_N, CLK, D, RESET_B
     $setuphold(posedge CLK, D, 0.2000, 0.0200, notifier);
     $recrem(posedge RESET_B, posedge CLK, 0.1600, 0.0000, notifier);
     $width(negedge RESET_B, 0.3100, 0, notifier);
-    $width(posedge CLK, 0.2900, 0, notifier);
-    $width(negedge CLK, 0.2900, 0, notifier);
+    $width(posedge CLK, 0.3700, 0, notifier);
+    $width(negedge CLK, 0.3700, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -934,8 +934,8 @@ module kompa__dfrtp_1 (Q, CLK, D, RESET_B
     $setuphold(posedge CLK, D, 0.2400, 0.0000, notifier);
     $recrem(posedge RESET_B, posedge CLK, 0.2200, 0.0000, notifier);
     $width(negedge RESET_B, 0.2900, 0, notifier);
-    $width(posedge CLK, 0.2900, 0, notifier);
-    $width(negedge CLK, 0.2900, 0, notifier);
+    $width(posedge CLK, 0.3900, 0, notifier);
+    $width(negedge CLK, 0.3900, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -979,8 +979,8 @@ module kompa__dfstp_1 (Q, CLK, D, SET_B
     $setuphold(posedge CLK, D, 0.2200, 0.0000, notifier);
     $recrem(posedge SET_B, posedge CLK, 0.0000, 0.2000, notifier);
     $width(negedge SET_B, 0.2500, 0, notifier);
-    $width(posedge CLK, 0.2900, 0, notifier);
-    $width(negedge CLK, 0.2900, 0, notifier);
+    $width(posedge CLK, 0.3500, 0, notifier);
+    $width(negedge CLK, 0.3500, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -1019,8 +1019,8 @@ module kompa__dfxtp_1 (Q, CLK, D
   specify
     (posedge CLK => (Q : D)) = (1.1853, 0.8941);
     $setuphold(posedge CLK, D, 0.1600, 0.0000, notifier);
-    $width(posedge CLK, 0.2700, 0, notifier);
-    $width(negedge CLK, 0.2700, 0, notifier);
+    $width(posedge CLK, 0.3300, 0, notifier);
+    $width(negedge CLK, 0.3300, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -1059,8 +1059,8 @@ module kompa__dfxtp_2 (Q, CLK, D
   specify
     (posedge CLK => (Q : D)) = (1.2097, 0.9344);
     $setuphold(posedge CLK, D, 0.1600, 0.0000, notifier);
-    $width(posedge CLK, 0.2700, 0, notifier);
-    $width(negedge CLK, 0.2700, 0, notifier);
+    $width(posedge CLK, 0.3300, 0, notifier);
+    $width(negedge CLK, 0.3300, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -1099,8 +1099,8 @@ module kompa__dfxtp_4 (Q, CLK, D
   specify
     (posedge CLK => (Q : D)) = (1.2659, 1.0161);
     $setuphold(posedge CLK, D, 0.1400, 0.0000, notifier);
-    $width(posedge CLK, 0.2700, 0, notifier);
-    $width(negedge CLK, 0.2700, 0, notifier);
+    $width(posedge CLK, 0.3300, 0, notifier);
+    $width(negedge CLK, 0.3300, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -1175,7 +1175,7 @@ module kompa__dlxtp_1 (Q, D, GATE
     (D +=> Q) = (1.0434, 1.2283);
     (posedge GATE => (Q : D)) = (1.0764, 0.8145);
     $setuphold(negedge GATE, D, 0.1800, 0.0400, notifier);
-    $width(posedge GATE, 0.1700, 0, notifier);
+    $width(posedge GATE, 0.2300, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -1457,7 +1457,7 @@ module kompa__edfxtp_1 (Q, CLK, D, DE
   specify
     (posedge CLK => (Q : D)) = (1.2133, 0.8652);
     $setuphold(posedge CLK, D, 0.4000, 0.0000, notifier);
-    $setuphold(posedge CLK, DE, 0.2800, 0.0000, notifier);
+    $setuphold(posedge CLK, DE, 0.4000, 0.0000, notifier);
     $width(posedge CLK, 0.3500, 0, notifier);
     $width(negedge CLK, 0.3500, 0, notifier);
   endspecify

@@ -1,6 +1,6 @@
 """Measurements of sequential cells on any netlist (our extracted cells, the kit's twins): clock-to-
-output tables, setup / hold / recovery / removal, minimum pulse widths, energy per clock with and
-without a data change, pin capacitance and leakage per state.
+output tables, setup / hold / recovery / removal, minimum pulse widths (energy per clock, pin
+capacitance and leakage per state on the same bench: kompa.bench.seqstate).
 
 Every measurement is a set of independent instances of the cell (each with its own supplies and
 sources), run one after the other in one ngspice session per cell and corner (Bench: the models
@@ -11,7 +11,10 @@ Conventions (sky130_fd_sc_hd): ns, pF, pJ, nW; delay 50 %-50 %; transition 20-80
 20-80 % of linear ramps.  A constraint is the smallest offset at which the cell still works with
 its clock-to-output delay at most 10 % above the delay with a wide margin (the kit's
 violation_delay_degrade_pct 10); a 'stay' check (a capture that must not happen) allows 10 % VDD
-of disturbance.  Roles come from spec.seq (kompa/cells/seq.py); `cell` below is a small record
+of disturbance.  A constraint whose timing type and edge leave the stored bit open (pulse widths,
+the enable's setup / hold) is the worse of storing 0 and storing 1 (constraint_tests).  The
+definitions as the Liberty header and the datasheets state them: kompa.char.conventions.
+Roles come from spec.seq (kompa/cells/seq.py); `cell` below is a small record
 (name, inputs, outputs, seq) so the kit's subcircuits run on the same bench."""
 import hashlib
 import json
@@ -29,7 +32,13 @@ SLEW_FRACTION = 0.6
 OTHER_SLEW = 0.05            # ns, 20-80 %, ramps that only set up a state
 CONS_SLEW = 0.1              # ns, clock and data slews of the constraint and pulse-width sweeps
 CONS_LOAD = 0.005            # pF on outputs during constraint sweeps
-DEGRADE = 0.10
+DEGRADE = 0.10               # clock-to-output at most this much above its value at the WIDE margin
+BAND = 0.10                  # of VDD: an output within this of a level is at it ('stay', 'final', ...)
+GRID_STEP = 0.02             # ns, the grid of constraint values
+RANGE = (-0.4, 1.2, 0.2)     # ns, the offsets searched (lower end, upper end, coarse step)
+WIDTH_MIN = 0.05             # ns, the smallest pulse width searched (widths: RANGE's span from here)
+WIDE = 2.5                   # ns, the wide margin: offset or width at which a test's nominal delay is taken
+T_END = 14.0                 # ns, the end of a constraint transient (the related edge at 6 ns)
 # the time-step control of the constraint transients (Bench.tran(errctl=True)): ngspice's error control
 # (reltol 3e-5, trtol 1) with a 50 ps cap instead of reltol 1e-3 / trtol 7 (ngspice's defaults) under
 # the TSTEP cap: half the CPU, values within one grid step (0.02 ns); the delay tables keep the cap
@@ -39,7 +48,7 @@ TSTEP = 10               # ps, the largest transient step (ngspice takes the tst
 
 
 CACHE = os.path.join("build", "char")          # kompa.char.characterize.CHAR_DIR
-VERSION = "kompa-seqchar-6"
+VERSION = "kompa-seqchar-7"     # 7: pulse widths and DE setup / hold storing 0 and storing 1
 
 
 def _element(line):
@@ -360,18 +369,6 @@ def data_of(cell):
     return s["enable"] if s["type"] == "icg" else s["data"]
 
 
-def _init_state(it, cell, q, t=1.0):
-    """Sequence bringing the stored bit to q by t + 2 ns (clock ends low)."""
-    s = cell.seq
-    clk, d = clock_of(cell), data_of(cell)
-    it.at(t, d, q)
-    if s["type"] == "icg":
-        it.at(t + 0.5, clk, 1).at(t + 1.5, clk, 0)          # GCLK pulses iff q; latch holds q
-    else:
-        it.at(t + 0.5, clk, 1).at(t + 1.5, clk, 0)
-    return t + 2.0
-
-
 # ------------------------------------------------------------------------------------------
 # Delay tables: related slew x load, rise and fall, internal energy
 # ------------------------------------------------------------------------------------------
@@ -481,9 +478,29 @@ def room(*slews):
     return round(math.ceil(extra / 0.2 - 1e-9) * 0.2, 4)
 
 
+STORED = (1, 0)          # the bits a constraint that does not fix the stored value is measured storing
+
+
+def stored_key(key, q):
+    """Key of the test of constraint `key` that stores bit q (STORED): '<key>:q<q>'."""
+    return f"{key}:q{q}"
+
+
+def split_key(key):
+    """(constraint key, stored bit or None) of a test key: 'mpw_lo:q0' -> ('mpw_lo', 0)."""
+    base, sep, q = key.rpartition(":q")
+    return (base, int(q)) if sep and q in ("0", "1") else (key, None)
+
+
 def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
     """[(key, pin, related, timing_type, edge of the constrained pin, builder(tau) -> (inst, check))].
-    check: ('switch', out, t_ref, want) or ('stay', out, t0, t1, value) + final value.
+    check: ('switch', out, t_ref, want), ('stay', out, t0, t1, value), ('pulse', out, t0, t1),
+    ('settle', out, t0, t1, value) or ('final', out, value) (_judge).
+    Where the timing type and the constrained pin's edge fix the bit the cell ends up storing (setup /
+    hold of D and of the clock gate's GATE: the edge; recovery, removal and the pulse width of clear /
+    preset: the forced bit), one test.  Where they do not (the pulse widths of CLK and of the latch's
+    GATE, setup / hold of the enable DE), one test per stored bit q, key stored_key(key, q): the
+    constraint is the larger of the two (kompa.char.seqlib.worst_stored).
     rel_slew: the related pin's edges (clock, gate; both edges of a pulse width); pin_slew: the
     constrained pin's edge.  Slower ramps than CONS_SLEW move the related edge later by room()."""
     s = cell.seq
@@ -493,46 +510,56 @@ def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
     cr, cp = rel_slew, pin_slew
     if s["type"] == "ff":
         clk = s["clock"]
-        dpins = [s["data"]] + ([s["enable"]] if s.get("enable") else [])
-        for dp in dpins:
+        dp = s["data"]
+        for v in (1, 0):
+            edge = "rise" if v else "fall"
+
+            def setup(tau, v=v):
+                # D moves to v tau before the edge: Q = !v, the edge stores v
+                it = Inst(cell, idle(cell), CONS_LOAD)
+                it.at(0.5, dp, 1 - v).at(1.5, clk, 1).at(3.0, clk, 0)           # Q = !v
+                it.at(T - tau, dp, v, cp)
+                it.at(T, clk, 1, cr).at(T + 3.0, clk, 0, cr)
+                return it, ("switch", out, T, v)
+
+            def hold(tau, v=v):
+                # D = !v at the edge, Q = v first; D moves to v tau after the edge: the edge stores !v
+                it = Inst(cell, idle(cell), CONS_LOAD)
+                it.at(0.5, dp, v).at(1.5, clk, 1).at(3.0, clk, 0)               # Q = v
+                it.at(4.0, dp, 1 - v)
+                it.at(T + tau, dp, v, cp)
+                it.at(T, clk, 1, cr).at(T + 3.0, clk, 0, cr)
+                return it, ("switch", out, T, 1 - v)
+            tests.append((f"setup_{dp}_{edge}", dp, clk, "setup_rising", edge, setup))
+            tests.append((f"hold_{dp}_{edge}", dp, clk, "hold_rising", edge, hold))
+        if s.get("enable"):
+            de, d = s["enable"], s["data"]
             for v in (1, 0):
                 edge = "rise" if v else "fall"
+                for q in STORED:
+                    def setup_de(tau, v=v, q=q):
+                        # DE moves to v tau before the edge.  DE rises: the edge captures D = q over
+                        # Q = !q; DE falls: the edge must not capture D = !q, Q keeps q
+                        it = Inst(cell, idle(cell), CONS_LOAD)
+                        q0, dv = (1 - q, q) if v else (q, 1 - q)
+                        it.at(0.5, d, q0).at(1.5, clk, 1).at(3.0, clk, 0)             # Q = q0
+                        it.at(3.3, d, dv).at(3.2, de, 1 - v)
+                        it.at(T - tau, de, v, cp)
+                        it.at(T, clk, 1, cr).at(T + 3.0, clk, 0, cr)
+                        return it, ("switch", out, T, q) if v else ("stay", out, T, T + 3.0, q)
 
-                def setup(tau, dp=dp, v=v):
-                    it = Inst(cell, idle(cell), CONS_LOAD)
-                    d = s["data"]
-                    it.at(0.5, d, 1 - v).at(1.5, clk, 1).at(3.0, clk, 0)            # Q = !v
-                    if dp == d:
-                        it.at(T - tau, d, v, cp)
-                        want = v
-                    else:                                     # enable: D = !Q, enable moves
-                        it.at(3.3, d, v).at(3.2, dp, 1 - v)
-                        it.at(T - tau, dp, v, cp)
-                        want = v if v else 1 - v      # DE rise: capture D = v; DE fall: keep !v
-                    it.at(T, clk, 1, cr).at(T + 3.0, clk, 0, cr)
-                    return it, (("switch", out, T, want) if want != 1 - v or dp == d else
-                                ("stay", out, T, T + 3.0, 1 - v))
-
-                def hold(tau, dp=dp, v=v):
-                    it = Inst(cell, idle(cell), CONS_LOAD)
-                    d = s["data"]
-                    if dp == d:
-                        # D = !v until the edge region, Q = v first; D moves to v tau after the edge
-                        it.at(0.5, d, v).at(1.5, clk, 1).at(3.0, clk, 0)            # Q = v
-                        it.at(4.0, d, 1 - v)
-                        it.at(T + tau, d, v, cp)
-                        chk = ("switch", out, T, 1 - v)
-                    else:
-                        it.at(0.5, d, 0).at(1.5, clk, 1).at(3.0, clk, 0)            # Q = 0
-                        it.at(3.3, d, 1).at(3.2, dp, 1 - v)
-                        it.at(T + tau, dp, v, cp)
-                        # DE falls after the edge: the edge still captures (DE was 1): Q -> 1;
-                        # DE rises after the edge: the edge must not capture: Q stays 0
-                        chk = ("stay", out, T, T + 3.0, 0) if v else ("switch", out, T, 1)
-                    it.at(T, clk, 1, cr).at(T + 3.0, clk, 0, cr)
-                    return it, chk
-                tests.append((f"setup_{dp}_{edge}", dp, clk, "setup_rising", edge, setup))
-                tests.append((f"hold_{dp}_{edge}", dp, clk, "hold_rising", edge, hold))
+                    def hold_de(tau, v=v, q=q):
+                        # DE moves to v tau after the edge.  DE rises: DE was 0 at the edge, which must
+                        # not capture D = !q, Q keeps q; DE falls: the edge captures D = q over Q = !q
+                        it = Inst(cell, idle(cell), CONS_LOAD)
+                        q0, dv = (q, 1 - q) if v else (1 - q, q)
+                        it.at(0.5, d, q0).at(1.5, clk, 1).at(3.0, clk, 0)             # Q = q0
+                        it.at(3.3, d, dv).at(3.2, de, 1 - v)
+                        it.at(T + tau, de, v, cp)
+                        it.at(T, clk, 1, cr).at(T + 3.0, clk, 0, cr)
+                        return it, ("stay", out, T, T + 3.0, q) if v else ("switch", out, T, q)
+                    tests.append((stored_key(f"setup_{de}_{edge}", q), de, clk, "setup_rising", edge, setup_de))
+                    tests.append((stored_key(f"hold_{de}_{edge}", q), de, clk, "hold_rising", edge, hold_de))
         for role, val in (("clear", 0), ("preset", 1)):
             if not s.get(role):
                 continue
@@ -559,19 +586,23 @@ def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
                 return it, ("final", out, val)
             tests.append((f"mpw_{a}", a, a, "min_pulse_width", "fall", width_a))
 
-        def width_hi(w):
-            it = Inst(cell, idle(cell), CONS_LOAD)
-            it.at(0.5, s["data"], 0).at(1.5, clk, 1).at(3.0, clk, 0).at(4.0, s["data"], 1)
-            it.at(T, clk, 1, cr).at(T + w, clk, 0, cr)
-            return it, ("final", out, 1)
+        for q in STORED:
+            def width_hi(w, q=q):
+                # Q = !q, D = q, then a high pulse of CLK w wide: its rising edge stores q
+                it = Inst(cell, idle(cell), CONS_LOAD)
+                it.at(0.5, s["data"], 1 - q).at(1.5, clk, 1).at(3.0, clk, 0).at(4.0, s["data"], q)
+                it.at(T, clk, 1, cr).at(T + w, clk, 0, cr)
+                return it, ("final", out, q)
 
-        def width_lo(w):
-            it = Inst(cell, idle(cell), CONS_LOAD)
-            it.at(0.5, s["data"], 0).at(1.5, clk, 1).at(4.0, s["data"], 1)
-            it.at(T, clk, 0, cr).at(T + w, clk, 1, cr)
-            return it, ("final", out, 1)
-        tests.append(("mpw_hi", clk, clk, "min_pulse_width", "rise", width_hi))
-        tests.append(("mpw_lo", clk, clk, "min_pulse_width", "fall", width_lo))
+            def width_lo(w, q=q):
+                # CLK high with Q = !q, D = q, then a low pulse w wide: the master takes q, the rising
+                # edge that ends the pulse stores it
+                it = Inst(cell, idle(cell), CONS_LOAD)
+                it.at(0.5, s["data"], 1 - q).at(1.5, clk, 1).at(4.0, s["data"], q)
+                it.at(T, clk, 0, cr).at(T + w, clk, 1, cr)
+                return it, ("final", out, q)
+            tests.append((stored_key("mpw_hi", q), clk, clk, "min_pulse_width", "rise", width_hi))
+            tests.append((stored_key("mpw_lo", q), clk, clk, "min_pulse_width", "fall", width_lo))
     elif s["type"] == "latch":
         g, d = s["enable"], s["data"]
         for v in (1, 0):
@@ -589,12 +620,14 @@ def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
             tests.append((f"setup_{d}_{edge}", d, g, "setup_falling", edge, setup))
             tests.append((f"hold_{d}_{edge}", d, g, "hold_falling", edge, hold))
 
-        def width_g(w):
-            it = Inst(cell, idle(cell), CONS_LOAD)
-            it.at(0.5, d, 0).at(1.0, g, 1).at(2.0, g, 0).at(3.0, d, 1)
-            it.at(T, g, 1, cr).at(T + w, g, 0, cr)
-            return it, ("final", out, 1)
-        tests.append(("mpw_hi", g, g, "min_pulse_width", "rise", width_g))
+        for q in STORED:
+            def width_g(w, q=q):
+                # Q = !q, D = q, then a high pulse of GATE w wide: the latch stores q
+                it = Inst(cell, idle(cell), CONS_LOAD)
+                it.at(0.5, d, 1 - q).at(1.0, g, 1).at(2.0, g, 0).at(3.0, d, q)
+                it.at(T, g, 1, cr).at(T + w, g, 0, cr)
+                return it, ("final", out, q)
+            tests.append((stored_key("mpw_hi", q), g, g, "min_pulse_width", "rise", width_g))
     else:
         clk, g = s["clock"], s["enable"]
         for v in (1, 0):
@@ -613,12 +646,16 @@ def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
             tests.append((f"setup_{g}_{edge}", g, clk, "setup_rising", edge, setup))
             tests.append((f"hold_{g}_{edge}", g, clk, "hold_rising", edge, hold))
 
-        def width_lo(w):
-            it = Inst(cell, idle(cell), CONS_LOAD)
-            it.at(0.5, g, 0).at(1.0, clk, 1).at(3.0, g, 1)
-            it.at(T, clk, 0, cr).at(T + w, clk, 1, cr).at(T + w + 2.0, clk, 0, cr)
-            return it, ("pulse", out, T + w, T + w + 2.0)
-        tests.append(("mpw_lo", clk, clk, "min_pulse_width", "fall", width_lo))
+        for q in STORED:
+            def width_lo(w, q=q):
+                # the latch holds !q (GATE = !q while CLK is low), CLK rises, GATE = q, then a low
+                # pulse of CLK w wide: the latch takes q; the rising edge that ends the pulse gives
+                # a whole GCLK pulse (q = 1), or GCLK falls with CLK and stays low (q = 0)
+                it = Inst(cell, idle(cell), CONS_LOAD)
+                it.at(0.5, g, 1 - q).at(1.0, clk, 1).at(3.0, g, q)
+                it.at(T, clk, 0, cr).at(T + w, clk, 1, cr).at(T + w + 2.0, clk, 0, cr)
+                return it, ("pulse", out, T + w, T + w + 2.0) if q else ("settle", out, T, T + w + 2.0, 0)
+            tests.append((stored_key("mpw_lo", q), clk, clk, "min_pulse_width", "fall", width_lo))
     return tests
 
 
@@ -632,28 +669,35 @@ def _judge(ts, w, k, chk, vdd, nominal):
             return False, None
         d = t - t_ref
         final = value_at(ts, q, ts[-1])
-        ok_final = final > 0.9 * vdd if want else final < 0.1 * vdd
+        ok_final = final > (1 - BAND) * vdd if want else final < BAND * vdd
         return ok_final and (nominal is None or d <= nominal * (1 + DEGRADE)), d
     if kind == "stay":
         t0, t1, val = chk[2], chk[3], chk[4]
         seg = [v for t, v in zip(ts, q) if t0 <= t <= t1 + 2.0]
         dev = max(abs(v - val * vdd) for v in seg)
-        return dev <= 0.1 * vdd, None
+        return dev <= BAND * vdd, None
+    if kind == "settle":
+        # the output comes within BAND of the value after t0 and stays there through t1 + 2 ns
+        t0, t1, val = chk[2], chk[3], chk[4]
+        inside = [abs(v - val * vdd) <= BAND * vdd for t, v in zip(ts, q) if t0 <= t <= t1 + 2.0]
+        if True not in inside:
+            return False, None
+        return all(inside[inside.index(True):]), None
     if kind == "pulse":
         t0, t1 = chk[2], chk[3]
         t = cross(ts, q, vdd / 2, t0 - 0.05, True)
         if t is None:
             return False, None
         d = t - t0
-        high = value_at(ts, q, t1 - 0.05) > 0.9 * vdd
+        high = value_at(ts, q, t1 - 0.05) > (1 - BAND) * vdd
         return high and (nominal is None or d <= nominal * (1 + DEGRADE)), d
     # final
     val = chk[2]
     final = value_at(ts, q, ts[-1])
-    return (final > 0.9 * vdd if val else final < 0.1 * vdd), None
+    return (final > (1 - BAND) * vdd if val else final < BAND * vdd), None
 
 
-def judge_offset(bench, key, build, tau, nominal, tend=14.0):
+def judge_offset(bench, key, build, tau, nominal, tend=T_END):
     """(passes, delay ns or None) of a constraint test (constraint_tests: key, builder) at offset or
     width tau, nominal: its delay at a wide margin (None: judged without a delay limit)."""
     vdd = bench.vdd
@@ -674,9 +718,9 @@ GUESS = {"setup": 0.2, "recovery": 0.2, "hold": -0.06, "removal": -0.06, "min": 
 GUESS_SPAN = 3
 
 
-def sweep(cell, corner, tests, coarse=(-0.4, 1.2, 0.2), fine_step=0.02, extra=0.0, bench=None):
+def sweep(cell, corner, tests, coarse=RANGE, fine_step=GRID_STEP, extra=0.0, bench=None):
     """{key: value ns}: for each test the smallest offset (or width) on the fine_step grid from the
-    coarse range's lower end (pulse widths: from 0.05 ns) to its upper end that passes, found by
+    coarse range's lower end (pulse widths: from WIDTH_MIN) to its upper end that passes, found by
     bisection (pass / fail is taken as monotonic in the offset): a transient at a wide margin sets
     the test's nominal delay, then a bracket from GUESS (moving GUESS_SPAN steps, doubling) and
     bisection on it, each offset one transient in the bench's session.  A test that passes at the
@@ -686,11 +730,11 @@ def sweep(cell, corner, tests, coarse=(-0.4, 1.2, 0.2), fine_step=0.02, extra=0.
     lo, hi, step = coarse
     hi += extra
     top = int(round((hi - lo) / step)) * int(round(step / fine_step))      # last index of the grid
-    tend = 14.0 + 2 * extra
+    tend = T_END + 2 * extra
     res = {}
     with _own_bench(cell, corner, bench) as b:
         for key, pin, rel, ttype, edge, build in tests:
-            base = 0.05 if ttype == "min_pulse_width" else lo             # pulse widths are positive
+            base = WIDTH_MIN if ttype == "min_pulse_width" else lo        # pulse widths are positive
 
             def at(k):
                 return round(base + k * fine_step, 4)
@@ -698,7 +742,7 @@ def sweep(cell, corner, tests, coarse=(-0.4, 1.2, 0.2), fine_step=0.02, extra=0.
             def trial(tau, nominal):
                 return judge_offset(b, key, build, tau, nominal, tend)
 
-            ok_wide, nominal = trial(2.5 + extra, None)
+            ok_wide, nominal = trial(WIDE + extra, None)
             if not ok_wide:
                 raise KompaError(f"{cell.name} {corner}: {key} fails even at a wide margin")
             seen = {}
@@ -741,122 +785,3 @@ def sweep(cell, corner, tests, coarse=(-0.4, 1.2, 0.2), fine_step=0.02, extra=0.
                     bad = m
             res[key] = at(good)
     return res
-
-
-# ------------------------------------------------------------------------------------------
-# Energy per clock, capacitance, leakage
-# ------------------------------------------------------------------------------------------
-def clock_energy(cell, corner, bench=None):
-    """pJ per clock cycle (rise + fall of the clock, no load) with the stored bit toggling every
-    cycle (data change) and without (data equal to the stored bit)."""
-    vdd = tech.corner(corner)[2]
-    s = cell.seq
-    clk, d = clock_of(cell), data_of(cell)
-    res = {}
-    insts = []
-    for change in (True, False):
-        it = Inst(cell, idle(cell), 0.0)
-        it.at(0.5, d, 0).at(1.5, clk, 1).at(3.0, clk, 0)
-        for k in range(4):
-            t = 4.0 + 4 * k
-            v = (k + 1) % 2 if change else 0
-            it.at(t + 0.5, d, v, 0.05).at(t + 2.0, clk, 1, 0.05).at(t + 4.0, clk, 0, 0.05)
-        insts.append(it)
-    with _own_bench(cell, corner, bench) as b:
-        runs = [b.tran(it, 22.0, "energy") for it in insts]
-    for (ts, w), change in zip(runs, (True, False)):
-        e = energy(ts, w["i(Vp0)"], vdd, 8.0, 20.0) / 3.0
-        res["with_change" if change else "without_change"] = round(e, 7)
-    return res
-
-
-T_CAP = 3.0
-
-
-def caps(cell, corner, bench=None):
-    """Input capacitance from the charge through each pin's source (one transient per pin, its
-    source current probed)."""
-    vdd = tech.corner(corner)[2]
-    s = cell.seq
-    res = {}
-    with _own_bench(cell, corner, bench) as b:
-        for p in cell.inputs:
-            it = Inst(cell, idle(cell), 0.0)
-            clk = clock_of(cell)
-            if p == clk:
-                it.at(T_CAP, p, 1, 0.1).at(T_CAP + 3, p, 0, 0.1)
-            else:
-                if s["type"] in ("ff",):
-                    it.at(0.5, clk, 1)
-                v0 = idle(cell)[p]
-                it.at(T_CAP, p, 1 - v0, 0.1).at(T_CAP + 3, p, v0, 0.1)
-            col = f"i(V{p}_0)"
-            ts, w = b.tran(it, T_CAP + 6, f"caps {p}", cols=[col])
-            i = w[col]
-            qr = -energy(ts, [-x for x in i], 1.0, T_CAP - 0.5, T_CAP + 2.0)     # pC... in pJ/V = pC
-            qf = -energy(ts, [-x for x in i], 1.0, T_CAP + 2.5, T_CAP + 5.0)
-            res[p] = (round(abs(qr) / vdd, 7), round(abs(qf) / vdd, 7))
-    return res
-
-
-def leak_states(cell):
-    """[(when-assignment {pin: v, out: v})] reachable states: every input value with each stored bit
-    the inputs allow."""
-    from itertools import product
-    s = cell.seq
-    ins = list(cell.inputs)
-    states = []
-    for vals in product((0, 1), repeat=len(ins)):
-        v = dict(zip(ins, vals))
-        for q in (0, 1):
-            if s["type"] == "ff":
-                if s.get("clear") and v[s["clear"]] == 0 and q != 0:
-                    continue
-                if s.get("preset") and v[s["preset"]] == 0 and q != 1:
-                    continue
-            if s["type"] == "latch" and v[s["enable"]] == 1 and q != v[s["data"]]:
-                continue
-            if s["type"] == "icg" and v[s["clock"]] == 0 and q != v[s["enable"]]:
-                continue
-            states.append((v, q))
-    return states
-
-
-def leakage(cell, corner, bench=None):
-    """[{'state': {pins}, 'q': stored bit, 'nw': leakage nW}] from the supply current after the
-    state has settled (a long transient, abstol 1e-15 A)."""
-    vdd = tech.corner(corner)[2]
-    s = cell.seq
-    states = leak_states(cell)
-    insts = []
-    for v, q in states:
-        it = Inst(cell, idle(cell), 0.0)
-        clk, d = clock_of(cell), data_of(cell)
-        _init_state(it, cell, q)                 # stored bit q by t = 3
-        # then the target inputs: the clock first (an edge then captures q again), then the rest
-        if s["type"] == "icg":
-            if v[clk]:
-                it.at(4.0, clk, 1)
-            it.at(4.5, d, v[d])
-            if not v[clk]:
-                pass
-        else:
-            if v[clk]:
-                it.at(4.0, clk, 1)
-            for p in cell.inputs:
-                if p != clk and v[p] != idle(cell).get(p, 0) or (p == d):
-                    it.at(4.5, p, v[p])
-        insts.append(it)
-    # gmin 1e-15 S: ngspice's default 1e-12 S puts about 1.8 pA across every junction
-    # the states are static after 6 ns, but nodes inside stacks creep to their final voltage through
-    # subthreshold currents (the supply current falls like 1/t for microseconds): 1 ms of transient
-    # with a 10 us step limit (the PWL corners still get fine steps), the current at its end
-    tend = 1e6
-    with _own_bench(cell, corner, bench) as b:
-        runs = [b.tran(it, tend, "leakage", gmin=ngspice.LEAK_GMIN, tstep="10u") for it in insts]
-    out = []
-    for (ts, w), (v, q) in zip(runs, states):
-        avg = -w["i(Vp0)"][-1]
-        qv = w[f"v({out_of(cell)}_0)"][-1]
-        out.append({"state": v, "q": q, "nw": round(avg * vdd * 1e9, 7), "out_v": round(qv, 3)})
-    return out

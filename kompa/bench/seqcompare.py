@@ -14,7 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from kompa import cells, tech
-from kompa.bench import compare, seqchar
+from kompa.bench import compare, seqchar, seqstate
 from kompa.bench.seqsim import seq_cells
 from kompa.bench.toolkit import write_report
 from kompa.check import flow
@@ -61,8 +61,8 @@ def rows_of(cell, corner=CORNER, cache=None):
         tests = [x for x in seqchar.constraint_tests(cell)
                  if x[3].startswith(("setup", "hold")) and x[1] == data]
         vals = seqchar.sweep(cell, corner, tests)
-        e = seqchar.clock_energy(cell, corner)
-        leak = seqchar.leakage(cell, corner)
+        e = seqstate.clock_energy(cell, corner)
+        leak = seqstate.leakage(cell, corner)
     setup = max(vals[k] for k in vals if k.startswith("setup"))
     hold = max(vals[k] for k in vals if k.startswith("hold"))
     return {"arc": f"{arc[1]}->{arc[2]}", "rise": t.get("cell_rise", [[None]])[0][0],

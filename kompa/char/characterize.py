@@ -32,6 +32,8 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from kompa.bench import seqchar
 from kompa.char import arcs, seqlib
+# the constraint tables' constants: beside the definitions the Liberty header states (conventions.clocked)
+from kompa.char.conventions import BISECT_STEPS, CLOCKED_BAND, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, TAU_HI, TAU_LO
 from kompa.char.liberty import lib_path
 from kompa import cells, tech
 from kompa.errors import KompaError
@@ -44,8 +46,6 @@ SLEW_MIN, SLEW_MAX = 0.01, 1.5                 # ns, 20-80 %
 LOAD_MIN, LOAD_MAX = 0.0005, 0.08              # pF, for drive strength 1 (scaled by drive)
 SLEW_FRACTION = 0.6                            # 20-80 % of a linear ramp
 CAP_POINT = (2, 0)                             # (slew, load) index where pin capacitance is read
-CONSTRAINT_SLEWS = (0, 3, 6)                   # slew indices of the 3 x 3 constraint tables
-CONSTRAINT_LOAD = 2                            # load index while a constraint is measured
 OTHER_SLEW = 0.05                              # ns: ramps of pins that only set up a phase
 CORNER_SLOWDOWN = {"ss": 2.5, "tt": 1.3, "ff": 1.0}
 RUN_COST = 100                                 # transients per ngspice session (a constraint point
@@ -390,16 +390,15 @@ def cap_phases(stim):
     return [k for k in range(1, len(ph)) if ph[k][p] != ph[k - 1][p]]
 
 
-BISECT_STEPS = 9
 CONSTRAINT_TMAX = 50e-12                # a constraint is read off final values: a coarser step (the
                                         # error control places the steps on the edges)
-TAU_LO, TAU_HI = -0.5e-9, 1.0e-9       # search range of a constraint, beyond the ramps
 
 
 def constraint_script(spec, pt, corner, idx, memo=None, warm=False):
     """Bisection for one constraint table point: the smallest tau (s) between the reference
     pin's 50 % crossing and the constrained pin's 50 % crossing (constrained first for
-    setup, after for a window) at which the output ends at the checked value.
+    setup, after for a window) at which the output ends at the checked value (within CLOCKED_BAND of
+    VDD at the end of the transient; the definition the Liberty header states: conventions.clocked).
     memo: an ngspice variable that carries the result's grid index to the next point of the same
     chain (chain_key: the same grid); warm: search from the index it holds (_warm_search)."""
     section, temp, vdd = tech.corner(corner)
@@ -453,13 +452,13 @@ def constraint_script(spec, pt, corner, idx, memo=None, warm=False):
                 f"meas tran vchk FIND v({o}) AT={_f(t_chk)}",
                 f"let bad = abs(vchk - {_f(val)})"]
     if memo and warm:
-        lines += _warm_search(trial, memo, f"{_f(0.1 * vdd)}")
+        lines += _warm_search(trial, memo, f"{_f(CLOCKED_BAND * vdd)}")
         lines.append(f"echo \"C {idx} ok=$&ok tau=$&tv n=$&ntr\"")
         return lines
     lines += trial("hi")
-    lines += [f"if bad < {_f(0.1 * vdd)}", "let ok = 1", "end", "destroy all"]
+    lines += [f"if bad < {_f(CLOCKED_BAND * vdd)}", "let ok = 1", "end", "destroy all"]
     lines += [f"repeat {BISECT_STEPS}", "let mid = (lo + hi) / 2"] + trial("mid")
-    lines += [f"if bad < {_f(0.1 * vdd)}", "let hi = mid", "else", "let lo = mid", "end", "destroy all", "end"]
+    lines += [f"if bad < {_f(CLOCKED_BAND * vdd)}", "let hi = mid", "else", "let lo = mid", "end", "destroy all", "end"]
     if memo:                # the grid index of the result: the guess of the next point of its chain
         lines.append(f"let {memo} = floor((hi - lo0) / (hi0 - lo0) * {GRID} + 0.5)")
     lines.append(f"echo \"C {idx} ok=$&ok tau=$&hi n=$&ntr\"")

@@ -2,7 +2,9 @@
 measurements of kompa.bench.seqchar on a netlist and the cell groups in the kit's conventions:
 ff / latch / clock_gating_integrated_cell (with its statetable), clock-to-output and clear / preset
 NLDM tables with internal energy, setup / hold / recovery / removal and minimum pulse width, clock pin
-energy per cycle, pin capacitance and leakage per state.
+energy per cycle, pin capacitance and leakage per state.  A constraint the bench measures storing 0
+and storing 1 (pulse widths, the enable's setup / hold) is written as the larger of the two
+(worst_stored); the definitions are in the Liberty header (kompa.char.conventions).
 
 The library's cells (kompa/cells/seq.py) are measured on their extracted netlists by
 kompa.char.characterize, in the same job pool and cache (build/char/<corner>/<cell>.json) as every
@@ -14,7 +16,7 @@ dfxtp_1) go through the same code at the kit tables' own points (index): 7 x 7 d
 import re
 
 from kompa import tech
-from kompa.bench import seqchar
+from kompa.bench import seqchar, seqstate
 from kompa.char.liberty import _table, footprint, lnum, num, pg_pins
 from kompa.errors import KompaError
 
@@ -49,13 +51,13 @@ def measure(cell, corner, drv=1, index=None, jobs=1):
         if index is None:
             tests = seqchar.constraint_tests(cell)
             vals = seqchar.sweep(cell, corner, tests, bench=b)
-            res["constraints"] = [{"key": k, "pin": p, "related": r, "timing_type": t, "edge": e, "value": vals[k]}
-                                  for k, p, r, t, e, _ in tests]
+            res["constraints"] = worst_stored([{"key": k, "pin": p, "related": r, "timing_type": t, "edge": e,
+                                                "value": vals[k]} for k, p, r, t, e, _ in tests])
         else:                   # tables of sweeps, `jobs` sessions at once
             res["constraints"] = constraint_tables(cell, corner, list(index["cslews"]), jobs)
-        res["energy"] = seqchar.clock_energy(cell, corner, b)
-        res["cap"] = seqchar.caps(cell, corner, b)
-        res["leakage"] = seqchar.leakage(cell, corner, b)
+        res["energy"] = seqstate.clock_energy(cell, corner, b)
+        res["cap"] = seqstate.caps(cell, corner, b)
+        res["leakage"] = seqstate.leakage(cell, corner, b)
     return res
 
 
@@ -76,7 +78,7 @@ def constraint_tables(cell, corner, cslews, jobs=1):
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         done = list(ex.map(one, pairs))
-    tabs = {}
+    tabs = {}           # by test key (storing 0 and storing 1 apart; worst_stored joins them)
     for (i, j), (tests, vals) in zip(pairs, done):
         for k, p, r, tt, e, _ in tests:
             one_d = tt == "min_pulse_width"
@@ -87,7 +89,39 @@ def constraint_tables(cell, corner, cslews, jobs=1):
                 c["table"]["values"][0][i] = vals[k]
             else:
                 c["table"]["values"][i][j] = vals[k]
-    return list(tabs.values())
+    return worst_stored(list(tabs.values()))
+
+
+def worst_stored(cons):
+    """Constraints measured storing 0 and storing 1 (test keys seqchar.stored_key(key, q)) joined into
+    one entry per constraint: key `key`, the larger value (a table: the larger at each point), the
+    value of each stored bit under 'stored' ({"0": v0, "1": v1}).  Entries of a single test are
+    returned as they are, in the order of the list (an entry joined at its first test's place).
+    A constraint with one of its two stored bits missing is an error (a half-measured constraint)."""
+    out, joined = [], {}
+    for c in cons:
+        base, q = seqchar.split_key(c["key"])
+        if q is None:
+            out.append(c)
+            continue
+        if base not in joined:
+            joined[base] = {**{k: v for k, v in c.items() if k not in ("value", "table")}, "key": base, "stored": {}}
+            out.append(joined[base])
+        j = joined[base]
+        if (j["pin"], j["related"], j["timing_type"], j["edge"]) != (c["pin"], c["related"], c["timing_type"], c["edge"]):
+            raise KompaError(f"{c['key']}: stored variants of {base} disagree on pin, related pin, type or edge")
+        j["stored"][str(q)] = c["table"]["values"] if "table" in c else c["value"]
+    for base, j in joined.items():
+        st = j["stored"]
+        if sorted(st) != ["0", "1"]:
+            raise KompaError(f"{base}: measured storing {' and '.join(sorted(st))} only (needs 0 and 1)")
+        a, b = st["0"], st["1"]
+        if isinstance(a, list):
+            first = next(c for c in cons if seqchar.split_key(c["key"])[0] == base and "table" in c)
+            j["table"] = {**first["table"], "values": [[max(x, y) for x, y in zip(ra, rb)] for ra, rb in zip(a, b)]}
+        else:
+            j["value"] = max(a, b)
+    return out
 
 
 # ------------------------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import re
 import shutil
 import tempfile
 
-from kompa.char import arcs
+from kompa.char import arcs, conventions
 from kompa import cells
 from kompa.check import flow
 from kompa import tech
@@ -22,6 +22,7 @@ PICS = os.path.join("build", "datasheets")
 TT = "tt_025C_1v80"
 SLEW_IDX = 2                 # input slew of the highlights (index into the 7 table slews)
 LOAD_IDX = (1, 5)            # the two loads of the highlights
+CONSTRAINT_TYPES = ("setup", "hold", "recovery", "removal", "min_pulse_width")   # (non_seq_hold holds "hold")
 
 KLAYOUT_SCRIPT = """
 import pya
@@ -118,6 +119,42 @@ def _worst_delay(cell, slew, load, outputs=None):
                     key = (t.get("related_pin"), pin.args[0], d)
                     worst[key] = max(worst.get(key, -1e9), v)
     return worst
+
+
+def _is_constraint(timing_type):
+    return any(k in timing_type for k in CONSTRAINT_TYPES)
+
+
+def _constraints(spec, lib_cell):
+    """Markdown lines: every constraint of the cell's Liberty group (scalar: its value; a table: its
+    range) and the definitions the Liberty header states for its kind of cell (conventions)."""
+    rows, tables = [], False
+    for pin in lib_cell.sub("pin"):
+        for t in pin.sub("timing"):
+            tt = t.get("timing_type", "")
+            if not _is_constraint(tt):
+                continue
+            for d in ("rise_constraint", "fall_constraint"):
+                g = t.first(d)
+                if g is None:
+                    continue
+                _, _, v = libparse.table(g)
+                flat = [x for r in v for x in r]
+                if len(flat) == 1:
+                    val = f"{flat[0]:.4f}"
+                else:
+                    tables = True
+                    val = f"{min(flat):.4f} .. {max(flat):.4f}"
+                what = (f"{pin.args[0]} {'high' if d.startswith('rise') else 'low'} pulse" if tt == "min_pulse_width"
+                        else f"{pin.args[0]} vs {t.get('related_pin')}")
+                rows.append(f"| {what} | {tt} {d} | {val} |")
+    if not rows:
+        return []
+    kind = conventions.sequential(gaps=True) if spec.kind == "seq" else conventions.clocked(gaps=True)
+    text = conventions.offsets(gaps=True) + [""] + kind
+    return ([f"Constraints (ns{'; tables: their range over the 3 x 3 slew table' if tables else ''}):", "",
+             "| pins | check | value |", "|---|---|---|"] + rows + ["", "How they are defined (as the Liberty header "
+             "states it, kompa/char/conventions.py):", ""] + [f"> {x}".rstrip() for x in text] + [""])
 
 
 def _fmt_ps(v):
@@ -221,7 +258,7 @@ def sheet(name, pic_path):
                 ip = {(ip_.get("related_pin"), ip_.get("when", "")): ip_ for ip_ in pin.sub("internal_power")}
                 for t in pin.sub("timing"):
                     tt = t.get("timing_type", "combinational")
-                    if "setup" in tt or "hold" in tt:
+                    if _is_constraint(tt):
                         continue
                     row = [f"{t.get('related_pin')} -> {pin.args[0]}", tt + (f" {t.get('timing_sense')}" if t.get("timing_sense") else ""),
                            t.get("when", "") or "-"]
@@ -235,19 +272,7 @@ def sheet(name, pic_path):
                         row.append(f"{libparse.lookup(g, s, l1):.5f}" if g is not None else "-")
                     L.append("| " + " | ".join(row) + " |")
             L.append("")
-        cons = []
-        for pin in ours.sub("pin"):
-            for t in pin.sub("timing"):
-                tt = t.get("timing_type", "")
-                if "setup" in tt or "hold" in tt:
-                    for d in ("rise_constraint", "fall_constraint"):
-                        g = t.first(d)
-                        if g is not None:
-                            i1, i2, v = libparse.table(g)
-                            cons.append(f"| {pin.args[0]} vs {t.get('related_pin')} | {tt} {d} | "
-                                        f"{v[0][0]:.4f} .. {max(max(r) for r in v):.4f} |")
-        if cons:
-            L += ["Constraints (ns, over the 3 x 3 slew table):", "", "| pins | check | range |", "|---|---|---|"] + cons + [""]
+        L += _constraints(spec, ours)
         leaks = ours.sub("leakage_power")
         L += [f"Leakage: cell_leakage_power {float(ours.get('cell_leakage_power', 0)) * 1000:.3f} pW"
               + (" (mean over the states below)" if leaks else ""), ""]

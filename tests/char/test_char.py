@@ -48,7 +48,8 @@ def test_constraint_bench_at_the_kits_slews():
     assert seqchar.room(seqchar.CONS_SLEW) == 0 and seqchar.room(0.01, 0.5) == 0.8
     assert seqchar.room(1.5, 0.01) == 2.4
     tests = {t[0]: t for t in seqchar.constraint_tests(cell, 1.5, 0.5)}
-    assert sorted(tests) == ["hold_D_fall", "hold_D_rise", "mpw_hi", "mpw_lo", "setup_D_fall", "setup_D_rise"]
+    assert sorted(tests) == ["hold_D_fall", "hold_D_rise", "mpw_hi:q0", "mpw_hi:q1", "mpw_lo:q0", "mpw_lo:q1",
+                            "setup_D_fall", "setup_D_rise"]
     it, chk = tests["setup_D_rise"][5](2.5 + 2.4)          # the wide-margin point
     # D: 0.5 ns slew (0.833 ns ramp) ends its ramp 2.5 + 2.4 ns before the clock's 50 % at 6 + 2.4 ns
     clk = [e for e in it.wave["CLK"] if e[0] > 5]

@@ -110,7 +110,7 @@ def test_session_agrees_with_one_transient():
     from kompa.bench import seqchar
     cell = _dlxtp_1()
     tests = {t[0]: t for t in seqchar.constraint_tests(cell)}
-    insts = [tests["setup_D_rise"][5](0.5)[0], tests["setup_D_rise"][5](-0.3)[0], tests["mpw_hi"][5](0.6)[0]]
+    insts = [tests["setup_D_rise"][5](0.5)[0], tests["setup_D_rise"][5](-0.3)[0], tests["mpw_hi:q1"][5](0.6)[0]]
     ts, w = seqchar.run(cell, insts, "tt_025C_1v80", 14.0, "agree", probes=False)
     with seqchar.Bench(cell, "tt_025C_1v80") as b:
         runs = [b.tran(it, 14.0, "agree") for it in insts]
@@ -149,3 +149,146 @@ def test_bisection_finds_the_boundary():
         with pytest.raises(KompaError, match="setup_D_rise: no passing offset"):
             seqchar.sweep(cell, "tt_025C_1v80", tests[:1], coarse=(-0.4, round(vals["setup_D_rise"] - 0.2, 4), 0.2),
                           bench=b)
+
+
+# --- constraints the stored bit does not fix: the worse of storing 0 and storing 1 ------------------
+def _cons(key, value, pin="CLK", related="CLK", ttype="min_pulse_width", edge="fall"):
+    return {"key": key, "pin": pin, "related": related, "timing_type": ttype, "edge": edge, "value": value}
+
+
+@pytest.mark.parametrize("q0, q1, want", [(0.34, 0.32, 0.34),      # storing 0 one grid step wider: its value
+                                          (0.30, 0.32, 0.32),      # storing 1 one step wider: its value
+                                          (0.32, 0.32, 0.32)])
+def test_worst_stored_takes_the_larger_of_the_two_bits(q0, q1, want):
+    from kompa.bench import seqchar
+    cons = [_cons("setup_D_rise", 0.16, "D", "CLK", "setup_rising", "rise"),
+            _cons(seqchar.stored_key("mpw_lo", 1), q1), _cons(seqchar.stored_key("mpw_lo", 0), q0),
+            _cons("hold_D_rise", -0.06, "D", "CLK", "hold_rising", "rise")]
+    out = seqlib.worst_stored(cons)
+    assert [c["key"] for c in out] == ["setup_D_rise", "mpw_lo", "hold_D_rise"]
+    m = out[1]
+    assert m["value"] == want and m["stored"] == {"0": q0, "1": q1} and m["edge"] == "fall"
+    assert out[0] is cons[0] and out[2] is cons[3]          # single tests as they are
+    # the Liberty writes the joined value (the larger), one fall_constraint
+    assert max(m["stored"].values()) == m["value"]
+
+
+def test_worst_stored_tables_pointwise_and_a_missing_bit_fails():
+    from kompa.bench import seqchar
+    from kompa.errors import KompaError
+
+    def tab(vals):
+        return {"key": "", "pin": "CLK", "related": "CLK", "timing_type": "min_pulse_width", "edge": "rise",
+                "table": {"index_1": [0.01, 0.5, 1.5], "index_2": None, "values": [vals]}}
+    a = {**tab([0.2, 0.5, 0.9]), "key": seqchar.stored_key("mpw_hi", 0)}
+    b = {**tab([0.22, 0.48, 0.9]), "key": seqchar.stored_key("mpw_hi", 1)}
+    (m,) = seqlib.worst_stored([a, b])
+    assert m["key"] == "mpw_hi" and m["table"]["values"] == [[0.22, 0.5, 0.9]]
+    assert m["table"]["index_1"] == [0.01, 0.5, 1.5] and m["table"]["index_2"] is None
+    with pytest.raises(KompaError, match="mpw_hi: measured storing 0 only"):
+        seqlib.worst_stored([a])
+    with pytest.raises(KompaError, match="disagree"):
+        seqlib.worst_stored([a, {**b, "edge": "fall"}])
+
+
+def test_the_writer_takes_the_joined_value():
+    """seqlib.cell writes the scalar min_pulse_width of a joined entry: the larger of the two bits."""
+    from kompa.bench import seqchar
+    from kompa.char import liberty
+    s = cells.get("dfxtp_1")
+    cons = seqlib.worst_stored([_cons("setup_D_rise", 0.16, "D", "CLK", "setup_rising", "rise"),
+                                _cons("setup_D_fall", 0.16, "D", "CLK", "setup_rising", "fall"),
+                                _cons(seqchar.stored_key("mpw_hi", 1), 0.17, edge="rise"),
+                                _cons(seqchar.stored_key("mpw_hi", 0), 0.19, edge="rise"),
+                                _cons(seqchar.stored_key("mpw_lo", 1), 0.27), _cons(seqchar.stored_key("mpw_lo", 0), 0.33)])
+    grid = [[0.1] * 3 for _ in range(3)]
+    res = {"slews": [0.01, 0.1, 1.5], "loads": [0.001, 0.01, 0.1], "constraints": cons,
+           "energy": {"without_change": 0.01}, "cap": {"CLK": (0.002, 0.002), "D": (0.001, 0.001)},
+           "leakage": [{"state": {"CLK": 0, "D": 0}, "q": 0, "nw": 0.01}],
+           "arcs": {"clk:Q": {"related": "CLK", "output": "Q", "timing_type": "rising_edge", "sense": "non_unate",
+                              "tables": {k: grid for k in ("cell_rise", "cell_fall", "rise_transition",
+                                                           "fall_transition", "rise_power", "fall_power")}}}}
+    text = "\n".join(liberty.header("tt_025C_1v80") + seqlib.cell(s, 1.0, "tt_025C_1v80", res) + ["}"])
+    c = libparse.parse(libparse.cell_text(text, s.full)).first("cell")
+    mpw = [t for t in c.first("pin", "CLK").sub("timing") if t.get("timing_type") == "min_pulse_width"][0]
+    assert libparse.table(mpw.first("rise_constraint"))[2] == [[0.19]]
+    assert libparse.table(mpw.first("fall_constraint"))[2] == [[0.33]]
+
+
+@pytest.mark.parametrize("name", SEQ)
+def test_every_constraint_the_edge_leaves_open_is_measured_storing_both_bits(name):
+    """Pulse widths of the clock / gate and setup / hold of DE: one test per stored bit, whose check
+    wants that bit; setup / hold of D and GATE, recovery, removal, clear / preset widths: one test
+    (the edge or the forced bit fixes what is stored)."""
+    from kompa.bench import seqchar
+    s = cells.get(name)
+    cell = seqchar.Cell(s.full, list(s.inputs), list(s.outputs), dict(s.seq))
+    tests = seqchar.constraint_tests(cell)
+    keys = [t[0] for t in tests]
+    assert len(set(keys)) == len(keys)
+    clock = seqchar.clock_of(cell)
+    for key, pin, rel, ttype, edge, build in tests:
+        base, q = seqchar.split_key(key)
+        both = (ttype == "min_pulse_width" and pin == clock) or pin == s.seq.get("enable") and s.seq["type"] == "ff"
+        assert (q is not None) == both, key
+        if q is None:
+            continue
+        assert seqchar.stored_key(base, 1 - q) in keys, key
+        it, chk = build(0.6)
+        kind = chk[0]
+        # the bit the check wants: 'switch' chk[3], 'stay' / 'settle' chk[4], 'final' chk[2]; a gated pulse is a 1
+        want = {"switch": 3, "stay": 4, "settle": 4, "final": 2}.get(kind)
+        assert (chk[want] if want else 1) == q, (key, chk)
+        for p in cell.inputs:            # drivable: no overlapping ramps
+            it.pwl(p, 1.8)
+
+
+def test_settle_check_planted():
+    """The clock gate's CLK low pulse storing 0: GCLK must come within 10 % VDD of 0 after CLK falls
+    and stay there; a glitch just past 10 % VDD fails, one just inside passes, never low fails."""
+    from kompa.bench import seqchar
+    vdd = 1.8
+    ts = [k * 0.1 for k in range(141)]
+
+    def judge(wave):
+        return seqchar._judge(ts, {"v(GCLK_0)": wave}, 0, ("settle", "GCLK", 6.0, 8.4, 0), vdd, None)[0]
+
+    def gclk(glitch):
+        return [vdd if t < 6.1 else (glitch if 8.5 <= t <= 8.7 else 0.0) for t in ts]
+    assert judge(gclk(0.0))
+    assert judge(gclk(0.1 * vdd - 1e-3))
+    assert not judge(gclk(0.1 * vdd + 1e-3))
+    assert not judge([vdd * 0.5] * len(ts))
+
+
+@pytest.fixture(scope="module")
+def dfxtp_1_mpw():
+    """dfxtp_1's CLK pulse-width sweeps at tt, storing 1 and storing 0, on the extracted cell."""
+    from kompa.bench import seqchar
+    from kompa.char import characterize
+    from kompa.check import flow
+    from kompa.verify import ngspice
+    s = cells.get("dfxtp_1")
+    pex = characterize.canonical_netlist(open(flow.pex_one("dfxtp_1")).read())
+    cell = seqlib.bench_cell(s, pex, ngspice.subckt_ports(pex, s.full))
+    tests = [t for t in seqchar.constraint_tests(cell) if seqchar.split_key(t[0])[0] == "mpw_lo"]
+    with seqchar.Bench(cell, "tt_025C_1v80") as b:
+        vals = seqchar.sweep(cell, "tt_025C_1v80", tests, bench=b)
+        test0 = [t for t in tests if t[0] == "mpw_lo:q0"][0]
+        nominal = seqchar.judge_offset(b, test0[0], test0[5], seqchar.WIDE, None)[1]
+        v = vals["mpw_lo:q0"]
+        edge = (seqchar.judge_offset(b, test0[0], test0[5], v, nominal)[0],
+                seqchar.judge_offset(b, test0[0], test0[5], round(v - seqchar.GRID_STEP, 4), nominal)[0])
+    return vals, edge
+
+
+def test_committed_clk_low_pulse_is_the_storing_0_sweep(dfxtp_1_mpw):
+    """The committed tt Liberty's dfxtp_1 CLK low pulse width is the sweep storing 0 (wider than storing
+    1: a pulse that stores a 1 can lose a 0); the value passes storing 0, one grid step less fails."""
+    vals, (at_v, below) = dfxtp_1_mpw
+    c = _cell("dfxtp_1")
+    mpw = [t for t in c.first("pin", "CLK").sub("timing") if t.get("timing_type") == "min_pulse_width"][0]
+    lib = libparse.table(mpw.first("fall_constraint"))[2][0][0]
+    assert vals["mpw_lo:q0"] > vals["mpw_lo:q1"], vals
+    assert lib == pytest.approx(vals["mpw_lo:q0"], abs=1e-9), (lib, vals)
+    assert at_v and not below

@@ -57,11 +57,26 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | A -> X | combinational positive_unate | - | 0.1247 | - | 0.3836 | - | 0.01639 | - |
 | CLK -> X | falling_edge | - | - | 0.0948 | - | 0.2868 | - | 0.02467 |
 
-Constraints (ns, over the 3 x 3 slew table):
+Constraints (ns; tables: their range over the 3 x 3 slew table):
 
-| pins | check | range |
+| pins | check | value |
 |---|---|---|
-| A vs CLK | setup_rising fall_constraint | -0.0465 .. 0.2343 |
+| A vs CLK | setup_rising fall_constraint | -0.4325 .. 0.2343 |
+
+How they are defined (as the Liberty header states it, kompa/char/conventions.py):
+
+> Offsets (ns) are taken between the 50 % points of the constrained pin's edge and the related
+> pin's edge: positive when the constrained edge comes first for setup and recovery, when it comes
+> after for hold, removal and non_seq_hold. A pulse width is the time between the 50 % points of
+> the pulse's two edges. Slews are 20-80 % times of linear ramps (ramp = slew / 0.6).
+>
+> Clocked (dynamic) cells (kompa/char/characterize.py constraint_script): constraint_3_3 tables
+> over related x constrained pin slew (the 1st, 4th and 7th slew of the delay tables), at the 3rd
+> load of the cell's delay tables. A value is the smallest offset at which the output ends the
+> transient within 10 % VDD of the checked (precharged) value, by 9 bisection steps over the
+> offsets from -(0.5 ns + r) to 1 ns + r (non_seq_hold: from 0 to 1 ns + r), r = half the sum of
+> the two ramps: the upper end of the last interval, a grid of the range / 512. No clock-to-output
+> criterion.
 
 Leakage: cell_leakage_power 4.974 pW (mean over the states below)
 

@@ -64,17 +64,53 @@ Delays (ns) at input slew 0.01 ns, loads 0.50 fF and 6.32 fF:
 
 | arc | type | when | rise @0.5 fF | fall @0.5 fF | rise @6.3 fF | fall @6.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - |
 | CLK -> GCLK | combinational positive_unate | - | 0.1399 | 0.1082 | 0.1982 | 0.1412 | 0.00992 | 0.03665 |
 
-Constraints (ns, over the 3 x 3 slew table):
+Constraints (ns):
 
-| pins | check | range |
+| pins | check | value |
 |---|---|---|
-| GATE vs CLK | setup_rising rise_constraint | 0.2400 .. 0.2400 |
-| GATE vs CLK | setup_rising fall_constraint | 0.3000 .. 0.3000 |
-| GATE vs CLK | hold_rising rise_constraint | -0.1200 .. -0.1200 |
-| GATE vs CLK | hold_rising fall_constraint | -0.2600 .. -0.2600 |
+| CLK low pulse | min_pulse_width fall_constraint | 0.3300 |
+| GATE vs CLK | setup_rising rise_constraint | 0.2400 |
+| GATE vs CLK | setup_rising fall_constraint | 0.3000 |
+| GATE vs CLK | hold_rising rise_constraint | -0.1200 |
+| GATE vs CLK | hold_rising fall_constraint | -0.2600 |
+
+How they are defined (as the Liberty header states it, kompa/char/conventions.py):
+
+> Offsets (ns) are taken between the 50 % points of the constrained pin's edge and the related
+> pin's edge: positive when the constrained edge comes first for setup and recovery, when it comes
+> after for hold, removal and non_seq_hold. A pulse width is the time between the 50 % points of
+> the pulse's two edges. Slews are 20-80 % times of linear ramps (ramp = slew / 0.6).
+>
+> Sequential cells (flip-flops, latch, clock gate; kompa/bench/seqchar.py): scalar values at 0.1
+> ns slew on the related and on the constrained pin (pins that only set up the state: 0.05 ns),
+> 0.005 pF on every output. A value is the smallest offset (width) on a 0.02 ns grid, offsets from
+> -0.4 to 1.2 ns, widths from 0.05 to 1.65 ns, at which the cell stores the bit the test expects;
+> found by bisection, pass / fail taken as monotonic in the offset (a test that passes at the
+> lower end gives the lower end). Stores means, by test:
+>
+> - switch (flip-flop setup and hold of D, setup with DE rising, hold with DE falling, recovery):
+>   the output crosses 50 % towards the bit (from 0.05 ns before the clock edge on), ends the
+>   transient within 10 % VDD of it, and its clock-to-output delay (clock 50 % to output 50 %) is
+>   at most 10 % above the delay at a wide margin (2.5 ns offset or width);
+> - hold (removal, setup with DE falling, hold with DE rising, latch hold, clock gate setup with
+>   GATE falling and hold with GATE rising): the output stays within 10 % VDD of the bit it holds
+>   from the related edge through 5 ns after it (clock gate: 4 ns);
+> - gated pulse (clock gate setup with GATE rising, hold with GATE falling, CLK low pulse storing
+>   1): GCLK crosses 50 % rising after the CLK edge with a delay at most 10 % above the delay at a
+>   wide margin (2.5 ns offset or width), and is within 10 % VDD of VDD 0.05 ns before CLK falls 2
+>   ns after that edge;
+> - no gated pulse (clock gate CLK low pulse storing 0): after CLK falls, GCLK comes within 10 %
+>   VDD of 0 and stays there through 4 ns after the CLK edge that ends the pulse;
+> - final value (latch setup, pulse widths of CLK, GATE, RESET_B, SET_B): the output ends the
+>   transient (8 ns after the related edge or the pulse's first edge) within 10 % VDD of the bit.
+>
+> Setup and hold of D and of the clock gate's GATE: the constrained edge fixes the stored bit,
+> rise_constraint and fall_constraint are the two bits (setup: the new bit, rise stores 1; hold:
+> the old bit, rise stores 0). Recovery, removal and the pulse widths of RESET_B / SET_B: the bit
+> the pin forces (the only observable one). min_pulse_width of CLK and of the latch's GATE, setup
+> and hold of DE: the worse (larger) of storing 0 and storing 1.
 
 Leakage: cell_leakage_power 3.097 pW (mean over the states below)
 

@@ -105,28 +105,43 @@ Delays (ns) at input slew 0.053133 ns, loads 2.33 fF and 68.67 fF:
 | CLK -> X | rising_edge | - | - | 0.3259 | - | 1.3909 | - | 0.04032 |
 | SLEEP -> X | combinational positive_unate | - | 0.2548 | - | 0.8201 | - | 0.02985 | - |
 
-Constraints (ns, over the 3 x 3 slew table):
+Constraints (ns; tables: their range over the 3 x 3 slew table):
 
-| pins | check | range |
+| pins | check | value |
 |---|---|---|
-| A0 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A1 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A2 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A3 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A4 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A5 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A6 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A7 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A8 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A9 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A10 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A11 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A12 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A13 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A14 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
-| A15 vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
+| A0 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A1 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A2 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A3 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A4 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A5 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A6 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A7 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A8 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A9 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A10 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A11 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A12 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A13 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A14 vs CLKd | setup_rising fall_constraint | -0.0716 .. 0.5560 |
+| A15 vs CLKd | setup_rising fall_constraint | -0.0638 .. 0.5560 |
 | CLKd vs CLK | non_seq_hold_rising rise_constraint | 0.0715 .. 0.8818 |
-| SLEEP vs CLKd | setup_rising fall_constraint | 0.0523 .. 0.5560 |
+| SLEEP vs CLKd | setup_rising fall_constraint | -0.0638 .. 0.5560 |
+
+How they are defined (as the Liberty header states it, kompa/char/conventions.py):
+
+> Offsets (ns) are taken between the 50 % points of the constrained pin's edge and the related
+> pin's edge: positive when the constrained edge comes first for setup and recovery, when it comes
+> after for hold, removal and non_seq_hold. A pulse width is the time between the 50 % points of
+> the pulse's two edges. Slews are 20-80 % times of linear ramps (ramp = slew / 0.6).
+>
+> Clocked (dynamic) cells (kompa/char/characterize.py constraint_script): constraint_3_3 tables
+> over related x constrained pin slew (the 1st, 4th and 7th slew of the delay tables), at the 3rd
+> load of the cell's delay tables. A value is the smallest offset at which the output ends the
+> transient within 10 % VDD of the checked (precharged) value, by 9 bisection steps over the
+> offsets from -(0.5 ns + r) to 1 ns + r (non_seq_hold: from 0 to 1 ns + r), r = half the sum of
+> the two ramps: the upper end of the last interval, a grid of the range / 512. No clock-to-output
+> criterion.
 
 Leakage: cell_leakage_power 5.372 pW (mean over the states below)
 

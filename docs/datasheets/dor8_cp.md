@@ -81,20 +81,35 @@ Delays (ns) at input slew 0.053133 ns, loads 2.33 fF and 68.67 fF:
 | CLK -> X | rising_edge | - | - | 0.3151 | - | 1.3277 | - | 0.02872 |
 | SLEEP -> X | combinational positive_unate | - | 0.2072 | - | 0.7631 | - | 0.02564 | - |
 
-Constraints (ns, over the 3 x 3 slew table):
+Constraints (ns; tables: their range over the 3 x 3 slew table):
 
-| pins | check | range |
+| pins | check | value |
 |---|---|---|
-| A0 vs CLKd | setup_rising fall_constraint | 0.0823 .. 0.5873 |
-| A1 vs CLKd | setup_rising fall_constraint | 0.0823 .. 0.5873 |
-| A2 vs CLKd | setup_rising fall_constraint | 0.0823 .. 0.5873 |
-| A3 vs CLKd | setup_rising fall_constraint | 0.0823 .. 0.5873 |
-| A4 vs CLKd | setup_rising fall_constraint | 0.0823 .. 0.5873 |
-| A5 vs CLKd | setup_rising fall_constraint | 0.0823 .. 0.5873 |
-| A6 vs CLKd | setup_rising fall_constraint | 0.0823 .. 0.5873 |
-| A7 vs CLKd | setup_rising fall_constraint | 0.0823 .. 0.5873 |
+| A0 vs CLKd | setup_rising fall_constraint | -0.0167 .. 0.5873 |
+| A1 vs CLKd | setup_rising fall_constraint | -0.0167 .. 0.5873 |
+| A2 vs CLKd | setup_rising fall_constraint | -0.0167 .. 0.5873 |
+| A3 vs CLKd | setup_rising fall_constraint | -0.0167 .. 0.5873 |
+| A4 vs CLKd | setup_rising fall_constraint | -0.0167 .. 0.5873 |
+| A5 vs CLKd | setup_rising fall_constraint | -0.0167 .. 0.5873 |
+| A6 vs CLKd | setup_rising fall_constraint | -0.0167 .. 0.5873 |
+| A7 vs CLKd | setup_rising fall_constraint | -0.0089 .. 0.5873 |
 | CLKd vs CLK | non_seq_hold_rising rise_constraint | 0.0755 .. 0.8271 |
-| SLEEP vs CLKd | setup_rising fall_constraint | 0.0823 .. 0.5873 |
+| SLEEP vs CLKd | setup_rising fall_constraint | -0.0089 .. 0.5873 |
+
+How they are defined (as the Liberty header states it, kompa/char/conventions.py):
+
+> Offsets (ns) are taken between the 50 % points of the constrained pin's edge and the related
+> pin's edge: positive when the constrained edge comes first for setup and recovery, when it comes
+> after for hold, removal and non_seq_hold. A pulse width is the time between the 50 % points of
+> the pulse's two edges. Slews are 20-80 % times of linear ramps (ramp = slew / 0.6).
+>
+> Clocked (dynamic) cells (kompa/char/characterize.py constraint_script): constraint_3_3 tables
+> over related x constrained pin slew (the 1st, 4th and 7th slew of the delay tables), at the 3rd
+> load of the cell's delay tables. A value is the smallest offset at which the output ends the
+> transient within 10 % VDD of the checked (precharged) value, by 9 bisection steps over the
+> offsets from -(0.5 ns + r) to 1 ns + r (non_seq_hold: from 0 to 1 ns + r), r = half the sum of
+> the two ramps: the upper end of the last interval, a grid of the range / 512. No clock-to-output
+> criterion.
 
 Leakage: cell_leakage_power 5.319 pW (mean over the states below)
 
