@@ -38,10 +38,20 @@ Decks (one ngspice session per cell and corner, kompa.verify.ngspice.Session):
                       CLKd rising, closing the window): p discharges the node in evaluate, stays high
                       into the precharge (contention, settled), falls tau before the reference edge;
                       passes when the output ends at its precharged value.  tau = reference 50 % minus
-                      p 50 %; the constraint is the smallest passing tau.
+                      p 50 %; the constraint is the smallest passing tau.  (The contention before p
+                      falls is a settled state: one alternative.)
   non_seq_hold_rising CLKd against CLK (cp): after an evaluation the window opens with CLK rising and
                       closes with CLKd rising tau later; passes when the output ends precharged; the
-                      smallest passing window, searched from 0 (a window is never negative).
+                      smallest passing window, searched from 0 (a window is never negative).  The
+                      evaluation (input up and down) in each evaluate state is one alternative: the
+                      clock edges after it leave the floating node at different undershoots (an input
+                      that falls while CLK is still high needs the longest window).
+                      "Ends": the output is read one settle time (the time the timing decks give an
+                      edge at this load) after the latest constrained edge of the search range.  Near
+                      the threshold the cp outputs resolve slowly at ss (X near mid-rail for ns), so
+                      the value depends on when the output is read (dor8_cp A3 at ss, 10 ps slews:
+                      0.118 ns read 2.6 ns after CLKd, 0.108 / 0.103 / 0.101 ns read 5 / 7.6 / 17 ns
+                      after): the Liberty's criterion needs a stated time.
                       Search: bisection over [lo, hi] (lo fails, hi passes, each checked when the
                       result lands next to it) down to RES = 4 ps; the value is the passing end of the
                       last bracket (at most RES above the threshold).  Points of one chain (the same
@@ -68,7 +78,7 @@ from kompa.errors import KompaError
 from kompa.signoff import deckkit
 from kompa.verify import ngspice
 
-VERSION = "dyn-1"
+VERSION = "dyn-2"
 FAST = 0.05                 # ns (20-80 %): pins that only set up a phase
 CAP_SLEW = 0.053133         # ns: the third slew of the tables (10 ps * 150^(1/3)), where capacitance is read
 LOAD_MIN = 0.0005           # pF per unit drive: the smallest table load
@@ -79,13 +89,17 @@ PRE = "~pre"                # the od precharge switch, as a pseudo-pin
 SLOWDOWN = {"tt": 1.0, "ss": 2.5, "ff": 1.0}
 R_UNIT = {"n": 6.0, "p": 14.0}   # kohm * um: a generous on resistance per width at tt (phase lengths)
 MAX_EPISODES = 8            # episodes per transient
+# time-step control: deckkit.TRAN_OPTIONS (reltol 1e-4, ngspice's trtol 7) made 20-80 % times of small
+# loads under slow inputs 35 % long (dbuf_1 X fall at 1.5 ns / 0.5 fF: 0.085 ns); these agree within
+# 1 % with reltol 1e-6 and 1 ps steps (0.0621 ns) at a tenth more CPU
+TRAN_OPTIONS = ".option method=gear reltol=1e-5 trtol=1"
 POWER = ("VPWR", "VGND", "VPB", "VNB")
 
 
 # --- reading the description -------------------------------------------------------------------------
 def _paths(devs, start, target, kinds="np"):
-    """[{gate: level}] of the simple channel paths start -> target through devs of the given kinds;
-    with_devs: also the devices of each path."""
+    """[({gate: level}, [devices])] of the simple channel paths start -> target through devs of the
+    given kinds (a path whose conditions contradict each other is left out)."""
     out = []
 
     def dfs(n, seen, cond, used):
@@ -350,7 +364,7 @@ class Bench:
         self.slow = SLOWDOWN.get(section[:2], 2.5)
         self.drive, self.r = _drive(spec), _r_out(spec)
         L = deckkit.head(spec, corner, netlist, f"libcheck deck_dyn {spec.full} {corner}", gmin=deckkit.LEAK_GMIN)
-        L.append(deckkit.TRAN_OPTIONS)
+        L.append(TRAN_OPTIONS)
         L += [f"{_src(p)} {p} 0 DC 0 PWL(0 0 1 0)" for p in spec.inputs]
         L += [f"Cload{o} {o} 0 1f" for o in spec.outputs]
         if m.kind == "od":
@@ -449,12 +463,12 @@ def _group_episodes(m, slow, kind):
     return eps
 
 
-def _run_group(b, m, slew, load, eps, cap_pins):
-    """Phase records of one group's episodes (transients of MAX_EPISODES episodes each)."""
+def _run_group(b, m, slew, load, eps, slow, cap_pins):
+    """Phase records of one group's episodes (transients of MAX_EPISODES episodes each); the pins of
+    slow ramp at slew."""
     vdd, recs = b.vdd, []
     long, short = b.settle(load)
     outs = list(m.spec.outputs)
-    slow = {e["pin"] for e in eps if e["pin"]} | set().union(*[e["cap"] for e in eps])
     for c0 in range(0, len(eps), MAX_EPISODES):
         tl = Timeline(m, slew, slow, long, short)
         for e in eps[c0:c0 + MAX_EPISODES]:
@@ -539,7 +553,7 @@ def _timing(b, m, points):
     for (kind, slew, load), pts in sorted(groups.items(), key=lambda kv: kv[0]):
         slow = {p.pin if kind == "cap" else p.related for p in pts}
         eps = _group_episodes(m, slow, kind)
-        recs = _run_group(b, m, slew, load, eps, slow if kind == "cap" else set()) if eps else []
+        recs = _run_group(b, m, slew, load, eps, slow, slow if kind == "cap" else set()) if eps else []
         for p in pts:
             res[p.key] = _cap_values(p, recs) if kind == "cap" else _arc_values(p, recs)
     return res
@@ -554,27 +568,39 @@ def _flip(a, b):
     return [q for q in b if b[q] != a.get(q)]
 
 
-def _constraint_case(b, m, p):
-    """(build(tau) -> waves, lo, hi, floor, checks, expect, tend, tmax, load) of a setup or window
-    point this cell has (module docstring), else None."""
+def _constraint_cases(b, m, p):
+    """[(build(tau) -> waves, lo, hi, floor, checks, expect, tend, tmax, load)]: the alternatives of a
+    setup or window point this cell has (module docstring); [] when it has none."""
     s_rel = _axis(p, ("related_pin_transition",))
     s_con = _axis(p, ("constrained_pin_transition",))
     if m.kind not in ("domino", "cp") or s_rel is None or s_con is None:
-        return None
+        return []
+    cyc = m.cycle
+    if p.ttype == "setup_rising" and p.entry == "fall_constraint" and p.pin in m.net:
+        if _flip(cyc[0], cyc[1]) != [p.related] or cyc[1][p.related] != 1 or not m.sides(p.pin, m.estates[0]):
+            return []
+        # the input high through the precharge (a settled contention): one state, whatever came before
+        return [_case(b, m, p, s_rel, s_con, m.estates[0], "setup")]
+    if p.ttype == "non_seq_hold_rising" and p.entry == "rise_constraint" and m.kind == "cp":
+        if (_flip(cyc[-1], cyc[0]) != [p.related] or cyc[0][p.related] != 1
+                or _flip(cyc[0], cyc[1]) != [p.pin] or cyc[1][p.pin] != 1):
+            return []
+        # the node discharged by an input raised and lowered in each evaluate state: the clock edges
+        # after it leave the floating node at different undershoots (stored states)
+        return [_case(b, m, p, s_rel, s_con, k, "window") for k in m.estates]
+    return []
+
+
+def _case(b, m, p, s_rel, s_con, k, what):
     load = CONSTRAINT_LOAD * b.drive
     long, short = b.settle(load)
     r_ramp, c_ramp = s_rel / deckkit.SLEW_FRACTION, s_con / deckkit.SLEW_FRACTION
     hi = (r_ramp + c_ramp) / 2 + 1.0 * b.slow
-    cyc, k = m.cycle, m.estates[0]
     tl = Timeline(m, FAST, (), long, short)
     ep = {}
-    if p.ttype == "setup_rising" and p.entry == "fall_constraint" and p.pin in m.net:
-        if _flip(cyc[0], cyc[1]) != [p.related] or cyc[1][p.related] != 1:
-            return None
-        pin, sides = p.pin, m.sides(p.pin, k)
-        if not sides:
-            return None
-        for q in sorted(sides[0]):
+    if what == "setup":
+        pin = p.pin
+        for q in sorted(m.sides(pin, k)[0]):
             tl.step(q, 1, ep)
         tl.walk(0, k, ep)
         tl.step(pin, 1, ep)
@@ -586,19 +612,15 @@ def _constraint_case(b, m, p):
 
         def con_pts(tau):
             return [(t_ref - tau - c_ramp / 2, 1), (t_ref - tau + c_ramp / 2, 0)]
-        t_chk = t_ref + max(r_ramp / 2, hi + c_ramp / 2) + long
-    elif p.ttype == "non_seq_hold_rising" and p.entry == "rise_constraint" and m.kind == "cp":
-        if (_flip(cyc[-1], cyc[0]) != [p.related] or cyc[0][p.related] != 1
-                or _flip(cyc[0], cyc[1]) != [p.pin] or cyc[1][p.pin] != 1):
-            return None
+    else:
         pin, p0 = p.pin, m.net[0]
-        side = m.sides(p0, k)[0]
-        for q in sorted(side):
+        for q in sorted(m.sides(p0, k)[0]):
             tl.step(q, 1, ep)
         tl.walk(0, k, ep)
         tl.step(p0, 1, ep)
         tl.step(p0, 0, ep)
-        tl.walk(k, len(cyc) - 1, ep)           # window closed, node discharged
+        if k != len(m.cycle) - 1:
+            tl.walk(k, len(m.cycle) - 1, ep)    # window still closed, node discharged
         up = tl.phases[-1]
         lo, floor = 0.0, True
         t_ref = tl.t + max(r_ramp, c_ramp) / 2 + 0.05
@@ -606,9 +628,8 @@ def _constraint_case(b, m, p):
 
         def con_pts(tau):
             return [(t_ref + tau - c_ramp / 2, 0), (t_ref + tau + c_ramp / 2, 1)]
-        t_chk = t_ref + hi + c_ramp / 2 + long
-    else:
-        return None
+    # the output is read once it has settled: after the latest constrained edge and one settle time
+    t_chk = t_ref + max(r_ramp / 2, hi + c_ramp / 2) + long
     base = {q: list(v) for q, v in tl.w.items()}
     base[p.related] = base[p.related] + ref_pts
 
@@ -621,8 +642,7 @@ def _constraint_case(b, m, p):
     checks.update({f"vc{j}": (o, t_chk) for j, o in enumerate(outs)})
     expect = {f"vp{j}": up["o2"][o] for j, o in enumerate(outs)}
     expect.update({f"vc{j}": m.precharged()[o] for j, o in enumerate(outs)})
-    tmax = 0.05
-    return build, lo, hi, floor, checks, expect, t_chk + 0.02, tmax, load
+    return build, lo, hi, floor, checks, expect, t_chk + 0.02, 0.05, load
 
 
 def _search(test, lo, hi, guess, floor):
@@ -642,9 +662,7 @@ def _search(test, lo, hi, guess, floor):
             while h - step > lo and ok(h - step):
                 h -= step
                 step *= 2
-            l = max(lo, h - step)
-            if l > lo:
-                known.setdefault(l, False)
+            l = max(lo, h - step)           # the failing trial, or lo (untested)
         else:
             l = guess
             while l + step < hi and not ok(l + step):
@@ -667,27 +685,28 @@ def _search(test, lo, hi, guess, floor):
 def _constraints(b, m, points):
     res, memo = {}, {}
     for p in sorted(points, key=lambda q: (q.ttype, q.related, q.x1 or 0, q.x2 or 0, q.pin)):
-        case = _constraint_case(b, m, p)
-        if case is None:
-            res[p.key] = [None]
-            continue
-        build, lo, hi, floor, checks, expect, tend, tmax, load = case
+        cases = _constraint_cases(b, m, p)
+        vals = []
+        for a, case in enumerate(cases):
+            build, lo, hi, floor, checks, expect, tend, tmax, load = case
 
-        def test(tau):
-            got = b.trial(build(tau), load, tend, tmax, checks)
-            for n, x in expect.items():
-                if n.startswith("vp") and x is not None and not _logic_ok(got.get(n), x, b.vdd):
-                    raise _Bad(n)
-            return all(got.get(n) is not None and abs(got[n] - x * b.vdd) < 0.1 * b.vdd
-                       for n, x in expect.items() if n.startswith("vc"))
-        chain = (p.ttype, p.related, p.entry, p.x1, p.x2)
-        try:
-            v = _search(test, lo, hi, memo.get(chain), floor)
-        except _Bad:
-            v = None
-        if v is not None:
-            memo[chain] = v
-        res[p.key] = [v]
+            def test(tau):
+                got = b.trial(build(tau), load, tend, tmax, checks)
+                for n, x in expect.items():
+                    if n.startswith("vp") and x is not None and not _logic_ok(got.get(n), x, b.vdd):
+                        raise _Bad(n)
+                return all(got.get(n) is not None and abs(got[n] - x * b.vdd) < 0.1 * b.vdd
+                           for n, x in expect.items() if n.startswith("vc"))
+            chain = (p.ttype, p.related, p.entry, p.x1, p.x2, a)
+            guess = memo.get(chain, vals[-1] if vals else None)
+            try:
+                v = _search(test, lo, hi, guess, floor)
+            except _Bad:
+                v = None
+            if v is not None:
+                memo[chain] = v
+            vals.append(v)
+        res[p.key] = vals or [None]
     return res
 
 
