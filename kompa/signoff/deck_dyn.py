@@ -51,7 +51,8 @@ Decks (one ngspice session per cell and corner, kompa.verify.ngspice.Session):
                       the threshold the cp outputs resolve slowly at ss (X near mid-rail for ns), so
                       the value depends on when the output is read (dor8_cp A3 at ss, 10 ps slews:
                       0.118 ns read 2.6 ns after CLKd, 0.108 / 0.103 / 0.101 ns read 5 / 7.6 / 17 ns
-                      after): the Liberty's criterion needs a stated time.
+                      after); the CLKd window at CLK 1.5 ns, tt, read 4.3 ns after CLK: 0.699 ns, the
+                      Liberty (read 8.5 ns after) 0.675: the Liberty's criterion needs a stated time.
                       Search: bisection over [lo, hi] (lo fails, hi passes, each checked when the
                       result lands next to it) down to RES = 4 ps; the value is the passing end of the
                       last bracket (at most RES above the threshold).  Points of one chain (the same
