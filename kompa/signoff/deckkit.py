@@ -13,7 +13,10 @@ from kompa.errors import KompaError
 from kompa.verify import ngspice
 
 SLEW_FRACTION = 0.6          # a 20-80 % slew of a linear ramp: 60 % of the ramp
-TRAN_OPTIONS = ".option method=gear reltol=1e-4"
+# time-step control: reltol 1e-4 with ngspice's default trtol 7 made 20-80 % times of small loads under
+# slow inputs 35 % long (dbuf_1 at 1.5 ns / 0.5 fF: 0.085 ns, converged 0.062 ns with reltol 1e-6 and
+# 1 ps steps); reltol 1e-5 with trtol 1 is within 1 % of that at a tenth more CPU (kompa/signoff/deck_dyn.py)
+TRAN_OPTIONS = ".option method=gear reltol=1e-5 trtol=1"
 LEAK_GMIN = ngspice.LEAK_GMIN
 
 

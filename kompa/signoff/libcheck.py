@@ -276,7 +276,10 @@ def deck_module(spec):
 
 def _cache_key(spec, corner, points, netlist, mod):
     h = hashlib.sha256()
-    h.update(json.dumps([VERSION, getattr(mod, "VERSION", ""), corner, netlist,
+    # Magic writes the parasitic capacitors of one layout in a different order run to run: the
+    # netlist's lines sorted are the same circuit and the same key
+    canon = "\n".join(sorted(netlist.splitlines()))
+    h.update(json.dumps([VERSION, getattr(mod, "VERSION", ""), corner, canon,
                          sorted(p.deck_inputs() for p in points if p.entry not in DERIVED)],
                         sort_keys=True, default=str).encode())
     return h.hexdigest()
