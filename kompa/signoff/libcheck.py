@@ -435,7 +435,7 @@ def summary(results_by_corner):
                 lim = max(rel * abs(m), ab) or 1e-30
                 s = abs(p.value - m) / lim
                 if s > ws:
-                    ws, worst = s, (p.value / m if m else float("nan"))
+                    ws, worst = s, (p.value / m if m else 1.0 if p.value == 0 else float("inf"))
             row += [str(len(pts)), "-" if worst is None else f"{worst:.3f}"]
         lines.append("| " + " | ".join(row) + " |")
     return "\n".join(lines) + "\n"
