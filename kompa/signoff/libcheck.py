@@ -23,7 +23,8 @@ netlist, usage) returns {point key: [value, ...]}: one value per alternative the
 worst of (side inputs that sensitize an arc, stored values), None where the deck saw no edge.
 reduce() applies the Liberty's rule: the largest delay, transition, capacitance and constraint,
 the energy of largest magnitude; capacitance is the mean of the rise and fall capacitance,
-cell_leakage_power the mean of the states.
+cell_leakage_power the mean of the states (of a cell without states, a tie or the decap, its
+deck measures it).
 
 Verdict.  A point passes when |Liberty - deck| <= max(rel x |deck|, abs) (TOLERANCES: delay and
 transition 10 % or 5 ps, capacitance 10 %, internal energy 15 %, leakage 20 % or 1 pW, a
@@ -59,7 +60,7 @@ UNIT = {"delay": "ns", "transition": "ns", "capacitance": "pF", "energy": "pJ", 
         "constraint": "ns"}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
 POWER_FLOOR = 0.25
-DERIVED = ("capacitance", "cell_leakage_power")     # computed from other points' measurements
+DERIVED = ("capacitance", "cell_leakage_power")     # computed from other points' measurements (derived())
 
 # deck modules by cell kind (kompa/cells: spec.kind)
 DECKS = {"comb": "kompa.signoff.deck_comb", "tie": "kompa.signoff.deck_comb", "decap": "kompa.signoff.deck_comb",
@@ -262,6 +263,16 @@ def template_corners_visited(points, chosen):
 
 
 # --- measuring ----------------------------------------------------------------------------------------
+def derived(p, points):
+    """True for a point the framework computes from the cell's other points: capacitance (the mean
+    of rise and fall), cell_leakage_power of a cell that lists leakage states (their mean).  A cell
+    without states (the ties and the decap: no inputs) has its cell_leakage_power measured by its
+    deck like any other point."""
+    if p.entry == "cell_leakage_power":
+        return any(q.entry == "leakage_power" and q.cell == p.cell for q in points)
+    return p.entry in DERIVED
+
+
 def deck_module(spec):
     mod = DECKS.get(spec.kind)
     if mod is None:
@@ -272,7 +283,7 @@ def deck_module(spec):
 def _cache_key(spec, corner, points, netlist, mod):
     h = hashlib.sha256()
     h.update(json.dumps([VERSION, getattr(mod, "VERSION", ""), corner, netlist,
-                         sorted(p.deck_inputs() for p in points if p.entry not in DERIVED)],
+                         sorted(p.deck_inputs() for p in points if not derived(p, points))],
                         sort_keys=True, default=str).encode())
     return h.hexdigest()
 
@@ -282,10 +293,10 @@ def _cache_path(corner, spec):
 
 
 def measure_cell(spec, corner, points, netlist, fresh=False, usage=None):
-    """{point skey: [values]} for one cell's chosen points (DERIVED ones excluded), cached by
+    """{point skey: [values]} for one cell's chosen points (derived ones excluded), cached by
     _cache_key; usage collects the CPU seconds of the runs made now."""
     mod = deck_module(spec)
-    todo = [p for p in points if p.entry not in DERIVED]
+    todo = [p for p in points if not derived(p, points)]
     key = _cache_key(spec, corner, todo, netlist, mod)
     path = _cache_path(corner, spec)
     if not fresh and os.path.exists(path):
@@ -313,7 +324,7 @@ def reduce(points, raw):
     """{point skey: measured value or None} with the Liberty's rules (module docstring)."""
     out = {}
     for p in points:
-        if p.entry in DERIVED:
+        if derived(p, points):
             continue
         vals = raw.get(p.skey) or []
         if not vals or any(v is None for v in vals):
@@ -326,7 +337,7 @@ def reduce(points, raw):
         if p.entry == "capacitance":
             rf = [out.get(q.skey) for q in points if q.pin == p.pin and q.entry in ("rise_capacitance", "fall_capacitance")]
             out[p.skey] = sum(rf) / len(rf) if rf and None not in rf else None
-        elif p.entry == "cell_leakage_power":
+        elif p.entry == "cell_leakage_power" and derived(p, points):
             st = [out.get(q.skey) for q in points if q.entry == "leakage_power"]
             out[p.skey] = sum(st) / len(st) if st and None not in st else None
     return out
