@@ -452,6 +452,32 @@ def summary(results_by_corner):
     return "\n".join(lines) + "\n"
 
 
+REPORT = os.path.join("reports", "libcheck.md")
+
+
+def report(results_by_corner, fails_by_corner):
+    """reports/libcheck.md: what was checked (module docstring), the table of entry type x corner,
+    the count of points and of failing points per corner (targets.toml reads "failing") and every
+    failing line.  Only measured numbers; no CPU time (it is not the same run to run)."""
+    lines = ["# The Liberty check", "",
+             "Written by `make libcheck` (kompa/signoff/libcheck.py) over every cell at the committed corners: every",
+             "entry type of every cell re-simulated on the extracted cell by the check's own decks",
+             "(kompa/signoff/deck_comb.py, deck_seq.py, deck_dyn.py; no code of the characterizer). Tolerances:",
+             "delay and transition 10 % or 5 ps, capacitance 10 %, internal energy 15 %, leakage 20 % or 1 pW,",
+             "constraints 0.02 ns. The worst ratio is Liberty / deck at the point farthest from the deck in units",
+             "of its tolerance.", "", summary(results_by_corner), "| corner | points | failing |", "|---|---|---|"]
+    for c, res in results_by_corner.items():
+        lines.append(f"| {c} | {len(res)} | {len(fails_by_corner.get(c, []))} |")
+    every = [f for c in results_by_corner for f in fails_by_corner.get(c, [])]
+    lines += ["", "Failing points:" if every else "No point fails.", ""] + [f"- {f}" for f in every]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def failing_where(report_text):
+    """The failing points a report lists (their cell, pin, entry, corner and position)."""
+    return sorted(m.group(1) for m in re.finditer(r"^- libcheck: FAIL (.*?): ", report_text, re.M))
+
+
 def main(argv=None):
     from kompa.verify import cpu_count, run_main
     ap = argparse.ArgumentParser(prog="kompa.signoff.libcheck")
@@ -469,18 +495,22 @@ def main(argv=None):
         names = [n for n in args.cell.replace(",", " ").split() if n] or None
         for n in names or ():
             cells.get(n)
-        res, fails, usage = {}, [], []
+        res, fails, usage, by_corner = {}, [], [], {}
         for c in corners:
             f, r = check_lib(args.lib or lib_path(c), c, names, jobs=args.jobs or cpu_count(), fresh=args.fresh,
                              usage=usage)
             res[c] = r
             fails += f
+            by_corner[c] = f
         table = summary(res)
         os.makedirs(WORK, exist_ok=True)
         write_atomic(os.path.join(WORK, "summary_" + "_".join(corners) + ".md"), table)
         print(table, end="")
         for line in fails:
             print(line, file=sys.stderr)
+        if not names and not args.lib and tuple(corners) == CORNERS:     # the whole check: its report
+            write_atomic(REPORT, report(res, by_corner))
+            print(f"libcheck: wrote {REPORT}")
         n = sum(len(r) for r in res.values())
         print(f"libcheck: {n - len(fails)} of {n} points within tolerance at {', '.join(corners)}; "
               f"ngspice CPU {sum(usage):.0f} s for the runs made now", flush=True)

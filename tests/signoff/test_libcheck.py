@@ -211,3 +211,37 @@ def test_a_damage_at_ss_only_fails_with_tt_untouched(runs, tmp_path):
     assert _named(fails, r[0]) and SS in _named(fails, r[0])[0]
     assert not runs[TT][0]                       # the untouched tt file passes
     assert not os.path.exists(lc.lib_path(SS) + ".orig")
+
+
+def _counts(text):
+    """Every table cell of a libcheck report except the worst-ratio columns (printed to 3 digits,
+    they may move in the last one between extractions)."""
+    out, drop = [], set()
+    for line in text.splitlines():
+        if not line.startswith("|") or set(line) <= set("|-"):
+            continue
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if cells[0] in ("entry type", "corner"):
+            drop = {k for k, c in enumerate(cells) if "worst" in c}
+        out.append([c for k, c in enumerate(cells) if k not in drop])
+    return out
+
+
+def test_the_committed_report_is_what_the_check_measures(runs):
+    made = lc.report({c: runs[c][1] for c in lc.CORNERS}, {c: runs[c][0] for c in lc.CORNERS})
+    committed = open(lc.REPORT).read()
+    assert lc.failing_where(committed) == lc.failing_where(made)
+    assert _counts(committed) == _counts(made)
+
+
+def test_a_report_with_a_failing_point_names_it():
+    p = _pt_fail()
+    ok, line = lc.verdict(p, 0.1)
+    text = lc.report({TT: [(p, 0.1, ok, line, [0.1])]}, {TT: [line]})
+    assert lc.failing_where(text) == [p.where()]
+    assert "| tt_025C_1v80 | 1 | 1 |" in text
+
+
+def _pt_fail():
+    return lc.Point(cell="kompa__x", corner=TT, pin="Y", related="A", ttype="combinational", sense="",
+                    when="", entry="cell_rise", n=0, i=-1, j=-1, value=0.2, template="scalar")
