@@ -751,10 +751,10 @@ module kompa__cmpbit_1 (Z, A, AN, B, BN
   assign Z = Z_f;
 `endif
   specify
-    (A -=> Z) = (0.0879, 0.0879);
-    (AN -=> Z) = (0.0880, 0.0880);
-    (B -=> Z) = (0.0830, 0.0830);
-    (BN -=> Z) = (0.0830, 0.0830);
+    (A -=> Z) = (0.0883, 0.0883);
+    (AN -=> Z) = (0.0883, 0.0883);
+    (B -=> Z) = (0.0846, 0.0846);
+    (BN -=> Z) = (0.0846, 0.0846);
   endspecify
 endmodule
 `endcelldefine
@@ -1246,24 +1246,24 @@ module kompa__dor16_cp (X, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12
     (A9 +=> X) = (0.3849, 0.3849);
     (posedge CLK => (X : CLK)) = (0.5744, 0.5744);
     (SLEEP +=> X) = (0.3853, 0.3853);
-    $setup(negedge A0, posedge CLKd, 0.0637);
-    $setup(negedge A1, posedge CLKd, 0.0637);
+    $setup(negedge A0, posedge CLKd, 0.0599);
+    $setup(negedge A1, posedge CLKd, 0.0599);
     $setup(negedge A2, posedge CLKd, 0.0637);
-    $setup(negedge A3, posedge CLKd, 0.0637);
+    $setup(negedge A3, posedge CLKd, 0.0599);
     $setup(negedge A4, posedge CLKd, 0.0637);
-    $setup(negedge A5, posedge CLKd, 0.0637);
+    $setup(negedge A5, posedge CLKd, 0.0599);
     $setup(negedge A6, posedge CLKd, 0.0637);
-    $setup(negedge A7, posedge CLKd, 0.0637);
+    $setup(negedge A7, posedge CLKd, 0.0599);
     $setup(negedge A8, posedge CLKd, 0.0637);
-    $setup(negedge A9, posedge CLKd, 0.0637);
+    $setup(negedge A9, posedge CLKd, 0.0599);
     $setup(negedge A10, posedge CLKd, 0.0637);
-    $setup(negedge A11, posedge CLKd, 0.0637);
+    $setup(negedge A11, posedge CLKd, 0.0599);
     $setup(negedge A12, posedge CLKd, 0.0637);
-    $setup(negedge A13, posedge CLKd, 0.0637);
+    $setup(negedge A13, posedge CLKd, 0.0599);
     $setup(negedge A14, posedge CLKd, 0.0637);
     $setup(negedge A15, posedge CLKd, 0.0637);
     $setup(negedge SLEEP, posedge CLKd, 0.0637);
-    $hold(posedge CLK, posedge CLKd, 0.1623);
+    $hold(posedge CLK, posedge CLKd, 0.1646);
   endspecify
 endmodule
 `endcelldefine
@@ -1379,13 +1379,13 @@ module kompa__dor8_cp (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK, CLKd, SLEEP
     (SLEEP +=> X) = (0.3329, 0.3329);
     $setup(negedge A0, posedge CLKd, 0.0972);
     $setup(negedge A1, posedge CLKd, 0.0972);
-    $setup(negedge A2, posedge CLKd, 0.1009);
+    $setup(negedge A2, posedge CLKd, 0.0972);
     $setup(negedge A3, posedge CLKd, 0.0972);
-    $setup(negedge A4, posedge CLKd, 0.1009);
+    $setup(negedge A4, posedge CLKd, 0.0972);
     $setup(negedge A5, posedge CLKd, 0.0972);
-    $setup(negedge A6, posedge CLKd, 0.1009);
-    $setup(negedge A7, posedge CLKd, 0.1009);
-    $setup(negedge SLEEP, posedge CLKd, 0.1009);
+    $setup(negedge A6, posedge CLKd, 0.0972);
+    $setup(negedge A7, posedge CLKd, 0.0972);
+    $setup(negedge SLEEP, posedge CLKd, 0.0972);
     $hold(posedge CLK, posedge CLKd, 0.1646);
   endspecify
 endmodule

@@ -31,9 +31,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from kompa.bench import seqchar
-from kompa.char import arcs, seqlib
+from kompa.char import arcs, clocked, seqlib
 # the constraint tables' constants: beside the definitions the Liberty header states (conventions.clocked)
-from kompa.char.conventions import BISECT_STEPS, CLOCKED_BAND, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, TAU_HI, TAU_LO
+from kompa.char.conventions import (BISECT_STEPS, CLOCKED_BAND, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, READ_AFTER,
+                                    TAU_HI, TAU_LO)
 from kompa.char.liberty import lib_path
 from kompa import cells, tech
 from kompa.errors import KompaError
@@ -397,8 +398,9 @@ CONSTRAINT_TMAX = 50e-12                # a constraint is read off final values:
 def constraint_script(spec, pt, corner, idx, memo=None, warm=False):
     """Bisection for one constraint table point: the smallest tau (s) between the reference
     pin's 50 % crossing and the constrained pin's 50 % crossing (constrained first for
-    setup, after for a window) at which the output ends at the checked value (within CLOCKED_BAND of
-    VDD at the end of the transient; the definition the Liberty header states: conventions.clocked).
+    setup, after for a window) at which the output is at the checked value (within CLOCKED_BAND of
+    VDD, READ_AFTER after the later of the two ramps ends; the definition the Liberty header states:
+    conventions.clocked).
     memo: an ngspice variable that carries the result's grid index to the next point of the same
     chain (chain_key: the same grid); warm: search from the index it holds (_warm_search)."""
     section, temp, vdd = tech.corner(corner)
@@ -420,12 +422,14 @@ def constraint_script(spec, pt, corner, idx, memo=None, warm=False):
     extra = {first: hi + c_ramp, r if not after else c: -lo + c_ramp}
     if order == "hold":
         extra[r - 1] = -lo + c_ramp          # room before the reference edge for a negative hold
-    starts, tstop = _timeline(spec, corner, tl, s_rel, pt["load"], extra=extra)
+    starts, _ = _timeline(spec, corner, tl, s_rel, pt["load"], extra=extra)
     tmax = CONSTRAINT_TMAX
     t_ref50 = starts[r] + r_ramp / 2
     o = stim["check"]["out"]
     val = stim["check"]["value"] * vdd
-    t_chk = tstop - 0.001e-9
+    # the read: READ_AFTER after the later ramp's end (the constrained one's moves with tau)
+    r_read = t_ref50 + r_ramp / 2 + READ_AFTER
+    tstop = max(r_read, t_ref50 + (hi if after else -lo) + c_ramp / 2 + READ_AFTER) + 0.01e-9
     waves = _waves(spec, tl, s_rel, starts, vdd, override={pin: (c, 0.0, c_ramp)})
     lines = [f"alter @V{p}[pwl] = {_pwl(w)}" for p, w in waves.items() if p != pin]
     lines += [f"alter @Vpre{q}[pwl] = {_pwl(_pre_wave(stim, q, starts, vdd))}" for q in open_drain(spec)]
@@ -448,8 +452,8 @@ def constraint_script(spec, pt, corner, idx, memo=None, warm=False):
         return ["let ntr = ntr + 1", f"let tca = {_f(t_ref50)} + {sign} * {tau_var} - {_f(c_ramp / 2)}",
                 f"let tcb = tca + {_f(c_ramp)}",
                 f"alter @V{pin}[pwl] = [ " + " ".join(items) + " ]",
-                f"tran {_f(tmax)} {_f(tstop)} 0 {_f(tmax)}",
-                f"meas tran vchk FIND v({o}) AT={_f(t_chk)}",
+                f"let tchk = tcb + {_f(READ_AFTER)}", f"if tchk < {_f(r_read)}", f"let tchk = {_f(r_read)}", "end",
+                f"tran {_f(tmax)} {_f(tstop)} 0 {_f(tmax)}", f"meas tran vchk FIND v({o}) AT=$&tchk",
                 f"let bad = abs(vchk - {_f(val)})"]
     if memo and warm:
         lines += _warm_search(trial, memo, f"{_f(CLOCKED_BAND * vdd)}")
@@ -519,17 +523,15 @@ def leak_script(spec, states, corner, offset):
             lines.append(f"alter @Vpre{o}[dc] = {_f(vdd if o in st['pre'] else 0.0)}")
         for o in tristate_outputs(spec):           # a disabled output floats
             lines.append(f"alter @Vpctl{o}[pwl] = {_pwl([(0.0, 0.0)])}")
-        lines += ["op", f"let lk = -(i(Vvpwr) + i(Vvpb)) * {_f(vdd)}",
+        # the precharge source counts where it holds an output high (the leg's leakage), not where it is off
+        lines += ["op", f"let lk = -(i(Vvpwr) + i(Vvpb){''.join(f' + i(Vzh{o})' for o in st['pre'])}) * {_f(vdd)}",
                   f"echo \"L {offset + k} lk=$&lk " + " ".join(f"o{o}=$&v({o})" for o in spec.outputs) + "\"",
                   "destroy all"]
     return lines
 
 
 def open_drain(spec):
-    if not arcs.is_dynamic(spec):
-        return []
-    from kompa.char.clocked import SwitchModel
-    return SwitchModel(spec).open_drain
+    return clocked.SwitchModel(spec).open_drain if arcs.is_dynamic(spec) else []
 
 
 def deck(spec, pex_text, ports, corner, body, nodeset=None, gmin=None):
@@ -551,11 +553,7 @@ def deck(spec, pex_text, ports, corner, body, nodeset=None, gmin=None):
                   f"Spull{o} {o}x prail{o} pctl{o} 0 kompa_pull"]
     if tri:
         lines.append(f".model kompa_pull sw vt={_f(vdd / 2)} vh=0 ron={_f(R_PULL)} roff=1e14")
-    for o in open_drain(spec):
-        # the bench's precharge: an ideal switch from VPWR, closed while pre{o} is high
-        lines += [f"Vpre{o} pre{o} 0 DC 0 PWL(0 0 1 0)", f"Spre{o} VPWR {o} pre{o} 0 kompa_pre"]
-    if open_drain(spec):
-        lines.append(f".model kompa_pre sw vt={_f(vdd / 2)} vh=0 ron=1 roff=1e12")
+    lines += clocked.precharge_lines(open_drain(spec), vdd)          # the bench's precharge of an open drain
     if nodeset:
         lines.append(".nodeset " + " ".join(f"v({n})={_f(v * vdd)}" for n, v in sorted(nodeset.items())))
     lines.append(f"Xdut {' '.join(ports)} {spec.full}")
@@ -629,6 +627,8 @@ def cache_key(spec, corner, pex_text, points, states, meta=None):
         h.update(repr(low_supply_factor(corner)).encode())
     if stack_factor(spec) != 1.0:                    # longer windows for stacks of three or more
         h.update(repr(stack_factor(spec)).encode())
+    if arcs.is_dynamic(spec):                        # the clocked cells' benches (constraint read, precharge)
+        h.update(clocked.VERSION.encode())
     if MODEL_LIB:                                    # opt-in model library (validation only)
         h.update(MODEL_LIB.encode())
     for s in arcs.stimuli(spec):
@@ -763,10 +763,9 @@ def reduce_cell(spec, corner, points, states, outs, meta):
             t = g.setdefault(stim["table"], {"index_1": list(cs), "index_2": None if one_d else list(cs),
                                              "values": [[None] * len(cs)] if one_d else
                                              [[None] * len(cs) for _ in cs]})
-            if one_d:
-                t["values"][0][pt["ri"]] = r["tau"] * 1e9
-            else:
-                t["values"][pt["ri"]][pt["ci"]] = r["tau"] * 1e9
+            row, col = (0, pt["ri"]) if one_d else (pt["ri"], pt["ci"])
+            old = t["values"][row][col]          # stimuli of one group (the window's histories): the largest
+            t["values"][row][col] = r["tau"] * 1e9 if old is None else max(old, r["tau"] * 1e9)
             continue
         r = P.get(idx)
         where = f"{spec.full} {corner} {stim['id']} slew {pt['slew']} ns load {pt['load']} pF"

@@ -14,12 +14,14 @@ The spec fields say how the cell is clocked:
                  precharges the output through a switch, the cell only pulls it low
 
 Arcs (groups) come from stimuli that walk the clock cycle: each input of the switch
-network (data and SLEEP) is raised at the first clock state where it changes an output
-(side inputs at the fewest ones that let it), lowered, and the cycle is walked back to
-the reset state; every phase changes one pin, and a phase whose pin change moves an output
-is a measured arc: an input edge gives a `combinational` arc with the sense of the edge
-pair, a clock edge gives `rising_edge` / `falling_edge`.  Stimuli for one group are merged
-(worst value per table point).
+network (data and SLEEP) is raised at the first clock state where it changes an output,
+under every side assignment that lets it (other inputs raised, at most MAX_SIDE_ONES of
+them: cmpbit_1's A with BN alone, with BN and AN, with BN and B, where the other leg's
+inner node hangs on Z), lowered, and the cycle is walked back to the reset state; every
+phase changes one pin, and a phase whose pin change moves an output is a measured arc: an
+input edge gives a `combinational` arc with the sense of the edge pair, a clock edge gives
+`rising_edge` / `falling_edge`.  Stimuli for one group are merged (worst value per table
+point: the Liberty holds the worst over the side assignments that sensitize the arc).
 
 Constraints (bisection in ngspice, 3 x 3 slews):
   setup_rising (fall_constraint) of every switch-network input against the clock pin
@@ -28,7 +30,16 @@ Constraints (bisection in ngspice, 3 x 3 slews):
      low that long before the edge, else the precharge is lost (the output does not come
      back to its precharged value / rises falsely).
   non_seq_hold_rising of CLKd against CLK: the shortest window (CLK rise to CLKd rise) that
-     still precharges the dynamic net (the output falls and stays low).
+     still precharges the dynamic net (the output falls and stays low), the largest over the
+     histories of the discharge before it: the first input raised in evaluate state i and
+     lowered in state j >= i (one stimulus each, merged into one group).  An input that falls
+     while CLK is still high leaves the floating net below ground after the clock edges
+     (undershoot), so it needs a longer window than one that falls after CLK.
+  The output is read READ_AFTER after the later of the two edges ends (kompa.char.conventions).
+
+Open-drain legs: the bench precharges the output through an ideal switch from a source of its
+own (precharge_lines), so its off current is no part of the cell's supply current; in a leakage
+state where the switch holds the output high, the source's current (the leg's leakage) counts.
 """
 from itertools import combinations
 
@@ -37,6 +48,10 @@ from kompa.errors import KompaError
 
 CONSTRAINT_SLEWS = (0, 3, 6)        # indices into the table slews for constraint tables
 MAX_SIDE_ONES = 2                   # side inputs raised to sensitize an input: at most this many
+# keys the clocked cells' cached results (characterize.cache_key): bump when their benches change.
+# clocked-2: every sensitizing side assignment, the window over the discharge histories, the
+# precharge switch's own source, the constraint read READ_AFTER after the later edge
+VERSION = "clocked-2"
 
 
 # ------------------------------------------------------------------------------------------
@@ -128,6 +143,18 @@ class SwitchModel:
             prev = self.settle(ins, prev, ph.get("~pre", ()))
             out.append(prev)
         return out
+
+
+def precharge_lines(outputs, vdd):
+    """Netlist lines of the bench's precharge of open-drain outputs (module docstring): source
+    Vzh<o> at VDD, switch Spre<o> closed while Vpre<o> is high."""
+    lines = []
+    for o in outputs:
+        lines += [f"Vzh{o} zh{o} 0 DC {vdd:.6g}", f"Vpre{o} pre{o} 0 DC 0 PWL(0 0 1 0)",
+                  f"Spre{o} zh{o} {o} pre{o} 0 kompa_pre"]
+    if outputs:
+        lines.append(f".model kompa_pre sw vt={vdd / 2:.6g} vh=0 ron=1 roff=1e12")
+    return lines
 
 
 def paths(sm, start, target, strong=True):
@@ -247,19 +274,30 @@ def plan(spec):
     # the reset state with the precharge switch released (open-drain legs)
     base = [reset] + ([{**{k: v for k, v in reset.items() if k != "~pre"}}] if od else [])
     cap_done = set()
+    # inputs gate nfets only: raising inputs only adds conduction, so a side input that moves an
+    # output by itself is in no sensitizing assignment (pruned: a wide OR tries the empty one only)
+    monotone = all(d.kind == "n" for d in sm.devs if d.g in ins)
     for p in ins:
         found = None
         for k in range(len(cyc)):
             # phases: reset .. clock state k
             ph, cur = walk_to(base, cyc, k)
             others = [q for q in ins if q != p]
+            sides, alone = [], set()
             for weight in range(0, min(MAX_SIDE_ONES, len(others)) + 1):
-                sides = []
                 for ones in combinations(others, weight):
-                    seq = list(ph)
-                    c2 = dict(cur)
+                    if monotone and alone & set(ones):
+                        continue
+                    # an open-drain leg: the side inputs set while the precharge still holds the
+                    # output (as a leg's inputs settle in use: an inner node they tie to the output
+                    # is charged, not shared), then the precharge released
+                    seq = list(ph[:1] if od else ph)
+                    c2, n0 = dict(seq[-1]), len(seq) - 1
                     for q in ones:
                         c2 = {**c2, q: 1}
+                        seq.append(dict(c2))
+                    if od:
+                        c2 = {q: v for q, v in c2.items() if q != "~pre"}
                         seq.append(dict(c2))
                     k_up = len(seq)
                     seq.append({**c2, p: 1})
@@ -272,15 +310,15 @@ def plan(spec):
                         back.append({**seq[-1], "~pre": list(od)})
                     seq += back
                     res = sm.run(seq)
+                    if weight == 1 and any(res[k_up - 1][o] != res[n0][o] for o in spec.outputs):
+                        alone.add(ones[0])
                     if not _defined(res, spec.outputs):
                         continue
                     if any(res[k_up][o] != res[k_up - 1][o] for o in spec.outputs):
                         if res[-1] and all(res[-1][o] == r0[0][o] for o in spec.outputs):
                             sides.append((ones, seq, res))
-                if sides:
-                    found = sides
-                    break
-            if found:
+            if sides:
+                found = sides
                 break
         if not found:
             # an input that moves no output: capacitance only
@@ -394,22 +432,46 @@ def _constraints(spec, sm, cyc, ins, reset, base, walk_from):
                       "group": key, "table": "fall_constraint", "loaded": list(spec.outputs)})
     if spec.clock_delayed:
         c, d = spec.clock, spec.clock_delayed
-        # evaluate with an input high, input falls, then a window of length tau: output must
-        # come back to pre_val (the dynamic net precharged) and stay there
+        # the first input raised in evaluate state i and lowered in state j >= i (the discharge's
+        # history), the clock walked on to the last state, then a window of length tau: the output
+        # must come back to pre_val (the dynamic net precharged); one stimulus per history
         p = ins[0]
-        seq = [reset, {**reset, d: 1}, {**reset, d: 1, p: 1}, {**reset, c: 0, d: 1, p: 1},
-               {**reset, c: 0, d: 0, p: 1}, {**reset, c: 0, d: 0, p: 0}]
         key = f"{d}:{c}:non_seq_hold_rising"
         groups.append({"key": key, "constrained": d, "related": c, "timing_type": "non_seq_hold_rising",
                        "when": "", "sdf_cond": "", "tables": ["rise"], "output": None})
-        stims.append({"id": f"{d}:window", "type": "constraint", "pin": d, "ref": c, "order": "after",
-                      "phases": [{q: ph[q] for q in spec.inputs} for ph in seq + [{**seq[-1], c: 1},
-                                                                               {**seq[-1], c: 1, d: 1}]],
-                      "pre": [[] for _ in range(len(seq) + 2)],
-                      "c_phase": len(seq) + 1, "r_phase": len(seq),
-                      "check": {"out": o, "value": pre_val, "stay": False},
-                      "group": key, "table": "rise_constraint", "loaded": list(spec.outputs)})
+        for i, j in window_histories(cyc):
+            seq = [reset] + _walk(reset, cyc, 0, i)
+            seq.append({**seq[-1], p: 1})
+            seq += _walk(seq[-1], cyc, i, j)
+            seq.append({**seq[-1], p: 0})
+            seq += _walk(seq[-1], cyc, j, len(cyc) - 1)
+            stims.append({"id": f"{d}:window:{i}{j}", "type": "constraint", "pin": d, "ref": c, "order": "after",
+                          "phases": [{q: ph[q] for q in spec.inputs} for ph in seq + [{**seq[-1], c: 1},
+                                                                                   {**seq[-1], c: 1, d: 1}]],
+                          "pre": [[] for _ in range(len(seq) + 2)],
+                          "c_phase": len(seq) + 1, "r_phase": len(seq),
+                          "check": {"out": o, "value": pre_val, "stay": False},
+                          "group": key, "table": "rise_constraint", "loaded": list(spec.outputs)})
     return stims, groups
+
+
+def window_histories(cyc):
+    """(i, j) of the window's discharge histories: the input raised in evaluate state i (the cycle's
+    states after the window, state 0) and lowered in state j >= i."""
+    ev = range(1, len(cyc))
+    return [(i, j) for i in ev for j in ev if j >= i]
+
+
+def _walk(state, cyc, a, b):
+    """Phases walking the clock pins from cycle state a to b (a <= b) from state, one pin change
+    each (state itself not included)."""
+    out, cur = [], dict(state)
+    for k in range(a + 1, b + 1):
+        for q, v in cyc[k].items():
+            if cur[q] != v:
+                cur = {**cur, q: v}
+                out.append(dict(cur))
+    return out
 
 
 def leakage_states(spec, max_full=8):

@@ -13,6 +13,14 @@ TAU_LO, TAU_HI = -0.5e-9, 1.0e-9       # s, the search range of a constraint, be
 CONSTRAINT_SLEWS = (0, 3, 6)           # slew indices of the 3 x 3 constraint tables
 CONSTRAINT_LOAD = 2                    # load index while a constraint is measured
 CLOCKED_BAND = 0.1                     # of VDD: the output ends this close to the checked value
+# s: the output is read this long after the later of the two edges has ended (its ramp reached the rail).
+# An ordinary precharge has settled well before: the precharge arcs (CLK rising_edge of dor8_cp / dor16_cp,
+# falling_edge of the domino cells) list delay + transition of at most 2.7 ns from the CLK 50 % point at the
+# constraint load at ss_100C_1v60 (dor16_cp, 1.5 ns clock slew; 1.6 ns at 10 ps), of which the clock's
+# ramp takes up to 1.25 ns.  An output still outside the band 5 ns after the last edge was not precharged
+# by the window: it is resolving a partial charge through the keeper, slowly near the threshold (a read
+# 1 ns later lowers the value by up to 14 ps at ss, 2 ps at tt), so such a trial counts as a failure.
+READ_AFTER = 5.0e-9
 WIDTH = 96                             # characters per line of the text
 
 
@@ -88,11 +96,19 @@ def clocked(gaps=False):
         "Clocked (dynamic) cells (kompa/char/characterize.py constraint_script): constraint_3_3 tables over "
         f"related x constrained pin slew (the {slews} slew of the delay tables), at the "
         f"{_nth(CONSTRAINT_LOAD + 1)} load of the cell's delay tables. A value is the smallest offset at which "
-        f"the output ends the transient within {CLOCKED_BAND * 100:g} % VDD of the checked (precharged) "
-        f"value, by {BISECT_STEPS} bisection steps over the offsets from -({_n(-TAU_LO * 1e9)} ns + r) to "
+        f"the output, read {_n(READ_AFTER * 1e9)} ns after the later of the two edges has ended (its ramp "
+        f"reached the rail), is within {CLOCKED_BAND * 100:g} % VDD of the checked (precharged) value, by "
+        f"{BISECT_STEPS} bisection steps over the offsets from -({_n(-TAU_LO * 1e9)} ns + r) to "
         f"{_n(TAU_HI * 1e9)} ns + r (non_seq_hold: from 0 to {_n(TAU_HI * 1e9)} ns + r), r = half the sum of "
         f"the two ramps: the upper end of the last interval, a grid of the range / {2 ** BISECT_STEPS}. No "
-        "clock-to-output criterion."], gaps)
+        "clock-to-output criterion. The read time: an ordinary precharge has settled by then at every table "
+        "position and committed corner; an output still outside the band is resolving a partial charge "
+        "through the keeper (the window did not precharge it), which counts as a failure. setup_rising of a "
+        "data input against the clock edge that ends the precharge: the input high from the evaluation "
+        "through the precharge, falling before that edge. non_seq_hold_rising of CLKd against CLK (the "
+        "precharge window): the largest over the histories of the discharge before the window (the first "
+        "data input raised in one evaluate state of the clock cycle and lowered in the same or a later "
+        "one)."], gaps)
 
 
 TITLE = "Constraint definitions (kompa/char/conventions.py):"

@@ -42,17 +42,17 @@ Decks (one ngspice session per cell and corner, kompa.verify.ngspice.Session):
                       falls is a settled state: one alternative.)
   non_seq_hold_rising CLKd against CLK (cp): after an evaluation the window opens with CLK rising and
                       closes with CLKd rising tau later; passes when the output ends precharged; the
-                      smallest passing window, searched from 0 (a window is never negative).  The
-                      evaluation (input up and down) in each evaluate state is one alternative: the
-                      clock edges after it leave the floating node at different undershoots (an input
-                      that falls while CLK is still high needs the longest window).
-                      "Ends": the output is read one settle time (the time the timing decks give an
-                      edge at this load) after the latest constrained edge of the search range.  Near
-                      the threshold the cp outputs resolve slowly at ss (X near mid-rail for ns), so
-                      the value depends on when the output is read (dor8_cp A3 at ss, 10 ps slews:
-                      0.118 ns read 2.6 ns after CLKd, 0.108 / 0.103 / 0.101 ns read 5 / 7.6 / 17 ns
-                      after); the CLKd window at CLK 1.5 ns, tt, read 4.3 ns after CLK: 0.699 ns, the
-                      Liberty (read 8.5 ns after) 0.675: the Liberty's criterion needs a stated time.
+                      smallest passing window, searched from 0 (a window is never negative).  Each
+                      history of the discharge is one alternative: the first input raised in evaluate
+                      state i and lowered in state j >= i; the clock edges after it leave the floating
+                      node at different undershoots (an input that falls while CLK is still high needs
+                      the longest window).
+                      The read ("ends"): the output is read READ_AFTER after the later of the two edges
+                      has ended (its ramp reached the rail), per trial, as the Liberty header states
+                      it (a test reads the number there).  Near the threshold the cp outputs resolve
+                      slowly (X near mid-rail for ns), so the value depends on the read time: dor8_cp
+                      A3 setup at ss, 10 ps slews: 0.125 / 0.106 / 0.103 / 0.099 ns read 2 / 5 / 10 /
+                      20 ns after; the CLKd window at CLK 1.5 ns, tt: 0.717 / 0.680 / 0.664 / 0.650.
                       Search: bisection over [lo, hi] (lo fails, hi passes, each checked when the
                       result lands next to it) down to RES = 4 ps; the value is the passing end of the
                       last bracket (at most RES above the threshold).  Points of one chain (the same
@@ -79,7 +79,9 @@ from kompa.errors import KompaError
 from kompa.signoff import deckkit
 from kompa.verify import ngspice
 
-VERSION = "dyn-2"
+VERSION = "dyn-3"
+READ_AFTER = 5.0            # ns: a constraint trial's output is read this long after the later edge ends
+                            # (the definition the Liberty header states; tests/signoff/test_libcheck_dyn.py)
 FAST = 0.05                 # ns (20-80 %): pins that only set up a phase
 CAP_SLEW = 0.053133         # ns: the third slew of the tables (10 ps * 150^(1/3)), where capacitance is read
 LOAD_MIN = 0.0005           # pF per unit drive: the smallest table load
@@ -570,7 +572,7 @@ def _flip(a, b):
 
 
 def _constraint_cases(b, m, p):
-    """[(build(tau) -> waves, lo, hi, floor, checks, expect, tend, tmax, load)]: the alternatives of a
+    """[(build(tau) -> (waves, checks), lo, hi, floor, expect, tend, tmax, load)]: the alternatives of a
     setup or window point this cell has (module docstring); [] when it has none."""
     s_rel = _axis(p, ("related_pin_transition",))
     s_con = _axis(p, ("constrained_pin_transition",))
@@ -586,9 +588,9 @@ def _constraint_cases(b, m, p):
         if (_flip(cyc[-1], cyc[0]) != [p.related] or cyc[0][p.related] != 1
                 or _flip(cyc[0], cyc[1]) != [p.pin] or cyc[1][p.pin] != 1):
             return []
-        # the node discharged by an input raised and lowered in each evaluate state: the clock edges
-        # after it leave the floating node at different undershoots (stored states)
-        return [_case(b, m, p, s_rel, s_con, k, "window") for k in m.estates]
+        # the node discharged by an input raised in one evaluate state and lowered in the same or a
+        # later one: the clock edges after it leave the floating node at different undershoots
+        return [_case(b, m, p, s_rel, s_con, (i, j), "window") for i in m.estates for j in m.estates if j >= i]
     return []
 
 
@@ -614,14 +616,17 @@ def _case(b, m, p, s_rel, s_con, k, what):
         def con_pts(tau):
             return [(t_ref - tau - c_ramp / 2, 1), (t_ref - tau + c_ramp / 2, 0)]
     else:
+        (i, j), last = k, len(m.cycle) - 1
         pin, p0 = p.pin, m.net[0]
-        for q in sorted(m.sides(p0, k)[0]):
+        for q in sorted(m.sides(p0, i)[0]):
             tl.step(q, 1, ep)
-        tl.walk(0, k, ep)
+        tl.walk(0, i, ep)
         tl.step(p0, 1, ep)
+        if j != i:
+            tl.walk(i, j, ep)
         tl.step(p0, 0, ep)
-        if k != len(m.cycle) - 1:
-            tl.walk(k, len(m.cycle) - 1, ep)    # window still closed, node discharged
+        if j != last:
+            tl.walk(j, last, ep)                # window still closed, node discharged
         up = tl.phases[-1]
         lo, floor = 0.0, True
         t_ref = tl.t + max(r_ramp, c_ramp) / 2 + 0.05
@@ -629,21 +634,23 @@ def _case(b, m, p, s_rel, s_con, k, what):
 
         def con_pts(tau):
             return [(t_ref + tau - c_ramp / 2, 0), (t_ref + tau + c_ramp / 2, 1)]
-    # the output is read once it has settled: after the latest constrained edge and one settle time
-    t_chk = t_ref + max(r_ramp / 2, hi + c_ramp / 2) + long
     base = {q: list(v) for q, v in tl.w.items()}
     base[p.related] = base[p.related] + ref_pts
+    outs = list(m.spec.outputs)
+
+    def read(tau):
+        """The read: READ_AFTER after the later of the two ramps has ended (the Liberty header)."""
+        return max(t_ref + r_ramp / 2, con_pts(tau)[1][0]) + READ_AFTER
 
     def build(tau):
         w = dict(base)
         w[pin] = base[pin] + con_pts(tau)
-        return w
-    outs = list(m.spec.outputs)
-    checks = {f"vp{j}": (o, up["te"] - 0.001) for j, o in enumerate(outs)}
-    checks.update({f"vc{j}": (o, t_chk) for j, o in enumerate(outs)})
+        checks = {f"vp{j}": (o, up["te"] - 0.001) for j, o in enumerate(outs)}
+        checks.update({f"vc{j}": (o, read(tau)) for j, o in enumerate(outs)})
+        return w, checks
     expect = {f"vp{j}": up["o2"][o] for j, o in enumerate(outs)}
     expect.update({f"vc{j}": m.precharged()[o] for j, o in enumerate(outs)})
-    return build, lo, hi, floor, checks, expect, t_chk + 0.02, 0.05, load
+    return build, lo, hi, floor, expect, max(read(lo), read(hi)) + 0.02, 0.05, load
 
 
 def _search(test, lo, hi, guess, floor):
@@ -689,10 +696,11 @@ def _constraints(b, m, points):
         cases = _constraint_cases(b, m, p)
         vals = []
         for a, case in enumerate(cases):
-            build, lo, hi, floor, checks, expect, tend, tmax, load = case
+            build, lo, hi, floor, expect, tend, tmax, load = case
 
             def test(tau):
-                got = b.trial(build(tau), load, tend, tmax, checks)
+                w, checks = build(tau)
+                got = b.trial(w, load, tend, tmax, checks)
                 for n, x in expect.items():
                     if n.startswith("vp") and x is not None and not _logic_ok(got.get(n), x, b.vdd):
                         raise _Bad(n)

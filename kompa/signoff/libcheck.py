@@ -1,7 +1,7 @@
 """The Liberty check: every entry type of every cell re-simulated on the extracted cell by decks
 written for this check alone, at tt_025C_1v80 and ss_100C_1v60 (`make libcheck`).
 
-    python3 -m kompa.signoff.libcheck [--corner C] [--cell X] [--lib PATH] [-j N]
+    python3 -m kompa.signoff.libcheck [--corner C] [--cell X] [--lib PATH] [-j N] [--every-point]
 
 What is checked.  Every value a Liberty cell holds is a Point: the cell, the pin whose group holds
 it, the related pin, the timing type (or 'internal_power', 'capacitance', 'leakage'), the `when`,
@@ -354,10 +354,22 @@ def verdict(p, measured):
     return ok, line
 
 
-def check_lib(path, corner, names=None, jobs=None, fresh=False, progress=print, usage=None, start=0):
+def choose(all_points, names=None, every_point=False, start=0):
+    """The points to simulate: plan()'s over the whole library; every_point: every value of the named
+    cells instead (every table position; `--every-point`)."""
+    if not every_point:
+        return plan(all_points, start=start)
+    if not names:
+        raise KompaError("libcheck: --every-point needs the cells named (--cell)")
+    want = {cells.get(n).full for n in names}
+    return [p for p in all_points if p.cell in want]
+
+
+def check_lib(path, corner, names=None, jobs=None, fresh=False, progress=print, usage=None, start=0,
+              every_point=False):
     """Check one Liberty file at its corner: returns (failure lines, results) where results is a list
     of (point, measured, passes, line, raw values) for every chosen point.  names: cells (default every cell
-    of the library with a deck module)."""
+    of the library with a deck module); every_point: every value of those cells (choose)."""
     from kompa.check import flow
     from kompa.verify import run_jobs
     if corner not in tech.CORNERS:
@@ -368,7 +380,8 @@ def check_lib(path, corner, names=None, jobs=None, fresh=False, progress=print, 
             raise KompaError(f"libcheck: {cells.get(n).full} is not in {path}")
     # the plan is made over the whole library (the rotation does not depend on `names`)
     every = [s for s in (cells.get(n) for n in cells.names()) if s.full in libcells and s.kind in DECKS]
-    chosen = plan([p for s in every for p in entries(libcells[s.full], corner, templates)], start=start)
+    chosen = choose([p for s in every for p in entries(libcells[s.full], corner, templates)], names,
+                    every_point, start)
     specs = [s for s in every if not names or s.name in names]
     by_cell = {}
     for p in chosen:
@@ -446,6 +459,8 @@ def main(argv=None):
     ap.add_argument("--lib", default="", help="a Liberty file to check instead of lib/kompa__<corner>.lib (one corner)")
     ap.add_argument("-j", "--jobs", type=int, default=0)
     ap.add_argument("--fresh", action="store_true", help="re-simulate even when a cached measurement matches")
+    ap.add_argument("--every-point", action="store_true",
+                    help="every value of the --cell cells (every table position), not the plan's points")
     args = ap.parse_args(argv)
 
     def body():
@@ -458,12 +473,13 @@ def main(argv=None):
         res, fails, usage = {}, [], []
         for c in corners:
             f, r = check_lib(args.lib or lib_path(c), c, names, jobs=args.jobs or cpu_count(), fresh=args.fresh,
-                             usage=usage)
+                             usage=usage, every_point=args.every_point)
             res[c] = r
             fails += f
         table = summary(res)
         os.makedirs(WORK, exist_ok=True)
-        write_atomic(os.path.join(WORK, "summary_" + "_".join(corners) + ".md"), table)
+        write_atomic(os.path.join(WORK, "summary_" + "_".join(corners) + ("_every" if args.every_point else "")
+                                  + ".md"), table)
         print(table, end="")
         for line in fails:
             print(line, file=sys.stderr)

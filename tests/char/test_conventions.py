@@ -28,6 +28,9 @@ def test_stated_reads_a_header_and_sees_a_changed_one():
     assert stated(text) == conventions.definitions()
     changed = text.replace(f"on a {seqchar.GRID_STEP:g} ns grid", "on a 0.04 ns grid")
     assert changed != text and stated(changed) != conventions.definitions()
+    read = f"read {conventions.READ_AFTER * 1e9:g} ns"
+    changed = text.replace(read, "read 4 ns")                 # the clocked cells' read time
+    assert read in text and changed != text and stated(changed) != conventions.definitions()
     assert stated(text.replace(conventions.TITLE, "Constraints:")) is None
 
 
@@ -40,7 +43,9 @@ def test_every_committed_liberty_states_the_definitions(corner):
     for phrase in (f"{seqchar.CONS_SLEW:g} ns slew", f"{seqchar.CONS_LOAD:g} pF on every output",
                    f"{seqchar.GRID_STEP:g} ns grid", f"at most {seqchar.DEGRADE * 100:g} % above the delay",
                    "the worse (larger) of storing 0 and storing 1", "min_pulse_width of CLK",
-                   f"by {conventions.BISECT_STEPS} bisection steps"):
+                   f"by {conventions.BISECT_STEPS} bisection steps",
+                   f"read {conventions.READ_AFTER * 1e9:g} ns after the later of the two edges has ended",
+                   "the largest over the histories of the discharge"):
         assert phrase in words, (corner, phrase)
     # the comment is one block in the header, the library still parses
     assert libparse.parse(text[:text.find("\n    cell (")] + "\n}\n").first("library") is not None
@@ -49,7 +54,7 @@ def test_every_committed_liberty_states_the_definitions(corner):
 def test_the_numbers_are_the_benches():
     """The text is written from the constants the benches run with: the clocked cells' bisection
     (characterize takes them from conventions) and the sequential sweeps (seqchar)."""
-    for k in ("BISECT_STEPS", "TAU_LO", "TAU_HI", "CONSTRAINT_SLEWS", "CONSTRAINT_LOAD", "CLOCKED_BAND"):
+    for k in ("BISECT_STEPS", "TAU_LO", "TAU_HI", "CONSTRAINT_SLEWS", "CONSTRAINT_LOAD", "CLOCKED_BAND", "READ_AFTER"):
         assert getattr(characterize, k) == getattr(conventions, k), k
     assert characterize.GRID == 2 ** conventions.BISECT_STEPS
     assert seqchar.sweep.__defaults__[:2] == (seqchar.RANGE, seqchar.GRID_STEP)

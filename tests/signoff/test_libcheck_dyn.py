@@ -13,6 +13,7 @@ import re
 import pytest
 
 from kompa import cells
+from kompa.errors import KompaError
 from kompa.signoff import deck_dyn, libcheck
 
 CORNER = "tt_025C_1v80"
@@ -77,6 +78,72 @@ def test_when_states():
     assert deck_dyn._state("A&!CLK&nokit", spec) is None
 
 
+# --- the constraint definition the Liberty states -----------------------------------------------------
+def stated_read(text):
+    """The read time (ns) the header comment of a Liberty text states for the clocked cells, or None."""
+    head = " ".join(text[:text.find("\n    cell (")].split())
+    m = re.search(r"the output, read ([0-9.]+) ns after the later of the two edges has ended", head)
+    return float(m.group(1)) if m else None
+
+
+@pytest.mark.parametrize("corner", libcheck.CORNERS)
+def test_the_read_time_is_the_liberty_s(corner):
+    text = open(libcheck.lib_path(corner)).read()
+    assert stated_read(text) == deck_dyn.READ_AFTER
+    # planted: a header stating another read time, or none
+    assert stated_read(text.replace(f"read {deck_dyn.READ_AFTER:g} ns", "read 4 ns", 1)) == 4.0
+    assert stated_read(text.replace("the later of the two edges", "the edge")) is None
+
+
+class _Bench:
+    """What the constraint cases read of a Bench, without ngspice."""
+    drive, slow = 1, 1.0
+
+    def settle(self, load):
+        return 1.0, 0.2
+
+
+def _pt(**kw):
+    base = dict(cell="kompa__dor8_cp", corner=CORNER, sense="", when="", n=0, i=0, j=0, value=0.0,
+                var1="related_pin_transition", var2="constrained_pin_transition", template="constraint_3_3")
+    return libcheck.Point(**{**base, **kw})
+
+
+@pytest.mark.parametrize("slews", [(0.01, 1.5), (1.5, 0.01)])
+def test_constraint_cases_read_after_the_later_edge(slews):
+    """Every trial reads the output READ_AFTER after the later ramp's end (the constrained one's moves
+    with the offset); the window has one case per discharge history (i <= j), the setup one."""
+    m = deck_dyn.Model(cells.get("dor8_cp"))
+    win = _pt(pin="CLKd", related="CLK", ttype="non_seq_hold_rising", entry="rise_constraint",
+              x1=slews[0], x2=slews[1])
+    setup = _pt(pin="A3", related="CLKd", ttype="setup_rising", entry="fall_constraint", x1=slews[0], x2=slews[1])
+    cases = deck_dyn._constraint_cases(_Bench(), m, win)
+    assert len(cases) == 6 and len(deck_dyn._constraint_cases(_Bench(), m, setup)) == 1
+    for p, case in [(win, c) for c in cases] + [(setup, deck_dyn._constraint_cases(_Bench(), m, setup)[0])]:
+        build, lo, hi, floor, expect, tend, _, _ = case
+        for tau in (lo, (lo + hi) / 2, hi):
+            w, checks = build(tau)
+            end = max(t for t, _ in w[p.related][-2:] + w[p.pin][-2:])
+            reads = [t for n, (o, t) in checks.items() if n.startswith("vc")]
+            assert reads == pytest.approx([end + deck_dyn.READ_AFTER]) and max(reads) < tend, (p.pin, tau)
+
+
+def test_every_point_chooses_every_value_of_the_named_cells():
+    cells_, templates = libcheck.read_lib(LIB)
+    every = [p for n in ("cmpbit_1", "dor8_cp", "inv_1") for p in libcheck.entries(cells_[cells.get(n).full],
+                                                                                    CORNER, templates)]
+    got = libcheck.choose(every, ["cmpbit_1", "dor8_cp"], every_point=True)
+    assert {p.cell for p in got} == {"kompa__cmpbit_1", "kompa__dor8_cp"}
+    assert len(got) == len([p for p in every if p.cell != "kompa__inv_1"])
+    an = {(p.i, p.j) for p in got if p.pin == "Z" and p.related == "AN" and p.entry == "fall_transition"}
+    assert an == {(i, j) for i in range(7) for j in range(7)}
+    win = {(p.i, p.j) for p in got if p.ttype == "non_seq_hold_rising"}
+    assert win == {(i, j) for i in range(3) for j in range(3)}
+    assert libcheck.choose(every) == libcheck.plan(every)                 # default: the plan
+    with pytest.raises(KompaError, match="--every-point needs the cells named"):
+        libcheck.choose(every, None, every_point=True)
+
+
 # --- one run of dor8_1 and dbuf_1 at tt ---------------------------------------------------------------
 @pytest.fixture(scope="module")
 def run():
@@ -97,7 +164,7 @@ def test_every_kind_passes(run):
               "rise_power", "fall_power", "rise_capacitance", "fall_capacitance", "capacitance",
               "leakage_power", "cell_leakage_power", "setup_rising fall_constraint"):
         assert c in cats, c
-    assert all(m is not None and ok for _, m, ok, _ in results)
+    assert all(m is not None and ok for _, m, ok, *_ in results)
 
 
 # --- a Liberty copy with one value changed ----------------------------------------------------------
@@ -179,7 +246,7 @@ def set_value(text, p, value):
 @pytest.mark.parametrize("kind", sorted(KINDS))
 def test_planted_point_just_past_and_inside(run, kind, tmp_path):
     _, results = run
-    p, m = next((p, m) for p, m, ok, _ in results if p.entry in KINDS[kind])
+    p, m = next((p, m) for p, m, ok, *_ in results if p.entry in KINDS[kind])
     rel, ab = libcheck.TOLERANCES[p.kind]
     lim = max(rel * abs(m), ab)
     text = open(LIB).read()

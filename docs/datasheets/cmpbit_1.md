@@ -13,10 +13,10 @@ Bit-compare leg: pulls the shared dynamic node Z low when A != B (AN, BN complem
 
 | pin | direction | use | capacitance @tt (fF) |
 |---|---|---|---|
-| A | input | signal | 1.41 |
+| A | input | signal | 1.42 |
 | AN | input | signal | 1.31 |
 | B | input | signal | 1.35 |
-| BN | input | signal | 1.25 |
+| BN | input | signal | 1.26 |
 | Z | output | signal | - |
 | VPWR | inout | power (met1 rail) | - |
 | VGND | inout | ground (met1 rail) | - |
@@ -52,31 +52,31 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> Z | combinational negative_unate | - | - | 0.0322 | - | 0.2268 | - | -0.00010 |
-| AN -> Z | combinational negative_unate | - | - | 0.0322 | - | 0.2268 | - | -0.00007 |
-| B -> Z | combinational negative_unate | - | - | 0.0330 | - | 0.2276 | - | -0.00010 |
-| BN -> Z | combinational negative_unate | - | - | 0.0330 | - | 0.2276 | - | -0.00007 |
+| A -> Z | combinational negative_unate | - | - | 0.0325 | - | 0.2273 | - | -0.00010 |
+| AN -> Z | combinational negative_unate | - | - | 0.0326 | - | 0.2273 | - | -0.00007 |
+| B -> Z | combinational negative_unate | - | - | 0.0346 | - | 0.2294 | - | -0.00010 |
+| BN -> Z | combinational negative_unate | - | - | 0.0347 | - | 0.2294 | - | -0.00007 |
 
-Leakage: cell_leakage_power 1.531 pW (mean over the states below)
+Leakage: cell_leakage_power 0.114 pW (mean over the states below)
 
 | state | leakage (pW) |
 |---|---|
 | `!A&!AN&!B&!BN` | 0.040 |
 | `!A&!AN&!B&BN` | 0.180 |
-| `!A&!AN&B&!BN` | 0.179 |
-| `!A&!AN&B&BN` | 0.320 |
+| `!A&!AN&B&!BN` | 0.180 |
+| `!A&!AN&B&BN` | 0.319 |
 | `!A&AN&!B&!BN` | 0.143 |
 | `!A&AN&!B&BN` | 0.283 |
-| `!A&AN&B&!BN` | 3.240 |
-| `!A&AN&B&BN` | 3.240 |
+| `!A&AN&B&!BN` | 0.000 |
+| `!A&AN&B&BN` | 0.000 |
 | `A&!AN&!B&!BN` | 0.143 |
-| `A&!AN&!B&BN` | 3.240 |
+| `A&!AN&!B&BN` | 0.000 |
 | `A&!AN&B&!BN` | 0.283 |
-| `A&!AN&B&BN` | 3.240 |
+| `A&!AN&B&BN` | 0.000 |
 | `A&AN&!B&!BN` | 0.246 |
-| `A&AN&!B&BN` | 3.240 |
-| `A&AN&B&!BN` | 3.240 |
-| `A&AN&B&BN` | 3.240 |
+| `A&AN&!B&BN` | 0.000 |
+| `A&AN&B&!BN` | 0.000 |
+| `A&AN&B&BN` | 0.000 |
 
 ## Nearest sky130_fd_sc_hd cell
 
@@ -86,8 +86,8 @@ sky130_fd_sc_hd__xnor2_1, numbers from the kit's LEF and `sky130_fd_sc_hd__tt_02
 |---|---|---|
 | area (um2) | 15.014 | 8.758 |
 | height (um) | 5.44 | 2.72 |
-| max input capacitance (fF) | 1.41 | 4.56 |
-| worst delay @1.2 fF, 0.053133 ns (ps) | 33.0 | 122.1 |
-| worst delay @34.3 fF, 0.053133 ns (ps) | 227.6 | 618.1 |
-| leakage (pW, cell_leakage_power) | 1.531 | 2.065 |
+| max input capacitance (fF) | 1.42 | 4.56 |
+| worst delay @1.2 fF, 0.053133 ns (ps) | 34.7 | 122.1 |
+| worst delay @34.3 fF, 0.053133 ns (ps) | 229.4 | 618.1 |
+| leakage (pW, cell_leakage_power) | 0.114 | 2.065 |
 

@@ -61,7 +61,7 @@ Constraints (ns; tables: their range over the 3 x 3 slew table):
 
 | pins | check | value |
 |---|---|---|
-| A vs CLK | setup_rising fall_constraint | -0.4325 .. 0.2343 |
+| A vs CLK | setup_rising fall_constraint | -0.4325 .. 0.2265 |
 
 How they are defined (as the Liberty header states it, kompa/char/conventions.py):
 
@@ -72,11 +72,18 @@ How they are defined (as the Liberty header states it, kompa/char/conventions.py
 >
 > Clocked (dynamic) cells (kompa/char/characterize.py constraint_script): constraint_3_3 tables
 > over related x constrained pin slew (the 1st, 4th and 7th slew of the delay tables), at the 3rd
-> load of the cell's delay tables. A value is the smallest offset at which the output ends the
-> transient within 10 % VDD of the checked (precharged) value, by 9 bisection steps over the
-> offsets from -(0.5 ns + r) to 1 ns + r (non_seq_hold: from 0 to 1 ns + r), r = half the sum of
-> the two ramps: the upper end of the last interval, a grid of the range / 512. No clock-to-output
-> criterion.
+> load of the cell's delay tables. A value is the smallest offset at which the output, read 5 ns
+> after the later of the two edges has ended (its ramp reached the rail), is within 10 % VDD of
+> the checked (precharged) value, by 9 bisection steps over the offsets from -(0.5 ns + r) to 1 ns
+> + r (non_seq_hold: from 0 to 1 ns + r), r = half the sum of the two ramps: the upper end of the
+> last interval, a grid of the range / 512. No clock-to-output criterion. The read time: an
+> ordinary precharge has settled by then at every table position and committed corner; an output
+> still outside the band is resolving a partial charge through the keeper (the window did not
+> precharge it), which counts as a failure. setup_rising of a data input against the clock edge
+> that ends the precharge: the input high from the evaluation through the precharge, falling
+> before that edge. non_seq_hold_rising of CLKd against CLK (the precharge window): the largest
+> over the histories of the discharge before the window (the first data input raised in one
+> evaluate state of the clock cycle and lowered in the same or a later one).
 
 Leakage: cell_leakage_power 4.974 pW (mean over the states below)
 
