@@ -19,7 +19,8 @@ CLOCKED_BAND = 0.1                     # of VDD: the output ends this close to t
 # constraint load at ss_100C_1v60 (dor16_cp, 1.5 ns clock slew; 1.6 ns at 10 ps), of which the clock's
 # ramp takes up to 1.25 ns.  An output still outside the band 5 ns after the last edge was not precharged
 # by the window: it is resolving a partial charge through the keeper, slowly near the threshold (a read
-# 1 ns later lowers the value by up to 14 ps at ss, 2 ps at tt), so such a trial counts as a failure.
+# 1 ns later lowers the value by up to 12 ps at ss, 4 ps at tt: the CLKd window of dor8_cp / dor16_cp at
+# 1.5 ns CLK slew, measured from 2 to 40 ns), so such a trial counts as a failure.
 READ_AFTER = 5.0e-9
 WIDTH = 96                             # characters per line of the text
 
