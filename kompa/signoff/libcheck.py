@@ -287,9 +287,9 @@ def deck_module(spec):
 
 def _cache_key(spec, corner, points, netlist, mod):
     h = hashlib.sha256()
-    # Magic writes the parasitic capacitors of one layout in a different order run to run: the
-    # netlist's lines sorted are the same circuit and the same key
-    canon = "\n".join(sorted(netlist.splitlines()))
+    # Magic writes the parasitic capacitors of one layout in a different order run to run, and numbers
+    # them in that order: the lines sorted, with the capacitors' names left out, are the key
+    canon = "\n".join(sorted(re.sub(r"^[Cc]\S*\s", "C ", line) for line in netlist.splitlines()))
     h.update(json.dumps([VERSION, getattr(mod, "VERSION", ""), corner, canon,
                          sorted(p.deck_inputs() for p in points if not derived(p, points))],
                         sort_keys=True, default=str).encode())
