@@ -206,11 +206,17 @@ def damaged_lib(name, d):
 
 
 def check_arc(name, d, lay=None):
-    from kompa.signoff import sim
+    """The Liberty check (kompa/signoff/libcheck.py) of the damaged cell on the damaged tt copy: caught
+    when a failing line names the damaged table (cell, output pin, entry, related pin)."""
+    from kompa.char import characterize
+    from kompa.signoff import libcheck, sim
+    spec = cells.get(d["cell"])
+    t, kind, out = sim.first_arc(spec, characterize.lib_path("tt_025C_1v80"))
     path = damaged_lib(name, d)
-    label, want, got = sim.arc_one(d["cell"], lib_path=path, save=False)
-    off = (got - want) / want
-    return abs(off) > sim.ARC_TOL, f"arc re-simulation {label}: Liberty {want:.5f} ns, ngspice {got:.5f} ns ({off * 100:+.1f} %)"
+    fails, _ = libcheck.check_lib(path, "tt_025C_1v80", names=[d["cell"]], progress=None)
+    mark = f"{spec.full} pin {out} {kind} (related {t.get('related_pin')},"
+    hit = [f for f in fails if mark in f]
+    return bool(hit), "Liberty check: " + (hit[0] if hit else f"no failing line names {mark}")
 
 
 RUN = {"magic_drc": check_magic_drc, "klayout_drc": check_klayout_drc, "lvs": check_lvs, "bench": check_bench,

@@ -6,9 +6,9 @@
 #   swap_labels  swap the label texts (ports) `pins` [a, b]
 #   cut          remove `layer` (drawing and pin purpose) inside the window `rect`
 #   lef_move     move every RECT of pin `pin` of the cell in lib/kompa.lef by `dx` um
-#   lib_scale    scale the table of the arc the sign-off re-simulates by `factor` in the tt Liberty
+#   lib_scale    scale the table of the cell's first arc (kompa/signoff/sim.py first_arc) by `factor` in the tt Liberty
 # checks: magic_drc, klayout_drc, lvs, bench (extracted netlist against the Verilog model, or the
-# dynamic function bench for a clocked cell), lef (LEF against layout), arc (one-arc re-simulation)
+# dynamic function bench for a clocked cell), lef (LEF against layout), arc (the Liberty check of the cell, kompa/signoff/libcheck.py)
 
 [li1_spacing]
 about = "two li1 shapes 0.16 um apart (li.3 asks 0.17)"
@@ -53,7 +53,7 @@ dx = 0.46
 caught_by = ["lef"]
 
 [liberty_delay_halved]
-about = "the delay table of xor2_1's re-simulated arc halved in the tt Liberty"
+about = "the delay table of xor2_1's first arc halved in the tt Liberty"
 cell = "xor2_1"
 kind = "lib_scale"
 factor = 0.5

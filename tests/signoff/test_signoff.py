@@ -1,7 +1,9 @@
 """Sign-off (make signoff): the kit's KLayout deck on every cell between taps and on the abutment
 array (Magic too), LEF against layout, no cell equal to a kit cell, the extracted cells against
 the Verilog model at tt and ss, the dynamic cells' own benches at ss (tt: tests/bench/test_dynamic.py),
-ties / decap / tap, one arc of every cell re-simulated, OpenSTA reading every Liberty corner.
+ties / decap / tap, OpenSTA reading every Liberty corner.  Every Liberty entry of every cell against
+the check's own decks: tests/signoff/test_libcheck.py (make libcheck; it replaced the one arc per cell
+that this module re-simulated).
 
 Magic DRC and LVS of every cell, the pair abutment and the views re-made are in
 tests/check/test_foundation.py and tests/views/test_views.py (make signoff runs those too).
@@ -17,7 +19,6 @@ from kompa.verify import batches, cpu_count, run_jobs, unbatch
 ALL = cells.names()
 CORNERS = S.CORNERS
 LOGIC = S.logic_cells()
-ARCS = S.arc_cells()
 TIES = [n for n in ALL if cells.get(n).kind == "tie"]
 DECAPS = [n for n in ALL if cells.get(n).kind == "decap"]
 DYNAMIC = [n for n in ALL if cells.get(n).kind == "clocked" and n != "ckdly_1"]
@@ -54,8 +55,6 @@ def res():
             jobs[("decap", n, c)] = lambda n=n, c=c: S.decap_cap(n, c)
     for n in WELLS:
         jobs[("wells", n)] = lambda n=n: S.tap_wells(n)
-    for n in ARCS:
-        jobs[("arc", n)] = lambda n=n: S.arc_one(n)
     for n in DYNAMIC:
         jobs[("function", n, SS)] = lambda n=n: B.function_one(n, SS, quick=True)
         if n in B.CP_CELLS + B.DOMINO_CELLS:
@@ -193,13 +192,6 @@ def test_taps_tie_the_wells(res, name):
     assert nets["VPB"] == nets["VPWR"] and nets["VNB"] == nets["VGND"], f"{name} between taps: {nets}"
 
 
-@pytest.mark.parametrize("name", ARCS)
-def test_one_arc_within_10_percent_of_liberty(res, name):
-    label, want, got = _get(res, ("arc", name))
-    print(f"ARC {name} {label}: Liberty {want:.5f} ns, ngspice {got:.5f} ns ({(got - want) / want * 100:+.2f} %)")
-    assert abs(got - want) <= S.ARC_TOL * abs(want), f"{name} {label}: Liberty {want:.5f} ns, ngspice {got:.5f} ns"
-
-
 def test_every_cell_with_an_output_has_a_function_bench():
     """Static cells: the vector bench above (tt, ss); clocked cells: their own benches
     (tests/bench/test_dynamic.py, ckdly_1 in test_ckdly); sequential cells: kompa/bench/seqsim.py
@@ -209,11 +201,6 @@ def test_every_cell_with_an_output_has_a_function_bench():
     have = {n for n in ALL if cells.get(n).outputs}
     covered = set(LOGIC) | {n for n in ALL if cells.get(n).kind == "clocked"} | set(seqsim.seq_cells())
     assert have <= covered, sorted(have - covered)
-
-
-def test_every_cell_with_an_arc_is_checked():
-    have = [n for n in ALL if cells.get(n).outputs and cells.get(n).kind not in ("tie",)]
-    assert set(have) <= set(ARCS), sorted(set(have) - set(ARCS))
 
 
 @pytest.mark.parametrize("corner", list(tech.CORNERS))

@@ -106,7 +106,7 @@ and fails on a circle or an upward import):
                              orfs.py (platforms/kompa), secded.py (the SECDED RTL and its reference model)
     11     kompa/signoff/    sign-off over every layer: layout.py (KLayout deck, abutment array, LEF against layout,
                              XOR against the kit), sim.py (extracted cells against lib/kompa.v at tt and ss, ties,
-                             decap, taps, one arc per cell, OpenSTA), damage.py (the damage campaign), unmet.py (targets)
+                             decap, taps, OpenSTA), libcheck.py + deck_*.py (every Liberty entry type re-simulated), damage.py (the damage campaign), unmet.py (targets)
     12     kompa/cli.py      python -m kompa <step> (kompa/__main__.py)
            tests/<package>/  the tests of each package; tests/test_architecture.py the import rules;
                              tests/cases/ inputs the project writes; tests/fixtures/ files from elsewhere
@@ -345,7 +345,6 @@ For every cell `kompa.cells.names()` returns (a new cell is picked up without an
 | tiehi / tielo within 1 % of their rail (DC), decap4's VPWR-VGND capacitance within 10 % of the figure its datasheet states (AC, tt and ss), taps tie the wells (VPB on VPWR, VNB on VGND in the extracted tap context) | tests/signoff |
 | OpenSTA reads every Liberty corner with no warning | tests/signoff, tests/views |
 | lib/kompa.lef, lib/kompa.v, lib/kompa.cdl equal what the generator writes; every committed Liberty (lib/kompa__<corner>.lib, all 87 cells at the three corners) regenerated from scratch into its own cache and compared byte for byte (`make lib-check`; about 3400 CPU s: reports/char_speed.md section 7) | tests/views, tests/char |
-| one arc of every cell with a timing arc (first combinational arc, or clock-to-output for a flip-flop; the middle table point) re-simulated by a hand-written ngspice deck: within 10 % of the Liberty | tests/signoff |
 | every entry type of every cell's Liberty at tt and ss, at least one table point each (the points rotate so that every corner of every table template is visited), re-simulated by the decks of kompa/signoff/deck_*.py (no code of the characterizer): delay and transition 10 % or 5 ps, capacitance 10 %, internal energy 15 %, leakage 20 % or 1 pW, constraints 0.02 ns; planted damages (each type halved, just past each tolerance on both sides and just inside, rise / fall swapped, a sense flipped, the best alternative for the worst, an ss-only damage) each fail with their line (`make libcheck`) | tests/signoff/test_libcheck.py, test_libcheck_plan.py |
 | every LEF pin rectangle lies on layout shapes of the same net and layer (wells: on the n-well / off it) | tests/signoff (kompa/signoff/layout.py) |
 | KLayout XOR of diff, poly, li1, met1 of each cell against every sky130_fd_sc_hd cell of the same width (the kit's GDS read at run time): no cell equal to a kit cell; the smallest difference is printed | tests/signoff |
