@@ -12,9 +12,9 @@ inputs of a wide OR against its clock at one table position) search from the res
 Conventions (those of sky130_fd_sc_hd): time 1 ns, capacitance 1 pF, energy 1 pJ,
 leakage 1 nW (operating points at gmin 1e-15 S); delay 50 % input to 50 % output; transition 20 %-80 %; input slews
 0.01..1.5 ns (20-80 %), driven as linear ramps.  Internal energy of an output edge is the
-energy drawn from VPWR and VPB during the edge window minus the energy that charges the
-output loads (C_L * VDD^2 for each output that rises), so internal + C*V^2/2 per
-toggle adds up to the supply energy.
+energy drawn from VPWR and VPB over the window of kompa.char.energy (until 0.3 ns after the
+outputs settle within 1 %) minus C_L * VDD^2 for each output that rises, so internal +
+C*V^2/2 per toggle adds up to the supply energy.
 
 Measured results are cached in build/char/<corner>/<cell>.json under a key made of the
 extracted netlist, the bench and the corner; --fresh ignores the cache.
@@ -31,7 +31,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from kompa.bench import seqchar
-from kompa.char import arcs, seqlib
+from kompa.char import arcs, energy, seqlib
 # the constraint tables' constants: beside the definitions the Liberty header states (conventions.clocked)
 from kompa.char.conventions import BISECT_STEPS, CLOCKED_BAND, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, TAU_HI, TAU_LO
 from kompa.char.liberty import lib_path
@@ -40,7 +40,7 @@ from kompa.errors import KompaError
 from kompa.verify import run_main
 from kompa.draw.layout import write_atomic
 
-BENCH_VERSION = "kompa-char-4"
+BENCH_VERSION = "kompa-char-5"
 N_IDX = 7
 SLEW_MIN, SLEW_MAX = 0.01, 1.5                 # ns, 20-80 %
 LOAD_MIN, LOAD_MAX = 0.0005, 0.08              # pF, for drive strength 1 (scaled by drive)
@@ -228,7 +228,7 @@ def _timeline(spec, corner, stim, slew_ns, load_pf, extra=None):
     for k in range(1, len(stim["phases"])):
         starts.append(t)
         if k in measured or (extra and k in extra):
-            t += _ramp(slew_ns) + 4 * est + SETTLE + (extra or {}).get(k, 0.0)
+            t += _ramp(slew_ns) + 4 * est * energy.stretch(spec) + SETTLE + (extra or {}).get(k, 0.0)
         else:                     # a set-up phase: fast ramp, outputs must still settle (checked)
             t += _ramp(OTHER_SLEW) + 2 * est + SETTLE / 3
     return starts, t
@@ -308,9 +308,9 @@ def point_script(spec, pt, corner, idx):
                       f"meas tran tb{tag} WHEN v({o})={_f(second)} TD={_f(ts)} {od}=1",
                       f"let s{tag} = tb{tag} - ta{tag}"]
             names += [f"d{tag}", f"s{tag}"]
-        lines += [f"meas tran qp{k} INTEG i(Vvpwr) FROM={_f(ts)} TO={_f(te)}",
-                  f"meas tran qb{k} INTEG i(Vvpb) FROM={_f(ts)} TO={_f(te)}"]
-        names += [f"qp{k}", f"qb{k}"]
+        el, en = energy.lines(stim, k, ts, te, energy.ramp_end(waves, ts), vdd)      # the energy window
+        lines += el
+        names += en
     # input charge of the stimulus pin at each of its edges (pin capacitance)
     if (pt["si"], pt["li"]) == CAP_POINT:
         for k in cap_phases(stim):
@@ -627,8 +627,9 @@ def cache_key(spec, corner, pex_text, points, states, meta=None):
         h.update(part.encode())
     if low_supply_factor(corner) != 1.0:             # longer windows at the kit's low-supply corners
         h.update(repr(low_supply_factor(corner)).encode())
-    if stack_factor(spec) != 1.0:                    # longer windows for stacks of three or more
-        h.update(repr(stack_factor(spec)).encode())
+    for f in (stack_factor(spec), energy.stretch(spec)):     # longer windows: stacks of three or more,
+        if f != 1.0:                                          # energy windows (kompa.char.energy)
+            h.update(repr(f).encode())
     if MODEL_LIB:                                    # opt-in model library (validation only)
         h.update(MODEL_LIB.encode())
     for s in arcs.stimuli(spec):
@@ -792,10 +793,9 @@ def reduce_cell(spec, corner, points, states, outs, meta):
                 a, b = stim["phases"][k - 1][pin], stim["phases"][k][pin]
                 caps.setdefault(pin, {"rise": [], "fall": []})["rise" if b > a else "fall"].append(abs(qi) / vdd * 1e12)
         for k, pin in stim["measure"]:
-            qp, qb = r.get(f"qp{k}"), r.get(f"qb{k}")
-            if None in (qp, qb):
-                raise KompaError(f"{where}: charge measure failed")
-            e_supply = -(qp + qb) * vdd * 1e12                      # pJ
+            starts, tstop = _timeline(spec, corner, stim, pt["slew"], pt["load"])
+            te = starts[k + 1] if k + 1 < len(starts) else tstop
+            e_supply = energy.supply_energy(r, stim, k, te, vdd, where)                      # pJ
             e_load = 0.0
             for o, v in stim["expect"][k].items():
                 prev = stim["expect"][k - 1].get(o)

@@ -6,6 +6,7 @@ and the bench cannot drift apart)."""
 import textwrap
 
 from kompa.bench import seqchar
+from kompa.char import energy as _energy
 
 # the clocked (dynamic) cells' constraint tables (kompa.char.characterize.constraint_script)
 BISECT_STEPS = 9                       # halvings of the search range
@@ -95,12 +96,24 @@ def clocked(gaps=False):
         "clock-to-output criterion."], gaps)
 
 
-TITLE = "Constraint definitions (kompa/char/conventions.py):"
+def energy(gaps=False):
+    """Lines: the internal energy of the combinational, tie and clocked cells' tables
+    (kompa/char/energy.py, the window the characterizer measures over)."""
+    return _wrap([
+        "Internal energy (internal_power tables of the combinational and clocked cells; "
+        "kompa/char/energy.py): the energy drawn from VPWR and VPB from the start of the input ramp until "
+        f"{_n(_energy.TAIL * 1e9)} ns after the later of the ramp's end and the moment every output that "
+        f"switches has come, for the last time in the phase, within {_n(_energy.SETTLED * 100)} % of VDD of "
+        "its final rail (measured on the waveform), minus C_L * VDD^2 for every output that rises (C_L: the "
+        "table's load, on every output)."], gaps)
+
+
+TITLE = "Constraint and internal energy definitions (kompa/char/conventions.py):"
 
 
 def definitions():
     """The whole text (the Liberty header comment), lines without comment marks."""
-    return [TITLE] + offsets() + sequential() + clocked()
+    return [TITLE] + offsets() + sequential() + clocked() + energy()
 
 
 def comment(indent=4):

@@ -34,13 +34,17 @@ What each entry is measured as (values in ns, pF, pJ, nW; one value per alternat
   drives the output the other way: the deck sees no edge of the entry's direction (None).
   Delay: 50 % of the input to 50 % of the output; transition: 20 % -> 80 % (80 -> 20) of VDD.
 - rise_power / fall_power (internal_power): the energy drawn from VPWR and VPB over the edge's
-  window minus C_L * VDD^2 for every output that rises in it (the characterizer's definition, its
-  module docstring; the Liberty's header does not state it).  The window runs from the start of
-  the input ramp to ENERGY_MARGIN (0.3 ns) after its end plus ENERGY_SETTLE (4) full-swing times
-  (20-80 % time / 0.6, measured) of the slowest output that switches: the characterizer's form
-  (ramp, four output transitions, 0.3 ns) with the measured transition in place of its estimate.
-  Where isolated stack nodes relax slowly the number depends on the window (nor4_1 A -> Y fall
-  energy at ss, 10 ps / 0.5 fF: 4.9 fJ to 0.4 ns after the ramp, 6.2 fJ to 2.4 ns, 6.8 fJ to 8 ns).
+  window minus C_L * VDD^2 for every output that rises in it (the definition the Liberty header
+  states: kompa/char/conventions.py energy()).  The window runs from the start of the input ramp
+  to ENERGY_TAIL (0.3 ns) after the later of the ramp's end and the moment every output that
+  switches has come, for the last time in the phase, within ENERGY_BAND (1 %) of VDD of its final
+  rail (meas WHEN ... CROSS=LAST over the phase); measured from the waveform, so it depends on no
+  estimate.  An output not within 1 % of its rail at the phase's end, or a window longer than the
+  phase: None (a FAIL; the deck's phases are generous: settle()).  An edge where no output
+  switches: ENERGY_TAIL after the ramp.  Where isolated stack nodes relax slowly the number would
+  depend on a window set by the phase length (nor4_1 A -> Y fall energy at ss, 10 ps / 0.5 fF: 4.9
+  fJ to 0.4 ns after the ramp, 6.2 fJ to 2.4 ns, 6.8 fJ to 8 ns): this window is the same in the
+  characterizer and here.
   Side inputs as above (the input edge is the one that gives the output edge).  A tristate's
   enable pin (the output turns on or off under that assignment, `when` naming the data value y
   the output then drives): the disabled output is held at the other level 1 - y by a 10 kohm pull
@@ -48,7 +52,7 @@ What each entry is measured as (values in ns, pF, pJ, nW; one value per alternat
   does: a bus held by another driver until this one turns on); the enable edge gives Z -> y, the
   disable edge after it y -> Z with the output left floating.  rise_power is Z -> 1 or 0 -> Z,
   fall_power Z -> 0 or 1 -> Z (the output's level after the edge against the held level before
-  the enable).  An edge where no output switches: a window of the ramp and ENERGY_MARGIN.
+  the enable).
 - three_state_enable: the same enable edge, the input edge from timing_sense (a sense that turns
   the output off there sees no edge); delay 50 % -> 50 %, transition 20-80 % of the output.
 - three_state_disable: the characterizer's definition (kompa/char/characterize.py
@@ -84,7 +88,7 @@ from itertools import product
 from kompa.errors import KompaError
 from kompa.signoff import deckkit
 
-VERSION = "comb-7"
+VERSION = "comb-8"
 TAG = "KC"
 R_PULL = 10e3            # ohm: the disable delay's pull to the other rail
 R_OFF = 1e15             # ohm: the pull while off (1.8 fA at most: nothing next to 1 pW)
@@ -101,11 +105,11 @@ DISABLE_FRACTION = 0.1   # the disable delay ends where the output current falls
 # 1e-17); at reltol 1e-4 buf_2's rise energy at 0.16 pF was 3-9 % off its converged value (reltol
 # 1e-6, trtol 1), at 3e-5 within 2.5 %, for a quarter of the CPU time of 1e-5 with trtol 1
 TRAN_OPTIONS = "reltol=3e-5 chgtol=1e-17"
-# the energy window of an edge (module docstring): from the start of the input ramp to
-# ENERGY_MARGIN after its end plus ENERGY_SETTLE full-swing times (20-80 % time / 0.6) of the
-# slowest output that switches
-ENERGY_MARGIN = 0.3      # ns
-ENERGY_SETTLE = 4
+# the energy window of an edge (module docstring): from the start of the input ramp to ENERGY_TAIL
+# after the later of the ramp's end and the last entry of every output that switches into the band
+# of ENERGY_BAND x VDD about its final rail
+ENERGY_TAIL = 0.3        # ns
+ENERGY_BAND = 0.01       # of VDD
 
 
 def drive(spec):
@@ -260,7 +264,7 @@ class Deck:
     def times(self, job):
         """Phase start times (ns; t[0] = 0, t[k] the start of phase k's ramp), the stop time, the
         largest step.  A phase lasts its ramp, the settling time of the load and 3 ramps more (a
-        slow input stretches the output's edge: the energy window waits 4 of its full swings)."""
+        slow input stretches the output's edge)."""
         wait, tmax = settle(self.spec, self.corner, job.load)
         if any(k is None for _, k in job.pulls.values()):
             wait += 8 * R_PULL * job.load * 1e-3          # 8 R C_L (ns): the disabled output follows the pull
@@ -310,30 +314,33 @@ class Deck:
         return t[k] * 1e-9, (t[k + 1] if k + 1 < len(t) else stop) * 1e-9
 
     def m_energy(self, job, k):
-        """[(window end, VPWR charge, VPB charge)]: one window per output that switches in phase k
-        (ENERGY_SETTLE full-swing times of its own after the input ramp, plus ENERGY_MARGIN), or
-        the ramp and ENERGY_MARGIN when none switches; the energy takes the longest."""
-        t, _, _ = self.times(job)
-        a = t[k] * 1e-9
-        base = (t[k] + deckkit.ramp_ns(job.phases[k][1]) + ENERGY_MARGIN) * 1e-9
+        """(window end, VPWR charge, VPB charge, [(output, settling time, final level)]) of phase
+        k (module docstring): the window ends ENERGY_TAIL after the later of the input ramp's end
+        and the last entry of every output that switches into its ENERGY_BAND of its final rail,
+        found in the phase (CROSS=LAST between the phase's start and end; -1 when never)."""
+        a, b = self._window(job, k)
+        ramp_end = (self.times(job)[0][k] + deckkit.ramp_ns(job.phases[k][1])) * 1e-9
         lev = job.levels()
         outs = [o for o in self.spec.outputs if lev[k - 1][o] is not None and lev[k][o] is not None
                 and lev[k - 1][o] != lev[k][o] and job.driven(k, o)]
-        wins = []
+        te, qp, qb = f"we{k}", f"qp{k}", f"qb{k}"
+        lines, settles = [f"let {te} = {ramp_end:.6e}"], []
         for o in outs:
-            ta, tb = self.m_transition(job, k, o, "RISE" if lev[k][o] else "FALL")
-            te, qp, qb = f"te{k}{o}".lower(), f"qp{k}{o}".lower(), f"qb{k}{o}".lower()
-            job.add(te, [f"let {te} = {base:.6e} + {ENERGY_SETTLE / deckkit.SLEW_FRACTION:g} * abs({tb} - {ta})"])
-            job.add(qp, [f"meas tran {qp} INTEG i(Vvpwr) FROM={a:.6e} TO=$&{te}"])
-            job.add(qb, [f"meas tran {qb} INTEG i(Vvpb) FROM={a:.6e} TO=$&{te}"])
-            wins.append((te, qp, qb))
-        if not wins:
-            te, qp, qb = f"te{k}", f"qp{k}", f"qb{k}"
-            job.add(te, [f"let {te} = {base:.6e}"])
-            job.add(qp, [f"meas tran {qp} INTEG i(Vvpwr) FROM={a:.6e} TO={base:.6e}"])
-            job.add(qb, [f"meas tran {qb} INTEG i(Vvpb) FROM={a:.6e} TO={base:.6e}"])
-            wins.append((te, qp, qb))
-        return wins
+            es = f"es{k}{o}".lower()
+            band = (1 - ENERGY_BAND) * self.vdd if lev[k][o] else ENERGY_BAND * self.vdd
+            lines += [f"let {es} = -1",
+                      f"meas tran {es} WHEN v({o})={band:g} FROM={a:.6e} TO={b:.6e} CROSS=LAST",
+                      f"if {es} > {te}", f"let {te} = {es}", "end"]
+            settles.append((o, es, lev[k][o]))
+        lines += [f"let {te} = {te} + {ENERGY_TAIL * 1e-9:.6e}",
+                  f"meas tran {qp} INTEG i(Vvpwr) FROM={a:.6e} TO=$&{te}",
+                  f"meas tran {qb} INTEG i(Vvpb) FROM={a:.6e} TO=$&{te}"]
+        job.add(te, lines)
+        job.add(qp, [])
+        job.add(qb, [])
+        for _, es, _ in settles:
+            job.add(es, [])
+        return te, qp, qb, settles
 
     def m_charge(self, job, k, pin):
         a, b = self._window(job, k)
@@ -467,17 +474,24 @@ class Result:
         v = self.get(job, *ab)
         return v and abs(v[1] - v[0]) * 1e9
 
-    def energy(self, job, k, wins):
-        got = [self.get(job, *w) for w in wins]
-        if not got or any(v is None for v in got):
+    def energy(self, job, k, win):
+        """None where an output that switches did not come within ENERGY_BAND of its rail by the
+        phase's end, or the window outlasts the phase (the deck's settling time)."""
+        te, qp, qb, settles = win
+        v = self.get(job, te, qp, qb, *[es for _, es, _ in settles])
+        if v is None:
             return None
         _, end = self.deck._window(job, k)
-        v = max(got)[1:]                          # the longest window
-        if max(got)[0] > end:
-            return None                           # the phase ended first (the deck's settling time)
+        if v[0] > end:
+            return None
+        r = self.vals(job)
+        for (o, es, fin), t in zip(settles, v[3:]):
+            got = r.get(f"v{k}{o}".lower())
+            if t < 0 or got is None or abs(got - fin * self.vdd) > ENERGY_BAND * self.vdd:
+                return None
         lev = job.levels()
         rises = sum(1 for o in self.deck.spec.outputs if lev[k - 1][o] == 0 and lev[k][o] == 1)
-        return -(v[0] + v[1]) * self.vdd * 1e12 - rises * job.load * self.vdd ** 2
+        return -(v[1] + v[2]) * self.vdd * 1e12 - rises * job.load * self.vdd ** 2
 
     def charge(self, job, n):
         v = self.get(job, n)

@@ -88,3 +88,13 @@ def test_datasheets_state_the_definitions_and_every_constraint(name):
     for pin, tt, d, v in vals:
         shown = f"{v[0]:.4f}" if len(v) == 1 else f"{min(v):.4f} .. {max(v):.4f}"
         assert re.search(rf"\| {re.escape(pin)} [^|]*\| {tt} {d} \| {re.escape(shown)} \|", text), (path, pin, tt, d, shown)
+
+
+def test_the_energy_definition_is_the_window_the_characterizer_measures():
+    """The header states the energy window with the constants kompa.char.energy measures with."""
+    from kompa.char import energy
+    words = " ".join(conventions.energy())
+    assert f"until {energy.TAIL * 1e9:g} ns after the later of the ramp's end" in words
+    assert f"within {energy.SETTLED * 100:g} % of VDD of its final rail" in words
+    assert "minus C_L * VDD^2 for every output that rises" in words
+    assert conventions.energy() == conventions.definitions()[-len(conventions.energy()):]
