@@ -109,10 +109,10 @@ def test_every_entry_kind_of_the_cells_passes(base):
             "three_state_disable cell_rise", "three_state_disable cell_fall",
             "three_state_disable rise_transition"} <= cats
     by = {}
-    for p, m, ok, _ in results:
+    for p, m, ok, *_ in results:
         by.setdefault(p.cell, set()).add(p.entry)
     assert by["kompa__conb_1"] == {"cell_leakage_power"} and by["kompa__decap4"] == {"cell_leakage_power"}
-    assert all(m is not None for _, m, _, _ in results)
+    assert all(m is not None for _, m, *_ in results)
 
 
 # --- planted: one point of each kind just past / just inside its tolerance ------------------------
@@ -121,7 +121,7 @@ def _targets(results):
     kind above it (relative limit), a transition, an energy well above its table's floor, a pin
     capacitance.  Points in different cells or groups, so each line names its own."""
     pick = {}
-    for p, m, _, _ in results:
+    for p, m, *_ in results:
         rel, ab = L.TOLERANCES[p.kind]
         floor = ab and abs(m) * rel < ab
         if p.entry == "cell_rise" and p.ttype == "combinational":
@@ -184,7 +184,7 @@ def test_a_flipped_sense_is_a_fail_not_another_edge(base, tmp_path):
     path = tmp_path / "flipped.lib"
     path.write_text(text)
     fails, res = _check(str(path))
-    flipped = [(p, m) for p, m, _, _ in res
+    flipped = [(p, m) for p, m, *_ in res
                if (p.cell, p.related) in (("kompa__nand2_1", "A"), ("kompa__ebufn_1", "TE_B"))
                and p.ttype in ("combinational", "three_state_enable", "three_state_disable")]
     assert len(flipped) == 12
