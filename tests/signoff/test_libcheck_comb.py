@@ -253,3 +253,26 @@ def test_cell_leakage_of_a_cell_without_states_is_measured_not_derived():
         pts = L.entries(lib[cells.get(name).full], CORNER, templates)
         p = next(q for q in pts if q.entry == "cell_leakage_power")
         assert L.derived(p, pts) is derived, name
+
+
+def test_energy_window_must_fit_the_phase_and_the_output_settle_within_one_percent():
+    """deck_comb's energy window (module docstring): a window ending just past the phase, an output
+    just outside 1 % of its rail at the phase's end, or one that never entered the band: None (a
+    FAIL); just inside: the energy."""
+    spec = cells.get("inv_1")
+    d = D.Deck(spec, CORNER)
+    job = d.edge_job({}, "A", 0, 0.05, 0.01)            # A rises: Y falls in phase 1
+    win = d.m_energy(job, 1)
+    te, qp, qb, settles = win
+    assert [(o, fin) for o, _, fin in settles] == [("Y", 0)]
+    _, end = d._window(job, 1)
+    vdd = d.vdd
+
+    def energy(we, es=1e-10, fin=0.0):
+        raw = {f"j{job.id}": {te: we, qp: -1e-15, qb: -1e-16, settles[0][1]: es, "v1y": fin}}
+        return D.Result(d, raw).energy(job, 1, win)
+    assert energy(end) == pytest.approx(1.1e-15 * vdd * 1e12)
+    assert energy(end, fin=0.0099 * vdd) is not None
+    assert energy(end * 1.0001) is None
+    assert energy(end, fin=0.0101 * vdd) is None
+    assert energy(end, es=-1) is None
