@@ -882,9 +882,9 @@ module kompa__dfrbp_1 (Q, Q_N, CLK, D, RESET_B
   assign Q_N = Q_N_f;
 `endif
   specify
-    (posedge CLK => (Q : D)) = (1.3854, 1.1384);
+    (posedge CLK => (Q : D)) = (1.3855, 1.1383);
     (negedge RESET_B => (Q : RESET_B)) = (1.1745, 1.1745);
-    (posedge CLK => (Q_N : D)) = (1.8683, 2.3083);
+    (posedge CLK => (Q_N : D)) = (1.8683, 2.3084);
     (negedge RESET_B => (Q_N : RESET_B)) = (1.9038, 1.9038);
     $setuphold(posedge CLK, D, 0.2000, 0.0200, notifier);
     $recrem(posedge RESET_B, posedge CLK, 0.1600, 0.0000, notifier);
@@ -929,8 +929,8 @@ module kompa__dfrtp_1 (Q, CLK, D, RESET_B
   assign Q = Q_f;
 `endif
   specify
-    (posedge CLK => (Q : D)) = (1.2118, 0.9823);
-    (negedge RESET_B => (Q : RESET_B)) = (1.1542, 1.1542);
+    (posedge CLK => (Q : D)) = (1.2117, 0.9822);
+    (negedge RESET_B => (Q : RESET_B)) = (1.1543, 1.1543);
     $setuphold(posedge CLK, D, 0.2400, 0.0000, notifier);
     $recrem(posedge RESET_B, posedge CLK, 0.2200, 0.0000, notifier);
     $width(negedge RESET_B, 0.2900, 0, notifier);
@@ -1057,7 +1057,7 @@ module kompa__dfxtp_2 (Q, CLK, D
   assign Q = Q_f;
 `endif
   specify
-    (posedge CLK => (Q : D)) = (1.2097, 0.9344);
+    (posedge CLK => (Q : D)) = (1.2098, 0.9343);
     $setuphold(posedge CLK, D, 0.1600, 0.0000, notifier);
     $width(posedge CLK, 0.3300, 0, notifier);
     $width(negedge CLK, 0.3300, 0, notifier);
@@ -1097,7 +1097,7 @@ module kompa__dfxtp_4 (Q, CLK, D
   assign Q = Q_f;
 `endif
   specify
-    (posedge CLK => (Q : D)) = (1.2659, 1.0161);
+    (posedge CLK => (Q : D)) = (1.2660, 1.0161);
     $setuphold(posedge CLK, D, 0.1400, 0.0000, notifier);
     $width(posedge CLK, 0.3300, 0, notifier);
     $width(negedge CLK, 0.3300, 0, notifier);
@@ -1173,7 +1173,7 @@ module kompa__dlxtp_1 (Q, D, GATE
 `endif
   specify
     (D +=> Q) = (1.0434, 1.2283);
-    (posedge GATE => (Q : D)) = (1.0764, 0.8145);
+    (posedge GATE => (Q : D)) = (1.0764, 0.8144);
     $setuphold(negedge GATE, D, 0.1800, 0.0400, notifier);
     $width(posedge GATE, 0.2300, 0, notifier);
   endspecify

@@ -1,6 +1,7 @@
-"""Measurements of sequential cells on any netlist (our extracted cells, the kit's twins): clock-to-
-output tables, setup / hold / recovery / removal, minimum pulse widths (energy per clock, pin
-capacitance and leakage per state on the same bench: kompa.bench.seqstate).
+"""Measurements of sequential cells on any netlist (our extracted cells, the kit's twins): setup /
+hold / recovery / removal, minimum pulse widths (clock-to-output tables with their energy:
+kompa.bench.seqarcs; energy per clock, pin capacitance and leakage per state: kompa.bench.seqstate;
+all on the same bench).
 
 Every measurement is a set of independent instances of the cell (each with its own supplies and
 sources), run one after the other in one ngspice session per cell and corner (Bench: the models
@@ -35,8 +36,15 @@ CONS_LOAD = 0.005            # pF on outputs during constraint sweeps
 DEGRADE = 0.10               # clock-to-output at most this much above its value at the WIDE margin
 BAND = 0.10                  # of VDD: an output within this of a level is at it ('stay', 'final', ...)
 GRID_STEP = 0.02             # ns, the grid of constraint values
-RANGE = (-0.4, 1.2, 0.2)     # ns, the offsets searched (lower end, upper end, coarse step)
-WIDTH_MIN = 0.05             # ns, the smallest pulse width searched (widths: RANGE's span from here)
+# ns, the offsets searched (lower end, upper end, coarse step); a test passing at the lower end or
+# failing at the upper end is an error, not a value (-0.4 was the lower end before kompa-seqchar-8:
+# edfxtp_1's holds at ss sat on it, -0.46 true)
+RANGE = (-1.0, 1.2, 0.2)
+# ns, the smallest pulse width searched (widths: RANGE's span from here), on the grid of the 0.05 it
+# was before kompa-seqchar-8; narrower than any table slew's ramp (0.0167 ns at 0.01 ns): a pulse
+# narrower than its own ramps cannot be driven and fails (judge_offset), so the end is never a value
+# (the kit's dfxtp_1 netlist stores a 0 with a 0.05 ns CLK pulse at 0.01 ns slew)
+WIDTH_MIN = 0.01
 WIDE = 2.5                   # ns, the wide margin: offset or width at which a test's nominal delay is taken
 T_END = 14.0                 # ns, the end of a constraint transient (the related edge at 6 ns)
 # the time-step control of the constraint transients (Bench.tran(errctl=True)): ngspice's error control
@@ -48,7 +56,13 @@ TSTEP = 10               # ps, the largest transient step (ngspice takes the tst
 
 
 CACHE = os.path.join("build", "char")          # kompa.char.characterize.CHAR_DIR
-VERSION = "kompa-seqchar-7"     # 7: pulse widths and DE setup / hold storing 0 and storing 1
+# opt-in (the validation's s8 variant, kompa.views.validate, sets it with characterize.MODEL_LIB):
+# another model library, loaded whole; "" = the kit's, only the devices the netlist names
+MODEL_LIB = ""
+VERSION = "kompa-seqchar-8"     # 7: pulse widths and DE setup / hold storing 0 and storing 1
+# 8: delay tables by kompa.bench.seqarcs (the energy window from the related ramp to the next edge,
+# past every output's settling, leakage taken off; the complementary output's C V^2; the worst
+# side-input state; any slew); offsets from -1.0 ns; a value on a search end is an error
 
 
 def _element(line):
@@ -85,6 +99,8 @@ def cache_key(corner, netlist, seq, index=None):
     for part in (VERSION, corner, "\n".join(sorted(_element(x) for x in lines)), json.dumps(seq, sort_keys=True),
                  json.dumps(index, sort_keys=True)):
         h.update(part.encode())
+    if MODEL_LIB:
+        h.update(MODEL_LIB.encode())
     return h.hexdigest()
 
 
@@ -180,9 +196,16 @@ def instance(cell, it, k, vdd):
     return L
 
 
+def _models(section, netlist):
+    """The deck's model line: MODEL_LIB when set, else the kit's (netlist: only its devices)."""
+    if MODEL_LIB:
+        return f'.lib "{MODEL_LIB}" {section}'
+    return ngspice.models(section, netlist) if netlist else ngspice.models(section)
+
+
 def deck(cell, insts, corner, tend, probes=True, gmin=None, tstep=None):
     section, temp, vdd = tech.corner(corner)
-    L = [f"* seqchar {cell.name} {corner}", ngspice.models(section), cell.netlist, f".temp {temp}",
+    L = [f"* seqchar {cell.name} {corner}", _models(section, None), cell.netlist, f".temp {temp}",
          ".option method=gear abstol=1e-15" + (f" gmin={gmin:g}" if gmin else "")]
     cols = []
     for k, it in enumerate(insts):
@@ -229,7 +252,7 @@ class Bench:
         self.cell, self.corner = cell, corner
         section, temp, self.vdd = tech.corner(corner)
         # the models the netlist uses only (ngspice.models with the netlist: 0.1 CPU s to parse instead of 6-7)
-        L = [f"* seqchar {cell.name} {corner} (session)", ngspice.models(section, cell.netlist), cell.netlist,
+        L = [f"* seqchar {cell.name} {corner} (session)", _models(section, cell.netlist), cell.netlist,
              f".temp {temp}",
              ".option method=gear abstol=1e-15"]
         L += instance(cell, Inst(cell, idle(cell), 0.0), 0, self.vdd)
@@ -370,10 +393,10 @@ def data_of(cell):
 
 
 # ------------------------------------------------------------------------------------------
-# Delay tables: related slew x load, rise and fall, internal energy
+# Delay arcs (their tables: kompa.bench.seqarcs.delay_table)
 # ------------------------------------------------------------------------------------------
 def delay_arcs(cell):
-    """[(arc name, related pin, output, timing_type, sense)]."""
+    """[(arc name, related pin, output, timing_type, sense)]; the tables: kompa.bench.seqarcs."""
     s = cell.seq
     outs = [s["q"]] + ([s["qn"]] if s.get("qn") else []) if s["type"] != "icg" else [s["out"]]
     arcs = []
@@ -390,82 +413,6 @@ def delay_arcs(cell):
     else:
         arcs.append(("clk", s["clock"], s["out"], "combinational", "positive_unate"))
     return arcs
-
-
-def delay_table(cell, corner, arc, loads, slews=None, bench=None):
-    """{cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power}: 7x7 lists
-    (related slew x load).  An edge of a table is absent when the arc has no such output edge.
-    Each point is its own transient in the bench's session (bench: a Bench, or None for one of
-    its own)."""
-    name, rel, out, ttype, sense = arc
-    s = cell.seq
-    vdd = tech.corner(corner)[2]
-    slews = slews or TABLE_SLEWS
-    insts, meta = [], []
-    T1, T2 = 6.0, 14.0
-    for i, sl in enumerate(slews):
-        for j, c in enumerate(loads):
-            it = Inst(cell, idle(cell), load=c)
-            if name == "clk" and s["type"] == "ff":
-                d = s["data"]
-                it.at(0.5, d, 0).at(1.5, rel, 1).at(3.0, rel, 0)            # Q = 0
-                it.at(4.0, d, 1).at(T1, rel, 1, sl).at(T1 + 4.0, rel, 0, sl)  # rise
-                it.at(T1 + 5.0, d, 0).at(T2 + 4.0, rel, 1, sl)                # fall
-                tr, tf = T1, T2 + 4.0
-            elif name in ("clear", "preset"):
-                d, clk = s["data"], s["clock"]
-                v = 1 if name == "clear" else 0                             # stored before the pulse
-                it.at(0.5, d, v).at(1.5, clk, 1).at(3.0, clk, 0)
-                it.at(T1, rel, 0, sl).at(T1 + 4.0, rel, 1)
-                tr = tf = T1
-            elif name == "gate":
-                d = s["data"]
-                it.at(0.5, d, 0).at(1.5, rel, 1).at(3.0, rel, 0)
-                it.at(4.0, d, 1).at(T1, rel, 1, sl).at(T1 + 4.0, rel, 0, sl)
-                it.at(T1 + 5.0, d, 0).at(T2 + 4.0, rel, 1, sl)
-                tr, tf = T1, T2 + 4.0
-            elif name == "d":
-                g = s["enable"]
-                it.at(0.5, g, 1).at(T1, rel, 1, sl).at(T2, rel, 0, sl)
-                tr, tf = T1, T2
-            else:   # icg clk -> gclk
-                g = s["enable"]
-                it.at(0.5, g, 1).at(T1, rel, 1, sl).at(T2, rel, 0, sl)
-                tr, tf = T1, T2
-            insts.append(it)
-            meta.append((i, j, tr, tf))
-    tend = T2 + 4.0 + 6.0
-    with _own_bench(cell, corner, bench) as b:
-        runs = [b.tran(it, tend, f"delay {name}->{out}") for it in insts]
-    res = {k: [[None] * len(loads) for _ in slews] for k in
-           ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-    for (ts, w), (i, j, tr, tf) in zip(runs, meta):
-        q = w[f"v({out}_0)"]
-        ip = w["i(Vp0)"]
-        c = loads[j]
-        edges = []
-        if name == "clear":
-            edges = [("fall", tf)] if out == s["q"] else [("rise", tf)]
-        elif name == "preset":
-            edges = [("rise", tr)] if out == s["q"] else [("fall", tr)]
-        else:
-            qn = s.get("qn") and out == s.get("qn")
-            edges = [("fall", tr), ("rise", tf)] if qn else [("rise", tr), ("fall", tf)]
-        for edge, t in edges:
-            up = edge == "rise"
-            t50 = cross(ts, q, vdd / 2, t - 0.5, up)
-            if t50 is None or t50 > t + 4.0:
-                raise KompaError(f"{cell.name} {corner}: {rel}->{out} {edge} did not switch "
-                                 f"(slew {slews[i]} ns, load {c} pF)")
-            lo, hi = (0.2, 0.8) if up else (0.8, 0.2)
-            a = cross(ts, q, lo * vdd, t - 0.5, up)
-            b = cross(ts, q, hi * vdd, a if a is not None else t - 0.5, up)
-            res[f"cell_{edge}"][i][j] = round(t50 - t, 6)
-            res[f"{edge}_transition"][i][j] = round(b - a, 6)       # 20-80 % time (slew_derate 1.0)
-            e = energy(ts, ip, vdd, t - slews[i] / SLEW_FRACTION, t + 3.5)
-            e -= c * vdd * vdd if up else 0.0
-            res[f"{edge}_power"][i][j] = round(e, 7)
-    return {k: v for k, v in res.items() if v[0][0] is not None}
 
 
 # ------------------------------------------------------------------------------------------
@@ -502,9 +449,14 @@ def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
     GATE, setup / hold of the enable DE), one test per stored bit q, key stored_key(key, q): the
     constraint is the larger of the two (kompa.char.seqlib.worst_stored).
     rel_slew: the related pin's edges (clock, gate; both edges of a pulse width); pin_slew: the
-    constrained pin's edge.  Slower ramps than CONS_SLEW move the related edge later by room()."""
+    constrained pin's edge.  Slower ramps than CONS_SLEW (the kit's tables: up to 5 ns) move the
+    related edge later by 2 room() (the widest offset's edge then starts after the preamble) and keep
+    the clock high room() longer (its two ramps must not overlap); at CONS_SLEW the times are 6 ns
+    and 3 ns (the clock gate's pulse: 2 ns)."""
     s = cell.seq
-    T = 6.0 + room(rel_slew, pin_slew)           # the related edge
+    ext = room(rel_slew, pin_slew)
+    T = 6.0 + 2 * ext                            # the related edge
+    H, P = 3.0 + ext, 2.0 + ext                  # the clock's high time after it (the clock gate's: P)
     tests = []
     out = out_of(cell)
     cr, cp = rel_slew, pin_slew
@@ -519,7 +471,7 @@ def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
                 it = Inst(cell, idle(cell), CONS_LOAD)
                 it.at(0.5, dp, 1 - v).at(1.5, clk, 1).at(3.0, clk, 0)           # Q = !v
                 it.at(T - tau, dp, v, cp)
-                it.at(T, clk, 1, cr).at(T + 3.0, clk, 0, cr)
+                it.at(T, clk, 1, cr).at(T + H, clk, 0, cr)
                 return it, ("switch", out, T, v)
 
             def hold(tau, v=v):
@@ -528,7 +480,7 @@ def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
                 it.at(0.5, dp, v).at(1.5, clk, 1).at(3.0, clk, 0)               # Q = v
                 it.at(4.0, dp, 1 - v)
                 it.at(T + tau, dp, v, cp)
-                it.at(T, clk, 1, cr).at(T + 3.0, clk, 0, cr)
+                it.at(T, clk, 1, cr).at(T + H, clk, 0, cr)
                 return it, ("switch", out, T, 1 - v)
             tests.append((f"setup_{dp}_{edge}", dp, clk, "setup_rising", edge, setup))
             tests.append((f"hold_{dp}_{edge}", dp, clk, "hold_rising", edge, hold))
@@ -545,8 +497,8 @@ def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
                         it.at(0.5, d, q0).at(1.5, clk, 1).at(3.0, clk, 0)             # Q = q0
                         it.at(3.3, d, dv).at(3.2, de, 1 - v)
                         it.at(T - tau, de, v, cp)
-                        it.at(T, clk, 1, cr).at(T + 3.0, clk, 0, cr)
-                        return it, ("switch", out, T, q) if v else ("stay", out, T, T + 3.0, q)
+                        it.at(T, clk, 1, cr).at(T + H, clk, 0, cr)
+                        return it, ("switch", out, T, q) if v else ("stay", out, T, T + H, q)
 
                     def hold_de(tau, v=v, q=q):
                         # DE moves to v tau after the edge.  DE rises: DE was 0 at the edge, which must
@@ -556,8 +508,8 @@ def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
                         it.at(0.5, d, q0).at(1.5, clk, 1).at(3.0, clk, 0)             # Q = q0
                         it.at(3.3, d, dv).at(3.2, de, 1 - v)
                         it.at(T + tau, de, v, cp)
-                        it.at(T, clk, 1, cr).at(T + 3.0, clk, 0, cr)
-                        return it, ("stay", out, T, T + 3.0, q) if v else ("switch", out, T, q)
+                        it.at(T, clk, 1, cr).at(T + H, clk, 0, cr)
+                        return it, ("stay", out, T, T + H, q) if v else ("switch", out, T, q)
                     tests.append((stored_key(f"setup_{de}_{edge}", q), de, clk, "setup_rising", edge, setup_de))
                     tests.append((stored_key(f"hold_{de}_{edge}", q), de, clk, "hold_rising", edge, hold_de))
         for role, val in (("clear", 0), ("preset", 1)):
@@ -568,14 +520,14 @@ def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
             def recovery(tau, a=a, val=val):
                 it = Inst(cell, idle(cell), CONS_LOAD)
                 it.at(0.5, s["data"], 1 - val).at(1.0, a, 0).at(T - tau, a, 1, cp)
-                it.at(T, clk, 1, cr).at(T + 3.0, clk, 0, cr)
+                it.at(T, clk, 1, cr).at(T + H, clk, 0, cr)
                 return it, ("switch", out, T, 1 - val)
 
             def removal(tau, a=a, val=val):
                 it = Inst(cell, idle(cell), CONS_LOAD)
                 it.at(0.5, s["data"], 1 - val).at(1.0, a, 0).at(T + tau, a, 1, cp)
-                it.at(T, clk, 1, cr).at(T + 3.0, clk, 0, cr)
-                return it, ("stay", out, T, T + 3.0, val)
+                it.at(T, clk, 1, cr).at(T + H, clk, 0, cr)
+                return it, ("stay", out, T, T + H, val)
             tests.append((f"recovery_{a}", a, clk, "recovery_rising", "rise", recovery))
             tests.append((f"removal_{a}", a, clk, "removal_rising", "rise", removal))
 
@@ -616,7 +568,7 @@ def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
             def hold(tau, v=v):
                 it = Inst(cell, idle(cell), CONS_LOAD)
                 it.at(0.5, d, 1 - v).at(1.0, g, 1).at(T, g, 0, cr).at(T + tau, d, v, cp)
-                return it, ("stay", out, T, T + 3.0, 1 - v)
+                return it, ("stay", out, T, T + H, 1 - v)
             tests.append((f"setup_{d}_{edge}", d, g, "setup_falling", edge, setup))
             tests.append((f"hold_{d}_{edge}", d, g, "hold_falling", edge, hold))
 
@@ -635,14 +587,14 @@ def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
 
             def setup(tau, v=v):
                 it = Inst(cell, idle(cell), CONS_LOAD)
-                it.at(0.5, g, 1 - v).at(T - tau, g, v, cp).at(T, clk, 1, cr).at(T + 2.0, clk, 0, cr)
-                return it, (("pulse", out, T, T + 2.0) if v else ("stay", out, T, T + 2.0, 0))
+                it.at(0.5, g, 1 - v).at(T - tau, g, v, cp).at(T, clk, 1, cr).at(T + P, clk, 0, cr)
+                return it, (("pulse", out, T, T + P) if v else ("stay", out, T, T + P, 0))
 
             def hold(tau, v=v):
                 it = Inst(cell, idle(cell), CONS_LOAD)
-                it.at(0.5, g, 1 - v).at(T, clk, 1, cr).at(T + tau, g, v, cp).at(T + 2.0, clk, 0, cr)
+                it.at(0.5, g, 1 - v).at(T, clk, 1, cr).at(T + tau, g, v, cp).at(T + P, clk, 0, cr)
                 # GATE rises after the edge: no pulse; GATE falls after the edge: a whole pulse
-                return it, (("stay", out, T, T + 2.0, 0) if v else ("pulse", out, T, T + 2.0))
+                return it, (("stay", out, T, T + P, 0) if v else ("pulse", out, T, T + P))
             tests.append((f"setup_{g}_{edge}", g, clk, "setup_rising", edge, setup))
             tests.append((f"hold_{g}_{edge}", g, clk, "hold_rising", edge, hold))
 
@@ -653,8 +605,8 @@ def constraint_tests(cell, rel_slew=CONS_SLEW, pin_slew=CONS_SLEW):
                 # a whole GCLK pulse (q = 1), or GCLK falls with CLK and stays low (q = 0)
                 it = Inst(cell, idle(cell), CONS_LOAD)
                 it.at(0.5, g, 1 - q).at(1.0, clk, 1).at(3.0, g, q)
-                it.at(T, clk, 0, cr).at(T + w, clk, 1, cr).at(T + w + 2.0, clk, 0, cr)
-                return it, ("pulse", out, T + w, T + w + 2.0) if q else ("settle", out, T, T + w + 2.0, 0)
+                it.at(T, clk, 0, cr).at(T + w, clk, 1, cr).at(T + w + P, clk, 0, cr)
+                return it, ("pulse", out, T + w, T + w + P) if q else ("settle", out, T, T + w + P, 0)
             tests.append((stored_key("mpw_lo", q), clk, clk, "min_pulse_width", "fall", width_lo))
     return tests
 
@@ -724,13 +676,13 @@ def sweep(cell, corner, tests, coarse=RANGE, fine_step=GRID_STEP, extra=0.0, ben
     bisection (pass / fail is taken as monotonic in the offset): a transient at a wide margin sets
     the test's nominal delay, then a bracket from GUESS (moving GUESS_SPAN steps, doubling) and
     bisection on it, each offset one transient in the bench's session.  A test that passes at the
-    lower end gives the lower end; one that fails at the upper end is an error.
-    extra: room() of the tests' slews: the range, the wide-margin point and the transients are
-    that much longer."""
+    lower end, or fails at the upper end, is an error (the end of the search is no value).
+    extra: room() of the tests' slews: the range (at either end) and the wide-margin point are
+    that much longer, the transients 5 extra (constraint_tests' times)."""
     lo, hi, step = coarse
-    hi += extra
+    lo, hi = lo - extra, hi + extra
     top = int(round((hi - lo) / step)) * int(round(step / fine_step))      # last index of the grid
-    tend = T_END + 2 * extra
+    tend = T_END + 5 * extra       # constraint_tests: the related edge 2 extra later, the clock high extra longer
     res = {}
     with _own_bench(cell, corner, bench) as b:
         for key, pin, rel, ttype, edge, build in tests:
@@ -764,8 +716,8 @@ def sweep(cell, corner, tests, coarse=RANGE, fine_step=GRID_STEP, extra=0.0, ben
                         bad = k
                     span *= 2
                 if bad is None:
-                    res[key] = at(0)
-                    continue
+                    raise KompaError(f"{cell.name} {corner}: {key}: passes at the lower end of the search, "
+                                     f"{at(0)} ns (a floor, not a value)")
             else:                             # up from the guess to a pass
                 bad, good = g, None
                 while good is None:

@@ -14,7 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from kompa import cells, tech
-from kompa.bench import compare, seqchar, seqstate
+from kompa.bench import compare, seqarcs, seqchar, seqstate
 from kompa.bench.seqsim import seq_cells
 from kompa.bench.toolkit import write_report
 from kompa.check import flow
@@ -51,7 +51,7 @@ def rows_of(cell, corner=CORNER, cache=None):
     """The comparison row of a cell; cache: kompa.char.seqlib's result for the same netlist at this
     corner (same bench, same conditions), whose setup / hold, energy and leakage are taken as they are."""
     arc = seqchar.delay_arcs(cell)[0]
-    t = seqchar.delay_table(cell, corner, arc, [LOAD], slews=[SLEW])
+    t = seqarcs.delay_table(cell, corner, arc, [LOAD], slews=[SLEW])
     data = seqchar.data_of(cell)
     if cache:
         vals = {c["key"]: c["value"] for c in cache["constraints"]

@@ -1,11 +1,12 @@
-"""What a constraint value in our Liberty means: the definitions the Liberty header comment
-(kompa.char.liberty.header) and the datasheets (kompa.views.datasheet) state, written from the
-numbers the benches use: the sequential cells' sweeps (kompa.bench.seqchar) and the clocked cells'
-bisections (kompa.char.characterize.constraint_script, whose constants live here so that the text
-and the bench cannot drift apart)."""
+"""What a constraint value in our Liberty means, and the window of the sequential cells' internal
+energy: the definitions the Liberty header comment (kompa.char.liberty.header) and the datasheets
+(kompa.views.datasheet) state, written from the numbers the benches use: the sequential cells' sweeps
+(kompa.bench.seqchar) and delay tables (kompa.bench.seqarcs) and the clocked cells' bisections
+(kompa.char.characterize.constraint_script, whose constants live here so that the text and the bench
+cannot drift apart)."""
 import textwrap
 
-from kompa.bench import seqchar
+from kompa.bench import seqarcs, seqchar
 
 # the clocked (dynamic) cells' constraint tables (kompa.char.characterize.constraint_script)
 BISECT_STEPS = 9                       # halvings of the search range
@@ -53,9 +54,10 @@ def sequential(gaps=False):
         f"{_n(s.CONS_SLEW)} ns slew on the related and on the constrained pin (pins that only set up the "
         f"state: {_n(s.OTHER_SLEW)} ns), {_n(s.CONS_LOAD)} pF on every output. A value is the smallest offset "
         f"(width) on a {_n(s.GRID_STEP)} ns grid, offsets from {_n(lo)} to {_n(hi)} ns, widths from "
-        f"{_n(s.WIDTH_MIN)} to {_n(s.WIDTH_MIN + hi - lo)} ns, at which the cell stores the bit the test "
-        "expects; found by bisection, pass / fail taken as monotonic in the offset (a test that passes at "
-        "the lower end gives the lower end). Stores means, by test:",
+        f"{_n(s.WIDTH_MIN)} to {_n(s.WIDTH_MIN + hi - lo)} ns (a pulse narrower than its own ramps cannot be "
+        "driven: it fails), at which the cell stores the bit the test expects; found by bisection, pass / "
+        "fail taken as monotonic in the offset (a test that passes at the lower end or fails at the upper "
+        "end is an error, never a value). Stores means, by test:",
         "- switch (flip-flop setup and hold of D, setup with DE rising, hold with DE falling, recovery): the "
         "output crosses 50 % towards the bit (from 0.05 ns before the clock edge on), ends the transient "
         f"within {band} of it, and its clock-to-output delay (clock 50 % to output 50 %) is {push};",
@@ -77,6 +79,27 @@ def sequential(gaps=False):
         "DE: the worse (larger) of storing 0 and storing 1."], gaps)
 
 
+def energy(gaps=False):
+    """Lines: the internal energy of the sequential cells' output edges (kompa/bench/seqarcs.py) and
+    the side-input states their tables hold the worst of."""
+    a = seqarcs
+    band = f"{a.SETTLE_BAND * 100:g} % VDD"
+    return _wrap([
+        "Internal energy of the sequential cells' output edges (kompa/bench/seqarcs.py): the energy drawn "
+        "from VPWR and VPB from the start of the related pin's ramp (every other input quiet for at least "
+        f"{_n(a.GAP)} ns before it, every output within {band} of a rail) to the start of the next edge, at "
+        f"least {_n(a.GAP)} ns after the ramp's end and at least {_n(a.SETTLED_FOR)} ns after every output has "
+        f"come within {band} of its rail for good; minus the energy the load of each output that rises took "
+        "from the supply, C_L * VDD * the output's rise over the window (C_L * VDD^2 once settled); minus "
+        f"the leakage over the window (the same difference over its last {_n(a.LEAK_AVG)} ns, times the "
+        f"window's length / {_n(a.LEAK_AVG)} ns). Every output carries the table's load, so Q_N's rise is "
+        "taken off Q's fall and the Q and Q_N entries of one edge hold the same energy. Where side inputs "
+        "leave an arc sensitized in several "
+        "states (clear and preset: CLK and D; the clock gate's GCLK fall: GATE while CLK is high), each entry "
+        "of the arc is the worst over them: the largest delay and transition, the energy of the largest "
+        "magnitude."], gaps)
+
+
 def _nth(k):
     return f"{k}{ {1: 'st', 2: 'nd', 3: 'rd'}.get(k if k < 20 else k % 10, 'th')}"
 
@@ -95,12 +118,12 @@ def clocked(gaps=False):
         "clock-to-output criterion."], gaps)
 
 
-TITLE = "Constraint definitions (kompa/char/conventions.py):"
+TITLE = "Definitions of constraints and sequential energy (kompa/char/conventions.py):"
 
 
 def definitions():
     """The whole text (the Liberty header comment), lines without comment marks."""
-    return [TITLE] + offsets() + sequential() + clocked()
+    return [TITLE] + offsets() + sequential() + energy() + clocked()
 
 
 def comment(indent=4):

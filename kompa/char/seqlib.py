@@ -16,7 +16,7 @@ dfxtp_1) go through the same code at the kit tables' own points (index): 7 x 7 d
 import re
 
 from kompa import tech
-from kompa.bench import seqchar, seqstate
+from kompa.bench import seqarcs, seqchar, seqstate
 from kompa.char.liberty import _table, footprint, lnum, num, pg_pins
 from kompa.errors import KompaError
 
@@ -45,9 +45,12 @@ def measure(cell, corner, drv=1, index=None, jobs=1):
     # one ngspice session for the cell (the models parsed once): seqchar.Bench
     with seqchar.Bench(cell, corner) as b:
         for arc in seqchar.delay_arcs(cell):
+            per = {}            # each side-input state's tables where there are several (the worst is written)
             res["arcs"][f"{arc[0]}:{arc[2]}"] = {"related": arc[1], "output": arc[2], "timing_type": arc[3],
                                                   "sense": arc[4],
-                                                  "tables": seqchar.delay_table(cell, corner, arc, loads, slews, b)}
+                                                  "tables": seqarcs.delay_table(cell, corner, arc, loads, slews, b, per)}
+            if per:
+                res["arcs"][f"{arc[0]}:{arc[2]}"]["by_state"] = per
         if index is None:
             tests = seqchar.constraint_tests(cell)
             vals = seqchar.sweep(cell, corner, tests, bench=b)

@@ -9,8 +9,9 @@ every output; each transient alters sources and loads.
   ramps at the point's slew (20-80 % of a linear ramp) with the point's load on every output (the
   library's convention: dfrbp_1's Q_N is an inverter on Q).  Delay 50-50 %, transition 20-80 %,
   internal energy = energy from VPWR and VPB from the ramp's start to SETTLE ns after its end minus
-  C_L * VDD * (voltage gain) of each rising output.  Alternatives: every side-input assignment that
-  sensitizes the arc (clear / preset: CLK and D; the gate's GCLK fall: GATE).
+  C_L * VDD * (voltage gain) of each rising output (the header's window: to 1 ns after the outputs
+  settle within 1 %, at least 4 ns after the ramp, its leakage taken off).  Alternatives: every
+  side-input assignment that sensitizes the arc (clear / preset: CLK and D; the gate's GCLK fall: GATE).
 - A clock pin's scalar internal energy: the Liberty's number is half the energy of a clock cycle
   without a data change, no load (kompa/char/seqlib.py); here one CLK_SLEW cycle after the
   preamble, halved; alternatives: stored bit 0 and 1 (the gate: GATE = 0, GCLK quiet).
@@ -38,7 +39,7 @@ from kompa.errors import KompaError
 from kompa.signoff import deckkit
 from kompa.verify import ngspice
 
-VERSION = "seq-4"
+VERSION = "seq-5"       # 5: own time-step control (TRAN_OPTIONS)
 
 SET_SLEW = 0.05          # ns, ramps of the preambles (they only set a state)
 CAP_SLEW = 0.1           # ns, the pin's ramps of the capacitance decks
@@ -54,6 +55,9 @@ SETTLE = 5.0             # ns of an arc's transient after the related ramp's end
 T_ARC = 3.0              # ns, where an arc's related ramp starts (the preamble is quiet by then)
 PREAMBLE_WAIT, PREAMBLE_TRIES = 4.0, 3   # ns later, times: an arc's related edge waits for the preamble
 TMAX_ARC = 20            # ps, the largest time step of the arc and capacitance transients
+# deckkit's reltol 1e-4 (trtol 7) made dfrtp_1's CLK -> Q rise time (0.01 ns, 0.5 fF, tt) 42.4 ps, 35.1 ps
+# with reltol 1e-6 trtol 1 and 1 ps steps; this (deck_dyn's) 35.3 ps, delay and energy within 0.1 %
+TRAN_OPTIONS = ".option method=gear reltol=1e-5 trtol=1"
 TMAX_CONS = 25           # ps, of the constraint trials
 LEAK_ABSTOL = 1e-15      # A, the operating points of the leakage states
 OFFSET_LO, OFFSET_HI = -1.0, WIDE        # ns, the offsets a search may report
@@ -210,7 +214,7 @@ class Bench:
         self.vdd = deckkit.corner(corner)[2]
         self.nodes = internal_nodes(netlist, spec.full)
         lines = deckkit.head(spec, corner, netlist, f"libcheck seq {spec.full} {corner}")
-        lines.append(deckkit.TRAN_OPTIONS)
+        lines.append(TRAN_OPTIONS)
         lines += [f"Vin_{p} {p} 0 PWL(0 0 1 0)" for p in spec.inputs]
         lines += [f"Cld_{o} {o} 0 0" for o in spec.outputs]
         self.memo, self.left = {}, False

@@ -272,6 +272,9 @@ def sheet(name, pic_path):
                         row.append(f"{libparse.lookup(g, s, l1):.5f}" if g is not None else "-")
                     L.append("| " + " | ".join(row) + " |")
             L.append("")
+            if spec.kind == "seq":          # the energy window the Liberty header states
+                L += ["How the energies are defined (as the Liberty header states it, kompa/char/conventions.py):",
+                      ""] + [f"> {x}".rstrip() for x in conventions.energy(gaps=True)] + [""]
         L += _constraints(spec, ours)
         leaks = ours.sub("leakage_power")
         L += [f"Leakage: cell_leakage_power {float(ours.get('cell_leakage_power', 0)) * 1000:.3f} pW"

@@ -224,11 +224,15 @@ def run(names, corners, jobs, log=print, extracted=False, variant=None):
     model_lib = pdk_file("libs.tech", v["models"], "sky130.lib.spice") if v["models"] else ""
     if model_lib and not os.path.exists(model_lib):
         raise KompaError(f"no model library {model_lib}")
-    saved, characterize.MODEL_LIB = characterize.MODEL_LIB, model_lib
+    # the sequential cells' bench (kompa.bench.seqchar) too: before, the s8 variant's dfxtp_1 ran on the
+    # kit's combined models (its rows were the extracted-lod ones)
+    from kompa.bench import seqchar
+    saved = characterize.MODEL_LIB, seqchar.MODEL_LIB
+    characterize.MODEL_LIB = seqchar.MODEL_LIB = model_lib
     try:
         return _run(names, corners, jobs, log, variant, extracted, lod, text, work)
     finally:
-        characterize.MODEL_LIB = saved
+        characterize.MODEL_LIB, seqchar.MODEL_LIB = saved
 
 
 def _run(names, corners, jobs, log, variant, extracted, lod, text, work):
@@ -265,10 +269,102 @@ def _run(names, corners, jobs, log, variant, extracted, lod, text, work):
             rows += [(k, (s.name,) + key, pt, r, v, d)
                      for k, key, pt, r, v, d in libdiff.compare_cells(kit_cells[s.full], mine[s.full])]
         out[corner] = {"rows": rows, "cpu": {s.name: res[s.name].get("cpu_s") for s in specs}}
+        keep_rows(work, corner, out[corner])
         log(f"validate {corner} ({variant}): {len(names)} kit cells, "
             f"{len(rows)} table entries compared")
     log(f"validate: {time.time() - t0:.0f} s")
     return out
+
+
+def _rows_path(work, corner):
+    return os.path.join(work, f"rows_{corner}.json")
+
+
+def keep_rows(work, corner, r):
+    """Store a run's compared entries per cell (build/char_validate/<variant>/rows_<corner>.json,
+    the cells of earlier runs kept), so that a run for some cells can write the whole report."""
+    import json
+    from kompa.draw.layout import write_atomic
+    path = _rows_path(work, corner)
+    old = json.load(open(path)) if os.path.exists(path) else {}
+    for n, cpu in r["cpu"].items():
+        old[n] = {"cpu": cpu, "rows": [list(x) for x in r["rows"] if x[1][0] == n]}
+    write_atomic(path, json.dumps(old, sort_keys=True) + "\n")
+
+
+def _row(x):
+    """A stored entry as compare_cells made it (JSON made its tuples lists)."""
+    k, key, pt, ref, new, d = x
+    return (k, tuple(key), tuple(pt) if isinstance(pt, list) else pt, ref, new, d)
+
+
+def with_kept(outs, names, cells=CELLS):
+    """(outs, cell names) for the report: each (variant, corner) run of `names` with the entries of the
+    report's other cells (`cells`) as their last run in this build measured them; a cell of `cells`
+    no run in this build measured is an error (the report's tables hold every cell)."""
+    import json
+    order = list(dict.fromkeys(list(cells) + list(names)))
+    full, missing = {}, set()
+    for (variant, corner), r in outs.items():
+        path = _rows_path(os.path.join(WORK, variant), corner)
+        kept = json.load(open(path)) if os.path.exists(path) else {}
+        rows, cpu = list(r["rows"]), dict(r["cpu"])
+        for n in order:
+            if n in names:
+                continue
+            if n not in kept:
+                missing.add(f"{n} ({variant} {corner})")
+                continue
+            rows += [_row(x) for x in kept[n]["rows"]]
+            cpu[n] = kept[n]["cpu"]
+        rows.sort(key=lambda x: order.index(x[1][0]))
+        full[(variant, corner)] = {"rows": rows, "cpu": cpu}
+    if missing:
+        raise KompaError("char-validate: the report needs every cell's entries; not measured in this build: "
+                         + ", ".join(sorted(missing)) + " (run it for all cells once, or --no-report)")
+    # variants and corners this run did not make: as last measured, where every cell was
+    for variant in DEFAULT_VARIANTS:
+        for corner in CORNERS:
+            path = _rows_path(os.path.join(WORK, variant), corner)
+            if (variant, corner) in full or not os.path.exists(path):
+                continue
+            kept = json.load(open(path))
+            if all(n in kept for n in order):
+                full[(variant, corner)] = {"rows": [_row(x) for n in order for x in kept[n]["rows"]],
+                                           "cpu": {n: kept[n]["cpu"] for n in order}}
+    full = {k: full[k] for k in sorted(full, key=lambda k: (list(VARIANTS).index(k[0]), CORNERS.index(k[1])
+                                                            if k[1] in CORNERS else len(CORNERS)))}
+    return full, order
+
+
+def keep_lines(old, new, measured, cells=CELLS):
+    """The new report text with each per-cell line of a cell not measured in this run ('| <cell> | ...',
+    under the same '## ' heading) as the committed report has it (its CPU seconds are those of the run
+    that measured it).  Its entries as this build last measured them must give the same figures (all
+    but the CPU column); if not, the report would mix two measurements: an error."""
+    def lines_by_section(text):
+        out, head = {}, ""
+        for ln in text.split("\n"):
+            if ln.startswith("## "):
+                head = ln
+            elif ln.startswith("| "):
+                out.setdefault(head, {})[ln.split("|")[1].strip()] = ln
+        return out
+    before = lines_by_section(old)
+    res, head = [], ""
+    for ln in new.split("\n"):
+        if ln.startswith("## "):
+            head = ln
+        elif ln.startswith("| "):
+            n = ln.split("|")[1].strip()
+            was = before.get(head, {}).get(n)
+            if n in cells and n not in measured and was is not None:
+                if was.rsplit("|", 2)[0] != ln.rsplit("|", 2)[0]:
+                    raise KompaError(f"char-validate: {n}'s entries in build/char_validate differ from "
+                                     f"reports/char_validation.md ({head[3:]}): run it for all cells")
+                ln = was
+        res.append(ln)
+    return "\n".join(res)
 
 
 def _pct(x):
@@ -584,7 +680,12 @@ def main(argv=None):
             for corner, r in run(names, corners, max(1, args.jobs), variant=v).items():
                 outs[(v, corner)] = r
         notes_path = os.path.join("reports", "char_validation_notes.md")
+        measured = list(names)
+        if not args.no_report:          # a run for some cells: the others' entries as last measured
+            outs, names = with_kept(outs, names)
         text = report(outs, names, open(notes_path).read().strip() if os.path.exists(notes_path) else "")
+        if not args.no_report and os.path.exists(REPORT):
+            text = keep_lines(open(REPORT).read(), text, measured)
         print(text)
         if not args.no_report:
             from kompa.bench.toolkit import write_report

@@ -7,7 +7,7 @@ import re
 import pytest
 
 from kompa import cells, tech
-from kompa.bench import seqchar
+from kompa.bench import seqarcs, seqchar
 from kompa.char import characterize, conventions, liberty
 from kompa.views import libparse
 
@@ -88,3 +88,24 @@ def test_datasheets_state_the_definitions_and_every_constraint(name):
     for pin, tt, d, v in vals:
         shown = f"{v[0]:.4f}" if len(v) == 1 else f"{min(v):.4f} .. {max(v):.4f}"
         assert re.search(rf"\| {re.escape(pin)} [^|]*\| {tt} {d} \| {re.escape(shown)} \|", text), (path, pin, tt, d, shown)
+
+
+def test_the_energy_window_is_stated_from_the_bench():
+    """The sequential cells' energy window (kompa/bench/seqarcs.py) is in the header text, with the
+    bench's own numbers, and in every committed Liberty."""
+    words = " ".join(conventions.energy())
+    for phrase in (f"quiet for at least {seqarcs.GAP:g} ns", f"within {seqarcs.SETTLE_BAND * 100:g} % VDD of its rail",
+                   f"at least {seqarcs.SETTLED_FOR:g} ns after every output", f"its last {seqarcs.LEAK_AVG:g} ns",
+                   "from the start of the related pin's ramp", "Q_N's rise is taken off Q's fall",
+                   "clear and preset: CLK and D", "GCLK fall: GATE", "the energy of the largest magnitude"):
+        assert phrase in words, phrase
+    assert conventions.energy() == [x for x in conventions.definitions() if x in conventions.energy()]
+    for corner in tech.CORNERS:
+        assert " ".join(conventions.energy()) in " ".join(stated(open(characterize.lib_path(corner)).read()) or []), corner
+
+
+@pytest.mark.parametrize("name", [n for n in cells.names() if cells.get(n).kind == "seq"])
+def test_sequential_datasheets_state_the_energy_window(name):
+    text = open(os.path.join("docs", "datasheets", f"{name}.md")).read()
+    block = "\n".join(f"> {x}".rstrip() for x in conventions.energy(gaps=True))
+    assert block in text, f"{name}: the energy window is not stated (make datasheets)"

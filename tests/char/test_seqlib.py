@@ -292,3 +292,94 @@ def test_committed_clk_low_pulse_is_the_storing_0_sweep(dfxtp_1_mpw):
     assert vals["mpw_lo:q0"] > vals["mpw_lo:q1"], vals
     assert lib == pytest.approx(vals["mpw_lo:q0"], abs=1e-9), (lib, vals)
     assert at_v and not below
+
+
+# --- the search's ends: a value on an end is an error, not a number --------------------------------------
+class _Planted:
+    """A bench whose test passes iff the offset is at least `thr` (the inst carries its offset)."""
+    vdd = 1.8
+
+    def __init__(self, cell, thr):
+        self.cell, self.thr, self.trials = cell, thr, []
+
+    def tran(self, it, tend, what, **kw):
+        self.trials.append(it.tau)
+        ok = it.tau >= self.thr - 1e-9
+        return [0.0, tend], {"v(Q_0)": [0.0, 1.8 if ok else 0.0]}
+
+
+def _planted_test(cell):
+    from kompa.bench import seqchar
+
+    def build(tau):
+        it = seqchar.Inst(cell, seqchar.idle(cell), seqchar.CONS_LOAD)
+        it.tau = tau
+        return it, ("final", "Q", 1)
+    return ("hold_D_rise", "D", "GATE", "hold_falling", "rise", build)
+
+
+@pytest.mark.parametrize("thr, want", [(-0.98, -0.98), (-0.46, -0.46), (1.2, 1.2)])
+def test_sweep_finds_a_value_just_inside_either_end(thr, want):
+    from kompa.bench import seqchar
+    cell = seqchar.Cell("kompa__dlxtp_1", ["D", "GATE"], ["Q"], dict(cells.get("dlxtp_1").seq))
+    b = _Planted(cell, thr)
+    assert seqchar.sweep(cell, "tt_025C_1v80", [_planted_test(cell)], bench=b) == {"hold_D_rise": want}
+    assert min(b.trials) >= seqchar.RANGE[0] - 1e-9
+
+
+@pytest.mark.parametrize("thr, msg", [(-1.0, "passes at the lower end of the search, -1.0 ns"),
+                                      (-5.0, "passes at the lower end of the search, -1.0 ns"),
+                                      (1.22, "no passing offset")])
+def test_sweep_a_value_on_an_end_is_an_error(thr, msg):
+    """The old floor (-0.4 ns) was written as edfxtp_1's hold at ss; now a test still passing at the
+    lower end (or failing at the upper end) fails, naming the cell, corner and test."""
+    from kompa.bench import seqchar
+    from kompa.errors import KompaError
+    assert seqchar.RANGE[:2] == (-1.0, 1.2)
+    cell = seqchar.Cell("kompa__dlxtp_1", ["D", "GATE"], ["Q"], dict(cells.get("dlxtp_1").seq))
+    with pytest.raises(KompaError, match=rf"kompa__dlxtp_1 ss_100C_1v60: hold_D_rise: {re.escape(msg)}"):
+        seqchar.sweep(cell, "ss_100C_1v60", [_planted_test(cell)], bench=_Planted(cell, thr))
+
+
+def test_pulse_widths_start_below_any_drivable_pulse():
+    """The width search starts at WIDTH_MIN (0.01 ns, on the grid of the library's widths), narrower
+    than the ramp of any table slew: the lowest width fails (cannot be driven), so it is never a value;
+    a cell that stores at every drivable width gives the narrowest drivable one (0.17 ns at 0.1 ns:
+    the ramp is 0.167 ns), as the kit's slow-slew entries are the ramp time."""
+    from kompa.bench import seqchar
+    assert seqchar.WIDTH_MIN < 0.01 / seqchar.SLEW_FRACTION
+    assert round((0.05 - seqchar.WIDTH_MIN) / seqchar.GRID_STEP, 9) % 1 == 0      # the same grid as before
+    cell = seqchar.Cell("kompa__dlxtp_1", ["D", "GATE"], ["Q"], dict(cells.get("dlxtp_1").seq))
+
+    def build(w):
+        it = seqchar.Inst(cell, seqchar.idle(cell), seqchar.CONS_LOAD)
+        it.tau = w
+        it.at(6.0, "GATE", 1, seqchar.CONS_SLEW).at(6.0 + w, "GATE", 0, seqchar.CONS_SLEW)
+        return it, ("final", "Q", 1)
+    test = ("mpw_hi:q1", "GATE", "GATE", "min_pulse_width", "rise", build)
+    assert seqchar.sweep(cell, "tt_025C_1v80", [test], bench=_Planted(cell, -5.0)) == {"mpw_hi:q1": 0.17}
+    assert seqchar.sweep(cell, "tt_025C_1v80", [test], bench=_Planted(cell, 0.33)) == {"mpw_hi:q1": 0.33}
+
+
+@pytest.mark.parametrize("name", SEQ)
+def test_constraint_tests_drive_the_kits_slow_slews(name):
+    """The kit's ss tables go to 5 ns slews (8.3 ns ramps): at every pair of the kit's slews each
+    test's stimulus at the wide margin can be driven (no overlapping ramps: the kit's dfxtp_1 failed
+    'even at a wide margin' at ss) and its last ramp ends 2 ns before the transient does; at
+    CONS_SLEW the related edge stays at 6 ns."""
+    from kompa.bench import seqchar
+    s = cells.get(name)
+    cell = seqchar.Cell(s.full, list(s.inputs), list(s.outputs), dict(s.seq))
+    for rel in (0.01, 2.5, 5.0):
+        for pin in (0.01, 2.5, 5.0):
+            ext = seqchar.room(rel, pin)
+            for key, p, r, tt, edge, build in seqchar.constraint_tests(cell, rel, pin):
+                it, chk = build(seqchar.WIDE + ext)
+                last = 0.0
+                for q in cell.inputs:
+                    pts = it.points(q, 1.8)
+                    last = max(last, pts[-2][0])
+                assert last < seqchar.T_END + 5 * ext - 2.0, (key, rel, pin, last)
+    tests = seqchar.constraint_tests(cell)
+    it, chk = tests[0][5](0.5)
+    assert chk[2] == 6.0 or chk[0] == "final"

@@ -1,10 +1,9 @@
 """The Liberty check's sequential decks (kompa/signoff/deck_seq.py): dfxtp_1, dfrtp_1 and dlxtp_1
 at tt_025C_1v80 against the committed Liberty (one run, module fixture; the damaged copies below
 reuse its measurements from the check's cache: their deck inputs are the same).  Every entry kind
-passes except min_pulse_width, which the committed Liberty measured storing a 1 only (issue 24 item
-4: the check takes the worse of both stored values); a point moved just past its tolerance fails
-with one line naming cell, pin, entry and corner, and just inside it passes."""
-import json
+passes, min_pulse_width included since the Liberty takes the worse of both stored values (issue 24
+item 4); a point moved just past its tolerance fails with one line naming cell, pin, entry and
+corner, and just inside it passes."""
 import os
 import re
 
@@ -25,11 +24,6 @@ def checked():
     fails, results = libcheck.check_lib(LIB, CORNER, CELLS, jobs=2, fresh=True, progress=None, usage=usage)
     print(f"deck_seq: {len(results)} points, ngspice CPU {sum(usage):.1f} s")
     return fails, results
-
-
-def raw(cell):
-    """{point skey: [values per alternative]} the check cached for a cell."""
-    return json.load(open(os.path.join(libcheck.WORK, CORNER, f"{cell}.json")))["values"]
 
 
 # --- pure checks of the stimuli (no simulation) ----------------------------------------------------------
@@ -70,7 +64,7 @@ def test_clear_arc_alternatives_cover_clk_and_d():
 
 
 # --- the decks against the committed Liberty -------------------------------------------------------------
-def test_every_entry_kind_passes_but_the_known_pulse_widths(checked):
+def test_every_entry_kind_passes(checked):
     fails, results = checked
     kinds = {libcheck.category(p) for p, *_ in results}
     for k in ("rising_edge cell_rise", "rising_edge fall_transition", "clear cell_fall", "cell_rise", "rise_power",
@@ -78,24 +72,23 @@ def test_every_entry_kind_passes_but_the_known_pulse_widths(checked):
               "setup_rising rise_constraint", "hold_rising fall_constraint", "recovery_rising rise_constraint",
               "removal_rising rise_constraint", "setup_falling fall_constraint", "min_pulse_width fall_constraint"):
         assert k in kinds, k
-    bad = [line for p, m, ok, line in results if not ok and p.ttype != "min_pulse_width"]
+    bad = [line for p, m, ok, line, *_ in results if not ok]
     assert not bad, "\n".join(bad)
-    assert all(m is not None for p, m, ok, line in results), "a point without a measured value"
+    assert all(m is not None for p, m, ok, line, *_ in results), "a point without a measured value"
 
 
 def test_pulse_widths_hold_both_stored_values(checked):
     """Every min_pulse_width point has two alternatives (capture 1 and capture 0, or D = 0 / 1 under
-    an asynchronous pulse); the committed Liberty (storing a 1 only) matches the capture-1 one
-    within a grid step, and dfxtp_1's low pulse capturing a 0 needs a wider pulse (the issue)."""
+    an asynchronous pulse); the committed Liberty (the worse of storing 0 and storing 1) matches the
+    larger within a grid step, and dfxtp_1's low pulse capturing a 0 needs a wider pulse."""
     _, results = checked
-    for p, m, ok, line in results:
+    for p, m, ok, line, vals in results:           # vals: the deck's alternatives (libcheck.check_lib)
         if p.ttype != "min_pulse_width":
             continue
-        vals = raw(p.cell.split("__")[1])[p.skey]
         assert len(vals) == 2 and None not in vals, line
         if p.pin in ("CLK", "GATE"):
-            assert abs(vals[0] - p.value) <= libcheck.TOLERANCES["constraint"][1] + 1e-9, (line, vals)
-    (v1, v0), = [raw("dfxtp_1")[p.skey] for p, *_ in results
+            assert abs(max(vals) - p.value) <= libcheck.TOLERANCES["constraint"][1] + 1e-9, (line, vals)
+    (v1, v0), = [vals for p, m, ok, line, vals in results
                  if p.cell == "kompa__dfxtp_1" and p.ttype == "min_pulse_width" and p.entry == "fall_constraint"]
     assert v0 >= v1 + 2 * D.GRID - 1e-9, (v1, v0)
 
@@ -139,7 +132,7 @@ def plant(text, p, value):
 @pytest.mark.parametrize("what", ["setup_rising rise_constraint", "rising_edge cell_fall"])
 def test_a_point_just_past_its_tolerance_fails_and_just_inside_passes(checked, tmp_path, what):
     _, results = checked
-    p, m = next((p, m) for p, m, ok, _ in results if p.cell == "kompa__dfxtp_1" and libcheck.category(p) == what)
+    p, m = next((p, m) for p, m, ok, *_ in results if p.cell == "kompa__dfxtp_1" and libcheck.category(p) == what)
     rel, ab = libcheck.TOLERANCES[p.kind]
     lim = max(rel * abs(m), ab)
     text = open(LIB).read()
@@ -147,7 +140,7 @@ def test_a_point_just_past_its_tolerance_fails_and_just_inside_passes(checked, t
         path = tmp_path / f"planted_{factor}.lib"
         path.write_text(plant(text, p, m + factor * lim))
         got, res = libcheck.check_lib(str(path), CORNER, CELLS, jobs=2, progress=None)
-        lines = [line for q, _, ok, line in res if q.key == p.key and q.cell == p.cell and not ok]
+        lines = [line for q, _, ok, line, *_ in res if q.key == p.key and q.cell == p.cell and not ok]
         assert bool(lines) == fails, (factor, lines)
         if fails:
             assert all(s in lines[0] for s in ("kompa__dfxtp_1", f"pin {p.pin}", p.entry, CORNER)), lines[0]

@@ -55,7 +55,7 @@ OMP_NUM_THREADS=1 and needs nothing in HOME.
 | `make unmet-check` | the same list into build/unmet.md, printed, and compared with the committed reports/unmet.md: one line and a non-zero exit when that one is stale (its command ends `.ci/run`) |
 | `make release VERSION=x.y` | CHANGELOG.md and reports/unmet.md; refuses with one line while a figure is unmet (the list then goes to build/unmet.md only) |
 | `make seq` | the sequential cells (kompa/cells/seq.py: dfxtp_1/2/4, dfrtp_1, dfstp_1, dfrbp_1, edfxtp_1, dlxtp_1, dlclkp_1) on their extracted netlists against their Verilog models (lib/kompa.v under Icarus) on one stimulus at tt and ss: capture, hold of state, asynchronous clear / preset, enable, latch transparency, clock gating without glitch -> reports/seq.md (kompa/bench/seqsim.py) |
-| `make seqlib` | their Liberty groups (ff / latch / clock_gating_integrated_cell, clock-to-output and clear / preset tables, setup / hold / recovery / removal, minimum pulse width, clock energy, leakage per state; kompa/char/seqlib.py on the measurements of kompa/bench/seqchar.py): `make lib` for the sequential cells (same job pool, cache build/char/ and Liberty writer; the other cells' groups stay as they are); `CORNER=` picks corners; one ngspice session per cell and corner (the models parsed once, cut to the cell's devices), constraints by bisection on a 0.02 ns grid, pulse widths and the enable's setup / hold the worse of storing 0 and storing 1 (definitions: the Liberty header comment, kompa/char/conventions.py): the nine cells at the three corners from scratch in 481 CPU s (reports/char_speed.md, section 6). The kit's dfxtp_1 in `make char-validate` runs through the same code |
+| `make seqlib` | their Liberty groups (ff / latch / clock_gating_integrated_cell, clock-to-output and clear / preset tables, setup / hold / recovery / removal, minimum pulse width, clock energy, leakage per state; kompa/char/seqlib.py on the measurements of kompa/bench/seqchar.py): `make lib` for the sequential cells (same job pool, cache build/char/ and Liberty writer; the other cells' groups stay as they are); `CORNER=` picks corners; one ngspice session per cell and corner (the models parsed once, cut to the cell's devices), constraints by bisection on a 0.02 ns grid (a value on an end of the search is an error), pulse widths and the enable's setup / hold the worse of storing 0 and storing 1, internal energy over a window from the related ramp to past every output's settling, each arc the worst of its sensitizing side-input states (definitions: the Liberty header comment, kompa/char/conventions.py): the nine cells at the three corners from scratch in 461-497 CPU s (kompa-seqchar-8, `make lib` on 2 cores; 679 with the machine loaded; earlier figures: reports/char_speed.md, section 6). The kit's dfxtp_1 in `make char-validate` runs through the same code |
 | `make seqcompare` | the sequential cells against their sky130_fd_sc_hd twins on the same bench (the kit's netlist and its layout extracted like ours, kompa/bench/compare.py `kit_extracted_text`) -> reports/compare_hd.md, section "Sequential cells"; the same site columns and "vs kit layout" targets as `make compare` |
 | `make seqmap` | Yosys `dfflibmap` + `abc` onto the tt Liberty alone: tests/cases/seq_design.v and ORFS's gcd -> reports/seq_map.md |
 | `make paper` / `paper-temp` / `paper-noise` | the source paper's domino vs conditional-precharge comparison, temperature sweep and unity noise gain on extracted cells -> reports/paper.md (kompa/bench/paper.py) |
@@ -88,9 +88,10 @@ and fails on a circle or an upward import):
                              flow's sim step), compare.py (against the kit's twins), dynamic.py (the dynamic cells),
                              paper.py (the source paper)
     6      kompa/char/       characterization: arcs.py (timing arcs of a cell), clocked.py (switch model of clocked cells),
-                             seqlib.py (flip-flops, latches, clock gates on kompa/bench/seqchar.py and seqstate.py:
-                             ours and the kit's), characterize.py (ngspice runs, every cell), liberty.py (the writer),
-                             conventions.py (what a constraint value means: the Liberty header comment, the datasheets),
+                             seqlib.py (flip-flops, latches, clock gates on kompa/bench/seqchar.py, seqarcs.py (delay
+                             tables, energy windows) and seqstate.py: ours and the kit's), characterize.py (ngspice
+                             runs, every cell), liberty.py (the writer), conventions.py (what a constraint value and a
+                             sequential cell's energy mean: the Liberty header comment, the datasheets),
                              lod.py (sa / sb of each transistor from a layout: `characterize --lod`, validation)
     7      kompa/views/      lef.py, verilog.py, libparse.py (Liberty reader), datasheet.py (python -m kompa.views); libdiff.py
                              (Liberty table comparison), validate.py (the characterizer against the kit: four variants, `--explain`), corners.py

@@ -22,9 +22,9 @@ in all four.
 ## What explains the gap
 
 The generated table "The variants side by side" (after this section) adds one factor after the
-other: at tt_025C_1v80 the delay / transition medians go 12.8 / 10.5 % (kit netlist) -> 7.2 / 8.9 %
-(+ parasitic C) -> 5.5 / 6.3 % (+ sa / sb) -> 4.5 / 5.3 % (+ s8 models); at ss_100C_1v60 23.8 / 18.5 %
--> 13.2 / 6.0 % -> 12.9 / 9.0 % -> 3.7 / 4.4 %. Its signed medians show the direction of each step.
+other: at tt_025C_1v80 the delay / transition medians go 12.8 / 10.5 % (kit netlist) -> 7.2 / 9.0 %
+(+ parasitic C) -> 5.5 / 6.4 % (+ sa / sb) -> 4.5 / 5.2 % (+ s8 models); at ss_100C_1v60 23.8 / 18.5 %
+-> 13.2 / 5.9 % -> 12.9 / 8.9 % -> 3.7 / 4.3 %. Its signed medians show the direction of each step.
 
 One factor at a time, on inv_1/A, nand2_1/A and nand2_1/B at 12 points of the kit's tables (slews
 0.01, 0.053, 0.28, 1.5 ns x the smallest, middle and largest load; 144 entries per row), by
@@ -95,7 +95,7 @@ What each hypothesis comes to:
    original s8 models in libs.ref/sky130_fd_pr/spice), is stronger at tt (saturation current +13 % nfet,
    +11 % hvt pfet, same device and bias as above) and weaker at ss 100 C 1.6 V (-6 %, -8 %) than
    libs.tech/combined. With it the signed medians come to 0 to -7 % at tt and +2 to -6 % at ss, and
-   the medians to 4.5 / 5.3 % (tt) and 3.7 / 4.4 % (ss): the kit's timing tables are consistent with the
+   the medians to 4.5 / 5.2 % (tt) and 3.7 / 4.3 % (ss): the kit's timing tables are consistent with the
    s8 models at both corners. Not entirely: with s8 the pin capacitances move away from the kit's
    (tt 8.4 -> 12.2 %, ss 6.8 -> 14.2 %; our pin capacitances come out larger with s8), so neither
    model library in this PDK is exactly the one the kit was characterized with, which the kit does
@@ -144,7 +144,8 @@ does not see (not measured; the kit's extraction is not known, and ours extracts
 - **Models: keep libs.tech/combined.** It is the PDK's current model set (the kit's xschemrc points
   SKYWATER_MODELS at it) and the one designers simulate with; the kit's Liberty matches the older s8
   timing but not its capacitances. The s8 models are an opt-in of the validation only
-  (characterize.MODEL_LIB, set by `--variant extracted-lod-s8`); our lib/ is unchanged.
+  (characterize.MODEL_LIB and, for dfxtp_1, seqchar.MODEL_LIB, set by `--variant extracted-lod-s8`); our
+  lib/ is unchanged.
 
 Other differences (unchanged by the variants):
 
@@ -158,9 +159,9 @@ Other differences (unchanged by the variants):
   cannot come from these model files; not investigated further.
 - **Constraints (dfxtp_1).** Ours: the smallest setup/hold at which the new (setup) or old (hold) value
   is still captured (pass / fail of the stored value, bisection to about 5 ps). The kit's Liberty says
-  violation_delay_degrade_pct 10 (a clock-to-Q push-out criterion); yet with parasitics and sa / sb the
-  constraint median is 1.8 % (tt) and 1.3 % (ss, s8 models), so the criterion matters less than the
-  device strengths did. Minimum pulse widths: the kit's slow-slew entries are the ramp time itself
+  violation_delay_degrade_pct 10 (a clock-to-Q push-out criterion), as ours since issue 16 (seqchar);
+  with parasitics and sa / sb the constraint median is 3.9 % (tt) and 1.7 % (ss, s8 models).
+  Minimum pulse widths: the kit's slow-slew entries are the ramp time itself
   (0.833 = 0.5 / 0.6 ns), as ours, which cannot be shorter than its two half ramps.
 
 ### dfxtp_1 on the bench of our flip-flops (issue 16)
@@ -189,20 +190,29 @@ delay, capacitance and leakage are within a few tenths of a percent of before. T
 costs 6 to 7 times the CPU at the kit's 7 x 7 / 3 x 3 points (540 against 92 s: 9 constraint sweeps
 of up to 130 transients each instead of 10-step bisections). At ss_100C_1v60 the kit's tables go to
 5 ns slews (index 0.01 .. 5.0, constraints 0.01 / 2.5 / 5.0): the bench's fixed timeline (room for
-1.5 ns ramps in the delay tables) stops with "overlapping ramps on CLK at 6.0 ns"; ss was not run.
+1.5 ns ramps in the delay tables) stopped with "overlapping ramps on CLK at 6.0 ns", and its constraint
+tests (the clock high for 3 ns) could not drive 2.5 and 5 ns clock ramps; ss was not run.
+Fixed in kompa-seqchar-8: the delay tables' times follow the ramps (kompa/bench/seqarcs.py) and the
+constraint tests' related edge and clock-high time grow with the slews (seqchar.constraint_tests; at
+the library's 0.1 ns slews the times are as before). The generated tables below are all of the seqchar
+bench now, ss included, `make char-validate CELL=dfxtp_1` (the other cells' rows as their last run
+measured them); the extracted-lod-s8 variant's dfxtp_1 runs on the s8 models (seqchar.MODEL_LIB: before,
+the sequential bench loaded the combined ones whatever the variant). Width searches start at 0.01 ns
+(below any drivable pulse): at 0.01 ns slew the kit netlist's dfxtp_1 stores a 0 with a 0.05 ns CLK
+pulse, the old floor.
 
 ## The variants side by side
 
 | variant | corner | delay median | delay worst | transition median | transition worst | constraint median | pin capacitance median | signed: cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| netlist | tt_025C_1v80 | 12.8 % | 1582.2 % | 10.5 % | 41.8 % | 8.4 % | 17.4 % | -0.9 % | -14.6 % | +2.1 % | -8.1 % |
-| extracted | tt_025C_1v80 | 7.2 % | 364.2 % | 8.9 % | 40.5 % | 5.5 % | 8.1 % | +12.1 % | +2.6 % | +13.7 % | +3.8 % |
-| extracted-lod | tt_025C_1v80 | 5.5 % | 625.3 % | 6.3 % | 25.6 % | 1.8 % | 8.4 % | +6.4 % | +4.9 % | +8.4 % | +5.1 % |
-| extracted-lod-s8 | tt_025C_1v80 | 4.5 % | 204.1 % | 5.3 % | 22.2 % | 2.1 % | 12.2 % | +0.0 % | -5.6 % | -0.1 % | -7.1 % |
-| netlist | ss_100C_1v60 | 23.8 % | 128.4 % | 18.5 % | 57.4 % | 12.9 % | 18.9 % | -9.3 % | -29.8 % | -7.6 % | -23.5 % |
-| extracted | ss_100C_1v60 | 13.2 % | 177.1 % | 6.0 % | 27.0 % | 9.4 % | 6.4 % | -0.4 % | -19.4 % | +0.5 % | -15.3 % |
-| extracted-lod | ss_100C_1v60 | 12.9 % | 66.8 % | 9.0 % | 25.3 % | 5.4 % | 6.8 % | -6.7 % | -16.8 % | -4.2 % | -13.7 % |
-| extracted-lod-s8 | ss_100C_1v60 | 3.7 % | 25.6 % | 4.4 % | 16.6 % | 1.3 % | 14.2 % | +1.8 % | -3.8 % | +1.8 % | -6.3 % |
+| netlist | tt_025C_1v80 | 12.8 % | 1582.2 % | 10.5 % | 41.8 % | 5.8 % | 17.4 % | -0.9 % | -14.6 % | +2.1 % | -8.1 % |
+| extracted | tt_025C_1v80 | 7.2 % | 364.2 % | 9.0 % | 40.5 % | 5.1 % | 8.1 % | +12.1 % | +2.6 % | +14.7 % | +3.9 % |
+| extracted-lod | tt_025C_1v80 | 5.5 % | 625.3 % | 6.4 % | 25.6 % | 3.9 % | 8.4 % | +6.4 % | +4.9 % | +8.7 % | +5.4 % |
+| extracted-lod-s8 | tt_025C_1v80 | 4.5 % | 204.1 % | 5.2 % | 22.2 % | 4.2 % | 12.2 % | +0.0 % | -5.6 % | +0.3 % | -6.9 % |
+| netlist | ss_100C_1v60 | 23.8 % | 128.4 % | 18.5 % | 57.4 % | 14.0 % | 18.9 % | -9.3 % | -29.8 % | -7.6 % | -23.5 % |
+| extracted | ss_100C_1v60 | 13.2 % | 177.1 % | 5.9 % | 27.0 % | 6.7 % | 6.4 % | -0.4 % | -19.4 % | +0.5 % | -15.2 % |
+| extracted-lod | ss_100C_1v60 | 12.9 % | 66.8 % | 8.9 % | 25.3 % | 4.0 % | 6.8 % | -6.7 % | -16.8 % | -4.2 % | -13.6 % |
+| extracted-lod-s8 | ss_100C_1v60 | 3.7 % | 25.6 % | 4.3 % | 16.6 % | 1.7 % | 14.2 % | +1.8 % | -3.8 % | +1.9 % | -6.1 % |
 
 ## tt_025C_1v80: the kit's SPICE netlist (spice/sky130_fd_sc_hd.spice, no parasitics)
 
@@ -210,10 +220,10 @@ of up to 130 transients each instead of 10-step bisections). At ss_100C_1v60 the
 |---|---|---|---|---|---|---|
 | delay | 2058 | 12.8 % | 1582.2 % | a21oi_1/Y/B1/combinational/cell_fall (6, 0) | 0.0032486 | -0.04815 |
 | transition | 2058 | 10.5 % | 41.8 % | inv_1/Y/A/combinational/fall_transition (0, 0) | 0.0078064 | 0.0045417 |
-| power | 1764 | 6.9 % | 109.0 % | dfxtp_1/Q/CLK/power/fall_power (6, 6) | -0.24127 | 0.022136 |
-| constraint | 42 | 8.4 % | 52.9 % | dfxtp_1/D/CLK/hold_rising/rise_constraint (2, 0) | 0.057941 | -0.040266 |
+| power | 1764 | 6.9 % | 109.0 % | dfxtp_1/Q/CLK/power/fall_power (6, 6) | -0.24127 | 0.022108 |
+| constraint | 42 | 5.8 % | 56.9 % | dfxtp_1/D/CLK/hold_rising/rise_constraint (0, 2) | -0.18578 | -0.08 |
 | capacitance | 38 | 17.4 % | 44.5 % | mux2_1/A1/rise_capacitance  | 0.001964 | 0.00109 |
-| leakage | 53 | 51.3 % | 886.3 % | mux2_1/leakage_power/A0&A1&S  | 0.0012616 | 0.012443 |
+| leakage | 57 | 55.1 % | 886.3 % | mux2_1/leakage_power/A0&A1&S  | 0.0012616 | 0.012443 |
 
 Per cell (median / worst |difference|):
 
@@ -227,7 +237,7 @@ Per cell (median / worst |difference|):
 | a21oi_1 | 6.5 % / 1582.2 % | 6.4 % / 35.5 % | 6.2 % / 101.0 % | - | 14.3 % / 18.0 % | 16.2 % / 851.7 % | 8.7 |
 | o21ai_1 | 9.0 % / 140.9 % | 9.7 % / 36.0 % | 6.1 % / 102.6 % | - | 13.6 % / 22.9 % | 28.6 % / 401.4 % | 9.1 |
 | mux2_1 | 18.5 % / 45.3 % | 18.3 % / 34.2 % | 5.0 % / 104.7 % | - | 37.3 % / 44.5 % | 67.1 % / 886.3 % | 14.7 |
-| dfxtp_1 | 33.5 % / 49.7 % | 14.2 % / 36.2 % | 5.4 % / 109.0 % | 8.4 % / 52.9 % | 32.0 % / 35.4 % | 90.9 % / 127.1 % | 83.5 |
+| dfxtp_1 | 33.3 % / 49.4 % | 13.3 % / 27.1 % | 5.4 % / 109.0 % | 5.8 % / 56.9 % | 31.9 % / 35.2 % | 83.8 % / 127.9 % | 57.2 |
 
 ## ss_100C_1v60: the kit's SPICE netlist (spice/sky130_fd_sc_hd.spice, no parasitics)
 
@@ -235,10 +245,10 @@ Per cell (median / worst |difference|):
 |---|---|---|---|---|---|---|
 | delay | 2058 | 23.8 % | 128.4 % | inv_1/Y/A/combinational/cell_rise (6, 0) | 0.27162 | 0.62035 |
 | transition | 2058 | 18.5 % | 57.4 % | inv_1/Y/A/combinational/fall_transition (0, 0) | 0.016683 | 0.0071016 |
-| power | 1764 | 4.6 % | 104.0 % | dfxtp_1/Q/CLK/power/fall_power (6, 6) | -0.42565 | 0.017562 |
-| constraint | 42 | 12.9 % | 55.4 % | dfxtp_1/D/CLK/hold_rising/rise_constraint (2, 0) | 0.52567 | 0.019141 |
+| power | 1764 | 4.6 % | 104.0 % | dfxtp_1/Q/CLK/power/fall_power (6, 6) | -0.42565 | 0.017556 |
+| constraint | 42 | 14.0 % | 58.4 % | dfxtp_1/D/CLK/hold_rising/rise_constraint (0, 2) | -0.91352 | -0.38 |
 | capacitance | 38 | 18.9 % | 44.9 % | mux2_1/A1/rise_capacitance  | 0.001892 | 0.0010424 |
-| leakage | 53 | 99.9 % | 100.0 % | inv_1/leakage_power/A  | 7.6447 | 0.0011352 |
+| leakage | 57 | 99.9 % | 100.0 % | inv_1/leakage_power/A  | 7.6447 | 0.0011352 |
 
 Per cell (median / worst |difference|):
 
@@ -252,18 +262,18 @@ Per cell (median / worst |difference|):
 | a21oi_1 | 21.2 % / 122.3 % | 13.8 % / 49.0 % | 4.7 % / 100.3 % | - | 16.7 % / 20.0 % | 99.8 % / 100.0 % | 9.2 |
 | o21ai_1 | 22.2 % / 99.7 % | 17.1 % / 51.8 % | 4.8 % / 100.7 % | - | 16.0 % / 24.1 % | 99.3 % / 100.0 % | 8.9 |
 | mux2_1 | 29.0 % / 60.2 % | 22.9 % / 50.4 % | 3.5 % / 102.1 % | - | 37.5 % / 44.9 % | 99.9 % / 100.0 % | 17.1 |
-| dfxtp_1 | 43.7 % / 56.4 % | 24.3 % / 48.7 % | 3.7 % / 104.0 % | 12.9 % / 55.4 % | 28.7 % / 35.7 % | 99.9 % / 99.9 % | 113.7 |
+| dfxtp_1 | 43.6 % / 56.2 % | 24.4 % / 43.0 % | 3.7 % / 104.0 % | 14.0 % / 58.4 % | 28.6 % / 35.7 % | 99.9 % / 99.9 % | 101.6 |
 
 ## tt_025C_1v80: the kit's own layout (mag/) through our Magic extraction with parasitic C
 
 | kind | entries | median | worst | worst at | kit | ours |
 |---|---|---|---|---|---|---|
 | delay | 2058 | 7.2 % | 364.2 % | a21oi_1/Y/B1/combinational/cell_fall (6, 0) | 0.0032486 | -0.0085833 |
-| transition | 2058 | 8.9 % | 40.5 % | inv_1/Y/A/combinational/rise_transition (0, 0) | 0.014542 | 0.020437 |
-| power | 1764 | 6.9 % | 117.0 % | dfxtp_1/Q/CLK/power/fall_power (6, 6) | -0.24127 | 0.041475 |
-| constraint | 42 | 5.5 % | 19.9 % | dfxtp_1/D/CLK/setup_rising/rise_constraint (0, 2) | 0.24349 | 0.19509 |
+| transition | 2058 | 9.0 % | 40.5 % | inv_1/Y/A/combinational/rise_transition (0, 0) | 0.014542 | 0.020437 |
+| power | 1764 | 6.9 % | 117.0 % | dfxtp_1/Q/CLK/power/fall_power (6, 6) | -0.24127 | 0.041477 |
+| constraint | 42 | 5.1 % | 20.4 % | dfxtp_1/D/CLK/setup_rising/rise_constraint (2, 1) | 0.050421 | 0.1 |
 | capacitance | 38 | 8.1 % | 24.6 % | mux2_1/S/fall_capacitance  | 0.003285 | 0.0040941 |
-| leakage | 53 | 43.4 % | 880.7 % | mux2_1/leakage_power/A0&A1&S  | 0.0012616 | 0.012372 |
+| leakage | 57 | 48.5 % | 880.7 % | mux2_1/leakage_power/A0&A1&S  | 0.0012616 | 0.012372 |
 
 Per cell (median / worst |difference|):
 
@@ -277,18 +287,18 @@ Per cell (median / worst |difference|):
 | a21oi_1 | 4.8 % / 364.2 % | 6.5 % / 15.6 % | 5.4 % / 101.9 % | - | 6.2 % / 18.2 % | 33.2 % / 844.3 % | 8.1 |
 | o21ai_1 | 8.9 % / 29.6 % | 6.7 % / 23.8 % | 5.0 % / 101.1 % | - | 6.7 % / 16.3 % | 41.1 % / 397.6 % | 8.5 |
 | mux2_1 | 5.9 % / 22.2 % | 11.6 % / 24.3 % | 6.3 % / 107.4 % | - | 18.4 % / 24.6 % | 64.9 % / 880.7 % | 14.9 |
-| dfxtp_1 | 3.3 % / 12.2 % | 10.2 % / 15.9 % | 10.0 % / 117.0 % | 5.5 % / 19.9 % | 8.8 % / 18.7 % | 68.4 % / 125.0 % | 82.7 |
+| dfxtp_1 | 3.3 % / 12.0 % | 15.1 % / 25.1 % | 10.0 % / 117.0 % | 5.1 % / 20.4 % | 9.0 % / 18.9 % | 80.9 % / 125.0 % | 65.0 |
 
 ## ss_100C_1v60: the kit's own layout (mag/) through our Magic extraction with parasitic C
 
 | kind | entries | median | worst | worst at | kit | ours |
 |---|---|---|---|---|---|---|
 | delay | 2058 | 13.2 % | 177.1 % | inv_1/Y/A/combinational/cell_rise (6, 0) | 0.27162 | 0.7527 |
-| transition | 2058 | 6.0 % | 27.0 % | o21ai_1/Y/B1/combinational/fall_transition (1, 4) | 0.43582 | 0.31834 |
-| power | 1764 | 4.4 % | 107.8 % | dfxtp_1/Q/CLK/power/fall_power (0, 6) | -0.42631 | 0.033174 |
-| constraint | 42 | 9.4 % | 34.4 % | dfxtp_1/D/CLK/setup_rising/rise_constraint (0, 2) | 1.1134 | 0.73096 |
+| transition | 2058 | 5.9 % | 27.0 % | o21ai_1/Y/B1/combinational/fall_transition (1, 4) | 0.43582 | 0.31834 |
+| power | 1764 | 4.4 % | 107.8 % | dfxtp_1/Q/CLK/power/fall_power (0, 6) | -0.42631 | 0.033085 |
+| constraint | 42 | 6.7 % | 33.5 % | dfxtp_1/D/CLK/hold_rising/rise_constraint (2, 0) | 0.52567 | 0.22 |
 | capacitance | 38 | 6.4 % | 26.2 % | mux2_1/S/fall_capacitance  | 0.003175 | 0.0040082 |
-| leakage | 53 | 99.8 % | 100.0 % | nand2_1/leakage_power/A&B  | 8.0462 | 0.0032058 |
+| leakage | 57 | 99.8 % | 100.0 % | nand2_1/leakage_power/A&B  | 8.0462 | 0.0032058 |
 
 Per cell (median / worst |difference|):
 
@@ -302,18 +312,18 @@ Per cell (median / worst |difference|):
 | a21oi_1 | 15.4 % / 94.0 % | 4.9 % / 20.9 % | 4.4 % / 101.2 % | - | 4.8 % / 14.0 % | 99.7 % / 99.9 % | 8.3 |
 | o21ai_1 | 17.8 % / 69.4 % | 7.2 % / 27.0 % | 4.2 % / 100.7 % | - | 6.9 % / 12.9 % | 98.9 % / 99.9 % | 8.8 |
 | mux2_1 | 10.6 % / 30.0 % | 6.0 % / 22.7 % | 4.1 % / 103.4 % | - | 20.1 % / 26.2 % | 99.8 % / 99.9 % | 16.4 |
-| dfxtp_1 | 14.8 % / 24.4 % | 8.4 % / 23.4 % | 6.3 % / 107.8 % | 9.4 % / 34.4 % | 15.9 % / 24.2 % | 99.8 % / 99.8 % | 110.1 |
+| dfxtp_1 | 14.7 % / 24.2 % | 5.1 % / 23.5 % | 6.3 % / 107.8 % | 6.7 % / 33.5 % | 16.1 % / 24.8 % | 99.8 % / 99.8 % | 112.3 |
 
 ## tt_025C_1v80: the kit's own layout, extracted with parasitic C, and each transistor's diffusion lengths sa / sb from the layout (BSIM4 stress effect)
 
 | kind | entries | median | worst | worst at | kit | ours |
 |---|---|---|---|---|---|---|
 | delay | 2058 | 5.5 % | 625.3 % | a21oi_1/Y/B1/combinational/cell_fall (6, 0) | 0.0032486 | 0.023563 |
-| transition | 2058 | 6.3 % | 25.6 % | nand2_1/Y/A/combinational/rise_transition (0, 0) | 0.017774 | 0.022329 |
-| power | 1764 | 6.9 % | 117.0 % | dfxtp_1/Q/CLK/power/fall_power (0, 6) | -0.24089 | 0.041902 |
-| constraint | 42 | 1.8 % | 13.4 % | dfxtp_1/D/CLK/setup_rising/rise_constraint (0, 2) | 0.24349 | 0.21077 |
+| transition | 2058 | 6.4 % | 25.6 % | nand2_1/Y/A/combinational/rise_transition (0, 0) | 0.017774 | 0.022329 |
+| power | 1764 | 6.9 % | 117.0 % | dfxtp_1/Q/CLK/power/fall_power (6, 6) | -0.24127 | 0.04143 |
+| constraint | 42 | 3.9 % | 15.0 % | dfxtp_1/D/CLK/setup_rising/rise_constraint (0, 2) | 0.24349 | 0.28 |
 | capacitance | 38 | 8.4 % | 24.7 % | mux2_1/S/fall_capacitance  | 0.003285 | 0.0040962 |
-| leakage | 53 | 59.4 % | 880.9 % | mux2_1/leakage_power/A0&A1&S  | 0.0012616 | 0.012375 |
+| leakage | 57 | 59.5 % | 880.9 % | mux2_1/leakage_power/A0&A1&S  | 0.0012616 | 0.012375 |
 
 Per cell (median / worst |difference|):
 
@@ -327,18 +337,18 @@ Per cell (median / worst |difference|):
 | a21oi_1 | 3.2 % / 625.3 % | 3.5 % / 13.9 % | 5.4 % / 101.9 % | - | 6.6 % / 18.7 % | 59.4 % / 845.3 % | 7.8 |
 | o21ai_1 | 5.5 % / 36.5 % | 5.6 % / 18.5 % | 5.0 % / 101.0 % | - | 7.3 % / 16.7 % | 52.0 % / 399.9 % | 7.5 |
 | mux2_1 | 5.8 % / 16.1 % | 11.6 % / 20.6 % | 6.3 % / 107.4 % | - | 18.2 % / 24.7 % | 64.9 % / 880.9 % | 13.8 |
-| dfxtp_1 | 3.7 % / 7.5 % | 5.7 % / 9.2 % | 10.0 % / 117.0 % | 1.8 % / 13.4 % | 9.0 % / 18.6 % | 67.3 % / 123.9 % | 72.6 |
+| dfxtp_1 | 3.8 % / 7.3 % | 6.1 % / 23.2 % | 10.0 % / 117.0 % | 3.9 % / 15.0 % | 9.2 % / 18.8 % | 79.9 % / 123.9 % | 70.6 |
 
 ## ss_100C_1v60: the kit's own layout, extracted with parasitic C, and each transistor's diffusion lengths sa / sb from the layout (BSIM4 stress effect)
 
 | kind | entries | median | worst | worst at | kit | ours |
 |---|---|---|---|---|---|---|
 | delay | 2058 | 12.9 % | 66.8 % | o21ai_1/Y/A2/combinational/cell_fall (6, 0) | 0.50286 | 0.16675 |
-| transition | 2058 | 9.0 % | 25.3 % | o21ai_1/Y/B1/combinational/fall_transition (1, 4) | 0.43582 | 0.32538 |
-| power | 1764 | 4.5 % | 107.8 % | dfxtp_1/Q/CLK/power/fall_power (0, 6) | -0.42631 | 0.033311 |
-| constraint | 42 | 5.4 % | 29.2 % | dfxtp_1/D/CLK/setup_rising/rise_constraint (0, 2) | 1.1134 | 0.78867 |
+| transition | 2058 | 8.9 % | 25.3 % | o21ai_1/Y/B1/combinational/fall_transition (1, 4) | 0.43582 | 0.32538 |
+| power | 1764 | 4.5 % | 107.8 % | dfxtp_1/Q/CLK/power/fall_power (0, 6) | -0.42631 | 0.033207 |
+| constraint | 42 | 4.0 % | 25.6 % | dfxtp_1/D/CLK/hold_rising/rise_constraint (0, 2) | -0.91352 | -0.68 |
 | capacitance | 38 | 6.8 % | 26.2 % | mux2_1/S/fall_capacitance  | 0.003175 | 0.0040071 |
-| leakage | 53 | 99.7 % | 99.9 % | nand2_1/leakage_power/A&B  | 8.0462 | 0.0067249 |
+| leakage | 57 | 99.8 % | 99.9 % | nand2_1/leakage_power/A&B  | 8.0462 | 0.0067249 |
 
 Per cell (median / worst |difference|):
 
@@ -352,18 +362,18 @@ Per cell (median / worst |difference|):
 | a21oi_1 | 14.3 % / 62.8 % | 9.9 % / 18.3 % | 4.4 % / 101.3 % | - | 4.6 % / 14.6 % | 99.7 % / 99.8 % | 7.6 |
 | o21ai_1 | 15.2 % / 66.8 % | 9.5 % / 25.3 % | 4.2 % / 100.7 % | - | 6.9 % / 13.2 % | 99.0 % / 99.9 % | 7.1 |
 | mux2_1 | 9.9 % / 24.6 % | 3.6 % / 22.7 % | 4.1 % / 103.4 % | - | 20.3 % / 26.2 % | 99.8 % / 99.9 % | 15.5 |
-| dfxtp_1 | 13.6 % / 18.5 % | 10.9 % / 19.6 % | 6.3 % / 107.8 % | 5.4 % / 29.2 % | 15.9 % / 24.7 % | 99.8 % / 99.8 % | 102.5 |
+| dfxtp_1 | 13.6 % / 18.3 % | 9.6 % / 19.8 % | 6.3 % / 107.8 % | 4.0 % / 25.6 % | 16.1 % / 24.7 % | 99.8 % / 99.8 % | 111.4 |
 
 ## tt_025C_1v80: as the previous, with the original s8 device models (libs.tech/ngspice/sky130.lib.spice) instead of libs.tech/combined
 
 | kind | entries | median | worst | worst at | kit | ours |
 |---|---|---|---|---|---|---|
 | delay | 2058 | 4.5 % | 204.1 % | a21oi_1/Y/B1/combinational/cell_fall (6, 0) | 0.0032486 | -0.0033827 |
-| transition | 2058 | 5.3 % | 22.2 % | o21ai_1/Y/B1/combinational/fall_transition (1, 0) | 0.024332 | 0.018939 |
-| power | 1764 | 7.1 % | 117.3 % | dfxtp_1/Q/CLK/power/fall_power (0, 6) | -0.24089 | 0.042762 |
-| constraint | 42 | 2.1 % | 13.4 % | dfxtp_1/D/CLK/setup_rising/rise_constraint (0, 2) | 0.24349 | 0.21077 |
+| transition | 2058 | 5.2 % | 22.2 % | o21ai_1/Y/B1/combinational/fall_transition (1, 0) | 0.024332 | 0.018939 |
+| power | 1764 | 7.1 % | 117.3 % | dfxtp_1/Q/CLK/power/fall_power (0, 6) | -0.24089 | 0.042692 |
+| constraint | 42 | 4.2 % | 15.0 % | dfxtp_1/D/CLK/hold_rising/fall_constraint (0, 2) | -0.51781 | -0.44 |
 | capacitance | 38 | 12.2 % | 27.4 % | mux2_1/S/fall_capacitance  | 0.003285 | 0.0041863 |
-| leakage | 53 | 58.1 % | 1010.9 % | mux2_1/leakage_power/A0&A1&S  | 0.0012616 | 0.014014 |
+| leakage | 57 | 58.6 % | 1010.9 % | mux2_1/leakage_power/A0&A1&S  | 0.0012616 | 0.014014 |
 
 Per cell (median / worst |difference|):
 
@@ -377,18 +387,18 @@ Per cell (median / worst |difference|):
 | a21oi_1 | 6.7 % / 204.1 % | 7.2 % / 12.7 % | 5.4 % / 101.9 % | - | 11.9 % / 24.4 % | 59.3 % / 403.0 % | 17.6 |
 | o21ai_1 | 5.2 % / 43.3 % | 5.5 % / 22.2 % | 4.9 % / 101.0 % | - | 12.2 % / 22.1 % | 43.1 % / 83.3 % | 19.3 |
 | mux2_1 | 3.4 % / 11.3 % | 3.7 % / 16.6 % | 6.3 % / 107.6 % | - | 21.0 % / 27.4 % | 74.5 % / 1010.9 % | 23.0 |
-| dfxtp_1 | 3.4 % / 8.3 % | 6.5 % / 14.8 % | 10.3 % / 117.3 % | 2.1 % / 13.4 % | 12.0 % / 22.9 % | 57.4 % / 121.8 % | 107.4 |
+| dfxtp_1 | 3.3 % / 8.3 % | 6.5 % / 14.9 % | 10.3 % / 117.3 % | 4.2 % / 15.0 % | 12.1 % / 23.1 % | 60.6 % / 121.8 % | 223.6 |
 
 ## ss_100C_1v60: as the previous, with the original s8 device models (libs.tech/ngspice/sky130.lib.spice) instead of libs.tech/combined
 
 | kind | entries | median | worst | worst at | kit | ours |
 |---|---|---|---|---|---|---|
 | delay | 2058 | 3.7 % | 25.6 % | inv_1/Y/A/combinational/cell_rise (6, 0) | 0.27162 | 0.34127 |
-| transition | 2058 | 4.4 % | 16.6 % | mux2_1/X/A1/combinational/fall_transition (5, 6) | 3.1421 | 2.6201 |
-| power | 1764 | 4.5 % | 108.1 % | dfxtp_1/Q/CLK/power/fall_power (0, 6) | -0.42631 | 0.034405 |
-| constraint | 42 | 1.3 % | 13.8 % | dfxtp_1/D/CLK/hold_rising/fall_constraint (0, 2) | -1.6057 | -1.8277 |
-| capacitance | 38 | 14.2 % | 30.3 % | dfxtp_1/CLK/fall_capacitance  | 0.001596 | 0.002079 |
-| leakage | 53 | 99.8 % | 99.9 % | nand2_1/leakage_power/A&B  | 8.0462 | 0.0046114 |
+| transition | 2058 | 4.3 % | 16.6 % | mux2_1/X/A1/combinational/fall_transition (5, 6) | 3.1421 | 2.6201 |
+| power | 1764 | 4.5 % | 108.1 % | dfxtp_1/Q/CLK/power/fall_power (0, 6) | -0.42631 | 0.034326 |
+| constraint | 42 | 1.7 % | 15.3 % | dfxtp_1/D/CLK/hold_rising/fall_constraint (0, 2) | -1.6057 | -1.36 |
+| capacitance | 38 | 14.2 % | 30.5 % | dfxtp_1/CLK/fall_capacitance  | 0.001596 | 0.0020822 |
+| leakage | 57 | 99.8 % | 99.9 % | nand2_1/leakage_power/A&B  | 8.0462 | 0.0046114 |
 
 Per cell (median / worst |difference|):
 
@@ -402,5 +412,5 @@ Per cell (median / worst |difference|):
 | a21oi_1 | 3.8 % / 10.4 % | 4.2 % / 11.8 % | 4.2 % / 101.0 % | - | 12.4 % / 23.9 % | 99.8 % / 99.9 % | 16.6 |
 | o21ai_1 | 5.0 % / 16.0 % | 5.2 % / 15.6 % | 4.0 % / 100.6 % | - | 13.2 % / 21.9 % | 99.5 % / 99.9 % | 19.2 |
 | mux2_1 | 4.7 % / 13.0 % | 7.3 % / 16.6 % | 4.1 % / 103.5 % | - | 22.1 % / 28.1 % | 99.8 % / 99.9 % | 22.8 |
-| dfxtp_1 | 2.0 % / 9.4 % | 3.3 % / 14.0 % | 6.3 % / 108.1 % | 1.3 % / 13.8 % | 19.6 % / 30.3 % | 99.9 % / 99.9 % | 127.6 |
+| dfxtp_1 | 2.0 % / 9.4 % | 3.0 % / 14.1 % | 6.3 % / 108.1 % | 1.7 % / 15.3 % | 19.6 % / 30.5 % | 99.8 % / 99.9 % | 288.4 |
 

@@ -10,9 +10,9 @@ in all four.
 ## What explains the gap
 
 The generated table "The variants side by side" (after this section) adds one factor after the
-other: at tt_025C_1v80 the delay / transition medians go 12.8 / 10.5 % (kit netlist) -> 7.2 / 8.9 %
-(+ parasitic C) -> 5.5 / 6.3 % (+ sa / sb) -> 4.5 / 5.3 % (+ s8 models); at ss_100C_1v60 23.8 / 18.5 %
--> 13.2 / 6.0 % -> 12.9 / 9.0 % -> 3.7 / 4.4 %. Its signed medians show the direction of each step.
+other: at tt_025C_1v80 the delay / transition medians go 12.8 / 10.5 % (kit netlist) -> 7.2 / 9.0 %
+(+ parasitic C) -> 5.5 / 6.4 % (+ sa / sb) -> 4.5 / 5.2 % (+ s8 models); at ss_100C_1v60 23.8 / 18.5 %
+-> 13.2 / 5.9 % -> 12.9 / 8.9 % -> 3.7 / 4.3 %. Its signed medians show the direction of each step.
 
 One factor at a time, on inv_1/A, nand2_1/A and nand2_1/B at 12 points of the kit's tables (slews
 0.01, 0.053, 0.28, 1.5 ns x the smallest, middle and largest load; 144 entries per row), by
@@ -83,7 +83,7 @@ What each hypothesis comes to:
    original s8 models in libs.ref/sky130_fd_pr/spice), is stronger at tt (saturation current +13 % nfet,
    +11 % hvt pfet, same device and bias as above) and weaker at ss 100 C 1.6 V (-6 %, -8 %) than
    libs.tech/combined. With it the signed medians come to 0 to -7 % at tt and +2 to -6 % at ss, and
-   the medians to 4.5 / 5.3 % (tt) and 3.7 / 4.4 % (ss): the kit's timing tables are consistent with the
+   the medians to 4.5 / 5.2 % (tt) and 3.7 / 4.3 % (ss): the kit's timing tables are consistent with the
    s8 models at both corners. Not entirely: with s8 the pin capacitances move away from the kit's
    (tt 8.4 -> 12.2 %, ss 6.8 -> 14.2 %; our pin capacitances come out larger with s8), so neither
    model library in this PDK is exactly the one the kit was characterized with, which the kit does
@@ -132,7 +132,8 @@ does not see (not measured; the kit's extraction is not known, and ours extracts
 - **Models: keep libs.tech/combined.** It is the PDK's current model set (the kit's xschemrc points
   SKYWATER_MODELS at it) and the one designers simulate with; the kit's Liberty matches the older s8
   timing but not its capacitances. The s8 models are an opt-in of the validation only
-  (characterize.MODEL_LIB, set by `--variant extracted-lod-s8`); our lib/ is unchanged.
+  (characterize.MODEL_LIB and, for dfxtp_1, seqchar.MODEL_LIB, set by `--variant extracted-lod-s8`); our
+  lib/ is unchanged.
 
 Other differences (unchanged by the variants):
 
@@ -146,9 +147,9 @@ Other differences (unchanged by the variants):
   cannot come from these model files; not investigated further.
 - **Constraints (dfxtp_1).** Ours: the smallest setup/hold at which the new (setup) or old (hold) value
   is still captured (pass / fail of the stored value, bisection to about 5 ps). The kit's Liberty says
-  violation_delay_degrade_pct 10 (a clock-to-Q push-out criterion); yet with parasitics and sa / sb the
-  constraint median is 1.8 % (tt) and 1.3 % (ss, s8 models), so the criterion matters less than the
-  device strengths did. Minimum pulse widths: the kit's slow-slew entries are the ramp time itself
+  violation_delay_degrade_pct 10 (a clock-to-Q push-out criterion), as ours since issue 16 (seqchar);
+  with parasitics and sa / sb the constraint median is 3.9 % (tt) and 1.7 % (ss, s8 models).
+  Minimum pulse widths: the kit's slow-slew entries are the ramp time itself
   (0.833 = 0.5 / 0.6 ns), as ours, which cannot be shorter than its two half ramps.
 
 ### dfxtp_1 on the bench of our flip-flops (issue 16)
@@ -177,4 +178,13 @@ delay, capacitance and leakage are within a few tenths of a percent of before. T
 costs 6 to 7 times the CPU at the kit's 7 x 7 / 3 x 3 points (540 against 92 s: 9 constraint sweeps
 of up to 130 transients each instead of 10-step bisections). At ss_100C_1v60 the kit's tables go to
 5 ns slews (index 0.01 .. 5.0, constraints 0.01 / 2.5 / 5.0): the bench's fixed timeline (room for
-1.5 ns ramps in the delay tables) stops with "overlapping ramps on CLK at 6.0 ns"; ss was not run.
+1.5 ns ramps in the delay tables) stopped with "overlapping ramps on CLK at 6.0 ns", and its constraint
+tests (the clock high for 3 ns) could not drive 2.5 and 5 ns clock ramps; ss was not run.
+Fixed in kompa-seqchar-8: the delay tables' times follow the ramps (kompa/bench/seqarcs.py) and the
+constraint tests' related edge and clock-high time grow with the slews (seqchar.constraint_tests; at
+the library's 0.1 ns slews the times are as before). The generated tables below are all of the seqchar
+bench now, ss included, `make char-validate CELL=dfxtp_1` (the other cells' rows as their last run
+measured them); the extracted-lod-s8 variant's dfxtp_1 runs on the s8 models (seqchar.MODEL_LIB: before,
+the sequential bench loaded the combined ones whatever the variant). Width searches start at 0.01 ns
+(below any drivable pulse): at 0.01 ns slew the kit netlist's dfxtp_1 stores a 0 with a 0.05 ns CLK
+pulse, the old floor.

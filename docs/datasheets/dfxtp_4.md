@@ -76,7 +76,22 @@ Delays (ns) at input slew 0.01 ns, loads 2.00 fF and 25.30 fF:
 
 | arc | type | when | rise @2.0 fF | fall @2.0 fF | rise @25.3 fF | fall @25.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge non_unate | - | 0.3962 | 0.4661 | 0.4627 | 0.5202 | 0.06895 | 0.07203 |
+| CLK -> Q | rising_edge non_unate | - | 0.3963 | 0.4661 | 0.4628 | 0.5202 | 0.06888 | 0.07200 |
+
+How the energies are defined (as the Liberty header states it, kompa/char/conventions.py):
+
+> Internal energy of the sequential cells' output edges (kompa/bench/seqarcs.py): the energy drawn
+> from VPWR and VPB from the start of the related pin's ramp (every other input quiet for at least
+> 4 ns before it, every output within 1 % VDD of a rail) to the start of the next edge, at least 4
+> ns after the ramp's end and at least 1 ns after every output has come within 1 % VDD of its rail
+> for good; minus the energy the load of each output that rises took from the supply, C_L * VDD *
+> the output's rise over the window (C_L * VDD^2 once settled); minus the leakage over the window
+> (the same difference over its last 0.5 ns, times the window's length / 0.5 ns). Every output
+> carries the table's load, so Q_N's rise is taken off Q's fall and the Q and Q_N entries of one
+> edge hold the same energy. Where side inputs leave an arc sensitized in several states (clear
+> and preset: CLK and D; the clock gate's GCLK fall: GATE while CLK is high), each entry of the
+> arc is the worst over them: the largest delay and transition, the energy of the largest
+> magnitude.
 
 Constraints (ns):
 
@@ -99,9 +114,10 @@ How they are defined (as the Liberty header states it, kompa/char/conventions.py
 > Sequential cells (flip-flops, latch, clock gate; kompa/bench/seqchar.py): scalar values at 0.1
 > ns slew on the related and on the constrained pin (pins that only set up the state: 0.05 ns),
 > 0.005 pF on every output. A value is the smallest offset (width) on a 0.02 ns grid, offsets from
-> -0.4 to 1.2 ns, widths from 0.05 to 1.65 ns, at which the cell stores the bit the test expects;
-> found by bisection, pass / fail taken as monotonic in the offset (a test that passes at the
-> lower end gives the lower end). Stores means, by test:
+> -1 to 1.2 ns, widths from 0.01 to 2.21 ns (a pulse narrower than its own ramps cannot be driven:
+> it fails), at which the cell stores the bit the test expects; found by bisection, pass / fail
+> taken as monotonic in the offset (a test that passes at the lower end or fails at the upper end
+> is an error, never a value). Stores means, by test:
 >
 > - switch (flip-flop setup and hold of D, setup with DE rising, hold with DE falling, recovery):
 >   the output crosses 50 % towards the bit (from 0.05 ns before the clock edge on), ends the
