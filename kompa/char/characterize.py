@@ -41,7 +41,7 @@ from kompa.errors import KompaError
 from kompa.verify import run_main
 from kompa.draw.layout import write_atomic
 
-BENCH_VERSION = "kompa-char-6"
+BENCH_VERSION = "kompa-char-5"
 N_IDX = 7
 SLEW_MIN, SLEW_MAX = 0.01, 1.5                 # ns, 20-80 %
 LOAD_MIN, LOAD_MAX = 0.0005, 0.08              # pF, for drive strength 1 (scaled by drive)
@@ -53,9 +53,7 @@ RUN_COST = 100                                 # transients per ngspice session 
                                                # counts its bisection trials); with only the netlist's
                                                # devices loaded (ngspice.models) a run starts in 0.1-0.4 s,
                                                # so a large cell is many short jobs on all cores
-TRAN_OPTIONS = "reltol=3e-5 trtol=1 chgtol=1e-17"   # time-step control (see _tmax); chgtol: ngspice's
-                                                    # default 1e-14 C let energies near zero off by 15-40 %
-                                                    # (ha_1 SUM rise [5,6] -0.00156 against -0.00134 pJ)
+TRAN_OPTIONS = "reltol=3e-5 trtol=1"           # time-step control (see _tmax)
 CHAR_DIR = os.path.join("build", "char")           # kompa.bench.seqchar.CACHE reads the same folder
 SEQ_COST = 10 ** 9                                 # a sequential cell's job: the longest, started first
 EXTRA_LIB_DIR = os.path.join("build", "lib")          # corners of KIT_CORNERS not in CORNERS
