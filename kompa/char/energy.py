@@ -19,7 +19,10 @@ SETTLED = 0.01           # of VDD: an output within this of its final rail has s
 # estimate is below the actual settling; xor2l_1 at 80 fF, tt, was 40 mV short of VDD at the
 # phase's end, the others came within 1 % less than TAIL before it)
 STRETCH = {"xor2l_1": 2.5, "xor2_1": 2.0, "xor2_2": 2.0, "xnor2_1": 2.0, "xnor2_2": 2.0,
-           "a22oi_1": 2.0, "o22ai_1": 2.0, "o21ai_1": 2.0}
+           "a22oi_1": 2.0, "o22ai_1": 2.0, "o21ai_1": 2.0,
+           # the conditional-precharge cells: their evaluate phase ended 0.03 ns before the window at ff
+           # (dor16_cp A0, 0.01 ns, 68.7 fF: window 3.332 ns, phase 3.304 ns), also dor8_cp at tt and ff
+           "dor8_cp": 2.0, "dor16_cp": 2.0}
 
 
 def stretch(spec):

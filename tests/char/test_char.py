@@ -51,11 +51,13 @@ def test_constraint_bench_at_the_kits_slews():
     assert sorted(tests) == ["hold_D_fall", "hold_D_rise", "mpw_hi:q0", "mpw_hi:q1", "mpw_lo:q0", "mpw_lo:q1",
                             "setup_D_fall", "setup_D_rise"]
     it, chk = tests["setup_D_rise"][5](2.5 + 2.4)          # the wide-margin point
-    # D: 0.5 ns slew (0.833 ns ramp) ends its ramp 2.5 + 2.4 ns before the clock's 50 % at 6 + 2.4 ns
+    # D: 0.5 ns slew (0.833 ns ramp) ends its ramp 2.5 + 2.4 ns before the clock's 50 % at 6 + 2 x 2.4 ns
+    # (seqchar.constraint_tests: the related edge moves by twice room(), so the widest offset's edge
+    # starts after the preamble)
     clk = [e for e in it.wave["CLK"] if e[0] > 5]
-    assert clk[0][:3] == (8.4, 1, 1.5) and chk == ("switch", "Q", 8.4, 1)
+    assert clk[0][:3] == (10.8, 1, 1.5) and chk == ("switch", "Q", 10.8, 1)
     d = [e for e in it.wave["D"] if e[2] == 0.5]
-    assert d == [(pytest.approx(8.4 - 4.9), 1, 0.5)]
+    assert d == [(pytest.approx(10.8 - 4.9), 1, 0.5)]
     for p in cell.inputs:                                   # no overlapping ramps
         it.pwl(p, 1.8)
     it, _ = seqchar.constraint_tests(cell)[0][5](0.2)

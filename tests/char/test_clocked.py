@@ -15,7 +15,7 @@ import re
 import pytest
 
 from kompa import cells, tech
-from kompa.char import arcs, characterize, clocked, conventions
+from kompa.char import arcs, characterize, clocked, conventions, energy
 
 TT = "tt_025C_1v80"
 
@@ -90,7 +90,10 @@ def _echoes(spec, points, states, value):
         for k, exp in enumerate(stim["expect"]):
             vals.update({f"v{k}{o}": (v or 0) * vdd for o, v in exp.items()})
         for k, _ in stim["measure"]:
-            vals.update({f"qp{k}": 0.0, f"qb{k}": 0.0})
+            # the energy window (kompa/char/energy.py): every switching output settled at 1 ps, the
+            # window's end at 2 ps (inside every phase)
+            vals.update({f"qp{k}": 0.0, f"qb{k}": 0.0, f"we{k}": 2e-12})
+            vals.update({f"es{k}{o}": 1e-12 for o in energy.switching(stim, k)})
             for o, _d in stim["events"].get(k, []):
                 vals.update({f"d{k}{o}": value(stim["id"], pt) * 1e-9, f"s{k}{o}": value(stim["id"], pt) * 1e-9})
         for k in characterize.cap_phases(stim):

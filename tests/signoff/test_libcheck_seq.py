@@ -21,8 +21,8 @@ CELLS = ["dfxtp_1", "dfrtp_1", "dlxtp_1"]
 @pytest.fixture(scope="module")
 def checked():
     usage = []
-    fails, results = libcheck.check_lib(LIB, CORNER, CELLS, jobs=2, fresh=True, progress=None, usage=usage)
-    print(f"deck_seq: {len(results)} points, ngspice CPU {sum(usage):.1f} s")
+    fails, results = libcheck.check_lib(LIB, CORNER, CELLS, jobs=2, progress=None, usage=usage)
+    print(f"deck_seq: {len(results)} points, ngspice CPU {sum(usage):.1f} s for the runs made now (cached by test_libcheck.py)")
     return fails, results
 
 

@@ -1,6 +1,6 @@
 # Unmet figures
 
-Made by `make unmet` from targets.toml (369 figures) and the committed reports; one row per figure not met. `make release` refuses while this list has a row.
+Made by `make unmet` from targets.toml (371 figures) and the committed reports; one row per figure not met. `make release` refuses while this list has a row.
 
 | figure | target | measured | report |
 |---|---|---|---|
@@ -159,3 +159,4 @@ Made by `make unmet` from targets.toml (369 figures) and the committed reports; 
 | kompa__dlxtp_1 setup + hold ratio to its sky130_fd_sc_hd twin's extracted layout | <= 1.2 | 1.22 | reports/compare_hd.md |
 | kompa__dlclkp_1 setup + hold ratio to its sky130_fd_sc_hd twin's extracted layout | <= 1.2 | 1.50 | reports/compare_hd.md |
 | kompa__dlxtp_1 (sequential) leakage ratio to its sky130_fd_sc_hd twin's extracted layout | <= 0.5 | 0.52 | reports/compare_hd.md |
+| Liberty check: points outside their tolerance at tt_025C_1v80 | <= 0 | 1 | reports/libcheck.md |

@@ -54,11 +54,11 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A1 -> X | combinational positive_unate | - | 0.1199 | 0.1653 | 0.3348 | 0.2833 | 0.01241 | 0.02820 |
-| A2 -> X | combinational positive_unate | - | 0.1233 | 0.1879 | 0.3382 | 0.3074 | 0.01253 | 0.03227 |
+| A1 -> X | combinational positive_unate | - | 0.1199 | 0.1653 | 0.3348 | 0.2833 | 0.01219 | 0.02820 |
+| A2 -> X | combinational positive_unate | - | 0.1233 | 0.1879 | 0.3382 | 0.3074 | 0.01231 | 0.03217 |
 | B1 -> X | combinational positive_unate | !A1&!A2 | 0.0822 | 0.1189 | 0.2930 | 0.2259 | 0.00849 | 0.02412 |
 | B1 -> X | combinational positive_unate | !A1&A2 | 0.0825 | 0.1415 | 0.2933 | 0.2585 | 0.00869 | 0.02399 |
-| B1 -> X | combinational positive_unate | A1&!A2 | 0.0879 | 0.1664 | 0.2994 | 0.2850 | 0.00866 | 0.02846 |
+| B1 -> X | combinational positive_unate | A1&!A2 | 0.0879 | 0.1664 | 0.2994 | 0.2850 | 0.00866 | 0.02836 |
 
 Leakage: cell_leakage_power 1.003 pW (mean over the states below)
 

@@ -57,18 +57,18 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A1 -> X | combinational positive_unate | A2&!B1&!B2 | 0.1120 | 0.1286 | 0.3260 | 0.2389 | 0.01210 | 0.02423 |
+| A1 -> X | combinational positive_unate | A2&!B1&!B2 | 0.1120 | 0.1286 | 0.3260 | 0.2389 | 0.01210 | 0.02424 |
 | A1 -> X | combinational positive_unate | A2&!B1&B2 | 0.1124 | 0.1536 | 0.3264 | 0.2748 | 0.01229 | 0.02411 |
-| A1 -> X | combinational positive_unate | A2&B1&!B2 | 0.1210 | 0.1791 | 0.3379 | 0.3018 | 0.01226 | 0.02869 |
-| A2 -> X | combinational positive_unate | A1&!B1&!B2 | 0.1199 | 0.1515 | 0.3341 | 0.2633 | 0.01238 | 0.02987 |
-| A2 -> X | combinational positive_unate | A1&!B1&B2 | 0.1204 | 0.1854 | 0.3347 | 0.3085 | 0.01256 | 0.02978 |
-| A2 -> X | combinational positive_unate | A1&B1&!B2 | 0.1290 | 0.2104 | 0.3460 | 0.3349 | 0.01254 | 0.03426 |
-| B1 -> X | combinational positive_unate | !A1&!A2&B2 | 0.1384 | 0.1564 | 0.3537 | 0.2767 | 0.01711 | 0.03126 |
-| B1 -> X | combinational positive_unate | !A1&A2&B2 | 0.1277 | 0.1767 | 0.3432 | 0.2988 | 0.01574 | 0.02820 |
-| B1 -> X | combinational positive_unate | A1&!A2&B2 | 0.1403 | 0.2108 | 0.3599 | 0.3348 | 0.01578 | 0.03431 |
-| B2 -> X | combinational positive_unate | !A1&!A2&B1 | 0.1421 | 0.1740 | 0.3576 | 0.2954 | 0.01718 | 0.03547 |
-| B2 -> X | combinational positive_unate | !A1&A2&B1 | 0.1314 | 0.1996 | 0.3469 | 0.3232 | 0.01581 | 0.03244 |
-| B2 -> X | combinational positive_unate | A1&!A2&B1 | 0.1439 | 0.2330 | 0.3634 | 0.3584 | 0.01586 | 0.03843 |
+| A1 -> X | combinational positive_unate | A2&B1&!B2 | 0.1210 | 0.1791 | 0.3379 | 0.3018 | 0.01226 | 0.02859 |
+| A2 -> X | combinational positive_unate | A1&!B1&!B2 | 0.1199 | 0.1515 | 0.3341 | 0.2633 | 0.01238 | 0.02970 |
+| A2 -> X | combinational positive_unate | A1&!B1&B2 | 0.1204 | 0.1854 | 0.3347 | 0.3085 | 0.01256 | 0.02961 |
+| A2 -> X | combinational positive_unate | A1&B1&!B2 | 0.1290 | 0.2104 | 0.3460 | 0.3349 | 0.01254 | 0.03399 |
+| B1 -> X | combinational positive_unate | !A1&!A2&B2 | 0.1384 | 0.1564 | 0.3537 | 0.2767 | 0.01688 | 0.03125 |
+| B1 -> X | combinational positive_unate | !A1&A2&B2 | 0.1277 | 0.1767 | 0.3432 | 0.2988 | 0.01552 | 0.02820 |
+| B1 -> X | combinational positive_unate | A1&!A2&B2 | 0.1403 | 0.2108 | 0.3599 | 0.3348 | 0.01557 | 0.03414 |
+| B2 -> X | combinational positive_unate | !A1&!A2&B1 | 0.1421 | 0.1740 | 0.3576 | 0.2954 | 0.01696 | 0.03537 |
+| B2 -> X | combinational positive_unate | !A1&A2&B1 | 0.1314 | 0.1996 | 0.3469 | 0.3232 | 0.01559 | 0.03233 |
+| B2 -> X | combinational positive_unate | A1&!A2&B1 | 0.1439 | 0.2330 | 0.3634 | 0.3584 | 0.01565 | 0.03817 |
 
 Leakage: cell_leakage_power 1.329 pW (mean over the states below)
 

@@ -57,18 +57,18 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A1_N -> Y | combinational positive_unate | !A2_N&!B1&!B2 | 0.1085 | 0.1701 | 0.3660 | 0.2792 | 0.01623 | 0.02813 |
-| A1_N -> Y | combinational positive_unate | !A2_N&!B1&B2 | 0.1216 | 0.1703 | 0.4743 | 0.2795 | 0.01622 | 0.02835 |
-| A1_N -> Y | combinational positive_unate | !A2_N&B1&!B2 | 0.1454 | 0.1708 | 0.4980 | 0.2797 | 0.02085 | 0.02838 |
+| A1_N -> Y | combinational positive_unate | !A2_N&!B1&!B2 | 0.1085 | 0.1701 | 0.3660 | 0.2792 | 0.01613 | 0.02813 |
+| A1_N -> Y | combinational positive_unate | !A2_N&!B1&B2 | 0.1216 | 0.1703 | 0.4743 | 0.2795 | 0.01614 | 0.02835 |
+| A1_N -> Y | combinational positive_unate | !A2_N&B1&!B2 | 0.1454 | 0.1708 | 0.4980 | 0.2797 | 0.02070 | 0.02838 |
 | A2_N -> Y | combinational positive_unate | !A1_N&!B1&!B2 | 0.1014 | 0.1546 | 0.3587 | 0.2632 | 0.01397 | 0.02460 |
-| A2_N -> Y | combinational positive_unate | !A1_N&!B1&B2 | 0.1147 | 0.1548 | 0.4674 | 0.2635 | 0.01396 | 0.02481 |
-| A2_N -> Y | combinational positive_unate | !A1_N&B1&!B2 | 0.1387 | 0.1553 | 0.4911 | 0.2638 | 0.01861 | 0.02483 |
-| B1 -> Y | combinational negative_unate | !A1_N&A2_N&B2 | 0.1045 | 0.0567 | 0.4580 | 0.2003 | 0.01860 | 0.00242 |
-| B1 -> Y | combinational negative_unate | A1_N&!A2_N&B2 | 0.1045 | 0.0567 | 0.4580 | 0.2003 | 0.01860 | 0.00242 |
-| B1 -> Y | combinational negative_unate | A1_N&A2_N&B2 | 0.1036 | 0.0567 | 0.4570 | 0.2003 | 0.01859 | 0.00243 |
-| B2 -> Y | combinational negative_unate | !A1_N&A2_N&B1 | 0.1263 | 0.0600 | 0.4768 | 0.2036 | 0.02286 | 0.00257 |
-| B2 -> Y | combinational negative_unate | A1_N&!A2_N&B1 | 0.1263 | 0.0600 | 0.4768 | 0.2036 | 0.02286 | 0.00257 |
-| B2 -> Y | combinational negative_unate | A1_N&A2_N&B1 | 0.1255 | 0.0600 | 0.4759 | 0.2036 | 0.02286 | 0.00258 |
+| A2_N -> Y | combinational positive_unate | !A1_N&!B1&B2 | 0.1147 | 0.1548 | 0.4674 | 0.2635 | 0.01396 | 0.02482 |
+| A2_N -> Y | combinational positive_unate | !A1_N&B1&!B2 | 0.1387 | 0.1553 | 0.4911 | 0.2638 | 0.01854 | 0.02484 |
+| B1 -> Y | combinational negative_unate | !A1_N&A2_N&B2 | 0.1045 | 0.0567 | 0.4580 | 0.2003 | 0.01860 | 0.00218 |
+| B1 -> Y | combinational negative_unate | A1_N&!A2_N&B2 | 0.1045 | 0.0567 | 0.4580 | 0.2003 | 0.01860 | 0.00218 |
+| B1 -> Y | combinational negative_unate | A1_N&A2_N&B2 | 0.1036 | 0.0567 | 0.4570 | 0.2003 | 0.01859 | 0.00219 |
+| B2 -> Y | combinational negative_unate | !A1_N&A2_N&B1 | 0.1263 | 0.0600 | 0.4768 | 0.2036 | 0.02278 | 0.00233 |
+| B2 -> Y | combinational negative_unate | A1_N&!A2_N&B1 | 0.1263 | 0.0600 | 0.4768 | 0.2036 | 0.02278 | 0.00233 |
+| B2 -> Y | combinational negative_unate | A1_N&A2_N&B1 | 0.1255 | 0.0600 | 0.4759 | 0.2036 | 0.02279 | 0.00233 |
 
 Leakage: cell_leakage_power 1.002 pW (mean over the states below)
 

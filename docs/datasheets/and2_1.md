@@ -51,7 +51,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | - | 0.1036 | 0.1204 | 0.3165 | 0.2089 | 0.01032 | 0.02760 |
+| A -> X | combinational positive_unate | - | 0.1036 | 0.1204 | 0.3165 | 0.2089 | 0.01032 | 0.02748 |
 | B -> X | combinational positive_unate | - | 0.0995 | 0.1044 | 0.3123 | 0.1918 | 0.01015 | 0.02271 |
 
 Leakage: cell_leakage_power 1.119 pW (mean over the states below)

@@ -53,7 +53,7 @@ Delays (ns) at input slew 0.053133 ns, loads 2.33 fF and 68.67 fF:
 
 | arc | type | when | rise @2.3 fF | fall @2.3 fF | rise @68.7 fF | fall @68.7 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | - | 0.1192 | 0.1449 | 0.3362 | 0.2436 | 0.01825 | 0.03608 |
+| A -> X | combinational positive_unate | - | 0.1192 | 0.1449 | 0.3362 | 0.2436 | 0.01825 | 0.03597 |
 | B -> X | combinational positive_unate | - | 0.1150 | 0.1291 | 0.3319 | 0.2269 | 0.01813 | 0.03140 |
 
 Leakage: cell_leakage_power 1.782 pW (mean over the states below)

@@ -54,8 +54,8 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | - | 0.1304 | 0.1459 | 0.3471 | 0.2278 | 0.01280 | 0.03575 |
-| B -> X | combinational positive_unate | - | 0.1260 | 0.1302 | 0.3426 | 0.2102 | 0.01281 | 0.03027 |
+| A -> X | combinational positive_unate | - | 0.1304 | 0.1459 | 0.3471 | 0.2278 | 0.01280 | 0.03530 |
+| B -> X | combinational positive_unate | - | 0.1260 | 0.1302 | 0.3426 | 0.2102 | 0.01281 | 0.03010 |
 | C -> X | combinational positive_unate | - | 0.1170 | 0.1114 | 0.3334 | 0.1900 | 0.01258 | 0.02453 |
 
 Leakage: cell_leakage_power 1.128 pW (mean over the states below)

@@ -57,9 +57,9 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | - | 0.1689 | 0.1651 | 0.3922 | 0.2502 | 0.01400 | 0.04260 |
-| B -> X | combinational positive_unate | - | 0.1637 | 0.1515 | 0.3871 | 0.2346 | 0.01412 | 0.03712 |
-| C -> X | combinational positive_unate | - | 0.1546 | 0.1358 | 0.3779 | 0.2170 | 0.01407 | 0.03173 |
+| A -> X | combinational positive_unate | - | 0.1689 | 0.1651 | 0.3922 | 0.2502 | 0.01400 | 0.04167 |
+| B -> X | combinational positive_unate | - | 0.1637 | 0.1515 | 0.3871 | 0.2346 | 0.01412 | 0.03663 |
+| C -> X | combinational positive_unate | - | 0.1546 | 0.1358 | 0.3779 | 0.2170 | 0.01407 | 0.03155 |
 | D -> X | combinational positive_unate | - | 0.1407 | 0.1169 | 0.3639 | 0.1968 | 0.01385 | 0.02597 |
 
 Leakage: cell_leakage_power 1.069 pW (mean over the states below)

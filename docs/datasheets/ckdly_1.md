@@ -55,7 +55,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| CLK -> CLKd | combinational positive_unate | - | 0.2845 | 0.5573 | 1.0804 | 0.8882 | 0.00443 | 0.01878 |
+| CLK -> CLKd | combinational positive_unate | - | 0.2845 | 0.5573 | 1.0804 | 0.8882 | 0.00440 | 0.01794 |
 
 Leakage: cell_leakage_power 3.323 pW (mean over the states below)
 

@@ -102,7 +102,7 @@ Delays (ns) at input slew 0.053133 ns, loads 2.33 fF and 68.67 fF:
 | A7 -> X | combinational positive_unate | - | 0.2544 | - | 0.8196 | - | 0.02983 | - |
 | A8 -> X | combinational positive_unate | - | 0.2545 | - | 0.8198 | - | 0.02981 | - |
 | A9 -> X | combinational positive_unate | - | 0.2544 | - | 0.8196 | - | 0.02983 | - |
-| CLK -> X | rising_edge | - | - | 0.3259 | - | 1.3909 | - | 0.04032 |
+| CLK -> X | rising_edge | - | - | 0.3260 | - | 1.3909 | - | 0.03921 |
 | SLEEP -> X | combinational positive_unate | - | 0.2548 | - | 0.8201 | - | 0.02985 | - |
 
 Constraints (ns; tables: their range over the 3 x 3 slew table):
@@ -236,7 +236,7 @@ Leakage: cell_leakage_power 5.372 pW (mean over the states below)
 | area (um2) | 62.560 | 37.536 |
 | height (um) | 5.44 | 2.72 |
 | max input capacitance (fF) | 1.31 | 1.73 |
-| worst delay @2.3 fF, 0.053133 ns (ps) | 325.9 | 506.7 |
+| worst delay @2.3 fF, 0.053133 ns (ps) | 326.0 | 506.7 |
 | worst delay @68.7 fF, 0.053133 ns (ps) | 1390.9 | 860.3 |
 | leakage (pW, cell_leakage_power) | 5.372 | 4.267 |
 

@@ -71,7 +71,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | A0 -> X | combinational positive_unate | - | 0.1574 | - | 0.4200 | - | 0.01927 | - |
 | A1 -> X | combinational positive_unate | - | 0.1574 | - | 0.4198 | - | 0.01928 | - |
 | A2 -> X | combinational positive_unate | - | 0.1576 | - | 0.4200 | - | 0.01930 | - |
-| A3 -> X | combinational positive_unate | - | 0.1574 | - | 0.4196 | - | 0.01931 | - |
+| A3 -> X | combinational positive_unate | - | 0.1574 | - | 0.4196 | - | 0.01930 | - |
 | A4 -> X | combinational positive_unate | - | 0.1576 | - | 0.4199 | - | 0.01931 | - |
 | A5 -> X | combinational positive_unate | - | 0.1575 | - | 0.4197 | - | 0.01930 | - |
 | A6 -> X | combinational positive_unate | - | 0.1578 | - | 0.4201 | - | 0.01930 | - |

@@ -21,9 +21,9 @@ Conditional-precharge 8-input OR buffer: dn precharged only for Td after CLK ris
 | A4 | input | signal | 0.96 |
 | A5 | input | signal | 1.04 |
 | A6 | input | signal | 0.96 |
-| A7 | input | signal | 1.10 |
+| A7 | input | signal | 1.09 |
 | CLK | input | clock | 0.83 |
-| CLKd | input | clock | 0.96 |
+| CLKd | input | clock | 0.95 |
 | SLEEP | input | sleep | 0.97 |
 | X | output | signal | - |
 | VPWR | inout | power (met1 rail) | - |
@@ -78,7 +78,7 @@ Delays (ns) at input slew 0.053133 ns, loads 2.33 fF and 68.67 fF:
 | A5 -> X | combinational positive_unate | - | 0.2067 | - | 0.7626 | - | 0.02563 | - |
 | A6 -> X | combinational positive_unate | - | 0.2069 | - | 0.7628 | - | 0.02562 | - |
 | A7 -> X | combinational positive_unate | - | 0.2072 | - | 0.7631 | - | 0.02562 | - |
-| CLK -> X | rising_edge | - | - | 0.3151 | - | 1.3277 | - | 0.02872 |
+| CLK -> X | rising_edge | - | - | 0.3150 | - | 1.3277 | - | 0.02849 |
 | SLEEP -> X | combinational positive_unate | - | 0.2072 | - | 0.7631 | - | 0.02564 | - |
 
 Constraints (ns; tables: their range over the 3 x 3 slew table):
@@ -171,8 +171,8 @@ Leakage: cell_leakage_power 5.319 pW (mean over the states below)
 |---|---|---|
 | area (um2) | 42.541 | 22.522 |
 | height (um) | 5.44 | 2.72 |
-| max input capacitance (fF) | 1.10 | 1.73 |
-| worst delay @2.3 fF, 0.053133 ns (ps) | 315.1 | 506.7 |
+| max input capacitance (fF) | 1.09 | 1.73 |
+| worst delay @2.3 fF, 0.053133 ns (ps) | 315.0 | 506.7 |
 | worst delay @68.7 fF, 0.053133 ns (ps) | 1327.7 | 860.3 |
 | leakage (pW, cell_leakage_power) | 5.319 | 2.560 |
 

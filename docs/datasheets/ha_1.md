@@ -63,12 +63,12 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> COUT | combinational positive_unate | - | 0.1030 | 0.1201 | 0.3157 | 0.2085 | 0.00775 | 0.04877 |
-| B -> COUT | combinational positive_unate | - | 0.0990 | 0.1041 | 0.3117 | 0.1915 | 0.01005 | 0.03817 |
-| A -> SUM | combinational positive_unate | !B | 0.1450 | 0.2098 | 0.5948 | 0.3601 | 0.00010 | 0.03220 |
-| A -> SUM | combinational negative_unate | B | 0.1249 | 0.0630 | 0.5709 | 0.2623 | 0.04877 | 0.00775 |
-| B -> SUM | combinational positive_unate | !A | 0.1565 | 0.1931 | 0.5940 | 0.3426 | 0.00329 | 0.03084 |
-| B -> SUM | combinational negative_unate | A | 0.1050 | 0.0602 | 0.5543 | 0.2596 | 0.03817 | 0.01005 |
+| A -> COUT | combinational positive_unate | - | 0.1030 | 0.1201 | 0.3157 | 0.2085 | 0.00753 | 0.04861 |
+| B -> COUT | combinational positive_unate | - | 0.0990 | 0.1041 | 0.3117 | 0.1915 | 0.00983 | 0.03817 |
+| A -> SUM | combinational positive_unate | !B | 0.1450 | 0.2098 | 0.5948 | 0.3601 | 0.00004 | 0.03220 |
+| A -> SUM | combinational negative_unate | B | 0.1249 | 0.0630 | 0.5709 | 0.2623 | 0.04861 | 0.00753 |
+| B -> SUM | combinational positive_unate | !A | 0.1565 | 0.1931 | 0.5940 | 0.3426 | 0.00314 | 0.03084 |
+| B -> SUM | combinational negative_unate | A | 0.1050 | 0.0602 | 0.5543 | 0.2596 | 0.03817 | 0.00983 |
 
 Leakage: cell_leakage_power 1.704 pW (mean over the states below)
 

@@ -58,12 +58,12 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | !B&C | 0.1193 | 0.2015 | 0.2921 | 0.3168 | 0.00462 | 0.03996 |
-| A -> X | combinational positive_unate | B&!C | 0.1293 | 0.1655 | 0.3006 | 0.2936 | 0.01200 | 0.03538 |
-| B -> X | combinational positive_unate | !A&C | 0.1281 | 0.2100 | 0.2987 | 0.3258 | 0.00642 | 0.04285 |
-| B -> X | combinational positive_unate | A&!C | 0.1274 | 0.2043 | 0.2985 | 0.3202 | 0.00840 | 0.04092 |
-| C -> X | combinational positive_unate | !A&B | 0.1189 | 0.1550 | 0.2895 | 0.2847 | 0.01409 | 0.02857 |
-| C -> X | combinational positive_unate | A&!B | 0.1136 | 0.1783 | 0.2863 | 0.2933 | 0.01116 | 0.02971 |
+| A -> X | combinational positive_unate | !B&C | 0.1193 | 0.2015 | 0.2921 | 0.3168 | 0.00462 | 0.03976 |
+| A -> X | combinational positive_unate | B&!C | 0.1293 | 0.1655 | 0.3006 | 0.2936 | 0.01178 | 0.03526 |
+| B -> X | combinational positive_unate | !A&C | 0.1281 | 0.2100 | 0.2987 | 0.3258 | 0.00631 | 0.04266 |
+| B -> X | combinational positive_unate | A&!C | 0.1274 | 0.2043 | 0.2985 | 0.3202 | 0.00818 | 0.04082 |
+| C -> X | combinational positive_unate | !A&B | 0.1189 | 0.1550 | 0.2895 | 0.2847 | 0.01398 | 0.02843 |
+| C -> X | combinational positive_unate | A&!B | 0.1136 | 0.1783 | 0.2863 | 0.2933 | 0.01116 | 0.02961 |
 
 Leakage: cell_leakage_power 1.594 pW (mean over the states below)
 

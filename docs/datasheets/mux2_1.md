@@ -59,11 +59,11 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
 | A0 -> X | combinational positive_unate | !A1&!S | 0.1238 | 0.1414 | 0.3397 | 0.2544 | 0.01498 | 0.02678 |
-| A0 -> X | combinational positive_unate | A1&!S | 0.1330 | 0.1954 | 0.3516 | 0.3215 | 0.01514 | 0.03120 |
-| A1 -> X | combinational positive_unate | !A0&S | 0.1511 | 0.1717 | 0.3680 | 0.2947 | 0.01923 | 0.03505 |
-| A1 -> X | combinational positive_unate | A0&S | 0.1541 | 0.2327 | 0.3752 | 0.3606 | 0.01793 | 0.03848 |
-| S -> X | combinational positive_unate | !A0&A1 | 0.1420 | 0.2125 | 0.3602 | 0.3400 | 0.01810 | 0.05474 |
-| S -> X | combinational negative_unate | A0&!A1 | 0.2173 | 0.2430 | 0.4332 | 0.3697 | 0.05077 | 0.02541 |
+| A0 -> X | combinational positive_unate | A1&!S | 0.1330 | 0.1954 | 0.3516 | 0.3215 | 0.01514 | 0.03107 |
+| A1 -> X | combinational positive_unate | !A0&S | 0.1511 | 0.1717 | 0.3680 | 0.2947 | 0.01896 | 0.03504 |
+| A1 -> X | combinational positive_unate | A0&S | 0.1541 | 0.2327 | 0.3752 | 0.3606 | 0.01769 | 0.03823 |
+| S -> X | combinational positive_unate | !A0&A1 | 0.1420 | 0.2125 | 0.3602 | 0.3400 | 0.01783 | 0.05461 |
+| S -> X | combinational negative_unate | A0&!A1 | 0.2173 | 0.2430 | 0.4332 | 0.3697 | 0.05077 | 0.02517 |
 
 Leakage: cell_leakage_power 1.743 pW (mean over the states below)
 

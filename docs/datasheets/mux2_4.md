@@ -62,12 +62,12 @@ Delays (ns) at input slew 0.053133 ns, loads 4.66 fF and 137.34 fF:
 
 | arc | type | when | rise @4.7 fF | fall @4.7 fF | rise @137.3 fF | fall @137.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A0 -> X | combinational positive_unate | !A1&!S | 0.1685 | 0.2143 | 0.3959 | 0.3522 | 0.03798 | 0.04920 |
-| A0 -> X | combinational positive_unate | A1&!S | 0.1763 | 0.2933 | 0.4079 | 0.4512 | 0.03811 | 0.05369 |
-| A1 -> X | combinational positive_unate | !A0&S | 0.1953 | 0.2465 | 0.4234 | 0.3929 | 0.04201 | 0.05680 |
-| A1 -> X | combinational positive_unate | A0&S | 0.1962 | 0.3285 | 0.4305 | 0.4883 | 0.04073 | 0.06038 |
-| S -> X | combinational positive_unate | !A0&A1 | 0.1847 | 0.3061 | 0.4131 | 0.4654 | 0.04122 | 0.07708 |
-| S -> X | combinational negative_unate | A0&!A1 | 0.2456 | 0.3303 | 0.4732 | 0.4890 | 0.07339 | 0.04828 |
+| A0 -> X | combinational positive_unate | !A1&!S | 0.1685 | 0.2143 | 0.3959 | 0.3522 | 0.03799 | 0.04907 |
+| A0 -> X | combinational positive_unate | A1&!S | 0.1763 | 0.2933 | 0.4079 | 0.4512 | 0.03812 | 0.05288 |
+| A1 -> X | combinational positive_unate | !A0&S | 0.1953 | 0.2465 | 0.4234 | 0.3929 | 0.04177 | 0.05633 |
+| A1 -> X | combinational positive_unate | A0&S | 0.1962 | 0.3285 | 0.4305 | 0.4883 | 0.04052 | 0.05942 |
+| S -> X | combinational positive_unate | !A0&A1 | 0.1847 | 0.3061 | 0.4131 | 0.4654 | 0.04098 | 0.07626 |
+| S -> X | combinational negative_unate | A0&!A1 | 0.2456 | 0.3303 | 0.4732 | 0.4890 | 0.07340 | 0.04733 |
 
 Leakage: cell_leakage_power 3.480 pW (mean over the states below)
 

@@ -57,11 +57,11 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
 | A0 -> Y | combinational negative_unate | !A1&!S | 0.0774 | 0.0501 | 0.3350 | 0.1901 | 0.01519 | 0.00223 |
-| A0 -> Y | combinational negative_unate | A1&!S | 0.1170 | 0.0509 | 0.4700 | 0.1912 | 0.01986 | 0.00242 |
-| A1 -> Y | combinational negative_unate | !A0&S | 0.1039 | 0.0740 | 0.3778 | 0.2170 | 0.02266 | 0.00699 |
-| A1 -> Y | combinational negative_unate | A0&S | 0.1503 | 0.0641 | 0.5049 | 0.2073 | 0.02517 | 0.00628 |
-| S -> Y | combinational negative_unate | !A0&A1 | 0.1293 | 0.0621 | 0.4800 | 0.2057 | 0.04008 | 0.00617 |
-| S -> Y | combinational positive_unate | A0&!A1 | 0.1599 | 0.1367 | 0.5100 | 0.2779 | 0.01292 | 0.03589 |
+| A0 -> Y | combinational negative_unate | A1&!S | 0.1170 | 0.0509 | 0.4700 | 0.1912 | 0.01979 | 0.00242 |
+| A1 -> Y | combinational negative_unate | !A0&S | 0.1039 | 0.0740 | 0.3778 | 0.2170 | 0.02266 | 0.00674 |
+| A1 -> Y | combinational negative_unate | A0&S | 0.1503 | 0.0641 | 0.5049 | 0.2073 | 0.02508 | 0.00608 |
+| S -> Y | combinational negative_unate | !A0&A1 | 0.1293 | 0.0621 | 0.4800 | 0.2057 | 0.04002 | 0.00594 |
+| S -> Y | combinational positive_unate | A0&!A1 | 0.1599 | 0.1367 | 0.5100 | 0.2779 | 0.01283 | 0.03589 |
 
 Leakage: cell_leakage_power 1.281 pW (mean over the states below)
 

@@ -49,7 +49,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational negative_unate | - | 0.0707 | 0.0418 | 0.2804 | 0.1677 | 0.01531 | -0.00064 |
+| A -> Y | combinational negative_unate | - | 0.0707 | 0.0418 | 0.2804 | 0.1677 | 0.01523 | -0.00064 |
 | B -> Y | combinational negative_unate | - | 0.0568 | 0.0383 | 0.2685 | 0.1648 | 0.01051 | -0.00092 |
 
 Leakage: cell_leakage_power 0.453 pW (mean over the states below)

@@ -61,7 +61,7 @@ Delays (ns) at input slew 0.053133 ns, loads 4.66 fF and 137.34 fF:
 
 | arc | type | when | rise @4.7 fF | fall @4.7 fF | rise @137.3 fF | fall @137.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational negative_unate | - | 0.0708 | 0.0419 | 0.2806 | 0.1679 | 0.06008 | -0.00134 |
+| A -> Y | combinational negative_unate | - | 0.0708 | 0.0419 | 0.2806 | 0.1679 | 0.05976 | -0.00134 |
 | B -> Y | combinational negative_unate | - | 0.0567 | 0.0386 | 0.2688 | 0.1651 | 0.04085 | -0.00251 |
 
 Leakage: cell_leakage_power 1.810 pW (mean over the states below)

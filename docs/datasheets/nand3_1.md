@@ -52,8 +52,8 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational negative_unate | - | 0.0955 | 0.0571 | 0.3073 | 0.2027 | 0.02343 | 0.00179 |
-| B -> Y | combinational negative_unate | - | 0.0824 | 0.0534 | 0.2932 | 0.1991 | 0.01807 | 0.00180 |
+| A -> Y | combinational negative_unate | - | 0.0955 | 0.0571 | 0.3073 | 0.2027 | 0.02313 | 0.00179 |
+| B -> Y | combinational negative_unate | - | 0.0824 | 0.0534 | 0.2932 | 0.1991 | 0.01795 | 0.00180 |
 | C -> Y | combinational negative_unate | - | 0.0646 | 0.0450 | 0.2773 | 0.1908 | 0.01210 | 0.00151 |
 
 Leakage: cell_leakage_power 0.352 pW (mean over the states below)

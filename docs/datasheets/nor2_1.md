@@ -49,7 +49,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational negative_unate | - | 0.0903 | 0.0416 | 0.4415 | 0.1331 | 0.01610 | 0.00072 |
+| A -> Y | combinational negative_unate | - | 0.0903 | 0.0416 | 0.4415 | 0.1331 | 0.01610 | 0.00062 |
 | B -> Y | combinational negative_unate | - | 0.0744 | 0.0347 | 0.4271 | 0.1268 | 0.01249 | -0.00185 |
 
 Leakage: cell_leakage_power 0.648 pW (mean over the states below)

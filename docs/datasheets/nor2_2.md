@@ -53,7 +53,7 @@ Delays (ns) at input slew 0.053133 ns, loads 2.33 fF and 68.67 fF:
 
 | arc | type | when | rise @2.3 fF | fall @2.3 fF | rise @68.7 fF | fall @68.7 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational negative_unate | - | 0.0928 | 0.0423 | 0.4439 | 0.1337 | 0.03373 | 0.00145 |
+| A -> Y | combinational negative_unate | - | 0.0928 | 0.0423 | 0.4439 | 0.1337 | 0.03373 | 0.00124 |
 | B -> Y | combinational negative_unate | - | 0.0780 | 0.0359 | 0.4309 | 0.1278 | 0.02697 | -0.00398 |
 
 Leakage: cell_leakage_power 1.297 pW (mean over the states below)

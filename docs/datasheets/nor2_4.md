@@ -61,7 +61,7 @@ Delays (ns) at input slew 0.053133 ns, loads 4.66 fF and 137.34 fF:
 
 | arc | type | when | rise @4.7 fF | fall @4.7 fF | rise @137.3 fF | fall @137.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational negative_unate | - | 0.0891 | 0.0413 | 0.4405 | 0.1328 | 0.06499 | 0.00077 |
+| A -> Y | combinational negative_unate | - | 0.0891 | 0.0413 | 0.4405 | 0.1328 | 0.06499 | 0.00035 |
 | B -> Y | combinational negative_unate | - | 0.0737 | 0.0344 | 0.4267 | 0.1266 | 0.05137 | -0.01055 |
 
 Leakage: cell_leakage_power 2.591 pW (mean over the states below)

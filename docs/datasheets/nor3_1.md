@@ -52,8 +52,8 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational negative_unate | - | 0.1447 | 0.0469 | 0.6301 | 0.1425 | 0.02347 | 0.00366 |
-| B -> Y | combinational negative_unate | - | 0.1341 | 0.0464 | 0.6185 | 0.1379 | 0.01998 | 0.00154 |
+| A -> Y | combinational negative_unate | - | 0.1447 | 0.0469 | 0.6301 | 0.1425 | 0.02348 | 0.00330 |
+| B -> Y | combinational negative_unate | - | 0.1341 | 0.0464 | 0.6185 | 0.1379 | 0.01998 | 0.00140 |
 | C -> Y | combinational negative_unate | - | 0.0983 | 0.0389 | 0.5847 | 0.1301 | 0.01604 | -0.00176 |
 
 Leakage: cell_leakage_power 0.748 pW (mean over the states below)

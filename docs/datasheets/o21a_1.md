@@ -54,9 +54,9 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A1 -> X | combinational positive_unate | - | 0.1145 | 0.1796 | 0.3282 | 0.2999 | 0.01188 | 0.02798 |
-| A2 -> X | combinational positive_unate | - | 0.1262 | 0.1952 | 0.3406 | 0.3160 | 0.01402 | 0.03152 |
-| B1 -> X | combinational positive_unate | !A1&A2 | 0.1191 | 0.0990 | 0.3335 | 0.2073 | 0.01396 | 0.02573 |
+| A1 -> X | combinational positive_unate | - | 0.1145 | 0.1796 | 0.3282 | 0.2999 | 0.01188 | 0.02779 |
+| A2 -> X | combinational positive_unate | - | 0.1262 | 0.1952 | 0.3406 | 0.3160 | 0.01391 | 0.03134 |
+| B1 -> X | combinational positive_unate | !A1&A2 | 0.1191 | 0.0990 | 0.3335 | 0.2073 | 0.01385 | 0.02574 |
 | B1 -> X | combinational positive_unate | A1&!A2 | 0.1056 | 0.0969 | 0.3188 | 0.1957 | 0.01105 | 0.02239 |
 | B1 -> X | combinational positive_unate | A1&A2 | 0.0939 | 0.0965 | 0.3056 | 0.1952 | 0.01110 | 0.02226 |
 

@@ -13,7 +13,7 @@ OR-AND-invert: Y = ~((A1 | A2) & B1), one island per row, each input's n and p g
 | pin | direction | use | capacitance @tt (fF) |
 |---|---|---|---|
 | A1 | input | signal | 4.02 |
-| A2 | input | signal | 4.02 |
+| A2 | input | signal | 4.03 |
 | B1 | input | signal | 4.18 |
 | Y | output | signal | - |
 | VPWR | inout | power (met1 rail) | - |
@@ -52,11 +52,11 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational negative_unate | - | 0.1144 | 0.0542 | 0.4662 | 0.1945 | 0.01839 | 0.00164 |
-| A2 -> Y | combinational negative_unate | - | 0.1300 | 0.0638 | 0.4812 | 0.2051 | 0.02197 | 0.00397 |
-| B1 -> Y | combinational negative_unate | !A1&A2 | 0.0557 | 0.0565 | 0.2211 | 0.1988 | 0.01550 | 0.00389 |
-| B1 -> Y | combinational negative_unate | A1&!A2 | 0.0557 | 0.0454 | 0.2211 | 0.1856 | 0.01217 | 0.00085 |
-| B1 -> Y | combinational negative_unate | A1&A2 | 0.0553 | 0.0409 | 0.2206 | 0.1515 | 0.01208 | 0.00084 |
+| A1 -> Y | combinational negative_unate | - | 0.1143 | 0.0543 | 0.4661 | 0.1945 | 0.01829 | 0.00164 |
+| A2 -> Y | combinational negative_unate | - | 0.1303 | 0.0638 | 0.4816 | 0.2052 | 0.02191 | 0.00388 |
+| B1 -> Y | combinational negative_unate | !A1&A2 | 0.0558 | 0.0565 | 0.2212 | 0.1988 | 0.01553 | 0.00379 |
+| B1 -> Y | combinational negative_unate | A1&!A2 | 0.0556 | 0.0454 | 0.2211 | 0.1856 | 0.01216 | 0.00085 |
+| B1 -> Y | combinational negative_unate | A1&A2 | 0.0554 | 0.0409 | 0.2206 | 0.1515 | 0.01208 | 0.00084 |
 
 Leakage: cell_leakage_power 0.796 pW (mean over the states below)
 
@@ -80,7 +80,7 @@ sky130_fd_sc_hd__o21ai_1, numbers from the kit's LEF and `sky130_fd_sc_hd__tt_02
 | area (um2) | 12.512 | 5.005 |
 | height (um) | 5.44 | 2.72 |
 | max input capacitance (fF) | 4.18 | 2.46 |
-| worst delay @1.2 fF, 0.053133 ns (ps) | 130.0 | 105.2 |
-| worst delay @34.3 fF, 0.053133 ns (ps) | 481.2 | 534.1 |
+| worst delay @1.2 fF, 0.053133 ns (ps) | 130.3 | 105.2 |
+| worst delay @34.3 fF, 0.053133 ns (ps) | 481.6 | 534.1 |
 | leakage (pW, cell_leakage_power) | 0.796 | 1.047 |
 

@@ -57,18 +57,18 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A1 -> X | combinational positive_unate | !A2&!B1&B2 | 0.1229 | 0.1532 | 0.3378 | 0.2895 | 0.01284 | 0.02853 |
+| A1 -> X | combinational positive_unate | !A2&!B1&B2 | 0.1229 | 0.1532 | 0.3378 | 0.2895 | 0.01274 | 0.02840 |
 | A1 -> X | combinational positive_unate | !A2&B1&!B2 | 0.1092 | 0.1512 | 0.3232 | 0.2707 | 0.00985 | 0.02516 |
-| A1 -> X | combinational positive_unate | !A2&B1&B2 | 0.0969 | 0.1503 | 0.3088 | 0.2698 | 0.00992 | 0.02502 |
-| A2 -> X | combinational positive_unate | !A1&!B1&B2 | 0.1364 | 0.1736 | 0.3523 | 0.3106 | 0.01558 | 0.03232 |
-| A2 -> X | combinational positive_unate | !A1&B1&!B2 | 0.1228 | 0.1716 | 0.3380 | 0.2919 | 0.01281 | 0.02897 |
-| A2 -> X | combinational positive_unate | !A1&B1&B2 | 0.1072 | 0.1707 | 0.3202 | 0.2910 | 0.01287 | 0.02882 |
-| B1 -> X | combinational positive_unate | !A1&A2&!B2 | 0.1330 | 0.1899 | 0.3483 | 0.3300 | 0.01367 | 0.03503 |
-| B1 -> X | combinational positive_unate | A1&!A2&!B2 | 0.1181 | 0.1885 | 0.3321 | 0.3105 | 0.01012 | 0.03147 |
-| B1 -> X | combinational positive_unate | A1&A2&!B2 | 0.1082 | 0.2032 | 0.3215 | 0.3256 | 0.00999 | 0.03408 |
-| B2 -> X | combinational positive_unate | !A1&A2&!B1 | 0.1447 | 0.2053 | 0.3607 | 0.3460 | 0.01564 | 0.03856 |
-| B2 -> X | combinational positive_unate | A1&!A2&!B1 | 0.1299 | 0.2040 | 0.3449 | 0.3266 | 0.01229 | 0.03500 |
-| B2 -> X | combinational positive_unate | A1&A2&!B1 | 0.1168 | 0.2186 | 0.3307 | 0.3416 | 0.01215 | 0.03762 |
+| A1 -> X | combinational positive_unate | !A2&B1&B2 | 0.0969 | 0.1503 | 0.3088 | 0.2698 | 0.00992 | 0.02503 |
+| A2 -> X | combinational positive_unate | !A1&!B1&B2 | 0.1364 | 0.1736 | 0.3523 | 0.3106 | 0.01529 | 0.03219 |
+| A2 -> X | combinational positive_unate | !A1&B1&!B2 | 0.1228 | 0.1716 | 0.3380 | 0.2919 | 0.01262 | 0.02897 |
+| A2 -> X | combinational positive_unate | !A1&B1&B2 | 0.1072 | 0.1707 | 0.3202 | 0.2910 | 0.01267 | 0.02883 |
+| B1 -> X | combinational positive_unate | !A1&A2&!B2 | 0.1330 | 0.1899 | 0.3483 | 0.3300 | 0.01348 | 0.03462 |
+| B1 -> X | combinational positive_unate | A1&!A2&!B2 | 0.1181 | 0.1885 | 0.3321 | 0.3105 | 0.01012 | 0.03127 |
+| B1 -> X | combinational positive_unate | A1&A2&!B2 | 0.1082 | 0.2032 | 0.3215 | 0.3256 | 0.00999 | 0.03388 |
+| B2 -> X | combinational positive_unate | !A1&A2&!B1 | 0.1447 | 0.2053 | 0.3607 | 0.3460 | 0.01536 | 0.03816 |
+| B2 -> X | combinational positive_unate | A1&!A2&!B1 | 0.1299 | 0.2040 | 0.3449 | 0.3266 | 0.01218 | 0.03481 |
+| B2 -> X | combinational positive_unate | A1&A2&!B1 | 0.1168 | 0.2186 | 0.3307 | 0.3416 | 0.01204 | 0.03741 |
 
 Leakage: cell_leakage_power 1.374 pW (mean over the states below)
 

@@ -55,18 +55,18 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational negative_unate | !A2&!B1&B2 | 0.0879 | 0.0594 | 0.4416 | 0.2016 | 0.01866 | 0.00305 |
-| A1 -> Y | combinational negative_unate | !A2&B1&!B2 | 0.0877 | 0.0480 | 0.4415 | 0.1884 | 0.01532 | -0.00006 |
-| A1 -> Y | combinational negative_unate | !A2&B1&B2 | 0.0870 | 0.0433 | 0.4403 | 0.1537 | 0.01521 | -0.00007 |
-| A2 -> Y | combinational negative_unate | !A1&!B1&B2 | 0.1077 | 0.0706 | 0.4604 | 0.2144 | 0.02250 | 0.00570 |
-| A2 -> Y | combinational negative_unate | !A1&B1&!B2 | 0.1075 | 0.0585 | 0.4604 | 0.2010 | 0.01917 | 0.00292 |
-| A2 -> Y | combinational negative_unate | !A1&B1&B2 | 0.1068 | 0.0511 | 0.4592 | 0.1634 | 0.01906 | 0.00291 |
-| B1 -> Y | combinational negative_unate | !A1&A2&!B2 | 0.1234 | 0.0688 | 0.4749 | 0.2122 | 0.02544 | 0.00371 |
-| B1 -> Y | combinational negative_unate | A1&!A2&!B2 | 0.1235 | 0.0569 | 0.4753 | 0.1971 | 0.02186 | 0.00022 |
-| B1 -> Y | combinational negative_unate | A1&A2&!B2 | 0.1377 | 0.0517 | 0.4893 | 0.1567 | 0.02452 | -0.00004 |
-| B2 -> Y | combinational negative_unate | !A1&A2&!B1 | 0.1384 | 0.0790 | 0.4893 | 0.2228 | 0.02894 | 0.00576 |
-| B2 -> Y | combinational negative_unate | A1&!A2&!B1 | 0.1385 | 0.0664 | 0.4897 | 0.2075 | 0.02536 | 0.00257 |
-| B2 -> Y | combinational negative_unate | A1&A2&!B1 | 0.1528 | 0.0583 | 0.5037 | 0.1643 | 0.02803 | 0.00231 |
+| A1 -> Y | combinational negative_unate | !A2&!B1&B2 | 0.0880 | 0.0594 | 0.4418 | 0.2017 | 0.01869 | 0.00297 |
+| A1 -> Y | combinational negative_unate | !A2&B1&!B2 | 0.0877 | 0.0480 | 0.4416 | 0.1884 | 0.01532 | -0.00006 |
+| A1 -> Y | combinational negative_unate | !A2&B1&B2 | 0.0870 | 0.0433 | 0.4403 | 0.1537 | 0.01520 | -0.00007 |
+| A2 -> Y | combinational negative_unate | !A1&!B1&B2 | 0.1083 | 0.0706 | 0.4612 | 0.2144 | 0.02258 | 0.00548 |
+| A2 -> Y | combinational negative_unate | !A1&B1&!B2 | 0.1080 | 0.0585 | 0.4609 | 0.2010 | 0.01922 | 0.00276 |
+| A2 -> Y | combinational negative_unate | !A1&B1&B2 | 0.1073 | 0.0511 | 0.4596 | 0.1633 | 0.01911 | 0.00274 |
+| B1 -> Y | combinational negative_unate | !A1&A2&!B2 | 0.1235 | 0.0688 | 0.4752 | 0.2123 | 0.02544 | 0.00356 |
+| B1 -> Y | combinational negative_unate | A1&!A2&!B2 | 0.1234 | 0.0569 | 0.4753 | 0.1971 | 0.02176 | 0.00022 |
+| B1 -> Y | combinational negative_unate | A1&A2&!B2 | 0.1377 | 0.0517 | 0.4892 | 0.1567 | 0.02443 | -0.00004 |
+| B2 -> Y | combinational negative_unate | !A1&A2&!B1 | 0.1389 | 0.0790 | 0.4900 | 0.2228 | 0.02898 | 0.00553 |
+| B2 -> Y | combinational negative_unate | A1&!A2&!B1 | 0.1388 | 0.0664 | 0.4901 | 0.2076 | 0.02530 | 0.00248 |
+| B2 -> Y | combinational negative_unate | A1&A2&!B1 | 0.1531 | 0.0583 | 0.5041 | 0.1643 | 0.02798 | 0.00222 |
 
 Leakage: cell_leakage_power 0.965 pW (mean over the states below)
 
@@ -98,7 +98,7 @@ sky130_fd_sc_hd__o22ai_1, numbers from the kit's LEF and `sky130_fd_sc_hd__tt_02
 | area (um2) | 15.014 | 6.256 |
 | height (um) | 5.44 | 2.72 |
 | max input capacitance (fF) | 4.20 | 2.43 |
-| worst delay @1.2 fF, 0.053133 ns (ps) | 152.8 | 134.5 |
-| worst delay @34.3 fF, 0.053133 ns (ps) | 503.7 | 585.8 |
+| worst delay @1.2 fF, 0.053133 ns (ps) | 153.1 | 134.5 |
+| worst delay @34.3 fF, 0.053133 ns (ps) | 504.1 | 585.8 |
 | leakage (pW, cell_leakage_power) | 0.965 | 1.308 |
 

@@ -57,18 +57,18 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A1_N -> Y | combinational positive_unate | A2_N&!B1&B2 | 0.1061 | 0.1548 | 0.2735 | 0.3005 | 0.01617 | 0.03393 |
-| A1_N -> Y | combinational positive_unate | A2_N&B1&!B2 | 0.1058 | 0.1408 | 0.2731 | 0.2872 | 0.01254 | 0.03083 |
-| A1_N -> Y | combinational positive_unate | A2_N&B1&B2 | 0.1054 | 0.1357 | 0.2726 | 0.2540 | 0.01241 | 0.03080 |
-| A2_N -> Y | combinational positive_unate | A1_N&!B1&B2 | 0.1029 | 0.1399 | 0.2702 | 0.2849 | 0.01585 | 0.02956 |
+| A1_N -> Y | combinational positive_unate | A2_N&!B1&B2 | 0.1061 | 0.1548 | 0.2735 | 0.3005 | 0.01617 | 0.03373 |
+| A1_N -> Y | combinational positive_unate | A2_N&B1&!B2 | 0.1058 | 0.1408 | 0.2731 | 0.2872 | 0.01254 | 0.03073 |
+| A1_N -> Y | combinational positive_unate | A2_N&B1&B2 | 0.1054 | 0.1357 | 0.2726 | 0.2540 | 0.01241 | 0.03070 |
+| A2_N -> Y | combinational positive_unate | A1_N&!B1&B2 | 0.1029 | 0.1399 | 0.2702 | 0.2849 | 0.01585 | 0.02945 |
 | A2_N -> Y | combinational positive_unate | A1_N&B1&!B2 | 0.1026 | 0.1261 | 0.2700 | 0.2716 | 0.01223 | 0.02644 |
 | A2_N -> Y | combinational positive_unate | A1_N&B1&B2 | 0.1022 | 0.1210 | 0.2694 | 0.2383 | 0.01210 | 0.02643 |
-| B1 -> Y | combinational negative_unate | !A1_N&!A2_N&!B2 | 0.1147 | 0.0556 | 0.4667 | 0.1964 | 0.01474 | 0.00568 |
-| B1 -> Y | combinational negative_unate | !A1_N&A2_N&!B2 | 0.1144 | 0.0563 | 0.4666 | 0.1982 | 0.01473 | 0.00567 |
-| B1 -> Y | combinational negative_unate | A1_N&!A2_N&!B2 | 0.1144 | 0.0563 | 0.4666 | 0.1982 | 0.01473 | 0.00567 |
-| B2 -> Y | combinational negative_unate | !A1_N&!A2_N&!B1 | 0.1305 | 0.0653 | 0.4819 | 0.2069 | 0.01852 | 0.00785 |
-| B2 -> Y | combinational negative_unate | !A1_N&A2_N&!B1 | 0.1301 | 0.0663 | 0.4818 | 0.2086 | 0.01850 | 0.00785 |
-| B2 -> Y | combinational negative_unate | A1_N&!A2_N&!B1 | 0.1301 | 0.0663 | 0.4818 | 0.2086 | 0.01850 | 0.00785 |
+| B1 -> Y | combinational negative_unate | !A1_N&!A2_N&!B2 | 0.1147 | 0.0556 | 0.4667 | 0.1964 | 0.01464 | 0.00568 |
+| B1 -> Y | combinational negative_unate | !A1_N&A2_N&!B2 | 0.1144 | 0.0563 | 0.4666 | 0.1982 | 0.01463 | 0.00567 |
+| B1 -> Y | combinational negative_unate | A1_N&!A2_N&!B2 | 0.1144 | 0.0563 | 0.4666 | 0.1982 | 0.01463 | 0.00567 |
+| B2 -> Y | combinational negative_unate | !A1_N&!A2_N&!B1 | 0.1305 | 0.0653 | 0.4819 | 0.2069 | 0.01841 | 0.00773 |
+| B2 -> Y | combinational negative_unate | !A1_N&A2_N&!B1 | 0.1301 | 0.0663 | 0.4818 | 0.2086 | 0.01840 | 0.00773 |
+| B2 -> Y | combinational negative_unate | A1_N&!A2_N&!B1 | 0.1301 | 0.0663 | 0.4818 | 0.2086 | 0.01840 | 0.00773 |
 
 Leakage: cell_leakage_power 1.633 pW (mean over the states below)
 

@@ -51,8 +51,8 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | - | 0.0878 | 0.1626 | 0.2540 | 0.2783 | 0.01207 | 0.02739 |
-| B -> X | combinational positive_unate | - | 0.0800 | 0.1453 | 0.2457 | 0.2605 | 0.00983 | 0.02352 |
+| A -> X | combinational positive_unate | - | 0.0878 | 0.1626 | 0.2540 | 0.2783 | 0.01195 | 0.02740 |
+| B -> X | combinational positive_unate | - | 0.0800 | 0.1453 | 0.2457 | 0.2605 | 0.00983 | 0.02353 |
 
 Leakage: cell_leakage_power 0.988 pW (mean over the states below)
 

@@ -53,8 +53,8 @@ Delays (ns) at input slew 0.053133 ns, loads 2.33 fF and 68.67 fF:
 
 | arc | type | when | rise @2.3 fF | fall @2.3 fF | rise @68.7 fF | fall @68.7 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | - | 0.0998 | 0.2066 | 0.2685 | 0.3377 | 0.02115 | 0.03559 |
-| B -> X | combinational positive_unate | - | 0.0921 | 0.1894 | 0.2602 | 0.3200 | 0.01915 | 0.03176 |
+| A -> X | combinational positive_unate | - | 0.0998 | 0.2066 | 0.2685 | 0.3377 | 0.02103 | 0.03557 |
+| B -> X | combinational positive_unate | - | 0.0921 | 0.1894 | 0.2602 | 0.3200 | 0.01915 | 0.03174 |
 
 Leakage: cell_leakage_power 1.326 pW (mean over the states below)
 

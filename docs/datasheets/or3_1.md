@@ -54,9 +54,9 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | - | 0.0978 | 0.2440 | 0.2491 | 0.3824 | 0.01570 | 0.03551 |
-| B -> X | combinational positive_unate | - | 0.0938 | 0.2316 | 0.2428 | 0.3686 | 0.01364 | 0.03170 |
-| C -> X | combinational positive_unate | - | 0.0848 | 0.1951 | 0.2332 | 0.3312 | 0.01057 | 0.02775 |
+| A -> X | combinational positive_unate | - | 0.0978 | 0.2440 | 0.2491 | 0.3824 | 0.01527 | 0.03535 |
+| B -> X | combinational positive_unate | - | 0.0938 | 0.2316 | 0.2428 | 0.3686 | 0.01348 | 0.03155 |
+| C -> X | combinational positive_unate | - | 0.0848 | 0.1951 | 0.2332 | 0.3312 | 0.01057 | 0.02759 |
 
 Leakage: cell_leakage_power 0.963 pW (mean over the states below)
 

@@ -57,10 +57,10 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | - | 0.1018 | 0.3390 | 0.2566 | 0.5023 | 0.01867 | 0.04033 |
-| B -> X | combinational positive_unate | - | 0.1009 | 0.3268 | 0.2524 | 0.4882 | 0.01666 | 0.03672 |
-| C -> X | combinational positive_unate | - | 0.0964 | 0.2971 | 0.2456 | 0.4565 | 0.01404 | 0.03320 |
-| D -> X | combinational positive_unate | - | 0.0875 | 0.2395 | 0.2362 | 0.3976 | 0.01095 | 0.02928 |
+| A -> X | combinational positive_unate | - | 0.1018 | 0.3390 | 0.2566 | 0.5023 | 0.01770 | 0.03926 |
+| B -> X | combinational positive_unate | - | 0.1009 | 0.3268 | 0.2524 | 0.4882 | 0.01617 | 0.03565 |
+| C -> X | combinational positive_unate | - | 0.0964 | 0.2971 | 0.2456 | 0.4565 | 0.01386 | 0.03213 |
+| D -> X | combinational positive_unate | - | 0.0875 | 0.2395 | 0.2362 | 0.3976 | 0.01094 | 0.02821 |
 
 Leakage: cell_leakage_power 0.875 pW (mean over the states below)
 

@@ -78,38 +78,38 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | !B&!C&!D | 0.1865 | 0.3269 | 0.7017 | 0.6751 | 0.02028 | 0.02656 |
-| A -> X | combinational negative_unate | !B&!C&D | 0.4035 | 0.3778 | 0.9171 | 0.5420 | 0.03519 | 0.02707 |
-| A -> X | combinational negative_unate | !B&C&!D | 0.4035 | 0.3778 | 0.9171 | 0.5420 | 0.03519 | 0.02707 |
-| A -> X | combinational positive_unate | !B&C&D | 0.1865 | 0.3270 | 0.7016 | 0.6753 | 0.01953 | 0.02734 |
-| A -> X | combinational negative_unate | B&!C&!D | 0.3712 | 0.2679 | 0.8879 | 0.6012 | 0.04316 | 0.02468 |
-| A -> X | combinational positive_unate | B&!C&D | 0.3438 | 0.5644 | 0.8581 | 0.7289 | 0.03310 | 0.05047 |
-| A -> X | combinational positive_unate | B&C&!D | 0.3438 | 0.5644 | 0.8581 | 0.7289 | 0.03310 | 0.05047 |
-| A -> X | combinational negative_unate | B&C&D | 0.3713 | 0.2680 | 0.8880 | 0.6016 | 0.04285 | 0.02500 |
-| B -> X | combinational positive_unate | !A&!C&!D | 0.1943 | 0.3417 | 0.7098 | 0.6904 | 0.02152 | 0.02955 |
-| B -> X | combinational negative_unate | !A&!C&D | 0.4184 | 0.3853 | 0.9324 | 0.5492 | 0.03817 | 0.02834 |
-| B -> X | combinational negative_unate | !A&C&!D | 0.4184 | 0.3853 | 0.9324 | 0.5492 | 0.03817 | 0.02834 |
-| B -> X | combinational positive_unate | !A&C&D | 0.1942 | 0.3419 | 0.7098 | 0.6907 | 0.02078 | 0.03032 |
-| B -> X | combinational negative_unate | A&!C&!D | 0.3403 | 0.2655 | 0.8571 | 0.5987 | 0.03943 | 0.02244 |
-| B -> X | combinational positive_unate | A&!C&D | 0.3413 | 0.5332 | 0.8556 | 0.6978 | 0.03086 | 0.04667 |
-| B -> X | combinational positive_unate | A&C&!D | 0.3413 | 0.5332 | 0.8556 | 0.6978 | 0.03086 | 0.04667 |
-| B -> X | combinational negative_unate | A&C&D | 0.3403 | 0.2656 | 0.8571 | 0.5991 | 0.03912 | 0.02276 |
-| C -> X | combinational positive_unate | !A&!B&!D | 0.1942 | 0.3006 | 0.7080 | 0.6419 | 0.01978 | 0.02669 |
-| C -> X | combinational negative_unate | !A&!B&D | 0.3838 | 0.2601 | 0.8982 | 0.5932 | 0.04209 | 0.02553 |
-| C -> X | combinational negative_unate | !A&B&!D | 0.3744 | 0.3628 | 0.8942 | 0.5268 | 0.03301 | 0.02556 |
-| C -> X | combinational positive_unate | !A&B&D | 0.3233 | 0.5576 | 0.8436 | 0.7216 | 0.03139 | 0.04914 |
-| C -> X | combinational negative_unate | A&!B&!D | 0.3744 | 0.3628 | 0.8942 | 0.5268 | 0.03301 | 0.02556 |
-| C -> X | combinational positive_unate | A&!B&D | 0.3233 | 0.5576 | 0.8436 | 0.7216 | 0.03139 | 0.04915 |
-| C -> X | combinational positive_unate | A&B&!D | 0.1943 | 0.3003 | 0.7080 | 0.6410 | 0.01953 | 0.02693 |
-| C -> X | combinational negative_unate | A&B&D | 0.3839 | 0.2596 | 0.8983 | 0.5918 | 0.04225 | 0.02537 |
-| D -> X | combinational positive_unate | !A&!B&!C | 0.2020 | 0.3154 | 0.7160 | 0.6571 | 0.02123 | 0.02952 |
-| D -> X | combinational negative_unate | !A&!B&C | 0.3524 | 0.2578 | 0.8666 | 0.5909 | 0.03806 | 0.02348 |
-| D -> X | combinational negative_unate | !A&B&!C | 0.3892 | 0.3699 | 0.9095 | 0.5339 | 0.03590 | 0.02692 |
-| D -> X | combinational positive_unate | !A&B&C | 0.3209 | 0.5265 | 0.8413 | 0.6904 | 0.02928 | 0.04518 |
-| D -> X | combinational negative_unate | A&!B&!C | 0.3892 | 0.3699 | 0.9095 | 0.5339 | 0.03590 | 0.02692 |
-| D -> X | combinational positive_unate | A&!B&C | 0.3209 | 0.5265 | 0.8413 | 0.6904 | 0.02928 | 0.04518 |
-| D -> X | combinational positive_unate | A&B&!C | 0.2021 | 0.3152 | 0.7160 | 0.6563 | 0.02091 | 0.02982 |
-| D -> X | combinational negative_unate | A&B&C | 0.3524 | 0.2573 | 0.8667 | 0.5894 | 0.03826 | 0.02325 |
+| A -> X | combinational positive_unate | !B&!C&!D | 0.1865 | 0.3269 | 0.7017 | 0.6751 | 0.02028 | 0.02626 |
+| A -> X | combinational negative_unate | !B&!C&D | 0.4035 | 0.3778 | 0.9171 | 0.5420 | 0.03505 | 0.02684 |
+| A -> X | combinational negative_unate | !B&C&!D | 0.4035 | 0.3778 | 0.9171 | 0.5420 | 0.03505 | 0.02684 |
+| A -> X | combinational positive_unate | !B&C&D | 0.1865 | 0.3270 | 0.7016 | 0.6753 | 0.01954 | 0.02704 |
+| A -> X | combinational negative_unate | B&!C&!D | 0.3712 | 0.2679 | 0.8879 | 0.6012 | 0.04306 | 0.02447 |
+| A -> X | combinational positive_unate | B&!C&D | 0.3438 | 0.5644 | 0.8581 | 0.7289 | 0.03304 | 0.05015 |
+| A -> X | combinational positive_unate | B&C&!D | 0.3438 | 0.5644 | 0.8581 | 0.7289 | 0.03304 | 0.05015 |
+| A -> X | combinational negative_unate | B&C&D | 0.3713 | 0.2680 | 0.8880 | 0.6016 | 0.04275 | 0.02480 |
+| B -> X | combinational positive_unate | !A&!C&!D | 0.1943 | 0.3417 | 0.7098 | 0.6904 | 0.02140 | 0.02924 |
+| B -> X | combinational negative_unate | !A&!C&D | 0.4184 | 0.3853 | 0.9324 | 0.5492 | 0.03802 | 0.02800 |
+| B -> X | combinational negative_unate | !A&C&!D | 0.4184 | 0.3853 | 0.9324 | 0.5492 | 0.03802 | 0.02800 |
+| B -> X | combinational positive_unate | !A&C&D | 0.1942 | 0.3419 | 0.7098 | 0.6907 | 0.02066 | 0.03002 |
+| B -> X | combinational negative_unate | A&!C&!D | 0.3403 | 0.2655 | 0.8571 | 0.5987 | 0.03943 | 0.02223 |
+| B -> X | combinational positive_unate | A&!C&D | 0.3413 | 0.5332 | 0.8556 | 0.6978 | 0.03080 | 0.04644 |
+| B -> X | combinational positive_unate | A&C&!D | 0.3413 | 0.5332 | 0.8556 | 0.6978 | 0.03080 | 0.04644 |
+| B -> X | combinational negative_unate | A&C&D | 0.3403 | 0.2656 | 0.8571 | 0.5991 | 0.03912 | 0.02257 |
+| C -> X | combinational positive_unate | !A&!B&!D | 0.1942 | 0.3006 | 0.7080 | 0.6419 | 0.01971 | 0.02638 |
+| C -> X | combinational negative_unate | !A&!B&D | 0.3838 | 0.2601 | 0.8982 | 0.5932 | 0.04196 | 0.02533 |
+| C -> X | combinational negative_unate | !A&B&!D | 0.3744 | 0.3628 | 0.8942 | 0.5268 | 0.03292 | 0.02533 |
+| C -> X | combinational positive_unate | !A&B&D | 0.3233 | 0.5576 | 0.8436 | 0.7216 | 0.03140 | 0.04881 |
+| C -> X | combinational negative_unate | A&!B&!D | 0.3744 | 0.3628 | 0.8942 | 0.5268 | 0.03292 | 0.02533 |
+| C -> X | combinational positive_unate | A&!B&D | 0.3233 | 0.5576 | 0.8436 | 0.7216 | 0.03140 | 0.04882 |
+| C -> X | combinational positive_unate | A&B&!D | 0.1943 | 0.3003 | 0.7080 | 0.6410 | 0.01946 | 0.02661 |
+| C -> X | combinational negative_unate | A&B&D | 0.3839 | 0.2596 | 0.8983 | 0.5918 | 0.04212 | 0.02517 |
+| D -> X | combinational positive_unate | !A&!B&!C | 0.2020 | 0.3154 | 0.7160 | 0.6571 | 0.02105 | 0.02922 |
+| D -> X | combinational negative_unate | !A&!B&C | 0.3524 | 0.2578 | 0.8666 | 0.5909 | 0.03803 | 0.02328 |
+| D -> X | combinational negative_unate | !A&B&!C | 0.3892 | 0.3699 | 0.9095 | 0.5339 | 0.03582 | 0.02658 |
+| D -> X | combinational positive_unate | !A&B&C | 0.3209 | 0.5265 | 0.8413 | 0.6904 | 0.02928 | 0.04494 |
+| D -> X | combinational negative_unate | A&!B&!C | 0.3892 | 0.3699 | 0.9095 | 0.5339 | 0.03582 | 0.02658 |
+| D -> X | combinational positive_unate | A&!B&C | 0.3209 | 0.5265 | 0.8413 | 0.6904 | 0.02928 | 0.04494 |
+| D -> X | combinational positive_unate | A&B&!C | 0.2021 | 0.3152 | 0.7160 | 0.6563 | 0.02073 | 0.02950 |
+| D -> X | combinational negative_unate | A&B&C | 0.3524 | 0.2573 | 0.8667 | 0.5894 | 0.03823 | 0.02305 |
 
 Leakage: cell_leakage_power 8.147 pW (mean over the states below)
 

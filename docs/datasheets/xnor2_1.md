@@ -12,8 +12,8 @@ Y = ~(A ^ B) as NAND(A,B) -> n2, Y = OAI21(n2; A, B), the dual of xor2, in two r
 
 | pin | direction | use | capacitance @tt (fF) |
 |---|---|---|---|
-| A | input | signal | 4.59 |
-| B | input | signal | 4.65 |
+| A | input | signal | 4.60 |
+| B | input | signal | 4.64 |
 | Y | output | signal | - |
 | VPWR | inout | power (met1 rail) | - |
 | VGND | inout | ground (met1 rail) | - |
@@ -55,10 +55,10 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational negative_unate | !B | 0.1364 | 0.0500 | 0.6558 | 0.1958 | 0.01317 | 0.00306 |
-| A -> Y | combinational positive_unate | B | 0.1274 | 0.2151 | 0.3777 | 0.3696 | 0.00901 | 0.02588 |
-| B -> Y | combinational negative_unate | !A | 0.1504 | 0.0558 | 0.6693 | 0.2034 | 0.01618 | 0.00439 |
-| B -> Y | combinational positive_unate | A | 0.1252 | 0.1828 | 0.3759 | 0.3457 | 0.00670 | 0.02181 |
+| A -> Y | combinational negative_unate | !B | 0.1364 | 0.0500 | 0.6558 | 0.1958 | 0.01309 | 0.00306 |
+| A -> Y | combinational positive_unate | B | 0.1274 | 0.2151 | 0.3777 | 0.3696 | 0.00901 | 0.02576 |
+| B -> Y | combinational negative_unate | !A | 0.1508 | 0.0558 | 0.6697 | 0.2034 | 0.01613 | 0.00424 |
+| B -> Y | combinational positive_unate | A | 0.1252 | 0.1828 | 0.3759 | 0.3456 | 0.00671 | 0.02181 |
 
 Leakage: cell_leakage_power 3.092 pW (mean over the states below)
 
@@ -77,8 +77,8 @@ sky130_fd_sc_hd__xnor2_1, numbers from the kit's LEF and `sky130_fd_sc_hd__tt_02
 |---|---|---|
 | area (um2) | 12.512 | 8.758 |
 | height (um) | 5.44 | 2.72 |
-| max input capacitance (fF) | 4.65 | 4.56 |
+| max input capacitance (fF) | 4.64 | 4.56 |
 | worst delay @1.2 fF, 0.053133 ns (ps) | 215.1 | 122.1 |
-| worst delay @34.3 fF, 0.053133 ns (ps) | 669.3 | 618.1 |
+| worst delay @34.3 fF, 0.053133 ns (ps) | 669.7 | 618.1 |
 | leakage (pW, cell_leakage_power) | 3.092 | 2.065 |
 

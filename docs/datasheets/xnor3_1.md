@@ -68,18 +68,18 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational negative_unate | !B&!C | 0.3214 | 0.3274 | 0.5302 | 0.4797 | 0.07448 | 0.06047 |
-| A -> Y | combinational positive_unate | !B&C | 0.2369 | 0.3095 | 0.4494 | 0.4644 | 0.05717 | 0.07796 |
-| A -> Y | combinational positive_unate | B&!C | 0.2335 | 0.2997 | 0.4462 | 0.4541 | 0.06157 | 0.07432 |
-| A -> Y | combinational negative_unate | B&C | 0.3193 | 0.3428 | 0.5282 | 0.4961 | 0.07050 | 0.06597 |
-| B -> Y | combinational negative_unate | !A&!C | 0.2859 | 0.2622 | 0.4942 | 0.4154 | 0.06871 | 0.03887 |
-| B -> Y | combinational positive_unate | !A&C | 0.2011 | 0.2799 | 0.4124 | 0.4329 | 0.03680 | 0.07431 |
-| B -> Y | combinational positive_unate | A&!C | 0.1956 | 0.2719 | 0.4071 | 0.4251 | 0.04237 | 0.07044 |
-| B -> Y | combinational negative_unate | A&C | 0.2898 | 0.2738 | 0.4993 | 0.4271 | 0.06599 | 0.04418 |
-| C -> Y | combinational negative_unate | !A&!B | 0.2127 | 0.1948 | 0.4203 | 0.3451 | 0.03839 | 0.02575 |
-| C -> Y | combinational positive_unate | !A&B | 0.1292 | 0.1697 | 0.3380 | 0.3146 | 0.01194 | 0.03445 |
-| C -> Y | combinational positive_unate | A&!B | 0.1285 | 0.1711 | 0.3383 | 0.3159 | 0.01286 | 0.03351 |
-| C -> Y | combinational negative_unate | A&B | 0.2128 | 0.1945 | 0.4210 | 0.3446 | 0.03860 | 0.02559 |
+| A -> Y | combinational negative_unate | !B&!C | 0.3214 | 0.3274 | 0.5302 | 0.4797 | 0.07450 | 0.06007 |
+| A -> Y | combinational positive_unate | !B&C | 0.2369 | 0.3095 | 0.4494 | 0.4644 | 0.05719 | 0.07737 |
+| A -> Y | combinational positive_unate | B&!C | 0.2335 | 0.2997 | 0.4462 | 0.4541 | 0.06159 | 0.07378 |
+| A -> Y | combinational negative_unate | B&C | 0.3193 | 0.3428 | 0.5282 | 0.4961 | 0.07051 | 0.06540 |
+| B -> Y | combinational negative_unate | !A&!C | 0.2859 | 0.2622 | 0.4942 | 0.4154 | 0.06873 | 0.03835 |
+| B -> Y | combinational positive_unate | !A&C | 0.2011 | 0.2799 | 0.4124 | 0.4329 | 0.03681 | 0.07374 |
+| B -> Y | combinational positive_unate | A&!C | 0.1956 | 0.2719 | 0.4071 | 0.4251 | 0.04239 | 0.07004 |
+| B -> Y | combinational negative_unate | A&C | 0.2898 | 0.2738 | 0.4993 | 0.4271 | 0.06601 | 0.04360 |
+| C -> Y | combinational negative_unate | !A&!B | 0.2127 | 0.1948 | 0.4203 | 0.3451 | 0.03841 | 0.02518 |
+| C -> Y | combinational positive_unate | !A&B | 0.1292 | 0.1697 | 0.3380 | 0.3146 | 0.01195 | 0.03397 |
+| C -> Y | combinational positive_unate | A&!B | 0.1285 | 0.1711 | 0.3383 | 0.3159 | 0.01287 | 0.03314 |
+| C -> Y | combinational negative_unate | A&B | 0.2128 | 0.1945 | 0.4210 | 0.3446 | 0.03861 | 0.02504 |
 
 Leakage: cell_leakage_power 7.192 pW (mean over the states below)
 

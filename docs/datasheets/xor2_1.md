@@ -12,8 +12,8 @@ X = A ^ B as NOR(A,B) -> n1, X = AOI21(n1; A, B), the kit's own topology, in two
 
 | pin | direction | use | capacitance @tt (fF) |
 |---|---|---|---|
-| A | input | signal | 3.75 |
-| B | input | signal | 3.90 |
+| A | input | signal | 3.76 |
+| B | input | signal | 3.91 |
 | X | output | signal | - |
 | VPWR | inout | power (met1 rail) | - |
 | VGND | inout | ground (met1 rail) | - |
@@ -56,10 +56,10 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | !B | 0.1593 | 0.2913 | 0.6715 | 0.4512 | 0.00935 | 0.02159 |
-| A -> X | combinational negative_unate | B | 0.1115 | 0.0837 | 0.6271 | 0.4148 | 0.01466 | -0.00035 |
-| B -> X | combinational positive_unate | !A | 0.1403 | 0.2802 | 0.6615 | 0.4395 | 0.00654 | 0.02036 |
-| B -> X | combinational negative_unate | A | 0.1247 | 0.0872 | 0.6388 | 0.4180 | 0.01546 | 0.00077 |
+| A -> X | combinational positive_unate | !B | 0.1593 | 0.2918 | 0.6715 | 0.4518 | 0.00929 | 0.02142 |
+| A -> X | combinational negative_unate | B | 0.1121 | 0.0838 | 0.6279 | 0.4148 | 0.01469 | -0.00048 |
+| B -> X | combinational positive_unate | !A | 0.1402 | 0.2801 | 0.6615 | 0.4397 | 0.00655 | 0.02016 |
+| B -> X | combinational negative_unate | A | 0.1254 | 0.0872 | 0.6396 | 0.4180 | 0.01545 | 0.00065 |
 
 Leakage: cell_leakage_power 1.963 pW (mean over the states below)
 
@@ -78,8 +78,8 @@ sky130_fd_sc_hd__xor2_1, numbers from the kit's LEF and `sky130_fd_sc_hd__tt_025
 |---|---|---|
 | area (um2) | 12.512 | 8.758 |
 | height (um) | 5.44 | 2.72 |
-| max input capacitance (fF) | 3.90 | 4.38 |
-| worst delay @1.2 fF, 0.053133 ns (ps) | 291.3 | 147.3 |
+| max input capacitance (fF) | 3.91 | 4.38 |
+| worst delay @1.2 fF, 0.053133 ns (ps) | 291.8 | 147.3 |
 | worst delay @34.3 fF, 0.053133 ns (ps) | 671.5 | 570.0 |
 | leakage (pW, cell_leakage_power) | 1.963 | 4.278 |
 

@@ -13,7 +13,7 @@ X = A ^ B as NOR(A,B) -> n1, X = AOI21(n1; A, B), the kit's own topology, in two
 | pin | direction | use | capacitance @tt (fF) |
 |---|---|---|---|
 | A | input | signal | 7.77 |
-| B | input | signal | 7.24 |
+| B | input | signal | 7.25 |
 | X | output | signal | - |
 | VPWR | inout | power (met1 rail) | - |
 | VGND | inout | ground (met1 rail) | - |
@@ -65,10 +65,10 @@ Delays (ns) at input slew 0.053133 ns, loads 2.33 fF and 68.67 fF:
 
 | arc | type | when | rise @2.3 fF | fall @2.3 fF | rise @68.7 fF | fall @68.7 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | !B | 0.1355 | 0.2299 | 0.6415 | 0.4254 | 0.01249 | 0.03730 |
-| A -> X | combinational negative_unate | B | 0.0967 | 0.0629 | 0.6138 | 0.3292 | 0.02386 | -0.00118 |
-| B -> X | combinational positive_unate | !A | 0.1127 | 0.2106 | 0.6294 | 0.4059 | 0.00728 | 0.03314 |
-| B -> X | combinational negative_unate | A | 0.1141 | 0.0660 | 0.6287 | 0.3322 | 0.02597 | 0.00155 |
+| A -> X | combinational positive_unate | !B | 0.1355 | 0.2302 | 0.6415 | 0.4261 | 0.01237 | 0.03728 |
+| A -> X | combinational negative_unate | B | 0.0972 | 0.0629 | 0.6145 | 0.3292 | 0.02391 | -0.00140 |
+| B -> X | combinational positive_unate | !A | 0.1128 | 0.2105 | 0.6294 | 0.4061 | 0.00729 | 0.03310 |
+| B -> X | combinational negative_unate | A | 0.1145 | 0.0660 | 0.6292 | 0.3322 | 0.02597 | 0.00133 |
 
 Leakage: cell_leakage_power 4.449 pW (mean over the states below)
 
@@ -88,7 +88,7 @@ sky130_fd_sc_hd__xor2_2, numbers from the kit's LEF and `sky130_fd_sc_hd__tt_025
 | area (um2) | 20.019 | 16.266 |
 | height (um) | 5.44 | 2.72 |
 | max input capacitance (fF) | 7.77 | 8.98 |
-| worst delay @2.3 fF, 0.053133 ns (ps) | 229.9 | 162.3 |
+| worst delay @2.3 fF, 0.053133 ns (ps) | 230.2 | 162.3 |
 | worst delay @68.7 fF, 0.053133 ns (ps) | 641.5 | 663.1 |
 | leakage (pW, cell_leakage_power) | 4.449 | 5.594 |
 

@@ -13,7 +13,7 @@ X = A ^ B, NOR + AOI21 like xor2_1 with narrow devices (nfets 0.42, hvt pfets 0.
 | pin | direction | use | capacitance @tt (fF) |
 |---|---|---|---|
 | A | input | signal | 5.27 |
-| B | input | signal | 5.38 |
+| B | input | signal | 5.37 |
 | X | output | signal | - |
 | VPWR | inout | power (met1 rail) | - |
 | VGND | inout | ground (met1 rail) | - |
@@ -55,10 +55,10 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | !B | 0.1540 | 0.2160 | 0.8068 | 0.4349 | 0.00487 | 0.02364 |
-| A -> X | combinational negative_unate | B | 0.1385 | 0.0807 | 0.7878 | 0.4124 | 0.01675 | -0.00255 |
-| B -> X | combinational positive_unate | !A | 0.1651 | 0.2024 | 0.8040 | 0.4201 | 0.00570 | 0.02202 |
-| B -> X | combinational negative_unate | A | 0.1201 | 0.0772 | 0.7722 | 0.4092 | 0.01252 | -0.00032 |
+| A -> X | combinational positive_unate | !B | 0.1540 | 0.2164 | 0.8068 | 0.4369 | 0.00484 | 0.02369 |
+| A -> X | combinational negative_unate | B | 0.1394 | 0.0807 | 0.7889 | 0.4124 | 0.01678 | -0.00269 |
+| B -> X | combinational positive_unate | !A | 0.1651 | 0.2024 | 0.8040 | 0.4218 | 0.00568 | 0.02202 |
+| B -> X | combinational negative_unate | A | 0.1211 | 0.0772 | 0.7734 | 0.4092 | 0.01259 | -0.00046 |
 
 Leakage: cell_leakage_power 0.439 pW (mean over the states below)
 
@@ -77,8 +77,8 @@ sky130_fd_sc_hd__xor2_1, numbers from the kit's LEF and `sky130_fd_sc_hd__tt_025
 |---|---|---|
 | area (um2) | 22.522 | 8.758 |
 | height (um) | 5.44 | 2.72 |
-| max input capacitance (fF) | 5.38 | 4.38 |
-| worst delay @1.2 fF, 0.053133 ns (ps) | 216.0 | 147.3 |
+| max input capacitance (fF) | 5.37 | 4.38 |
+| worst delay @1.2 fF, 0.053133 ns (ps) | 216.4 | 147.3 |
 | worst delay @34.3 fF, 0.053133 ns (ps) | 806.8 | 570.0 |
 | leakage (pW, cell_leakage_power) | 0.439 | 4.278 |
 

@@ -68,18 +68,18 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | !B&!C | 0.2346 | 0.3169 | 0.3926 | 0.4709 | 0.06296 | 0.07443 |
-| A -> X | combinational negative_unate | !B&C | 0.3154 | 0.3444 | 0.4704 | 0.4960 | 0.07333 | 0.06526 |
-| A -> X | combinational negative_unate | B&!C | 0.3150 | 0.3469 | 0.4695 | 0.5001 | 0.07460 | 0.06357 |
-| A -> X | combinational positive_unate | B&C | 0.2283 | 0.3180 | 0.3871 | 0.4721 | 0.05898 | 0.07993 |
-| B -> X | combinational positive_unate | !A&!C | 0.1930 | 0.2734 | 0.3501 | 0.4268 | 0.04351 | 0.06934 |
-| B -> X | combinational negative_unate | !A&C | 0.2925 | 0.2874 | 0.4470 | 0.4401 | 0.06936 | 0.04730 |
-| B -> X | combinational negative_unate | A&!C | 0.2958 | 0.2866 | 0.4514 | 0.4393 | 0.07151 | 0.04545 |
-| B -> X | combinational positive_unate | A&C | 0.1811 | 0.2849 | 0.3390 | 0.4372 | 0.04028 | 0.07479 |
-| C -> X | combinational positive_unate | !A&!B | 0.1277 | 0.1879 | 0.2823 | 0.3344 | 0.01370 | 0.03552 |
-| C -> X | combinational negative_unate | !A&B | 0.2051 | 0.2010 | 0.3585 | 0.3514 | 0.03928 | 0.02605 |
-| C -> X | combinational negative_unate | A&!B | 0.2044 | 0.2043 | 0.3586 | 0.3538 | 0.04085 | 0.02451 |
-| C -> X | combinational positive_unate | A&B | 0.1268 | 0.1893 | 0.2816 | 0.3361 | 0.01207 | 0.03717 |
+| A -> X | combinational positive_unate | !B&!C | 0.2346 | 0.3169 | 0.3926 | 0.4709 | 0.06297 | 0.07392 |
+| A -> X | combinational negative_unate | !B&C | 0.3154 | 0.3444 | 0.4704 | 0.4960 | 0.07334 | 0.06478 |
+| A -> X | combinational negative_unate | B&!C | 0.3150 | 0.3469 | 0.4695 | 0.5001 | 0.07461 | 0.06304 |
+| A -> X | combinational positive_unate | B&C | 0.2283 | 0.3180 | 0.3871 | 0.4721 | 0.05900 | 0.07927 |
+| B -> X | combinational positive_unate | !A&!C | 0.1930 | 0.2734 | 0.3501 | 0.4268 | 0.04353 | 0.06883 |
+| B -> X | combinational negative_unate | !A&C | 0.2925 | 0.2874 | 0.4470 | 0.4401 | 0.06937 | 0.04664 |
+| B -> X | combinational negative_unate | A&!C | 0.2958 | 0.2866 | 0.4514 | 0.4393 | 0.07152 | 0.04493 |
+| B -> X | combinational positive_unate | A&C | 0.1811 | 0.2849 | 0.3390 | 0.4372 | 0.04030 | 0.07430 |
+| C -> X | combinational positive_unate | !A&!B | 0.1277 | 0.1879 | 0.2823 | 0.3344 | 0.01371 | 0.03505 |
+| C -> X | combinational negative_unate | !A&B | 0.2051 | 0.2010 | 0.3585 | 0.3514 | 0.03929 | 0.02541 |
+| C -> X | combinational negative_unate | A&!B | 0.2044 | 0.2043 | 0.3586 | 0.3538 | 0.04087 | 0.02403 |
+| C -> X | combinational positive_unate | A&B | 0.1268 | 0.1893 | 0.2816 | 0.3361 | 0.01208 | 0.03668 |
 
 Leakage: cell_leakage_power 7.064 pW (mean over the states below)
 
