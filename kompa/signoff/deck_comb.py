@@ -567,7 +567,11 @@ def _input_pre(p, spec, side, rel, o, d_out):
 
 def _arc(d, p, side, rel, o, d_out, odir, slew, load):
     pre = _input_pre(p, d.spec, side, rel, o, d_out)
-    job = d.edge_job(side, rel, pre, slew, load)
+    return _edge(d, p, d.edge_job(side, rel, pre, slew, load), rel, o, odir)
+
+
+def _edge(d, p, job, rel, o, odir):
+    """The delay (cell_*) or transition of the output edge the job measures in its phase 'm'."""
     k = job.index("m")
     if p.entry.startswith("cell_"):
         n = d.m_delay(job, k, rel, o, odir)
@@ -596,13 +600,7 @@ def _tristate(d, p, side, kind, rel, o, d_out, odir, dis, slew, load):
     pre = 0 if p.sense == "positive_unate" else 1 if p.sense == "negative_unate" else \
         (1 - kind[1] if not dis else kind[1]) if kind and kind[0] == "enable" else 0
     if not dis:
-        job = d.enable_job(o, rel, side, 1 - d_out, pre, slew, load)
-        k = job.index("m")
-        if p.entry.startswith("cell_"):
-            n = d.m_delay(job, k, rel, o, odir)
-            return lambda r: r.delay(job, n)
-        ab = d.m_transition(job, k, o, odir)
-        return lambda r: r.transition(job, ab)
+        return _edge(d, p, d.enable_job(o, rel, side, 1 - d_out, pre, slew, load), rel, o, odir)
     y = 1 - d_out                              # rise = 0 -> Z (pulled up), fall = 1 -> Z
     job = d.job([({**side, rel: pre}, None, "0"), ({**side, rel: 1 - pre}, slew, "m")], load, {o: (d_out, None)})
     k = job.index("m")

@@ -9,6 +9,7 @@ Every damage changes the text of one group and leaves every other byte of the fi
 - flip_sense: one timing group's timing_sense, positive_unate <-> negative_unate."""
 import re
 
+from kompa.char.liberty import brace_end
 from kompa.errors import KompaError
 
 _HEAD = re.compile(r'(\w+)\s*\(([^(){}]*)\)\s*\{')
@@ -18,20 +19,11 @@ PAIRS = {"cell_rise": "cell_fall", "rise_transition": "fall_transition", "rise_p
 
 
 def _close(text, i):
-    """Index of the '}' closing the '{' at text[i] (quoted strings skipped)."""
-    depth, n = 0, len(text)
-    while i < n:
-        c = text[i]
-        if c == '"':
-            i = text.index('"', i + 1)
-        elif c == "{":
-            depth += 1
-        elif c == "}":
-            depth -= 1
-            if depth == 0:
-                return i
-        i += 1
-    raise KompaError("Liberty copy: a group is not closed")
+    """Index of the '}' closing the '{' at text[i]."""
+    end = brace_end(text, i)
+    if end is None:
+        raise KompaError("Liberty copy: a group is not closed")
+    return end
 
 
 def children(text, a, b):
