@@ -26,7 +26,7 @@ ENTRIES = [
     ("kompa.blocks.seqmap", []), ("kompa.blocks.orfs", ["dont-use"]), ("kompa.blocks.orfs", ["run"]),
     ("kompa.blocks.macroblock", []), ("kompa.blocks.secded", []),
     ("kompa.signoff", ["unmet"]), ("kompa.signoff", ["unmet", "--check"]), ("kompa.signoff", ["release", "9.9"]),
-    ("kompa.signoff", ["damage"]), ("kompa.signoff.benchci", []),
+    ("kompa.signoff", ["damage"]), ("kompa.signoff.benchci", []), ("kompa.signoff.libcheck", []),
 ]
 
 
