@@ -7,5 +7,5 @@ test. No check passes or fails on these numbers; targets.toml compares them with
 
 | figure | cores | value | commit | date | CPU s | result | how |
 |---|---|---|---|---|---|---|---|
-| .ci/run wall time, taskset -c 0,1, minutes | 0,1 | failed | a3c6660 | 2026-12-17 | 7884 | failed (exit 2; 1193 passed, 1 failed, 0 errors) | bash .ci/run on a clean clone, CI=true, empty HOME |
-| make lib-check (the three committed corners from scratch) inside that run, taskset -c 0,1, seconds | 0,1 | failed | a3c6660 | 2026-12-17 |  | failed (exit 2; 1193 passed, 1 failed, 0 errors) | pytest's duration of tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner in the same run |
+| .ci/run wall time, taskset -c 0,1, minutes | 0,1 | 47.7 | 3f1d26b | 2026-12-17 | 5175 | 1105 passed | bash .ci/run on a clean clone, CI=true, empty HOME |
+| make lib-check (the three committed corners from scratch) inside that run, taskset -c 0,1, seconds | 0,1 | 1515 | 3f1d26b | 2026-12-17 |  | 1105 passed | pytest's duration of tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner in the same run |
