@@ -4,17 +4,24 @@ export OMP_WAIT_POLICY = passive
 export OMP_NUM_THREADS = 1
 # ngspice links libgomp: spinning threads starve each other when runs share cores; one thread per run
 # (kompa/verify/ngspice.py also writes `set num_threads=1` into every run's .spiceinit)
-J     ?= $(shell nproc 2>/dev/null || echo 2)   # nproc follows the CPU affinity (taskset)
+# J: the cores of the CPU affinity (taskset).  GNU nproc honours OMP_NUM_THREADS / OMP_THREAD_LIMIT, and
+# make passes the exports above to $(shell): nproc runs without them (tests/test_makefile.py)
+J     ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc 2>/dev/null || echo 2)
 CELL  ?=
 KOMPA  = $(PY) -m kompa
 CELLS  = $(if $(CELL),--cell "$(CELL)")
 DEPS   = build/.deps
 
 .PHONY: all deps gds cdl drc klayout lvs pex sim abut report cell test clean
+# make: every cell (GDS, CDL, Magic DRC, the kit's KLayout deck, LVS, vectors on the extracted netlist,
+# abutment with every cell), the views, the three macro widths (build, Magic DRC, KLayout DRC, LVS), and
+# one closing line with the counts and the wall time (kompa/signoff/verdict.py)
+MAKE_START := $(shell date +%s)
 all: $(DEPS)
 	$(KOMPA) all -j $(J) $(CELLS)
 	$(PY) -m kompa.views views
 	$(if $(CELL),,$(PY) -m kompa.macro all)
+	@$(PY) -m kompa.signoff.verdict --since $(MAKE_START) $(CELLS) $(if $(CELL),--no-macro)
 
 deps: $(DEPS)
 $(DEPS): requirements.txt
@@ -180,3 +187,7 @@ CORES ?= 0,1
 .PHONY: bench-ci
 bench-ci: $(DEPS)
 	$(PY) -m kompa.signoff.benchci --cores "$(CORES)"
+# the same for a newcomer's first `make` on a clean clone (CORES=0-7 for every core of this machine)
+.PHONY: bench-make
+bench-make: $(DEPS)
+	$(PY) -m kompa.signoff.benchci --what make --cores "$(CORES)"

@@ -1,7 +1,8 @@
 """Command line of the cell flow: python -m kompa <step> [--cell C] [-j N].
 
 Steps: gds, cdl, drc, klayout, lvs, pex, sim, abut, report, cell (= every step for the cells), all
-(= every step with abutment).  The steps live in kompa/check/flow.py and, for the vector
+(= every step with abutment).  A run with failures ends with them, one line each naming the check and
+the cell, after the count: its last line names a cell and a check.  The steps live in kompa/check/flow.py and, for the vector
 bench on extracted netlists, kompa/bench/cellsim.py."""
 import argparse
 import os
@@ -37,13 +38,16 @@ def main(argv=None):
         names = cells.names(args.cell)
         preflight(args.step)
         if args.step in ("cell", "all"):
-            order = ["gds", "cdl", "drc", "lvs", "sim"] + (["abut"] if args.step == "all" else []) + ["report"]
+            order = ["gds", "cdl", "drc", "klayout", "lvs", "sim"] + (["abut"] if args.step == "all" else []) + ["report"]
         else:
             order = [args.step]
         failures = []
         for st in order:
             failures += STEPS[st](names, args.jobs) or []
-        return report_failures("kompa", failures, 20, f"{len(failures)} failure(s) in {' '.join(order)}")
+        if failures:                      # the count first: the last line names a cell and its check
+            print(f"kompa: {len(failures)} failure(s) in {' '.join(order)}"
+                  + (", the first 20:" if len(failures) > 20 else ":"), file=sys.stderr)
+        return report_failures("kompa", failures, 20)
     return run_main("kompa", body)
 
 

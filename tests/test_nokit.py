@@ -27,6 +27,7 @@ ENTRIES = [
     ("kompa.blocks.macroblock", []), ("kompa.blocks.secded", []),
     ("kompa.signoff", ["unmet"]), ("kompa.signoff", ["unmet", "--check"]), ("kompa.signoff", ["release", "9.9"]),
     ("kompa.signoff", ["damage"]), ("kompa.signoff.benchci", []), ("kompa.signoff.libcheck", []),
+    ("kompa.signoff.verdict", ["--since", "0"]),
 ]
 
 

@@ -149,6 +149,8 @@ def cell_gds(name):
 
 
 def step_gds(names, jobs):
+    # every layout (the library's top places them all), the missing ones routed on `jobs` processes
+    build_layouts(list(names) + [n for n in cells.names() if n not in names], jobs)
     for k, n in enumerate(names, 1):
         cell_gds(n)
     every = [layout(n) for n in cells.names()]

@@ -12,8 +12,13 @@ From that one run it takes:
     (the same job as `make lib-check` with J = the cores given), alone on those cores.
 
 and writes their rows of reports/bench_ci.md (one row per figure and core set; the rows of other
-figures or core sets are kept).  A failed run writes its rows with "failed (exit N)" instead of a
-number, so targets.toml reads no value and reports/unmet.md lists the figure.
+figures or core sets are kept).  A failed run writes its time and "failed (exit N; counts)" as its
+result: targets.toml names the commit and result columns, so reports/unmet.md lists the figure as
+"<value>, <commit>, failed run", and a figure whose commit is older than the last change to what it
+measures as "not measured since <commit>" (kompa.signoff.unmet.provenance).
+
+`--what make` measures a newcomer's first `make` the same way (clean clone, empty HOME, no CI variable):
+its wall time, CPU seconds and closing line (kompa/signoff/verdict.py) -> one row per core set.
 
 These are benchmarks: no test and no check passes or fails on a time.  The run's output goes to
 build/bench_ci/ci.log; the clone to build/bench_ci/clone."""
@@ -47,6 +52,26 @@ def figure_names(cores):
             "lib": f"make lib-check (the three committed corners from scratch) inside that run, taskset -c {cores}, seconds"}
 
 
+def make_figure(cores):
+    return f"make (a newcomer's first: build and verify) on a clean clone, taskset -c {cores}, minutes"
+
+
+VERDICT = re.compile(r"^make: (\d+) cells built; .*; macros (\d+)/(\d+) .*; \d+ min \d+ s$")
+
+
+def make_rows(cores, commit, date, wall_s, cpu_s, rc, text):
+    """The row of one `make` run: its wall time, CPU seconds and result (its closing line's counts)."""
+    m = next((VERDICT.match(ln.strip()) for ln in reversed(text.splitlines()) if VERDICT.match(ln.strip())), None)
+    if rc == 0 and m:
+        result = f"passed: {m.group(1)} cells, macros {m.group(2)}/{m.group(3)}"
+    else:
+        last = next((ln.strip() for ln in reversed(text.splitlines()) if ln.strip()), "no output")
+        result = f"failed (exit {rc}; last line: {last[:120]})"
+    name = make_figure(cores)
+    return {name: [name, cores, f"{wall_s / 60:.1f}", commit, date, f"{cpu_s:.0f}", result,
+                   "make on a clean clone, empty HOME (its closing line: kompa/signoff/verdict.py)"]}
+
+
 def parse_log(text):
     """{passed, failed, errors, lib_s} from the output of .ci/run (pytest -q --durations): counts of the
     pytest closing line (None when there is none) and the lib-check test's call duration (None when
@@ -77,12 +102,11 @@ def rows_of(cores, commit, date, wall_s, cpu_s, rc, parsed):
     result = (f"{parsed['passed']} passed" if ok else
               f"failed (exit {rc}; {parsed['passed']} passed, {parsed['failed']} failed, {parsed['errors']} errors)")
     how = "bash .ci/run on a clean clone, CI=true, empty HOME"
-    ci = f"{wall_s / 60:.1f}" if ok else "failed"          # no digit: targets.toml must read no value
+    # a failed run writes its time too; its result column says "failed (...)", and targets.toml
+    # (kompa.signoff.unmet.provenance) lists the figure as unmet with that reason
+    ci = f"{wall_s / 60:.1f}"
     rows = {names["ci"]: [names["ci"], cores, ci, commit, date, f"{cpu_s:.0f}", result, how]}
-    if parsed["lib_s"] is not None and ok:
-        lib = f"{parsed['lib_s']:.0f}"
-    else:
-        lib = "failed" if not ok else "not run"
+    lib = f"{parsed['lib_s']:.0f}" if parsed["lib_s"] is not None else "not run"
     rows[names["lib"]] = [names["lib"], cores, lib, commit, date, "", result,
                           f"pytest's duration of {LIB_TEST} in the same run"]
     return rows
@@ -116,8 +140,9 @@ def _cores(cores):
     return cores
 
 
-def run(cores="0,1"):
-    """Measure once and write the rows; returns .ci/run's exit status."""
+def run(cores="0,1", what="ci"):
+    """Measure once (what: "ci", .ci/run; "make", a first `make`) and write the rows; returns the
+    measured command's exit status."""
     cores = _cores(cores)
     if not shutil.which("taskset"):
         raise KompaError("bench-ci needs taskset (util-linux) on PATH")
@@ -135,12 +160,15 @@ def run(cores="0,1"):
     env = {k: v for k, v in os.environ.items()
            if not k.startswith(("PYTEST_", "KOMPA_")) and k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     env.update(CI="true", HOME=home)
-    log = os.path.join(WORK, "ci.log")
+    if what == "make":
+        env.pop("CI", None)                     # a newcomer's shell, not CI's
+    log = os.path.join(WORK, f"{what}.log")
     date = datetime.date.today().isoformat()
-    print(f"bench-ci: .ci/run of {commit} under taskset -c {cores} in {clone} (output: {log})", flush=True)
+    cmd = ["bash", ".ci/run"] if what == "ci" else ["make"]
+    print(f"bench-ci: {' '.join(cmd)} of {commit} under taskset -c {cores} in {clone} (output: {log})", flush=True)
     t0 = time.monotonic()
     with open(log, "w") as f:
-        p = subprocess.Popen(["taskset", "-c", cores, "bash", ".ci/run"], cwd=clone, env=env,
+        p = subprocess.Popen(["taskset", "-c", cores, *cmd], cwd=clone, env=env,
                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         for line in p.stdout:                  # pytest's own progress ([ n%]) passes through
             f.write(line)
@@ -150,8 +178,10 @@ def run(cores="0,1"):
     wall = time.monotonic() - t0
     rc = os.waitstatus_to_exitcode(status)
     shutil.rmtree(home, ignore_errors=True)
-    parsed = parse_log(open(log).read())
-    rows = rows_of(cores, commit, date, wall, ru.ru_utime + ru.ru_stime, rc, parsed)
+    if what == "make":
+        rows = make_rows(cores, commit, date, wall, ru.ru_utime + ru.ru_stime, rc, open(log).read())
+    else:
+        rows = rows_of(cores, commit, date, wall, ru.ru_utime + ru.ru_stime, rc, parse_log(open(log).read()))
     old = open(REPORT).read() if os.path.exists(REPORT) else ""
     write_atomic(REPORT, merge_report(old, rows))
     for r in rows.values():
@@ -165,8 +195,10 @@ def main(argv=None):
     from kompa.verify import run_main
     ap = argparse.ArgumentParser(prog="kompa.signoff.benchci", description=__doc__.split("\n")[0])
     ap.add_argument("--cores", default="0,1", help="taskset core list (default 0,1)")
+    ap.add_argument("--what", choices=["ci", "make"], default="ci",
+                    help="ci: .ci/run (default); make: a newcomer's first `make`")
     args = ap.parse_args(argv)
-    return run_main("kompa.signoff.benchci", lambda: run(args.cores))
+    return run_main("kompa.signoff.benchci", lambda: run(args.cores, args.what))
 
 
 if __name__ == "__main__":

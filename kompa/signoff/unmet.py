@@ -13,6 +13,18 @@ targets.toml holds [[target]] tables:
     column = "area ratio"            # ... and the column whose header is this
     # or, instead of column: pattern = 'regex with one group' (the first match is the value; with
     # rows, {row} in it stands for each row)
+
+A figure measured on a commit (the speed figures of reports/bench_ci.md) also names the columns of
+its run and what it measures:
+
+    commit_column = "commit"         # the commit the row's run measured
+    result_column = "result"         # "N passed", or "failed (...)"
+    measures = ["kompa", "tests", "Makefile", ".ci"]   # paths whose last change the run must include
+
+Such a figure is unmet, with the reason as its measured text, when its run failed ("72.2, a3c6660,
+failed run") or when its commit is older than the last commit that changed a path of `measures`
+("47.7, 3f1d26b, not measured since 10ebf4c"): never met by an older passing number.  The history
+comes from git; where git cannot answer, the figure is not read (KompaError, one line).
 """
 import datetime
 import os
@@ -44,6 +56,9 @@ def load(path=TARGETS):
             raise KompaError(f"{where}: give exactly one of max, min")
         if ("pattern" in t) == ("column" in t):
             raise KompaError(f"{where}: give either pattern or rows + column")
+        run_keys = ("commit_column", "result_column", "measures")
+        if any(k in t for k in run_keys) and not (all(k in t for k in run_keys) and "column" in t):
+            raise KompaError(f"{where}: a figure measured on a commit needs rows + column and all of {', '.join(run_keys)}")
         for row in t.get("rows", [None]):
             fig = t["figure"].replace("{row}", row) if row else t["figure"]
             one = {**t, "figure": fig, "row": row}
@@ -71,6 +86,38 @@ def table_value(text, row, column):
     return None
 
 
+def _git(*args):
+    p = subprocess.run(["git", *args], capture_output=True, text=True)
+    return p.returncode, p.stdout.strip(), p.stderr.strip()
+
+
+def last_change(paths):
+    """The short hash of the last commit that changed any of paths (git log), or KompaError."""
+    rc, out, err = _git("log", "-1", "--format=%h", "--", *paths)
+    if rc or not out:
+        raise KompaError(f"git log -- {' '.join(paths)}: no commit found (exit {rc}: {err[-120:]}); "
+                         "the speed figures are read against the project's history")
+    return out
+
+
+def provenance(t, text, raw):
+    """None when the row's run passed and its commit includes the last change to t['measures'];
+    else the measured text that says why not (failed run, not measured since <commit>)."""
+    commit = table_value(text, t["row"], t["commit_column"])
+    result = table_value(text, t["row"], t["result_column"])
+    if not commit or not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        return f"{raw}, no commit named"
+    if not result or not re.match(r"\d+ passed$", result):
+        return f"{raw}, {commit}, failed run"
+    last = last_change(t["measures"])
+    rc, _, err = _git("merge-base", "--is-ancestor", last, commit)
+    if rc == 1:
+        return f"{raw}, {commit}, not measured since {last}"
+    if rc:
+        raise KompaError(f"git merge-base --is-ancestor {last} {commit}: exit {rc} ({err[-120:]})")
+    return None
+
+
 def measured(t):
     """(value or None, text as read)."""
     if not os.path.exists(t["report"]):
@@ -83,6 +130,10 @@ def measured(t):
         raw = table_value(text, t["row"], t["column"])
     if raw is None:
         return None, "not in the report"
+    if "commit_column" in t:
+        why = provenance(t, text, raw)
+        if why:
+            return None, why
     m = re.search(r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?", raw)
     return (float(m.group(0)) if m else None), raw
 

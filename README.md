@@ -10,6 +10,21 @@ Magic extraction + netgen LVS, ngspice with the kit models.
     make          # installs the Python packages it imports, then builds and verifies the library and the macro
     make test     # the tests (.ci/run calls this)
 
+`make` runs, for every cell: layout and GDS, CDL, Magic DRC between taps, the kit's KLayout deck
+(sky130A_mr.drc, FEOL + BEOL + off-grid), LVS (Magic extraction + netgen), the vector bench on the
+extracted netlist (every input vector at tt; the 9 sequential cells have their own bench, `make seq`, the
+6 clocked cells theirs, `make dynamic`, and the 5 cells without a logic output none), abutment with every
+cell; then LEF / Verilog / CDL (`make views`) and the three macro widths (build, Magic DRC, KLayout DRC,
+LVS). It does not characterize (`make lib`), run the Liberty check (`make libcheck`), the blocks (`make
+blocks`) or the tests (`make test`). It uses every core of its CPU affinity (J = nproc; `make J=4` sets
+it) and ends with one line (kompa/signoff/verdict.py), or, at the first failing step, with the line naming
+the cell and the check:
+
+    make: 87 cells built; Magic DRC 87/87, KLayout deck 87/87, LVS 87/87, extracted vectors 67/67 (...), abutment 87/87; macros 3/3 (...); 9 min 12 s
+
+How long it takes on a clean clone: the `make ...` rows of reports/bench_ci.md, each with its commit
+(`make bench-make CORES=0,1` and `CORES=0-7`).
+
 Needs `magic`, `netgen`, `ngspice` on PATH and `PDK_ROOT` pointing at the folder holding the kit `$PDK`
 (default `sky130A`; `/opt/pdk` is taken when PDK_ROOT is unset in CI). The kit's name is read in one place
 (kompa/verify/__init__.py `pdk()`); every command checks it before it does anything else (each entry point runs
@@ -51,7 +66,8 @@ OMP_NUM_THREADS=1 and needs nothing in HOME.
 | `make signoff` | the user's CI order in one pytest run (tests/signoff + the foundation, views and dynamic tests): see "Sign-off" below |
 | `make damage` | the damage campaign of tests/cases/damages.toml on copies under build/damage/: each damage against the checks named beside it |
 | `make unmet` | reports/unmet.md: targets.toml against the committed reports, one row per figure not met |
-| `make bench-ci [CORES=0,1]` | the speed figures measured, never typed: `.ci/run` on a clean clone of the committed HEAD under `taskset -c CORES`, CI=true, an empty HOME; its wall time, CPU seconds, pass counts and the duration of the lib-check test in it (the three committed corners from scratch) -> the rows of reports/bench_ci.md that targets.toml reads (kompa/signoff/benchci.py; a failed run writes no number, so the figure stays unmet; about 50 min) |
+| `make bench-ci [CORES=0,1]` | the speed figures measured, never typed: `.ci/run` on a clean clone of the committed HEAD under `taskset -c CORES`, CI=true, an empty HOME; its wall time, CPU seconds, pass counts and the duration of the lib-check test in it (the three committed corners from scratch) -> the rows of reports/bench_ci.md that targets.toml reads (kompa/signoff/benchci.py). A failed run writes its time and "failed (...)": the figure is then unmet as "<minutes>, <commit>, failed run"; a figure whose commit is older than the last change to kompa/, tests/, Makefile, .ci/, lib/, platforms/ or requirements.txt is unmet as "not measured since <commit>" (kompa/signoff/unmet.py `provenance`) |
+| `make bench-make [CORES=0,1]` | the same for a newcomer's first `make` on a clean clone (empty HOME): its wall time, CPU seconds and closing line -> reports/bench_ci.md |
 | `make unmet-check` | the same list into build/unmet.md, printed, and compared with the committed reports/unmet.md: one line and a non-zero exit when that one is stale (its command ends `.ci/run`) |
 | `make release VERSION=x.y` | CHANGELOG.md and reports/unmet.md; refuses with one line while a figure is unmet (the list then goes to build/unmet.md only) |
 | `make seq` | the sequential cells (kompa/cells/seq.py: dfxtp_1/2/4, dfrtp_1, dfstp_1, dfrbp_1, edfxtp_1, dlxtp_1, dlclkp_1) on their extracted netlists against their Verilog models (lib/kompa.v under Icarus) on one stimulus at tt and ss: capture, hold of state, asynchronous clear / preset, enable, latch transparency, clock gating without glitch -> reports/seq.md (kompa/bench/seqsim.py) |
