@@ -1,7 +1,9 @@
 import hashlib
+import json
 import os
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -12,16 +14,48 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 import pytest  # noqa: E402
 
 
+# --- CPU and wall seconds of every test (setup, call, teardown) into build/ci_profile.json -------------
+# (kompa/signoff/ciprofile.py groups them by phase into reports/ci_profile.md, `make bench-ci`)
+PROFILE = os.path.join(ROOT, "build", "ci_profile.json")
+_PROFILE = {"tests": {}, "session": {}}
+
+
+def _cpu():
+    """User + system seconds of this process and of its waited-for children (tools, python -m kompa ...)."""
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    c0, w0 = _cpu(), time.monotonic()
+    yield
+    _PROFILE["tests"][item.nodeid] = [round(_cpu() - c0, 2), round(time.monotonic() - w0, 2)]
+
+
+def _write_profile(session):
+    if len(_PROFILE["tests"]) <= 50:                 # the suite, not a single test file
+        return
+    from kompa.draw.layout import write_atomic
+    from kompa.verify import cpu_count
+    _PROFILE["cores"] = cpu_count()
+    _PROFILE["exitstatus"] = int(session.exitstatus)
+    write_atomic(PROFILE, json.dumps(_PROFILE, indent=0, sort_keys=True) + "\n")
+
+
 @pytest.fixture(scope="session", autouse=True)
 def _layouts_in_parallel(request):
     """A run of many tests (the suite, a package) needs most cells' layouts: route the missing ones
     on every core of the CPU affinity at the start (kompa/check/flow.py build_layouts) instead of one
-    after the other in whichever test first asks.  The same layouts, cached in build/layouts/."""
+    after the other in whichever test first asks.  The same layouts, cached in build/layouts/.
+    (Its CPU and wall seconds are part of the first test's, and recorded alone as "layouts".)"""
     if len(request.session.items) > 50:
         from kompa import cells
         from kompa.check import flow
         from kompa.verify import cpu_count
+        c0, w0 = _cpu(), time.monotonic()
         flow.build_layouts(cells.names(), cpu_count())
+        _PROFILE["session"]["layouts"] = [round(_cpu() - c0, 2), round(time.monotonic() - w0, 2)]
 
 
 @pytest.fixture
@@ -86,7 +120,9 @@ def pytest_sessionstart(session):
 
 def pytest_sessionfinish(session, exitstatus):
     """Every committed file as it was when the run began, and no new file outside build/ (git's
-    ignore rules): otherwise the run fails, naming the files (regenerated views go under build/)."""
+    ignore rules): otherwise the run fails, naming the files (regenerated views go under build/).
+    A run of the suite also writes its CPU profile (build/ci_profile.json)."""
+    _write_profile(session)
     before = getattr(session.config, "_kompa_tree", None)
     after = _tree()
     if before is None or after is None:

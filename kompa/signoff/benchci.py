@@ -17,6 +17,9 @@ result: targets.toml names the commit and result columns, so reports/unmet.md li
 "<value>, <commit>, failed run", and a figure whose commit is older than the last change to what it
 measures as "not measured since <commit>" (kompa.signoff.unmet.provenance).
 
+The run's profile (build/ci_profile.json of the clone, written by tests/conftest.py) goes by phase into
+reports/ci_profile.md (kompa/signoff/ciprofile.py).
+
 `--what make` measures a newcomer's first `make` the same way (clean clone, empty HOME, no CI variable):
 its wall time, CPU seconds and closing line (kompa/signoff/verdict.py) -> one row per core set.
 
@@ -187,6 +190,15 @@ def run(cores="0,1", what="ci"):
     for r in rows.values():
         print(f"bench-ci: {r[0]}: {r[2]} ({r[6]})")
     print(f"bench-ci: rows written to {REPORT}")
+    if what == "ci":                      # the run's profile by phase (tests/conftest.py wrote it)
+        from kompa.signoff import ciprofile
+        result = rows[figure_names(cores)["ci"]][6]
+        try:
+            print(f"bench-ci: profile by phase -> "
+                  f"{ciprofile.write(os.path.join(clone, 'build', 'ci_profile.json'), commit, cores, date, wall, result)}")
+        except KompaError as e:
+            print(f"bench-ci: error: {e}", file=sys.stderr)
+            rc = rc or 1
     return rc
 
 
