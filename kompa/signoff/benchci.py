@@ -26,6 +26,7 @@ its wall time, CPU seconds and closing line (kompa/signoff/verdict.py) -> one ro
 These are benchmarks: no test and no check passes or fails on a time.  The run's output goes to
 build/bench_ci/ci.log; the clone to build/bench_ci/clone."""
 import datetime
+import json
 import os
 import re
 import shutil
@@ -52,7 +53,26 @@ test. No check passes or fails on these numbers; targets.toml compares them with
 
 def figure_names(cores):
     return {"ci": f".ci/run wall time, taskset -c {cores}, minutes",
-            "lib": f"make lib-check (the three committed corners from scratch) inside that run, taskset -c {cores}, seconds"}
+            "lib": f"make lib-check (the three committed corners from scratch) inside that run, taskset -c {cores}, seconds",
+            "cell": f"make lib: ngspice CPU seconds per cell and corner (the lib-check of that run), taskset -c {cores}"}
+
+
+# written by the lib-check test (tests/char/test_char.py) in the measured clone: the ngspice CPU seconds
+# characterize recorded and the number of cell-corners it characterized
+LIB_CPU = os.path.join("build", "lib_check_cpu.json")
+
+
+def lib_cpu_row(cores, commit, date, result, path):
+    """The row of the CPU seconds per cell and corner: "not run" when the lib-check left no record."""
+    name = figure_names(cores)["cell"]
+    try:
+        d = json.load(open(path))
+        value = f"{d['ngspice_cpu_s'] / d['cell_corners']:.1f}"
+        cpu = f"{d['ngspice_cpu_s']}"
+        how = f"{d['ngspice_cpu_s']} ngspice CPU s / {d['cell_corners']} cell-corners, as characterize records them"
+    except (OSError, ValueError, KeyError, TypeError, ZeroDivisionError):
+        value, cpu, how = "not run", "", "no record of the lib-check test (build/lib_check_cpu.json)"
+    return {name: [name, cores, value, commit, date, cpu, result, how]}
 
 
 def make_figure(cores):
@@ -185,6 +205,8 @@ def run(cores="0,1", what="ci"):
         rows = make_rows(cores, commit, date, wall, ru.ru_utime + ru.ru_stime, rc, open(log).read())
     else:
         rows = rows_of(cores, commit, date, wall, ru.ru_utime + ru.ru_stime, rc, parse_log(open(log).read()))
+        rows.update(lib_cpu_row(cores, commit, date, rows[figure_names(cores)["ci"]][6],
+                                os.path.join(clone, LIB_CPU)))
     old = open(REPORT).read() if os.path.exists(REPORT) else ""
     write_atomic(REPORT, merge_report(old, rows))
     for r in rows.values():

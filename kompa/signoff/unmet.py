@@ -109,6 +109,8 @@ def provenance(t, text, raw):
         return f"{raw}, no commit named"
     if not result or not re.match(r"\d+ passed$", result):
         return f"{raw}, {commit}, failed run"
+    if not re.search(r"\d", raw):
+        return f"{raw}, {commit}, no value"
     last = last_change(t["measures"])
     rc, _, err = _git("merge-base", "--is-ancestor", last, commit)
     if rc == 1:

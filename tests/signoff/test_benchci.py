@@ -161,8 +161,8 @@ def test_bad_cores_are_refused_with_one_line():
 def test_the_committed_targets_read_the_measured_report():
     """The two speed rows of targets.toml read reports/bench_ci.md (written by make bench-ci)."""
     speed = [t for t in U.load() if t["report"] == B.REPORT]
-    assert sorted(t["row"] for t in speed) == sorted(B.figure_names("0,1").values())
-    assert {t["max"] for t in speed} == {60, 900}
+    assert sorted(set(t["row"] for t in speed)) == sorted(B.figure_names("0,1").values())
+    assert sorted(t["max"] for t in speed) == [6, 40, 60, 900]
     for t in speed:
         assert (t["commit_column"], t["result_column"]) == ("commit", "result")
         assert {"kompa", "tests", "Makefile", ".ci"} <= set(t["measures"])
@@ -185,3 +185,22 @@ def test_a_failed_or_unfinished_make_is_written_as_failed(rc, text):
     row = B.make_rows("0-7", "abc1234", "d", 100, 100, rc, text)[B.make_figure("0-7")]
     assert row[6].startswith(f"failed (exit {rc}; last line: ")
     assert row[2] == "1.7"
+
+
+def test_the_cpu_per_cell_and_corner_row(tmp_path):
+    rec = tmp_path / "lib_check_cpu.json"
+    rec.write_text('{"ngspice_cpu_s": 3991, "cell_corners": 261}')
+    row = B.lib_cpu_row("0,1", "abc1234", "d", "1200 passed", str(rec))[B.figure_names("0,1")["cell"]]
+    assert row[2] == "15.3" and row[5] == "3991" and row[6] == "1200 passed"
+    for bad in ("", "{", '{"ngspice_cpu_s": 10}', '{"ngspice_cpu_s": 10, "cell_corners": 0}'):
+        rec.write_text(bad)
+        assert B.lib_cpu_row("0,1", "abc1234", "d", "r", str(rec))[B.figure_names("0,1")["cell"]][2] == "not run"
+    assert B.lib_cpu_row("0,1", "a", "d", "r", str(tmp_path / "none"))[B.figure_names("0,1")["cell"]][2] == "not run"
+
+
+def test_a_passing_run_without_a_value_is_unmet(repo, tmp_path):
+    rec = tmp_path / "none.json"
+    rows = B.lib_cpu_row("0,1", repo["second"], "d", "1200 passed", str(rec))
+    rep = _report(rows, tmp_path)
+    t = {**_run_target(rep), "row": B.figure_names("0,1")["cell"], "max": 6}
+    assert U.measured(t) == (None, f"not run, {repo['second']}, no value")

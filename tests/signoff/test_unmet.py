@@ -19,7 +19,7 @@ def test_committed_targets_read_from_committed_reports():
     for t in targets:
         v, raw = U.measured(t)
         if v is None and "commit_column" in t:      # a speed figure of a failed or an older run: says which
-            assert re.fullmatch(r"[\d.]+, [0-9a-f]{7,40}, (failed run|not measured since [0-9a-f]{7,40})", raw), raw
+            assert re.fullmatch(r"[^,]+, [0-9a-f]{7,40}, (failed run|no value|not measured since [0-9a-f]{7,40})", raw), raw
             continue
         assert v is not None, f"{t['figure']}: {raw} in {t['report']}"
 
