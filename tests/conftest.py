@@ -13,6 +13,9 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 import pytest  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import background  # noqa: E402
+
 
 # --- CPU and wall seconds of every test (setup, call, teardown) into build/ci_profile.json -------------
 # (kompa/signoff/ciprofile.py groups them by phase into reports/ci_profile.md, `make bench-ci`)
@@ -43,6 +46,31 @@ def _write_profile(session):
     write_atomic(PROFILE, json.dumps(_PROFILE, indent=0, sort_keys=True) + "\n")
 
 
+# --- the whole-library lib-check in the background (tests/background.py) --------------------------------
+def pytest_collection_modifyitems(session, config, items):
+    """The lib-check test runs last: it waits for the run that started with the session's first test
+    (_layouts_in_parallel, after the layouts)."""
+    last = [it for it in items if it.nodeid == background.NODEID]
+    if last:
+        items[:] = [it for it in items if it.nodeid != background.NODEID] + last
+
+
+def _start_lib_check(session):
+    """Start the lib-check run when the session holds its test (after the layouts are routed: the run
+    extracts every cell, and reads the layouts from build/layouts/)."""
+    if getattr(session.config, "_kompa_lib_check", None) is None and \
+            any(it.nodeid == background.NODEID for it in session.items):
+        from kompa.verify import cpu_count
+        session.config._kompa_lib_check = background.LibCheck(ROOT, cpu_count())
+
+
+@pytest.fixture
+def lib_check_run(request):
+    """The background lib-check of this session (started with the session's first test, or now)."""
+    _start_lib_check(request.session)
+    return request.config._kompa_lib_check
+
+
 @pytest.fixture(scope="session", autouse=True)
 def _layouts_in_parallel(request):
     """A run of many tests (the suite, a package) needs most cells' layouts: route the missing ones
@@ -56,6 +84,7 @@ def _layouts_in_parallel(request):
         c0, w0 = _cpu(), time.monotonic()
         flow.build_layouts(cells.names(), cpu_count())
         _PROFILE["session"]["layouts"] = [round(_cpu() - c0, 2), round(time.monotonic() - w0, 2)]
+    _start_lib_check(request.session)
 
 
 @pytest.fixture
@@ -122,6 +151,9 @@ def pytest_sessionfinish(session, exitstatus):
     """Every committed file as it was when the run began, and no new file outside build/ (git's
     ignore rules): otherwise the run fails, naming the files (regenerated views go under build/).
     A run of the suite also writes its CPU profile (build/ci_profile.json)."""
+    run = getattr(session.config, "_kompa_lib_check", None)
+    if run is not None:
+        run.stop()
     _write_profile(session)
     before = getattr(session.config, "_kompa_tree", None)
     after = _tree()

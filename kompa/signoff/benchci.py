@@ -7,9 +7,11 @@ From that one run it takes:
   - the wall time of .ci/run (the brief: within 60 minutes on 2 cores) and its CPU seconds (user +
     system of the whole process tree);
   - the pytest closing line (passed / failed counts) and .ci/run's exit status;
-  - the duration pytest reports for tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner:
+  - from the record the lib-check test writes (build/lib_check_cpu.json): the ngspice CPU seconds of
     every cell at the three committed corners characterized from scratch and compared byte for byte
-    (the same job as `make lib-check` with J = the cores given), alone on those cores.
+    (the same job as `make lib-check` with J = the cores given; in the run it starts with the session
+    and runs in the background of the other tests, tests/background.py), per cell and corner and per
+    core (its time alone on those cores at best).
 
 and writes their rows of reports/bench_ci.md (one row per figure and core set; the rows of other
 figures or core sets are kept).  A failed run writes its time and "failed (exit N; counts)" as its
@@ -46,14 +48,15 @@ TITLE = """# Speed figures, measured by `make bench-ci`
 
 Written by kompa/signoff/benchci.py (`make bench-ci [CORES=0,1]`): `.ci/run` on a clean clone of the
 committed HEAD under `taskset -c CORES`, CI=true, an empty HOME. One row per figure and core set; a run
-rewrites only its own rows. "value" is minutes for the .ci/run wall time and seconds for the lib-check
-test. No check passes or fails on these numbers; targets.toml compares them with the brief's figures.
+rewrites only its own rows. "value" is minutes for the .ci/run and make wall times, seconds for the
+lib-check's CPU per core, CPU seconds per cell and corner. No check passes or fails on these numbers; targets.toml compares them with the brief's figures.
 """
 
 
 def figure_names(cores):
     return {"ci": f".ci/run wall time, taskset -c {cores}, minutes",
-            "lib": f"make lib-check (the three committed corners from scratch) inside that run, taskset -c {cores}, seconds",
+            "lib": f"make lib-check (the three committed corners from scratch) inside that run: its ngspice CPU seconds / "
+                   f"the cores (its time alone on them at best), taskset -c {cores}, seconds",
             "cell": f"make lib: ngspice CPU seconds per cell and corner (the lib-check of that run), taskset -c {cores}"}
 
 
@@ -62,17 +65,27 @@ def figure_names(cores):
 LIB_CPU = os.path.join("build", "lib_check_cpu.json")
 
 
-def lib_cpu_row(cores, commit, date, result, path):
-    """The row of the CPU seconds per cell and corner: "not run" when the lib-check left no record."""
-    name = figure_names(cores)["cell"]
+def lib_cpu_rows(cores, commit, date, result, path):
+    """The rows of the lib-check in the run (tests/background.py: in the background of the other tests
+    from the session's start): its ngspice CPU seconds per cell and corner, and per core of the run
+    (its time alone on those cores at best); "not run" when the lib-check test left no record."""
+    names = figure_names(cores)
+    n = len(re.findall(r"\d+(?:-\d+)?", cores)) and sum(
+        int(b) - int(a) + 1 if b else 1 for a, b in re.findall(r"(\d+)(?:-(\d+))?", cores))
     try:
         d = json.load(open(path))
-        value = f"{d['ngspice_cpu_s'] / d['cell_corners']:.1f}"
-        cpu = f"{d['ngspice_cpu_s']}"
-        how = f"{d['ngspice_cpu_s']} ngspice CPU s / {d['cell_corners']} cell-corners, as characterize records them"
+        cpu = d["ngspice_cpu_s"]
+        per_cell = f"{cpu / d['cell_corners']:.1f}"
+        per_core = f"{cpu / n:.0f}"
+        how_cell = f"{cpu} ngspice CPU s / {d['cell_corners']} cell-corners, as characterize records them"
+        how_core = (f"{cpu} ngspice CPU s / {n} cores; the run itself took {d['wall_s']:.0f} s in the background "
+                    f"(nice 19) of the other tests, from the session's start")
     except (OSError, ValueError, KeyError, TypeError, ZeroDivisionError):
-        value, cpu, how = "not run", "", "no record of the lib-check test (build/lib_check_cpu.json)"
-    return {name: [name, cores, value, commit, date, cpu, result, how]}
+        per_cell = per_core = "not run"
+        cpu = ""
+        how_cell = how_core = "no record of the lib-check test (build/lib_check_cpu.json)"
+    return {names["cell"]: [names["cell"], cores, per_cell, commit, date, f"{cpu}", result, how_cell],
+            names["lib"]: [names["lib"], cores, per_core, commit, date, f"{cpu}", result, how_core]}
 
 
 def make_figure(cores):
@@ -129,9 +142,6 @@ def rows_of(cores, commit, date, wall_s, cpu_s, rc, parsed):
     # (kompa.signoff.unmet.provenance) lists the figure as unmet with that reason
     ci = f"{wall_s / 60:.1f}"
     rows = {names["ci"]: [names["ci"], cores, ci, commit, date, f"{cpu_s:.0f}", result, how]}
-    lib = f"{parsed['lib_s']:.0f}" if parsed["lib_s"] is not None else "not run"
-    rows[names["lib"]] = [names["lib"], cores, lib, commit, date, "", result,
-                          f"pytest's duration of {LIB_TEST} in the same run"]
     return rows
 
 
@@ -205,8 +215,8 @@ def run(cores="0,1", what="ci"):
         rows = make_rows(cores, commit, date, wall, ru.ru_utime + ru.ru_stime, rc, open(log).read())
     else:
         rows = rows_of(cores, commit, date, wall, ru.ru_utime + ru.ru_stime, rc, parse_log(open(log).read()))
-        rows.update(lib_cpu_row(cores, commit, date, rows[figure_names(cores)["ci"]][6],
-                                os.path.join(clone, LIB_CPU)))
+        rows.update(lib_cpu_rows(cores, commit, date, rows[figure_names(cores)["ci"]][6],
+                                 os.path.join(clone, LIB_CPU)))
     old = open(REPORT).read() if os.path.exists(REPORT) else ""
     write_atomic(REPORT, merge_report(old, rows))
     for r in rows.values():

@@ -230,29 +230,29 @@ def test_kit_corners_are_the_kits_lib_files():
 
 
 # --- the committed corners, regenerated ---------------------------------------------------------------
-def test_lib_check_regenerates_every_committed_corner(tmp_path):
+def test_lib_check_regenerates_every_committed_corner(lib_check_run):
     """make lib-check: every cell of the library at the three committed corners from scratch (own
     cache) gives lib/kompa__<corner>.lib byte for byte (the user's sign-off order: every committed
-    Liberty equals what is regenerated from source in the same run; about 3400 CPU s,
-    reports/char_speed.md)."""
-    p = subprocess.run([sys.executable, "-m", "kompa.char.characterize", "-j", str(JOBS), "--fresh",
-                        "--char-dir", str(tmp_path / "char"), "--out", str(tmp_path), "--check"],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, (p.stdout[-500:], p.stderr[-500:])
+    Liberty equals what is regenerated from source in the same run; about 4000 CPU s,
+    reports/bench_ci.md).  The run started in the background with the session (tests/background.py:
+    the same command, at nice 19, in its own folder); this test, run last, waits for it."""
+    rc, out, folder, wall = lib_check_run.wait()
+    assert rc == 0, out[-800:]
     assert f"lib-check: {len(tech.CORNERS)} Liberty files regenerated from scratch are byte-identical to lib/" \
-        in p.stdout, p.stdout[-500:]
+        in out, out[-500:]
     n = len(cells.names())
-    assert f"characterize: {n} cells x {len(tech.CORNERS)} corners" in p.stdout, p.stdout[-800:]
+    assert f"characterize: {n} cells x {len(tech.CORNERS)} corners" in out, out[-800:]
     for c in tech.CORNERS:
-        text = open(tmp_path / os.path.basename(characterize.lib_path(c))).read()
+        text = open(os.path.join(folder, os.path.basename(characterize.lib_path(c)))).read()
         assert text == open(characterize.lib_path(c)).read()
         assert text.count('\n    cell ("kompa__') == n
-    # the ngspice CPU seconds of the run, for make bench-ci (kompa/signoff/benchci.py LIB_CPU)
-    m = re.search(r"^characterize: ngspice CPU (\d+) s, as recorded per cell", p.stdout, re.M)
-    assert m, p.stdout[-500:]
+    # the ngspice CPU seconds and the wall seconds of the run, for make bench-ci (benchci.LIB_CPU)
+    m = re.search(r"^characterize: ngspice CPU (\d+) s, as recorded per cell", out, re.M)
+    assert m, out[-500:]
     from kompa.draw.layout import write_atomic
     from kompa.signoff import benchci
-    write_atomic(benchci.LIB_CPU, json.dumps({"ngspice_cpu_s": int(m.group(1)), "cell_corners": n * len(tech.CORNERS)}))
+    write_atomic(benchci.LIB_CPU, json.dumps({"ngspice_cpu_s": int(m.group(1)), "cell_corners": n * len(tech.CORNERS),
+                                              "wall_s": round(wall, 1)}))
 
 
 def test_lib_check_sees_a_changed_group(tmp_path):

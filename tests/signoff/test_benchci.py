@@ -53,10 +53,14 @@ def _target(report, cores="0,1"):
 
 def test_a_passing_run_writes_its_minutes(tmp_path):
     rows = B.rows_of("0,1", "abc1234", "2026-12-17", 51.4 * 60, 3000, 0, B.parse_log(PASSING))
+    rec = tmp_path / "lib_check_cpu.json"
+    rec.write_text('{"ngspice_cpu_s": 3991, "cell_corners": 261, "wall_s": 2500.4}')
+    rows.update(B.lib_cpu_rows("0,1", "abc1234", "2026-12-17", "1017 passed", str(rec)))
     rep = _report(rows, tmp_path)
     assert U.measured(_target(rep))[0] == 51.4
     lib = {**_target(rep), "row": B.figure_names("0,1")["lib"], "max": 900}
-    assert U.measured(lib)[0] == 1791
+    assert U.measured(lib)[0] == 1996                 # 3991 CPU s / 2 cores
+    assert U.measured({**lib, "row": B.figure_names("0,1")["cell"]})[0] == 15.3
 
 
 def _git(repo, *args):
@@ -187,20 +191,24 @@ def test_a_failed_or_unfinished_make_is_written_as_failed(rc, text):
     assert row[2] == "1.7"
 
 
-def test_the_cpu_per_cell_and_corner_row(tmp_path):
+@pytest.mark.parametrize("cores,per_core", [("0,1", "1996"), ("2-7", "665"), ("0,2-4", "998")])
+def test_the_cpu_per_cell_and_corner_and_per_core_rows(tmp_path, cores, per_core):
     rec = tmp_path / "lib_check_cpu.json"
-    rec.write_text('{"ngspice_cpu_s": 3991, "cell_corners": 261}')
-    row = B.lib_cpu_row("0,1", "abc1234", "d", "1200 passed", str(rec))[B.figure_names("0,1")["cell"]]
+    rec.write_text('{"ngspice_cpu_s": 3991, "cell_corners": 261, "wall_s": 2500}')
+    rows = B.lib_cpu_rows(cores, "abc1234", "d", "1200 passed", str(rec))
+    row = rows[B.figure_names(cores)["cell"]]
     assert row[2] == "15.3" and row[5] == "3991" and row[6] == "1200 passed"
-    for bad in ("", "{", '{"ngspice_cpu_s": 10}', '{"ngspice_cpu_s": 10, "cell_corners": 0}'):
+    assert rows[B.figure_names(cores)["lib"]][2] == per_core and "2500 s in the background" in rows[B.figure_names(cores)["lib"]][7]
+    for bad in ("", "{", '{"ngspice_cpu_s": 10}', '{"ngspice_cpu_s": 10, "cell_corners": 0, "wall_s": 1}'):
         rec.write_text(bad)
-        assert B.lib_cpu_row("0,1", "abc1234", "d", "r", str(rec))[B.figure_names("0,1")["cell"]][2] == "not run"
-    assert B.lib_cpu_row("0,1", "a", "d", "r", str(tmp_path / "none"))[B.figure_names("0,1")["cell"]][2] == "not run"
+        rows = B.lib_cpu_rows(cores, "abc1234", "d", "r", str(rec))
+        assert {r[2] for r in rows.values()} == {"not run"}
+    assert B.lib_cpu_rows(cores, "a", "d", "r", str(tmp_path / "none"))[B.figure_names(cores)["cell"]][2] == "not run"
 
 
 def test_a_passing_run_without_a_value_is_unmet(repo, tmp_path):
     rec = tmp_path / "none.json"
-    rows = B.lib_cpu_row("0,1", repo["second"], "d", "1200 passed", str(rec))
+    rows = B.lib_cpu_rows("0,1", repo["second"], "d", "1200 passed", str(rec))
     rep = _report(rows, tmp_path)
     t = {**_run_target(rep), "row": B.figure_names("0,1")["cell"], "max": 6}
     assert U.measured(t) == (None, f"not run, {repo['second']}, no value")
