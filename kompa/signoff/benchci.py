@@ -49,7 +49,8 @@ TITLE = """# Speed figures, measured by `make bench-ci`
 Written by kompa/signoff/benchci.py (`make bench-ci [CORES=0,1]`): `.ci/run` on a clean clone of the
 committed HEAD under `taskset -c CORES`, CI=true, an empty HOME. One row per figure and core set; a run
 rewrites only its own rows. "value" is minutes for the .ci/run and make wall times, seconds for the
-lib-check's CPU per core, CPU seconds per cell and corner. No check passes or fails on these numbers; targets.toml compares them with the brief's figures.
+lib-check's CPU per core, CPU seconds per cell and corner. No check passes or fails on these numbers;
+targets.toml compares them with the brief's figures.
 """
 
 

@@ -55,7 +55,7 @@ OMP_NUM_THREADS=1 and needs nothing in HOME.
 | `make report` | reports/cells.md |
 | `make cell CELL=xor2_1` | every step for one cell (any target takes `CELL=a,b`) |
 | `make lib` | characterization: our ngspice benches on the extracted cells (parasitic C) at every corner of `kompa/tech.py` CORNERS -> lib/kompa__<corner>.lib (NLDM 7x7, internal energy, pin caps, leakage per state; clocked cells: edge arcs, setup / non-seq constraints; the sequential cells through kompa/char/seqlib.py, see `make seqlib`). One command writes the whole file; a run for some cells (`CELL=`) rewrites their groups and keeps the others as the file has them. `CORNER=` picks corners, `CORNER=all` the kit's 16 NLDM corners (tech.KIT_CORNERS; the 13 not committed go to build/lib/); results cached in build/char/. Cost and accuracy: reports/char_speed.md (all 87 cells, one corner from scratch: 944-1035 CPU s of ngspice, of it 126-132 the nine sequential cells; 3.2x less (tt: 3049 -> 944) than before the runs loaded only their devices, the sequential cells ran in one session each and the constraint searches were chained; the three corners: 3422 CPU s, 75 min on 2 shared cores, at least 28.5 min on 2 idle cores; 15 min is the target); the output is bit-identical run to run. Leakage operating points at gmin 1e-15 S |
-| `make lib-check` | the three committed corners from scratch (own cache in build/lib_check/), every cell including the sequential ones, compared byte for byte with lib/; `CELL=` / `CORNER=` regenerate a subset and compare the header and those cells' groups (tests/char/test_char.py runs the whole check in CI, `make test` and `make signoff`) |
+| `make lib-check` | the three committed corners from scratch (own cache in build/lib_check/), every cell including the sequential ones, compared byte for byte with lib/; `CELL=` / `CORNER=` regenerate a subset and compare the header and those cells' groups (tests/char/test_char.py runs the whole check in CI, `make test` and `make signoff`: the same command, started with the session's first test in the background at nice 19 so that it takes the cores the other tests leave idle, its test run last and waiting for it; tests/background.py) |
 | `make char-validate` | the characterizer on sky130_fd_sc_hd cells (read from $PDK_ROOT at run time) against the kit's Liberty at tt and ss in four variants: the kit's SPICE netlists (the table the target reads), the kit's layouts through our extraction, the same with each transistor's sa / sb from the layout (BSIM4 stress), and that with the older libs.tech/ngspice models; `python3 -m kompa.views.validate --explain` measures one factor at a time: reports/char_validation.md (13 min at J=2) |
 | `make corners` | our cells at the kit's 16 NLDM corners (default inv_1, buf_2, xor2_1; `CELL=`): worst delay, leakage, one arc per corner re-simulated by a separate deck: reports/corners.md |
 | `make views` | lib/kompa.lef (SITE kompa_core + a MACRO per cell), lib/kompa.v (functional models, specify from the tt Liberty, `USE_POWER_PINS`), lib/kompa.cdl; part of `make` |
