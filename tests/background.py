@@ -43,8 +43,11 @@ class LibCheck:
         self.t0 = time.monotonic()
         self.wall = None
         with open(self.log, "w") as out:
+            # its own process group (ended as one), in the test process's session: Linux's scheduler
+            # autogroups share the CPU between sessions first, so a new session would get half the
+            # cores whatever its nice value (sched_autogroup_enabled)
             self.p = subprocess.Popen(self.cmd, cwd=root, stdout=out, stderr=subprocess.STDOUT,
-                                      stdin=subprocess.DEVNULL, start_new_session=True, preexec_fn=_child)
+                                      stdin=subprocess.DEVNULL, process_group=0, preexec_fn=_child)
 
     def wait(self):
         """(exit status, output, its folder, wall seconds from its start) once the run has ended."""

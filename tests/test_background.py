@@ -64,3 +64,17 @@ def test_the_run_ends_when_the_test_process_is_killed(tmp_path):
             break
         time.sleep(0.1)
     assert _pgid(child) is None, "the run outlived the killed test process"
+
+
+def test_the_run_shares_the_test_process_session_and_has_the_lowest_priority():
+    """In the same session (Linux autogroups share the CPU between sessions before nice counts) and
+    at nice 19: a core goes to the run only when no test wants it."""
+    run = background.LibCheck(os.getcwd(), 2, cmd=["sleep", "30"])
+    try:
+        assert os.getsid(run.p.pid) == os.getsid(0)
+        assert os.getpgid(run.p.pid) == run.p.pid != os.getpgid(0)
+        assert os.getpriority(os.PRIO_PROCESS, run.p.pid) == background.NICE
+        if os.path.exists("/proc/self/autogroup"):
+            assert open(f"/proc/{run.p.pid}/autogroup").read().split()[0] == open("/proc/self/autogroup").read().split()[0]
+    finally:
+        run.stop()
