@@ -8,6 +8,6 @@ targets.toml compares them with the brief's figures.
 
 | figure | cores | value | commit | date | CPU s | result | how |
 |---|---|---|---|---|---|---|---|
-| .ci/run wall time, taskset -c 0,1, minutes | 0,1 | 62.7 | 249bb1e | 2026-12-17 | 6853 | 1225 passed | bash .ci/run on a clean clone, CI=true, empty HOME |
-| make lib-check (the three committed corners from scratch) inside that run: its ngspice CPU seconds / the cores (its time alone on them at best), taskset -c 0,1, seconds | 0,1 | not run | 249bb1e | 2026-12-17 |  | 1225 passed | no record of the lib-check test (build/lib_check_cpu.json) |
-| make lib: ngspice CPU seconds per cell and corner (the lib-check of that run), taskset -c 0,1 | 0,1 | not run | 249bb1e | 2026-12-17 |  | 1225 passed | no record of the lib-check test (build/lib_check_cpu.json) |
+| .ci/run wall time, taskset -c 0,1, minutes | 0,1 | 43.5 | 5f706a0 | 2026-12-17 | 5198 | failed (exit 2; 1237 passed, 3 failed, 0 errors) | bash .ci/run on a clean clone, CI=true, empty HOME |
+| make lib-check (the three committed corners from scratch) inside that run: its ngspice CPU seconds / the cores (its time alone on them at best), taskset -c 0,1, seconds | 0,1 | 1430 | 5f706a0 | 2026-12-17 | 2859 | failed (exit 2; 1237 passed, 3 failed, 0 errors) | 2859 ngspice CPU s / 2 cores; the run itself took 2506 s in the background (nice 19) of the other tests, from the session's start |
+| make lib: ngspice CPU seconds per cell and corner (the lib-check of that run), taskset -c 0,1 | 0,1 | 11.0 | 5f706a0 | 2026-12-17 | 2859 | failed (exit 2; 1237 passed, 3 failed, 0 errors) | 2859 ngspice CPU s / 261 cell-corners, as characterize records them |

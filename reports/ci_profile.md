@@ -1,0 +1,43 @@
+# CI profile: where `.ci/run`'s time goes
+
+Written by `make bench-ci` (kompa/signoff/ciprofile.py) from build/ci_profile.json, which tests/conftest.py
+writes in the measured run: CPU seconds (user + system of pytest and of every tool and kompa process it
+waited for) and wall seconds of each test, grouped by phase (ciprofile.PHASES: groups of test files). One
+section per commit and core set, newest first; a run replaces its own section.
+
+## 5f706a0, taskset -c 0,1, 2026-12-17
+
+.ci/run 43.5 min (failed (exit 2; 1237 passed, 3 failed, 0 errors)); the tests: 2604 wall s, 5195 CPU s (CPU / wall 1.99 on 2 cores).
+
+| phase | tests | CPU s | wall s | share of CPU |
+|---|---|---|---|---|
+| characterization: make lib-check (every cell, three corners, from scratch) | 1 | 2942 | 1212 | 56.6 % |
+| Liberty check (the check's own decks, tt and ss) | 74 | 536 | 311 | 10.3 % |
+| sign-off: KLayout deck per cell, abutment array, vectors at tt and ss, ties, wells, dynamic function | 332 | 514 | 275 | 9.9 % |
+| Magic DRC, LVS, abutment of every pair | 197 | 315 | 175 | 6.1 % |
+| vector, dynamic, sequential and comparison benches | 238 | 251 | 160 | 4.8 % |
+| layouts routed at the session's start (all cores) | 0 | 197 | 99 | 3.8 % |
+| views: LEF, Verilog, CDL, Liberty readers, datasheets | 26 | 149 | 99 | 2.9 % |
+| blocks: Yosys, OpenROAD, ORFS, the macro block | 37 | 114 | 112 | 2.2 % |
+| macro | 34 | 67 | 68 | 1.3 % |
+| layouts: router, rows, pin access, determinism | 58 | 46 | 30 | 0.9 % |
+| tools, rules and reports | 117 | 37 | 38 | 0.7 % |
+| characterization: other tests of the characterizer | 112 | 19 | 18 | 0.4 % |
+| damage campaign | 14 | 8 | 8 | 0.1 % |
+
+The 12 tests with the most CPU seconds:
+
+| test | CPU s | wall s |
+|---|---|---|
+| tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner | 2942 | 1212 |
+| tests/signoff/test_signoff.py::test_klayout_deck_between_taps[a211oi_1] | 495 | 256 |
+| tests/signoff/test_libcheck.py::test_the_check_measures_every_chosen_point[tt_025C_1v80] | 484 | 259 |
+| tests/check/test_foundation.py::test_abutment_all_pairs | 271 | 143 |
+| tests/bench/test_compare_report.py::test_site_limit_and_its_floor | 197 | 99 |
+| tests/bench/test_seqsim.py::test_extracted_matches_model[dfrbp_1-tt_025C_1v80] | 106 | 58 |
+| tests/views/test_pin_access.py::test_every_row_cell_pin_has_an_access_point | 77 | 39 |
+| tests/bench/test_dynamic.py::test_no_glitch[dor8_cp] | 67 | 36 |
+| tests/blocks/test_block_flow.py::test_every_key_for_both_libraries | 62 | 63 |
+| tests/blocks/test_macro_block.py::test_every_check_passes | 46 | 43 |
+| tests/views/test_pin_access.py::test_every_row_cell_routes_in_a_block | 38 | 28 |
+| tests/check/test_foundation.py::test_cell_drc[a211oi_1] | 33 | 20 |
