@@ -13,10 +13,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def _repo(tmp_path):
-    """tmp/repo: a committed a.txt, .gitignore (build/ and the caches), tests/conftest.py (ours)."""
+    """tmp/repo: a committed a.txt, .gitignore (build/ and the caches), tests/conftest.py and the
+    tests/background.py it imports (ours)."""
     r = tmp_path / "repo"
     (r / "tests").mkdir(parents=True)
-    shutil.copy(os.path.join(ROOT, "tests", "conftest.py"), r / "tests" / "conftest.py")
+    for f in ("conftest.py", "background.py"):          # conftest imports background (the lib-check's run)
+        shutil.copy(os.path.join(ROOT, "tests", f), r / "tests" / f)
     (r / "a.txt").write_text("committed\n")
     (r / ".gitignore").write_text(open(os.path.join(ROOT, ".gitignore")).read())
     git = ["git", "-c", "user.name=t", "-c", "user.email=t@t", "-c", "init.defaultBranch=main"]
