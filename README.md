@@ -22,8 +22,9 @@ the cell and the check:
 
     make: 87 cells built; Magic DRC 87/87, KLayout deck 87/87, LVS 87/87, extracted vectors 67/67 (...), abutment 87/87; macros 3/3 (...); 9 min 12 s
 
-How long it takes on a clean clone: the `make ...` rows of reports/bench_ci.md, each with its commit
-(`make bench-make CORES=0,1` and `CORES=0-7`).
+How long it takes on a clean clone (`make bench-make`, commit c8a6d29, rows of reports/bench_ci.md): **9.2 min on
+2 cores** (`CORES=0,1`) and **3.7 min on 8 cores** (`CORES=0-7`), each ending with that line (87 cells, every check
+passing, macros 3/3).
 
 Needs `magic`, `netgen`, `ngspice` on PATH and `PDK_ROOT` pointing at the folder holding the kit `$PDK`
 (default `sky130A`; `/opt/pdk` is taken when PDK_ROOT is unset in CI). The kit's name is read in one place
@@ -403,11 +404,24 @@ empty and otherwise refuses with one line.
 
 ## Time of `.ci/run`
 
-The figure targets.toml reads is measured, never typed: `make bench-ci` runs `.ci/run` on a clean clone of the
+The figures targets.toml reads are measured, never typed: `make bench-ci` runs `.ci/run` on a clean clone of the
 committed HEAD under `taskset -c 0,1` with CI=true and an empty HOME and writes its rows of reports/bench_ci.md
-(wall time, CPU seconds, pass count, and the lib-check test's duration, which is the "three committed corners
-from scratch on 2 cores" figure). Last measured: 47.7 min, 5175 CPU s, 1105 passed, lib-check 1515 s (commit 3f1d26b,
-nothing else running on the machine).
+(wall time, CPU seconds, result, and from the lib-check test's record its ngspice CPU seconds per cell and corner
+and per core) and its profile by phase into reports/ci_profile.md (tests/conftest.py records every test's CPU and
+wall seconds; the lib-check test's wall seconds there are its wait at the end, its run having started with the
+session). A figure is read with its commit: one whose run failed, or whose commit is older than the last change to
+what it measures, is unmet with that reason (reports/unmet.md).
+
+Last measured: **43.5 min, 5204 CPU s, 1240 passed** (commit c8a6d29, `make bench-ci CORES=0,1`, nothing else
+running on the machine); the lib-check in it 2851 ngspice CPU s (10.9 per cell and corner). Since 14f2ab9 the
+whole-library lib-check starts in the background of the other tests (tests/background.py, nice 19, in the test
+process's session), so the tests keep both cores busy (CPU / wall 2.00 in that run, reports/ci_profile.md):
+
+| run (`make bench-ci CORES=0,1`) | wall time (min) | CPU s | tests |
+|---|---|---|---|
+| 249bb1e, the lib-check in the foreground; a 6-core run of the suite shared the machine for most of it | 62.7 | 6853 | 1225 passed |
+| 5f706a0, the lib-check in the background (then in a session of its own, see tests/background.py); alone | 43.5 | (profile: 5195) | 1237 passed, 3 failed (tests/test_clean_tree.py, fixed in 8201814) |
+| c8a6d29, alone | 43.5 | 5204 | 1240 passed |
 
 One thread per ngspice run (issue 22), on 2 cores (`taskset -c 0,1`, fresh clones, empty HOME):
 

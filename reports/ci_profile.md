@@ -5,6 +5,43 @@ writes in the measured run: CPU seconds (user + system of pytest and of every to
 waited for) and wall seconds of each test, grouped by phase (ciprofile.PHASES: groups of test files). One
 section per commit and core set, newest first; a run replaces its own section.
 
+## c8a6d29, taskset -c 0,1, 2026-12-18
+
+.ci/run 43.5 min (1240 passed); the tests: 2607 wall s, 5201 CPU s (CPU / wall 2.00 on 2 cores).
+
+| phase | tests | CPU s | wall s | share of CPU |
+|---|---|---|---|---|
+| characterization: make lib-check (every cell, three corners, from scratch) | 1 | 2937 | 1201 | 56.5 % |
+| Liberty check (the check's own decks, tt and ss) | 74 | 537 | 309 | 10.3 % |
+| sign-off: KLayout deck per cell, abutment array, vectors at tt and ss, ties, wells, dynamic function | 332 | 513 | 275 | 9.9 % |
+| Magic DRC, LVS, abutment of every pair | 197 | 320 | 184 | 6.1 % |
+| vector, dynamic, sequential and comparison benches | 238 | 257 | 166 | 4.9 % |
+| layouts routed at the session's start (all cores) | 0 | 196 | 98 | 3.8 % |
+| views: LEF, Verilog, CDL, Liberty readers, datasheets | 26 | 151 | 100 | 2.9 % |
+| blocks: Yosys, OpenROAD, ORFS, the macro block | 37 | 116 | 113 | 2.2 % |
+| macro | 34 | 68 | 69 | 1.3 % |
+| layouts: router, rows, pin access, determinism | 58 | 45 | 30 | 0.9 % |
+| tools, rules and reports | 117 | 35 | 37 | 0.7 % |
+| characterization: other tests of the characterizer | 112 | 19 | 17 | 0.4 % |
+| damage campaign | 14 | 7 | 8 | 0.1 % |
+
+The 12 tests with the most CPU seconds:
+
+| test | CPU s | wall s |
+|---|---|---|
+| tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner | 2937 | 1201 |
+| tests/signoff/test_signoff.py::test_klayout_deck_between_taps[a211oi_1] | 495 | 257 |
+| tests/signoff/test_libcheck.py::test_the_check_measures_every_chosen_point[tt_025C_1v80] | 484 | 257 |
+| tests/check/test_foundation.py::test_abutment_all_pairs | 276 | 152 |
+| tests/bench/test_compare_report.py::test_site_limit_and_its_floor | 196 | 98 |
+| tests/bench/test_seqsim.py::test_extracted_matches_model[dfrbp_1-tt_025C_1v80] | 109 | 61 |
+| tests/views/test_pin_access.py::test_every_row_cell_pin_has_an_access_point | 78 | 40 |
+| tests/bench/test_dynamic.py::test_no_glitch[dor8_cp] | 69 | 38 |
+| tests/blocks/test_block_flow.py::test_every_key_for_both_libraries | 63 | 63 |
+| tests/blocks/test_macro_block.py::test_every_check_passes | 46 | 43 |
+| tests/views/test_pin_access.py::test_every_row_cell_routes_in_a_block | 38 | 28 |
+| tests/check/test_foundation.py::test_cell_drc[a211oi_1] | 33 | 19 |
+
 ## 5f706a0, taskset -c 0,1, 2026-12-17
 
 .ci/run 43.5 min (failed (exit 2; 1237 passed, 3 failed, 0 errors)); the tests: 2604 wall s, 5195 CPU s (CPU / wall 1.99 on 2 cores).
