@@ -58,15 +58,12 @@ class LibCheck:
             return rc, f.read(), self.dir, self.wall
 
     def stop(self):
-        """End the run's process group if it still runs, and remove its folder."""
+        """End the run's process group if it still runs (SIGKILL: nothing of an unfinished run is kept,
+        so it needs no grace period, and no wait is bounded by seconds), and remove its folder."""
         if self.p.poll() is None:
             try:
-                os.killpg(self.p.pid, signal.SIGTERM)
-                self.p.wait(timeout=30)
-            except (ProcessLookupError, subprocess.TimeoutExpired):
-                try:
-                    os.killpg(self.p.pid, signal.SIGKILL)
-                except ProcessLookupError:
-                    pass
-                self.p.wait()
+                os.killpg(self.p.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+        self.p.wait()
         shutil.rmtree(self.dir, ignore_errors=True)
