@@ -75,6 +75,8 @@ def test_the_run_shares_the_test_process_session_and_has_the_lowest_priority():
         assert os.getpgid(run.p.pid) == run.p.pid != os.getpgid(0)
         assert os.getpriority(os.PRIO_PROCESS, run.p.pid) == background.NICE
         if os.path.exists("/proc/self/autogroup"):
-            assert open(f"/proc/{run.p.pid}/autogroup").read().split()[0] == open("/proc/self/autogroup").read().split()[0]
+            # The file is empty for a task whose CPU group is not an autogroup (a cgroup with the cpu
+            # controller, as in a CI container): the two texts are then both empty, and equal.
+            assert open(f"/proc/{run.p.pid}/autogroup").read() == open("/proc/self/autogroup").read()
     finally:
         run.stop()

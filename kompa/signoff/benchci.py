@@ -42,7 +42,6 @@ from kompa.errors import KompaError
 
 REPORT = os.path.join("reports", "bench_ci.md")
 WORK = os.path.join("build", "bench_ci")
-LIB_TEST = "tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner"
 HEADER = ["figure", "cores", "value", "commit", "date", "CPU s", "result", "how"]
 TITLE = """# Speed figures, measured by `make bench-ci`
 
@@ -69,13 +68,12 @@ LIB_CPU = os.path.join("build", "lib_check_cpu.json")
 def lib_cpu_rows(cores, commit, date, result, path):
     """The rows of the lib-check in the run (tests/background.py: in the background of the other tests
     from the session's start): its ngspice CPU seconds per cell and corner, and per core of the run
-    (its time alone on those cores at best); "not run" when the lib-check test left no record."""
+    (its time alone on those cores at best, the cores as the test counted them); "not run" when the
+    lib-check test left no record."""
     names = figure_names(cores)
-    n = len(re.findall(r"\d+(?:-\d+)?", cores)) and sum(
-        int(b) - int(a) + 1 if b else 1 for a, b in re.findall(r"(\d+)(?:-(\d+))?", cores))
     try:
         d = json.load(open(path))
-        cpu = d["ngspice_cpu_s"]
+        cpu, n = d["ngspice_cpu_s"], d["cores"]       # n: the cores the test process could run on
         per_cell = f"{cpu / d['cell_corners']:.1f}"
         per_core = f"{cpu / n:.0f}"
         how_cell = f"{cpu} ngspice CPU s / {d['cell_corners']} cell-corners, as characterize records them"
@@ -110,10 +108,9 @@ def make_rows(cores, commit, date, wall_s, cpu_s, rc, text):
 
 
 def parse_log(text):
-    """{passed, failed, errors, lib_s} from the output of .ci/run (pytest -q --durations): counts of the
-    pytest closing line (None when there is none) and the lib-check test's call duration (None when
-    pytest did not list it)."""
-    out = {"passed": None, "failed": 0, "errors": 0, "lib_s": None}
+    """{passed, failed, errors} from the output of .ci/run (pytest -q): the counts of pytest's closing line
+    (passed None when there is none)."""
+    out = {"passed": None, "failed": 0, "errors": 0}
     close = None
     for line in text.splitlines():
         s = line.strip().strip("=").strip()
@@ -126,9 +123,6 @@ def parse_log(text):
             out[key] = int(n)
         if out["passed"] is None:
             out["passed"] = 0
-    m = re.search(r"^\s*([\d.]+)s call\s+" + re.escape(LIB_TEST) + r"\s*$", text, re.M)
-    if m:
-        out["lib_s"] = float(m.group(1))
     return out
 
 
@@ -216,8 +210,8 @@ def run(cores="0,1", what="ci"):
         rows = make_rows(cores, commit, date, wall, ru.ru_utime + ru.ru_stime, rc, open(log).read())
     else:
         rows = rows_of(cores, commit, date, wall, ru.ru_utime + ru.ru_stime, rc, parse_log(open(log).read()))
-        rows.update(lib_cpu_rows(cores, commit, date, rows[figure_names(cores)["ci"]][6],
-                                 os.path.join(clone, LIB_CPU)))
+        result = rows[figure_names(cores)["ci"]][6]
+        rows.update(lib_cpu_rows(cores, commit, date, result, os.path.join(clone, LIB_CPU)))
     old = open(REPORT).read() if os.path.exists(REPORT) else ""
     write_atomic(REPORT, merge_report(old, rows))
     for r in rows.values():
@@ -225,7 +219,6 @@ def run(cores="0,1", what="ci"):
     print(f"bench-ci: rows written to {REPORT}")
     if what == "ci":                      # the run's profile by phase (tests/conftest.py wrote it)
         from kompa.signoff import ciprofile
-        result = rows[figure_names(cores)["ci"]][6]
         try:
             print(f"bench-ci: profile by phase -> "
                   f"{ciprofile.write(os.path.join(clone, 'build', 'ci_profile.json'), commit, cores, date, wall, result)}")

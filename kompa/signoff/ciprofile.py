@@ -51,13 +51,14 @@ def load(path):
         with open(path) as f:
             data = json.load(f)
         tests = data["tests"]
-        assert isinstance(tests, dict) and tests
-        for k, v in tests.items():
-            assert isinstance(k, str) and len(v) == 2 and all(isinstance(x, (int, float)) for x in v)
+        if not (isinstance(tests, dict) and tests and all(
+                isinstance(k, str) and len(v) == 2 and all(isinstance(x, (int, float)) for x in v)
+                for k, v in tests.items())):
+            raise ValueError("not a profile")
         return data
     except FileNotFoundError:
         raise KompaError(f"{path}: no profile (the suite did not run to its end)")
-    except (OSError, ValueError, KeyError, TypeError, AssertionError):
+    except (OSError, ValueError, KeyError, TypeError):
         raise KompaError(f"{path}: not a profile written by tests/conftest.py")
 
 

@@ -252,7 +252,7 @@ def test_lib_check_regenerates_every_committed_corner(lib_check_run):
     from kompa.draw.layout import write_atomic
     from kompa.signoff import benchci
     write_atomic(benchci.LIB_CPU, json.dumps({"ngspice_cpu_s": int(m.group(1)), "cell_corners": n * len(tech.CORNERS),
-                                              "wall_s": round(wall, 1)}))
+                                              "wall_s": round(wall, 1), "cores": len(os.sched_getaffinity(0))}))
 
 
 def test_lib_check_sees_a_changed_group(tmp_path):

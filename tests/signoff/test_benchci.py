@@ -32,12 +32,12 @@ FAILED tests/verify/test_x.py::test_y - assert 2 == 1
 
 def test_parse_a_passing_run():
     p = B.parse_log(PASSING)
-    assert p == {"passed": 1017, "failed": 0, "errors": 0, "lib_s": 1790.52}
+    assert p == {"passed": 1017, "failed": 0, "errors": 0}
 
 
 def test_parse_a_failing_run_and_one_without_pytest():
     p = B.parse_log(FAILING)
-    assert p["passed"] == 1016 and p["failed"] == 1 and p["lib_s"] is None
+    assert p["passed"] == 1016 and p["failed"] == 1
     assert B.parse_log("make: *** [Makefile:45: test] Error 2\n")["passed"] is None
 
 
@@ -54,7 +54,7 @@ def _target(report, cores="0,1"):
 def test_a_passing_run_writes_its_minutes(tmp_path):
     rows = B.rows_of("0,1", "abc1234", "2026-12-17", 51.4 * 60, 3000, 0, B.parse_log(PASSING))
     rec = tmp_path / "lib_check_cpu.json"
-    rec.write_text('{"ngspice_cpu_s": 3991, "cell_corners": 261, "wall_s": 2500.4}')
+    rec.write_text('{"ngspice_cpu_s": 3991, "cell_corners": 261, "wall_s": 2500.4, "cores": 2}')
     rows.update(B.lib_cpu_rows("0,1", "abc1234", "2026-12-17", "1017 passed", str(rec)))
     rep = _report(rows, tmp_path)
     assert U.measured(_target(rep))[0] == 51.4
@@ -191,15 +191,16 @@ def test_a_failed_or_unfinished_make_is_written_as_failed(rc, text):
     assert row[2] == "1.7"
 
 
-@pytest.mark.parametrize("cores,per_core", [("0,1", "1996"), ("2-7", "665"), ("0,2-4", "998")])
-def test_the_cpu_per_cell_and_corner_and_per_core_rows(tmp_path, cores, per_core):
+@pytest.mark.parametrize("cores,n,per_core", [("0,1", 2, "1996"), ("2-7", 6, "665"), ("0,2-4", 4, "998")])
+def test_the_cpu_per_cell_and_corner_and_per_core_rows(tmp_path, cores, n, per_core):
     rec = tmp_path / "lib_check_cpu.json"
-    rec.write_text('{"ngspice_cpu_s": 3991, "cell_corners": 261, "wall_s": 2500}')
+    rec.write_text('{"ngspice_cpu_s": 3991, "cell_corners": 261, "wall_s": 2500, "cores": %d}' % n)
     rows = B.lib_cpu_rows(cores, "abc1234", "d", "1200 passed", str(rec))
     row = rows[B.figure_names(cores)["cell"]]
     assert row[2] == "15.3" and row[5] == "3991" and row[6] == "1200 passed"
     assert rows[B.figure_names(cores)["lib"]][2] == per_core and "2500 s in the background" in rows[B.figure_names(cores)["lib"]][7]
-    for bad in ("", "{", '{"ngspice_cpu_s": 10}', '{"ngspice_cpu_s": 10, "cell_corners": 0, "wall_s": 1}'):
+    for bad in ("", "{", '{"ngspice_cpu_s": 10}', '{"ngspice_cpu_s": 10, "cell_corners": 0, "wall_s": 1, "cores": 2}',
+                '{"ngspice_cpu_s": 10, "cell_corners": 5, "wall_s": 1}', '{"ngspice_cpu_s": 10, "cell_corners": 5, "wall_s": 1, "cores": 0}'):
         rec.write_text(bad)
         rows = B.lib_cpu_rows(cores, "abc1234", "d", "r", str(rec))
         assert {r[2] for r in rows.values()} == {"not run"}
