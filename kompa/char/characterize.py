@@ -49,10 +49,11 @@ SLEW_FRACTION = 0.6                            # 20-80 % of a linear ramp
 CAP_POINT = (2, 0)                             # (slew, load) index where pin capacitance is read
 OTHER_SLEW = 0.05                              # ns: ramps of pins that only set up a phase
 CORNER_SLOWDOWN = {"ss": 2.5, "tt": 1.3, "ff": 1.0}
-RUN_COST = 100                                 # transients per ngspice session (a constraint point
-                                               # counts its bisection trials); with only the netlist's
-                                               # devices loaded (ngspice.models) a run starts in 0.1-0.4 s,
-                                               # so a large cell is many short jobs on all cores
+RUN_COST = 400                                 # transients per ngspice session (a constraint point
+                                               # counts its bisection trials); a session starts in
+                                               # 0.1-0.4 CPU s (only the netlist's devices loaded:
+                                               # ngspice.models), so 400 rather than 100 saves about 160
+                                               # starts per corner; results do not depend on the split
 TRAN_OPTIONS = "reltol=3e-5 trtol=1"           # time-step control (see _tmax)
 CHAR_DIR = os.path.join("build", "char")           # kompa.bench.seqchar.CACHE reads the same folder
 SEQ_COST = 10 ** 9                                 # a sequential cell's job: the longest, started first
