@@ -6,7 +6,8 @@ up to 7 other helpers the whole time (load average 18-28 on 8 cores), so CPU sec
 comparable figure; wall times are given as measured and are 1.5-3 times what an idle machine gives.
 
 The current state (the whole library, 87 cells, profile and changes of this session) is section 7 (the sequential cells: section 6);
-sections 1-5 are the earlier steps.
+sections 1-5 are the earlier steps. Section 8 (issue 25) is the study of the transient step control against a fine
+reference and why the characterizer did not become 2x cheaper.
 
 ## 1. Profile of kompa-char-3 (the committed characterizer), tt_025C_1v80, all 24 cells
 
@@ -546,3 +547,122 @@ now loads the reduced library too, 126-132 CPU s per corner for the nine cells):
   still regenerated a sample (at integration, with the 2-core `.ci/run` down to about 27 minutes and the
   whole check at 3422 CPU s, tests/char/test_char.py was changed to regenerate every cell; the sample was tests/char/test_char.py: 8 cells of every kind at the three corners, 149 s
   on 3 cores here).
+
+## 8. Issue 25: the step control against a fine reference; the 2x not reached
+
+### 8.1 Where a corner's CPU goes now
+
+`python3 -m kompa.char.characterize -j 8 --corner tt_025C_1v80 --fresh --char-dir /tmp/study/prof/char --out
+/tmp/study/prof` on 6f69e52 (the characterizer of 537e2fa, RUN_COST 100), all 8 cores busy: 1130 ngspice CPU s for
+the 83 cells with devices (13.0 per cell; CPU seconds grow with the load, so compare shares, not sums). Five cells
+take 52 %: mux4_1 232.0 (3136 table points: 64 `when` arcs x 49), dor16_cp 131.9 (835 table points, 207 constraint
+points), par4_1 124.5 (1568: 32 `when` arcs), dor8_cp 54.3, fa_1 47.7; then xnor3_1 30.5, xor3_1 29.9, dor8_1 28.7
+and the sequential cells (edfxtp_1 28.6, dfrbp_1 27.9, dfstp_1 23.8, dfrtp_1 22.2; the nine 160). A one- or two-input
+static cell costs 0.3-3 CPU s.
+
+One table point of mux4_1 (tt, 0.053 ns, 80 fF; its deck run alone with `rusage all`): 285 accepted and 59 rejected
+time points, 1080 Newton iterations (3.8 per point), 0.091 s of analysis, of which the device evaluation
+("Matrix load") 0.065 s and factor + solve 0.014 s (KLU instead of Sparse 1.3: the same). The 28 devices are
+BSIM4 instances with the kit's rbodymod = 1 and drain / source resistance, 175 equations. The time points sit
+on the edges: the input ramp and the internal nodes after it (70 points in the first 0.2 ns), each PWL corner
+(the step restarts at 0.1 ps), and the output's approach to the rail under the charge tolerance; the flat rest
+of a phase costs 1-2 points per 0.25 ns. A session starts in 0.1-0.4 CPU s (a one-point run: nand2_1 0.11-0.18,
+mux4_1 0.31-0.40).
+
+So a table point costs its time points x iterations x devices, and the ways the issue names change little of it:
+
+- **one session per cell over all arcs and corners**: session starts are 3-5 % of a corner (about 270 runs of
+  0.1-0.4 CPU s). RUN_COST went from 100 to 400 transients per session (2eafc8f; `make lib-check` of nand2_1,
+  mux4_1, a21oi_1, dor8_cp, dfxtp_1 at the three corners byte-identical to lib/), which removes about 160 starts
+  per corner. Corners need their own model sections and temperatures: a session per corner stays.
+- **table points that share a transient**: a combinational point is already one transient with no set-up edge
+  (the operating point sets the side inputs, then the measured pin rises and falls). Points of other arcs in the
+  same transient would add set-up edges and save only the operating point (2 % of a transient). Copies of the cell
+  in one transient were measured before (sections 1 and 6): 1.6-4.4x the CPU of single transients.
+- **the step control**: below.
+
+### 8.2 The study
+
+`make char-study EVERY=8 J=8` on 2eafc8f (kompa/char/stepstudy.py): every 8th table point of six cells, the
+characterizer's own decks, one session per cell and setting. The reference is reltol 1e-6 and a four times
+finer step cap; the tolerance, stated before the runs, is max(2 %, 2 ps) of the reference for delay and
+transition and 2 % of the cell's largest window charge for energy. "x tol" is the worst measure in units of that
+tolerance (below 1 is inside), with its relative difference. The iteration and time-point counts are ngspice's own
+counters and repeat to the last digit; the CPU column was measured with 8 sessions at once and moves by tens of
+percent with the load.
+
+#### mux4_1, tt_025C_1v80, 392 table points
+
+| setting | transient iterations | time points | CPU s | delay | transition | window charge |
+|---|---|---|---|---|---|---|
+| committed | 375015 | 113884 | 32.7 | 0.29 x tol (0.6 %) | 0.81 x tol (1.9 %) | 0.05 x tol (0.1 %) |
+| reltol=6e-5 trtol=1 | 311298 (0.83 of committed) | 94696 | 26.7 | 0.48 x tol (1.0 %) | 1.01 x tol (2.4 %) | 0.09 x tol (0.2 %) |
+| reltol=1e-4 trtol=1 | 270598 (0.72 of committed) | 82518 | 28.0 | 0.87 x tol (1.7 %) | 1.63 x tol (3.9 %) | 0.11 x tol (0.2 %) |
+| reltol=1e-6 trtol=1 tmax/4 | 1020407 (2.72 of committed) | 315348 | 76.4 | - | - | - |
+
+#### par4_1, tt_025C_1v80, 196 table points
+
+| setting | transient iterations | time points | CPU s | delay | transition | window charge |
+|---|---|---|---|---|---|---|
+| committed | 195703 | 59029 | 17.2 | 0.13 x tol (0.3 %) | 0.62 x tol (1.6 %) | 0.04 x tol (0.1 %) |
+| reltol=6e-5 trtol=1 | 160519 (0.82 of committed) | 48397 | 19.6 | 0.24 x tol (0.5 %) | 1.34 x tol (3.5 %) | 0.05 x tol (0.1 %) |
+| reltol=1e-4 trtol=1 | 139638 (0.71 of committed) | 42138 | 14.3 | 0.41 x tol (0.8 %) | 1.69 x tol (4.4 %) | 0.09 x tol (0.2 %) |
+| reltol=1e-6 trtol=1 tmax/4 | 532132 (2.72 of committed) | 163717 | 44.4 | - | - | - |
+
+#### fa_1, tt_025C_1v80, 74 table points
+
+| setting | transient iterations | time points | CPU s | delay | transition | window charge |
+|---|---|---|---|---|---|---|
+| committed | 84649 | 25835 | 8.3 | 0.11 x tol (0.2 %) | 0.44 x tol (1.9 %) | 0.06 x tol (0.1 %) |
+| reltol=6e-5 trtol=1 | 70420 (0.83 of committed) | 21473 | 6.8 | 0.21 x tol (0.4 %) | 0.69 x tol (3.0 %) | 0.10 x tol (0.2 %) |
+| reltol=1e-4 trtol=1 | 61501 (0.73 of committed) | 18743 | 6.4 | 0.36 x tol (0.7 %) | 1.21 x tol (4.6 %) | 0.10 x tol (0.2 %) |
+| reltol=1e-6 trtol=1 tmax/4 | 230257 (2.72 of committed) | 70351 | 16.5 | - | - | - |
+
+#### xor2_1, tt_025C_1v80, 25 table points
+
+| setting | transient iterations | time points | CPU s | delay | transition | window charge |
+|---|---|---|---|---|---|---|
+| committed | 18989 | 6038 | 0.8 | 0.17 x tol (0.4 %) | 0.52 x tol (1.0 %) | 0.03 x tol (0.1 %) |
+| reltol=6e-5 trtol=1 | 15996 (0.84 of committed) | 5128 | 0.6 | 0.28 x tol (0.7 %) | 0.82 x tol (1.6 %) | 0.04 x tol (0.1 %) |
+| reltol=1e-4 trtol=1 | 14304 (0.75 of committed) | 4621 | 0.7 | 0.42 x tol (1.0 %) | 1.26 x tol (2.5 %) | 0.04 x tol (0.1 %) |
+| reltol=1e-6 trtol=1 tmax/4 | 50189 (2.64 of committed) | 16320 | 1.4 | - | - | - |
+
+#### a21oi_1, tt_025C_1v80, 31 table points
+
+| setting | transient iterations | time points | CPU s | delay | transition | window charge |
+|---|---|---|---|---|---|---|
+| committed | 20581 | 6511 | 0.5 | 0.19 x tol (0.6 %) | 0.73 x tol (1.5 %) | 0.04 x tol (0.1 %) |
+| reltol=6e-5 trtol=1 | 17158 (0.83 of committed) | 5440 | 0.5 | 0.41 x tol (1.0 %) | 1.05 x tol (2.1 %) | 0.09 x tol (0.2 %) |
+| reltol=1e-4 trtol=1 | 14937 (0.73 of committed) | 4756 | 0.4 | 0.52 x tol (1.2 %) | 1.78 x tol (3.6 %) | 0.05 x tol (0.1 %) |
+| reltol=1e-6 trtol=1 tmax/4 | 51502 (2.50 of committed) | 16635 | 0.9 | - | - | - |
+
+#### nand2_1, tt_025C_1v80, 13 table points
+
+| setting | transient iterations | time points | CPU s | delay | transition | window charge |
+|---|---|---|---|---|---|---|
+| committed | 8354 | 2725 | 0.3 | 0.09 x tol (0.2 %) | 0.41 x tol (0.8 %) | 0.05 x tol (0.1 %) |
+| reltol=6e-5 trtol=1 | 7010 (0.84 of committed) | 2301 | 0.2 | 0.23 x tol (0.5 %) | 0.63 x tol (1.3 %) | 0.08 x tol (0.2 %) |
+| reltol=1e-4 trtol=1 | 6208 (0.74 of committed) | 2048 | 0.2 | 0.51 x tol (1.0 %) | 0.88 x tol (1.8 %) | 0.12 x tol (0.2 %) |
+| reltol=1e-6 trtol=1 tmax/4 | 20978 (2.51 of committed) | 6886 | 0.3 | - | - | - |
+
+What the table says:
+
+- The committed setting (reltol 3e-5, trtol 1) is inside the tolerance everywhere (worst 0.81 x, a transition 1.9 %
+  off the reference); the reference costs 2.5-2.7 times its iterations.
+- A looser reltol saves 16-17 % of the iterations at 6e-5 and 25-29 % at 1e-4, and the transitions leave the
+  tolerance (1.0-1.3 x at 6e-5, up to 1.78 x = 4.6 % at 1e-4). Half the iterations would need a tolerance about
+  8 times looser (the step grows with the cube root of it under gear 2): transitions several percent off.
+- Not in the table (variants of the same decks from a study script that is not in the repository, the same cells
+  and sampling, iteration counts): ngspice's trapezoidal rule 15-21 % fewer iterations at reltol 3e-5 with the
+  transitions up to 1.3 x tol (the earlier session's whole-library trial of it failed the Liberty check on 14
+  energy points, and changed dfxtp_1's leakage); shorter measured phases (2 instead of 4 output-transition
+  estimates) 5-11 % fewer, but 5-12 % of the points then ended their phase before the energy window (an error, never
+  a number) and a par4_1 phase-2 delay moved 2.2 % (its phase 1 had not settled); a larger step cap or none: no
+  change in the counts that matters (1-3 %); a looser charge tolerance (chgtol 1e-13): 1.3-1.5x fewer iterations and
+  transitions 8-13 % off.
+
+**Not reached: the characterizer at least 2x cheaper per cell and corner.** The step control is the only lever
+that moves a table point's cost by tens of percent, and 2x of it takes the tables several percent away from the
+fine reference; the committed setting stays (tables unchanged). What was done: RUN_COST 400 (the same tables,
+3-5 % fewer CPU seconds), this study and `make char-study`. The whole-library figure (ngspice CPU s per cell and
+corner, reports/bench_ci.md) stays in reports/unmet.md.
