@@ -652,14 +652,15 @@ What the table says:
 - A looser reltol saves 16-17 % of the iterations at 6e-5 and 25-29 % at 1e-4, and the transitions leave the
   tolerance (1.0-1.3 x at 6e-5, up to 1.78 x = 4.6 % at 1e-4). Half the iterations would need a tolerance about
   8 times looser (the step grows with the cube root of it under gear 2): transitions several percent off.
-- Not in the table (variants of the same decks from a study script that is not in the repository, the same cells
-  and sampling, iteration counts): ngspice's trapezoidal rule 15-21 % fewer iterations at reltol 3e-5 with the
-  transitions up to 1.3 x tol (the earlier session's whole-library trial of it failed the Liberty check on 14
-  energy points, and changed dfxtp_1's leakage); shorter measured phases (2 instead of 4 output-transition
-  estimates) 5-11 % fewer, but 5-12 % of the points then ended their phase before the energy window (an error, never
-  a number) and a par4_1 phase-2 delay moved 2.2 % (its phase 1 had not settled); a larger step cap or none: no
-  change in the counts that matters (1-3 %); a looser charge tolerance (chgtol 1e-13): 1.3-1.5x fewer iterations and
-  transitions 8-13 % off.
+- Not in the table (variants of the same decks from a study script that is not in the repository: every 32nd
+  point of mux4_1, every 16th of par4_1 and fa_1, every 4th of xor2_1 and a21oi_1, every 2nd of nand2_1; iteration
+  counts): ngspice's trapezoidal rule 15-21 % fewer iterations at reltol 3e-5, the transitions up to 1.3 x tol (the
+  earlier session's whole-library trial of it failed the Liberty check on 14 energy points and changed dfxtp_1's
+  leakage); shorter measured phases (2 instead of 4 output-transition estimates) 5-11 % fewer, but in three of the
+  six cells 12-18 % of the points then ended their phase before the energy window (an error, never a number), and a
+  par4_1 phase-2 delay moved 2.2 % (its phase 1 had not settled); no step cap at all (2 ns) 5-13 % fewer, the
+  transitions as before but a21oi_1's at 1.04 x tol; a looser charge tolerance (chgtol 1e-13) 33-42 % fewer, the
+  transitions 8-18 % off.
 
 **Not reached: the characterizer at least 2x cheaper per cell and corner.** The step control is the only lever
 that moves a table point's cost by tens of percent, and 2x of it takes the tables several percent away from the
