@@ -5,6 +5,43 @@ writes in the measured run: CPU seconds (user + system of pytest and of every to
 waited for) and wall seconds of each test, grouped by phase (ciprofile.PHASES: groups of test files). One
 section per commit and core set, newest first; a run replaces its own section.
 
+## 6d6ed4c, taskset -c 0,1, 2026-12-18
+
+.ci/run 50.4 min (1247 passed); the tests: 3019 wall s, 6020 CPU s (CPU / wall 1.99 on 2 cores).
+
+| phase | tests | CPU s | wall s | share of CPU |
+|---|---|---|---|---|
+| characterization: make lib-check (every cell, three corners, from scratch) | 1 | 3282 | 1328 | 54.5 % |
+| Liberty check (the check's own decks, tt and ss) | 74 | 697 | 401 | 11.6 % |
+| sign-off: KLayout deck per cell, abutment array, vectors at tt and ss, ties, wells, dynamic function | 332 | 569 | 304 | 9.5 % |
+| Magic DRC, LVS, abutment of every pair | 197 | 416 | 223 | 6.9 % |
+| vector, dynamic, sequential and comparison benches | 238 | 317 | 208 | 5.3 % |
+| layouts routed at the session's start (all cores) | 0 | 229 | 116 | 3.8 % |
+| views: LEF, Verilog, CDL, Liberty readers, datasheets | 26 | 159 | 107 | 2.6 % |
+| blocks: Yosys, OpenROAD, ORFS, the macro block | 37 | 137 | 133 | 2.3 % |
+| macro | 34 | 87 | 88 | 1.4 % |
+| layouts: router, rows, pin access, determinism | 58 | 51 | 33 | 0.8 % |
+| tools, rules and reports | 117 | 42 | 43 | 0.7 % |
+| characterization: other tests of the characterizer | 119 | 24 | 25 | 0.4 % |
+| damage campaign | 14 | 9 | 10 | 0.2 % |
+
+The 12 tests with the most CPU seconds:
+
+| test | CPU s | wall s |
+|---|---|---|
+| tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner | 3282 | 1328 |
+| tests/signoff/test_libcheck.py::test_the_check_measures_every_chosen_point[tt_025C_1v80] | 627 | 331 |
+| tests/signoff/test_signoff.py::test_klayout_deck_between_taps[a211oi_1] | 549 | 284 |
+| tests/check/test_foundation.py::test_abutment_all_pairs | 365 | 188 |
+| tests/bench/test_compare_report.py::test_site_limit_and_its_floor | 229 | 116 |
+| tests/bench/test_seqsim.py::test_extracted_matches_model[dfrbp_1-tt_025C_1v80] | 134 | 73 |
+| tests/views/test_pin_access.py::test_every_row_cell_pin_has_an_access_point | 83 | 43 |
+| tests/bench/test_dynamic.py::test_no_glitch[dor8_cp] | 81 | 46 |
+| tests/blocks/test_block_flow.py::test_every_key_for_both_libraries | 73 | 73 |
+| tests/blocks/test_macro_block.py::test_every_check_passes | 57 | 53 |
+| tests/macro/test_macro.py::test_macro_vectors_sample[32] | 44 | 44 |
+| tests/views/test_pin_access.py::test_every_row_cell_routes_in_a_block | 40 | 30 |
+
 ## c8a6d29, taskset -c 0,1, 2026-12-18
 
 .ci/run 43.5 min (1240 passed); the tests: 2607 wall s, 5201 CPU s (CPU / wall 2.00 on 2 cores).
