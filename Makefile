@@ -108,7 +108,7 @@ paper-noise: $(DEPS)
 # --- views (kompa/char/characterize.py, kompa/views): Liberty per corner from our ngspice runs on the
 #     extracted cells, LEF + Verilog + CDL, datasheets (pictures in build/datasheets/)
 CORNERS = $(if $(CORNER),--corner "$(CORNER)")
-.PHONY: lib lib-check char-validate char-study corners views datasheets
+.PHONY: lib lib-check char-validate char-study fold corners views datasheets
 lib: $(DEPS)
 	$(PY) -m kompa.char.characterize -j $(J) $(CELLS) $(CORNERS)
 # the three committed corners from scratch (own cache) into build/lib_check, compared byte for byte with lib/;
@@ -122,6 +122,10 @@ corners: $(DEPS)
 # the characterizer on sky130_fd_sc_hd cells (the kit's netlists) against the kit's Liberty -> reports/char_validation.md
 char-validate: $(DEPS)
 	$(PY) -m kompa.views.validate -j $(J) $(CELLS) $(CORNERS)
+# the fold search (kompa/bench/fold.py): the narrowest two-row placement of CELL, or of every cell over
+# its site limit into reports/fold.md; winners go to build/fold/<cell>.txt (adopted by a commit)
+fold: $(DEPS)
+	$(PY) -m kompa.bench.fold -j $(J) $(if $(CELL),--cell "$(CELL)",--report reports/fold.md)
 # the characterizer's step control against a fine reference, on every EVERY-th table point of the cells
 # (reports/char_speed.md, section 8)
 STUDY_CELLS = mux4_1,par4_1,fa_1,xor2_1,a21oi_1,nand2_1

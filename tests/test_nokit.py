@@ -18,6 +18,7 @@ ENTRIES = [
     ("kompa.views.libdiff", ["lib/kompa__tt_025C_1v80.lib", "lib/kompa__ss_100C_1v60.lib"]),
     ("kompa.char.characterize", ["--cell", "inv_1"]),
     ("kompa.char.stepstudy", ["--cell", "inv_1"]),
+    ("kompa.bench.fold", ["--cell", "inv_1"]),
     ("kompa.macro", ["all"]), ("kompa.macro", ["build", "--width", "8"]), ("kompa.macro", ["vectorfile"]),
     ("kompa.macro", ["report"]), ("kompa.macro", ["leakstudy"]),
     ("kompa.bench.dynamic", ["dynamic"]), ("kompa.bench.dynamic", ["leakage"]), ("kompa.bench.compare", []),

@@ -1,0 +1,558 @@
+"""The fold search (issue 48): the narrowest placement of a cell with two device rows per polarity.
+
+    python3 -m kompa.bench.fold --cell nand2_1[,a21oi_1 ...] [--candidates N] [--routes N] [--no-delay]
+
+A half (n or p) described in one row is folded: its row of tokens (diffusion, gate, diffusion, ...)
+is cut in two at a diffusion token (both pieces keep that net: a contact in each row, joined by the
+router) or at a diffusion break, one piece goes to the outer row and the other to the inner row (as it
+is or reversed). A half that already has an inner row is kept. A shape is a pair of the halves' options
+in the plain or the tall template (kompa.draw.cell.CellSpec.tall: a gate line through both inner rows
+beside the outer rows' own lines in one column, stages stacked). Shapes go narrowest first (then tall
+before plain, then by their text).
+
+A folded row's gates take at most the width its strip allows at the half's poly-contact track
+(gap_options: the assembler's anchors and kompa.tech.gap_limits) or one of the widths below it that
+the library's two-row cells use (LADDER), never wider than they are; a half's sizing the placement
+alone refuses is dropped. Per shape and pair of tracks: first the envelope (every folded row at its
+track's limit) on the delay judgement, then the sizings widest first (least sum of ladder steps, at
+most SIZINGS): the placement and poly contacts (no routing), the delay judgement, then the assembler's
+routing with every pin reachable (wider where the router needs room). The first sizing that routes
+narrower than the cell is now is the shape's result; once a shape wins, the other shapes of that
+width are tried too (the tie-break), none wider.
+
+The delay judgement is the schematic's (its CDL, no wiring) on the compare bench's transient
+(kompa.bench.compare: 50 ps, 20 fF, the worst edge) against the kit's extracted layout: it must not
+miss the delay row (targets: 1.2) by more than the cell's current layout does (the committed
+reports/compare_hd.md); fewer sites must not buy a slower cell. The search assumes that narrowing
+gates does not make the cell faster (at 20 fF the output stage's drive dominates): it does not
+simulate an envelope's sizings when the envelope is too slow, nor any sizing (of any shape) none of
+whose transistors is wider than in one already too slow. The winner is the narrowest candidate that passes; ties: fewer poly
+contacts, then less li1 (routing grid nodes), then the rows' text.
+
+Counts bound the search (--candidates: sizings examined, 20000; --routes: routings, 100); nothing depends on time or
+on a random draw (the assembler's own net orders are fixed). The winner's four rows go to
+build/fold/<cell>.txt and to the table; nothing in the library changes without a commit.
+"""
+import argparse
+import itertools
+import os
+import sys
+from dataclasses import replace
+
+from kompa import tech
+from kompa.errors import KompaError
+
+MAX_CANDIDATES = 20000           # sizings examined per cell (placement, delay, routing)
+MAX_SHAPES = 100000              # shapes made per cell
+MAX_ROUTES = 100
+WORK = os.path.join("build", "fold")
+
+
+def gap_options(pol, tall=False):
+    """[(gap track, outer strip's largest gate width, inner strip's)] of a two-row half, from the
+    template: the strips' anchors (kompa.draw.assembler.Placement.anchors; tall: the TALL_ ones)
+    and the poly-contact track's limits (kompa.tech.gap_limits)."""
+    n0 = tech.TALL_N_BOTTOM if tall else tech.N_OUTER_BOTTOM
+    ni1 = tech.TALL_N_INNER_TOP if tall else tech.N_INNER_TOP
+    p1 = tech.TALL_P_TOP if tall else tech.P_OUTER_TOP
+    out = []
+    for j in (tech.N_GAP_ROWS if pol == "n" else tech.P_GAP_ROWS):
+        lo, hi = tech.gap_limits(pol, j)
+        wo, wi = (lo - n0, ni1 - hi) if pol == "n" else (p1 - lo, hi - tech.P_INNER_BOTTOM)
+        if wo > 0 and wi > 0:
+            out.append((j, tech.snap(wo), tech.snap(wi)))
+    return out
+
+
+def _trim(toks):
+    toks = list(toks)
+    while toks and toks[0] == ".":
+        toks.pop(0)
+    while toks and toks[-1] == ".":
+        toks.pop()
+    return toks
+
+
+def pieces(toks):
+    """[(first, second)]: the row cut at each diffusion token (both pieces keep it) and at each
+    diffusion break ('. . .'), every piece holding a gate and starting and ending on diffusion."""
+    out = []
+    for i in range(2, len(toks) - 2, 2):
+        if toks[i] != "." and "." not in (toks[i - 1], toks[i + 1]):
+            out.append((toks[:i + 1], toks[i:]))
+    i = 0
+    while i < len(toks):
+        if toks[i] == ".":
+            j = i
+            while j < len(toks) and toks[j] == ".":
+                j += 1
+            out.append((toks[:i], toks[j:]))
+            i = j
+        else:
+            i += 1
+    return [(_trim(a), _trim(b)) for a, b in out if len(_trim(a)) >= 3 and len(_trim(b)) >= 3]
+
+
+# gate widths a folded row tries, below its track's limit (the widths the library's two-row cells
+# use: strips that hold their contacts on the track grid); a row tries its limit and the next
+# LADDER_STEPS below it; a half's sizing that the placement alone refuses (a contact with no room, a
+# gap track the widths do not fit) is dropped before any routing; the sizings of a shape go widest
+# first (least sum of steps), at most SIZINGS of them per shape
+LADDER = {"n": (0.84, 0.81, 0.75, 0.68, 0.6, 0.55, 0.5, 0.42),
+          "p": (1.03, 0.975, 0.9, 0.845, 0.75, 0.69, 0.6, 0.505, 0.42)}
+LADDER_STEPS = 9
+SIZINGS = 400
+
+
+def ladder(pol, limit):
+    """The widths a row tries: its track's limit, then the library's widths below it."""
+    return [limit] + [w for w in LADDER[pol] if w < limit - 1e-9][:LADDER_STEPS]
+
+
+def sized(toks, wmax, w_default=None):
+    """Gate tokens at most wmax wide (a token without a width has w_default, the description's
+    default for its polarity; the length kept where the token gives one)."""
+    from kompa.draw.cell import parse_gate
+    out = list(toks)
+    for k in range(1, len(out), 2):
+        if out[k] == ".":
+            continue
+        net, w, l = parse_gate(out[k], w_default or 0.0, 0.0)
+        if not w:
+            raise KompaError(f"fold: gate token {out[k]!r} has no width and no default")
+        w = min(w, wmax)
+        out[k] = f"{net}:{w:g}" + (f":{l:g}" if l else "")
+    return out
+
+
+def half_shapes(spec, pol):
+    """[(label, outer tokens, inner tokens)] for one half: as it is (label "as now"), and every fold
+    of a one-row half: cut (pieces()), either piece outer, the inner one as it is or reversed."""
+    outer, inner = getattr(spec, pol).split(), getattr(spec, pol + "i").split()
+    out = [("as now", outer, inner)]
+    if inner or not outer:
+        return out
+    for a, b in pieces(outer):
+        for o, i in ((a, b), (b, a)):
+            for rev in (False, True):
+                out.append(("fold", o, list(reversed(i)) if rev else i))
+    seen, uniq = set(), []
+    for lab, o, i in out:
+        key = (" ".join(o), " ".join(i))
+        if key not in seen:
+            seen.add(key)
+            uniq.append((lab, o, i))
+    return uniq
+
+
+def tracks(pol, shape, tall):
+    """The gap-track options of one half: [(track, outer limit, inner limit)], or [None] for a half
+    kept as it is."""
+    return [None] if shape[0] == "as now" else gap_options(pol, tall)
+
+
+def _half_sizings(spec, pol, shape, tall, track):
+    """[(outer text, inner text, steps)] of one half at one gap track: each row at each width of its
+    ladder, kept where the placement alone takes it (the other half as the cell has it); a half as
+    it is: itself."""
+    lab, o, i = shape
+    if track is None:
+        return [(" ".join(o), " ".join(i), 0)]
+    from kompa.draw import assembler as A
+    j, wo, wi = track
+    out = []
+    for a, x in enumerate(ladder(pol, wo)):
+        for b, y in enumerate(ladder(pol, wi)):
+            dw = spec.wn if pol == "n" else spec.wp
+            ot, it = " ".join(sized(o, x, dw)), " ".join(sized(i, y, dw))
+            try:
+                A.Placement(replace(spec, sites=0, tall=tall, **{pol: ot, pol + "i": it}))
+            except A.AssemblyError:
+                continue
+            out.append((ot, it, a + b))
+    return out
+
+
+def sizings(spec, shape_n, shape_p, tall, track_n, track_p):
+    """[(n, ni, p, pi)] row texts of a shape pair at one gap track per folded half, widest first
+    (least sum of ladder steps), at most SIZINGS."""
+    hn = _half_sizings(spec, "n", shape_n, tall, track_n)
+    hp = _half_sizings(spec, "p", shape_p, tall, track_p)
+    pairs = sorted(itertools.product(hn, hp), key=lambda t: (t[0][2] + t[1][2], t))
+    return [(n, ni, p, pi) for (n, ni, _), (p, pi, _) in pairs][:SIZINGS]
+
+
+def parse_w(text):
+    from kompa.draw.cell import parse_gate
+    return [parse_gate(t, 0.0, 0.0)[1] for j, t in enumerate(text.split()) if j % 2 and t != "."]
+
+
+def est_sites(spec):
+    """Sites the rows need before routing (Placement's count without extra room)."""
+    n = max(len(t.split()) for t in (spec.n, spec.p, spec.ni, spec.pi))
+    return max(spec.sites, (n + 3) // 2)
+
+
+def shapes(spec, limit=MAX_SHAPES):
+    """([(est sites, tall, shape n, shape p)], how many there were): the candidates' shapes, narrowest
+    first (then the tall template before the plain one, then by text), at most `limit`."""
+    if limit < 1:
+        raise KompaError("fold: the shape bound must be 1 or more")
+    out = []
+    for tall in sorted({False, True, bool(spec.tall)}):
+        if spec.tall and not tall:
+            continue                     # a cell marked tall stays tall
+        for sn, sp in itertools.product(half_shapes(spec, "n"), half_shapes(spec, "p")):
+            if sn[0] == sp[0] == "as now" and tall == bool(spec.tall):
+                continue
+            n = max(len(t) for t in (sn[1], sn[2], sp[1], sp[2]))
+            est = max(spec.sites, (n + 3) // 2)
+            out.append((est, tall, sn, sp))
+    out.sort(key=lambda t: (t[0], not t[1], " ".join(t[2][1] + ["|"] + t[2][2]), " ".join(t[3][1] + ["|"] + t[3][2])))
+    return out[:limit], len(out)
+
+
+def placed(spec):
+    """The placement and its poly contacts (cheap: no routing); AssemblyError when they fail, or
+    when a pin touches no device (nothing could reach it)."""
+    from kompa.draw import assembler as A
+    nets = {x for d in spec.devices() for x in (d.d, d.g, d.s)}
+    missing = [p for p in spec.pins if p not in nets]
+    if missing:
+        raise A.AssemblyError(f"{spec.name}: pin {', '.join(missing)} touches no device")
+    pl = A.Placement(spec)
+    return pl, A.assign_poly_contacts(pl, A.gate_groups(pl))
+
+
+def assemble_measured(spec):
+    """The assembler's own sequence (kompa.draw.assembler.assemble) keeping what the tie-break needs:
+    (sites, poly contacts, li1 grid nodes); AssemblyError when it cannot place or route."""
+    from kompa.draw import assembler as A
+    from kompa.draw.router import LI
+    err = None
+    for negotiated in (False, True):
+        for extra in range(0, 3):
+            try:
+                pl = A.Placement(spec, extra)
+                groups = A.assign_poly_contacts(pl, A.gate_groups(pl))
+                rt = A.route_cell(pl, groups, negotiated=negotiated)
+            except A.AssemblyError as e:
+                err = err if negotiated else e
+                continue
+            A._draw(pl, groups, rt)
+            return pl.sites, len(groups), sum(1 for k in rt.owner if k[0] == LI)
+    raise err
+
+
+def rows_text(spec):
+    return "\n".join([f"tall = {bool(spec.tall)}"] + [f"{k:2s} = {getattr(spec, k)!r}" for k in ("n", "ni", "pi", "p")
+                                                    if getattr(spec, k).split()])
+
+
+class DelayJudge:
+    """The schematic's delay against the kit's extracted layout on the compare bench's own transient
+    (kompa.bench.compare.tran_deck: its vector sequence at 50 ps and 20 fF, the point of its ratio
+    table; the worst edge), and the most it may be: max(the delay row's target, the current layout's
+    ratio in reports/compare_hd.md)."""
+
+    def __init__(self, name):
+        from kompa.bench import compare as B
+        self.B, self.name = B, name
+        rows = B.parse_report()
+        if name not in rows or rows[name].get("delay_x") is None:
+            raise KompaError(f"fold: {name} has no delay ratio against the kit layout in {B.REPORT}")
+        self.current = rows[name]["delay_x"]
+        self.limit = max(B.TARGETS["delay"], self.current)
+        self.kit = self._delay(B.kit_dut(name, extracted=True))
+
+    def _delay(self, dut):
+        from kompa.verify import ngspice
+        B = self.B
+        deck, steps, files = B.tran_deck(dut, B.REF_SLEW, [B.REF_LOAD])
+        _, data = ngspice.run(deck, f"fold {dut.label}", files=files)
+        d = B.analyse_tran(dut, data[files[0]], steps, B.REF_LOAD, 0.0)["delay"][0]
+        if not d:
+            raise KompaError(f"fold: {dut.label}: the compare bench gave no delay")
+        return d
+
+    def ratio(self, spec):
+        from kompa.draw import cdl
+        dut = self.B.Dut(f"fold {spec.name}", spec.full, cdl.subckt(spec), cdl.ports(spec), spec.inputs,
+                         spec.outputs, spec.function, 1.0, spec.enable)
+        return self._delay(dut) / self.kit
+
+
+def best(wins):
+    """The winner of [(sites, poly contacts, li1 nodes, n, ni, p, pi, spec)]: the fewest sites, then the
+    fewest poly contacts, then the least li1, then the rows' text (a fixed order)."""
+    if not wins:
+        raise KompaError("fold: no candidate to choose from")
+    return min(wins, key=lambda t: t[:7])
+
+
+def _cpu():
+    """CPU seconds of this process and of the tool processes it waited for (ngspice)."""
+    import resource
+    me, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def widths(spec):
+    """{transistor: its widths, largest first}: a transistor named by its polarity, gate and the
+    nets beside it, which no cut or row changes (parallel fingers share a name: their widths sort)."""
+    out = {}
+    for d in spec.devices():
+        out.setdefault((d.kind, min(d.d, d.s), max(d.d, d.s), d.g, d.l), []).append(d.w)
+    return {k: sorted(v, reverse=True) for k, v in out.items()}
+
+
+def dominated(w, slow_ones):
+    """True when some sizing in slow_ones (over the delay limit) has every transistor at least as wide
+    as w has it: under the search's assumption (narrower is not faster), w is too slow as well."""
+    for f in slow_ones:
+        if f.keys() == w.keys() and all(len(f[k]) == len(w[k]) and all(a <= b + 1e-9 for a, b in zip(w[k], f[k]))
+                                        for k in w):
+            return True
+    return False
+
+
+def envelope(spec, sn, sp, tall, track_n, track_p):
+    """The shape at these gap tracks with every folded row at its track's limit (no wider than its
+    gates are): every sizing there is as narrow or narrower gate by gate, so none is faster."""
+    rows = {}
+    for pol, (lab, o, i), tr in (("n", sn, track_n), ("p", sp, track_p)):
+        if tr is None:
+            rows[pol], rows[pol + "i"] = " ".join(o), " ".join(i)
+        else:
+            dw = spec.wn if pol == "n" else spec.wp
+            rows[pol], rows[pol + "i"] = " ".join(sized(o, tr[1], dw)), " ".join(sized(i, tr[2], dw))
+    return replace(spec, sites=0, tall=tall, **rows)
+
+
+def search(name, max_candidates=MAX_CANDIDATES, max_routes=MAX_ROUTES, delay=True, log=print):
+    """{cell, now, limit, best, winner (spec or None), made, tried, routed, cpu_s, stopped, delay_limit}.
+
+    Shapes go narrowest first; a shape whose envelope (envelope()) misses the delay limit is passed
+    over whole; otherwise its sizings go widest first: the placement and poly contacts (no routing),
+    then the schematic delay, then the routing; the first sizing that routes narrower than the cell
+    is now is the shape's result. Once a shape wins, the other shapes of that width are tried too
+    (the tie-break), none wider."""
+    from kompa import cells
+    from kompa.bench.compare import KIT_TWIN, kit_area, kit_sites, site_limit
+    from kompa.check import flow
+    if max_routes < 1:
+        raise KompaError("fold: --routes must be 1 or more")
+    if max_candidates < 1:
+        raise KompaError("fold: --candidates must be 1 or more")
+    t0 = _cpu()
+    spec = cells.get(name)
+    if not (spec.n.split() or spec.p.split()):
+        raise KompaError(f"fold: {name} is not described in rows")
+    now = flow.layout(name).meta["sites"]
+    twin = KIT_TWIN.get(name)
+    limit = site_limit(kit_sites(kit_area(twin))) if twin and twin != "tree" else None
+    cands, made = shapes(spec)
+    judge = DelayJudge(name) if delay else None
+    ratios = {}
+
+    def slow(c):
+        """The schematic's delay ratio when it is over the limit, else None (one bench run per sizing)."""
+        if not judge:
+            return None
+        # the schematic is the device list alone: placements with the same devices share one run
+        key = tuple(sorted((d.kind, min(d.d, d.s), max(d.d, d.s), d.g, d.w, d.l) for d in c.devices()))
+        if key not in ratios:
+            ratios[key] = judge.ratio(c)
+        return ratios[key] if ratios[key] > judge.limit + 1e-9 else None
+
+    wins, stopped, routed, tried, examined = [], [], 0, 0, 0
+    too_slow = []                         # transistor widths of sizings over the delay limit (widths())
+    for i, (est, tall, sn, sp) in enumerate(cands, 1):
+        if est >= now or (wins and est > wins[0][0]):
+            break
+        if routed >= max_routes or examined >= max_candidates:
+            break
+        tried += 1
+        shape = replace(spec, n=" ".join(sn[1]), ni=" ".join(sn[2]), p=" ".join(sp[1]), pi=" ".join(sp[2]), tall=tall)
+        log(f"[{i}/{len(cands)}] fold {name}: {est} sites before routing ({routed} routings so far)")
+        why = (0, "no sizing the placement takes")
+        done = False
+        for tn, tp in itertools.product(tracks("n", sn, tall), tracks("p", sp, tall)):
+            if done:
+                break
+            env = envelope(spec, sn, sp, tall, tn, tp)
+            try:
+                env_w = widths(env)
+            except ValueError as e:       # the description itself (a gate without diffusion beside it)
+                why = max(why, (1, f"placement: {str(e)[:160]}"), key=lambda t: t[0])
+                continue
+            if judge and dominated(env_w, too_slow):
+                why = max(why, (2, "schematic delay over the limit at the widest sizing (as narrow as one "
+                                   "already too slow)"), key=lambda t: t[0])
+                continue
+            r = slow(env)
+            if r is not None:
+                too_slow.append(env_w)
+                why = max(why, (2, f"schematic delay {r:.2f} x the kit layout at the widest sizing, over "
+                                   f"{judge.limit:.2f}"), key=lambda t: t[0])
+                continue
+            for n, ni, p, pi in sizings(spec, sn, sp, tall, tn, tp):
+                if examined >= max_candidates:
+                    why = (5, f"the candidate bound ({max_candidates} sizings examined) reached")
+                    done = True
+                    break
+                examined += 1
+                c = replace(spec, n=n, ni=ni, p=p, pi=pi, sites=0, tall=tall)
+                w = widths(c)
+                if judge and dominated(w, too_slow):
+                    continue              # no transistor wider than in a sizing already too slow
+                try:
+                    placed(c)
+                except Exception as e:    # the placement's verdict (AssemblyError): no routing
+                    why = max(why, (1, f"placement: {str(e).splitlines()[0][:160]}"), key=lambda t: t[0])
+                    continue
+                r = slow(c)
+                if r is not None:
+                    too_slow.append(w)
+                    why = max(why, (2, f"schematic delay {r:.2f} x the kit layout, over {judge.limit:.2f}"),
+                              key=lambda t: t[0])
+                    continue
+                if routed >= max_routes:
+                    why = (5, f"the route bound ({max_routes} routings) reached")
+                    done = True
+                    break
+                routed += 1
+                try:
+                    sites, pcs, li = assemble_measured(c)
+                except Exception as e:    # the router's verdict (AssemblyError)
+                    why = max(why, (3, f"routing: {str(e).splitlines()[0][:160]}"), key=lambda t: t[0])
+                    continue
+                if sites >= now:
+                    why = max(why, (4, f"routed only at {sites} sites"), key=lambda t: t[0])
+                    continue
+                wins.append((sites, pcs, li, c.n, c.ni, c.p, c.pi, c))
+                wins = [best(wins)]
+                why, done = None, True
+                break
+        if why:
+            stopped.append((est, shape, why[1], why[0]))
+        if routed >= max_routes or examined >= max_candidates:
+            break
+    win = wins[0] if wins else None
+    return {"cell": name, "now": now, "limit": limit, "best": win[0] if win else now, "winner": win[7] if win else None,
+            "poly": win[1] if win else None, "li": win[2] if win else None, "made": made, "tried": tried,
+            "routed": routed, "examined": examined, "cpu_s": _cpu() - t0, "stopped": stopped,
+            "delay_limit": judge.limit if judge else None, "delay_runs": len(ratios)}
+
+
+def next_narrower(stopped):
+    """Of [(sites before routing, shape, why, how far it got)], the row the table reports: the
+    narrowest shape, of those the one that got furthest (5 a bound, 4 routed too wide, 3 routing,
+    2 delay, 1 placement), of those the first in the search's order."""
+    if not stopped:
+        raise KompaError("fold: no refused shape to report")
+    return min(stopped, key=lambda t: (t[0], -t[3]))
+
+
+def table(results):
+    lines = ["| cell | sites now | search's best | site limit | shapes made / tried, sizings examined, routings | CPU s | "
+             "winner, or the next narrower candidate and what stopped it |", "|---|---|---|---|---|---|---|"]
+    for r in results:
+        if r["winner"] is not None:
+            what = ("winner (tall): " if r["winner"].tall else "winner: ") + "; ".join(f"{k} {getattr(r['winner'], k)}" for k in ("n", "ni", "pi", "p")
+                                          if getattr(r["winner"], k).split())
+        elif r.get("error"):
+            what = f"not searched: {r['error']}"
+        elif r["stopped"]:
+            est, c, why, _ = next_narrower(r["stopped"])
+            what = f"{est} sites: {why}"
+        else:
+            what = "no candidate narrower than now"
+        lines.append(f"| {r['cell']} | {r['now']} | {r['best']} | {r['limit'] if r['limit'] else '-'} | "
+                     f"{r['made']} / {r['tried']} / {r['examined']} / {r['routed']} | {r['cpu_s']:.1f} | {what.replace('|', '/')} |")
+    return "\n".join(lines) + "\n"
+
+
+REPORT = os.path.join("reports", "fold.md")
+
+
+def over_limit():
+    """The cells over their site limit in the committed reports/compare_hd.md ("sites to limit" > 1)."""
+    from kompa.bench.compare import parse_report
+    return sorted(n for n, r in parse_report().items() if r.get("sites_to_limit") and r["sites_to_limit"] > 1.0 + 1e-9)
+
+
+def _one(args):
+    """One cell's search in a pool process; a cell the search cannot take (drawn without rows, no
+    delay row to judge by) comes back as a row of the table saying so, never as a winner."""
+    name, cands, routes, delay = args
+    try:
+        return search(name, cands, routes, delay=delay, log=lambda m: None)
+    except KompaError as e:
+        from kompa.check import flow
+        now = flow.layout(name).meta["sites"]
+        return {"cell": name, "now": now, "limit": None, "best": now, "winner": None, "made": 0, "tried": 0,
+                "routed": 0, "examined": 0, "cpu_s": 0.0, "stopped": [], "error": str(e)}
+
+
+def report_text(results, command):
+    won = [r for r in results if r["winner"] is not None]
+    return (f"# The fold search over the cells above their site limit\n\nWritten by `{command}` "
+            f"(kompa/bench/fold.py). {len(results)} cells, {len(won)} with a narrower placement that passes the "
+            f"schematic delay judgement.\n\n" + table(results))
+
+
+def main(argv=None):
+    from kompa.verify import cpu_count, run_main
+    ap = argparse.ArgumentParser(prog="kompa.bench.fold", description=__doc__.split("\n")[0])
+    ap.add_argument("--cell", default="", help="cells, comma-separated (default: every cell over its site limit)")
+    ap.add_argument("--candidates", type=int, default=MAX_CANDIDATES,
+                    help=f"most sizings examined per cell (default {MAX_CANDIDATES})")
+    ap.add_argument("--routes", type=int, default=MAX_ROUTES, help=f"most routings per cell (default {MAX_ROUTES})")
+    ap.add_argument("--no-delay", action="store_true", help="skip the schematic delay judgement (a table "
+                    "without it says so; its winners are not for adoption)")
+    ap.add_argument("-j", type=int, default=0, help="cells searched at once (default: the cores)")
+    ap.add_argument("--report", default="", help=f"also write the table here (make fold writes {REPORT})")
+    args = ap.parse_args(argv)
+
+    def go():
+        from concurrent.futures import ProcessPoolExecutor, as_completed
+        from kompa import cells
+        from kompa.draw.layout import write_atomic
+        names = [c for c in args.cell.split(",") if c] or over_limit()
+        for n in names:
+            cells.get(n)                            # an unknown cell: one line, before any search
+        if args.candidates < 1 or args.routes < 1:
+            raise KompaError("fold: --candidates and --routes must be 1 or more")
+        todo = [(n, args.candidates, args.routes, not args.no_delay) for n in names]
+        res = {}
+        with ProcessPoolExecutor(max_workers=max(1, min(args.j or cpu_count(), len(todo)))) as ex:
+            futs = [ex.submit(_one, t) for t in todo]
+            for k, fut in enumerate(as_completed(futs), 1):
+                r = fut.result()
+                print(f"[{k}/{len(todo)}] fold {r['cell']}: {r['now']} -> {r['best']} sites, {r['routed']} routings, "
+                      f"{r['cpu_s']:.0f} CPU s", flush=True)
+                res[r["cell"]] = r
+        results = [res[n] for n in names]
+        for r in results:
+            if r["winner"] is not None and not args.no_delay:
+                write_atomic(os.path.join(WORK, f"{r['cell']}.txt"), rows_text(r["winner"]) + "\n")
+        print(table(results))
+        if args.report:
+            cmd = "python3 -m kompa.bench.fold" + (f" --cell {args.cell}" if args.cell else "") + \
+                  (" --no-delay" if args.no_delay else "")
+            write_atomic(args.report, report_text(results, cmd))
+        if args.no_delay:
+            print("fold: --no-delay: the schematic delay was not judged; no winner here is for adoption")
+        for r in results:
+            if r["winner"] is not None:
+                where = "" if args.no_delay else f" ({os.path.join(WORK, r['cell'] + '.txt')})"
+                print(f"fold: {r['cell']}: {r['now']} -> {r['best']} sites{where}")
+            else:
+                print(f"fold: {r['cell']}: no narrower placement found ({r['now']} sites)")
+        return 0
+    return run_main("kompa.bench.fold", go)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
