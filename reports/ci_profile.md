@@ -5,6 +5,43 @@ writes in the measured run: CPU seconds (user + system of pytest and of every to
 waited for) and wall seconds of each test, grouped by phase (ciprofile.PHASES: groups of test files). One
 section per commit and core set, newest first; a run replaces its own section.
 
+## e1dcda5, taskset -c 0,1, 2026-12-18
+
+.ci/run 51.4 min (1265 passed); the tests: 3076 wall s, 6132 CPU s (CPU / wall 1.99 on 2 cores).
+
+| phase | tests | CPU s | wall s | share of CPU |
+|---|---|---|---|---|
+| characterization: make lib-check (every cell, three corners, from scratch) | 1 | 3503 | 1426 | 57.1 % |
+| Liberty check (the check's own decks, tt and ss) | 74 | 563 | 331 | 9.2 % |
+| sign-off: KLayout deck per cell, abutment array, vectors at tt and ss, ties, wells, dynamic function | 332 | 554 | 297 | 9.0 % |
+| Magic DRC, LVS, abutment of every pair | 197 | 402 | 217 | 6.6 % |
+| vector, dynamic, sequential and comparison benches | 256 | 352 | 239 | 5.7 % |
+| layouts routed at the session's start (all cores) | 0 | 251 | 127 | 4.1 % |
+| views: LEF, Verilog, CDL, Liberty readers, datasheets | 26 | 158 | 108 | 2.6 % |
+| blocks: Yosys, OpenROAD, ORFS, the macro block | 37 | 147 | 143 | 2.4 % |
+| macro | 34 | 78 | 79 | 1.3 % |
+| layouts: router, rows, pin access, determinism | 58 | 47 | 32 | 0.8 % |
+| tools, rules and reports | 117 | 42 | 43 | 0.7 % |
+| characterization: other tests of the characterizer | 119 | 27 | 27 | 0.4 % |
+| damage campaign | 14 | 8 | 8 | 0.1 % |
+
+The 12 tests with the most CPU seconds:
+
+| test | CPU s | wall s |
+|---|---|---|
+| tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner | 3503 | 1426 |
+| tests/signoff/test_signoff.py::test_klayout_deck_between_taps[a211oi_1] | 534 | 277 |
+| tests/signoff/test_libcheck.py::test_the_check_measures_every_chosen_point[tt_025C_1v80] | 508 | 276 |
+| tests/check/test_foundation.py::test_abutment_all_pairs | 349 | 181 |
+| tests/bench/test_compare_report.py::test_site_limit_and_its_floor | 251 | 127 |
+| tests/bench/test_seqsim.py::test_extracted_matches_model[dfrbp_1-tt_025C_1v80] | 131 | 72 |
+| tests/bench/test_dynamic.py::test_no_glitch[dor8_cp] | 95 | 52 |
+| tests/views/test_pin_access.py::test_every_row_cell_pin_has_an_access_point | 80 | 42 |
+| tests/blocks/test_block_flow.py::test_every_key_for_both_libraries | 77 | 78 |
+| tests/blocks/test_macro_block.py::test_every_check_passes | 61 | 57 |
+| tests/views/test_pin_access.py::test_every_row_cell_routes_in_a_block | 42 | 34 |
+| tests/check/test_foundation.py::test_cell_drc[a211oi_1] | 40 | 21 |
+
 ## 6d6ed4c, taskset -c 0,1, 2026-12-18
 
 .ci/run 50.4 min (1247 passed); the tests: 3019 wall s, 6020 CPU s (CPU / wall 1.99 on 2 cores).
