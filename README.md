@@ -414,16 +414,20 @@ wall seconds; the lib-check test's wall seconds there are its wait at the end, i
 session). A figure is read with its commit: one whose run failed, or whose commit is older than the last change to
 what it measures, is unmet with that reason (reports/unmet.md).
 
-Last measured: **43.5 min, 5204 CPU s, 1240 passed** (commit c8a6d29, `make bench-ci CORES=0,1`, nothing else
-running on the machine); the lib-check in it 2851 ngspice CPU s (10.9 per cell and corner). Since 14f2ab9 the
+Last measured: **51.4 min, 6132 CPU s, 1265 passed** (commit e1dcda5, `make bench-ci CORES=0,1`, nothing else
+running on the machine); the lib-check in it 3503 CPU s (ngspice 13.0 per cell and corner). The same suite at
+c8a6d29 took 43.5 min and 5204 CPU s: on this machine on 2026-12-18 the phases whose code did not change took
+5-28 % more CPU than then (reports/ci_profile.md), and the lib-check 19 % more. Since 14f2ab9 the
 whole-library lib-check starts in the background of the other tests (tests/background.py, nice 19, in the test
-process's session), so the tests keep both cores busy (CPU / wall 2.00 in that run, reports/ci_profile.md):
+process's session), so the tests keep both cores busy (CPU / wall 1.99-2.00, reports/ci_profile.md):
 
 | run (`make bench-ci CORES=0,1`) | wall time (min) | CPU s | tests |
 |---|---|---|---|
 | 249bb1e, the lib-check in the foreground; a 6-core run of the suite shared the machine for most of it | 62.7 | 6853 | 1225 passed |
 | 5f706a0, the lib-check in the background (then in a session of its own, see tests/background.py); alone | 43.5 | (profile: 5195) | 1237 passed, 3 failed (tests/test_clean_tree.py, fixed in 8201814) |
 | c8a6d29, alone | 43.5 | 5204 | 1240 passed |
+| 6d6ed4c, a one-core fold-search job on core 7 throughout | 50.4 | (profile: 6020) | 1247 passed |
+| e1dcda5, alone | 51.4 | (profile: 6132) | 1265 passed |
 
 One thread per ngspice run (issue 22), on 2 cores (`taskset -c 0,1`, fresh clones, empty HOME):
 
