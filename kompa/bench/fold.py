@@ -94,19 +94,18 @@ def pieces(toks):
 
 
 # gate widths a folded row tries, below its track's limit (the widths the library's two-row cells
-# use: strips that hold their contacts on the track grid); a row tries its limit and the next
-# LADDER_STEPS below it; a half's sizing that the placement alone refuses (a contact with no room, a
+# use: strips that hold their contacts on the track grid); a row tries its limit and every
+# ladder width below it; a half's sizing that the placement alone refuses (a contact with no room, a
 # gap track the widths do not fit) is dropped before any routing; the sizings of a shape go widest
 # first (least sum of steps), at most SIZINGS of them per shape
 LADDER = {"n": (0.84, 0.81, 0.75, 0.68, 0.6, 0.55, 0.5, 0.42),
           "p": (1.03, 0.975, 0.9, 0.845, 0.75, 0.69, 0.6, 0.505, 0.42)}
-LADDER_STEPS = 9
 SIZINGS = 400
 
 
 def ladder(pol, limit):
     """The widths a row tries: its track's limit, then the library's widths below it."""
-    return [limit] + [w for w in LADDER[pol] if w < limit - 1e-9][:LADDER_STEPS]
+    return [limit] + [w for w in LADDER[pol] if w < limit - 1e-9]
 
 
 def sized(toks, wmax, w_default=None):
@@ -182,17 +181,6 @@ def sizings(spec, shape_n, shape_p, tall, track_n, track_p):
     return [(n, ni, p, pi) for (n, ni, _), (p, pi, _) in pairs][:SIZINGS]
 
 
-def parse_w(text):
-    from kompa.draw.cell import parse_gate
-    return [parse_gate(t, 0.0, 0.0)[1] for j, t in enumerate(text.split()) if j % 2 and t != "."]
-
-
-def est_sites(spec):
-    """Sites the rows need before routing (Placement's count without extra room)."""
-    n = max(len(t.split()) for t in (spec.n, spec.p, spec.ni, spec.pi))
-    return max(spec.sites, (n + 3) // 2)
-
-
 def shapes(spec, limit=MAX_SHAPES):
     """([(est sites, tall, shape n, shape p)], how many there were): the candidates' shapes, narrowest
     first (then the tall template before the plain one, then by text), at most `limit`."""
@@ -225,23 +213,11 @@ def placed(spec):
 
 
 def assemble_measured(spec):
-    """The assembler's own sequence (kompa.draw.assembler.assemble) keeping what the tie-break needs:
-    (sites, poly contacts, li1 grid nodes); AssemblyError when it cannot place or route."""
-    from kompa.draw import assembler as A
-    from kompa.draw.router import LI
-    err = None
-    for negotiated in (False, True):
-        for extra in range(0, 3):
-            try:
-                pl = A.Placement(spec, extra)
-                groups = A.assign_poly_contacts(pl, A.gate_groups(pl))
-                rt = A.route_cell(pl, groups, negotiated=negotiated)
-            except A.AssemblyError as e:
-                err = err if negotiated else e
-                continue
-            A._draw(pl, groups, rt)
-            return pl.sites, len(groups), sum(1 for k in rt.owner if k[0] == LI)
-    raise err
+    """(sites, poly contacts, li1 grid nodes) of the assembler's layout of `spec`; AssemblyError when
+    it cannot place or route."""
+    from kompa.draw.assembler import assemble
+    m = assemble(spec).meta
+    return m["sites"], m["poly_contacts"], m["li_nodes"]
 
 
 def rows_text(spec):

@@ -505,7 +505,9 @@ def _draw(pl, groups, rt, fault=None):
         pin_net[a], pin_net[b] = b, a
     lay = Layout(spec.full)
     W = pl.width()
-    lay.meta = {"sites": pl.sites, "width": W, "pins": {}}
+    # poly contacts and li1 grid nodes: the fold search's tie-break (kompa.bench.fold)
+    lay.meta = {"sites": pl.sites, "width": W, "pins": {}, "poly_contacts": len(groups),
+                "li_nodes": sum(1 for k in rt.owner if k[0] == LI)}
     draw_frame(lay, W)
     for kind in pl.diff_rects:
         for r in pl.diff_rects[kind]:
