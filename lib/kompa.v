@@ -2084,7 +2084,7 @@ module kompa__nand2_2 (Y, A, B
 endmodule
 `endcelldefine
 
-// kompa__nand2_4: 2-input NAND, 4 fingers: nfet stack 1, parallel hvt pfets 1.29 at L 0.18.
+// kompa__nand2_4: 2-input NAND, 4 fingers, in two device rows per polarity (the fold search's winner): nfet series pairs 0.42 (outer row, three) and 0.68 (inner row, one), parallel hvt pfets 0.975 (outer row, six) and 0.69 (inner row, two), all at L 0.18; B next to Y in every series pair.
 `celldefine
 module kompa__nand2_4 (Y, A, B
 `ifdef USE_POWER_PINS
@@ -2109,8 +2109,8 @@ module kompa__nand2_4 (Y, A, B
   assign Y = Y_f;
 `endif
   specify
-    (A -=> Y) = (0.1386, 0.0809);
-    (B -=> Y) = (0.1246, 0.0823);
+    (A -=> Y) = (0.1521, 0.1191);
+    (B -=> Y) = (0.1427, 0.1207);
   endspecify
 endmodule
 `endcelldefine

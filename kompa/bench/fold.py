@@ -20,18 +20,22 @@ routing with every pin reachable (wider where the router needs room). The first 
 narrower than the cell is now is the shape's result; once a shape wins, the other shapes of that
 width are tried too (the tie-break), none wider.
 
-The delay judgement is the schematic's (its CDL, no wiring) on the compare bench's transient
-(kompa.bench.compare: 50 ps, 20 fF, the worst edge) against the kit's extracted layout: it must not
-miss the delay row (targets: 1.2) by more than the cell's current layout does (the committed
-reports/compare_hd.md); fewer sites must not buy a slower cell. The search assumes that narrowing
-gates does not make the cell faster (at 20 fF the output stage's drive dominates): it does not
-simulate an envelope's sizings when the envelope is too slow, nor any sizing (of any shape) none of
-whose transistors is wider than in one already too slow. The winner is the narrowest candidate that passes; ties: fewer poly
+The delay judgement runs the compare bench's transient (kompa.bench.compare: 50 ps inputs, the worst
+edge) at 20 fF (the delay row's point) and at 50 fF (the drive a block's timing repair counts on)
+against the kit's extracted layout: at neither load may the candidate miss the delay row (targets:
+1.2) by more than the cell's current layout does (its points in the committed reports/compare_hd.md);
+fewer sites must not buy a slower cell. It judges the schematic (its CDL, no wiring) before routing
+and the routed layout, extracted by Magic with parasitic C in build/fold/<cell>/, after it: the wires
+and junctions slow a folded cell by more than the schematic shows. The search assumes that narrowing
+gates does not make the schematic faster (at these loads the output stage's drive dominates): it does
+not simulate an envelope's sizings when the envelope is too slow, nor any sizing (of any shape) none
+of whose transistors is wider than in one whose schematic was already too slow. The winner is the narrowest candidate that passes; ties: fewer poly
 contacts, then less li1 (routing grid nodes), then the rows' text.
 
 Counts bound the search (--candidates: sizings examined, 20000; --routes: routings, 100); nothing depends on time or
 on a random draw (the assembler's own net orders are fixed). The winner's four rows go to
-build/fold/<cell>.txt and to the table; nothing in the library changes without a commit.
+build/fold/<cell>.txt (its name in brackets, tall and the four rows, as TOML) and to the table; nothing
+in the library changes without a commit.
 """
 import argparse
 import itertools
@@ -213,49 +217,103 @@ def placed(spec):
 
 
 def assemble_measured(spec):
-    """(sites, poly contacts, li1 grid nodes) of the assembler's layout of `spec`; AssemblyError when
-    it cannot place or route."""
+    """(sites, poly contacts, li1 grid nodes, layout) of the assembler's layout of `spec`;
+    AssemblyError when it cannot place or route."""
     from kompa.draw.assembler import assemble
-    m = assemble(spec).meta
-    return m["sites"], m["poly_contacts"], m["li_nodes"]
+    lay = assemble(spec)
+    return lay.meta["sites"], lay.meta["poly_contacts"], lay.meta["li_nodes"], lay
 
 
 def rows_text(spec):
-    return "\n".join([f"tall = {bool(spec.tall)}"] + [f"{k:2s} = {getattr(spec, k)!r}" for k in ("n", "ni", "pi", "p")
-                                                    if getattr(spec, k).split()])
+    """The winner as a TOML section: [cell], tall and the four rows."""
+    return "\n".join([f"[{spec.name}]", f"tall = {'true' if spec.tall else 'false'}"] +
+                     [f"{k:2s} = '{getattr(spec, k)}'" for k in ("n", "ni", "pi", "p") if getattr(spec, k).split()])
+
+
+JUDGED_LOADS = (20e-15, 50e-15)     # the compare bench's loads the delay judgement reads (50 ps inputs)
+
+
+def current_ratios(name, path=None):
+    """{load: the current layout's delay over the kit's extracted layout} at 50 ps and JUDGED_LOADS,
+    from the points table of the committed compare report (kompa.bench.compare, rows 'kompa <cell>'
+    and 'hd-x <cell>'); KompaError when the report or a row is missing or does not read."""
+    from kompa.bench import compare as B
+    path = path or B.REPORT
+    if not os.path.exists(path):
+        raise KompaError(f"fold: {path} not found (run make compare)")
+    got = {}
+    for line in open(path).read().splitlines():
+        c = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(c) >= 5 and c[0] == name and c[1] in (f"kompa {name}", f"hd-x {name}") and c[2] == "50":
+            try:
+                got[(c[1].split()[0], float(c[3]) * 1e-15)] = float(c[4].split()[0])
+            except ValueError:
+                raise KompaError(f"fold: {path}: the row {line[:60]!r} does not read as numbers")
+    out = {}
+    for load in JUDGED_LOADS:
+        ours = next((v for (side, l), v in got.items() if side == "kompa" and abs(l - load) < 1e-18), None)
+        kit = next((v for (side, l), v in got.items() if side == "hd-x" and abs(l - load) < 1e-18), None)
+        if not ours or not kit:
+            raise KompaError(f"fold: {name} has no delay at 50 ps, {load * 1e15:.0f} fF for itself and the kit's "
+                             f"extracted layout in {path}")
+        out[load] = ours / kit
+    return out
 
 
 class DelayJudge:
-    """The schematic's delay against the kit's extracted layout on the compare bench's own transient
-    (kompa.bench.compare.tran_deck: its vector sequence at 50 ps and 20 fF, the point of its ratio
-    table; the worst edge), and the most it may be: max(the delay row's target, the current layout's
-    ratio in reports/compare_hd.md)."""
+    """A candidate's delay against the kit's extracted layout on the compare bench's own transient
+    (kompa.bench.compare.tran_deck: its vector sequence at 50 ps; the worst edge) at each load of
+    JUDGED_LOADS (20 fF: the delay row's point; 50 fF: the drive a block's timing repair counts on),
+    and the most it may be at each: max(the delay row's target, the current layout's ratio there,
+    read from the committed reports/compare_hd.md). The schematic (its CDL, no wiring) is judged
+    before routing, the routed layout (Magic extraction with parasitic C) after it."""
 
     def __init__(self, name):
         from kompa.bench import compare as B
         self.B, self.name = B, name
-        rows = B.parse_report()
-        if name not in rows or rows[name].get("delay_x") is None:
-            raise KompaError(f"fold: {name} has no delay ratio against the kit layout in {B.REPORT}")
-        self.current = rows[name]["delay_x"]
-        self.limit = max(B.TARGETS["delay"], self.current)
-        self.kit = self._delay(B.kit_dut(name, extracted=True))
+        self.current = current_ratios(name)
+        self.limit = {load: max(B.TARGETS["delay"], r) for load, r in self.current.items()}
+        self.kit = self._delays(B.kit_dut(name, extracted=True))
 
-    def _delay(self, dut):
+    def _delays(self, dut):
         from kompa.verify import ngspice
         B = self.B
-        deck, steps, files = B.tran_deck(dut, B.REF_SLEW, [B.REF_LOAD])
+        deck, steps, files = B.tran_deck(dut, B.REF_SLEW, list(JUDGED_LOADS))
         _, data = ngspice.run(deck, f"fold {dut.label}", files=files)
-        d = B.analyse_tran(dut, data[files[0]], steps, B.REF_LOAD, 0.0)["delay"][0]
-        if not d:
-            raise KompaError(f"fold: {dut.label}: the compare bench gave no delay")
-        return d
+        out = {}
+        for load, f in zip(JUDGED_LOADS, files):
+            d = B.analyse_tran(dut, data[f], steps, load, 0.0)["delay"][0]
+            if not d:
+                raise KompaError(f"fold: {dut.label}: the compare bench gave no delay at {load * 1e15:.0f} fF")
+            out[load] = d
+        return out
 
-    def ratio(self, spec):
+    def _verdict(self, dut, what):
+        """None when the delay is within the limit at every load, else the reason (the worst load)."""
+        got = self._delays(dut)
+        over = [(got[l] / self.kit[l] / self.limit[l], l) for l in JUDGED_LOADS if got[l] / self.kit[l] > self.limit[l] + 1e-9]
+        if not over:
+            return None
+        _, l = max(over)
+        return (f"{what} delay {got[l] / self.kit[l]:.2f} x the kit layout at {l * 1e15:.0f} fF, over "
+                f"{self.limit[l]:.2f}")
+
+    def schematic(self, spec):
         from kompa.draw import cdl
-        dut = self.B.Dut(f"fold {spec.name}", spec.full, cdl.subckt(spec), cdl.ports(spec), spec.inputs,
-                         spec.outputs, spec.function, 1.0, spec.enable)
-        return self._delay(dut) / self.kit
+        return self._verdict(self.B.Dut(f"fold {spec.name}", spec.full, cdl.subckt(spec), cdl.ports(spec),
+                                        spec.inputs, spec.outputs, spec.function, 1.0, spec.enable), "schematic")
+
+    def extracted(self, spec, lay):
+        """The routed layout `lay` of `spec` extracted in build/fold/<cell>/ (this worker's folder)."""
+        from kompa.verify import magic
+        where = os.path.join(WORK, spec.name)
+        os.makedirs(where, exist_ok=True)
+        gds = os.path.join(where, "candidate.gds")
+        lay.write_gds(gds)
+        text = open(magic.extract(gds, spec.full, os.path.join(where, "candidate.spice"), pex=True)).read()
+        return self._verdict(self.B.Dut(f"fold {spec.name} extracted", spec.full, text,
+                                        self.B._ports_of(text, spec.full), spec.inputs, spec.outputs, spec.function,
+                                        1.0, spec.enable), "extracted")
 
 
 def best(wins):
@@ -332,16 +390,16 @@ def search(name, max_candidates=MAX_CANDIDATES, max_routes=MAX_ROUTES, delay=Tru
     ratios = {}
 
     def slow(c):
-        """The schematic's delay ratio when it is over the limit, else None (one bench run per sizing)."""
+        """Why the schematic is too slow, or None (one bench run per set of devices)."""
         if not judge:
             return None
         # the schematic is the device list alone: placements with the same devices share one run
         key = tuple(sorted((d.kind, min(d.d, d.s), max(d.d, d.s), d.g, d.w, d.l) for d in c.devices()))
         if key not in ratios:
-            ratios[key] = judge.ratio(c)
-        return ratios[key] if ratios[key] > judge.limit + 1e-9 else None
+            ratios[key] = judge.schematic(c)
+        return ratios[key]
 
-    wins, stopped, routed, tried, examined = [], [], 0, 0, 0
+    wins, stopped, routed, tried, examined, extracted = [], [], 0, 0, 0, 0
     too_slow = []                         # transistor widths of sizings over the delay limit (widths())
     for i, (est, tall, sn, sp) in enumerate(cands, 1):
         if est >= now or (wins and est > wins[0][0]):
@@ -369,12 +427,11 @@ def search(name, max_candidates=MAX_CANDIDATES, max_routes=MAX_ROUTES, delay=Tru
             r = slow(env)
             if r is not None:
                 too_slow.append(env_w)
-                why = max(why, (2, f"schematic delay {r:.2f} x the kit layout at the widest sizing, over "
-                                   f"{judge.limit:.2f}"), key=lambda t: t[0])
+                why = max(why, (2, f"{r} at the widest sizing"), key=lambda t: t[0])
                 continue
             for n, ni, p, pi in sizings(spec, sn, sp, tall, tn, tp):
                 if examined >= max_candidates:
-                    why = (5, f"the candidate bound ({max_candidates} sizings examined) reached")
+                    why = (6, f"the candidate bound ({max_candidates} sizings examined) reached" + _before(why))
                     done = True
                     break
                 examined += 1
@@ -390,22 +447,28 @@ def search(name, max_candidates=MAX_CANDIDATES, max_routes=MAX_ROUTES, delay=Tru
                 r = slow(c)
                 if r is not None:
                     too_slow.append(w)
-                    why = max(why, (2, f"schematic delay {r:.2f} x the kit layout, over {judge.limit:.2f}"),
-                              key=lambda t: t[0])
+                    why = max(why, (2, r), key=lambda t: t[0])
                     continue
                 if routed >= max_routes:
-                    why = (5, f"the route bound ({max_routes} routings) reached")
+                    why = (6, f"the route bound ({max_routes} routings) reached" + _before(why))
                     done = True
                     break
                 routed += 1
                 try:
-                    sites, pcs, li = assemble_measured(c)
+                    sites, pcs, li, lay = assemble_measured(c)
                 except Exception as e:    # the router's verdict (AssemblyError)
                     why = max(why, (3, f"routing: {str(e).splitlines()[0][:160]}"), key=lambda t: t[0])
                     continue
                 if sites >= now:
                     why = max(why, (4, f"routed only at {sites} sites"), key=lambda t: t[0])
                     continue
+                if judge:
+                    extracted += 1
+                    r = judge.extracted(c, lay)
+                    # the wiring's and junctions' load; no pruning by it (another shape wires otherwise)
+                    if r is not None:
+                        why = max(why, (5, f"{r} ({sites} sites)"), key=lambda t: t[0])
+                        continue
                 wins.append((sites, pcs, li, c.n, c.ni, c.p, c.pi, c))
                 wins = [best(wins)]
                 why, done = None, True
@@ -418,13 +481,19 @@ def search(name, max_candidates=MAX_CANDIDATES, max_routes=MAX_ROUTES, delay=Tru
     return {"cell": name, "now": now, "limit": limit, "best": win[0] if win else now, "winner": win[7] if win else None,
             "poly": win[1] if win else None, "li": win[2] if win else None, "made": made, "tried": tried,
             "routed": routed, "examined": examined, "cpu_s": _cpu() - t0, "stopped": stopped,
-            "delay_limit": judge.limit if judge else None, "delay_runs": len(ratios)}
+            "delay_limit": judge.limit if judge else None, "delay_runs": len(ratios), "extracted": extracted}
+
+
+def _before(why):
+    """What the shape's sizings met before a bound stopped it (the furthest stage), as a suffix."""
+    return f"; before it: {why[1]}" if why and why[0] >= 1 else ""
 
 
 def next_narrower(stopped):
     """Of [(sites before routing, shape, why, how far it got)], the row the table reports: the
-    narrowest shape, of those the one that got furthest (5 a bound, 4 routed too wide, 3 routing,
-    2 delay, 1 placement), of those the first in the search's order."""
+    narrowest shape, of those the one that got furthest (6 a bound, 5 the extracted layout's delay,
+    4 routed too wide, 3 routing, 2 the schematic's delay, 1 placement), of those the first in the
+    search's order."""
     if not stopped:
         raise KompaError("fold: no refused shape to report")
     return min(stopped, key=lambda t: (t[0], -t[3]))
@@ -475,7 +544,7 @@ def report_text(results, command):
     won = [r for r in results if r["winner"] is not None]
     return (f"# The fold search over the cells above their site limit\n\nWritten by `{command}` "
             f"(kompa/bench/fold.py). {len(results)} cells, {len(won)} with a narrower placement that passes the "
-            f"schematic delay judgement.\n\n" + table(results))
+            f"delay judgement (its schematic, then its extracted layout, at 20 and 50 fF).\n\n" + table(results))
 
 
 def main(argv=None):
@@ -485,7 +554,7 @@ def main(argv=None):
     ap.add_argument("--candidates", type=int, default=MAX_CANDIDATES,
                     help=f"most sizings examined per cell (default {MAX_CANDIDATES})")
     ap.add_argument("--routes", type=int, default=MAX_ROUTES, help=f"most routings per cell (default {MAX_ROUTES})")
-    ap.add_argument("--no-delay", action="store_true", help="skip the schematic delay judgement (a table "
+    ap.add_argument("--no-delay", action="store_true", help="skip the delay judgement (a table "
                     "without it says so; its winners are not for adoption)")
     ap.add_argument("-j", type=int, default=0, help="cells searched at once (default: the cores)")
     ap.add_argument("--report", default="", help=f"also write the table here (make fold writes {REPORT})")
@@ -511,15 +580,18 @@ def main(argv=None):
                 res[r["cell"]] = r
         results = [res[n] for n in names]
         for r in results:
+            out = os.path.join(WORK, f"{r['cell']}.txt")
             if r["winner"] is not None and not args.no_delay:
-                write_atomic(os.path.join(WORK, f"{r['cell']}.txt"), rows_text(r["winner"]) + "\n")
+                write_atomic(out, rows_text(r["winner"]) + "\n")
+            elif not args.no_delay and os.path.exists(out):
+                os.remove(out)                  # an earlier run's winner that this run did not find
         print(table(results))
         if args.report:
             cmd = "python3 -m kompa.bench.fold" + (f" --cell {args.cell}" if args.cell else "") + \
                   (" --no-delay" if args.no_delay else "")
             write_atomic(args.report, report_text(results, cmd))
         if args.no_delay:
-            print("fold: --no-delay: the schematic delay was not judged; no winner here is for adoption")
+            print("fold: --no-delay: the delay was not judged; no winner here is for adoption")
         for r in results:
             if r["winner"] is not None:
                 where = "" if args.no_delay else f" ({os.path.join(WORK, r['cell'] + '.txt')})"

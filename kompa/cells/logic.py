@@ -5,6 +5,8 @@ contacts, and the n and p gates of one input sit in one column (one poly contact
 are NAND / NOR followed by an output inverter that shares a rail contact with the stack's
 parallel devices (so the inverter has the island's finger width).  Widths by stack depth:
 kompa/cells/_rowkit.py."""
+from dataclasses import replace
+
 from kompa.cells._rowkit import inverter_row, sizes, island
 from kompa.draw.cell import CellSpec
 
@@ -93,8 +95,26 @@ def or_(name, k, out_fingers=1):
                           f"{out_fingers}-finger output inverter on the same island.")
 
 
+# nand2_4 in two device rows per polarity (tall template): the fold search's winner (kompa/bench/fold.py,
+# `make fold CELL=nand2_4`, reports/fold.md), 8 sites where the one-row island takes 10. Each half
+# holds the four A/B series pairs (n) and the eight parallel pfets (p) in an outer and an inner row.
+NAND2_4_FOLD = dict(
+    tall=True,
+    n="VGND A:0.42 m1 B:0.42 Y B:0.42 m2 A:0.42 VGND A:0.42 m3 B:0.42 Y",
+    ni="VGND A:0.68 m0 B:0.68 Y",
+    pi="Y A:0.69:0.18 VPWR B:0.69:0.18 Y",
+    p="Y A:0.975:0.18 VPWR B:0.975:0.18 Y B:0.975:0.18 VPWR A:0.975:0.18 Y A:0.975:0.18 VPWR B:0.975:0.18 Y")
+
+
+def nand2_4():
+    return replace(nand("nand2_4", 2, 4), **NAND2_4_FOLD,
+                   about="2-input NAND, 4 fingers, in two device rows per polarity (the fold search's winner): "
+                         "nfet series pairs 0.42 (outer row, three) and 0.68 (inner row, one), parallel hvt pfets "
+                         "0.975 (outer row, six) and 0.69 (inner row, two), all at L 0.18; B next to Y in every series pair.")
+
+
 CELLS = [
-    nand("nand2_1", 2), nand("nand2_2", 2, 2), nand("nand2_4", 2, 4), nand("nand3_1", 3), nand("nand4_1", 4),
+    nand("nand2_1", 2), nand("nand2_2", 2, 2), nand2_4(), nand("nand3_1", 3), nand("nand4_1", 4),
     nor("nor2_1", 2), nor("nor2_2", 2, 2), nor("nor2_4", 2, 4), nor("nor3_1", 3), nor("nor4_1", 4),
     and_("and2_1", 2), and_("and2_2", 2, 2), and_("and3_1", 3), and_("and4_1", 4),
     or_("or2_1", 2), or_("or2_2", 2, 2), or_("or3_1", 3), or_("or4_1", 4),

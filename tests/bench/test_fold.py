@@ -117,7 +117,7 @@ def test_the_delay_judge_refuses_a_slower_schematic():
     the delay row allows, so the search keeps 4 sites and says why."""
     r = F.search("nor2_1", max_routes=5, log=lambda m: None)
     assert r["winner"] is None and r["best"] == r["now"] == 4
-    assert r["delay_limit"] >= 1.2
+    assert min(r["delay_limit"].values()) >= 1.2
     table = F.table([r])
     assert "| nor2_1 | 4 | 4 | 3 |" in table and "schematic delay" in table
 
@@ -135,35 +135,86 @@ def test_make_fold_prints_its_table(tmp_path):
 
 
 class _FakeJudge:
-    """The delay judgement with a fixed ratio for every schematic (the gate's boundary alone)."""
-    value = 1.2
+    """The delay judgement with fixed verdicts (the search's handling of the gate alone): the
+    schematic passes; the extracted layout passes or not as `extracted_ok` says."""
+    extracted_ok = True
+    limit = {20e-15: 1.2, 50e-15: 1.2}
 
     def __init__(self, name):
-        self.limit = 1.2
+        pass
 
-    def ratio(self, spec):
-        return self.value
+    def schematic(self, spec):
+        return None
+
+    def extracted(self, spec, lay):
+        assert lay.meta["sites"] < 4               # the routed layout itself is judged
+        return None if self.extracted_ok else "extracted delay 1.30 x the kit layout at 20 fF, over 1.20"
 
 
-@pytest.mark.parametrize("value,wins", [(1.2, True), (1.2001, False), (1.1999, True)])
-def test_the_delay_gate_at_its_limit(monkeypatch, value, wins):
-    monkeypatch.setattr(_FakeJudge, "value", value)
+@pytest.mark.parametrize("ok", [True, False])
+def test_a_routed_layout_too_slow_once_extracted_is_not_taken(monkeypatch, ok):
+    monkeypatch.setattr(_FakeJudge, "extracted_ok", ok)
     monkeypatch.setattr(F, "DelayJudge", _FakeJudge)
     r = F.search("nor2_1", max_routes=5, log=lambda m: None)
-    assert (r["winner"] is not None) == wins
-    if not wins:
-        assert "over 1.20" in F.table([r])
+    assert (r["winner"] is not None) == ok and r["extracted"] >= 1
+    if not ok:
+        assert r["best"] == r["now"] == 4 and r["extracted"] <= r["routed"]
+        assert "before it: extracted delay 1.30 x the kit layout at 20 fF, over 1.20 (3 sites)" in F.table([r])
+
+
+def _judge(got):
+    """A DelayJudge whose bench gives `got` {load: delay} for the candidate; the kit 100 ps at both
+    loads, the limits 1.2 at 20 fF and 1.3 at 50 fF."""
+    j = F.DelayJudge.__new__(F.DelayJudge)
+    j.kit = {20e-15: 100.0, 50e-15: 100.0}
+    j.limit = {20e-15: 1.2, 50e-15: 1.3}
+    j._delays = lambda dut: got
+    return j
+
+
+@pytest.mark.parametrize("d20,d50,verdict", [
+    (120.0, 130.0, None),                       # at both limits
+    (119.99, 129.99, None),                     # just inside at both
+    (120.01, 100.0, "at 20 fF, over 1.20"),     # just past at 20 fF, 50 fF well inside
+    (100.0, 130.01, "at 50 fF, over 1.30"),     # just past at 50 fF, 20 fF well inside
+    (150.0, 140.0, "1.50 x the kit layout at 20 fF"),   # both past: the worse one (20 fF) named
+    (140.0, 170.0, "1.70 x the kit layout at 50 fF"),   # both past, the other way round
+])
+def test_the_delay_gate_at_each_load(d20, d50, verdict):
+    got = _judge({20e-15: d20, 50e-15: d50})._verdict(None, "extracted")
+    if verdict is None:
+        assert got is None
+    else:
+        assert got is not None and verdict in got and got.startswith("extracted delay")
+
+
+POINTS = """| cell | side | slew ps | load fF | delay ps (arc) | slew ps | energy fJ | fJ with load |
+|---|---|---|---|---|---|---|---|
+| nor2_1 | kompa nor2_1 | 50 | 20 | 130.0 (Af->Yr) | 1 | 1 | 1 |
+| nor2_1 | kompa nor2_1 | 50 | 50 | 260.0 (Af->Yr) | 1 | 1 | 1 |
+| nor2_1 | kompa nor2_1 | 200 | 20 | 999.0 (Af->Yr) | 1 | 1 | 1 |
+| nor2_1 | hd nor2_1 | 50 | 20 | 10.0 (Af->Yr) | 1 | 1 | 1 |
+| nor2_1 | hd-x nor2_1 | 50 | 20 | 100.0 (Af->Yr) | 1 | 1 | 1 |
+| nor2_1 | hd-x nor2_1 | 50 | 50 | 200.0 (Af->Yr) | 1 | 1 | 1 |
+"""
+
+
+def test_the_current_layout_s_ratios_come_from_the_points_table(tmp_path):
+    path = tmp_path / "compare_hd.md"
+    path.write_text(POINTS)
+    got = F.current_ratios("nor2_1", str(path))
+    assert got == pytest.approx({20e-15: 1.3, 50e-15: 1.3})
 
 
 @pytest.mark.parametrize("text", [None, "# compare\n\nno table here\n",
-                                  "| cell | kit reference |\n|---|---|\n| nor2_1 | x |\n"])
+                                  POINTS.replace("| 260.0 (Af->Yr)", "| x (Af->Yr)"),
+                                  POINTS.replace("| nor2_1 | hd-x nor2_1 | 50 | 50 | 200.0", "| nor2_1 | hd nor2_1 | 50 | 50 | 200.0")])
 def test_the_delay_row_missing_or_garbled_is_an_error(monkeypatch, tmp_path, text):
     from kompa.bench import compare as B
     path = tmp_path / "compare_hd.md"
     if text is not None:
         path.write_text(text)
-    orig = B.parse_report
-    monkeypatch.setattr(B, "parse_report", lambda p=str(path): orig(p))
+    monkeypatch.setattr(B, "REPORT", str(path))
     with pytest.raises(KompaError):
         F.search("nor2_1", max_routes=5, log=lambda m: None)
 
@@ -178,3 +229,11 @@ def test_the_reported_refusal_is_the_narrowest_that_got_furthest_in_either_order
     assert got[0] == 3 and got[3] == 2 and got[2] == ("delay" if order == 0 else "delay again")
     with pytest.raises(KompaError):
         F.next_narrower([])
+
+
+def test_a_winner_an_earlier_run_wrote_goes_when_the_search_finds_none(monkeypatch, tmp_path):
+    monkeypatch.setattr(F, "WORK", str(tmp_path))
+    stale = tmp_path / "nor2_1.txt"
+    stale.write_text("[nor2_1]\ntall = true\n")
+    assert F.main(["--cell", "nor2_1", "--routes", "5", "-j", "1"]) == 0
+    assert not stale.exists()                    # nor2_1 has no narrower placement within the delay row

@@ -62,7 +62,7 @@ DRC: Magic drc(full), the cell between two tap cells. LVS: Magic extraction + ne
 | kompa__mux4_1 | 55.053 | 22 | 0 | match | 576 / 576 | 440.1 (S0->X rise) |
 | kompa__nand2_1 | 10.010 | 4 | 0 | match | 12 / 12 | 116.7 (A->Y rise) |
 | kompa__nand2_2 | 15.014 | 6 | 0 | match | 12 / 12 | 86.6 (A->Y rise) |
-| kompa__nand2_4 | 25.024 | 10 | 0 | match | 12 / 12 | 68.7 (A->Y rise) |
+| kompa__nand2_4 | 20.019 | 8 | 0 | match | 12 / 12 | 71.9 (A->Y rise) |
 | kompa__nand3_1 | 12.512 | 5 | 0 | match | 36 / 36 | 142.7 (A->Y rise) |
 | kompa__nand4_1 | 15.014 | 6 | 0 | match | 96 / 96 | 158.3 (A->Y rise) |
 | kompa__nor2_1 | 10.010 | 4 | 0 | match | 12 / 12 | 175.3 (A->Y rise) |

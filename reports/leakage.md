@@ -334,10 +334,10 @@ Every static cell, by the same bench, one row per input state. kompa__fill1, kom
 | kompa__nand2_2 | A=0, B=1 | parked | 0.0 | 10.5 | 0.0 | 34.9 | - |
 | kompa__nand2_2 | A=1, B=0 | parked | 0.0 | 6.8 | 0.0 | 35.5 | - |
 | kompa__nand2_2 | A=1, B=1 | parked | 3.5 | 9.0 | 15.4 | 57.3 | - |
-| kompa__nand2_4 | A=0, B=0 | parked | 0.0 | 9.3 | 0.0 | 22.7 | - |
-| kompa__nand2_4 | A=0, B=1 | parked | 0.1 | 17.2 | 0.0 | 65.2 | - |
-| kompa__nand2_4 | A=1, B=0 | parked | 0.1 | 9.8 | 0.0 | 66.2 | - |
-| kompa__nand2_4 | A=1, B=1 | parked | 7.0 | 12.5 | 30.7 | 108.0 | - |
+| kompa__nand2_4 | A=0, B=0 | parked | 0.0 | 6.2 | 0.0 | 21.7 | - |
+| kompa__nand2_4 | A=0, B=1 | parked | 0.1 | 12.7 | 0.0 | 82.9 | - |
+| kompa__nand2_4 | A=1, B=0 | parked | 0.2 | 8.6 | 0.0 | 95.4 | - |
+| kompa__nand2_4 | A=1, B=1 | parked | 8.1 | 15.2 | 29.7 | 117.9 | - |
 | kompa__nand3_1 | A=0, B=0, C=0 | parked | 0.0 | 3.9 | 0.0 | 8.3 | - |
 | kompa__nand3_1 | A=0, B=0, C=1 | parked | 0.0 | 6.1 | 0.0 | 11.9 | - |
 | kompa__nand3_1 | A=0, B=1, C=0 | parked | 0.0 | 4.0 | 0.0 | 10.9 | - |
