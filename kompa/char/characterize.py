@@ -13,8 +13,9 @@ Conventions (those of sky130_fd_sc_hd): time 1 ns, capacitance 1 pF, energy 1 pJ
 leakage 1 nW (operating points at gmin 1e-15 S); delay 50 % input to 50 % output; transition 20 %-80 %; input slews
 0.01..1.5 ns (20-80 %), driven as linear ramps.  Internal energy of an output edge is the
 energy drawn from VPWR and VPB over the window of kompa.char.energy (until 0.3 ns after the
-outputs settle within 1 %) minus C_L * VDD^2 for each output that rises, so internal +
-C*V^2/2 per toggle adds up to the supply energy.
+outputs settle within 1 %) minus, for each output that rises, the energy its load took from the
+supply over that window (C_L * VDD * the output's rise over it), so internal + C*V^2/2 per toggle
+adds up to the supply energy.
 
 Measured results are cached in build/char/<corner>/<cell>.json under a key made of the
 extracted netlist, the bench and the corner; --fresh ignores the cache.
@@ -796,13 +797,7 @@ def reduce_cell(spec, corner, points, states, outs, meta):
             starts, tstop = _timeline(spec, corner, stim, pt["slew"], pt["load"])
             te = starts[k + 1] if k + 1 < len(starts) else tstop
             e_supply = energy.supply_energy(r, stim, k, te, vdd, where)                      # pJ
-            e_load = 0.0
-            for o, v in stim["expect"][k].items():
-                prev = stim["expect"][k - 1].get(o)
-                if prev is None:                  # a tristate output left where the pull held it
-                    prev = stim.get("zlevel", {}).get(o)
-                if v == 1 and prev == 0:
-                    e_load += pt["load"] * vdd * vdd                  # pF * V^2 = pJ
+            e_load = energy.load_energy(r, stim, k, pt["load"], vdd, where)                  # pJ
             for o in stim.get("disable", {}).get(k, []):
                 w = r.get(f"w{k}{o}")
                 if not _logic_ok(w, stim["zlevel"][o], vdd):

@@ -144,8 +144,9 @@ def energy(gaps=False):
         "kompa/char/energy.py): the energy drawn from VPWR and VPB from the start of the input ramp until "
         f"{_n(_energy.TAIL * 1e9)} ns after the later of the ramp's end and the moment every output that "
         f"switches has come, for the last time in the phase, within {_n(_energy.SETTLED * 100)} % of VDD of "
-        "its final rail (measured on the waveform), minus C_L * VDD^2 for every output that rises (C_L: the "
-        "table's load, on every output)."], gaps)
+        "its final rail (measured on the waveform), minus the energy the load of each output that rises took "
+        "from the supply over the same window, C_L * VDD * the output's rise over the window (as delivered; "
+        "C_L: the table's load, on every output)."], gaps)
 
 
 TITLE = "Constraint and internal energy definitions (kompa/char/conventions.py):"

@@ -33,18 +33,19 @@ What each entry is measured as (values in ns, pF, pJ, nW; one value per alternat
   non_unate (or none) the edge that gives the output edge under that assignment.  A wrong sense
   drives the output the other way: the deck sees no edge of the entry's direction (None).
   Delay: 50 % of the input to 50 % of the output; transition: 20 % -> 80 % (80 -> 20) of VDD.
-- rise_power / fall_power (internal_power): the energy drawn from VPWR and VPB over the edge's
-  window minus C_L * VDD^2 for every output that rises in it (the definition the Liberty header
-  states: kompa/char/conventions.py energy()).  The window runs from the start of the input ramp
-  to ENERGY_TAIL (0.3 ns) after the later of the ramp's end and the moment every output that
-  switches has come, for the last time in the phase, within ENERGY_BAND (1 %) of VDD of its final
-  rail (meas WHEN ... CROSS=LAST over the phase); measured from the waveform, so it depends on no
-  estimate.  An output not within 1 % of its rail at the phase's end, or a window longer than the
-  phase: None (a FAIL; the deck's phases are generous: settle()).  An edge where no output
-  switches: ENERGY_TAIL after the ramp.  Where isolated stack nodes relax slowly the number would
-  depend on a window set by the phase length (nor4_1 A -> Y fall energy at ss, 10 ps / 0.5 fF: 4.9
-  fJ to 0.4 ns after the ramp, 6.2 fJ to 2.4 ns, 6.8 fJ to 8 ns): this window is the same in the
-  characterizer and here.
+- rise_power / fall_power (internal_power): the energy drawn from VPWR and VPB over the whole phase
+  of the edge, from the start of the input ramp to the next phase (settle(): long enough for the
+  slowest cell of the kind at its largest load to settle several times over), less the energy the
+  load of every output that rises took from the supply over it, C_L * VDD * the output's rise over
+  the phase (charge conservation: what the supply gave less what sits on the load).  This does not
+  share the characterizer's window (kompa/char/energy.py ends 0.3 ns after the outputs come within
+  1 % of their rails): an error of that window's load share or length shows as a difference here.
+  The leakage over the phase is not taken off (pW over tens of ns: under 0.01 fJ).  An output that
+  switches and is not within ENERGY_BAND (1 %) of its rail at the phase's end: None (a FAIL).
+  Where isolated stack nodes relax slowly after the outputs have settled, the charge they draw late
+  counts here and not in the characterizer's window (nor4_1 A -> Y fall energy at ss, 10 ps / 0.5
+  fF: 4.9 fJ to 0.4 ns after the ramp, 6.2 fJ to 2.4 ns, 6.8 fJ to 8 ns); such small energies are
+  moved to their table's largest point by the plan (libcheck POWER_FLOOR).
   Side inputs as above (the input edge is the one that gives the output edge).  A tristate's
   enable pin (the output turns on or off under that assignment, `when` naming the data value y
   the output then drives): the disabled output is held at the other level 1 - y by a 10 kohm pull
@@ -88,7 +89,7 @@ from itertools import product
 from kompa.errors import KompaError
 from kompa.signoff import deckkit
 
-VERSION = "comb-8"
+VERSION = "comb-10"
 TAG = "KC"
 R_PULL = 10e3            # ohm: the disable delay's pull to the other rail
 R_OFF = 1e15             # ohm: the pull while off (1.8 fA at most: nothing next to 1 pW)
@@ -105,10 +106,8 @@ DISABLE_FRACTION = 0.1   # the disable delay ends where the output current falls
 # 1e-17); at reltol 1e-4 buf_2's rise energy at 0.16 pF was 3-9 % off its converged value (reltol
 # 1e-6, trtol 1), at 3e-5 within 2.5 %, for a quarter of the CPU time of 1e-5 with trtol 1
 TRAN_OPTIONS = "reltol=3e-5 chgtol=1e-17"
-# the energy window of an edge (module docstring): from the start of the input ramp to ENERGY_TAIL
-# after the later of the ramp's end and the last entry of every output that switches into the band
-# of ENERGY_BAND x VDD about its final rail
-ENERGY_TAIL = 0.3        # ns
+# an output that switches must be within ENERGY_BAND x VDD of its rail at its phase's end for the
+# phase's charge to count as complete (module docstring)
 ENERGY_BAND = 0.01       # of VDD
 
 
@@ -314,33 +313,23 @@ class Deck:
         return t[k] * 1e-9, (t[k + 1] if k + 1 < len(t) else stop) * 1e-9
 
     def m_energy(self, job, k):
-        """(window end, VPWR charge, VPB charge, [(output, settling time, final level)]) of phase
-        k (module docstring): the window ends ENERGY_TAIL after the later of the input ramp's end
-        and the last entry of every output that switches into its ENERGY_BAND of its final rail,
-        found in the phase (CROSS=LAST between the phase's start and end; -1 when never)."""
+        """(VPWR charge, VPB charge, [(output, level name at the phase's start, at its end, final
+        level)]) of phase k (module docstring): the charges over the whole phase, which settle()
+        makes long enough for every output to settle; the outputs that switch in it."""
         a, b = self._window(job, k)
-        ramp_end = (self.times(job)[0][k] + deckkit.ramp_ns(job.phases[k][1])) * 1e-9
         lev = job.levels()
         outs = [o for o in self.spec.outputs if lev[k - 1][o] is not None and lev[k][o] is not None
                 and lev[k - 1][o] != lev[k][o] and job.driven(k, o)]
-        te, qp, qb = f"we{k}", f"qp{k}", f"qb{k}"
-        lines, settles = [f"let {te} = {ramp_end:.6e}"], []
+        qp, qb = f"qp{k}", f"qb{k}"
+        job.add(qp, [f"meas tran {qp} INTEG i(Vvpwr) FROM={a:.6e} TO={b:.6e}"])
+        job.add(qb, [f"meas tran {qb} INTEG i(Vvpb) FROM={a:.6e} TO={b:.6e}"])
+        ends = []
         for o in outs:
-            es = f"es{k}{o}".lower()
-            band = (1 - ENERGY_BAND) * self.vdd if lev[k][o] else ENERGY_BAND * self.vdd
-            lines += [f"let {es} = -1",
-                      f"meas tran {es} WHEN v({o})={band:g} FROM={a:.6e} TO={b:.6e} CROSS=LAST",
-                      f"if {es} > {te}", f"let {te} = {es}", "end"]
-            settles.append((o, es, lev[k][o]))
-        lines += [f"let {te} = {te} + {ENERGY_TAIL * 1e-9:.6e}",
-                  f"meas tran {qp} INTEG i(Vvpwr) FROM={a:.6e} TO=$&{te}",
-                  f"meas tran {qb} INTEG i(Vvpb) FROM={a:.6e} TO=$&{te}"]
-        job.add(te, lines)
-        job.add(qp, [])
-        job.add(qb, [])
-        for _, es, _ in settles:
-            job.add(es, [])
-        return te, qp, qb, settles
+            va, vz = f"ea{k}{o}".lower(), f"ez{k}{o}".lower()
+            job.add(va, [f"meas tran {va} FIND v({o}) AT={a:.6e}"])
+            job.add(vz, [f"meas tran {vz} FIND v({o}) AT={b - 1e-12:.6e}"])   # 1 ps before the end (as the checks)
+            ends.append((o, va, vz, lev[k][o]))
+        return qp, qb, ends
 
     def m_charge(self, job, k, pin):
         a, b = self._window(job, k)
@@ -475,23 +464,22 @@ class Result:
         return v and abs(v[1] - v[0]) * 1e9
 
     def energy(self, job, k, win):
-        """None where an output that switches did not come within ENERGY_BAND of its rail by the
-        phase's end, or the window outlasts the phase (the deck's settling time)."""
-        te, qp, qb, settles = win
-        v = self.get(job, te, qp, qb, *[es for _, es, _ in settles])
+        """The charge drawn from VPWR and VPB over the whole phase times VDD, less the energy the
+        load of every output that rises took from the supply (C_L * VDD * its rise over the phase);
+        None where an output that switches is not within ENERGY_BAND of its rail at the phase's end
+        (the deck's settling time too short for the charge to be complete)."""
+        qp, qb, ends = win
+        v = self.get(job, qp, qb, *[n for _, va, vz, _ in ends for n in (va, vz)])
         if v is None:
             return None
-        _, end = self.deck._window(job, k)
-        if v[0] > end:
-            return None
-        r = self.vals(job)
-        for (o, es, fin), t in zip(settles, v[3:]):
-            got = r.get(f"v{k}{o}".lower())
-            if t < 0 or got is None or abs(got - fin * self.vdd) > ENERGY_BAND * self.vdd:
+        e = -(v[0] + v[1]) * self.vdd * 1e12
+        for j, (o, _, _, fin) in enumerate(ends):
+            start, end = v[2 + 2 * j], v[3 + 2 * j]
+            if abs(end - fin * self.vdd) > ENERGY_BAND * self.vdd:
                 return None
-        lev = job.levels()
-        rises = sum(1 for o in self.deck.spec.outputs if lev[k - 1][o] == 0 and lev[k][o] == 1)
-        return -(v[1] + v[2]) * self.vdd * 1e12 - rises * job.load * self.vdd ** 2
+            if fin == 1:
+                e -= job.load * self.vdd * (end - start)
+        return e
 
     def charge(self, job, n):
         v = self.get(job, n)

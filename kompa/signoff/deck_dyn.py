@@ -29,7 +29,9 @@ Decks (one ngspice session per cell and corner, kompa.verify.ngspice.Session):
                       slew), others at FAST.  Delay: input 50 % -> output 50 %; transition: 20 % -> 80 %
                       of the output; internal energy: charge drawn from VPWR and VPB from the start of
                       the edge's phase to the start of the next (outputs settled) times VDD, minus
-                      C_L * VDD^2 for an output that rises.  Every phase end is checked against the
+                      what the load of an output that rises took from the supply over the phase,
+                      C_L * VDD * its rise (charge conservation; the phase is the deck's own, not
+                      the characterizer's window).  Every phase end is checked against the
                       behaviour the model predicts (10 % of VDD); an episode that misbehaves gives None.
   pin capacitance     the same episodes at CAP_SLEW and the cell's smallest load: the charge the input
                       source delivers over the pin's edge phase / VDD; a clock pin over one walk of the
@@ -79,7 +81,7 @@ from kompa.errors import KompaError
 from kompa.signoff import deckkit
 from kompa.verify import ngspice
 
-VERSION = "dyn-3"
+VERSION = "dyn-4"
 READ_AFTER = 5.0            # ns: a constraint trial's output is read this long after the later edge ends
                             # (the definition the Liberty header states; tests/signoff/test_libcheck_dyn.py)
 FAST = 0.05                 # ns (20-80 %): pins that only set up a phase
@@ -496,8 +498,8 @@ def _run_group(b, m, slew, load, eps, slow, cap_pins):
                 if a is None or z is None or a == z:
                     continue
                 up = z > a
-                if up:
-                    e -= load * vdd * vdd
+                if up:                    # what the load took from the supply: C_L * VDD * its rise
+                    e -= load * vdd * (wv.at(f"v({o})", te) - wv.at(f"v({o})", ts))
                 t50 = wv.cross(f"v({o})", 0.5 * vdd, up, ts, te)
                 t20 = wv.cross(f"v({o})", 0.2 * vdd, up, ts, te)
                 t80 = wv.cross(f"v({o})", 0.8 * vdd, up, ts, te)

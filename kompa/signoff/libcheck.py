@@ -465,6 +465,70 @@ def summary(results_by_corner):
     return "\n".join(lines) + "\n"
 
 
+def family(cell):
+    """The module of kompa/cells/ that describes a cell (kompa__<name>): its family."""
+    import importlib
+    import pkgutil
+    import kompa.cells as C
+    name = cell[len("kompa__"):] if cell.startswith("kompa__") else cell
+    for mod in sorted(m.name for m in pkgutil.iter_modules(C.__path__)):
+        if any(s.name == name for s in importlib.import_module(f"kompa.cells.{mod}").CELLS):
+            return mod
+    raise KompaError(f"libcheck: {cell} is in no module of kompa/cells")
+
+
+# the entry types an independent draw of points (issue 49) could not reach: each must have points
+# at both corners (targets.toml reads this table: a type no point reaches is an unmet figure)
+REQUIRED = (
+    ("the clock gate's CLK pulse width (dlclkp_1)",
+     lambda p: p.cell == "kompa__dlclkp_1" and p.ttype == "min_pulse_width" and p.pin == "CLK"),
+    ("setup of the flip-flops other than dfxtp_1",
+     lambda p: p.ttype.startswith("setup_") and p.cell.split("__")[-1].startswith(("df", "edf", "sdf"))
+     and p.cell != "kompa__dfxtp_1"),
+    ("hold of the flip-flops other than dfxtp_1",
+     lambda p: p.ttype.startswith("hold_") and p.cell.split("__")[-1].startswith(("df", "edf", "sdf"))
+     and p.cell != "kompa__dfxtp_1"),
+    ("recovery", lambda p: p.ttype.startswith("recovery_")),
+    ("removal", lambda p: p.ttype.startswith("removal_")),
+    ("RESET_B and SET_B pulse widths", lambda p: p.ttype == "min_pulse_width" and p.pin in ("RESET_B", "SET_B")),
+    ("clear arcs", lambda p: p.ttype == "clear"),
+    ("preset arcs", lambda p: p.ttype == "preset"),
+    ("internal energy of the sequential cells",
+     lambda p: p.ttype == "internal_power" and cells.get(p.cell).kind == "seq"),
+    ("internal energy of the clocked (dynamic) cells",
+     lambda p: p.ttype == "internal_power" and cells.get(p.cell).kind == "clocked"),
+    ("three-state disable transitions",
+     lambda p: p.ttype == "three_state_disable" and p.entry.endswith("_transition")),
+    ("constraint tables of the clocked (dynamic) cells",
+     lambda p: cells.get(p.cell).kind == "clocked" and p.entry.endswith("_constraint")),
+)
+
+
+def coverage(results_by_corner):
+    """Markdown: the REQUIRED entry types' points checked and failing per corner, then every entry
+    type by cell family (kompa/cells/<family>.py): points checked per corner."""
+    corners = list(results_by_corner)
+    head = "| entry type | " + " | ".join(f"{c}: points | {c}: failing" for c in corners) + " |"
+    lines = [head, "|" + "---|" * (1 + 2 * len(corners))]
+    for label, pred in REQUIRED:
+        row = [label]
+        for c in corners:
+            pts = [r for r in results_by_corner[c] if pred(r[0])]
+            row += [str(len(pts)), str(sum(1 for r in pts if not r[2]))]
+        lines.append("| " + " | ".join(row) + " |")
+    fam = {}
+    for c in corners:
+        for r in results_by_corner[c]:
+            k = (family(r[0].cell), category(r[0]))
+            fam.setdefault(k, {}).setdefault(c, 0)
+            fam[k][c] += 1
+    lines += ["", "| family | entry type | " + " | ".join(f"{c}: points" for c in corners) + " |",
+              "|" + "---|" * (2 + len(corners))]
+    for (f, cat) in sorted(fam):
+        lines.append(f"| {f} | {cat} | " + " | ".join(str(fam[(f, cat)].get(c, 0)) for c in corners) + " |")
+    return "\n".join(lines) + "\n"
+
+
 REPORT = os.path.join("reports", "libcheck.md")
 
 
@@ -481,6 +545,10 @@ def report(results_by_corner, fails_by_corner):
              "of its tolerance.", "", summary(results_by_corner), "| corner | points | failing |", "|---|---|---|"]
     for c, res in results_by_corner.items():
         lines.append(f"| {c} | {len(res)} | {len(fails_by_corner.get(c, []))} |")
+    lines += ["", "## Coverage", "",
+              "The entry types that an independent draw of points did not reach (issue 49), each with its points",
+              "at both corners (targets.toml: none may be 0), then every entry type by cell family (the module of",
+              "kompa/cells/ that describes the cell).", "", coverage(results_by_corner)]
     every = [f for c in results_by_corner for f in fails_by_corner.get(c, [])]
     lines += ["", "Failing points:" if every else "No point fails.", ""] + [f"- {f}" for f in every]
     return "\n".join(lines).rstrip() + "\n"

@@ -94,6 +94,7 @@ def _echoes(spec, points, states, value):
             # window's end at 2 ps (inside every phase)
             vals.update({f"qp{k}": 0.0, f"qb{k}": 0.0, f"we{k}": 2e-12})
             vals.update({f"es{k}{o}": 1e-12 for o in energy.switching(stim, k)})
+            vals.update({f"{n}{k}{o}": v for o in energy.rising(stim, k) for n, v in (("vs", 0.0), ("vw", vdd))})
             for o, _d in stim["events"].get(k, []):
                 vals.update({f"d{k}{o}": value(stim["id"], pt) * 1e-9, f"s{k}{o}": value(stim["id"], pt) * 1e-9})
         for k in characterize.cap_phases(stim):

@@ -101,7 +101,8 @@ def test_the_energy_definition_is_the_window_the_characterizer_measures():
     words = " ".join(conventions.energy())
     assert f"until {energy.TAIL * 1e9:g} ns after the later of the ramp's end" in words
     assert f"within {energy.SETTLED * 100:g} % of VDD of its final rail" in words
-    assert "minus C_L * VDD^2 for every output that rises" in words
+    assert "minus the energy the load of each output that rises took from the supply over the same window, " \
+        "C_L * VDD * the output's rise over the window (as delivered" in words
     assert conventions.energy() == conventions.definitions()[-len(conventions.energy()):]
 
 

@@ -58,3 +58,30 @@ def test_a_phase_too_short_for_the_window_is_an_error_naming_cell_and_point(tmp_
                                          r"(the energy window ends|X not within 1 %).*phase too short"):
         characterize.characterize(["xor2l_1"], [corner], 2, fresh=True, log=lambda m: None,
                                   index=lambda s, c: index)
+
+
+def test_the_load_share_is_what_the_rising_output_gained_over_the_window():
+    """Issue 49: the load's share of the supply energy is C_L * VDD * the output's rise over the window
+    (as delivered), not C_L * VDD^2: an output 0.5 % short of its rail at the window's end leaves
+    0.5 % of C_L * VDD^2 in the internal energy."""
+    lines, names = energy.lines(STIM, 2, 3e-9, 5e-9, 3.5e-9, VDD)     # phase 2: Y rises
+    assert names[-2:] == ["vs2Y", "vw2Y"]
+    assert any(x.startswith("meas tran vw2Y FIND v(Y) AT=$&we2") for x in lines)
+    r = {"vs2Y": 0.001, "vw2Y": 0.995 * VDD}
+    load = 0.32                                                         # pF
+    assert energy.load_energy(r, STIM, 2, load, VDD, "cell x") == pytest.approx(load * VDD * (0.995 * VDD - 0.001))
+    assert energy.load_energy(r, STIM, 2, load, VDD, "cell x") < load * VDD * VDD
+    _, fall_names = energy.lines(STIM, 1, 1e-9, TE, 1.5e-9, VDD)       # phase 1: Y falls, no load share
+    assert not [n for n in fall_names if n.startswith(("vs", "vw"))]
+    assert energy.load_energy({}, STIM, 1, load, VDD, "cell x") == 0.0
+    for bad in ({"vs2Y": 0.0}, {"vw2Y": VDD}, {}):
+        with pytest.raises(KompaError, match=r"cell x: phase 2: Y's level at the energy window's ends"):
+            energy.load_energy(bad, STIM, 2, load, VDD, "cell x")
+
+
+def test_the_stretch_by_full_name_and_for_the_kit_s_cells():
+    assert energy.stretch(cells.get("xor2l_1")) == 2.5 and energy.stretch(cells.get("inv_1")) == 1.0
+
+    class Kit:
+        full = energy.KIT_PREFIX + "inv_1"
+    assert energy.stretch(Kit) == energy.KIT_STRETCH

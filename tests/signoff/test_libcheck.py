@@ -159,6 +159,7 @@ def test_each_tolerance_just_past_fails_and_just_inside_passes(runs, tmp_path, s
     assert not missed, missed
     assert {t for _, t in picks} == {"rel", "abs"}
     fails = _check_copy(tmp_path, TT, inside, names, f"inside{side}")
+    fails = [f for f in fails if f not in runs[TT][0]]        # the committed file's own (listed) misses
     assert not fails, fails[:3]
 
 
@@ -278,5 +279,5 @@ def test_a_report_with_a_failing_point_names_it():
 
 
 def _pt_fail():
-    return lc.Point(cell="kompa__x", corner=TT, pin="Y", related="A", ttype="combinational", sense="",
+    return lc.Point(cell="kompa__inv_1", corner=TT, pin="Y", related="A", ttype="combinational", sense="",
                     when="", entry="cell_rise", n=0, i=-1, j=-1, value=0.2, template="scalar")

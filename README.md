@@ -365,7 +365,7 @@ For every cell `kompa.cells.names()` returns (a new cell is picked up without an
 | tiehi / tielo within 1 % of their rail (DC), decap4's VPWR-VGND capacitance within 10 % of the figure its datasheet states (AC, tt and ss), taps tie the wells (VPB on VPWR, VNB on VGND in the extracted tap context) | tests/signoff |
 | OpenSTA reads every Liberty corner with no warning | tests/signoff, tests/views |
 | lib/kompa.lef, lib/kompa.v, lib/kompa.cdl equal what the generator writes; every committed Liberty (lib/kompa__<corner>.lib, all 87 cells at the three corners) regenerated from scratch into its own cache and compared byte for byte (`make lib-check`; about 3400 CPU s: reports/char_speed.md section 7) | tests/views, tests/char |
-| every entry type of every cell's Liberty at tt and ss, at least one table point each (the points rotate so that every corner of every table template is visited), re-simulated by the decks of kompa/signoff/deck_*.py (no code of the characterizer): delay and transition 10 % or 5 ps, capacitance 10 %, internal energy 15 %, leakage 20 % or 1 pW, constraints 0.02 ns; planted damages (each type halved, just past each tolerance on both sides and just inside, rise / fall swapped, a sense flipped, the best alternative for the worst, an ss-only damage) each fail with their line (`make libcheck`) | tests/signoff/test_libcheck.py, test_libcheck_plan.py |
+| every entry type of every cell's Liberty at tt and ss, at least one table point each (the points rotate so that every corner of every table template is visited), re-simulated by the decks of kompa/signoff/deck_*.py (no code of the characterizer): delay and transition 10 % or 5 ps, capacitance 10 %, internal energy 15 %, leakage 20 % or 1 pW, constraints 0.02 ns; planted damages (each type halved, just past each tolerance on both sides and just inside, rise / fall swapped, a sense flipped, the best alternative for the worst, an ss-only damage) each fail with their line (`make libcheck`); the internal energy's own measurement (the whole settled phase, less C_L * VDD * each rising output's rise: not the characterizer's window), with inv_4's rise_power at [6,6] under the old convention (C_L * VDD^2 off an output short of its rail) planted to fail at tt and ss; reports/libcheck.md counts the points per entry type and cell family, and the entry types named in issue 49 (clock-gate pulse width, setup / hold of the flip-flops other than dfxtp_1, recovery, removal, RESET_B / SET_B pulse widths, clear, preset, sequential and clocked internal energy, three-state disable transitions, clocked constraint tables) each need a point at both corners (unmet otherwise) | tests/signoff/test_libcheck.py, test_libcheck_plan.py, test_energy_convention.py, test_libcheck_coverage.py |
 | every LEF pin rectangle lies on layout shapes of the same net and layer (wells: on the n-well / off it) | tests/signoff (kompa/signoff/layout.py) |
 | KLayout XOR of diff, poly, li1, met1 of each cell against every sky130_fd_sc_hd cell of the same width (the kit's GDS read at run time): no cell equal to a kit cell; the smallest difference is printed | tests/signoff |
 

@@ -138,8 +138,8 @@ does not see (not measured; the kit's extraction is not known, and ours extracts
 Other differences (unchanged by the variants):
 
 - **Internal power.** sky130_fd_sc_hd subtracts a different share of the supply energy (its fall_power
-  entries are often negative and large); ours is supply energy minus C_L VDD^2 for a rising output.
-  Differences are relative to the table's largest magnitude and are large; the definitions differ.
+  entries are often negative and large); ours is supply energy minus C_L VDD times a rising output's
+  rise over the window. Differences are relative to the table's largest magnitude and are large; the definitions differ.
 - **Leakage.** Ours are operating points at gmin 1e-15 S (reports/leakage.md). At tt the kit's values are
   2-4 times ours; at ss_100C_1v60 the kit gives inv_1 7.6 nW (700 times its tt value), while the present
   ss models at 100 C give 1.1 pW in a direct operating point of the kit's own inv_1 netlist (tt at

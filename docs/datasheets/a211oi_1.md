@@ -55,11 +55,11 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational negative_unate | - | 0.1566 | 0.0649 | 0.6455 | 0.2154 | 0.02517 | 0.00487 |
+| A1 -> Y | combinational negative_unate | - | 0.1566 | 0.0649 | 0.6455 | 0.2154 | 0.02518 | 0.00487 |
 | A2 -> Y | combinational negative_unate | - | 0.1872 | 0.0679 | 0.6718 | 0.2186 | 0.02927 | 0.00504 |
 | B1 -> Y | combinational negative_unate | !A1&!A2&!C1 | 0.1184 | 0.0453 | 0.5170 | 0.1309 | 0.02095 | 0.00101 |
 | B1 -> Y | combinational negative_unate | !A1&A2&!C1 | 0.1375 | 0.0456 | 0.6227 | 0.1311 | 0.02094 | 0.00123 |
-| B1 -> Y | combinational negative_unate | A1&!A2&!C1 | 0.1704 | 0.0459 | 0.6557 | 0.1315 | 0.02547 | 0.00124 |
+| B1 -> Y | combinational negative_unate | A1&!A2&!C1 | 0.1704 | 0.0459 | 0.6557 | 0.1315 | 0.02548 | 0.00124 |
 | C1 -> Y | combinational negative_unate | !A1&!A2&!B1 | 0.0922 | 0.0383 | 0.4923 | 0.1237 | 0.01680 | -0.00180 |
 | C1 -> Y | combinational negative_unate | !A1&A2&!B1 | 0.1008 | 0.0384 | 0.5875 | 0.1238 | 0.01678 | -0.00174 |
 | C1 -> Y | combinational negative_unate | A1&!A2&!B1 | 0.1342 | 0.0387 | 0.6206 | 0.1240 | 0.02136 | -0.00173 |

@@ -56,7 +56,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | A2 -> Y | combinational negative_unate | - | 0.1240 | 0.0599 | 0.4742 | 0.2033 | 0.02262 | 0.00231 |
 | B1 -> Y | combinational negative_unate | !A1&!A2 | 0.0668 | 0.0351 | 0.3237 | 0.1211 | 0.01417 | -0.00187 |
 | B1 -> Y | combinational negative_unate | !A1&A2 | 0.0786 | 0.0355 | 0.4311 | 0.1213 | 0.01417 | -0.00169 |
-| B1 -> Y | combinational negative_unate | A1&!A2 | 0.1021 | 0.0358 | 0.4548 | 0.1216 | 0.01869 | -0.00168 |
+| B1 -> Y | combinational negative_unate | A1&!A2 | 0.1021 | 0.0358 | 0.4548 | 0.1216 | 0.01870 | -0.00168 |
 
 Leakage: cell_leakage_power 0.646 pW (mean over the states below)
 

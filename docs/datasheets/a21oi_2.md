@@ -59,10 +59,10 @@ Delays (ns) at input slew 0.053133 ns, loads 2.33 fF and 68.67 fF:
 | arc | type | when | rise @2.3 fF | fall @2.3 fF | rise @68.7 fF | fall @68.7 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
 | A1 -> Y | combinational negative_unate | - | 0.0959 | 0.0539 | 0.4496 | 0.1978 | 0.03486 | 0.00232 |
-| A2 -> Y | combinational negative_unate | - | 0.1173 | 0.0568 | 0.4677 | 0.2007 | 0.04310 | 0.00265 |
+| A2 -> Y | combinational negative_unate | - | 0.1173 | 0.0568 | 0.4677 | 0.2007 | 0.04311 | 0.00265 |
 | B1 -> Y | combinational negative_unate | !A1&!A2 | 0.0619 | 0.0327 | 0.3187 | 0.1194 | 0.02614 | -0.00572 |
 | B1 -> Y | combinational negative_unate | !A1&A2 | 0.0717 | 0.0330 | 0.4243 | 0.1196 | 0.02614 | -0.00536 |
-| B1 -> Y | combinational negative_unate | A1&!A2 | 0.0951 | 0.0334 | 0.4479 | 0.1199 | 0.03518 | -0.00535 |
+| B1 -> Y | combinational negative_unate | A1&!A2 | 0.0951 | 0.0334 | 0.4479 | 0.1199 | 0.03519 | -0.00535 |
 
 Leakage: cell_leakage_power 1.290 pW (mean over the states below)
 

@@ -58,15 +58,15 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | A1 -> Y | combinational negative_unate | A2&!B1&!B2 | 0.0749 | 0.0496 | 0.3330 | 0.1900 | 0.01487 | 0.00117 |
 | A1 -> Y | combinational negative_unate | A2&!B1&B2 | 0.0893 | 0.0500 | 0.4434 | 0.1904 | 0.01488 | 0.00136 |
 | A1 -> Y | combinational negative_unate | A2&B1&!B2 | 0.1137 | 0.0504 | 0.4673 | 0.1910 | 0.01954 | 0.00137 |
-| A2 -> Y | combinational negative_unate | A1&!B1&!B2 | 0.0947 | 0.0562 | 0.3512 | 0.1963 | 0.02007 | 0.00150 |
+| A2 -> Y | combinational negative_unate | A1&!B1&!B2 | 0.0947 | 0.0562 | 0.3512 | 0.1963 | 0.02008 | 0.00150 |
 | A2 -> Y | combinational negative_unate | A1&!B1&B2 | 0.1172 | 0.0566 | 0.4686 | 0.1967 | 0.02010 | 0.00167 |
 | A2 -> Y | combinational negative_unate | A1&B1&!B2 | 0.1411 | 0.0571 | 0.4925 | 0.1973 | 0.02458 | 0.00167 |
-| B1 -> Y | combinational negative_unate | !A1&!A2&B2 | 0.1011 | 0.0728 | 0.3753 | 0.2159 | 0.02200 | 0.00638 |
+| B1 -> Y | combinational negative_unate | !A1&!A2&B2 | 0.1011 | 0.0728 | 0.3753 | 0.2159 | 0.02201 | 0.00638 |
 | B1 -> Y | combinational negative_unate | !A1&A2&B2 | 0.1133 | 0.0623 | 0.4666 | 0.2057 | 0.01906 | 0.00500 |
 | B1 -> Y | combinational negative_unate | A1&!A2&B2 | 0.1431 | 0.0628 | 0.4970 | 0.2062 | 0.02470 | 0.00507 |
 | B2 -> Y | combinational negative_unate | !A1&!A2&B1 | 0.1182 | 0.0764 | 0.3902 | 0.2195 | 0.02639 | 0.00646 |
 | B2 -> Y | combinational negative_unate | !A1&A2&B1 | 0.1354 | 0.0658 | 0.4857 | 0.2092 | 0.02344 | 0.00506 |
-| B2 -> Y | combinational negative_unate | A1&!A2&B1 | 0.1647 | 0.0663 | 0.5162 | 0.2097 | 0.02890 | 0.00514 |
+| B2 -> Y | combinational negative_unate | A1&!A2&B1 | 0.1647 | 0.0663 | 0.5162 | 0.2097 | 0.02891 | 0.00514 |
 
 Leakage: cell_leakage_power 0.815 pW (mean over the states below)
 

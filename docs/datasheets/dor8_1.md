@@ -68,7 +68,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A0 -> X | combinational positive_unate | - | 0.1574 | - | 0.4200 | - | 0.01927 | - |
+| A0 -> X | combinational positive_unate | - | 0.1574 | - | 0.4200 | - | 0.01926 | - |
 | A1 -> X | combinational positive_unate | - | 0.1574 | - | 0.4198 | - | 0.01928 | - |
 | A2 -> X | combinational positive_unate | - | 0.1576 | - | 0.4200 | - | 0.01930 | - |
 | A3 -> X | combinational positive_unate | - | 0.1574 | - | 0.4196 | - | 0.01930 | - |

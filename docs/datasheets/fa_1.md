@@ -80,7 +80,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | A -> COUT | combinational positive_unate | B&!CIN | 0.1635 | 0.2326 | 0.3419 | 0.3820 | 0.03945 | 0.08308 |
 | B -> COUT | combinational positive_unate | !A&CIN | 0.1609 | 0.2767 | 0.3399 | 0.4143 | 0.02796 | 0.09296 |
 | B -> COUT | combinational positive_unate | A&!CIN | 0.1610 | 0.2717 | 0.3393 | 0.4110 | 0.03089 | 0.08683 |
-| CIN -> COUT | combinational positive_unate | !A&B | 0.1528 | 0.2229 | 0.3319 | 0.3737 | 0.03360 | 0.07614 |
+| CIN -> COUT | combinational positive_unate | !A&B | 0.1528 | 0.2229 | 0.3319 | 0.3737 | 0.03361 | 0.07614 |
 | CIN -> COUT | combinational positive_unate | A&!B | 0.1467 | 0.2467 | 0.3285 | 0.3851 | 0.03187 | 0.07339 |
 | A -> SUM | combinational positive_unate | !B&!CIN | 0.1284 | 0.2800 | 0.2860 | 0.4177 | -0.00328 | 0.05482 |
 | A -> SUM | combinational negative_unate | !B&CIN | 0.4097 | 0.2943 | 0.5603 | 0.4064 | 0.09113 | 0.02857 |
@@ -89,9 +89,9 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | B -> SUM | combinational positive_unate | !A&!CIN | 0.1368 | 0.2998 | 0.2918 | 0.4383 | -0.00325 | 0.05853 |
 | B -> SUM | combinational negative_unate | !A&CIN | 0.4230 | 0.2811 | 0.5742 | 0.4092 | 0.09296 | 0.02796 |
 | B -> SUM | combinational negative_unate | A&!CIN | 0.3964 | 0.3193 | 0.5494 | 0.4330 | 0.08683 | 0.03089 |
-| B -> SUM | combinational positive_unate | A&CIN | 0.1770 | 0.2095 | 0.3406 | 0.3262 | -0.00244 | 0.05746 |
+| B -> SUM | combinational positive_unate | A&CIN | 0.1770 | 0.2095 | 0.3406 | 0.3262 | -0.00243 | 0.05746 |
 | CIN -> SUM | combinational positive_unate | !A&!B | 0.1503 | 0.3106 | 0.3087 | 0.4503 | 0.01003 | 0.05378 |
-| CIN -> SUM | combinational negative_unate | !A&B | 0.3690 | 0.2733 | 0.5189 | 0.4029 | 0.07614 | 0.03360 |
+| CIN -> SUM | combinational negative_unate | !A&B | 0.3690 | 0.2733 | 0.5189 | 0.4029 | 0.07614 | 0.03361 |
 | CIN -> SUM | combinational negative_unate | A&!B | 0.3723 | 0.2894 | 0.5245 | 0.4014 | 0.07339 | 0.03187 |
 | CIN -> SUM | combinational positive_unate | A&B | 0.1789 | 0.2252 | 0.3418 | 0.3434 | 0.00699 | 0.05119 |
 

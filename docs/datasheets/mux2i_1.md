@@ -61,7 +61,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | A1 -> Y | combinational negative_unate | !A0&S | 0.1039 | 0.0740 | 0.3778 | 0.2170 | 0.02266 | 0.00674 |
 | A1 -> Y | combinational negative_unate | A0&S | 0.1503 | 0.0641 | 0.5049 | 0.2073 | 0.02508 | 0.00608 |
 | S -> Y | combinational negative_unate | !A0&A1 | 0.1293 | 0.0621 | 0.4800 | 0.2057 | 0.04002 | 0.00594 |
-| S -> Y | combinational positive_unate | A0&!A1 | 0.1599 | 0.1367 | 0.5100 | 0.2779 | 0.01283 | 0.03589 |
+| S -> Y | combinational positive_unate | A0&!A1 | 0.1599 | 0.1367 | 0.5100 | 0.2779 | 0.01284 | 0.03589 |
 
 Leakage: cell_leakage_power 1.281 pW (mean over the states below)
 

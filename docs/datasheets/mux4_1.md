@@ -102,7 +102,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | A2 -> X | combinational positive_unate | A0&A1&!A3&!S0&S1 | 0.1771 | 0.1953 | 0.4521 | 0.3440 | 0.02533 | 0.03616 |
 | A2 -> X | combinational positive_unate | A0&A1&A3&!S0&S1 | 0.1871 | 0.2566 | 0.4627 | 0.4125 | 0.02548 | 0.04040 |
 | A3 -> X | combinational positive_unate | !A0&!A1&!A2&S0&S1 | 0.2459 | 0.2177 | 0.6010 | 0.3755 | 0.02965 | 0.04543 |
-| A3 -> X | combinational positive_unate | !A0&!A1&A2&S0&S1 | 0.2486 | 0.2766 | 0.6040 | 0.4365 | 0.02842 | 0.04775 |
+| A3 -> X | combinational positive_unate | !A0&!A1&A2&S0&S1 | 0.2486 | 0.2766 | 0.6040 | 0.4365 | 0.02843 | 0.04775 |
 | A3 -> X | combinational positive_unate | !A0&A1&!A2&S0&S1 | 0.2040 | 0.2304 | 0.4794 | 0.3856 | 0.02932 | 0.04433 |
 | A3 -> X | combinational positive_unate | !A0&A1&A2&S0&S1 | 0.2060 | 0.2895 | 0.4823 | 0.4466 | 0.02797 | 0.04659 |
 | A3 -> X | combinational positive_unate | A0&!A1&!A2&S0&S1 | 0.2456 | 0.2177 | 0.6009 | 0.3755 | 0.02964 | 0.04542 |
@@ -110,14 +110,14 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | A3 -> X | combinational positive_unate | A0&A1&!A2&S0&S1 | 0.2038 | 0.2304 | 0.4794 | 0.3856 | 0.02932 | 0.04434 |
 | A3 -> X | combinational positive_unate | A0&A1&A2&S0&S1 | 0.2059 | 0.2896 | 0.4823 | 0.4466 | 0.02797 | 0.04660 |
 | S0 -> X | combinational positive_unate | !A0&!A1&!A2&A3&S1 | 0.2352 | 0.2523 | 0.5922 | 0.4119 | 0.03247 | 0.07784 |
-| S0 -> X | combinational negative_unate | !A0&!A1&A2&!A3&S1 | 0.3535 | 0.3141 | 0.7084 | 0.4720 | 0.07309 | 0.03942 |
+| S0 -> X | combinational negative_unate | !A0&!A1&A2&!A3&S1 | 0.3535 | 0.3141 | 0.7084 | 0.4720 | 0.07310 | 0.03942 |
 | S0 -> X | combinational positive_unate | !A0&A1&!A2&!A3&!S1 | 0.1989 | 0.2351 | 0.5567 | 0.4011 | 0.02777 | 0.07333 |
 | S0 -> X | combinational positive_unate | !A0&A1&!A2&A3&!S1 | 0.1685 | 0.2260 | 0.4383 | 0.3915 | 0.03960 | 0.09111 |
 | S0 -> X | combinational positive_unate | !A0&A1&!A2&A3&S1 | 0.1995 | 0.2496 | 0.4857 | 0.4099 | 0.04422 | 0.09928 |
 | S0 -> X | combinational positive_unate | !A0&A1&A2&!A3&!S1 | 0.1586 | 0.2372 | 0.5020 | 0.4060 | 0.04442 | 0.09125 |
 | S0 -> X | combinational negative_unate | !A0&A1&A2&!A3&S1 | 0.3081 | 0.3257 | 0.6494 | 0.4763 | 0.09107 | 0.05333 |
 | S0 -> X | combinational positive_unate | !A0&A1&A2&A3&!S1 | 0.1603 | 0.2338 | 0.4231 | 0.4001 | 0.02469 | 0.07551 |
-| S0 -> X | combinational negative_unate | A0&!A1&!A2&!A3&!S1 | 0.3258 | 0.2975 | 0.6796 | 0.4620 | 0.06808 | 0.03678 |
+| S0 -> X | combinational negative_unate | A0&!A1&!A2&!A3&!S1 | 0.3258 | 0.2975 | 0.6796 | 0.4620 | 0.06809 | 0.03678 |
 | S0 -> X | combinational negative_unate | A0&!A1&!A2&A3&!S1 | 0.2909 | 0.2988 | 0.6333 | 0.4610 | 0.08655 | 0.05059 |
 | S0 -> X | combinational positive_unate | A0&!A1&!A2&A3&S1 | 0.1980 | 0.2515 | 0.5609 | 0.4142 | 0.04956 | 0.09207 |
 | S0 -> X | combinational negative_unate | A0&!A1&A2&!A3&!S1 | 0.2969 | 0.2894 | 0.5641 | 0.4533 | 0.08493 | 0.05364 |
@@ -125,21 +125,21 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | S0 -> X | combinational negative_unate | A0&!A1&A2&A3&!S1 | 0.2757 | 0.2938 | 0.5349 | 0.4587 | 0.07027 | 0.03470 |
 | S0 -> X | combinational positive_unate | A0&A1&!A2&A3&S1 | 0.1934 | 0.2651 | 0.4708 | 0.4224 | 0.03216 | 0.08075 |
 | S0 -> X | combinational negative_unate | A0&A1&A2&!A3&S1 | 0.2990 | 0.3234 | 0.5745 | 0.4790 | 0.07764 | 0.03783 |
-| S1 -> X | combinational positive_unate | !A0&!A1&!A2&A3&S0 | 0.1497 | 0.1340 | 0.5002 | 0.2775 | 0.00860 | 0.03746 |
+| S1 -> X | combinational positive_unate | !A0&!A1&!A2&A3&S0 | 0.1497 | 0.1340 | 0.5002 | 0.2775 | 0.00861 | 0.03746 |
 | S1 -> X | combinational positive_unate | !A0&!A1&A2&!A3&!S0 | 0.1496 | 0.1342 | 0.5003 | 0.2776 | 0.00805 | 0.03801 |
 | S1 -> X | combinational positive_unate | !A0&!A1&A2&A3&!S0 | 0.1496 | 0.1342 | 0.5002 | 0.2776 | 0.00805 | 0.03801 |
 | S1 -> X | combinational positive_unate | !A0&!A1&A2&A3&S0 | 0.1497 | 0.1340 | 0.5002 | 0.2775 | 0.00861 | 0.03746 |
 | S1 -> X | combinational negative_unate | !A0&A1&!A2&!A3&S0 | 0.1317 | 0.0627 | 0.4825 | 0.2084 | 0.03646 | 0.00940 |
-| S1 -> X | combinational positive_unate | !A0&A1&A2&!A3&!S0 | 0.1495 | 0.1343 | 0.5002 | 0.2786 | 0.00806 | 0.03801 |
+| S1 -> X | combinational positive_unate | !A0&A1&A2&!A3&!S0 | 0.1495 | 0.1343 | 0.5002 | 0.2786 | 0.00807 | 0.03801 |
 | S1 -> X | combinational negative_unate | !A0&A1&A2&!A3&S0 | 0.1314 | 0.0633 | 0.4824 | 0.2095 | 0.03645 | 0.00940 |
 | S1 -> X | combinational positive_unate | !A0&A1&A2&A3&!S0 | 0.1495 | 0.1343 | 0.5002 | 0.2786 | 0.00806 | 0.03801 |
 | S1 -> X | combinational negative_unate | A0&!A1&!A2&!A3&!S0 | 0.1316 | 0.0631 | 0.4825 | 0.2085 | 0.03515 | 0.01068 |
 | S1 -> X | combinational negative_unate | A0&!A1&!A2&A3&!S0 | 0.1314 | 0.0632 | 0.4824 | 0.2095 | 0.03516 | 0.01067 |
 | S1 -> X | combinational positive_unate | A0&!A1&!A2&A3&S0 | 0.1494 | 0.1344 | 0.5001 | 0.2787 | 0.00861 | 0.03746 |
 | S1 -> X | combinational positive_unate | A0&!A1&A2&A3&S0 | 0.1495 | 0.1344 | 0.5002 | 0.2787 | 0.00861 | 0.03746 |
-| S1 -> X | combinational negative_unate | A0&A1&!A2&!A3&!S0 | 0.1315 | 0.0631 | 0.4825 | 0.2085 | 0.03515 | 0.01068 |
+| S1 -> X | combinational negative_unate | A0&A1&!A2&!A3&!S0 | 0.1315 | 0.0631 | 0.4825 | 0.2085 | 0.03516 | 0.01068 |
 | S1 -> X | combinational negative_unate | A0&A1&!A2&!A3&S0 | 0.1315 | 0.0627 | 0.4825 | 0.2084 | 0.03646 | 0.00941 |
-| S1 -> X | combinational negative_unate | A0&A1&!A2&A3&!S0 | 0.1313 | 0.0632 | 0.4824 | 0.2096 | 0.03515 | 0.01068 |
+| S1 -> X | combinational negative_unate | A0&A1&!A2&A3&!S0 | 0.1313 | 0.0632 | 0.4824 | 0.2096 | 0.03516 | 0.01068 |
 | S1 -> X | combinational negative_unate | A0&A1&A2&!A3&S0 | 0.1313 | 0.0633 | 0.4824 | 0.2095 | 0.03645 | 0.00941 |
 
 Leakage: cell_leakage_power 3.383 pW (mean over the states below)

@@ -53,7 +53,7 @@ Delays (ns) at input slew 0.053133 ns, loads 2.33 fF and 68.67 fF:
 
 | arc | type | when | rise @2.3 fF | fall @2.3 fF | rise @68.7 fF | fall @68.7 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational negative_unate | - | 0.0725 | 0.0431 | 0.2821 | 0.1689 | 0.03068 | 0.00044 |
+| A -> Y | combinational negative_unate | - | 0.0725 | 0.0431 | 0.2821 | 0.1689 | 0.03069 | 0.00044 |
 | B -> Y | combinational negative_unate | - | 0.0586 | 0.0399 | 0.2705 | 0.1661 | 0.02152 | -0.00031 |
 
 Leakage: cell_leakage_power 0.907 pW (mean over the states below)

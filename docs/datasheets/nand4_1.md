@@ -55,9 +55,9 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational negative_unate | - | 0.1094 | 0.0771 | 0.3247 | 0.2659 | 0.02847 | 0.00275 |
+| A -> Y | combinational negative_unate | - | 0.1094 | 0.0771 | 0.3247 | 0.2659 | 0.02848 | 0.00275 |
 | B -> Y | combinational negative_unate | - | 0.0990 | 0.0731 | 0.3112 | 0.2619 | 0.02367 | 0.00277 |
-| C -> Y | combinational negative_unate | - | 0.0852 | 0.0643 | 0.2961 | 0.2532 | 0.01828 | 0.00283 |
+| C -> Y | combinational negative_unate | - | 0.0852 | 0.0643 | 0.2961 | 0.2532 | 0.01829 | 0.00283 |
 | D -> Y | combinational negative_unate | - | 0.0671 | 0.0509 | 0.2798 | 0.2400 | 0.01244 | 0.00246 |
 
 Leakage: cell_leakage_power 0.241 pW (mean over the states below)

@@ -57,7 +57,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 |---|---|---|---|---|---|---|---|---|
 | A -> Y | combinational negative_unate | - | 0.2126 | 0.0479 | 0.8732 | 0.1467 | 0.02819 | 0.00560 |
 | B -> Y | combinational negative_unate | - | 0.2044 | 0.0491 | 0.8635 | 0.1448 | 0.02488 | 0.00405 |
-| C -> Y | combinational negative_unate | - | 0.1757 | 0.0479 | 0.8331 | 0.1393 | 0.02146 | 0.00161 |
+| C -> Y | combinational negative_unate | - | 0.1757 | 0.0479 | 0.8331 | 0.1393 | 0.02147 | 0.00161 |
 | D -> Y | combinational negative_unate | - | 0.1180 | 0.0403 | 0.7769 | 0.1312 | 0.01746 | -0.00160 |
 
 Leakage: cell_leakage_power 0.745 pW (mean over the states below)

@@ -56,9 +56,9 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
 | A1 -> Y | combinational negative_unate | - | 0.1703 | 0.0661 | 0.5506 | 0.2122 | 0.02763 | 0.00239 |
-| A2 -> Y | combinational negative_unate | - | 0.1856 | 0.0755 | 0.5655 | 0.2226 | 0.03101 | 0.00436 |
+| A2 -> Y | combinational negative_unate | - | 0.1856 | 0.0755 | 0.5655 | 0.2226 | 0.03102 | 0.00436 |
 | B1 -> Y | combinational negative_unate | !A1&A2&C1 | 0.0773 | 0.0675 | 0.2543 | 0.2155 | 0.02304 | 0.00458 |
-| B1 -> Y | combinational negative_unate | A1&!A2&C1 | 0.0771 | 0.0564 | 0.2541 | 0.2024 | 0.01986 | 0.00187 |
+| B1 -> Y | combinational negative_unate | A1&!A2&C1 | 0.0771 | 0.0564 | 0.2541 | 0.2024 | 0.01987 | 0.00187 |
 | B1 -> Y | combinational negative_unate | A1&A2&C1 | 0.0765 | 0.0508 | 0.2533 | 0.1746 | 0.01969 | 0.00186 |
 | C1 -> Y | combinational negative_unate | !A1&A2&B1 | 0.0622 | 0.0587 | 0.2407 | 0.2069 | 0.01725 | 0.00423 |
 | C1 -> Y | combinational negative_unate | A1&!A2&B1 | 0.0621 | 0.0477 | 0.2407 | 0.1939 | 0.01410 | 0.00144 |

@@ -52,8 +52,8 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational negative_unate | - | 0.1143 | 0.0543 | 0.4661 | 0.1945 | 0.01829 | 0.00164 |
-| A2 -> Y | combinational negative_unate | - | 0.1303 | 0.0638 | 0.4816 | 0.2052 | 0.02191 | 0.00388 |
+| A1 -> Y | combinational negative_unate | - | 0.1143 | 0.0543 | 0.4661 | 0.1945 | 0.01830 | 0.00164 |
+| A2 -> Y | combinational negative_unate | - | 0.1303 | 0.0638 | 0.4816 | 0.2052 | 0.02192 | 0.00388 |
 | B1 -> Y | combinational negative_unate | !A1&A2 | 0.0558 | 0.0565 | 0.2212 | 0.1988 | 0.01553 | 0.00379 |
 | B1 -> Y | combinational negative_unate | A1&!A2 | 0.0556 | 0.0454 | 0.2211 | 0.1856 | 0.01216 | 0.00085 |
 | B1 -> Y | combinational negative_unate | A1&A2 | 0.0554 | 0.0409 | 0.2206 | 0.1515 | 0.01208 | 0.00084 |

@@ -58,7 +58,7 @@ Delays (ns) at input slew 0.053133 ns, loads 2.33 fF and 68.67 fF:
 
 | arc | type | when | rise @2.3 fF | fall @2.3 fF | rise @68.7 fF | fall @68.7 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational negative_unate | - | 0.1088 | 0.0519 | 0.4615 | 0.1926 | 0.03493 | 0.00094 |
+| A1 -> Y | combinational negative_unate | - | 0.1088 | 0.0519 | 0.4615 | 0.1926 | 0.03494 | 0.00094 |
 | A2 -> Y | combinational negative_unate | - | 0.1230 | 0.0609 | 0.4746 | 0.2025 | 0.04163 | 0.00573 |
 | B1 -> Y | combinational negative_unate | !A1&A2 | 0.0524 | 0.0533 | 0.2179 | 0.1959 | 0.02866 | 0.00552 |
 | B1 -> Y | combinational negative_unate | A1&!A2 | 0.0523 | 0.0422 | 0.2179 | 0.1828 | 0.02202 | -0.00047 |

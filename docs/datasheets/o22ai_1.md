@@ -62,10 +62,10 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | A2 -> Y | combinational negative_unate | !A1&B1&!B2 | 0.1080 | 0.0585 | 0.4609 | 0.2010 | 0.01922 | 0.00276 |
 | A2 -> Y | combinational negative_unate | !A1&B1&B2 | 0.1073 | 0.0511 | 0.4596 | 0.1633 | 0.01911 | 0.00274 |
 | B1 -> Y | combinational negative_unate | !A1&A2&!B2 | 0.1235 | 0.0688 | 0.4752 | 0.2123 | 0.02544 | 0.00356 |
-| B1 -> Y | combinational negative_unate | A1&!A2&!B2 | 0.1234 | 0.0569 | 0.4753 | 0.1971 | 0.02176 | 0.00022 |
-| B1 -> Y | combinational negative_unate | A1&A2&!B2 | 0.1377 | 0.0517 | 0.4892 | 0.1567 | 0.02443 | -0.00004 |
+| B1 -> Y | combinational negative_unate | A1&!A2&!B2 | 0.1234 | 0.0569 | 0.4753 | 0.1971 | 0.02177 | 0.00022 |
+| B1 -> Y | combinational negative_unate | A1&A2&!B2 | 0.1377 | 0.0517 | 0.4892 | 0.1567 | 0.02444 | -0.00004 |
 | B2 -> Y | combinational negative_unate | !A1&A2&!B1 | 0.1389 | 0.0790 | 0.4900 | 0.2228 | 0.02898 | 0.00553 |
-| B2 -> Y | combinational negative_unate | A1&!A2&!B1 | 0.1388 | 0.0664 | 0.4901 | 0.2076 | 0.02530 | 0.00248 |
+| B2 -> Y | combinational negative_unate | A1&!A2&!B1 | 0.1388 | 0.0664 | 0.4901 | 0.2076 | 0.02531 | 0.00248 |
 | B2 -> Y | combinational negative_unate | A1&A2&!B1 | 0.1531 | 0.0583 | 0.5041 | 0.1643 | 0.02798 | 0.00222 |
 
 Leakage: cell_leakage_power 0.965 pW (mean over the states below)

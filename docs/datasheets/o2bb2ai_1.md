@@ -66,7 +66,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | B1 -> Y | combinational negative_unate | !A1_N&!A2_N&!B2 | 0.1147 | 0.0556 | 0.4667 | 0.1964 | 0.01464 | 0.00568 |
 | B1 -> Y | combinational negative_unate | !A1_N&A2_N&!B2 | 0.1144 | 0.0563 | 0.4666 | 0.1982 | 0.01463 | 0.00567 |
 | B1 -> Y | combinational negative_unate | A1_N&!A2_N&!B2 | 0.1144 | 0.0563 | 0.4666 | 0.1982 | 0.01463 | 0.00567 |
-| B2 -> Y | combinational negative_unate | !A1_N&!A2_N&!B1 | 0.1305 | 0.0653 | 0.4819 | 0.2069 | 0.01841 | 0.00773 |
+| B2 -> Y | combinational negative_unate | !A1_N&!A2_N&!B1 | 0.1305 | 0.0653 | 0.4819 | 0.2069 | 0.01842 | 0.00773 |
 | B2 -> Y | combinational negative_unate | !A1_N&A2_N&!B1 | 0.1301 | 0.0663 | 0.4818 | 0.2086 | 0.01840 | 0.00773 |
 | B2 -> Y | combinational negative_unate | A1_N&!A2_N&!B1 | 0.1301 | 0.0663 | 0.4818 | 0.2086 | 0.01840 | 0.00773 |
 

@@ -87,15 +87,15 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | A -> X | combinational positive_unate | B&C&!D | 0.3438 | 0.5644 | 0.8581 | 0.7289 | 0.03304 | 0.05015 |
 | A -> X | combinational negative_unate | B&C&D | 0.3713 | 0.2680 | 0.8880 | 0.6016 | 0.04275 | 0.02480 |
 | B -> X | combinational positive_unate | !A&!C&!D | 0.1943 | 0.3417 | 0.7098 | 0.6904 | 0.02140 | 0.02924 |
-| B -> X | combinational negative_unate | !A&!C&D | 0.4184 | 0.3853 | 0.9324 | 0.5492 | 0.03802 | 0.02800 |
-| B -> X | combinational negative_unate | !A&C&!D | 0.4184 | 0.3853 | 0.9324 | 0.5492 | 0.03802 | 0.02800 |
+| B -> X | combinational negative_unate | !A&!C&D | 0.4184 | 0.3853 | 0.9324 | 0.5492 | 0.03803 | 0.02800 |
+| B -> X | combinational negative_unate | !A&C&!D | 0.4184 | 0.3853 | 0.9324 | 0.5492 | 0.03803 | 0.02800 |
 | B -> X | combinational positive_unate | !A&C&D | 0.1942 | 0.3419 | 0.7098 | 0.6907 | 0.02066 | 0.03002 |
 | B -> X | combinational negative_unate | A&!C&!D | 0.3403 | 0.2655 | 0.8571 | 0.5987 | 0.03943 | 0.02223 |
 | B -> X | combinational positive_unate | A&!C&D | 0.3413 | 0.5332 | 0.8556 | 0.6978 | 0.03080 | 0.04644 |
 | B -> X | combinational positive_unate | A&C&!D | 0.3413 | 0.5332 | 0.8556 | 0.6978 | 0.03080 | 0.04644 |
 | B -> X | combinational negative_unate | A&C&D | 0.3403 | 0.2656 | 0.8571 | 0.5991 | 0.03912 | 0.02257 |
 | C -> X | combinational positive_unate | !A&!B&!D | 0.1942 | 0.3006 | 0.7080 | 0.6419 | 0.01971 | 0.02638 |
-| C -> X | combinational negative_unate | !A&!B&D | 0.3838 | 0.2601 | 0.8982 | 0.5932 | 0.04196 | 0.02533 |
+| C -> X | combinational negative_unate | !A&!B&D | 0.3838 | 0.2601 | 0.8982 | 0.5932 | 0.04197 | 0.02533 |
 | C -> X | combinational negative_unate | !A&B&!D | 0.3744 | 0.3628 | 0.8942 | 0.5268 | 0.03292 | 0.02533 |
 | C -> X | combinational positive_unate | !A&B&D | 0.3233 | 0.5576 | 0.8436 | 0.7216 | 0.03140 | 0.04881 |
 | C -> X | combinational negative_unate | A&!B&!D | 0.3744 | 0.3628 | 0.8942 | 0.5268 | 0.03292 | 0.02533 |
@@ -109,7 +109,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | D -> X | combinational negative_unate | A&!B&!C | 0.3892 | 0.3699 | 0.9095 | 0.5339 | 0.03582 | 0.02658 |
 | D -> X | combinational positive_unate | A&!B&C | 0.3209 | 0.5265 | 0.8413 | 0.6904 | 0.02928 | 0.04494 |
 | D -> X | combinational positive_unate | A&B&!C | 0.2021 | 0.3152 | 0.7160 | 0.6563 | 0.02073 | 0.02950 |
-| D -> X | combinational negative_unate | A&B&C | 0.3524 | 0.2573 | 0.8667 | 0.5894 | 0.03823 | 0.02305 |
+| D -> X | combinational negative_unate | A&B&C | 0.3524 | 0.2573 | 0.8667 | 0.5894 | 0.03824 | 0.02305 |
 
 Leakage: cell_leakage_power 8.147 pW (mean over the states below)
 

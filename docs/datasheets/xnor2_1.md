@@ -57,7 +57,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 |---|---|---|---|---|---|---|---|---|
 | A -> Y | combinational negative_unate | !B | 0.1364 | 0.0500 | 0.6558 | 0.1958 | 0.01309 | 0.00306 |
 | A -> Y | combinational positive_unate | B | 0.1274 | 0.2151 | 0.3777 | 0.3696 | 0.00901 | 0.02576 |
-| B -> Y | combinational negative_unate | !A | 0.1508 | 0.0558 | 0.6697 | 0.2034 | 0.01613 | 0.00424 |
+| B -> Y | combinational negative_unate | !A | 0.1508 | 0.0558 | 0.6697 | 0.2034 | 0.01614 | 0.00424 |
 | B -> Y | combinational positive_unate | A | 0.1252 | 0.1828 | 0.3759 | 0.3456 | 0.00671 | 0.02181 |
 
 Leakage: cell_leakage_power 3.092 pW (mean over the states below)

@@ -65,9 +65,9 @@ Delays (ns) at input slew 0.053133 ns, loads 2.33 fF and 68.67 fF:
 
 | arc | type | when | rise @2.3 fF | fall @2.3 fF | rise @68.7 fF | fall @68.7 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational negative_unate | !B | 0.1205 | 0.0463 | 0.6163 | 0.1911 | 0.02628 | 0.00197 |
+| A -> Y | combinational negative_unate | !B | 0.1205 | 0.0463 | 0.6163 | 0.1911 | 0.02629 | 0.00197 |
 | A -> Y | combinational positive_unate | B | 0.1153 | 0.2005 | 0.3587 | 0.3526 | 0.01483 | 0.04794 |
-| B -> Y | combinational negative_unate | !A | 0.1353 | 0.0530 | 0.6303 | 0.2008 | 0.03001 | 0.00688 |
+| B -> Y | combinational negative_unate | !A | 0.1353 | 0.0530 | 0.6303 | 0.2008 | 0.03002 | 0.00688 |
 | B -> Y | combinational positive_unate | A | 0.1108 | 0.1639 | 0.3546 | 0.3242 | 0.01158 | 0.03780 |
 
 Leakage: cell_leakage_power 7.354 pW (mean over the states below)

@@ -57,7 +57,7 @@ Delays (ns) at input slew 0.053133 ns, loads 1.17 fF and 34.34 fF:
 | arc | type | when | rise @1.2 fF | fall @1.2 fF | rise @34.3 fF | fall @34.3 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
 | A -> X | combinational positive_unate | !B | 0.1593 | 0.2918 | 0.6715 | 0.4518 | 0.00929 | 0.02142 |
-| A -> X | combinational negative_unate | B | 0.1121 | 0.0838 | 0.6279 | 0.4148 | 0.01469 | -0.00048 |
+| A -> X | combinational negative_unate | B | 0.1121 | 0.0838 | 0.6279 | 0.4148 | 0.01470 | -0.00048 |
 | B -> X | combinational positive_unate | !A | 0.1402 | 0.2801 | 0.6615 | 0.4397 | 0.00655 | 0.02016 |
 | B -> X | combinational negative_unate | A | 0.1254 | 0.0872 | 0.6396 | 0.4180 | 0.01545 | 0.00065 |
 

@@ -65,7 +65,7 @@ Delays (ns) at input slew 0.053133 ns, loads 2.33 fF and 68.67 fF:
 
 | arc | type | when | rise @2.3 fF | fall @2.3 fF | rise @68.7 fF | fall @68.7 fF | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | combinational positive_unate | !B | 0.1355 | 0.2302 | 0.6415 | 0.4261 | 0.01237 | 0.03728 |
+| A -> X | combinational positive_unate | !B | 0.1355 | 0.2302 | 0.6415 | 0.4261 | 0.01238 | 0.03728 |
 | A -> X | combinational negative_unate | B | 0.0972 | 0.0629 | 0.6145 | 0.3292 | 0.02391 | -0.00140 |
 | B -> X | combinational positive_unate | !A | 0.1128 | 0.2105 | 0.6294 | 0.4061 | 0.00729 | 0.03310 |
 | B -> X | combinational negative_unate | A | 0.1145 | 0.0660 | 0.6292 | 0.3322 | 0.02597 | 0.00133 |
