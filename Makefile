@@ -35,13 +35,14 @@ cell: $(DEPS)
 	@test -n "$(CELL)" || { echo "kompa: error: give the cell: make cell CELL=<name>" >&2; exit 2; }
 	$(KOMPA) cell -j $(J) $(CELLS)
 
-# dynamic cells (kompa/bench/dynamic.py): invariant benches, faults, sizing study, leakage; at most 3 tools at once
+# dynamic cells (kompa/bench/dynamic.py): invariant benches, sizing study, leakage; the three layout faults, each a
+# patch applied to a copy of the tree (tests/faultkit.py, tests/faults/); at most 3 tools at once
 DJ = $(if $(filter-out 1 2,$(J)),3,$(J))
 .PHONY: dynamic faults sizing leakage
 dynamic: $(DEPS)
 	$(PY) -m kompa.bench.dynamic dynamic -j $(DJ)
 faults: $(DEPS)
-	$(PY) -m kompa.bench.dynamic faults -j $(DJ)
+	$(PY) tests/faultkit.py -j $(DJ)
 sizing: $(DEPS)
 	$(PY) -m kompa.bench.dynamic sizing -j $(DJ)
 leakage: $(DEPS)
@@ -58,11 +59,11 @@ test: $(DEPS)
 
 # --- sign-off (kompa/signoff, tests/signoff): every check of the user's CI order in one run:
 #     Magic + KLayout DRC of every cell between taps and of the abutment array, LVS, the extracted
-#     cells against lib/kompa.v at tt and ss, the dynamic benches, ties / decap / taps, one arc per
+#     cells against lib/kompa.v at tt and ss, the dynamic benches and layout faults, ties / decap / taps, one arc per
 #     cell, OpenSTA on every Liberty, the views re-made, the XOR against the kit, the damage campaign,
 #     every committed Liberty regenerated from scratch and compared byte for byte (make lib-check).
-SIGNOFF_TESTS = tests/signoff tests/check/test_foundation.py tests/views/test_views.py tests/bench/test_dynamic.py \
-                tests/bench/test_seqsim.py tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner
+SIGNOFF_TESTS = tests/signoff tests/check/test_foundation.py tests/views/test_views.py \
+                tests/bench/test_dynamic.py tests/faults tests/bench/test_seqsim.py tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner
 .PHONY: signoff damage unmet unmet-check release libcheck
 # every entry type of every cell's Liberty re-simulated by the check's own decks at tt and ss
 # (kompa/signoff/libcheck.py; make test runs it in tests/signoff/test_libcheck.py with its planted damages)
@@ -70,8 +71,9 @@ libcheck: $(DEPS)
 	$(PY) -m kompa.signoff.libcheck -j $(J) $(CELLS) $(CORNERS)
 signoff: $(DEPS)
 	$(PY) -m pytest -q $(SIGNOFF_TESTS)
+# the damage campaign of tests/cases/damages.toml on copies under build/damage/ (test machinery: tests/damagekit.py)
 damage: $(DEPS)
-	$(PY) -m kompa.signoff damage
+	$(PY) tests/damagekit.py
 # reports/unmet.md: targets.toml against the committed reports (other helpers add rows to targets.toml)
 unmet: $(DEPS)
 	@$(PY) -m kompa.signoff unmet

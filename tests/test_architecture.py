@@ -4,6 +4,7 @@ Every import is counted, also those inside functions.  The layers, lowest first 
 "Layout of the code"):"""
 import ast
 import os
+import re
 
 import pytest
 
@@ -18,7 +19,7 @@ LAYERS = [
     ("pnr",),                    # tiler, channel router, units
     ("macro",),                  # the macro: generator, benches, report, baseline
     ("blocks",),                 # the block flow
-    ("signoff",),                # sign-off: the checks over every layer, damages, unmet figures
+    ("signoff",),                # sign-off: the checks over every layer, unmet figures
     ("cli", "__main__"),         # command lines
 ]
 RANK = {name: k for k, names in enumerate(LAYERS) for name in names}
@@ -135,3 +136,79 @@ def test_the_walk_catches_damage(tmp_path, bad):
         (root / "draw" / "layout.py").write_text("def f():\n    from kompa.macro import build\n")
         found = upward(imports(modules(str(root))))
     assert found, bad
+
+
+# --- no planted bug in kompa/ ------------------------------------------------------------------------------
+# A bug planted for a test is a patch under tests/faults/ that the test applies to a copy of the tree
+# (tests/faultkit.py), and the damages of the campaign are made by tests/damagekit.py: kompa/ carries no
+# switch, flag, parameter, table or module for either.  Names are read, not comments or text.
+FAULT_TOKENS = {"fault", "faults", "faulty", "damage", "damages", "damaged", "sabotage", "planted", "inject",
+                "injected", "bug", "bugs", "mutant", "mutate"}
+# the parameters the assembler and the router once took to draw fault variants
+DRAW_SWITCHES = {"cut", "skip", "drop", "swap", "broken"}
+
+
+def _tokens(name):
+    """The words of an identifier (snake_case, CamelCase), lower case."""
+    return {t.lower() for t in re.split(r"_+|(?<=[a-z0-9])(?=[A-Z])", name) if t}
+
+
+def planted(root="kompa"):
+    """One line per place in kompa/ where code plants a fault: a module, function, class, parameter,
+    keyword, name, attribute or import whose name speaks of faults or damages; in kompa/draw, a function
+    parameter named like a fault switch (cut, skip, drop, swap, broken)."""
+    out = []
+    for m, (p, pkg) in sorted(modules(root).items()):
+        if _tokens(m.rsplit(".", 1)[-1]) & FAULT_TOKENS:
+            out.append(f"{p}: module {m}")
+        draw = m.split(".")[1:2] == ["draw"]
+        for node in ast.walk(ast.parse(open(p).read(), p)):
+            names = []
+            if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef)):
+                names.append(("definition", node.name))
+            if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef, ast.Lambda)):
+                a = node.args
+                for arg in a.posonlyargs + a.args + a.kwonlyargs + [x for x in (a.vararg, a.kwarg) if x]:
+                    names.append(("parameter", arg.arg))
+                    if draw and arg.arg in DRAW_SWITCHES:
+                        out.append(f"{p}:{node.lineno}: parameter {arg.arg} (a fault switch in kompa/draw)")
+            elif isinstance(node, ast.keyword) and node.arg:
+                names.append(("keyword", node.arg))
+            elif isinstance(node, ast.Name):
+                names.append(("name", node.id))
+            elif isinstance(node, ast.Attribute):
+                names.append(("attribute", node.attr))
+            elif isinstance(node, ast.alias):
+                names += [("import", n) for n in (node.asname, *node.name.split(".")) if n]
+            for kind, n in names:
+                if _tokens(n) & FAULT_TOKENS:
+                    out.append(f"{p}:{getattr(node, 'lineno', 0)}: {kind} {n}")
+    return sorted(set(out))
+
+
+def test_no_fault_is_planted_in_kompa():
+    assert planted() == []
+
+
+@pytest.mark.parametrize("plant", ["parameter", "table", "module", "switch", "keyword"])
+def test_the_scan_finds_a_planted_fault(tmp_path, plant):
+    """Each way a fault used to live in kompa/, put into a copy of two modules, is found."""
+    root = tmp_path / "kompa"
+    for d in (root, root / "draw", root / "cells", root / "signoff"):
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "__init__.py").write_text("")
+    (root / "draw" / "assembler.py").write_text("def assemble(spec):\n    return spec\n")
+    (root / "cells" / "dynamic.py").write_text("CELLS = []\n")
+    assert planted(str(root)) == []
+    if plant == "parameter":
+        (root / "draw" / "assembler.py").write_text("def assemble(spec, fault=None):\n    return spec\n")
+    elif plant == "table":
+        (root / "cells" / "dynamic.py").write_text('CELLS = []\nFAULTS = {"keeper_open": ("dor8_cp", None)}\n')
+    elif plant == "module":
+        (root / "signoff" / "damage.py").write_text("def run_one(name):\n    return name\n")
+    elif plant == "switch":
+        (root / "draw" / "assembler.py").write_text("def route_cell(pl, groups, cut=()):\n    return pl\n")
+    else:
+        (root / "cells" / "dynamic.py").write_text('from kompa.draw import assembler\nX = assembler.assemble(1, fault={"cut_net": "n1"})\n')
+    found = planted(str(root))
+    assert found, plant

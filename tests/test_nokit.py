@@ -1,7 +1,8 @@
-"""A kit that is not there (PDK=nokit, PDK_ROOT an empty folder): every entry point of kompa/ ends
-with one line naming nokit and a non-zero exit, no traceback, and writes nothing into the tree.
-The list of entry points is checked against the modules with a __main__ and the Makefile's
-`$(PY) -m` lines, so a new one cannot be left out."""
+"""A kit that is not there (PDK=nokit, PDK_ROOT an empty folder): every entry point of kompa/ (and the
+test machinery's own command lines that make runs) ends with one line naming nokit and a non-zero exit,
+no traceback, and writes nothing into the tree.  The list of entry points is checked against the
+modules with a __main__ and the Makefile's `$(PY) -m` and `$(PY) tests/...py` lines, so a new one cannot
+be left out."""
 import os
 import re
 import subprocess
@@ -28,9 +29,15 @@ ENTRIES = [
     ("kompa.blocks.seqmap", []), ("kompa.blocks.orfs", ["dont-use"]), ("kompa.blocks.orfs", ["run"]),
     ("kompa.blocks.macroblock", []), ("kompa.blocks.secded", []),
     ("kompa.signoff", ["unmet"]), ("kompa.signoff", ["unmet", "--check"]), ("kompa.signoff", ["release", "9.9"]),
-    ("kompa.signoff", ["damage"]), ("kompa.signoff.benchci", []), ("kompa.signoff.libcheck", []),
+    ("kompa.signoff.benchci", []), ("kompa.signoff.libcheck", []),
     ("kompa.signoff.verdict", ["--since", "0"]),
+    ("tests/damagekit.py", []), ("tests/faultkit.py", []),
 ]
+
+
+def _command(mod):
+    """python -m <module>, or python <script> for the test machinery's command lines."""
+    return [sys.executable, mod] if mod.endswith(".py") else [sys.executable, "-m", mod]
 
 
 def _status():
@@ -51,6 +58,7 @@ def test_every_entry_point_is_listed():
                 mains.add(m)
     made = set(re.findall(r"\$\(PY\) -m (kompa[\w.]*)", open(os.path.join(ROOT, "Makefile")).read()))
     made |= {"kompa"} if "$(KOMPA)" in open(os.path.join(ROOT, "Makefile")).read() else set()
+    made |= set(re.findall(r"\$\(PY\) (tests/[\w/]+\.py)", open(os.path.join(ROOT, "Makefile")).read()))
     listed = {m for m, _ in ENTRIES}
     assert mains | made <= listed, f"entry points without a nokit case: {sorted(mains | made - listed)}"
 
@@ -64,9 +72,9 @@ def test_nokit_is_one_line_everywhere(tmp_path):
     before = _status()
     bad = []
     for mod, args in ENTRIES:
-        p = subprocess.run([sys.executable, "-m", mod] + args, cwd=ROOT, env=env, capture_output=True, text=True)
+        p = subprocess.run(_command(mod) + args, cwd=ROOT, env=env, capture_output=True, text=True)
         err = p.stderr.strip().splitlines()
-        what = f"python -m {mod} {' '.join(args)}".strip()
+        what = " ".join(["python"] + _command(mod)[1:] + args)
         if p.returncode == 0:
             bad.append(f"{what}: exit 0")
         elif not err or "nokit" not in err[-1]:

@@ -1,6 +1,6 @@
 """Benches of the dynamic cells (kompa/cells/dynamic.py) on extracted netlists.
 
-    python3 -m kompa.bench.dynamic glitch|hold|sleep|function|ckdly|faults|leakage|sizing|all
+    python3 -m kompa.bench.dynamic glitch|hold|sleep|function|ckdly|leakage|sizing|all
                                    [--cell dor8_cp,...] [-j 3] [--quick]
 
 glitch    inputs held for >= 20 CLK cycles (200 MHz, 50 % duty, 10 ps edges) in each state
@@ -14,7 +14,6 @@ sleep     SLEEP high, CLK parked low and high, inputs low and high: operating po
           dynamic node within 10 % of a rail (other internal nets are listed).
 function  every cell against its truth table, cycle by cycle.
 ckdly     the CLKd delay Td of ckdly_1 at tt / ss / ff against the limits of the sizing study.
-faults    the three layout faults, each against the check that must catch it.
 leakage   per-state DC leakage (reports/leakage.md).
 sizing    the conditional-precharge sizing sweep (reports/sizing_cp.md).
 
@@ -78,7 +77,7 @@ def load(kind, name):
 
 
 # ------------------------------------------------------------------------------------------
-# Devices under test: extracted netlists (library cells, fault variants, sizing variants)
+# Devices under test: extracted netlists (library cells, sizing variants)
 # ------------------------------------------------------------------------------------------
 def lib_dut(name):
     """The library cell's extracted netlist (build/pex via kompa.flow.pex_one)."""
@@ -94,13 +93,13 @@ _LIB_DUTS = {}
 _LIB_LOCK = threading.Lock()
 
 
-def variant_dut(spec, tag, fault=None):
-    """Layout of a cell description (sizing point or fault variant), extracted with C to
-    build/dynamic/<tag>/; returns (Dut, layout)."""
+def variant_dut(spec, tag):
+    """Layout of a cell description (a sizing point), extracted with C to build/dynamic/<tag>/;
+    returns (Dut, layout)."""
     from kompa.draw.assembler import assemble, AssemblyError
     from kompa.verify import magic
     try:
-        lay = assemble(spec, fault=fault) if fault else assemble(spec)
+        lay = assemble(spec)
     except AssemblyError as e:
         raise KompaError(f"{spec.name} ({tag}): layout failed: {e}")
     gds = os.path.join(WORK, tag, f"{spec.full}.gds")
@@ -1057,91 +1056,6 @@ def ckdly_one(dut=None, load_dut=None, cycles=4):
 
 
 # ------------------------------------------------------------------------------------------
-# Faults: real layout variants, each against the check that must catch it
-# ------------------------------------------------------------------------------------------
-def fault_lvs(spec, fault, tag):
-    """Magic LVS extraction of a fault variant + netgen against the cell's own subckt."""
-    from kompa.draw.assembler import assemble
-    from kompa.verify import magic, netgen
-    from kompa.draw import cdl
-    d = os.path.join(WORK, tag)
-    lay = assemble(spec, fault=fault)
-    gds = os.path.join(d, f"{spec.full}.gds")
-    lay.write_gds(gds)
-    ref = os.path.join(d, f"{spec.name}.ref.spice")
-    write_atomic(ref, cdl.subckt(spec))
-    with _TOOL_SLOTS:
-        ext = magic.extract(gds, spec.full, os.path.join(d, f"{spec.name}.lvs.spice"))
-        return netgen.lvs(ext, spec.full, ref, spec.full, os.path.join(d, f"{spec.name}.lvs.out"))
-
-
-def fault_drc(spec, fault, tag):
-    """Magic DRC of the fault variant in tap context (information: the variant is a real layout)."""
-    from kompa.draw.assembler import assemble
-    from kompa.draw.layout import Layout
-    from kompa.verify import magic
-    from kompa.check import flow
-    lay = assemble(spec, fault=fault)
-    tap = flow.layout("tap")
-    top = Layout(f"ctx_{spec.full}")
-    top.place(tap, 0, 0)
-    top.place(lay, tap.meta["width"], 0)
-    top.place(tap, tap.meta["width"] + lay.meta["width"], 0)
-    path = os.path.join(WORK, tag, f"ctx_{spec.full}.gds")
-    top.write_gds(path)
-    with _TOOL_SLOTS:
-        return len(magic.drc(path, top.name))
-
-
-def fault_one(fname):
-    """Build the variant; run the named check(s) on the good and the faulty layout."""
-    from kompa.cells.dynamic import FAULTS
-    if fname not in FAULTS:
-        raise KompaError(f"unknown fault '{fname}' (known: {', '.join(FAULTS)})")
-    cell, make, about = FAULTS[fname]
-    spec = cells.get(cell)
-    fault = make(spec)
-    tag = os.path.join("fault", fname)
-    bad, _ = variant_dut(spec, tag, fault=fault)
-    r = {"fault": fname, "cell": cell, "about": about, "option": {k: list(v) if isinstance(v, tuple) else v
-                                                                  for k, v in fault.items()}}
-    r["drc_errors_faulty"] = fault_drc(spec, fault, tag)
-    lvs_bad = fault_lvs(spec, fault, tag)
-    r["lvs_faulty"] = {"ok": lvs_bad[0], "summary": lvs_bad[1]}
-    checks = {}
-    if fname == "keeper_open":
-        ck = lib_dut("ckdly_1")
-        g, b = hold_one(lib_dut(cell), ck), hold_one(bad, ck)
-        checks["hold droop"] = {"good": g, "faulty": b}
-        b0 = hold_one(bad, ck, amp_frac=0.0)
-        checks["hold droop, no noise pulses (information)"] = {"faulty": b0}
-        named = "hold droop"
-    elif fname == "ckdly_cut":
-        g, b = ckdly_one(), ckdly_one(dut=bad)
-        checks["CLKd delay bench"] = {"good": g, "faulty": b}
-        from kompa.check import flow
-        with _TOOL_SLOTS:
-            ok, summ = flow.lvs_one(cell)
-        checks["LVS"] = {"good": {"pass": ok, "summary": summ}, "faulty": {"pass": lvs_bad[0], "summary": lvs_bad[1]}}
-        named = "CLKd delay bench"
-    elif fname == "clk_swap":
-        g, b = glitch_one(cell), glitch_one(cell, dut=bad)
-        checks["no-glitch"] = {"good": g, "faulty": b}
-        named = "no-glitch"
-    else:
-        raise KompaError(f"fault {fname} has no check")
-    r["checks"] = checks
-    r["named_check"] = named
-    caught = [k for k, v in checks.items() if "good" in v and v["good"]["pass"] and not v["faulty"]["pass"]]
-    r["caught_by"] = caught
-    r["pass"] = named in caught
-    r["summary"] = (f"{named}: good {'PASS' if checks[named]['good']['pass'] else 'FAIL'}, "
-                    f"faulty {'PASS' if checks[named]['faulty']['pass'] else 'FAIL'}; LVS of the faulty layout: "
-                    f"{'match' if lvs_bad[0] else 'mismatch'}; caught by: {', '.join(caught) or 'nothing'}")
-    return r
-
-
-# ------------------------------------------------------------------------------------------
 # Reports
 # ------------------------------------------------------------------------------------------
 def _f(v, fmt="{:.0f}", none="-"):
@@ -1274,12 +1188,17 @@ def _rows(L, kind, names, head, row):
         L += head + [row(n, r) for n, r in found] + [""]
 
 
+# the report's title and opening lines (`make faults`, tests/faultkit.py, writes its section under them too)
+REPORT_HEAD = ["# Dynamic cells: invariant benches and faults", "",
+               "Made by `make dynamic` (`python3 -m kompa.bench.dynamic ...`) and `make faults` (tests/faultkit.py) from",
+               "extracted netlists (Magic, parasitic C) with the kit models. Load 10 fF on every output. CP cells get",
+               "CLKd from the extracted ckdly_1.", ""]
+
+
 def dynamic_report():
-    """reports/dynamic.md from the saved results of the invariant benches and faults."""
-    L = ["# Dynamic cells: invariant benches and faults", "",
-         "Made by `make dynamic` and `make faults` (`python3 -m kompa.bench.dynamic ...`) from extracted netlists",
-         "(Magic, parasitic C) with the kit models. Load 10 fF on every output. CP cells get CLKd from the",
-         "extracted ckdly_1.", ""]
+    """reports/dynamic.md from the saved results of the invariant benches (the faults' section is
+    `make faults`'s: kept as the committed report has it)."""
+    L = list(REPORT_HEAD)
     names = DYN_CELLS
     g = [(n, c, load("glitch", f"{n}.{c}")) for n in CP_CELLS + DOMINO_CELLS for c in SIZING_CORNERS]
     if any(x[2] for x in g):
@@ -1348,31 +1267,6 @@ def dynamic_report():
             L.append(f"| {c} | {_f(r['td_rise_ps'])} | {_f(r['td_fall_ps'])} | {r['follows_clk']} | "
                      f"{'PASS' if r['pass'] else 'FAIL'} |")
         L.append("")
-    from kompa.cells.dynamic import FAULTS
-    fr = [load("faults", n) for n in FAULTS]
-    if any(fr):
-        L += ["## Faults (`make faults`)", "",
-              "Each fault is a layout variant made by a generator option (`assemble(spec, fault=...)`), extracted like",
-              "the library cell. A fault is caught when the check passes on the good layout and fails on the faulty one.", "",
-              "| fault | layout option | check | good | faulty | DRC errors (faulty) | LVS (faulty) | caught by |",
-              "|---|---|---|---|---|---|---|---|"]
-        for r in fr:
-            if not r:
-                continue
-            for name, v in r["checks"].items():
-                good = v.get("good")
-                L.append(f"| {r['fault']}: {r['about']} | `{json.dumps(r['option'])}` | {name} | "
-                         f"{(('PASS' if good['pass'] else 'FAIL') + ': ' + good['summary']) if good else '-'} | "
-                         f"{('PASS' if v['faulty']['pass'] else 'FAIL')}: {v['faulty']['summary']} | {r['drc_errors_faulty']} | "
-                         f"{r['lvs_faulty']['summary']} | {', '.join(r['caught_by'])} |")
-        L += ["",
-              "How each is caught: keeper_open leaves dn with nothing but leakage and noise to hold it; the hold",
-              "test sees it droop even without noise pulses (second row). ckdly_cut leaves the stage-2 gate floating:",
-              "CLKd never switches, and the extracted netlist no longer matches. clk_swap puts CLK on M1 (pfet) and",
-              "CLKd on M2 (nfet): the pull-up then conducts for Td after CLK *falls*. With 50 % duty and inputs held,",
-              "the steady output is the same; what the no-glitch bench sees is the state change: after the inputs",
-              "fall, the faulty cell's X stays high through the first CLK-high phase (101 % of VDD off its rail at",
-              "the end of it), where the good cell has precharged at the CLK rise.", ""]
     write_report(os.path.join(REPORTS, "dynamic.md"), "\n".join(L) + "\n")
 
 
@@ -1431,14 +1325,6 @@ def cmd_ckdly():
     log(f"[1/1] ckdly ckdly_1: {r['summary']}")
     save("ckdly", "ckdly_1", r)
     return [] if r["pass"] else ["ckdly_1"]
-
-
-def cmd_faults(jobs):
-    from kompa.cells.dynamic import FAULTS
-    res = run_parallel([(n, (lambda n=n: fault_one(n))) for n in FAULTS], jobs, "fault")
-    for k, r in res.items():
-        save("faults", k, r)
-    return [k for k, r in res.items() if not r["pass"]]
 
 
 def cmd_leakage(names, jobs):
@@ -1508,7 +1394,7 @@ def cmd_sizing(jobs, rerun=True):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="kompa.bench.dynamic", description=__doc__.split("\n")[0])
-    ap.add_argument("what", choices=["glitch", "hold", "sleep", "function", "ckdly", "faults", "leakage", "sizing",
+    ap.add_argument("what", choices=["glitch", "hold", "sleep", "function", "ckdly", "leakage", "sizing",
                                       "sizing-report", "report", "dynamic", "all"])
     ap.add_argument("--cell", default="", help="dynamic cell(s), comma separated (leakage: any cell with devices "
                                                "but the sequential ones)")
@@ -1538,8 +1424,6 @@ def main(argv=None):
             fails += cmd_function(_cells_arg(args.cell, [n for n in DYN_CELLS if n != "ckdly_1"]), corners, args.jobs)
         if w in ("ckdly", "dynamic", "all"):
             fails += cmd_ckdly()
-        if w in ("faults", "all"):
-            fails += cmd_faults(args.jobs)
         if w in ("leakage", "all"):
             fails += cmd_leakage(_leak_cells_arg(args.cell), args.jobs)
         if w in ("sizing", "all"):

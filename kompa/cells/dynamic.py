@@ -170,26 +170,6 @@ CELLS = [replace(s, kit_twin=_TWIN[s.name]) for s in [
 ]]
 
 
-# --- fault variants (test layouts only: built by kompa.bench.dynamic faults, never part of the library)
-def _keeper_drain(spec):
-    """The p-row contact column of the keeper's drain (dn next to a gate X)."""
-    toks = spec.rows()["p"]
-    for k, t in enumerate(toks):
-        if t == "dn" and k + 1 < len(toks) and toks[k + 1].split(":")[0] == "X":
-            return 2 + k
-    raise ValueError(f"{spec.name}: no keeper drain column")
-
-
-FAULTS = {
-    "keeper_open": ("dor8_cp", lambda s: {"drop_contacts": [("p", _keeper_drain(s))]},
-                    "dor8_cp with the keeper's only drain contact (licons on dn at the keeper) removed"),
-    "ckdly_cut": ("ckdly_1", lambda s: {"cut_net": "n1"},
-                  "ckdly_1 with its inner node n1 cut (stage-1 drains and the stage-2 gate left unwired)"),
-    "clk_swap": ("dor8_cp", lambda s: {"swap_pins": ("CLK", "CLKd")},
-                 "dor8_cp with its CLK and CLKd pins swapped (labels and pin shapes exchanged)"),
-}
-
-
 # --- limits on the CLKd delay Td of ckdly_1 (checked by kompa.bench.dynamic ckdly), from the sizing study
 PRECHARGE_MARGIN = 1.5  # Td over the shortest window that completes the precharge (Td_min), at ss
 TD_MIN_SS_PS = 250      # Td_min at ss of both chosen CP cells (reports/sizing_cp.md)

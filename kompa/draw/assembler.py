@@ -302,9 +302,8 @@ def assign_poly_contacts(pl: Placement, groups, rng=None):
 # ------------------------------------------------------------------------------------------
 # In-cell router: kompa/draw/router.py; its fallback: kompa/draw/negotiate.py
 # ------------------------------------------------------------------------------------------
-def route_cell(pl: Placement, groups, seed_orders=60, cut=(), negotiated=False):
+def route_cell(pl: Placement, groups, seed_orders=60, negotiated=False):
     """Route every net; returns a Router.  Tries net orders until all nets connect.
-    Nets in `cut` (fault variants only) keep their terminals but get no wiring.
     negotiated: route with rip-up and reroute instead (kompa/draw/negotiate.py), for dense cells
     the net-by-net router cannot finish at any width."""
     spec = pl.spec
@@ -330,13 +329,13 @@ def route_cell(pl: Placement, groups, seed_orders=60, cut=(), negotiated=False):
 
     nets = sorted(terminals, key=lambda n: (n not in POWER, -len(terminals[n]), n))
     if negotiated:
-        rt = fallback(pl, groups, terminals, fixed, [n for n in nets if n not in cut], set(spec.pins))
+        rt = fallback(pl, groups, terminals, fixed, nets, set(spec.pins))
         if rt is None:
             raise AssemblyError(f"{spec.name}: negotiated routing found no legal solution")
         return rt
 
     errs = []
-    plain = _routes(pl, groups, terminals, fixed, nets, cut, seed_orders, errs)
+    plain = _routes(pl, groups, terminals, fixed, nets, seed_orders, errs)
     rt = next(plain, None)
     if rt is None:
         raise AssemblyError(f"{errs[-1]} (after {seed_orders} net orders)")
@@ -348,21 +347,21 @@ def route_cell(pl: Placement, groups, seed_orders=60, cut=(), negotiated=False):
         if not reserve:
             return rt
         try:
-            return next(_routes(pl, groups, terminals, fixed, nets, cut, seed_orders, [], reserve), None)
+            return next(_routes(pl, groups, terminals, fixed, nets, seed_orders, [], reserve), None)
         except AssemblyError:
             return None
-    found, miss = search_access(route, pl, groups, budget=40, skip=cut)
+    found, miss = search_access(route, pl, groups, budget=40)
     if found is not None:
         return found
     # last: the remaining plain net orders, the first that leaves every pin an access spot
     for other in plain:
-        if not [p for p in unreachable_pins(other, spec) if p not in cut]:
+        if not unreachable_pins(other, spec):
             return other
     raise AssemblyError(f"{spec.name}: pins {', '.join(miss)} have no access spot for a router "
                         f"(met1 over their li1) under any of {seed_orders} net orders")
 
 
-def _routes(pl, groups, terminals, fixed, nets, cut, seed_orders, errs, reserve=None):
+def _routes(pl, groups, terminals, fixed, nets, seed_orders, errs, reserve=None):
     """Routed Routers, one per net order that connects every net (the first order is the
     description's, then shuffles of a fixed seed).  reserve: {pin: (i, j)} access spots kept free
     (reserve_pin_access).  Orders that fail add their error to errs."""
@@ -377,8 +376,6 @@ def _routes(pl, groups, terminals, fixed, nets, cut, seed_orders, errs, reserve=
         reserve_pin_access(rt, pl, groups, reserve)
         try:
             for net in order:
-                if net in cut:
-                    continue
                 groups_left = [set(s) for s in terminals[net]]
                 tree = groups_left.pop(0)
                 while groups_left:
@@ -456,22 +453,9 @@ def _merge_npc(boxes):
     return boxes
 
 
-FAULT_KEYS = {"drop_contacts", "cut_net", "swap_pins"}
-
-
-def assemble(spec: CellSpec, fault=None):
-    """Layout of a row-described cell.  Tries wider cells if the router needs room.
-
-    fault (test variants only, never a library cell): a dict with any of
-      drop_contacts: [(kind, column), ...]  draw no licons at those diffusion contact columns
-      cut_net: net                          leave that net's terminals unwired (an open)
-      swap_pins: (a, b)                     pin a's label and pin shapes go on net b and vice versa"""
-    fault = fault or {}
-    if set(fault) - FAULT_KEYS:
-        raise AssemblyError(f"{spec.name}: unknown fault option(s) {sorted(set(fault) - FAULT_KEYS)}")
+def assemble(spec: CellSpec):
+    """Layout of a row-described cell.  Tries wider cells if the router needs room."""
     if spec.draw is not None:
-        if fault:
-            raise AssemblyError(f"{spec.name}: fault variants need a row-described cell")
         return spec.draw(spec)
     err = None
     # net-by-net routing at each width first; negotiated rip-up and reroute only if that fails
@@ -481,28 +465,16 @@ def assemble(spec: CellSpec, fault=None):
             pl = Placement(spec, extra)
             try:
                 groups = assign_poly_contacts(pl, gate_groups(pl))
-                rt = route_cell(pl, groups, cut=[fault["cut_net"]] if "cut_net" in fault else (),
-                                negotiated=negotiated)
+                rt = route_cell(pl, groups, negotiated=negotiated)
             except AssemblyError as e:
                 err = err if negotiated else e
                 continue
-            return _draw(pl, groups, rt, fault)
+            return _draw(pl, groups, rt)
     raise err
 
 
-def _draw(pl, groups, rt, fault=None):
+def _draw(pl, groups, rt):
     spec = pl.spec
-    fault = fault or {}
-    dropped = {tuple(k) for k in fault.get("drop_contacts", ())}
-    for k in dropped:
-        if k not in pl.contacts:
-            raise AssemblyError(f"{spec.name}: fault drop_contacts: no contact at {k}")
-    pin_net = {p: p for p in spec.pins}
-    if "swap_pins" in fault:
-        a, b = fault["swap_pins"]
-        if a not in pin_net or b not in pin_net:
-            raise AssemblyError(f"{spec.name}: fault swap_pins: {a}, {b} are not both pins")
-        pin_net[a], pin_net[b] = b, a
     lay = Layout(spec.full)
     W = pl.width()
     # poly contacts and li1 grid nodes: the fold search's tie-break (kompa.bench.fold)
@@ -513,8 +485,6 @@ def _draw(pl, groups, rt, fault=None):
         for r in pl.diff_rects[kind]:
             lay.rect("diff", *r)
     for (kind, c), (net, rows) in pl.contacts.items():
-        if (kind, c) in dropped:
-            continue
         for j in rows:
             prim.licon(lay, tech.col_x(c), tech.row_y(j))
     # gate poly: each gate from its diffusion (plus end cap) to the contact row
@@ -572,15 +542,14 @@ def _draw(pl, groups, rt, fault=None):
         prim.mcon(lay, tech.col_x(i), tech.row_y(j))
     # signal pins: pin shapes over the net's li1, label on a pin track
     for p in spec.pins:
-        net = pin_net[p]
-        nodes = sorted((i, j) for (l, i, j) in rt.nodes_of(net, LI) if i % 2 and 2 <= j <= 13)
+        nodes = sorted((i, j) for (l, i, j) in rt.nodes_of(p, LI) if i % 2 and 2 <= j <= 13)
         if not nodes:
             raise AssemblyError(f"{spec.name}: pin {p} has no li1 on a pin track")
         i, j = nodes[len(nodes) // 2]
-        for r in nets_rects[net]:
+        for r in nets_rects[p]:
             lay.rect("li1.pin", *r)
         lay.label("li1.label", p, tech.col_x(i), tech.row_y(j))
-        lay.meta["pins"][p] = [tuple(r) for r in nets_rects[net]]
+        lay.meta["pins"][p] = [tuple(r) for r in nets_rects[p]]
     # internal nets that benches probe (dynamic nodes): a text label (no pin shape, so no port)
     for net in getattr(spec, "dynamic_nodes", None) or []:
         nodes = sorted((i, j) for (l, i, j) in rt.nodes_of(net, LI))

@@ -153,8 +153,7 @@ def fallback(pl, groups, terminals, fixed, nets, pins):
             if rt is not None:
                 return rt
         return None
-    skip = set(pl.spec.pins) - set(nets)
-    return search_access(route, pl, groups, budget=12, skip=skip)[0]
+    return search_access(route, pl, groups, budget=12)[0]
 
 
 def _negotiated(pl, groups, terminals, fixed, nets, pins, horizontal, reserve):

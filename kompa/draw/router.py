@@ -220,12 +220,11 @@ def reserve_pin_access(rt, pl, groups, auto=None):
         rt.reserved[(M1, i, j)] = p
 
 
-def search_access(route, pl, groups, budget, per_pin=6, skip=()):
+def search_access(route, pl, groups, budget, per_pin=6):
     """The general pin-access rule: the first routed cell (route({})) is kept when every pin has an
     access spot (access_spots); otherwise the first pin without one gets a reserved spot over one
     of its contacts (access_candidates, up to per_pin of them, in turn), the cell is routed again,
-    and so on for the pins still without a spot, breadth first, at most `budget` routings (pins in
-    skip, nets a fault variant leaves unwired, do not count).
+    and so on for the pins still without a spot, breadth first, at most `budget` routings.
     route(reserve) returns a Router or None.  Returns (Router or None, the pins the first routing
     left without a spot)."""
     queue, seen, first_miss = [{}], set(), None
@@ -239,7 +238,7 @@ def search_access(route, pl, groups, budget, per_pin=6, skip=()):
         rt = route(res)
         if rt is None:
             continue
-        miss = [p for p in unreachable_pins(rt, pl.spec) if p not in res and p not in skip]
+        miss = [p for p in unreachable_pins(rt, pl.spec) if p not in res]
         if first_miss is None:
             first_miss = miss
         if not miss:

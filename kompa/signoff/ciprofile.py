@@ -27,6 +27,7 @@ PHASES = [
     ("sign-off: KLayout deck per cell, abutment array, vectors at tt and ss, ties, wells, dynamic function",
      ["tests/signoff/test_signoff.py*"]),
     ("damage campaign", ["tests/signoff/test_damage.py*"]),
+    ("layout faults: patches applied to copies of the tree, each cell built and checked there", ["tests/faults/*"]),
     ("Magic DRC, LVS, abutment of every pair", ["tests/check/*"]),
     ("layouts: router, rows, pin access, determinism", ["tests/draw/*", "tests/pnr/*"]),
     ("vector, dynamic, sequential and comparison benches", ["tests/bench/*", "tests/cells/*"]),

@@ -1,6 +1,7 @@
-"""Dynamic cells: invariants on extracted netlists, the three layout faults, the sizing sample.
+"""Dynamic cells: invariants on extracted netlists, the sizing sample.
 
-The benches are kompa/bench/dynamic.py (the same code as `make dynamic`, `make faults`); DRC, LVS and
+The benches are kompa/bench/dynamic.py (the same code as `make dynamic`; the three layout faults, each a
+patch applied to a copy of the tree: tests/faults/test_faults.py, `make faults`); DRC, LVS and
 abutment of these cells are in tests/test_foundation.py with every other cell.  The heavy parts run
 once per module, in parallel (at most 3 ngspice/magic processes), and the tests read the results.
 """
@@ -35,8 +36,6 @@ def res():
         # the whole truth table runs in `make dynamic` (reports/dynamic.md)
         jobs[("function", n)] = lambda n=n: B.function_one(n, TT, quick=True)
     jobs[("ckdly", "ckdly_1")] = B.ckdly_one
-    for f in D.FAULTS:
-        jobs[("fault", f)] = lambda f=f: B.fault_one(f)
     jobs[("sizing", "dor8_cp")] = lambda: B.cp_metrics(B.lib_dut("dor8_cp"), ck, TT)
     # enough threads that every bench can wait for a tool slot; the slots cap the processes
     with ThreadPoolExecutor(max_workers=len(jobs)) as ex:
@@ -116,28 +115,6 @@ def test_function_report_covers_the_full_vector_set(name):
 def test_ckdly(res):
     r = res[("ckdly", "ckdly_1")]
     assert r["pass"], r["summary"]
-
-
-@pytest.mark.parametrize("fault", list(D.FAULTS))
-def test_fault_is_caught_by_its_check(res, fault):
-    r = res[("fault", fault)]
-    named = {"keeper_open": "hold droop", "ckdly_cut": "CLKd delay bench", "clk_swap": "no-glitch"}[fault]
-    c = r["checks"][named]
-    assert c["good"]["pass"], f"{named} fails on the good layout: {c['good']['summary']}"
-    assert not c["faulty"]["pass"], f"{named} misses {fault}: {c['faulty']['summary']}"
-    if fault == "ckdly_cut":
-        assert r["checks"]["LVS"]["good"]["pass"] and not r["checks"]["LVS"]["faulty"]["pass"]
-
-
-def test_faults_are_layout_variants_not_library_cells():
-    """The variants come from a generator option; the library cells are untouched."""
-    from kompa.check import flow
-    from kompa.draw.assembler import assemble
-    for f, (cell, make, _) in D.FAULTS.items():
-        spec = cells.get(cell)
-        good, bad = flow.layout(cell), assemble(spec, fault=make(spec))
-        assert good.rects != bad.rects or good.labels != bad.labels, f
-        assert assemble(spec).rects == good.rects
 
 
 def test_sizing_sample_matches_the_committed_report(res):

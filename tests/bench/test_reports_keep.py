@@ -16,7 +16,7 @@ def _headings(text):
     return [ln for ln in text.splitlines() if ln.startswith("## ")]
 
 
-def test_faults_alone_keep_every_section(tmp_path, monkeypatch):
+def test_a_run_with_no_results_keeps_every_section(tmp_path, monkeypatch):
     """dynamic_report() with no results at all (a fresh checkout that ran only one target)
     leaves the committed report as it is."""
     committed = open(REPORT).read()

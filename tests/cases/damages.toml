@@ -7,8 +7,16 @@
 #   cut          remove `layer` (drawing and pin purpose) inside the window `rect`
 #   lef_move     move every RECT of pin `pin` of the cell in lib/kompa.lef by `dx` um
 #   lib_scale    scale the table of the cell's first arc (kompa/signoff/sim.py first_arc) by `factor` in the tt Liberty
-# checks: magic_drc, klayout_drc, lvs, bench (extracted netlist against the Verilog model, or the
-# dynamic function bench for a clocked cell), lef (LEF against layout), arc (the Liberty check of the cell, kompa/signoff/libcheck.py)
+#   device_scale in a copy of lib/kompa.cdl, scale property `prop` (w or l) of device `device` (a `model`) of the
+#                cell by 1 + t + 0.001 and 1 - t - 0.001, t the tolerance the kit's netgen setup gives that
+#                property of that model (read from the setup at run time): LVS must report a property error
+#                naming the device; by 1 + t - 0.001 and 1 - t + 0.001 it must match
+#   port_swap    in a copy of lib/kompa.cdl, swap the two ports `pins` in the cell's .subckt line
+# checks: magic_drc, klayout_drc, lvs (the cell's layout against the cell's subckt, or against the scaled
+# copy), lvs_block (a block of one instance of the cell, its reference instantiating the cell by
+# position from the swapped copy; the unswapped copy must match), bench (extracted netlist against the
+# Verilog model, or the dynamic function bench for a clocked cell), lef (LEF against layout), arc (the
+# Liberty check of the cell, kompa/signoff/libcheck.py)
 
 [li1_spacing]
 about = "two li1 shapes 0.16 um apart (li.3 asks 0.17)"
@@ -58,3 +66,48 @@ cell = "xor2_1"
 kind = "lib_scale"
 factor = 0.5
 caught_by = ["arc"]
+
+# LVS's property and port-order damages (tests/damagekit.py check_device_scale, check_lvs_block).
+# a21oi_1's B1 devices: neither is in parallel with another device (netgen would add their widths)
+[nfet_w_past_tolerance]
+about = "W of a21oi_1's nfet MN2 (gate B1) scaled just past and just inside the kit's netgen tolerance"
+cell = "a21oi_1"
+kind = "device_scale"
+device = "XMN2"
+model = "sky130_fd_pr__nfet_01v8"
+prop = "w"
+caught_by = ["lvs"]
+
+[nfet_l_past_tolerance]
+about = "L of a21oi_1's nfet MN2 (gate B1) scaled just past and just inside the kit's netgen tolerance"
+cell = "a21oi_1"
+kind = "device_scale"
+device = "XMN2"
+model = "sky130_fd_pr__nfet_01v8"
+prop = "l"
+caught_by = ["lvs"]
+
+[pfet_w_past_tolerance]
+about = "W of a21oi_1's pfet MP5 (gate B1) scaled just past and just inside the kit's netgen tolerance"
+cell = "a21oi_1"
+kind = "device_scale"
+device = "XMP5"
+model = "sky130_fd_pr__pfet_01v8_hvt"
+prop = "w"
+caught_by = ["lvs"]
+
+[pfet_l_past_tolerance]
+about = "L of a21oi_1's pfet MP5 (gate B1) scaled just past and just inside the kit's netgen tolerance"
+cell = "a21oi_1"
+kind = "device_scale"
+device = "XMP5"
+model = "sky130_fd_pr__pfet_01v8_hvt"
+prop = "l"
+caught_by = ["lvs"]
+
+[ports_swapped]
+about = "A1 and B1 of a21oi_1 (Y = !(A1.A2 + B1): not a symmetry) swapped in its .subckt line of a copy of lib/kompa.cdl"
+cell = "a21oi_1"
+kind = "port_swap"
+pins = ["A1", "B1"]
+caught_by = ["lvs_block"]

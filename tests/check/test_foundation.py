@@ -11,8 +11,7 @@ from kompa.draw import primitives
 from kompa.bench import cellsim as sim
 from kompa.draw.cell import CellSpec
 from kompa.draw.layout import Layout
-from kompa.verify import batches, cpu_count, magic, netgen, run_jobs, unbatch
-from kompa.draw import cdl
+from kompa.verify import batches, cpu_count, magic, run_jobs, unbatch
 
 ALL = cells.names()
 
@@ -82,7 +81,7 @@ def test_drc_batch_gives_each_cell_its_own_errors():
     """One Magic session for many contexts (flow.drc_cells, magic.drc_many) against a run alone: a
     damaged inv_1 (li1 0.16 um from its A pin, tests/cases/damages.toml) among xor2_1, buf_2 and
     fa_1 gets the same error list as alone; the others none."""
-    from kompa.signoff import damage as D
+    import damagekit as D
     bad = D._context(D.damaged_layout(D.load()["li1_spacing"]))
     bad.write_gds("build/test/drc_alone.gds")
     alone = magic.drc("build/test/drc_alone.gds", bad.name)
@@ -108,17 +107,8 @@ def test_drc_catches_injected_error():
     assert any("li.1" in w for w, _ in errs)
 
 
-def test_lvs_catches_wrong_width_and_wrong_net():
-    spec = cells.get("inv_1")
-    flow.lvs_one("inv_1")
-    ext = "build/lvs/inv_1.spice"
-    good = cdl.subckt(spec)
-    for wrong in (good.replace("w=0.65", "w=0.42"), good.replace(" A VGND VNB", " Y VGND VNB")):
-        ref = "build/test/inv_1_wrong.spice"
-        os.makedirs("build/test", exist_ok=True)
-        open(ref, "w").write(wrong)
-        ok, summary = netgen.lvs(ext, spec.full, ref, spec.full)
-        assert not ok, summary
+# LVS's own damages (a device's W or L just past the kit's netgen tolerance and just inside it, two ports
+# swapped in a copy of lib/kompa.cdl): tests/cases/damages.toml, tests/signoff/test_damage.py
 
 
 def test_sim_catches_wrong_function():

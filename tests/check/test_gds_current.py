@@ -87,7 +87,7 @@ def test_jobs_asking_for_one_new_layout_route_it_once(job_writes, monkeypatch, t
     calls = []
     second = threading.Event()
 
-    def fake_assemble(spec, fault=None):
+    def fake_assemble(spec):
         calls.append(spec.name)
         if len(calls) > 1:
             second.set()

@@ -15,7 +15,7 @@ def routed(name, first_only=False):
     groups = assembler.assign_poly_contacts(pl, assembler.gate_groups(pl))
     if first_only:                      # the first net order's routing, before the rule
         terminals, fixed, nets = _terms(pl, groups)
-        return next(assembler._routes(pl, groups, terminals, fixed, nets, (), 60, [])), pl, groups
+        return next(assembler._routes(pl, groups, terminals, fixed, nets, 60, [])), pl, groups
     return assembler.route_cell(pl, groups), pl, groups
 
 

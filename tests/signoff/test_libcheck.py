@@ -1,5 +1,5 @@
 """The Liberty check (make libcheck) at tt_025C_1v80 and ss_100C_1v60 on the committed files, and
-the planted damages on copies (kompa/signoff/libdamage.py), each failing with a line that names the
+the planted damages on copies (tests/libdamage.py), each failing with a line that names the
 cell, pin, entry and corner:
 - one entry of each type halved;
 - one entry of each type just past its tolerance on each side, for each term of the verdict
@@ -16,7 +16,7 @@ import os
 import pytest
 
 from kompa.signoff import libcheck as lc
-from kompa.signoff import libdamage as ld
+import libdamage as ld
 from kompa.verify import cpu_count
 
 TT, SS = lc.CORNERS

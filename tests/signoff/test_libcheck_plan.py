@@ -1,4 +1,4 @@
-"""The Liberty check's own parts, without a simulation (kompa/signoff/libcheck.py, libdamage.py):
+"""The Liberty check's own parts, without a simulation (kompa/signoff/libcheck.py; the damages: tests/libdamage.py):
 the plan visits every corner of every table template at both corners and a point of every table
 and scalar; the verdict's limits on each side of each tolerance (relative and absolute); the
 damages change one value, one pair of tables or one sense and nothing else; the decks import
@@ -10,7 +10,7 @@ import os
 import pytest
 
 from kompa.signoff import libcheck as lc
-from kompa.signoff import libdamage as ld
+import libdamage as ld
 
 
 @pytest.fixture(scope="module", params=lc.CORNERS)

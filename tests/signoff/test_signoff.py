@@ -217,7 +217,7 @@ def test_klayout_batch_gives_each_cell_its_own_errors():
     damaged inv_1 (li1 0.16 um from its A pin, tests/cases/damages.toml) between xor2_1 and buf_2
     gets the same errors, by category and count, as alone; the cells beside it get none."""
     from collections import Counter
-    from kompa.signoff import damage as D
+    import damagekit as D
     from kompa.verify import klayout
     bad = D._context(D.damaged_layout(D.load()["li1_spacing"]))
     path = "build/test/kl_alone.gds"

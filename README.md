@@ -64,10 +64,10 @@ OMP_NUM_THREADS=1 and needs nothing in HOME.
 | `make compare` | every static cell with a kit twin (the XOR family and the logic families; `KIT_TWIN` in kompa/bench/compare.py) against its sky130_fd_sc_hd twin (same ngspice bench on our extracted cells, the kit's SPICE netlists and the kit's extracted layouts): reports/compare_hd.md with a before/after table against reports/compare_hd_before.json. The targets read the ratios against the kit's layout extracted like ours (the kit's netlists carry no wiring or junction parasitics; their ratios stay reported, not targets) and "sites to limit": our sites / max(3, floor(0.65 x the twin's sites)), the area rule (1.3x) at twice the kit's height; `CELL=` reruns some cells and merges them into the last full run (build/compare/results.pkl) |
 | `make fold [CELL=...]` | the fold search (kompa/bench/fold.py): for a cell (or, without CELL, every cell over its site limit in reports/compare_hd.md, into reports/fold.md) the narrowest placement with two device rows per polarity: each one-row half cut in two at a diffusion token or break, the pieces in the outer and inner rows, the gates sized to the two-row template's strips, in the plain and the tall template; candidates narrowest first through the assembler (placement, poly contacts, routing with every pin reachable), a candidate kept only if its schematic's delay (the compare bench, 50 ps / 20 fF, against the kit's extracted layout) misses the delay row by no more than the cell's current layout does; bounded by counts (`--candidates`, `--routes`), no time limit and no random draw. Winners go to build/fold/<cell>.txt; nothing in the library changes without a commit |
 | `make char-study [CELL=...] [EVERY=N]` | the characterizer's transient step control against a fine reference (kompa/char/stepstudy.py): every N-th table point of the cells under the committed setting and looser ones, ngspice's iteration and time-point counts and the worst delay / transition / energy-window differences in units of the stated tolerance (reports/char_speed.md, section 8) |
-| `make dynamic` / `faults` / `sizing` / `leakage` | the dynamic cells (cmpbit_1, dbuf_1, dor8_1, dor8_cp, dor16_cp, ckdly_1) on extracted netlists: no-glitch, hold droop, sleep, function, CLKd delay -> reports/dynamic.md; the three layout faults each against its check; the conditional-precharge sizing sweep -> reports/sizing_cp.md; per-state leakage -> reports/leakage.md (kompa/bench/dynamic.py): `make leakage [CELL=]` measures the 6 dynamic and the 68 static cells with devices (the 9 sequential cells' leakage depends on the stored bit: lib/, `make seqlib`) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95, one operating point per state; all 74 cells in 89 CPU s with their extraction; `CELL=` rewrites those cells' rows and keeps every other row and the macro sections (tests/bench/test_leakage_report.py). The static rows agree with lib/kompa__<corner>.lib leakage_power at the three committed corners: 1542 of 1542 states within 0.04 pW |
+| `make dynamic` / `faults` / `sizing` / `leakage` | the dynamic cells (cmpbit_1, dbuf_1, dor8_1, dor8_cp, dor16_cp, ckdly_1) on extracted netlists: no-glitch, hold droop, sleep, function, CLKd delay -> reports/dynamic.md; `make faults`: the three layout faults of the specification, each a patch (tests/faults/<fault>.patch) applied to a copy of kompa/ under build/faults/<fault>/, the cell built there and its check run (tests/faultkit.py) -> the Faults section of reports/dynamic.md; the conditional-precharge sizing sweep -> reports/sizing_cp.md; per-state leakage -> reports/leakage.md (kompa/bench/dynamic.py): `make leakage [CELL=]` measures the 6 dynamic and the 68 static cells with devices (the 9 sequential cells' leakage depends on the stored bit: lib/, `make seqlib`) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95, one operating point per state; all 74 cells in 89 CPU s with their extraction; `CELL=` rewrites those cells' rows and keeps every other row and the macro sections (tests/bench/test_leakage_report.py). The static rows agree with lib/kompa__<corner>.lib leakage_power at the three committed corners: 1542 of 1542 states within 0.04 pW |
 | `make libcheck [CELL=...] [CORNER=...]` | every entry type of every cell's Liberty (delays, transitions, internal energy, pin capacitance, leakage per state, clock-to-output, setup / hold / recovery / removal / pulse width, three-state arcs) re-simulated on the extracted cells by the check's own decks at tt_025C_1v80 and ss_100C_1v60 (kompa/signoff/libcheck.py; tolerances there); one FAIL line per point naming cell, pin, entry and corner; the table of entry type x corner, the points checked and failing per corner and every failing line into reports/libcheck.md (targets.toml reads the failing counts; `make test` runs it with its planted damages: tests/signoff/test_libcheck.py); `python3 -m kompa.signoff.libcheck --cell X --every-point` checks every value (every table position) of the named cells instead of the plan's points |
 | `make signoff` | the user's CI order in one pytest run (tests/signoff + the foundation, views and dynamic tests): see "Sign-off" below |
-| `make damage` | the damage campaign of tests/cases/damages.toml on copies under build/damage/: each damage against the checks named beside it |
+| `make damage` | the damage campaign of tests/cases/damages.toml on copies under build/damage/: each damage against the checks named beside it (tests/damagekit.py) |
 | `make unmet` | reports/unmet.md: targets.toml against the committed reports, one row per figure not met |
 | `make bench-ci [CORES=0,1]` | the speed figures measured, never typed: `.ci/run` on a clean clone of the committed HEAD under `taskset -c CORES`, CI=true, an empty HOME; its wall time, CPU seconds, pass counts and the duration of the lib-check test in it (the three committed corners from scratch) -> the rows of reports/bench_ci.md that targets.toml reads (kompa/signoff/benchci.py). A failed run writes its time and "failed (...)": the figure is then unmet as "<minutes>, <commit>, failed run"; a figure whose commit is older than the last change to kompa/, tests/, Makefile, .ci/, lib/, platforms/ or requirements.txt is unmet as "not measured since <commit>" (kompa/signoff/unmet.py `provenance`) |
 | `make bench-make [CORES=0,1]` | the same for a newcomer's first `make` on a clean clone (empty HOME): its wall time, CPU seconds and closing line -> reports/bench_ci.md |
@@ -126,10 +126,13 @@ and fails on a circle or an upward import):
                              orfs.py (platforms/kompa), secded.py (the SECDED RTL and its reference model)
     11     kompa/signoff/    sign-off over every layer: layout.py (KLayout deck, abutment array, LEF against layout,
                              XOR against the kit), sim.py (extracted cells against lib/kompa.v at tt and ss, ties,
-                             decap, taps, OpenSTA), libcheck.py + deck_*.py (every Liberty entry type re-simulated), damage.py (the damage campaign), unmet.py (targets)
+                             decap, taps, OpenSTA), libcheck.py + deck_*.py (every Liberty entry type re-simulated), unmet.py (targets)
     12     kompa/cli.py      python -m kompa <step> (kompa/__main__.py)
-           tests/<package>/  the tests of each package; tests/test_architecture.py the import rules;
-                             tests/cases/ inputs the project writes; tests/fixtures/ files from elsewhere
+           tests/<package>/  the tests of each package; tests/test_architecture.py the import rules and the
+                             scan for planted faults (kompa/ holds none); tests/cases/ inputs the project writes;
+                             tests/fixtures/ files from elsewhere; the test machinery that damages copies:
+                             tests/damagekit.py (the damage campaign), tests/libdamage.py (Liberty copies),
+                             tests/faultkit.py + tests/faults/ (the layout faults as patches)
 
 How the data flows:
 
@@ -360,7 +363,7 @@ For every cell `kompa.cells.names()` returns (a new cell is picked up without an
 | the abutment array: every cell in rows on a tap grid (a tap column every 12 sites, or the widest cell plus a tap: 28 sites today, the same columns in every row, as OpenROAD's tapcell places them; fill cells up to a tap column), each cell once R0 and once MY, every other row flipped: Magic 0 and KLayout 0 (plus every ordered pair side by side in tests/check) | tests/signoff |
 | netgen LVS "match uniquely", no property errors, against lib/kompa.cdl | tests/check/test_foundation.py |
 | ngspice on the Magic-extracted netlist (parasitic C) against the Verilog model lib/kompa.v under Icarus on the same vectors (every input toggled under every assignment of the others), tt_025C_1v80 and ss_100C_1v60 | tests/signoff (kompa/signoff/sim.py) |
-| dynamic cells: their own benches (function, no-glitch) at tt (tests/bench/test_dynamic.py) and ss (tests/signoff); ckdly_1 at tt/ss/ff | |
+| dynamic cells: their own benches (function, no-glitch) at tt (tests/bench/test_dynamic.py) and ss (tests/signoff); ckdly_1 at tt/ss/ff; the three layout faults (patches on copies) each failing its check, the unpatched copy passing | tests/faults/test_faults.py |
 | sequential cells: the extracted netlist against the same Verilog models under Icarus at tt and ss on one stimulus (capture, hold of state, asynchronous clear / preset, enable, latch transparency, clock gating without glitch) | tests/bench/test_seqsim.py (kompa/bench/seqsim.py) |
 | tiehi / tielo within 1 % of their rail (DC), decap4's VPWR-VGND capacitance within 10 % of the figure its datasheet states (AC, tt and ss), taps tie the wells (VPB on VPWR, VNB on VGND in the extracted tap context) | tests/signoff |
 | OpenSTA reads every Liberty corner with no warning | tests/signoff, tests/views |
@@ -382,8 +385,16 @@ under build/damage/, never on the sources, and the same checks pass on the undam
 | buf_2's inner node n1 cut in li1 | LVS and the extracted bench |
 | inv_1's LEF pin A moved 0.46 um | the LEF-against-layout check |
 | xor2_1's re-simulated Liberty delay table halved | the arc re-simulation (+100 %) |
+| W of a21oi_1's nfet_01v8 MN2, then its L, in a copy of lib/kompa.cdl: x1.011 and x0.989 (the kit's netgen tolerance, 0.01, read from sky130A_setup.tcl at run time, plus and minus 0.001) | LVS: a property error naming MN2 (e.g. `w circuit1: 0.9 circuit2: 0.9099 (delta=1.09%, cutoff=1%)`); x1.009 and x0.991 match |
+| the same for a21oi_1's pfet_01v8_hvt MP5 | LVS: a property error naming MP5; x1.009 and x0.991 match |
+| A1 and B1 of a21oi_1 swapped in its .subckt line of a copy of lib/kompa.cdl | LVS of a block of one a21oi_1 whose reference instantiates it by position: "Top level cell failed pin matching", A1 and B1 marked **Mismatch**; the unswapped copy matches (the cell's own compare matches the swapped copy: netgen matches a lone cell's pins by name) |
 
-The three dynamic-cell faults stay in tests/bench/test_dynamic.py (`make faults`).
+The three layout faults of the specification are patches, tests/faults/<fault>.patch, each applied by
+tests/faults/test_faults.py (tests/faultkit.py) to a copy of kompa/ under build/faults/<fault>/ with git apply:
+dor8_cp's keeper without its only drain contact (the hold-phase droop test: 86.6 % VDD against 3.1 %
+unpatched), ckdly_1's inner node n1 not routed (the CLKd delay test: no CLKd edge at tt, ss or ff) and
+dor8_cp's CLK and CLKd pins swapped (the output-glitch invariant: X 101.1 % of VDD off its rail after the
+inputs fall). `make faults` writes them into reports/dynamic.md.
 
 ## Targets and the unmet list (targets.toml, `make unmet`, `make release`)
 

@@ -1,8 +1,8 @@
 # Dynamic cells: invariant benches and faults
 
-Made by `make dynamic` and `make faults` (`python3 -m kompa.bench.dynamic ...`) from extracted netlists
-(Magic, parasitic C) with the kit models. Load 10 fF on every output. CP cells get CLKd from the
-extracted ckdly_1.
+Made by `make dynamic` (`python3 -m kompa.bench.dynamic ...`) and `make faults` (tests/faultkit.py) from
+extracted netlists (Magic, parasitic C) with the kit models. Load 10 fF on every output. CP cells get
+CLKd from the extracted ckdly_1.
 
 ## No-glitch (inputs held 22 cycles per state at 200 MHz, 50 % duty, 10 ps edges)
 
@@ -137,22 +137,27 @@ Limits: Td(ss) >= 375.0 ps, Td(ff) <= 200 ps.
 
 ## Faults (`make faults`)
 
-Each fault is a layout variant made by a generator option (`assemble(spec, fault=...)`), extracted like
-the library cell. A fault is caught when the check passes on the good layout and fails on the faulty one.
+Each fault is a patch, tests/faults/<fault>.patch (a unified diff of kompa/draw/assembler.py), applied
+with git apply to a copy of kompa/ under build/faults/<fault>/; the cell is built there from its
+description (the copy's own build/) and extracted like the library cell. The same checks run on a copy
+without a patch (build/faults/unpatched/). A fault is caught when its check passes on the unpatched copy
+and fails on the patched one (tests/faultkit.py; tests/faults/test_faults.py runs the named checks).
 
-| fault | layout option | check | good | faulty | DRC errors (faulty) | LVS (faulty) | caught by |
-|---|---|---|---|---|---|---|---|
-| keeper_open: dor8_cp with the keeper's only drain contact (licons on dn at the keeper) removed | `{"drop_contacts": [["p", 18]]}` | hold droop | PASS: droop 60.8 mV (3.1 % VDD) over 1005 ns, 100 noise pulses of 0.49 V: PASS | FAIL: droop 1688.1 mV (86.6 % VDD) over 1005 ns, 100 noise pulses of 0.49 V: FAIL | 0 | Final result: Top level cell failed pin matching. (pin mismatch) | hold droop |
-| keeper_open: dor8_cp with the keeper's only drain contact (licons on dn at the keeper) removed | `{"drop_contacts": [["p", 18]]}` | hold droop, no noise pulses (information) | - | FAIL: droop 811.1 mV (41.6 % VDD) over 1005 ns, 100 noise pulses of 0.00 V: FAIL | 0 | Final result: Top level cell failed pin matching. (pin mismatch) | hold droop |
-| ckdly_cut: ckdly_1 with its inner node n1 cut (stage-1 drains and the stage-2 gate left unwired) | `{"cut_net": "n1"}` | CLKd delay bench | PASS: tt Td 258 ps, ss Td 462 ps, ff Td 168 ps: PASS | FAIL: tt no CLKd edge, ss no CLKd edge, ff no CLKd edge: FAIL | 0 | Final result: Netlists do not match. | CLKd delay bench, LVS |
-| ckdly_cut: ckdly_1 with its inner node n1 cut (stage-1 drains and the stage-2 gate left unwired) | `{"cut_net": "n1"}` | LVS | PASS: Final result: Circuits match uniquely. | FAIL: Final result: Netlists do not match. | 0 | Final result: Netlists do not match. | CLKd delay bench, LVS |
-| clk_swap: dor8_cp with its CLK and CLKd pins swapped (labels and pin shapes exchanged) | `{"swap_pins": ["CLK", "CLKd"]}` | no-glitch | PASS: all high: 0.3 % (0 pulses); one high: 1.1 % (0 pulses); all low: 0.3 % (0 pulses) | FAIL: all high: 0.5 % (0 pulses); one high: 0.6 % (0 pulses); all low: 101.1 % (0 pulses) | 0 | Final result: Top level cell failed pin matching. (pin mismatch) | no-glitch |
+| fault | cell | check | unpatched copy | patched copy | Magic DRC errors (patched) | caught by |
+|---|---|---|---|---|---|---|
+| keeper_open | dor8_cp | hold droop | PASS: droop 60.8 mV (3.1 % VDD) over 1005 ns, 100 noise pulses of 0.49 V: PASS | FAIL: droop 1688.1 mV (86.6 % VDD) over 1005 ns, 100 noise pulses of 0.49 V: FAIL | 0 | hold droop, LVS (information) |
+| keeper_open | dor8_cp | hold droop, no noise pulses (information) | - | FAIL: droop 811.1 mV (41.6 % VDD) over 1005 ns, 100 noise pulses of 0.00 V: FAIL | 0 | hold droop, LVS (information) |
+| keeper_open | dor8_cp | LVS (information) | PASS: Final result: Circuits match uniquely. | FAIL: Final result: Top level cell failed pin matching. (pin mismatch) | 0 | hold droop, LVS (information) |
+| ckdly_cut | ckdly_1 | CLKd delay | PASS: tt Td 258 ps, ss Td 462 ps, ff Td 168 ps: PASS | FAIL: tt no CLKd edge, ss no CLKd edge, ff no CLKd edge: FAIL | 0 | CLKd delay, LVS (information) |
+| ckdly_cut | ckdly_1 | LVS (information) | PASS: Final result: Circuits match uniquely. | FAIL: Final result: Netlists do not match. | 0 | CLKd delay, LVS (information) |
+| clk_swap | dor8_cp | no-glitch (tt) | PASS: all high: 0.3 % (0 pulses); one high: 1.1 % (0 pulses); all low: 0.3 % (0 pulses) | FAIL: all high: 0.5 % (0 pulses); one high: 0.6 % (0 pulses); all low: 101.1 % (0 pulses) | 0 | no-glitch (tt), LVS (information) |
+| clk_swap | dor8_cp | LVS (information) | PASS: Final result: Circuits match uniquely. | FAIL: Final result: Top level cell failed pin matching. (pin mismatch) | 0 | no-glitch (tt), LVS (information) |
 
 How each is caught: keeper_open leaves dn with nothing but leakage and noise to hold it; the hold
-test sees it droop even without noise pulses (second row). ckdly_cut leaves the stage-2 gate floating:
-CLKd never switches, and the extracted netlist no longer matches. clk_swap puts CLK on M1 (pfet) and
-CLKd on M2 (nfet): the pull-up then conducts for Td after CLK *falls*. With 50 % duty and inputs held,
-the steady output is the same; what the no-glitch bench sees is the state change: after the inputs
-fall, the faulty cell's X stays high through the first CLK-high phase (101 % of VDD off its rail at
-the end of it), where the good cell has precharged at the CLK rise.
+test sees it droop even without noise pulses (its second row). ckdly_cut leaves the stage-2 gate
+floating: CLKd never switches, and the extracted netlist no longer matches. clk_swap puts CLK on the
+pull-up pfet and CLKd on the pull-up nfet: the pull-up then conducts for Td after CLK *falls*. With
+50 % duty and inputs held, the steady output is the same; what the no-glitch bench sees is the state
+change: after the inputs fall, the patched cell's X stays high through the first CLK-high phase,
+where the unpatched cell has precharged at the CLK rise.
 
