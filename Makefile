@@ -62,7 +62,7 @@ test: $(DEPS)
 #     cells against lib/kompa.v at tt and ss, the dynamic benches and layout faults, ties / decap / taps, one arc per
 #     cell, OpenSTA on every Liberty, the views re-made, the XOR against the kit, the damage campaign,
 #     every committed Liberty regenerated from scratch and compared byte for byte (make lib-check).
-SIGNOFF_TESTS = tests/signoff tests/check/test_foundation.py tests/views/test_views.py \
+SIGNOFF_TESTS = tests/signoff tests/check/test_foundation.py tests/views/test_views.py tests/views/test_port_order.py \
                 tests/bench/test_dynamic.py tests/faults tests/bench/test_seqsim.py tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner
 .PHONY: signoff damage unmet unmet-check release libcheck
 # every entry type of every cell's Liberty re-simulated by the check's own decks at tt and ss

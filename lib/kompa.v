@@ -4,10 +4,11 @@
 
 // kompa__a211oi_1: AND-OR-invert: Y = ~((A1 & A2) | B1 | C1), one island per row, each input's n and p gates in one column.
 `celldefine
-module kompa__a211oi_1 (Y, A1, A2, B1, C1
+module kompa__a211oi_1 (A1, A2, B1, C1,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A1;
@@ -43,10 +44,11 @@ endmodule
 
 // kompa__a21o_1: AND-OR: the inverting gate (n1 = ~((A1 & A2) | B1)), a diffusion break, an output inverter (nfet 0.84 / hvt pfet 1.29 at L 0.18); sizes of the first stage: kompa/cells/_rowkit.py.
 `celldefine
-module kompa__a21o_1 (X, A1, A2, B1
+module kompa__a21o_1 (A1, A2, B1,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A1;
@@ -78,10 +80,11 @@ endmodule
 
 // kompa__a21oi_1: AND-OR-invert: Y = ~((A1 & A2) | B1), one island per row, each input's n and p gates in one column.
 `celldefine
-module kompa__a21oi_1 (Y, A1, A2, B1
+module kompa__a21oi_1 (A1, A2, B1,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A1;
@@ -113,10 +116,11 @@ endmodule
 
 // kompa__a21oi_2: AND-OR-invert: Y = ~((A1 & A2) | B1), one island per row, each input's n and p gates in one column.
 `celldefine
-module kompa__a21oi_2 (Y, A1, A2, B1
+module kompa__a21oi_2 (A1, A2, B1,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A1;
@@ -148,10 +152,11 @@ endmodule
 
 // kompa__a22o_1: AND-OR: the inverting gate (n1 = ~((A1 & A2) | (B1 & B2))), a diffusion break, an output inverter (nfet 0.84 / hvt pfet 1.29 at L 0.18); sizes of the first stage: kompa/cells/_rowkit.py.
 `celldefine
-module kompa__a22o_1 (X, A1, A2, B1, B2
+module kompa__a22o_1 (A1, A2, B1, B2,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A1;
@@ -191,10 +196,11 @@ endmodule
 
 // kompa__a22oi_1: AND-OR-invert: Y = ~((A1 & A2) | (B1 & B2)), one island per row, each input's n and p gates in one column.
 `celldefine
-module kompa__a22oi_1 (Y, A1, A2, B1, B2
+module kompa__a22oi_1 (A1, A2, B1, B2,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A1;
@@ -234,10 +240,11 @@ endmodule
 
 // kompa__a2bb2oi_1: Y = ~(~A1_N & ~A2_N | B1 & B2): n1 = NOR(A1_N, A2_N), then Y = AOI21(B1, B2; n1); a diffusion break between the two stages.
 `celldefine
-module kompa__a2bb2oi_1 (Y, A1_N, A2_N, B1, B2
+module kompa__a2bb2oi_1 (A1_N, A2_N, B1, B2,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A1_N;
@@ -277,10 +284,11 @@ endmodule
 
 // kompa__and2_1: 2-input AND: NAND (nfet stack 1, hvt pfets 1.29 at L 0.18) and a 1-finger output inverter on the same island.
 `celldefine
-module kompa__and2_1 (X, A, B
+module kompa__and2_1 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -308,10 +316,11 @@ endmodule
 
 // kompa__and2_2: 2-input AND: NAND (nfet stack 1, hvt pfets 1.29 at L 0.18) and a 2-finger output inverter on the same island.
 `celldefine
-module kompa__and2_2 (X, A, B
+module kompa__and2_2 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -339,10 +348,11 @@ endmodule
 
 // kompa__and3_1: 3-input AND: NAND (nfet stack 1.2, hvt pfets 1.29 at L 0.18) and a 1-finger output inverter on the same island.
 `celldefine
-module kompa__and3_1 (X, A, B, C
+module kompa__and3_1 (A, B, C,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -372,10 +382,11 @@ endmodule
 
 // kompa__and4_1: 4-input AND: NAND (nfet stack 1.2, hvt pfets 1.29 at L 0.18) and a 1-finger output inverter on the same island.
 `celldefine
-module kompa__and4_1 (X, A, B, C, D
+module kompa__and4_1 (A, B, C, D,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -407,10 +418,11 @@ endmodule
 
 // kompa__buf_1: Buffer in one gate column, stages stacked: the input inverter in the inner rows (nfet 0.55, hvt pfet 0.505), the output inverter in the outer rows (nfet 0.68, hvt pfet 0.975); nfets at L 0.18, pfets at L 0.18. The inner pfet is as wide as the p gap's poly contact allows (0.505: poly.2 to its end cap), and narrow hvt pfets leak more per device (W 0.5: 1.6 pA, W 1.0: 0.34 pA at L 0.18).
 `celldefine
-module kompa__buf_1 (X, A
+module kompa__buf_1 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -436,10 +448,11 @@ endmodule
 
 // kompa__buf_16: Buffer in tall strips: 3 input and 8 output gate columns sharing a rail contact, each an nfet 1.1 (L 0.18) and an hvt pfet 1.8 (L 0.15).
 `celldefine
-module kompa__buf_16 (X, A
+module kompa__buf_16 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -465,10 +478,11 @@ endmodule
 
 // kompa__buf_2: Buffer in two rows per polarity: input and output inverter side by side in all four strips (A and n1 each one poly line through all four; a one-row input inverter would need its own poly contacts in both gaps, leaving none for n1's column beside it). 4 sites against 5; compare bench (20 fF / 50 ps): 1.14x the kit's delay (one row: 1.10x), 1.63x its energy (1.71x).
 `celldefine
-module kompa__buf_2 (X, A
+module kompa__buf_2 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -494,10 +508,11 @@ endmodule
 
 // kompa__buf_4: Buffer in tall strips: 1 input and 2 output gate columns sharing a rail contact, each an nfet 1.4 (L 0.18) and an hvt pfet 2.2 (L 0.15). 5 sites: with one output column (4 sites) it drives like the kit's buf_1 (1.43x the kit's delay at 50 fF), stacked in one column (3 sites) 1.39x at 20 fF.
 `celldefine
-module kompa__buf_4 (X, A
+module kompa__buf_4 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -523,10 +538,11 @@ endmodule
 
 // kompa__buf_8: Buffer in tall strips: 2 input and 3 output gate columns sharing a rail contact, each an nfet 1.5 (L 0.18) and an hvt pfet 2.3 (L 0.15).
 `celldefine
-module kompa__buf_8 (X, A
+module kompa__buf_8 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -552,10 +568,11 @@ endmodule
 
 // kompa__ckdly_1: Clock delay: CLKd = CLK delayed by Td (4-stack inverter + inverter).
 `celldefine
-module kompa__ckdly_1 (CLKd, CLK
+module kompa__ckdly_1 (CLK,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  CLKd
 );
   output CLKd;
   input CLK;
@@ -581,10 +598,11 @@ endmodule
 
 // kompa__clkbuf_1: Clock buffer. Buffer in one gate column, stages stacked: the input inverter in the inner rows (nfet 0.55, hvt pfet 0.505), the output inverter in the outer rows (nfet 0.6, hvt pfet 0.975); nfets at L 0.18, pfets at L 0.18. The inner pfet is as wide as the p gap's poly contact allows (0.505: poly.2 to its end cap), and narrow hvt pfets leak more per device (W 0.5: 1.6 pA, W 1.0: 0.34 pA at L 0.18).
 `celldefine
-module kompa__clkbuf_1 (X, A
+module kompa__clkbuf_1 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -610,10 +628,11 @@ endmodule
 
 // kompa__clkbuf_16: Buffer in tall strips: 3 input and 8 output gate columns sharing a rail contact, each an nfet 0.7 (L 0.18) and an hvt pfet 1.6 (L 0.18). Clock buffer; pull-ups at L 0.18 (at 0.15 its leakage is 0.48x the kit's).
 `celldefine
-module kompa__clkbuf_16 (X, A
+module kompa__clkbuf_16 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -639,10 +658,11 @@ endmodule
 
 // kompa__clkbuf_4: Buffer in tall strips: 1 input and 2 output gate columns sharing a rail contact, each an nfet 0.8 (L 0.18) and an hvt pfet 2 (L 0.18). Clock buffer; 5 sites (see buf_4).
 `celldefine
-module kompa__clkbuf_4 (X, A
+module kompa__clkbuf_4 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -668,10 +688,11 @@ endmodule
 
 // kompa__clkinv_1: Clock inverter, balanced rise/fall: Inverter, 1 finger of nfet 0.65 / hvt pfet 1.5 at L 0.18.
 `celldefine
-module kompa__clkinv_1 (Y, A
+module kompa__clkinv_1 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -697,10 +718,11 @@ endmodule
 
 // kompa__clkinv_4: Inverter in tall strips: 2 gate columns, each an nfet 0.84 (L 0.18) in the n half and an hvt pfet 2.3 (L 0.15) in the p half. Clock inverter.
 `celldefine
-module kompa__clkinv_4 (Y, A
+module kompa__clkinv_4 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -726,10 +748,11 @@ endmodule
 
 // kompa__cmpbit_1: Bit-compare leg: pulls the shared dynamic node Z low when A != B (AN, BN complements).
 `celldefine
-module kompa__cmpbit_1 (Z, A, AN, B, BN
+module kompa__cmpbit_1 (A, AN, B, BN,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Z
 );
   output Z;
   input A;
@@ -761,10 +784,11 @@ endmodule
 
 // kompa__conb_1: Tie-high and tie-low in one column (3 sites): HI is a pfet drain held on by LO, LO an nfet drain held on by HI; no gate sees a rail directly (the two-loop form, a pfet and an nfet per output, took two columns: 4 sites).
 `celldefine
-module kompa__conb_1 (HI, LO
+module kompa__conb_1 (
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  HI, LO
 );
   output HI;
   output LO;
@@ -791,10 +815,11 @@ endmodule
 
 // kompa__dbuf_1: Footless domino 1-input OR with keeper: dn precharged while CLK is low.
 `celldefine
-module kompa__dbuf_1 (X, A, CLK
+module kompa__dbuf_1 (A, CLK,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -831,7 +856,7 @@ endmodule
 `celldefine
 module kompa__decap4 (
 `ifdef USE_POWER_PINS
-  VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
@@ -845,10 +870,11 @@ endmodule
 
 // kompa__dfrbp_1: Rising-edge D flip-flop with asynchronous active-low reset and complementary outputs: dfxtp_1 with a NOR in the master and a NAND in the slave.
 `celldefine
-module kompa__dfrbp_1 (Q, Q_N, CLK, D, RESET_B
+module kompa__dfrbp_1 (CLK, D, RESET_B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Q, Q_N
 );
   output Q;
   output Q_N;
@@ -897,10 +923,11 @@ endmodule
 
 // kompa__dfrtp_1: Rising-edge D flip-flop with asynchronous active-low reset: dfxtp_1 with a NOR in the master and a NAND in the slave.
 `celldefine
-module kompa__dfrtp_1 (Q, CLK, D, RESET_B
+module kompa__dfrtp_1 (CLK, D, RESET_B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Q
 );
   output Q;
   input CLK;
@@ -942,10 +969,11 @@ endmodule
 
 // kompa__dfstp_1: Rising-edge D flip-flop with asynchronous active-low set: dfxtp_1 with a NAND in the master and a NOR in the slave.
 `celldefine
-module kompa__dfstp_1 (Q, CLK, D, SET_B
+module kompa__dfstp_1 (CLK, D, SET_B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Q
 );
   output Q;
   input CLK;
@@ -987,10 +1015,11 @@ endmodule
 
 // kompa__dfxtp_1: Rising-edge D flip-flop: clocked-inverter master, transmission-gate slave, clocked keepers, internal clock buffers.
 `celldefine
-module kompa__dfxtp_1 (Q, CLK, D
+module kompa__dfxtp_1 (CLK, D,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Q
 );
   output Q;
   input CLK;
@@ -1027,10 +1056,11 @@ endmodule
 
 // kompa__dfxtp_2: Rising-edge D flip-flop: clocked-inverter master, transmission-gate slave, clocked keepers, internal clock buffers.
 `celldefine
-module kompa__dfxtp_2 (Q, CLK, D
+module kompa__dfxtp_2 (CLK, D,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Q
 );
   output Q;
   input CLK;
@@ -1067,10 +1097,11 @@ endmodule
 
 // kompa__dfxtp_4: Rising-edge D flip-flop: clocked-inverter master, transmission-gate slave, clocked keepers, internal clock buffers.
 `celldefine
-module kompa__dfxtp_4 (Q, CLK, D
+module kompa__dfxtp_4 (CLK, D,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Q
 );
   output Q;
   input CLK;
@@ -1107,10 +1138,11 @@ endmodule
 
 // kompa__dlclkp_1: Integrated clock gate (latch-based, positive edge): GATE is latched while CLK = 0; GCLK = CLK & latched GATE.
 `celldefine
-module kompa__dlclkp_1 (GCLK, CLK, GATE
+module kompa__dlclkp_1 (CLK, GATE,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  GCLK
 );
   output GCLK;
   input CLK;
@@ -1144,10 +1176,11 @@ endmodule
 
 // kompa__dlxtp_1: Latch, transparent while GATE = 1: input inverter and transmission gate, clocked keeper.
 `celldefine
-module kompa__dlxtp_1 (Q, D, GATE
+module kompa__dlxtp_1 (D, GATE,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Q
 );
   output Q;
   input D;
@@ -1182,10 +1215,11 @@ endmodule
 
 // kompa__dor16_cp: Conditional-precharge 16-input OR buffer: dn precharged only for Td after CLK rises (pfet CLKd + nfet CLK in series), keeper, SLEEP holds dn low.
 `celldefine
-module kompa__dor16_cp (X, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12, A13, A14, A15, CLK, CLKd, SLEEP
+module kompa__dor16_cp (A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12, A13, A14, A15, CLK, CLKd, SLEEP,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A0;
@@ -1270,10 +1304,11 @@ endmodule
 
 // kompa__dor8_1: Footless domino 8-input OR with keeper: dn precharged while CLK is low.
 `celldefine
-module kompa__dor8_1 (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
+module kompa__dor8_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A0;
@@ -1329,10 +1364,11 @@ endmodule
 
 // kompa__dor8_cp: Conditional-precharge 8-input OR buffer: dn precharged only for Td after CLK rises (pfet CLKd + nfet CLK in series), keeper, SLEEP holds dn low.
 `celldefine
-module kompa__dor8_cp (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK, CLKd, SLEEP
+module kompa__dor8_cp (A0, A1, A2, A3, A4, A5, A6, A7, CLK, CLKd, SLEEP,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A0;
@@ -1393,10 +1429,11 @@ endmodule
 
 // kompa__ebufn_1: Tristate buffer, Z = TE_B ? z : A: output stacks VGND-TE-~A-Z (nfet 0.9) and VPWR-TE_B-~A-Z (hvt pfet 1.2, L 0.18) with the TE_B inverter on the same islands, then the A inverter (0.65 / 1) after a diffusion break.
 `celldefine
-module kompa__ebufn_1 (Z, A, TE_B
+module kompa__ebufn_1 (A, TE_B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Z
 );
   output Z;
   input A;
@@ -1424,10 +1461,11 @@ endmodule
 
 // kompa__edfxtp_1: Rising-edge D flip-flop with data enable (DE = 0 keeps Q): an AOI22 mux of D and the stored bit in front of the dfxtp_1 master.
 `celldefine
-module kompa__edfxtp_1 (Q, CLK, D, DE
+module kompa__edfxtp_1 (CLK, D, DE,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Q
 );
   output Q;
   input CLK;
@@ -1466,10 +1504,11 @@ endmodule
 
 // kompa__einvp_1: Tristate inverter, Z = TE ? ~A : z: nfet stack VGND-TE-A-Z (0.9), hvt pfet stack VPWR-~TE-A-Z (1.2, L 0.18) and the TE inverter on the same islands.
 `celldefine
-module kompa__einvp_1 (Z, A, TE
+module kompa__einvp_1 (A, TE,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Z
 );
   output Z;
   input A;
@@ -1497,10 +1536,11 @@ endmodule
 
 // kompa__fa_1: Full adder, the 28-device mirror adder: coutn = ~maj(A, B, CIN) (mirror gate), sumn = ~(A & B & CIN | coutn & (A | B | CIN)) (mirror gate), an inverter on each; one island each, the same device order in both rows.
 `celldefine
-module kompa__fa_1 (COUT, SUM, A, B, CIN
+module kompa__fa_1 (A, B, CIN,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  COUT, SUM
 );
   output COUT;
   output SUM;
@@ -1552,7 +1592,7 @@ endmodule
 `celldefine
 module kompa__fill1 (
 `ifdef USE_POWER_PINS
-  VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
@@ -1568,7 +1608,7 @@ endmodule
 `celldefine
 module kompa__fill2 (
 `ifdef USE_POWER_PINS
-  VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
@@ -1584,7 +1624,7 @@ endmodule
 `celldefine
 module kompa__fill4 (
 `ifdef USE_POWER_PINS
-  VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
@@ -1598,10 +1638,11 @@ endmodule
 
 // kompa__ha_1: Half adder: SUM from the xor2 stages (NOR(A, B) -> n1, SUM = AOI21(n1; A, B), kompa/cells/xor.py), COUT = A & B from a NAND and an inverter.
 `celldefine
-module kompa__ha_1 (COUT, SUM, A, B
+module kompa__ha_1 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  COUT, SUM
 );
   output COUT;
   output SUM;
@@ -1638,10 +1679,11 @@ endmodule
 
 // kompa__inv_1: Inverter, one finger each side.
 `celldefine
-module kompa__inv_1 (Y, A
+module kompa__inv_1 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -1667,10 +1709,11 @@ endmodule
 
 // kompa__inv_16: Inverter in tall strips: 8 gate columns, each an nfet 1.1 (L 0.18) in the n half and an hvt pfet 1.8 (L 0.15) in the p half.
 `celldefine
-module kompa__inv_16 (Y, A
+module kompa__inv_16 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -1696,10 +1739,11 @@ endmodule
 
 // kompa__inv_2: Inverter in tall strips: 1 gate column, each an nfet 0.95 (L 0.18) in the n half and an hvt pfet 1.7 (L 0.15) in the p half.
 `celldefine
-module kompa__inv_2 (Y, A
+module kompa__inv_2 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -1725,10 +1769,11 @@ endmodule
 
 // kompa__inv_4: Inverter in tall strips: 2 gate columns, each an nfet 1 (L 0.18) in the n half and an hvt pfet 1.8 (L 0.15) in the p half. 4 sites: 3 hold one gate column (nfet 2.04, pfet 2.305 at most), 1.47x the kit's delay.
 `celldefine
-module kompa__inv_4 (Y, A
+module kompa__inv_4 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -1754,10 +1799,11 @@ endmodule
 
 // kompa__inv_8: Inverter in tall strips: 3 gate columns, each an nfet 1.5 (L 0.18) in the n half and an hvt pfet 2.2 (L 0.15) in the p half.
 `celldefine
-module kompa__inv_8 (Y, A
+module kompa__inv_8 (A,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -1783,10 +1829,11 @@ endmodule
 
 // kompa__maj3_1: Majority: the mirror gate n1 = ~(A & B | C & (A | B)) (the same network in both rows) and an output inverter on one island.
 `celldefine
-module kompa__maj3_1 (X, A, B, C
+module kompa__maj3_1 (A, B, C,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -1819,10 +1866,11 @@ endmodule
 
 // kompa__mux2_1: 2:1 mux: y0 = AOI22(A0, ~S; A1, S), then a 1-finger output inverter that shares a rail contact with the select inverter.
 `celldefine
-module kompa__mux2_1 (X, A0, A1, S
+module kompa__mux2_1 (A0, A1, S,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A0;
@@ -1855,10 +1903,11 @@ endmodule
 
 // kompa__mux2_4: 2:1 mux: y0 = AOI22(A0, ~S; A1, S), then a 3-finger output inverter that shares a rail contact with the select inverter.
 `celldefine
-module kompa__mux2_4 (X, A0, A1, S
+module kompa__mux2_4 (A0, A1, S,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A0;
@@ -1891,10 +1940,11 @@ endmodule
 
 // kompa__mux2i_1: Inverting 2:1 mux: a select inverter and an AOI22 Y = ~(A0 & ~S | A1 & S), a diffusion break between them.
 `celldefine
-module kompa__mux2i_1 (Y, A0, A1, S
+module kompa__mux2i_1 (A0, A1, S,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A0;
@@ -1927,10 +1977,11 @@ endmodule
 
 // kompa__mux4_1: 4:1 mux: select inverters, two AOI22 on S0 (inverted first-level outputs y01, y23), and X = AOI22(y01, ~S1; y23, S1), which undoes the inversion; one island per stage.
 `celldefine
-module kompa__mux4_1 (X, A0, A1, A2, A3, S0, S1
+module kompa__mux4_1 (A0, A1, A2, A3, S0, S1,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A0;
@@ -2024,10 +2075,11 @@ endmodule
 
 // kompa__nand2_1: 2-input NAND: nfet stack 1, parallel hvt pfets 1.29 at L 0.18.
 `celldefine
-module kompa__nand2_1 (Y, A, B
+module kompa__nand2_1 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -2055,10 +2107,11 @@ endmodule
 
 // kompa__nand2_2: 2-input NAND, 2 fingers: nfet stack 1, parallel hvt pfets 1.29 at L 0.18.
 `celldefine
-module kompa__nand2_2 (Y, A, B
+module kompa__nand2_2 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -2086,10 +2139,11 @@ endmodule
 
 // kompa__nand2_4: 2-input NAND, 4 fingers: nfet stack 1, parallel hvt pfets 1.29 at L 0.18.
 `celldefine
-module kompa__nand2_4 (Y, A, B
+module kompa__nand2_4 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -2117,10 +2171,11 @@ endmodule
 
 // kompa__nand3_1: 3-input NAND: nfet stack 1.2, parallel hvt pfets 1.29 at L 0.18.
 `celldefine
-module kompa__nand3_1 (Y, A, B, C
+module kompa__nand3_1 (A, B, C,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -2150,10 +2205,11 @@ endmodule
 
 // kompa__nand4_1: 4-input NAND: nfet stack 1.2, parallel hvt pfets 1.29 at L 0.18.
 `celldefine
-module kompa__nand4_1 (Y, A, B, C, D
+module kompa__nand4_1 (A, B, C, D,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -2185,10 +2241,11 @@ endmodule
 
 // kompa__nor2_1: 2-input NOR: parallel nfets 0.84, hvt pfet stack 1.65 at L 0.18.
 `celldefine
-module kompa__nor2_1 (Y, A, B
+module kompa__nor2_1 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -2216,10 +2273,11 @@ endmodule
 
 // kompa__nor2_2: 2-input NOR, 2 fingers: parallel nfets 0.84, hvt pfet stack 1.65 at L 0.18.
 `celldefine
-module kompa__nor2_2 (Y, A, B
+module kompa__nor2_2 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -2247,10 +2305,11 @@ endmodule
 
 // kompa__nor2_4: 2-input NOR, 4 fingers: parallel nfets 0.84, hvt pfet stack 1.65 at L 0.18.
 `celldefine
-module kompa__nor2_4 (Y, A, B
+module kompa__nor2_4 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -2278,10 +2337,11 @@ endmodule
 
 // kompa__nor3_1: 3-input NOR: parallel nfets 0.84, hvt pfet stack 1.85 at L 0.18.
 `celldefine
-module kompa__nor3_1 (Y, A, B, C
+module kompa__nor3_1 (A, B, C,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -2311,10 +2371,11 @@ endmodule
 
 // kompa__nor4_1: 4-input NOR: parallel nfets 0.84, hvt pfet stack 1.85 at L 0.18.
 `celldefine
-module kompa__nor4_1 (Y, A, B, C, D
+module kompa__nor4_1 (A, B, C, D,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -2346,10 +2407,11 @@ endmodule
 
 // kompa__o211ai_1: OR-AND-invert: Y = ~((A1 | A2) & B1 & C1), one island per row, each input's n and p gates in one column.
 `celldefine
-module kompa__o211ai_1 (Y, A1, A2, B1, C1
+module kompa__o211ai_1 (A1, A2, B1, C1,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A1;
@@ -2385,10 +2447,11 @@ endmodule
 
 // kompa__o21a_1: OR-AND: the inverting gate (n1 = ~((A1 | A2) & B1)), a diffusion break, an output inverter (nfet 0.84 / hvt pfet 1.29 at L 0.18); sizes of the first stage: kompa/cells/_rowkit.py.
 `celldefine
-module kompa__o21a_1 (X, A1, A2, B1
+module kompa__o21a_1 (A1, A2, B1,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A1;
@@ -2420,10 +2483,11 @@ endmodule
 
 // kompa__o21ai_1: OR-AND-invert: Y = ~((A1 | A2) & B1), one island per row, each input's n and p gates in one column.
 `celldefine
-module kompa__o21ai_1 (Y, A1, A2, B1
+module kompa__o21ai_1 (A1, A2, B1,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A1;
@@ -2455,10 +2519,11 @@ endmodule
 
 // kompa__o21ai_2: OR-AND-invert: Y = ~((A1 | A2) & B1), one island per row, each input's n and p gates in one column.
 `celldefine
-module kompa__o21ai_2 (Y, A1, A2, B1
+module kompa__o21ai_2 (A1, A2, B1,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A1;
@@ -2490,10 +2555,11 @@ endmodule
 
 // kompa__o22a_1: OR-AND: the inverting gate (n1 = ~((A1 | A2) & (B1 | B2))), a diffusion break, an output inverter (nfet 0.84 / hvt pfet 1.29 at L 0.18); sizes of the first stage: kompa/cells/_rowkit.py.
 `celldefine
-module kompa__o22a_1 (X, A1, A2, B1, B2
+module kompa__o22a_1 (A1, A2, B1, B2,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A1;
@@ -2533,10 +2599,11 @@ endmodule
 
 // kompa__o22ai_1: OR-AND-invert: Y = ~((A1 | A2) & (B1 | B2)), one island per row, each input's n and p gates in one column.
 `celldefine
-module kompa__o22ai_1 (Y, A1, A2, B1, B2
+module kompa__o22ai_1 (A1, A2, B1, B2,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A1;
@@ -2576,10 +2643,11 @@ endmodule
 
 // kompa__o2bb2ai_1: Y = ~((~A1_N | ~A2_N) & (B1 | B2)): n1 = NAND(A1_N, A2_N), then Y = OAI21(B1, B2; n1); a diffusion break between the two stages.
 `celldefine
-module kompa__o2bb2ai_1 (Y, A1_N, A2_N, B1, B2
+module kompa__o2bb2ai_1 (A1_N, A2_N, B1, B2,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A1_N;
@@ -2619,10 +2687,11 @@ endmodule
 
 // kompa__or2_1: 2-input OR: NOR (nfets 0.84, hvt pfet stack 1.65 at L 0.18) and a 1-finger output inverter on the same island.
 `celldefine
-module kompa__or2_1 (X, A, B
+module kompa__or2_1 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -2650,10 +2719,11 @@ endmodule
 
 // kompa__or2_2: 2-input OR: NOR (nfets 0.84, hvt pfet stack 1.65 at L 0.18) and a 2-finger output inverter on the same island.
 `celldefine
-module kompa__or2_2 (X, A, B
+module kompa__or2_2 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -2681,10 +2751,11 @@ endmodule
 
 // kompa__or3_1: 3-input OR: NOR (nfets 0.84, hvt pfet stack 1.85 at L 0.18) and a 1-finger output inverter on the same island.
 `celldefine
-module kompa__or3_1 (X, A, B, C
+module kompa__or3_1 (A, B, C,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -2714,10 +2785,11 @@ endmodule
 
 // kompa__or4_1: 4-input OR: NOR (nfets 0.84, hvt pfet stack 1.85 at L 0.18) and a 1-finger output inverter on the same island.
 `celldefine
-module kompa__or4_1 (X, A, B, C, D
+module kompa__or4_1 (A, B, C, D,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -2749,10 +2821,11 @@ endmodule
 
 // kompa__par4_1: X = A ^ B ^ C ^ D (even parity bit) as a balanced tree in one cell: P = ~(A^B) and R = ~(C^D) from NAND + OAI21 stages, X = P ^ R from a NOR + AOI21 stage (xnor ^ xnor = xor, so no inverter is needed), the kit's own answer (three hd xor2_1) in gate levels. Each stage is the two-row xnor2_1 / xor2_1 placement (5 sites), the three side by side with a diffusion break: 15 sites against 27 in one row.
 `celldefine
-module kompa__par4_1 (X, A, B, C, D
+module kompa__par4_1 (A, B, C, D,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -2814,7 +2887,7 @@ endmodule
 `celldefine
 module kompa__tap (
 `ifdef USE_POWER_PINS
-  VPWR, VGND
+  VGND, VPWR
 `endif
 );
 `ifdef USE_POWER_PINS
@@ -2826,10 +2899,11 @@ endmodule
 
 // kompa__tiehi: Tie-high: the output is a pfet drain; no gate sees a rail directly.
 `celldefine
-module kompa__tiehi (HI
+module kompa__tiehi (
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  HI
 );
   output HI;
 `ifdef USE_POWER_PINS
@@ -2851,10 +2925,11 @@ endmodule
 
 // kompa__tielo: Tie-low: the output is an nfet drain; no gate sees a rail directly.
 `celldefine
-module kompa__tielo (LO
+module kompa__tielo (
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  LO
 );
   output LO;
 `ifdef USE_POWER_PINS
@@ -2876,10 +2951,11 @@ endmodule
 
 // kompa__xnor2_1: Y = ~(A ^ B) as NAND(A,B) -> n2, Y = OAI21(n2; A, B), the dual of xor2, in two rows per polarity: gate columns A, B, n2; the OAI series pull-up (the output rise, the worst arc) and n2's pull-up in the wide inner p strip (1.03 at L 0.16), the NAND pull-ups in the narrow outer one (0.5 at L 0.19), the OAI pull-down in the wide inner n strip (0.9), the NAND stack in the outer (0.55). The NAND pull-ups are parallel and both off when A = B = 1, and a 0.5 um hvt pfet leaks 1.6 pA whatever its length (1.03 um at L 0.18: 0.36 pA): the cell leaks 0.83x the kit (the one-row cell 0.24x). With a second n2 pull-up in the outer strip it was 1.20x for no delay; with the OAI series pull-up in the outer strip and the NAND in the inner one 0.40x, but 2.2x the kit's delay. 5 sites against 9 in one row.
 `celldefine
-module kompa__xnor2_1 (Y, A, B
+module kompa__xnor2_1 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -2909,10 +2985,11 @@ endmodule
 
 // kompa__xnor2_2: Y = ~(A ^ B) as NAND(A,B) -> n2, Y = OAI21(n2; A, B), the dual of xor2, in two rows per polarity: gate columns A, B, n2; the OAI series pull-up (the output rise, the worst arc) and n2's pull-up in the wide inner p strip (1.03 at L 0.16), the NAND pull-ups in the narrow outer one (0.5 at L 0.19), the OAI pull-down in the wide inner n strip (0.9), the NAND stack in the outer (0.55). The NAND pull-ups are parallel and both off when A = B = 1, and a 0.5 um hvt pfet leaks 1.6 pA whatever its length (1.03 um at L 0.18: 0.36 pA): the cell leaks 0.83x the kit (the one-row cell 0.24x). With a second n2 pull-up in the outer strip it was 1.20x for no delay; with the OAI series pull-up in the outer strip and the NAND in the inner one 0.40x, but 2.2x the kit's delay. 8 sites against 12 in one row. Drive 2: columns n2 A B B A n2, every device twice; the inner pull-ups at L 0.15 (with the second n2 pull-ups: L 0.16 1.29x the kit's delay, 1.20x its leakage; L 0.15 1.23x / 1.36x; without them, L 0.15: 1.18x / 0.99x).
 `celldefine
-module kompa__xnor2_2 (Y, A, B
+module kompa__xnor2_2 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -2942,10 +3019,11 @@ endmodule
 
 // kompa__xnor3_1: Y = ~(A ^ B ^ C) with transmission-gate muxes: A buffered twice (An, Ab), B and C inverted, a B-mux gives P = A^B and Q = ~(A^B), a C-mux picks one, an output inverter drives. Chosen by measurement (schematic level, 20 fF / 50 ps): two cascaded NOR + AOI21 xor2 stages 554 ps / 17.7 fJ / 1.05 pW, an xor2 stage + inverter + C-mux 570-625 ps (extracted), the mux tree 347 ps / 22 fJ / 3.4 pW: only the muxes come near the kit's delay. Sizes (issue 14, extracted, 20 fF / 50 ps): the A inverters and the output inverter drive the slow arcs (A -> An -> Ab -> two muxes -> out): nfets 0.84 and pfets 1.85 at L 0.15 there, mux nfets 0.65 and pfets 1.29 at L 0.18, took the delay from 537 ps to 440 ps (1.33x the kit's netlist; the kit's own layout extracted the same way: 487 ps) at 0.44x its leakage; with every pfet at L 0.15 it was 426 ps but 0.94x the leakage. Every mux column carries one gate net in both rows (the p row takes the mirrored source order), so each has one poly contact; the dense wiring needs the assembler's negotiated router.
 `celldefine
-module kompa__xnor3_1 (Y, A, B, C
+module kompa__xnor3_1 (A, B, C,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  Y
 );
   output Y;
   input A;
@@ -2984,10 +3062,11 @@ endmodule
 
 // kompa__xor2_1: X = A ^ B as NOR(A,B) -> n1, X = AOI21(n1; A, B), the kit's own topology, in two rows per polarity: gate columns A, B, n1; A and B run through all four strips, n1 through three. The AOI pull-up (the output rise, the worst arc) sits in the wide inner p strip (1.03 at L 0.16), the NOR's series pull-up in the narrow outer one (0.5 at L 0.19, a stack: little leakage), the n1 pull-down in both n strips. Sizes from the compare bench (extracted, 20 fF / 50 ps) over 14 variants of this placement: inner p at L 0.15 gave 1.16x the kit's delay but 1.16x its leakage, at L 0.18 1.28x / 0.65x; narrow nfets (0.42) leak least (an nfet at W 0.55 leaks 0.25 pA, at 0.42 0.015 pA). Three gate columns cannot double the output stage: two gate columns next to each other cannot both put a poly contact on the same gap track (0.46 um apart, a pad is 0.27 wide: poly.2), which forces every column through all rows of both halves or through the middle rows. Two rows take 5 sites against 9 in one row.
 `celldefine
-module kompa__xor2_1 (X, A, B
+module kompa__xor2_1 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -3017,10 +3096,11 @@ endmodule
 
 // kompa__xor2_2: X = A ^ B as NOR(A,B) -> n1, X = AOI21(n1; A, B), the kit's own topology, in two rows per polarity: gate columns A, B, n1; A and B run through all four strips, n1 through three. The AOI pull-up (the output rise, the worst arc) sits in the wide inner p strip (1.03 at L 0.16), the NOR's series pull-up in the narrow outer one (0.5 at L 0.19, a stack: little leakage), the n1 pull-down in both n strips. Sizes from the compare bench (extracted, 20 fF / 50 ps) over 14 variants of this placement: inner p at L 0.15 gave 1.16x the kit's delay but 1.16x its leakage, at L 0.18 1.28x / 0.65x; narrow nfets (0.42) leak least (an nfet at W 0.55 leaks 0.25 pA, at 0.42 0.015 pA). Three gate columns cannot double the output stage: two gate columns next to each other cannot both put a poly contact on the same gap track (0.46 um apart, a pad is 0.27 wide: poly.2), which forces every column through all rows of both halves or through the middle rows. Two rows take 8 sites against 14 in one row. Drive 2: columns n1 A B B A n1, the output stage and the NOR twice; n1's pull-down only in the inner strip (two devices, not four: n1 rises through the narrow NOR stacks, and with four the extracted delay was 338 ps against 286 ps); the NOR pull-ups at L 0.15.
 `celldefine
-module kompa__xor2_2 (X, A, B
+module kompa__xor2_2 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -3050,10 +3130,11 @@ endmodule
 
 // kompa__xor2l_1: X = A ^ B, NOR + AOI21 like xor2_1 with narrow devices (nfets 0.42, hvt pfets 0.95 at L 0.19): the low-leakage leg and parity node of the macro.
 `celldefine
-module kompa__xor2l_1 (X, A, B
+module kompa__xor2l_1 (A, B,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;
@@ -3083,10 +3164,11 @@ endmodule
 
 // kompa__xor3_1: X = A ^ B ^ C with transmission-gate muxes: A buffered twice (An, Ab), B and C inverted, a B-mux gives P = A^B and Q = ~(A^B), a C-mux picks one, an output inverter drives. Chosen by measurement (schematic level, 20 fF / 50 ps): two cascaded NOR + AOI21 xor2 stages 554 ps / 17.7 fJ / 1.05 pW, an xor2 stage + inverter + C-mux 570-625 ps (extracted), the mux tree 347 ps / 22 fJ / 3.4 pW: only the muxes come near the kit's delay. Sizes (issue 14, extracted, 20 fF / 50 ps): the A inverters and the output inverter drive the slow arcs (A -> An -> Ab -> two muxes -> out): nfets 0.84 and pfets 1.85 at L 0.15 there, mux nfets 0.65 and pfets 1.29 at L 0.18, took the delay from 537 ps to 440 ps (1.33x the kit's netlist; the kit's own layout extracted the same way: 487 ps) at 0.44x its leakage; with every pfet at L 0.15 it was 426 ps but 0.94x the leakage. Every mux column carries one gate net in both rows (the p row takes the mirrored source order), so each has one poly contact; the dense wiring needs the assembler's negotiated router.
 `celldefine
-module kompa__xor3_1 (X, A, B, C
+module kompa__xor3_1 (A, B, C,
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPB, VNB
+  VGND, VNB, VPB, VPWR,
 `endif
+  X
 );
   output X;
   input A;

@@ -25,12 +25,39 @@ def vexpr(expr):
     return re.sub(r"\s+", " ", e)
 
 
-def ports(spec):
-    return list(spec.outputs) + list(spec.inputs)
-
-
 def power_ports(spec):
     return ["VPWR", "VGND"] if spec.kind == "tap" else ["VPWR", "VGND", "VPB", "VNB"]
+
+
+def header_ports(spec):
+    """The module's ports in the order of the cell's .subckt line in lib/kompa.cdl (kompa.draw.cdl.ports:
+    inputs, power, outputs), split into (inputs, power, outputs): a netlist that instantiates a cell by
+    position, as Yosys's write_spice does from the module, then means the same pins in the CDL."""
+    from kompa.draw import cdl
+    order = cdl.ports(spec)
+    pp = set(power_ports(spec))
+    k = [i for i, p in enumerate(order) if p in pp]
+    first, last = (k[0], k[-1] + 1) if k else (len(order), len(order))
+    ins, power, outs = order[:first], order[first:last], order[last:]
+    if set(power) != pp or pp & set(ins + outs):
+        raise ValueError(f"{spec.full}: the CDL's power ports {power} are not one run of {sorted(pp)}")
+    return ins, power, outs
+
+
+def header(spec):
+    """`module <cell> (...);` with the power ports inside `ifdef USE_POWER_PINS`."""
+    ins, power, outs = header_ports(spec)
+    L = [f"module {spec.full} (" + ", ".join(ins) + ("," if ins and outs else "")]
+    L.append("`ifdef USE_POWER_PINS")
+    if outs:
+        L.append("  " + ", ".join(power) + ",")
+    else:
+        L.append(("  , " if ins else "  ") + ", ".join(power))
+    L.append("`endif")
+    if outs:
+        L.append("  " + ", ".join(outs))
+    L.append(");")
+    return L
 
 
 def _fmt(v):
@@ -187,14 +214,7 @@ def specify(spec, lib_cell):
 def module(spec, lib_cell=None):
     pp = power_ports(spec)
     name = spec.full
-    plist = ports(spec)
-    head = [f"// {name}: {spec.about}".rstrip(": ") if spec.about else f"// {name}",
-            "`celldefine", f"module {name} (" + ", ".join(plist)]
-    head.append("`ifdef USE_POWER_PINS")
-    head.append(("  , " if plist else "  ") + ", ".join(pp))
-    head.append("`endif")
-    head.append(");")
-    L = head
+    L = [f"// {name}: {spec.about}".rstrip(": ") if spec.about else f"// {name}", "`celldefine"] + header(spec)
     L += [f"  output {o};" for o in spec.outputs] + [f"  input {p};" for p in spec.inputs]
     L += ["`ifdef USE_POWER_PINS"] + [f"  inout {p};" for p in pp]
     if spec.outputs:

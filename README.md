@@ -362,6 +362,7 @@ For every cell `kompa.cells.names()` returns (a new cell is picked up without an
 | the kit's KLayout deck `sky130A_mr.drc` with `-rd feol=1 -rd beol=1 -rd offgrid=1`, 0 errors, each cell between taps | tests/signoff/test_signoff.py (kompa/verify/klayout.py) |
 | the abutment array: every cell in rows on a tap grid (a tap column every 12 sites, or the widest cell plus a tap: 28 sites today, the same columns in every row, as OpenROAD's tapcell places them; fill cells up to a tap column), each cell once R0 and once MY, every other row flipped: Magic 0 and KLayout 0 (plus every ordered pair side by side in tests/check) | tests/signoff |
 | netgen LVS "match uniquely", no property errors, against lib/kompa.cdl | tests/check/test_foundation.py |
+| each cell's port order in its .subckt line of lib/kompa.cdl equals its module's in lib/kompa.v (with USE_POWER_PINS: inputs, VGND VNB VPB VPWR, outputs), so that a netlist instantiating a cell by position means the same pins | tests/views/test_port_order.py |
 | ngspice on the Magic-extracted netlist (parasitic C) against the Verilog model lib/kompa.v under Icarus on the same vectors (every input toggled under every assignment of the others), tt_025C_1v80 and ss_100C_1v60 | tests/signoff (kompa/signoff/sim.py) |
 | dynamic cells: their own benches (function, no-glitch) at tt (tests/bench/test_dynamic.py) and ss (tests/signoff); ckdly_1 at tt/ss/ff; the three layout faults (patches on copies) each failing its check, the unpatched copy passing | tests/faults/test_faults.py |
 | sequential cells: the extracted netlist against the same Verilog models under Icarus at tt and ss on one stimulus (capture, hold of state, asynchronous clear / preset, enable, latch transparency, clock gating without glitch) | tests/bench/test_seqsim.py (kompa/bench/seqsim.py) |
