@@ -42,7 +42,7 @@ from kompa.errors import KompaError
 from kompa.verify import run_main
 from kompa.draw.layout import write_atomic
 
-BENCH_VERSION = "kompa-char-5"
+BENCH_VERSION = "kompa-char-6"     # 6: a rising output's load share as delivered over the energy window (issue 49)
 N_IDX = 7
 SLEW_MIN, SLEW_MAX = 0.01, 1.5                 # ns, 20-80 %
 LOAD_MIN, LOAD_MAX = 0.0005, 0.08              # pF, for drive strength 1 (scaled by drive)

@@ -57,7 +57,7 @@ of its tolerance.
 | corner | points | failing |
 |---|---|---|
 | tt_025C_1v80 | 4338 | 24 |
-| ss_100C_1v60 | 4338 | 35 |
+| ss_100C_1v60 | 4338 | 34 |
 
 ## Coverage
 
@@ -276,7 +276,6 @@ Failing points:
 - libcheck: FAIL kompa__fa_1 pin SUM rise_power (related B, internal_power, when A&CIN) ss_100C_1v60 point [6,0] input_transition_time 1.5, total_output_net_capacitance 0.0005: Liberty -0.0024702, deck -0.00163462 pJ (1.511x, tolerance 15 %)
 - libcheck: FAIL kompa__ha_1 pin SUM rise_power (related A, internal_power, when !B) ss_100C_1v60 point [3,3] input_transition_time 0.12247, total_output_net_capacitance 0.0063246: Liberty 0.0007335, deck 0.000906469 pJ (0.809x, tolerance 15 %)
 - libcheck: FAIL kompa__ha_1 pin SUM rise_power (related B, internal_power, when !A) ss_100C_1v60 point [6,0] input_transition_time 1.5, total_output_net_capacitance 0.0005: Liberty 0.000971, deck 0.00151337 pJ (0.642x, tolerance 15 %)
-- libcheck: FAIL kompa__nand2_4 pin Y rise_power (related A, internal_power) ss_100C_1v60 point [6,6] input_transition_time 1.5, total_output_net_capacitance 0.32: Liberty 0.0243601, deck 0.0300904 pJ (0.810x, tolerance 15 %)
 - libcheck: FAIL kompa__nor2_1 pin Y fall_power (related A, internal_power) ss_100C_1v60 point [0,0] input_transition_time 0.01, total_output_net_capacitance 0.0005: Liberty 0.0012991, deck 0.00158814 pJ (0.818x, tolerance 15 %)
 - libcheck: FAIL kompa__nor2_2 pin Y fall_power (related A, internal_power) ss_100C_1v60 point [3,3] input_transition_time 0.12247, total_output_net_capacitance 0.012649: Liberty 0.0017336, deck 0.00233608 pJ (0.742x, tolerance 15 %)
 - libcheck: FAIL kompa__nor2_4 pin Y fall_power (related A, internal_power) ss_100C_1v60 point [0,6] input_transition_time 0.01, total_output_net_capacitance 0.32: Liberty 0.0039957, deck 0.00527677 pJ (0.757x, tolerance 15 %)
