@@ -426,8 +426,10 @@ wall seconds; the lib-check test's wall seconds there are its wait at the end, i
 session). A figure is read with its commit: one whose run failed, or whose commit is older than the last change to
 what it measures, is unmet with that reason (reports/unmet.md).
 
-Last measured: **51.4 min, 6132 CPU s, 1265 passed** (commit e1dcda5, `make bench-ci CORES=0,1`, nothing else
-running on the machine); the lib-check in it 3503 CPU s (ngspice 13.0 per cell and corner). The same suite at
+Last measured: **50.7 min, 6053 CPU s, 1323 passed** (commit 5fbc68d, `make bench-ci CORES=0,1`; a one-core
+fold-search job on core 7 throughout, as at 6d6ed4c); the lib-check in it ngspice 12.7 CPU s per cell and corner.
+Before it: 51.4 min, 6132 CPU s, 1265 passed at e1dcda5, nothing else running; the lib-check 3503 CPU s (ngspice
+13.0 per cell and corner). The same suite at
 c8a6d29 took 43.5 min and 5204 CPU s: on this machine on 2026-12-18 the phases whose code did not change took
 5-28 % more CPU than then (reports/ci_profile.md), and the lib-check 19 % more. Since 14f2ab9 the
 whole-library lib-check starts in the background of the other tests (tests/background.py, nice 19, in the test
@@ -440,6 +442,7 @@ process's session), so the tests keep both cores busy (CPU / wall 1.99-2.00, rep
 | c8a6d29, alone | 43.5 | 5204 | 1240 passed |
 | 6d6ed4c, a one-core fold-search job on core 7 throughout | 50.4 | (profile: 6020) | 1247 passed |
 | e1dcda5, alone | 51.4 | (profile: 6132) | 1265 passed |
+| 5fbc68d, a one-core fold-search job on core 7 throughout | 50.7 | 6053 | 1323 passed |
 
 One thread per ngspice run (issue 22), on 2 cores (`taskset -c 0,1`, fresh clones, empty HOME):
 

@@ -5,6 +5,44 @@ writes in the measured run: CPU seconds (user + system of pytest and of every to
 waited for) and wall seconds of each test, grouped by phase (ciprofile.PHASES: groups of test files). One
 section per commit and core set, newest first; a run replaces its own section.
 
+## 5fbc68d, taskset -c 0,1, 2026-12-18
+
+.ci/run 50.7 min (1323 passed); the tests: 3034 wall s, 6049 CPU s (CPU / wall 1.99 on 2 cores).
+
+| phase | tests | CPU s | wall s | share of CPU |
+|---|---|---|---|---|
+| characterization: make lib-check (every cell, three corners, from scratch) | 1 | 3424 | 1386 | 56.6 % |
+| sign-off: KLayout deck per cell, abutment array, vectors at tt and ss, ties, wells, dynamic function | 332 | 591 | 318 | 9.8 % |
+| Liberty check (the check's own decks, tt and ss) | 78 | 567 | 330 | 9.4 % |
+| Magic DRC, LVS, abutment of every pair | 196 | 387 | 208 | 6.4 % |
+| vector, dynamic, sequential and comparison benches | 260 | 305 | 215 | 5.0 % |
+| layouts routed at the session's start (all cores) | 0 | 222 | 113 | 3.7 % |
+| views: LEF, Verilog, CDL, Liberty readers, datasheets | 30 | 187 | 123 | 3.1 % |
+| blocks: Yosys, OpenROAD, ORFS, the macro block | 37 | 134 | 131 | 2.2 % |
+| macro | 34 | 71 | 72 | 1.2 % |
+| layouts: router, rows, pin access, determinism | 58 | 51 | 33 | 0.8 % |
+| tools, rules and reports | 125 | 49 | 51 | 0.8 % |
+| layout faults: patches applied to copies of the tree, each cell built and checked there | 15 | 25 | 19 | 0.4 % |
+| characterization: other tests of the characterizer | 121 | 23 | 23 | 0.4 % |
+| damage campaign | 36 | 12 | 13 | 0.2 % |
+
+The 12 tests with the most CPU seconds:
+
+| test | CPU s | wall s |
+|---|---|---|
+| tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner | 3424 | 1386 |
+| tests/signoff/test_signoff.py::test_klayout_deck_between_taps[a211oi_1] | 567 | 295 |
+| tests/signoff/test_libcheck.py::test_the_check_measures_every_chosen_point[tt_025C_1v80] | 511 | 274 |
+| tests/check/test_foundation.py::test_abutment_all_pairs | 338 | 174 |
+| tests/bench/test_compare_report.py::test_site_limit_and_its_floor | 222 | 113 |
+| tests/bench/test_seqsim.py::test_extracted_matches_model[dfrbp_1-tt_025C_1v80] | 126 | 69 |
+| tests/views/test_pin_access.py::test_every_row_cell_pin_has_an_access_point | 93 | 47 |
+| tests/blocks/test_block_flow.py::test_every_key_for_both_libraries | 73 | 73 |
+| tests/blocks/test_macro_block.py::test_every_check_passes | 55 | 52 |
+| tests/views/test_pin_access.py::test_every_row_cell_routes_in_a_block | 52 | 37 |
+| tests/bench/test_dynamic.py::test_no_glitch[dor8_cp] | 44 | 24 |
+| tests/check/test_foundation.py::test_cell_drc[a211oi_1] | 37 | 20 |
+
 ## e1dcda5, taskset -c 0,1, 2026-12-18
 
 .ci/run 51.4 min (1265 passed); the tests: 3076 wall s, 6132 CPU s (CPU / wall 1.99 on 2 cores).
