@@ -147,7 +147,8 @@ How the data flows:
 
 Height 5.44 um (16 tracks of 0.34 um), site `kompa_core` 0.46 x 5.44. met1 rails 0.65 um wide centred on
 y = 0 (VGND) and y = 5.44 (VPWR). n-well from mid-height (2.72) to the top. Pins are li1 shapes with a label on a
-pin track x = 0.23 + k * 0.46. nfets are nfet_01v8 at L = 0.18 um; pfets are pfet_01v8_hvt (L = 0.15 um).
+pin track x = 0.23 + k * 0.46. nfets are nfet_01v8 at L = 0.18 um; pfets are pfet_01v8_hvt, at L = 0.18 um in most cells and
+0.15 um in some inverters and buffers (each cell's description states its lengths; lib/kompa.cdl lists them).
 Cells carry no taps: `kompa__tap` goes at each row end and every 12 sites; bodies are the VPB/VNB pins.
 
 ## Describing a cell
