@@ -574,9 +574,7 @@ def report(results, notes=None):
     L += before_after(results)
     if notes.get("_summary"):
         L += [notes["_summary"], ""]
-    L += ["## Every point", "",
-          "| cell | side | slew ps | load fF | worst delay ps (arc) | worst slew ps | energy fJ | "
-          "energy incl. load fJ |", "|---|---|---|---|---|---|---|---|"]
+    L += ["## Every point", "", POINTS_HEAD, "|---|---|---|---|---|---|---|---|"]
     for n, r in results.items():
         for side, d in r.items():
             for (s, c), t in sorted(d["tran"].items()):
@@ -721,6 +719,31 @@ def parse_report(path=REPORT):
         except (KeyError, ValueError):
             raise KompaError(f"{path}: summary row {line[:60]!r} does not read as numbers")
         out[t["cell"]] = row
+    return out
+
+
+POINTS_HEAD = ("| cell | side | slew ps | load fF | worst delay ps (arc) | worst slew ps | energy fJ | "
+               "energy incl. load fJ |")
+
+
+def parse_points(path=REPORT):
+    """{(cell, side, slew ps, load fF): worst delay ps} from the table of every point (the one headed
+    POINTS_HEAD); side is the first word of the row's label: 'kompa', 'hd' (the kit's netlist) or 'hd-x'
+    (the kit's extracted layout, par4_1's tree of three xor2_1 too)."""
+    if not os.path.exists(path):
+        raise KompaError(f"{path} not found (run make compare)")
+    lines = open(path).read().splitlines()
+    if POINTS_HEAD not in lines:
+        raise KompaError(f"{path}: no table of every point with the columns of this bench (run make compare)")
+    out = {}
+    for line in lines[lines.index(POINTS_HEAD) + 2:]:
+        if not line.startswith("|"):
+            break
+        c = [x.strip() for x in line.strip().strip("|").split("|")]
+        try:
+            out[(c[0], c[1].split()[0], float(c[2]), float(c[3]))] = float(c[4].split()[0])
+        except (IndexError, ValueError):
+            raise KompaError(f"{path}: point row {line[:60]!r} does not read as numbers")
     return out
 
 

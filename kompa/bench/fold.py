@@ -32,7 +32,9 @@ not simulate an envelope's sizings when the envelope is too slow, nor any sizing
 of whose transistors is wider than in one whose schematic was already too slow. The winner is the narrowest candidate that passes; ties: fewer poly
 contacts, then less li1 (routing grid nodes), then the rows' text.
 
-Counts bound the search (--candidates: sizings examined, 20000; --routes: routings, 100); nothing depends on time or
+Counts bound the search (--candidates: sizings examined, 20000; --routes: routings, 100; --judged:
+delay-bench runs, schematic or extracted, 2000: an envelope is a bench run that no sizing count
+holds, and mux4_1's search ran over 2.5 h on one core without one); nothing depends on time or
 on a random draw (the assembler's own net orders are fixed). The winner's four rows go to
 build/fold/<cell>.txt (its name in brackets, tall and the four rows, as TOML) and to the table; nothing
 in the library changes without a commit.
@@ -49,6 +51,7 @@ from kompa.errors import KompaError
 MAX_CANDIDATES = 20000           # sizings examined per cell (placement, delay, routing)
 MAX_SHAPES = 100000              # shapes made per cell
 MAX_ROUTES = 100
+MAX_JUDGED = 2000                # delay-bench runs per cell (schematics and extracted layouts)
 WORK = os.path.join("build", "fold")
 
 
@@ -235,24 +238,15 @@ JUDGED_LOADS = (20e-15, 50e-15)     # the compare bench's loads the delay judgem
 
 def current_ratios(name, path=None):
     """{load: the current layout's delay over the kit's extracted layout} at 50 ps and JUDGED_LOADS,
-    from the points table of the committed compare report (kompa.bench.compare, rows 'kompa <cell>'
-    and 'hd-x <cell>'); KompaError when the report or a row is missing or does not read."""
+    from the points table of the committed compare report (kompa.bench.compare.parse_points: the rows
+    of 'kompa <cell>' and of the kit's extracted layout, 'hd-x ...'); KompaError when the report or a
+    row is missing or does not read."""
     from kompa.bench import compare as B
     path = path or B.REPORT
-    if not os.path.exists(path):
-        raise KompaError(f"fold: {path} not found (run make compare)")
-    got = {}
-    for line in open(path).read().splitlines():
-        c = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(c) >= 5 and c[0] == name and c[1] in (f"kompa {name}", f"hd-x {name}") and c[2] == "50":
-            try:
-                got[(c[1].split()[0], float(c[3]) * 1e-15)] = float(c[4].split()[0])
-            except ValueError:
-                raise KompaError(f"fold: {path}: the row {line[:60]!r} does not read as numbers")
+    got = B.parse_points(path)
     out = {}
     for load in JUDGED_LOADS:
-        ours = next((v for (side, l), v in got.items() if side == "kompa" and abs(l - load) < 1e-18), None)
-        kit = next((v for (side, l), v in got.items() if side == "hd-x" and abs(l - load) < 1e-18), None)
+        ours, kit = (got.get((name, side, 50.0, round(load * 1e15, 6))) for side in ("kompa", "hd-x"))
         if not ours or not kit:
             raise KompaError(f"fold: {name} has no delay at 50 ps, {load * 1e15:.0f} fF for itself and the kit's "
                              f"extracted layout in {path}")
@@ -273,24 +267,41 @@ class DelayJudge:
         self.B, self.name = B, name
         self.current = current_ratios(name)
         self.limit = {load: max(B.TARGETS["delay"], r) for load, r in self.current.items()}
-        self.kit = self._delays(B.kit_dut(name, extracted=True))
+        self.kit = self._kit(B.kit_dut(name, extracted=True))
 
     def _delays(self, dut):
+        """{load: worst delay s}, or the reason there is none: the bench's first wrong output level,
+        or that no output edge was seen at a load. As the compare bench does (kompa.bench.compare.run),
+        a run in which an output has not settled by the end of a step runs again with twice the period."""
         from kompa.verify import ngspice
         B = self.B
-        deck, steps, files = B.tran_deck(dut, B.REF_SLEW, list(JUDGED_LOADS))
-        _, data = ngspice.run(deck, f"fold {dut.label}", files=files)
+        for period in (B.PERIOD, 2 * B.PERIOD):
+            deck, steps, files = B.tran_deck(dut, B.REF_SLEW, list(JUDGED_LOADS), period)
+            _, data = ngspice.run(deck, f"fold {dut.label}", files=files)
+            got = [B.analyse_tran(dut, data[f], steps, load, 0.0, period) for load, f in zip(JUDGED_LOADS, files)]
+            if not any(a["fails"] for a in got):
+                break
         out = {}
-        for load, f in zip(JUDGED_LOADS, files):
-            d = B.analyse_tran(dut, data[f], steps, load, 0.0)["delay"][0]
-            if not d:
-                raise KompaError(f"fold: {dut.label}: the compare bench gave no delay at {load * 1e15:.0f} fF")
-            out[load] = d
+        for load, a in zip(JUDGED_LOADS, got):
+            if a["fails"]:
+                return f"wrong level at {load * 1e15:.0f} fF (period {period * 1e9:g} ns): {a['fails'][0]}"
+            if not a["delay"][0]:
+                return f"the compare bench gave no delay at {load * 1e15:.0f} fF"
+            out[load] = a["delay"][0]
         return out
 
-    def _verdict(self, dut, what):
-        """None when the delay is within the limit at every load, else the reason (the worst load)."""
+    def _kit(self, dut):
         got = self._delays(dut)
+        if isinstance(got, str):                  # the reference itself: nothing can be judged
+            raise KompaError(f"fold: {dut.label}: {got}")
+        return got
+
+    def _verdict(self, dut, what):
+        """None when the delay is within the limit at every load, else the reason (the worst load);
+        a candidate with a wrong output level or no output edge on the bench is refused, saying so."""
+        got = self._delays(dut)
+        if isinstance(got, str):
+            return f"{what}: {got}"
         over = [(got[l] / self.kit[l] / self.limit[l], l) for l in JUDGED_LOADS if got[l] / self.kit[l] > self.limit[l] + 1e-9]
         if not over:
             return None
@@ -363,7 +374,12 @@ def envelope(spec, sn, sp, tall, track_n, track_p):
     return replace(spec, sites=0, tall=tall, **rows)
 
 
-def search(name, max_candidates=MAX_CANDIDATES, max_routes=MAX_ROUTES, delay=True, log=print):
+class _Bound(Exception):
+    """The delay-run bound reached inside a shape's search."""
+
+
+def search(name, max_candidates=MAX_CANDIDATES, max_routes=MAX_ROUTES, delay=True, log=print,
+           max_judged=MAX_JUDGED):
     """{cell, now, limit, best, winner (spec or None), made, tried, routed, cpu_s, stopped, delay_limit}.
 
     Shapes go narrowest first; a shape whose envelope (envelope()) misses the delay limit is passed
@@ -378,6 +394,8 @@ def search(name, max_candidates=MAX_CANDIDATES, max_routes=MAX_ROUTES, delay=Tru
         raise KompaError("fold: --routes must be 1 or more")
     if max_candidates < 1:
         raise KompaError("fold: --candidates must be 1 or more")
+    if max_judged < 1:
+        raise KompaError("fold: --judged must be 1 or more")
     t0 = _cpu()
     spec = cells.get(name)
     if not (spec.n.split() or spec.p.split()):
@@ -387,7 +405,13 @@ def search(name, max_candidates=MAX_CANDIDATES, max_routes=MAX_ROUTES, delay=Tru
     limit = site_limit(kit_sites(kit_area(twin))) if twin and twin != "tree" else None
     cands, made = shapes(spec)
     judge = DelayJudge(name) if delay else None
-    ratios = {}
+    verdicts = {}                         # the schematic's verdict per set of devices
+    runs = [0]                            # delay-bench runs (schematic and extracted)
+
+    def bench():
+        if runs[0] >= max_judged:
+            raise _Bound()
+        runs[0] += 1
 
     def slow(c):
         """Why the schematic is too slow, or None (one bench run per set of devices)."""
@@ -395,93 +419,99 @@ def search(name, max_candidates=MAX_CANDIDATES, max_routes=MAX_ROUTES, delay=Tru
             return None
         # the schematic is the device list alone: placements with the same devices share one run
         key = tuple(sorted((d.kind, min(d.d, d.s), max(d.d, d.s), d.g, d.w, d.l) for d in c.devices()))
-        if key not in ratios:
-            ratios[key] = judge.schematic(c)
-        return ratios[key]
+        if key not in verdicts:
+            bench()
+            verdicts[key] = judge.schematic(c)
+        return verdicts[key]
 
-    wins, stopped, routed, tried, examined, extracted = [], [], 0, 0, 0, 0
+    wins, stopped, routed, tried, examined, extracted, bounded = [], [], 0, 0, 0, 0, False
     too_slow = []                         # transistor widths of sizings over the delay limit (widths())
     for i, (est, tall, sn, sp) in enumerate(cands, 1):
         if est >= now or (wins and est > wins[0][0]):
             break
-        if routed >= max_routes or examined >= max_candidates:
+        if routed >= max_routes or examined >= max_candidates or bounded:
             break
         tried += 1
         shape = replace(spec, n=" ".join(sn[1]), ni=" ".join(sn[2]), p=" ".join(sp[1]), pi=" ".join(sp[2]), tall=tall)
         log(f"[{i}/{len(cands)}] fold {name}: {est} sites before routing ({routed} routings so far)")
         why = (0, "no sizing the placement takes")
         done = False
-        for tn, tp in itertools.product(tracks("n", sn, tall), tracks("p", sp, tall)):
-            if done:
-                break
-            env = envelope(spec, sn, sp, tall, tn, tp)
-            try:
-                env_w = widths(env)
-            except ValueError as e:       # the description itself (a gate without diffusion beside it)
-                why = max(why, (1, f"placement: {str(e)[:160]}"), key=lambda t: t[0])
-                continue
-            if judge and dominated(env_w, too_slow):
-                why = max(why, (2, "schematic delay over the limit at the widest sizing (as narrow as one "
-                                   "already too slow)"), key=lambda t: t[0])
-                continue
-            r = slow(env)
-            if r is not None:
-                too_slow.append(env_w)
-                why = max(why, (2, f"{r} at the widest sizing"), key=lambda t: t[0])
-                continue
-            for n, ni, p, pi in sizings(spec, sn, sp, tall, tn, tp):
-                if examined >= max_candidates:
-                    why = (6, f"the candidate bound ({max_candidates} sizings examined) reached" + _before(why))
-                    done = True
+        try:
+            for tn, tp in itertools.product(tracks("n", sn, tall), tracks("p", sp, tall)):
+                if done:
                     break
-                examined += 1
-                c = replace(spec, n=n, ni=ni, p=p, pi=pi, sites=0, tall=tall)
-                w = widths(c)
-                if judge and dominated(w, too_slow):
-                    continue              # no transistor wider than in a sizing already too slow
+                env = envelope(spec, sn, sp, tall, tn, tp)
                 try:
-                    placed(c)
-                except Exception as e:    # the placement's verdict (AssemblyError): no routing
-                    why = max(why, (1, f"placement: {str(e).splitlines()[0][:160]}"), key=lambda t: t[0])
+                    env_w = widths(env)
+                except ValueError as e:       # the description itself (a gate without diffusion beside it)
+                    why = max(why, (1, f"placement: {str(e)[:160]}"), key=lambda t: t[0])
                     continue
-                r = slow(c)
+                if judge and dominated(env_w, too_slow):
+                    why = max(why, (2, "schematic delay over the limit at the widest sizing (as narrow as one "
+                                       "already too slow)"), key=lambda t: t[0])
+                    continue
+                r = slow(env)
                 if r is not None:
-                    too_slow.append(w)
-                    why = max(why, (2, r), key=lambda t: t[0])
+                    too_slow.append(env_w)
+                    why = max(why, (2, f"{r} at the widest sizing"), key=lambda t: t[0])
                     continue
-                if routed >= max_routes:
-                    why = (6, f"the route bound ({max_routes} routings) reached" + _before(why))
-                    done = True
-                    break
-                routed += 1
-                try:
-                    sites, pcs, li, lay = assemble_measured(c)
-                except Exception as e:    # the router's verdict (AssemblyError)
-                    why = max(why, (3, f"routing: {str(e).splitlines()[0][:160]}"), key=lambda t: t[0])
-                    continue
-                if sites >= now:
-                    why = max(why, (4, f"routed only at {sites} sites"), key=lambda t: t[0])
-                    continue
-                if judge:
-                    extracted += 1
-                    r = judge.extracted(c, lay)
-                    # the wiring's and junctions' load; no pruning by it (another shape wires otherwise)
-                    if r is not None:
-                        why = max(why, (5, f"{r} ({sites} sites)"), key=lambda t: t[0])
+                for n, ni, p, pi in sizings(spec, sn, sp, tall, tn, tp):
+                    if examined >= max_candidates:
+                        why = (6, f"the candidate bound ({max_candidates} sizings examined) reached" + _before(why))
+                        done = True
+                        break
+                    examined += 1
+                    c = replace(spec, n=n, ni=ni, p=p, pi=pi, sites=0, tall=tall)
+                    w = widths(c)
+                    if judge and dominated(w, too_slow):
+                        continue              # no transistor wider than in a sizing already too slow
+                    try:
+                        placed(c)
+                    except Exception as e:    # the placement's verdict (AssemblyError): no routing
+                        why = max(why, (1, f"placement: {str(e).splitlines()[0][:160]}"), key=lambda t: t[0])
                         continue
-                wins.append((sites, pcs, li, c.n, c.ni, c.p, c.pi, c))
-                wins = [best(wins)]
-                why, done = None, True
-                break
+                    r = slow(c)
+                    if r is not None:
+                        too_slow.append(w)
+                        why = max(why, (2, r), key=lambda t: t[0])
+                        continue
+                    if routed >= max_routes:
+                        why = (6, f"the route bound ({max_routes} routings) reached" + _before(why))
+                        done = True
+                        break
+                    routed += 1
+                    try:
+                        sites, pcs, li, lay = assemble_measured(c)
+                    except Exception as e:    # the router's verdict (AssemblyError)
+                        why = max(why, (3, f"routing: {str(e).splitlines()[0][:160]}"), key=lambda t: t[0])
+                        continue
+                    if sites >= now:
+                        why = max(why, (4, f"routed only at {sites} sites"), key=lambda t: t[0])
+                        continue
+                    if judge:
+                        bench()
+                        extracted += 1
+                        r = judge.extracted(c, lay)
+                        # the wiring's and junctions' load; no pruning by it (another shape wires otherwise)
+                        if r is not None:
+                            why = max(why, (5, f"{r} ({sites} sites)"), key=lambda t: t[0])
+                            continue
+                    wins.append((sites, pcs, li, c.n, c.ni, c.p, c.pi, c))
+                    wins = [best(wins)]
+                    why, done = None, True
+                    break
+        except _Bound:
+            why = (6, f"the delay-run bound ({max_judged} bench runs) reached" + _before(why))
+            bounded = True
         if why:
             stopped.append((est, shape, why[1], why[0]))
-        if routed >= max_routes or examined >= max_candidates:
+        if routed >= max_routes or examined >= max_candidates or bounded:
             break
     win = wins[0] if wins else None
     return {"cell": name, "now": now, "limit": limit, "best": win[0] if win else now, "winner": win[7] if win else None,
             "poly": win[1] if win else None, "li": win[2] if win else None, "made": made, "tried": tried,
             "routed": routed, "examined": examined, "cpu_s": _cpu() - t0, "stopped": stopped,
-            "delay_limit": judge.limit if judge else None, "delay_runs": len(ratios), "extracted": extracted}
+            "delay_limit": judge.limit if judge else None, "delay_runs": runs[0], "extracted": extracted}
 
 
 def _before(why):
@@ -500,7 +530,7 @@ def next_narrower(stopped):
 
 
 def table(results):
-    lines = ["| cell | sites now | search's best | site limit | shapes made / tried, sizings examined, routings | CPU s | "
+    lines = ["| cell | sites now | search's best | site limit | shapes made / tried, sizings examined, routings, delay runs | CPU s | "
              "winner, or the next narrower candidate and what stopped it |", "|---|---|---|---|---|---|---|"]
     for r in results:
         if r["winner"] is not None:
@@ -514,7 +544,8 @@ def table(results):
         else:
             what = "no candidate narrower than now"
         lines.append(f"| {r['cell']} | {r['now']} | {r['best']} | {r['limit'] if r['limit'] else '-'} | "
-                     f"{r['made']} / {r['tried']} / {r['examined']} / {r['routed']} | {r['cpu_s']:.1f} | {what.replace('|', '/')} |")
+                     f"{r['made']} / {r['tried']} / {r['examined']} / {r['routed']} / {r.get('delay_runs', 0)} | {r['cpu_s']:.1f} | "
+                     f"{what.replace('|', '/')} |")
     return "\n".join(lines) + "\n"
 
 
@@ -530,9 +561,9 @@ def over_limit():
 def _one(args):
     """One cell's search in a pool process; a cell the search cannot take (drawn without rows, no
     delay row to judge by) comes back as a row of the table saying so, never as a winner."""
-    name, cands, routes, delay = args
+    name, cands, routes, delay, judged = args
     try:
-        return search(name, cands, routes, delay=delay, log=lambda m: None)
+        return search(name, cands, routes, delay=delay, log=lambda m: None, max_judged=judged)
     except KompaError as e:
         from kompa.check import flow
         now = flow.layout(name).meta["sites"]
@@ -554,6 +585,8 @@ def main(argv=None):
     ap.add_argument("--candidates", type=int, default=MAX_CANDIDATES,
                     help=f"most sizings examined per cell (default {MAX_CANDIDATES})")
     ap.add_argument("--routes", type=int, default=MAX_ROUTES, help=f"most routings per cell (default {MAX_ROUTES})")
+    ap.add_argument("--judged", type=int, default=MAX_JUDGED,
+                    help=f"most delay-bench runs per cell (default {MAX_JUDGED})")
     ap.add_argument("--no-delay", action="store_true", help="skip the delay judgement (a table "
                     "without it says so; its winners are not for adoption)")
     ap.add_argument("-j", type=int, default=0, help="cells searched at once (default: the cores)")
@@ -567,9 +600,9 @@ def main(argv=None):
         names = [c for c in args.cell.split(",") if c] or over_limit()
         for n in names:
             cells.get(n)                            # an unknown cell: one line, before any search
-        if args.candidates < 1 or args.routes < 1:
-            raise KompaError("fold: --candidates and --routes must be 1 or more")
-        todo = [(n, args.candidates, args.routes, not args.no_delay) for n in names]
+        if args.candidates < 1 or args.routes < 1 or args.judged < 1:
+            raise KompaError("fold: --candidates, --routes and --judged must be 1 or more")
+        todo = [(n, args.candidates, args.routes, not args.no_delay, args.judged) for n in names]
         res = {}
         with ProcessPoolExecutor(max_workers=max(1, min(args.j or cpu_count(), len(todo)))) as ex:
             futs = [ex.submit(_one, t) for t in todo]
@@ -588,6 +621,9 @@ def main(argv=None):
         print(table(results))
         if args.report:
             cmd = "python3 -m kompa.bench.fold" + (f" --cell {args.cell}" if args.cell else "") + \
+                  "".join(f" --{k} {v}" for k, v, d in (("candidates", args.candidates, MAX_CANDIDATES),
+                                                        ("routes", args.routes, MAX_ROUTES),
+                                                        ("judged", args.judged, MAX_JUDGED)) if v != d) + \
                   (" --no-delay" if args.no_delay else "")
             write_atomic(args.report, report_text(results, cmd))
         if args.no_delay:

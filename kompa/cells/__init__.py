@@ -9,16 +9,22 @@ from kompa.errors import KompaError
 
 
 def _load():
-    cells = {}
+    """({name: spec}, {name: the module of kompa/cells that describes it})."""
+    cells, where = {}, {}
     for mod in sorted(m.name for m in pkgutil.iter_modules(__path__)):
         for spec in importlib.import_module(f"{__name__}.{mod}").CELLS:
             if spec.name in cells:
                 raise KompaError(f"cell {spec.name} defined twice")
-            cells[spec.name] = spec
-    return cells
+            cells[spec.name], where[spec.name] = spec, mod
+    return cells, where
 
 
-CELLS = _load()
+CELLS, MODULE = _load()
+
+
+def family(name):
+    """The module of kompa/cells that describes the cell (its family: logic, dynamic, seq, ...)."""
+    return MODULE[get(name).name]
 
 
 def get(name):

@@ -467,14 +467,11 @@ def summary(results_by_corner):
 
 def family(cell):
     """The module of kompa/cells/ that describes a cell (kompa__<name>): its family."""
-    import importlib
-    import pkgutil
-    import kompa.cells as C
-    name = cell[len("kompa__"):] if cell.startswith("kompa__") else cell
-    for mod in sorted(m.name for m in pkgutil.iter_modules(C.__path__)):
-        if any(s.name == name for s in importlib.import_module(f"kompa.cells.{mod}").CELLS):
-            return mod
-    raise KompaError(f"libcheck: {cell} is in no module of kompa/cells")
+    from kompa import cells
+    try:
+        return cells.family(cell)
+    except KompaError:
+        raise KompaError(f"libcheck: {cell} is in no module of kompa/cells")
 
 
 # the entry types an independent draw of points (issue 49) could not reach: each must have points

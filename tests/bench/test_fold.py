@@ -7,6 +7,7 @@ from dataclasses import replace
 import pytest
 
 from kompa import cells, tech
+from kompa.bench import compare as B
 from kompa.bench import fold as F
 from kompa.errors import KompaError
 
@@ -49,6 +50,8 @@ def test_zero_bounds_and_a_cell_without_rows_are_errors():
         F.search("nor2_1", max_candidates=0, delay=False)
     with pytest.raises(KompaError, match="--routes"):
         F.search("nor2_1", max_routes=0, delay=False)
+    with pytest.raises(KompaError, match="--judged"):
+        F.search("nor2_1", max_judged=0, delay=False)
     with pytest.raises(KompaError):
         F.search("nosuch", delay=False)
 
@@ -188,7 +191,7 @@ def test_the_delay_gate_at_each_load(d20, d50, verdict):
         assert got is not None and verdict in got and got.startswith("extracted delay")
 
 
-POINTS = """| cell | side | slew ps | load fF | delay ps (arc) | slew ps | energy fJ | fJ with load |
+POINTS = f"""{B.POINTS_HEAD}
 |---|---|---|---|---|---|---|---|
 | nor2_1 | kompa nor2_1 | 50 | 20 | 130.0 (Af->Yr) | 1 | 1 | 1 |
 | nor2_1 | kompa nor2_1 | 50 | 50 | 260.0 (Af->Yr) | 1 | 1 | 1 |
@@ -204,6 +207,44 @@ def test_the_current_layout_s_ratios_come_from_the_points_table(tmp_path):
     path.write_text(POINTS)
     got = F.current_ratios("nor2_1", str(path))
     assert got == pytest.approx({20e-15: 1.3, 50e-15: 1.3})
+
+
+def test_a_tree_twin_s_rows_are_read_by_their_side():
+    """par4_1's reference is three kit xor2_1 ('hd-x 3x xor2_1'): its rows count as the kit's
+    extracted layout (the 50 fF judge found none under 'hd-x par4_1' and left par4_1 unsearched)."""
+    got = F.current_ratios("par4_1")             # the committed report
+    pts = B.parse_points()
+    assert got[20e-15] == pytest.approx(pts[("par4_1", "kompa", 50.0, 20.0)] / pts[("par4_1", "hd-x", 50.0, 20.0)])
+    assert set(got) == set(F.JUDGED_LOADS)
+
+
+@pytest.mark.parametrize("why", ["wrong level", "no delay"])
+def test_a_candidate_without_a_delay_on_the_bench_is_refused_not_an_error(why):
+    """A candidate whose bench run shows a wrong output level or no output edge is refused with
+    the reason (ebufn_1's search stopped whole on one); the kit's reference without a delay is an error."""
+    j = _judge({})
+    got = ("wrong level at 20 fF: step 3 Z=0.90 V, expected 1" if why == "wrong level"
+           else "the compare bench gave no delay at 50 fF")
+    j._delays = lambda dut: got
+    assert j._verdict(None, "schematic") == f"schematic: {got}"
+    with pytest.raises(KompaError):
+        j._kit(B.Dut("hd-x x", "x", "", [], [], [], {}, 1.0))
+
+
+@pytest.mark.parametrize("judged", [1, 2])
+def test_the_delay_run_bound_stops_the_search_by_count(monkeypatch, judged):
+    """--judged bounds the bench runs (an envelope is one that no sizing count holds): the search ends
+    after that many, saying so; a bound one larger runs one more."""
+    calls = []
+
+    class Slow(_FakeJudge):
+        def schematic(self, spec):
+            calls.append(spec)
+            return "schematic delay 1.50 x the kit layout at 50 fF, over 1.20"
+    monkeypatch.setattr(F, "DelayJudge", Slow)
+    r = F.search("nand3_1", log=lambda m: None, max_judged=judged)
+    assert len(calls) == judged == r["delay_runs"]
+    assert "the delay-run bound" in F.table([r]) and f"({judged} bench runs)" in F.table([r])
 
 
 @pytest.mark.parametrize("text", [None, "# compare\n\nno table here\n",

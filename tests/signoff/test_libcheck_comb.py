@@ -102,8 +102,8 @@ def with_value(text, p, new):
 
 # --- every kind passes ---------------------------------------------------------------------------
 def _where(fails):
-    """The points (cell, pin, entry, corner, position) of failure lines."""
-    return sorted(re.match(r"libcheck: FAIL (.*?): ", f).group(1) for f in fails)
+    """The points (cell, pin, entry, corner, position) of failure lines (as the report lists them)."""
+    return L.failing_where("".join(f"- {f}\n" for f in fails))
 
 
 def test_every_entry_kind_of_the_cells_is_measured_and_each_failure_is_listed(base):
