@@ -146,7 +146,10 @@ def energy(gaps=False):
         f"switches has come, for the last time in the phase, within {_n(_energy.SETTLED * 100)} % of VDD of "
         "its final rail (measured on the waveform), minus the energy the load of each output that rises took "
         "from the supply over the same window, C_L * VDD * the output's rise over the window (as delivered; "
-        "C_L: the table's load, on every output)."], gaps)
+        "C_L: the table's load, on every output). The charge that a node isolated inside a series stack "
+        "(between two transistors of which one has just turned off) keeps drawing after the window, as it "
+        "relaxes through the off devices, is not counted: it falls off over tens of ns with no settled end "
+        "(a longer window counts more of it)."], gaps)
 
 
 TITLE = "Constraint and internal energy definitions (kompa/char/conventions.py):"
