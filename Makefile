@@ -125,9 +125,11 @@ corners: $(DEPS)
 char-validate: $(DEPS)
 	$(PY) -m kompa.views.validate -j $(J) $(CELLS) $(CORNERS)
 # the fold search (kompa/bench/fold.py): the narrowest two-row placement of CELL, or of every cell over
-# its site limit into reports/fold.md; winners go to build/fold/<cell>.txt (adopted by a commit)
+# its site limit into reports/fold.md (mux4_1, whose one delay judgement takes about 90 CPU s, on its own
+# with 30 judgements into reports/fold_mux4_1.md); winners go to build/fold/<cell>.txt (adopted by a commit)
 fold: $(DEPS)
-	$(PY) -m kompa.bench.fold -j $(J) $(if $(CELL),--cell "$(CELL)",--report reports/fold.md)
+	$(PY) -m kompa.bench.fold -j $(J) $(if $(CELL),--cell "$(CELL)",--skip mux4_1 --report reports/fold.md)
+	$(if $(CELL),,$(PY) -m kompa.bench.fold -j 1 --cell mux4_1 --judged 30 --report reports/fold_mux4_1.md)
 # the characterizer's step control against a fine reference, on every EVERY-th table point of the cells
 # (reports/char_speed.md, section 8)
 STUDY_CELLS = mux4_1,par4_1,fa_1,xor2_1,a21oi_1,nand2_1

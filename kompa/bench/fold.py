@@ -585,6 +585,8 @@ def main(argv=None):
     ap.add_argument("--candidates", type=int, default=MAX_CANDIDATES,
                     help=f"most sizings examined per cell (default {MAX_CANDIDATES})")
     ap.add_argument("--routes", type=int, default=MAX_ROUTES, help=f"most routings per cell (default {MAX_ROUTES})")
+    ap.add_argument("--skip", default="", help="cells left out of the default set, comma-separated (make fold: "
+                    "mux4_1, searched on its own with a smaller --judged)")
     ap.add_argument("--judged", type=int, default=MAX_JUDGED,
                     help=f"most delay-bench runs per cell (default {MAX_JUDGED})")
     ap.add_argument("--no-delay", action="store_true", help="skip the delay judgement (a table "
@@ -597,9 +599,14 @@ def main(argv=None):
         from concurrent.futures import ProcessPoolExecutor, as_completed
         from kompa import cells
         from kompa.draw.layout import write_atomic
-        names = [c for c in args.cell.split(",") if c] or over_limit()
+        skip = [c for c in args.skip.split(",") if c]
+        for n in skip:
+            cells.get(n)
+        names = [c for c in ([c for c in args.cell.split(",") if c] or over_limit()) if c not in skip]
         for n in names:
             cells.get(n)                            # an unknown cell: one line, before any search
+        if not names:
+            raise KompaError("fold: no cell to search")
         if args.candidates < 1 or args.routes < 1 or args.judged < 1:
             raise KompaError("fold: --candidates, --routes and --judged must be 1 or more")
         todo = [(n, args.candidates, args.routes, not args.no_delay, args.judged) for n in names]
@@ -621,6 +628,7 @@ def main(argv=None):
         print(table(results))
         if args.report:
             cmd = "python3 -m kompa.bench.fold" + (f" --cell {args.cell}" if args.cell else "") + \
+                  (f" --skip {args.skip}" if args.skip else "") + \
                   "".join(f" --{k} {v}" for k, v, d in (("candidates", args.candidates, MAX_CANDIDATES),
                                                         ("routes", args.routes, MAX_ROUTES),
                                                         ("judged", args.judged, MAX_JUDGED)) if v != d) + \

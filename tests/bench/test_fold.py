@@ -278,3 +278,11 @@ def test_a_winner_an_earlier_run_wrote_goes_when_the_search_finds_none(monkeypat
     stale.write_text("[nor2_1]\ntall = true\n")
     assert F.main(["--cell", "nor2_1", "--routes", "5", "-j", "1"]) == 0
     assert not stale.exists()                    # nor2_1 has no narrower placement within the delay row
+
+
+@pytest.mark.parametrize("argv", [["--cell", "nor2_1", "--skip", "nor2_1"], ["--cell", "nor2_1", "--skip", "nosuch"],
+                                  ["--cell", "nor2_1", "--judged", "0"]])
+def test_skipping_every_cell_an_unknown_skip_or_a_zero_run_bound_is_one_line(capsys, argv):
+    assert F.main(argv + ["-j", "1", "--no-delay"]) != 0
+    err = capsys.readouterr().err
+    assert "Traceback" not in err and err.strip().count("\n") == 0 and "fold" in err

@@ -62,7 +62,7 @@ OMP_NUM_THREADS=1 and needs nothing in HOME.
 | `make views` | lib/kompa.lef (SITE kompa_core + a MACRO per cell), lib/kompa.v (functional models, specify from the tt Liberty, `USE_POWER_PINS`), lib/kompa.cdl; part of `make` |
 | `make datasheets` | docs/datasheets/<cell>.md with the kit twin side by side; layout pictures in build/datasheets/ (KLayout) |
 | `make compare` | every static cell with a kit twin (the XOR family and the logic families; `KIT_TWIN` in kompa/bench/compare.py) against its sky130_fd_sc_hd twin (same ngspice bench on our extracted cells, the kit's SPICE netlists and the kit's extracted layouts): reports/compare_hd.md with a before/after table against reports/compare_hd_before.json. The targets read the ratios against the kit's layout extracted like ours (the kit's netlists carry no wiring or junction parasitics; their ratios stay reported, not targets) and "sites to limit": our sites / max(3, floor(0.65 x the twin's sites)), the area rule (1.3x) at twice the kit's height; `CELL=` reruns some cells and merges them into the last full run (build/compare/results.pkl) |
-| `make fold [CELL=...]` | the fold search (kompa/bench/fold.py): for a cell (or, without CELL, every cell over its site limit in reports/compare_hd.md, into reports/fold.md) the narrowest placement with two device rows per polarity: each one-row half cut in two at a diffusion token or break, the pieces in the outer and inner rows, the gates sized to the two-row template's strips, in the plain and the tall template; candidates narrowest first through the assembler (placement, poly contacts, routing with every pin reachable), a candidate kept only if its delay (the compare bench at 50 ps and at 20 and 50 fF, against the kit's extracted layout) misses the delay row by no more than the cell's current layout does at each load: its schematic before routing, its routed layout extracted by Magic (build/fold/<cell>/) after; bounded by counts (`--candidates`, `--routes`), no time limit and no random draw. Winners go to build/fold/<cell>.txt; nothing in the library changes without a commit |
+| `make fold [CELL=...]` | the fold search (kompa/bench/fold.py): for a cell (or, without CELL, every cell over its site limit in reports/compare_hd.md, into reports/fold.md) the narrowest placement with two device rows per polarity: each one-row half cut in two at a diffusion token or break, the pieces in the outer and inner rows, the gates sized to the two-row template's strips, in the plain and the tall template; candidates narrowest first through the assembler (placement, poly contacts, routing with every pin reachable), a candidate kept only if its delay (the compare bench at 50 ps and at 20 and 50 fF, against the kit's extracted layout) misses the delay row by no more than the cell's current layout does at each load: its schematic before routing, its routed layout extracted by Magic (build/fold/<cell>/) after; bounded by counts (`--candidates` sizings, `--routes` routings, `--judged` delay-bench runs), no time limit and no random draw; a candidate whose bench shows no output edge or a wrong level (at twice the period, as the compare bench reruns) is refused with that reason. One mux4_1 judgement takes about 90 CPU s (its 6 inputs' vector sequence at two loads), so reports/fold.md holds the other cells and reports/fold_mux4_1.md mux4_1 alone with `--judged 30`. Winners go to build/fold/<cell>.txt; nothing in the library changes without a commit |
 | `make char-study [CELL=...] [EVERY=N]` | the characterizer's transient step control against a fine reference (kompa/char/stepstudy.py): every N-th table point of the cells under the committed setting and looser ones, ngspice's iteration and time-point counts and the worst delay / transition / energy-window differences in units of the stated tolerance (reports/char_speed.md, section 8) |
 | `make dynamic` / `faults` / `sizing` / `leakage` | the dynamic cells (cmpbit_1, dbuf_1, dor8_1, dor8_cp, dor16_cp, ckdly_1) on extracted netlists: no-glitch, hold droop, sleep, function, CLKd delay -> reports/dynamic.md; `make faults`: the three layout faults of the specification, each a patch (tests/faults/<fault>.patch) applied to a copy of kompa/ under build/faults/<fault>/, the cell built there and its check run (tests/faultkit.py) -> the Faults section of reports/dynamic.md; the conditional-precharge sizing sweep -> reports/sizing_cp.md; per-state leakage -> reports/leakage.md (kompa/bench/dynamic.py): `make leakage [CELL=]` measures the 6 dynamic and the 68 static cells with devices (the 9 sequential cells' leakage depends on the stored bit: lib/, `make seqlib`) at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95, one operating point per state; all 74 cells in 89 CPU s with their extraction; `CELL=` rewrites those cells' rows and keeps every other row and the macro sections (tests/bench/test_leakage_report.py). The static rows agree with lib/kompa__<corner>.lib leakage_power at the three committed corners: 1542 of 1542 states within 0.04 pW |
 | `make libcheck [CELL=...] [CORNER=...]` | every entry type of every cell's Liberty (delays, transitions, internal energy, pin capacitance, leakage per state, clock-to-output, setup / hold / recovery / removal / pulse width, three-state arcs) re-simulated on the extracted cells by the check's own decks at tt_025C_1v80 and ss_100C_1v60 (kompa/signoff/libcheck.py; tolerances there); one FAIL line per point naming cell, pin, entry and corner; the table of entry type x corner, the points checked and failing per corner and every failing line into reports/libcheck.md (targets.toml reads the failing counts; `make test` runs it with its planted damages: tests/signoff/test_libcheck.py); `python3 -m kompa.signoff.libcheck --cell X --every-point` checks every value (every table position) of the named cells instead of the plan's points |
