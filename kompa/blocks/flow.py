@@ -35,6 +35,7 @@ from kompa.draw.layout import write_atomic
 from kompa.verify import need_tool, pdk_file, run_main, run_tool
 from kompa.verify import magic as magic_tool, netgen as netgen_tool
 from kompa.verify.magic import DRC_FULL_TCL
+from kompa.verify.worst import least
 from kompa.blocks import libinfo, synth, gatesim
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -380,18 +381,43 @@ def sta(top, flavor, corner, clocked, libs=None):
     path = os.path.join(d, f"sta_{corner}.tcl")
     write_atomic(path, script)
     out = sh(["sta", "-no_init", "-exit", path], d, f"{top} ({flavor}, {corner})")
-    write_atomic(os.path.join(d, f"sta_{corner}.log"), out)
+    log_path = os.path.join(d, f"sta_{corner}.log")
+    write_atomic(log_path, out)
+    return sta_figures(out, f"sta {corner} ({flavor}), {os.path.relpath(log_path, ROOT)}")
+
+
+def sta_figures(out, run):
+    """{worst_slack_ns, wns_ns, tns_ns, leakage_w, power_w} of one OpenSTA run's output (the STA
+    script above); a figure the output lacks or that does not read as a number fails with one line
+    naming the run (its corner, flavour and log)."""
     ws = re.search(r"^WORST_SLACK (\S+)", out, re.M)
     tns = re.search(r"^TNS (\S+)", out, re.M)
     if not ws:
-        raise KompaError(f"sta {corner} ({flavor}): no path reported")
+        raise KompaError(f"{run}: no path reported")
     try:
         worst = float(ws.group(1)) * 1e9          # OpenSTA's Tcl commands speak seconds
     except ValueError:
-        raise KompaError(f"sta {corner} ({flavor}): no constrained path ({ws.group(1)})")
+        raise KompaError(f"{run}: no constrained path ({ws.group(1)})")
+    try:
+        tns_ns = float(tns.group(1)) * 1e9 if tns else None
+    except ValueError:
+        tns_ns = None
+    if tns_ns is None:
+        raise KompaError(f"{run}: no total negative slack (TNS line) in the output")
     p = re.search(r"^Total\s+([-\d.e+]+)\s+([-\d.e+]+)\s+([-\d.e+]+)\s+([-\d.e+]+)", out, re.M)
-    return {"worst_slack_ns": worst, "wns_ns": min(0.0, worst), "tns_ns": float(tns.group(1)) * 1e9,
-            "leakage_w": float(p.group(3)) if p else None, "power_w": float(p.group(4)) if p else None}
+    try:
+        leakage, power = (float(p.group(3)), float(p.group(4))) if p else (None, None)
+    except ValueError:
+        leakage = power = None
+    if power is None:
+        raise KompaError(f"{run}: no Total line of report_power in the output")
+    return {"worst_slack_ns": worst, "wns_ns": worst_negative_slack(worst), "tns_ns": tns_ns,
+            "leakage_w": leakage, "power_w": power}
+
+
+def worst_negative_slack(worst):
+    """WNS: the worst slack where it is negative, else 0."""
+    return least([0.0, worst], what="slacks")
 
 
 def corner_missing(flavor, corner, masters):
@@ -472,8 +498,8 @@ def run_flavor(design, top, flavor, clock, period, util, vectors, seed):
         r = sta(top, flavor, c, clocked)
         res["wns_ns"][c], res["tns_ns"][c], res["worst_slack_ns"][c] = r["wns_ns"], r["tns_ns"], r["worst_slack_ns"]
         if c == "tt_025C_1v80":
-            res["leakage_nw"] = r["leakage_w"] * 1e9 if r["leakage_w"] is not None else None
-            res["power_mw"] = r["power_w"] * 1e3 if r["power_w"] is not None else None
+            res["leakage_nw"] = r["leakage_w"] * 1e9          # sta_figures: never None (a missing line fails)
+            res["power_mw"] = r["power_w"] * 1e3
         log(f"      {c}: worst slack {r['worst_slack_ns']:.3f} ns, TNS {r['tns_ns']:.3f}")
     crit = period - res["worst_slack_ns"]["tt_025C_1v80"]
     res["fmax_mhz"] = round(1000.0 / crit, 1) if crit > 0 else None

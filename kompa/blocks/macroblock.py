@@ -34,8 +34,9 @@ import time
 from kompa import tech
 from kompa.errors import KompaError, report_failures
 from kompa.verify import run_main
+from kompa.verify.worst import least
 from kompa.draw.layout import write_atomic
-from kompa.blocks import flow, gatesim, libinfo, synth
+from kompa.blocks import bands, flow, gatesim, libinfo, synth
 
 ROOT = flow.ROOT
 TOP = "kompa_cmp64"
@@ -201,16 +202,9 @@ def met3_window():
     lib = gdstk.read_gds(macro_gds())
     top = next(c for c in lib.top_level() if c.name == MACRO)
     _, mh = macro_size()
-    iv = sorted((p.bounding_box()[0][1], p.bounding_box()[1][1])
-                for l, dt in (tech.LAYERS[k] for k in ("met3", "via3", "via2"))
-                for p in top.get_polygons(layer=l, datatype=dt))
-    gaps, cur = [], 0.0
-    for a, b in iv:
-        if a > cur:
-            gaps.append((cur, a))
-        cur = max(cur, b)
-    gaps.append((cur, mh))
-    return max(gaps, key=lambda g: g[1] - g[0])
+    return bands.widest_gap([(p.bounding_box()[0][1], p.bounding_box()[1][1])
+                             for l, dt in (tech.LAYERS[k] for k in ("met3", "via3", "via2"))
+                             for p in top.get_polygons(layer=l, datatype=dt)], mh)
 
 
 def pdn_tcl():
@@ -410,7 +404,7 @@ def run(period=PERIOD, nvec=NVEC):
     res["floorplan"] = fp
     res["macro_pdn_stripes"] = macro_stripes(d)
     ys = [y for st in res["macro_pdn_stripes"] for _, y0, y1 in st for y in (y0, y1)]
-    res["macro_pdn_band_um"] = [min(ys), max(ys)] if ys else None
+    res["macro_pdn_band_um"] = bands.band(ys)
     res["macro_met3_free_um"] = [round(y, 3) for y in met3_window()]
     pnr_log = open(os.path.join(d, "pnr.log")).read()
     res["macros_placed"] = len(re.findall(r"^MACRO_PLACED", pnr_log, re.M))
@@ -462,8 +456,7 @@ def run(period=PERIOD, nvec=NVEC):
         res["worst_hold_slack_ns"][c] = round(hold, 4)
         res["min_period_ns"][c] = min_period(d, c, libs, 4 * period)
         if c == "tt_025C_1v80":
-            res["leakage_nw"] = r["leakage_w"] * 1e9 if r["leakage_w"] is not None else None
-            res["power_mw"] = r["power_w"] * 1e3 if r["power_w"] is not None else None
+            res["leakage_nw"], res["power_mw"] = r["leakage_w"] * 1e9, r["power_w"] * 1e3     # never None
         log(f"      {c}: setup slack {r['worst_slack_ns']:.3f} ns, hold slack {res['worst_hold_slack_ns'][c]:.3f} ns, "
             f"shortest period {res['min_period_ns'][c]} ns")
     res["critical_path"] = critical_path(d, "ss_100C_1v60")
@@ -584,15 +577,20 @@ def min_period(d, corner, libs, hi):
     """The shortest clock period (0.01 ns steps) at which setup and hold both close on the routed
     block at that corner (bisection over OpenSTA runs); None when `hi` does not close."""
     lo = 0.5
-    if min(sta_slacks(d, corner, libs, hi, "minperiod")) < 0:
+    if not closes(d, corner, libs, hi):
         return None
     while hi - lo > 0.01:
         mid = round((lo + hi) / 2, 3)
-        if min(sta_slacks(d, corner, libs, mid, "minperiod")) >= 0:
+        if closes(d, corner, libs, mid):
             hi = mid
         else:
             lo = mid
     return round(hi, 2)
+
+
+def closes(d, corner, libs, period):
+    """Setup and hold both close at that period: the worse slack is not negative (0 closes)."""
+    return least(sta_slacks(d, corner, libs, period, "minperiod"), what=f"slacks at {corner}") >= 0
 
 
 def critical_path(d, corner):

@@ -62,6 +62,8 @@ def misses(res):
             r = a / b
             if (op == "<=" and r > lim) or (op == ">=" and r < lim):
                 out.append((f"{key} KOMPA / hd", f"{op} {lim}", f"{r:.2f}"))
+        else:                    # a figure either run lacks: the target is not met (never skipped)
+            out.append((f"{key} KOMPA / hd", f"{op} {lim}", f"not measured (KOMPA {a}, hd {b})"))
     for key, want in (("route_drc", 0), ("magic_drc", 0), ("klayout_drc", 0), ("sim_fail", 0)):
         if k.get(key) != want:
             out.append((f"{key} (KOMPA)", str(want), str(k.get(key))))
