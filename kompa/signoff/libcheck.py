@@ -43,6 +43,7 @@ import sys
 from kompa import cells, tech
 from kompa.draw.layout import write_atomic
 from kompa.errors import KompaError
+from kompa.verify.worst import greatest, largest_magnitude
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 WORK = os.path.join("build", "libcheck")
@@ -234,7 +235,7 @@ def plan(all_points, start=0):
         at = {(p.i, p.j): p for p in pts}
         pick = at[pos]
         if KIND[entry] == "energy":
-            big = max(pts, key=lambda q: (abs(q.value), -q.i, -q.j))
+            big = greatest(pts, key=lambda q: (abs(q.value), -q.i, -q.j), what="energies of a table")
             if abs(pick.value) < POWER_FLOOR * abs(big.value):
                 pick = big
         chosen.append(pick)
@@ -339,9 +340,9 @@ def reduce(points, raw):
         if not vals or any(v is None for v in vals):
             out[p.skey] = None
         elif p.kind == "energy":
-            out[p.skey] = max(vals, key=abs)
+            out[p.skey] = largest_magnitude(vals)
         else:
-            out[p.skey] = max(vals)
+            out[p.skey] = greatest(vals)
     for p in points:
         if p.entry == "capacitance":
             rf = [out.get(q.skey) for q in points if q.pin == p.pin and q.entry in ("rise_capacitance", "fall_capacitance")]
@@ -352,13 +353,20 @@ def reduce(points, raw):
     return out
 
 
+def limit(kind, measured):
+    """The tolerance of a point of that kind against its measurement: the larger of the relative and
+    the absolute term (module docstring)."""
+    rel, ab = TOLERANCES[kind]
+    return greatest([rel * abs(measured), ab], what=f"{kind} tolerances")
+
+
 def verdict(p, measured):
     """(passes, one line) of one point against its measurement."""
     rel, ab = TOLERANCES[p.kind]
     unit = UNIT[p.kind]
     if measured is None:
         return False, f"libcheck: FAIL {p.where()}: Liberty {p.value:g} {unit}, the deck measured no value"
-    lim = max(rel * abs(measured), ab)
+    lim = limit(p.kind, measured)
     diff = p.value - measured
     ok = abs(diff) <= lim + 1e-12
     ratio = p.value / measured if measured else float("inf") if p.value else 1.0
@@ -405,8 +413,8 @@ def check_lib(path, corner, names=None, jobs=None, fresh=False, progress=print, 
     def job(spec):
         def run():
             pts = by_cell.get(spec.full, [])
-            if not pts:
-                return {}
+            if not pts:                  # a cell the plan leaves out is not a pass
+                raise KompaError("no point of the cell chosen: the cell is not checked")
             netlist = open(flow.pex_one(spec.name)).read()
             return measure_cell(spec, corner, pts, netlist, fresh=fresh, usage=usage)
         return run
@@ -451,15 +459,11 @@ def summary(results_by_corner):
         row = [cat]
         for c in corners:
             pts = [(r[0], r[1]) for r in results_by_corner[c] if category(r[0]) == cat]
-            worst, ws = None, -1.0
-            for p, m in pts:
-                if m is None:
-                    continue
-                rel, ab = TOLERANCES[p.kind]
-                lim = max(rel * abs(m), ab) or 1e-30
-                s = abs(p.value - m) / lim
-                if s > ws:
-                    ws, worst = s, (p.value / m if m else 1.0 if p.value == 0 else float("inf"))
+            got = [(p, m) for p, m in pts if m is not None]
+            worst = None
+            if got:
+                p, m = greatest(got, key=lambda pm: abs(pm[0].value - pm[1]) / (limit(pm[0].kind, pm[1]) or 1e-30))
+                worst = p.value / m if m else 1.0 if p.value == 0 else float("inf")
             row += [str(len(pts)), "-" if worst is None else f"{worst:.3f}"]
         lines.append("| " + " | ".join(row) + " |")
     return "\n".join(lines) + "\n"

@@ -104,6 +104,71 @@ def test_reduce_takes_the_liberty_rule():
     assert lc.reduce(ps[:1], {ps[0].skey: [0.1, None]})[ps[0].skey] is None
 
 
+@pytest.mark.parametrize("vals, want", [
+    ([0.002, -0.004], -0.004), ([-0.004, 0.002], -0.004),     # the most negative is the largest |x|
+    ([-0.002, 0.004], 0.004), ([0.004, -0.002], 0.004),       # the largest is the largest |x|: min() gives -0.002
+])
+def test_reduce_energy_of_largest_magnitude_first_and_last(vals, want):
+    p = _pt("fall_power", 0)
+    assert lc.reduce([p], {p.skey: vals})[p.skey] == want
+
+
+@pytest.mark.parametrize("entry", ["cell_rise", "rise_transition", "rise_capacitance", "rise_constraint",
+                                   "leakage_power"])
+@pytest.mark.parametrize("vals", [[0.3, 0.1, 0.2], [0.1, 0.2, 0.3], [-0.1, 0.3, -0.5]])
+def test_reduce_takes_the_largest_first_and_last(entry, vals):
+    p = _pt(entry, 0)
+    assert lc.reduce([p], {p.skey: vals})[p.skey] == 0.3
+
+
+@pytest.mark.parametrize("kind", sorted(lc.TOLERANCES))
+def test_the_limit_is_the_larger_term_whichever_it_is(kind):
+    rel, ab = lc.TOLERANCES[kind]
+    if rel and ab:
+        big = 10 * ab / rel                  # the relative term is the larger
+        assert lc.limit(kind, big) == pytest.approx(rel * big)
+        assert lc.limit(kind, -big) == pytest.approx(rel * big)
+        assert lc.limit(kind, ab / 10 / rel) == ab       # the absolute term is the larger
+    elif rel:
+        assert lc.limit(kind, 2.0) == pytest.approx(rel * 2.0)
+    else:
+        assert lc.limit(kind, 2.0) == ab
+
+
+def test_a_difference_exactly_at_the_limit_passes():
+    """|Liberty - deck| equal to the limit (plus the 1e-12 the verdict allows for rounding) passes."""
+    rel, ab = lc.TOLERANCES["delay"]
+    assert lc.verdict(_pt("cell_rise", ab + 1e-12), 0.0)[0]
+    assert lc.verdict(_pt("cell_rise", -(ab + 1e-12)), 0.0)[0]
+    assert not lc.verdict(_pt("cell_rise", ab + 2e-12), 0.0)[0]
+
+
+@pytest.mark.parametrize("at", [(1, 1), (2, 2), (0, 1), (2, 0)])
+def test_an_energy_point_moves_to_the_largest_wherever_it_is(at):
+    pts = [lc.Point(cell="c", corner="tt", pin="Y", related="A", ttype="internal_power", sense="", when="",
+                    entry="fall_power", n=0, i=i, j=j, x1=i, x2=j, var1="a", var2="b", template="t",
+                    value=(0.1 if (i, j) != at else -3.0)) for i in range(3) for j in range(3)]
+    pts[5 if at != (1, 2) else 4].value = 1.0          # a second one, larger than the rest, smaller than at's
+    assert [(p.i, p.j) for p in lc.plan(pts)] == [at]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_summary_names_the_worst_ratio_first_and_last(order):
+    a, b, c = _pt("cell_rise", 0.11), _pt("cell_rise", 0.3), _pt("cell_rise", 0.105)
+    b.pin, c.pin = "Z", "W"
+    res = [(a, 0.1), (b, 0.2), (c, 0.1)][::order]          # b: 1.5x, the farthest in tolerances
+    text = lc.summary({"tt_025C_1v80": [(p, m, True, "", [m]) for p, m in res]})
+    assert "| cell_rise | 3 | 1.500 |" in text, text
+
+
+def test_a_cell_the_plan_leaves_out_fails_naming_it(monkeypatch):
+    """Planted: a plan without any point of inv_1 (it was skipped as a pass)."""
+    monkeypatch.setattr(lc, "choose", lambda pts, *a, **k: [p for p in pts if p.cell != "kompa__inv_1"])
+    fails, results = lc.check_lib(lc.lib_path(lc.CORNERS[0]), lc.CORNERS[0], names=["inv_1"], progress=None)
+    assert results == [] and len(fails) == 1, fails
+    assert fails[0].startswith(f"libcheck: FAIL kompa__inv_1 {lc.CORNERS[0]}: no point of the cell chosen"), fails
+
+
 def test_damages_change_only_their_value(lib):
     c, text, pts, chosen = lib
     for p in chosen[::97]:
