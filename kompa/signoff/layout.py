@@ -16,6 +16,7 @@ from kompa import cells, tech
 from kompa.check import flow
 from kompa.draw.layout import Layout
 from kompa.errors import KompaError
+from kompa.verify.worst import least
 
 BUILD = os.path.join("build", "signoff")
 ROW_SITES = 60                 # sites per row of the array (whole tap-grid periods, taps included)
@@ -340,12 +341,25 @@ def xor_kit(names=None):
         path = flow.cell_gds(n)         # the cell's GDS as every other job has it (one writer per file)
         pairs[path] = (cells.get(n).full, same)
     res = klayout.xor(pairs, kit_gds, {l: tech.LAYERS[l] for l in XOR_LAYERS})
-    out = {}
+    return closest_kit_cells({c: res.get(c) for c, _ in pairs.values()}, kit_gds)
+
+
+def closest_kit_cells(res, kit_gds):
+    """{cell: (smallest XOR area um2, kit cell, per layer, count compared)} of klayout.xor's rows
+    ({cell: [(kit cell, area or None, {layer: area})]}).  A cell with no kit cell of its width, one
+    that KLayout gave no rows for, or a kit cell of its width that the kit's GDS does not hold fails
+    with one line naming them: a comparison that could not run is never a pass."""
+    out, bad = {}, []
     for cell, rows in res.items():
-        rows = [r for r in rows if r[1] is not None]
         if not rows:
-            out[cell] = (None, None, {}, 0)
+            bad.append(f"{cell}: no kit cell of its width compared")
             continue
-        best = min(rows, key=lambda r: r[1])
+        lost = [r[0] for r in rows if r[1] is None]
+        if lost:
+            bad.append(f"{cell}: {', '.join(lost)} not in {kit_gds}")
+            continue
+        best = least(rows, key=lambda r: r[1], what=f"XOR areas of {cell}")
         out[cell] = (best[1], best[0], best[2], len(rows))
+    if bad:
+        raise KompaError(f"XOR against the kit's cells: {'; '.join(bad)}")
     return out

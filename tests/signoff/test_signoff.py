@@ -130,15 +130,16 @@ def test_lef_pins_lie_on_layout_shapes():
 
 
 def test_no_cell_equals_a_kit_cell(res):
+    """Every cell compared with at least one kit cell (one that cannot be compared fails in xor_kit:
+    tests/signoff/test_xor_verdict.py) and differing from each."""
     r = _get(res, ("xor",))
-    smallest = min((v for v in r.items() if v[1][0] is not None), key=lambda kv: kv[1][0])
+    smallest = min(r.items(), key=lambda kv: kv[1][0])
     print(f"XOR of {', '.join(L.XOR_LAYERS)} against every sky130_fd_sc_hd cell of the same width: "
           f"smallest difference {smallest[1][0]:.4f} um2 ({smallest[0]} vs {smallest[1][1]}, "
           f"per layer {smallest[1][2]})")
+    assert sorted(r) == sorted(cells.get(n).full for n in ALL)
     for cell, (area, kit, per, count) in r.items():
-        if area is not None:
-            assert area > 0, f"{cell} equals {kit} on {', '.join(L.XOR_LAYERS)}"
-    assert sum(v[3] for v in r.values()) > 0, "no kit cell of any of our widths was compared"
+        assert count > 0 and area > 0, f"{cell} equals {kit} on {', '.join(L.XOR_LAYERS)}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
