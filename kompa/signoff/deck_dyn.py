@@ -411,7 +411,10 @@ class Bench:
         L += [f"tran {tmax * 1e-9:.4e} {tend * 1e-9:.6e} 0 {tmax * 1e-9:.4e}",
               f"wrdata dyn.txt {' '.join(cols)}", "destroy all"]
         _, data = self.s.cmd(L, ["dyn.txt"])
-        rows = ngspice.read_table(data["dyn.txt"])
+        rows = ngspice.read_table(data["dyn.txt"], self.s.what)
+        if not rows or rows[-1][0] * 1e9 < tend * 0.999:         # never judged on a run cut short
+            raise KompaError(f"{self.s.what}: the transient ended at "
+                             f"{rows[-1][0] * 1e9 if rows else 0:.4g} ns of {tend:.4g} ns")
         return Wave([r[0] * 1e9 for r in rows], {c: [r[1 + k] for r in rows] for k, c in enumerate(cols)})
 
     def trial(self, w, load, tend, tmax, checks):

@@ -226,9 +226,11 @@ class Bench:
             raise
 
     def tran(self, stim, tend, loads=None, cols=None, tmax=TMAX_ARC):
-        """(ts ns, {column: values}) of one transient; None when its stimulus overlaps or ngspice
-        gives no result (a trial that cannot be driven fails).  cols: extra columns besides the
-        outputs, the supply currents and the inputs."""
+        """(ts ns, {column: values}) of one transient; None when its stimulus overlaps (a trial that
+        cannot be driven fails).  An ngspice error, no table, or a transient that ends before tend
+        fails the cell with one line naming it, the corner and the transient (never a failed trial
+        of a search, nor a value).  cols: extra columns besides the outputs, the supply currents and
+        the inputs."""
         if self.left:
             raise KompaError(f"libcheck: {self.spec.full}: a transient after the leakage operating points")
         try:
@@ -243,18 +245,16 @@ class Bench:
         L += [f"tran 1p {tend:.4f}n 0 {tmax}p", "wrdata out.txt " + " ".join(cols), "destroy all"]
         key = tuple(L)
         if key not in self.memo:
+            ev = " ".join(f"{p}={v}@{t:g}" for t, p, v, _ in sorted(stim.ev))
+            run = f"{self.s.what}: transient to {tend:.4g} ns ({ev})"
             try:
                 _, data = self.s.cmd(L, ["out.txt"])
-            except KompaError:
-                if self.s.cpu is not None:          # the process ended: the cell fails
-                    raise
-                self.memo[key] = None
-                return None
-            rows = ngspice.read_table(data["out.txt"])
+            except KompaError as e:
+                raise KompaError(f"{run}: {e}")
+            rows = ngspice.read_table(data["out.txt"], run)
             if not rows or rows[-1][0] * 1e9 < tend * 0.999:
-                self.memo[key] = None
-            else:
-                self.memo[key] = ([r[0] * 1e9 for r in rows], {c: [r[1 + k] for r in rows] for k, c in enumerate(cols)})
+                raise KompaError(f"{run}: ended at {rows[-1][0] * 1e9 if rows else 0:.4g} ns")
+            self.memo[key] = ([r[0] * 1e9 for r in rows], {c: [r[1 + k] for r in rows] for k, c in enumerate(cols)})
         return self.memo[key]
 
     def supply(self, w):

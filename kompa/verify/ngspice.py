@@ -297,17 +297,25 @@ def run_many(jobs, n_jobs=None, progress=None):
     return results
 
 
-def read_table(text):
-    """wrdata table -> list of rows of floats (x y x y ... columns)."""
+def read_table(text, what="a wrdata table"):
+    """wrdata table -> list of rows of floats (x y x y ... columns; one x column under
+    wr_singlescale).  wrdata writes numbers only, the same count on every line, and blank lines
+    between the blocks of a nested sweep (skipped here).  A line that does not read as numbers, or
+    holds another count of them than the first line (a line cut short), fails with one line naming
+    `what` (the run or file), the line's number and its text: a table is never read in part."""
     rows = []
-    for line in text.splitlines():
+    for k, line in enumerate(text.splitlines(), 1):
         parts = line.split()
         if not parts:
             continue
         try:
-            rows.append([float(v) for v in parts])
+            row = [float(v) for v in parts]
         except ValueError:
-            continue
+            row = None
+        if row is None or (rows and len(row) != len(rows[0])):
+            why = "does not read as numbers" if row is None else f"holds {len(row)} numbers, the first row {len(rows[0])}"
+            raise KompaError(f"ngspice table of {what}: line {k} {why}: '{line.strip()[:80]}'")
+        rows.append(row)
     return rows
 
 

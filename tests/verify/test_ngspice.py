@@ -219,3 +219,22 @@ def test_runs_draw_the_seeds_numbers(tmp_path):
 def test_seed_goes_after_the_title():
     assert ngspice.seeded("* t\nR1 a 0 1\n.end\n") == f"* t\n{ngspice.SEED_OPTION}\nR1 a 0 1\n.end\n"
     assert ngspice.seeded("* only a title") == f"* only a title\n{ngspice.SEED_OPTION}\n"
+
+
+def test_read_table_reads_every_row_blank_lines_between():
+    text = " 0.00000000e+00  1.00000000e+00 \n\n 1.00000000e-09  nan \n 2.00000000e-09 -3.5e-01 \n"
+    rows = ngspice.read_table(text)
+    assert len(rows) == 3 and rows[0] == [0.0, 1.0] and rows[2] == [2e-9, -0.35]
+
+
+@pytest.mark.parametrize("line, why", [
+    ("Warning: singular matrix", "line 2 does not read as numbers: 'Warning: singular matrix'"),
+    (" 1.50000000e-09 ", "line 2 holds 1 numbers, the first row 2: '1.50000000e-09'"),
+    (" 1.50000000e-09  2.0 3.0", "line 2 holds 3 numbers, the first row 2"),
+])
+def test_read_table_refuses_a_line_it_cannot_read_naming_the_run(line, why):
+    """Planted: a line that is not a row of the table (it was dropped and the rest read as the table)."""
+    text = " 0.00000000e+00  1.00000000e+00 \n" + line + "\n 2.00000000e-09  1.0 \n"
+    with pytest.raises(KompaError) as e:
+        ngspice.read_table(text, "inv_1 tt (bench)")
+    assert str(e.value).startswith("ngspice table of inv_1 tt (bench): " + why), str(e.value)
