@@ -126,21 +126,44 @@ def job_writes(monkeypatch):
 
 
 # --- a test never writes a committed file ------------------------------------------------------
-def _tree():
-    """({tracked file: sha1 of its bytes}, set of untracked files git does not ignore), or None
-    outside a git checkout."""
+def _tree(root=ROOT):
+    """({tracked file: sha1 of its bytes}, set of untracked files git does not ignore), or the one
+    line saying why git could not list them (git missing, not a checkout): the guard cannot run then,
+    and a guard that cannot run fails the session (pytest_sessionfinish)."""
     def git(*args):
-        p = subprocess.run(["git", *args], cwd=ROOT, capture_output=True)
-        return p.stdout.decode(errors="replace").split("\0") if p.returncode == 0 else None
+        try:
+            p = subprocess.run(["git", *args], cwd=root, capture_output=True)
+        except OSError as e:
+            return f"git {args[0]} could not start ({e.strerror})"
+        if p.returncode != 0:
+            err = " ".join(p.stderr.decode(errors="replace").split())[:200]
+            return f"git {' '.join(args)} exited with {p.returncode}: {err}"
+        return p.stdout.decode(errors="replace").split("\0")
     tracked = git("ls-files", "-z")
+    if isinstance(tracked, str):
+        return tracked
     untracked = git("ls-files", "-z", "--others", "--exclude-standard")
-    if tracked is None or untracked is None:
-        return None
+    if isinstance(untracked, str):
+        return untracked
     sums = {}
     for f in filter(None, tracked):
-        p = os.path.join(ROOT, f)
+        p = os.path.join(root, f)
         sums[f] = hashlib.sha1(open(p, "rb").read()).hexdigest() if os.path.isfile(p) else None
     return sums, set(filter(None, untracked))
+
+
+def tree_verdict(before, after):
+    """None when the tree is as it was; else the one line of the failure: the files written, or why
+    the guard could not run (_tree's line, or no listing taken at the start)."""
+    for t in (before, after):
+        if t is None or isinstance(t, str):
+            return f"kompa: the tree guard cannot run: {t or 'no listing of the tree at the start'}"
+    changed = sorted(f for f in set(before[0]) | set(after[0]) if before[0].get(f) != after[0].get(f))
+    new = sorted(after[1] - before[1])
+    if changed or new:
+        return ("kompa: the test run wrote into the tree: "
+                + ", ".join([f"{f} (committed, changed)" for f in changed] + [f"{f} (new)" for f in new]))
+    return None
 
 
 def pytest_sessionstart(session):
@@ -150,6 +173,7 @@ def pytest_sessionstart(session):
 def pytest_sessionfinish(session, exitstatus):
     """Every committed file as it was when the run began, and no new file outside build/ (git's
     ignore rules): otherwise the run fails, naming the files (regenerated views go under build/).
+    Without git, or outside a git checkout, the guard cannot run: the run fails saying so.
     A run of the suite also writes its CPU profile (build/ci_profile.json)."""
     run = getattr(session.config, "_kompa_lib_check", None)
     if run is not None:
@@ -157,14 +181,9 @@ def pytest_sessionfinish(session, exitstatus):
     _write_profile(session)
     before = getattr(session.config, "_kompa_tree", None)
     after = _tree()
-    if before is None or after is None:
-        return
-    changed = sorted(f for f in set(before[0]) | set(after[0]) if before[0].get(f) != after[0].get(f))
-    new = sorted(after[1] - before[1])
-    if changed or new:
+    msg = tree_verdict(before, after)
+    if msg:
         tw = session.config.get_terminal_writer() if hasattr(session.config, "get_terminal_writer") else None
-        msg = ("kompa: the test run wrote into the tree: "
-               + ", ".join([f"{f} (committed, changed)" for f in changed] + [f"{f} (new)" for f in new]))
         if tw:
             tw.line("")
             tw.line(msg, red=True)

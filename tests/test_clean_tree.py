@@ -27,12 +27,12 @@ def _repo(tmp_path):
     return r
 
 
-def _pytest(r, body):
+def _pytest(r, body, env=None):
     (r / "tests" / "test_w.py").write_text(f"def test_w():\n{body}\n")
     for cmd in (["add", "-A"], ["commit", "-q", "-m", "t"]):
         subprocess.run(["git", "-c", "user.name=t", "-c", "user.email=t@t", *cmd], cwd=r, check=True, capture_output=True)
     return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"], cwd=r,
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=env)
 
 
 def test_session_fails_on_a_changed_committed_file(tmp_path):
@@ -56,6 +56,28 @@ def test_session_passes_when_only_build_is_written(tmp_path):
                    '    open("build/x/run.log", "w").write("x\\n")')
     assert p.returncode == 0, p.stdout[-500:]
     assert "wrote into the tree" not in p.stdout
+
+
+def test_session_fails_when_git_is_missing(tmp_path):
+    """Planted: git not on PATH under the guard (the run passed unguarded)."""
+    r = _repo(tmp_path)
+    nogit = tmp_path / "bin"
+    nogit.mkdir()
+    p = _pytest(r, "    pass", env={**os.environ, "PATH": str(nogit)})
+    assert p.returncode == 1, p.stdout[-500:]
+    assert "kompa: the tree guard cannot run: git ls-files could not start" in p.stdout, p.stdout[-500:]
+    assert "1 passed" in p.stdout
+
+
+def test_session_fails_outside_a_git_checkout(tmp_path):
+    """Planted: the same tests in a copy without .git (git ls-files exits 128)."""
+    r = _repo(tmp_path)
+    _pytest(r, "    pass")
+    shutil.rmtree(r / ".git")
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"], cwd=r,
+                       capture_output=True, text=True, env={**os.environ, "GIT_CEILING_DIRECTORIES": str(tmp_path)})
+    assert p.returncode == 1, p.stdout[-500:]
+    assert "kompa: the tree guard cannot run: git ls-files -z exited with 128" in p.stdout, p.stdout[-500:]
 
 
 def test_ci_tree_clean(tmp_path):

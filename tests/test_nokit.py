@@ -41,8 +41,15 @@ def _command(mod):
 
 
 def _status():
-    p = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    return p.stdout if p.returncode == 0 else None
+    """git status --porcelain of the tree; git missing or failing fails the test (a tree check that
+    cannot run is never a pass)."""
+    try:
+        p = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    except OSError as e:
+        pytest.fail(f"the tree check cannot run: git could not start ({e.strerror})")
+    if p.returncode != 0:
+        pytest.fail(f"the tree check cannot run: git status exited with {p.returncode}: {' '.join(p.stderr.split())[:200]}")
+    return p.stdout
 
 
 def test_every_entry_point_is_listed():
@@ -104,3 +111,14 @@ def test_the_message_names_kit_and_folder(tmp_path, monkeypatch):
                                                                   "nokit.magicrc")
     monkeypatch.delenv("PDK")
     assert pdk() == "sky130A"
+
+
+@pytest.mark.parametrize("how", ["no git", "git fails"])
+def test_the_tree_check_fails_when_git_cannot_run(tmp_path, monkeypatch, how):
+    """Planted: git not on PATH, or a git that exits 1 (the check compared None with None and passed)."""
+    if how == "git fails":
+        (tmp_path / "git").write_text("#!/bin/sh\necho 'fatal: not a git repository' >&2\nexit 1\n")
+        (tmp_path / "git").chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match=r"^the tree check cannot run: git"):
+        _status()

@@ -43,7 +43,7 @@ import sys
 from kompa import cells, tech
 from kompa.draw.layout import write_atomic
 from kompa.errors import KompaError
-from kompa.verify.worst import greatest, largest_magnitude
+from kompa.verify.worst import greatest, greatest_abs
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 WORK = os.path.join("build", "libcheck")
@@ -340,7 +340,7 @@ def reduce(points, raw):
         if not vals or any(v is None for v in vals):
             out[p.skey] = None
         elif p.kind == "energy":
-            out[p.skey] = largest_magnitude(vals)
+            out[p.skey] = greatest_abs(vals)
         else:
             out[p.skey] = greatest(vals)
     for p in points:

@@ -26,6 +26,6 @@ def greatest(values, key=None, what="values"):
     return max(_list(values, what), key=key)
 
 
-def largest_magnitude(values, what="values"):
+def greatest_abs(values, what="values"):
     """The value of largest |x|, its sign kept (of -0.004 and 0.002: -0.004)."""
     return max(_list(values, what), key=abs)
