@@ -37,7 +37,9 @@ import re
 
 from kompa.errors import KompaError
 from kompa.signoff import deckkit
+from kompa.signoff.waves import at_time, cross, integral, rail_distance, swing
 from kompa.verify import ngspice
+from kompa.verify.worst import greatest
 
 VERSION = "seq-5"       # 5: own time-step control (TRAN_OPTIONS)
 
@@ -139,45 +141,6 @@ class Stim:
             cur = v
         pts.append((pts[-1][0] + 1000.0, cur * vdd))
         return pts
-
-
-# --- waveform arithmetic --------------------------------------------------------------------------
-def cross(ts, vs, level, after, rising):
-    """First time >= after at which vs crosses level in the direction rising (None: none)."""
-    for k in range(1, len(ts)):
-        if ts[k] < after:
-            continue
-        a, b = vs[k - 1] - level, vs[k] - level
-        if (a < 0 <= b) if rising else (a > 0 >= b):
-            t = ts[k - 1] + (ts[k] - ts[k - 1]) * (-a) / (b - a) if b != a else ts[k]
-            if t >= after:
-                return t
-    return None
-
-
-def at_time(ts, vs, t):
-    for k in range(1, len(ts)):
-        if ts[k] >= t:
-            f = (t - ts[k - 1]) / (ts[k] - ts[k - 1]) if ts[k] > ts[k - 1] else 1.0
-            return vs[k - 1] + f * (vs[k] - vs[k - 1])
-    return vs[-1]
-
-
-def integral(ts, vs, t0, t1):
-    """Trapezoidal integral of vs over [t0, t1] (ts in ns; result in value * ns)."""
-    s = 0.0
-    for k in range(1, len(ts)):
-        a, b = max(ts[k - 1], t0), min(ts[k], t1)
-        if b > a:
-            seg_t, seg_v = ts[k - 1:k + 1], vs[k - 1:k + 1]
-            s += (at_time(seg_t, seg_v, a) + at_time(seg_t, seg_v, b)) / 2 * (b - a)
-    return s
-
-
-def swing(ts, vs, t0):
-    """max - min of vs from t0 on."""
-    seg = [v for t, v in zip(ts, vs) if t >= t0]
-    return max(seg) - min(seg)
 
 
 def internal_nodes(netlist, cell):
@@ -335,7 +298,7 @@ def arc_values(b, ttype, related, out, edge, slew, load):
             s, t0 = arc_stims(b.R, ttype, related, out, edge, slew, T_ARC + n * PREAMBLE_WAIT)[k]
             start, tend = t0 - r / 2, t0 + r / 2 + SETTLE
             run = b.tran(s, tend, loads={o: load for o in b.spec.outputs})
-            if run and all(min(abs(v), abs(v - vdd)) <= 0.01 * vdd
+            if run and all(rail_distance(v, vdd) <= 0.01 * vdd
                            for v in (at_time(run[0], run[1][f"v({o})"], start - 0.05) for o in b.spec.outputs)):
                 break
         else:
@@ -352,7 +315,7 @@ def arc_values(b, ttype, related, out, edge, slew, load):
                 e = b.energy(ts, w, start - 0.05, tend)
                 for o in b.spec.outputs:          # the supply's charge into each rising load: not internal
                     gain = w[f"v({o})"][-1] - at_time(ts, w[f"v({o})"], start - 0.05)
-                    e -= load * vdd * max(gain, 0.0)
+                    e -= load * vdd * greatest([gain, 0.0])
         res["delay"].append(d)
         res["transition"].append(tr)
         res["energy"].append(e)
@@ -683,11 +646,11 @@ def judge(b, run, chk, nominal):
         return ends and (nominal is None or t - t_ref <= nominal * (1 + PUSH_OUT)), t - t_ref
     if kind == "stay":
         t0, val = chk[1], chk[2]
-        return max(abs(x - val * vdd) for t, x in zip(ts, q) if t >= t0) <= STAY * vdd, None
+        return greatest(abs(x - val * vdd) for t, x in zip(ts, q) if t >= t0) <= STAY * vdd, None
     if kind == "final":
         return abs(q[-1] - chk[1] * vdd) <= STAY * vdd, None
     t1 = cross(ts, q, STAY * vdd, chk[1], False)          # fallstay
-    return t1 is not None and max(x for t, x in zip(ts, q) if t >= t1) <= STAY * vdd, None
+    return t1 is not None and greatest(x for t, x in zip(ts, q) if t >= t1) <= STAY * vdd, None
 
 
 def search(b, family, build, guess):
