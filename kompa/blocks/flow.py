@@ -35,7 +35,7 @@ from kompa.draw.layout import write_atomic
 from kompa.verify import need_tool, pdk_file, run_main, run_tool
 from kompa.verify import magic as magic_tool, netgen as netgen_tool
 from kompa.verify.magic import DRC_FULL_TCL
-from kompa.verify.worst import least
+from kompa.verify.worst import greatest, least
 from kompa.blocks import libinfo, synth, gatesim
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -194,8 +194,8 @@ def tap_sites(lib, used, lef):
     buffering and sizing."""
     widths = lef_widths(lef)
     sites = {c: round(widths.get(c, 0) / tech.SITE_WIDTH) for c in lib.cells}
-    widest = max([sites.get(c, 0) for c in used] + [0])
-    n = max(tech.TAP_PITCH_SITES, widest + 1)
+    widest = greatest([sites.get(c, 0) for c in used] + [0], what="cell widths")
+    n = greatest([tech.TAP_PITCH_SITES, widest + 1], what="tap pitches")
     placeable = [c for c in lib.cells if not lib.banned(c) or lib.clock_only(c)]   # the clock buffers too
     return n, [c for c in placeable if sites.get(c, 0) > n - 1 and c not in used]
 

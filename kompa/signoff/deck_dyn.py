@@ -78,6 +78,7 @@ import re
 from itertools import product
 
 from kompa.errors import KompaError
+from kompa.verify.worst import greatest, least
 from kompa.signoff import deckkit
 from kompa.verify import ngspice
 
@@ -247,7 +248,7 @@ def _r_out(spec):
         for rail, kind in (("VPWR", "p"), ("VGND", "n")):
             ps = _paths(devs, o, rail, kinds=kind)
             if ps:
-                worst = max(worst, min(sum(R_UNIT[kind] / d.w for d in used) for _, used in ps))
+                worst = greatest([worst, least(sum(R_UNIT[kind] / d.w for d in used) for _, used in ps)])
     return worst
 
 

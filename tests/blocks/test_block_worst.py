@@ -137,3 +137,27 @@ def test_a_target_figure_missing_on_either_side_is_a_miss(side):
     k, h = (({}, figs) if side == "kompa" else (figs, {}))
     got = [m[0] for m in report.misses(_block_res(k, h))]
     assert all(any(g.startswith(key) for g in got) for key in report.TARGETS), got
+
+
+class _Lib:
+    def __init__(self, names):
+        self.cells = {n: "" for n in names}
+
+    def banned(self, name):
+        return False
+
+    def clock_only(self, name):
+        return False
+
+
+@pytest.mark.parametrize("used", [["wide", "mid", "small"], ["small", "mid", "wide"], ["mid", "wide", "small"]])
+def test_tap_pitch_follows_the_widest_used_cell_first_and_last(tmp_path, used):
+    sw = tech.SITE_WIDTH
+    n_wide = tech.TAP_PITCH_SITES + 5
+    lef = tmp_path / "c.lef"
+    lef.write_text("".join(f"MACRO {c}\n  SIZE {k * sw:.3f} BY 2.72 ;\nEND {c}\n"
+                           for c, k in (("wide", n_wide), ("mid", 4), ("small", 1), ("huge", n_wide + 3))))
+    n, too_wide = flow.tap_sites(_Lib(["wide", "mid", "small", "huge"]), used, str(lef))
+    assert n == n_wide + 1 and too_wide == ["huge"]
+    n, too_wide = flow.tap_sites(_Lib(["wide", "mid", "small", "huge"]), [c for c in used if c != "wide"], str(lef))
+    assert n == tech.TAP_PITCH_SITES and sorted(too_wide) == ["huge", "wide"]
