@@ -37,6 +37,7 @@ from dataclasses import dataclass, field
 
 from kompa import tech
 from kompa.errors import KompaError
+from kompa.verify.worst import greatest, least
 
 R = tech.RULES
 P3 = tech.M3_PITCH
@@ -107,13 +108,10 @@ def density(top, bottom, widen=0):
     for c, n in list(enumerate(top)) + list(enumerate(bottom)):
         if n is not None:
             lo, hi = spans.get(n, (c, c))
-            spans[n] = (min(lo, c), max(hi, c))
-    ncols = len(top)
-    best = 0
-    for c in range(ncols + widen):
-        k = sum(1 for lo, hi in spans.values() if hi > lo and lo <= c <= hi + widen)
-        best = max(best, k)
-    return best
+            spans[n] = (least([lo, c]), greatest([hi, c]))
+    per_column = [sum(1 for lo, hi in spans.values() if hi > lo and lo <= c <= hi + widen)
+                  for c in range(len(top) + widen)]
+    return greatest(per_column + [0], what="channel column counts")
 
 
 def _subnets(top, bottom, cuts):

@@ -112,3 +112,12 @@ def test_check_fails_on_a_stale_list_with_one_line(tmp_path):
         with pytest.raises(KompaError, match=rf"^{re.escape(str(stale))} is stale: .* differs at line \d+: ") as e:
             U.compare(str(stale), str(tmp_path / "fresh.md"))
         assert "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("ratio, speed, unmet", [(1.0, 0.5, []), (1.01, 0.5, ["a ratio"]), (1.0, 0.49, ["speed"])])
+def test_a_figure_exactly_at_its_target_is_met(tmp_path, monkeypatch, ratio, speed, unmet):
+    """max = 1.0 met by 1.0 and not by 1.01; min = 0.5 met by 0.5 and not by 0.49."""
+    _project(tmp_path, ratio)
+    (tmp_path / "reports" / "r.md").write_text(f"| cell | ratio |\n|---|---|\n| a | {ratio} |\nspeed {speed} x\n")
+    monkeypatch.chdir(tmp_path)
+    assert [r[0] for r in U.unmet(U.load())] == unmet
