@@ -62,3 +62,12 @@ def test_a_missing_or_garbled_profile_is_one_line(tmp_path):
         bad.write_text(text)
         with pytest.raises(KompaError, match="not a profile"):
             P.load(str(bad))
+
+
+@pytest.mark.parametrize("first,second", [(10.0, 20.0), (20.0, 10.0)])
+def test_the_test_with_most_cpu_is_listed_first_in_either_order(first, second):
+    data = {"tests": {"tests/macro/test_macro.py::a": [first, 1.0], "tests/views/test_views.py::b": [second, 1.0]}}
+    text = P.section(data, "aaaaaaa", "0", "2026-12-18", 60, "2 passed", top=1)
+    slow = "tests/macro/test_macro.py::a" if first > second else "tests/views/test_views.py::b"
+    fast = "tests/views/test_views.py::b" if first > second else "tests/macro/test_macro.py::a"
+    assert f"| {slow} | 20 | 1 |" in text and f"| {fast} |" not in text
