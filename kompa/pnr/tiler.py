@@ -19,6 +19,7 @@ from dataclasses import dataclass, field
 
 from kompa import tech
 from kompa.errors import KompaError
+from kompa.verify.worst import greatest
 
 R = tech.RULES
 SW = tech.SITE_WIDTH
@@ -122,7 +123,7 @@ def tile(row_cells, layout_of, width=None):
     for cells in row_cells:
         _, w = pack_row(cells, layout_of)
         need.append(w)
-    W = max(need + [width or 0])
+    W = greatest(need + [width or 0], what="row widths")
     # round so that the last tap-grid step is not a one-site sliver
     rows = []
     for k, cells in enumerate(row_cells):

@@ -26,3 +26,19 @@ def test_a_net_spans_from_its_leftmost_to_its_rightmost_pin(flip):
     assert router.density(top, bottom) == 2
     assert router.density(["n", None, None, None, None, "n"], [None] * 6, widen=2) == 1
     assert router.density([None] * 4, [None] * 4) == 0
+
+
+@pytest.mark.parametrize("rows", [[[9], [3, 4], [1]], [[1], [3, 4], [9]], [[3, 4], [9], [1]]])
+def test_the_rows_share_the_widest_rows_width_first_and_last(monkeypatch, rows):
+    """kompa/pnr/tiler.py tile: every row packed to the widest row's width (the macro's width in
+    reports/macro.md), or to `width` when that is wider."""
+    from kompa.pnr import tiler
+    packed = []
+
+    def pack_row(cells, layout_of, width=None):
+        if width is not None:
+            packed.append(width)
+        return [], sum(cells) if width is None else width
+    monkeypatch.setattr(tiler, "pack_row", pack_row)
+    assert tiler.tile(rows, None)[1] == 9 and packed == [9, 9, 9]
+    assert tiler.tile(rows, None, width=12)[1] == 12
