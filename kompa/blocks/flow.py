@@ -430,7 +430,9 @@ def stats(top, flavor):
     d = work(top, flavor)
     text = open(os.path.join(d, "pnr.log")).read()
     m = re.findall(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", text)
-    area, util = (float(m[-1][0]), float(m[-1][1])) if m else (None, None)
+    if not m:                    # never a row of "-" in block.md: the figure was not read
+        raise KompaError(f"{os.path.relpath(os.path.join(d, 'pnr.log'), ROOT)}: no 'Design area' line (cell area, utilization)")
+    area, util = float(m[-1][0]), float(m[-1][1])
     deftext = open(os.path.join(d, f"{top}.def")).read()
     die = re.search(r"DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", deftext)
     dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", deftext).group(1))

@@ -161,3 +161,11 @@ def test_tap_pitch_follows_the_widest_used_cell_first_and_last(tmp_path, used):
     assert n == n_wide + 1 and too_wide == ["huge"]
     n, too_wide = flow.tap_sites(_Lib(["wide", "mid", "small", "huge"]), [c for c in used if c != "wide"], str(lef))
     assert n == tech.TAP_PITCH_SITES and sorted(too_wide) == ["huge", "wide"]
+
+
+def test_a_pnr_log_without_the_design_area_fails_naming_it(tmp_path, monkeypatch):
+    """Planted: OpenROAD's log without its 'Design area' line (cell area and utilization read as None, '-')."""
+    monkeypatch.setattr(flow, "work", lambda top, flavor: str(tmp_path))
+    (tmp_path / "pnr.log").write_text("[INFO GRT-0001] routing\n")
+    with pytest.raises(KompaError, match=r"pnr\.log: no 'Design area' line"):
+        flow.stats("t", "kompa")
