@@ -80,6 +80,7 @@ from itertools import product
 from kompa.errors import KompaError
 from kompa.verify.worst import greatest, least
 from kompa.signoff import deckkit
+from kompa.signoff.waves import Wave
 from kompa.verify import ngspice
 
 VERSION = "dyn-4"
@@ -312,49 +313,6 @@ def _episodes_of(m, pin):
 
 
 # --- waveforms ----------------------------------------------------------------------------------------
-class Wave:
-    def __init__(self, ts, cols):
-        self.t, self.c = ts, cols
-
-    def at(self, name, t):
-        ts, vs = self.t, self.c[name]
-        lo, hi = 0, len(ts) - 1
-        if t <= ts[0]:
-            return vs[0]
-        if t >= ts[-1]:
-            return vs[-1]
-        while hi - lo > 1:
-            mid = (lo + hi) // 2
-            if ts[mid] <= t:
-                lo = mid
-            else:
-                hi = mid
-        f = (t - ts[lo]) / (ts[hi] - ts[lo]) if ts[hi] > ts[lo] else 0.0
-        return vs[lo] + f * (vs[hi] - vs[lo])
-
-    def cross(self, name, level, rising, after, before):
-        ts, vs = self.t, self.c[name]
-        for k in range(1, len(ts)):
-            if ts[k] <= after:
-                continue
-            if ts[k - 1] > before:
-                break
-            a, b = vs[k - 1], vs[k]
-            if (rising and a < level <= b) or (not rising and a > level >= b):
-                return ts[k - 1] + (level - a) / (b - a) * (ts[k] - ts[k - 1])
-        return None
-
-    def integ(self, name, a, b):
-        ts, vs = self.t, self.c[name]
-        tot = 0.0
-        for k in range(1, len(ts)):
-            t0, t1 = max(ts[k - 1], a), min(ts[k], b)
-            if t1 <= t0:
-                continue
-            tot += 0.5 * (self.at(name, t0) + self.at(name, t1)) * (t1 - t0)
-        return tot
-
-
 def _src(pin):
     return "Vpre" if pin == PRE else f"Vin{pin}"
 
@@ -416,11 +374,12 @@ class Bench:
         if not rows or rows[-1][0] * 1e9 < tend * 0.999:         # never judged on a run cut short
             raise KompaError(f"{self.s.what}: the transient ended at "
                              f"{rows[-1][0] * 1e9 if rows else 0:.4g} ns of {tend:.4g} ns")
-        return Wave([r[0] * 1e9 for r in rows], {c: [r[1 + k] for r in rows] for k, c in enumerate(cols)})
+        return Wave([r[0] * 1e9 for r in rows], {c: [r[1 + k] for r in rows] for k, c in enumerate(cols)}, self.s.what)
 
     def trial(self, w, load, tend, tmax, checks):
-        """Output values at the given times of one transient: {name: volts or None}; checks: {name:
-        (output, t ns)}."""
+        """Output values at the given times of one transient: {name: volts}; checks: {name: (output,
+        t ns)}.  A value ngspice could not measure (the transient ended early) fails with one line naming
+        the run: never a failed trial of a search."""
         self._tran_gmin()
         L = self._waves(w, tend)
         L += [f"alter Cload{o} {load * 1e-12:.6e}" for o in self.spec.outputs]
@@ -429,7 +388,11 @@ class Bench:
             L.append(f"meas tran {name} FIND v({o}) AT={t * 1e-9:.7e}")
         L += ["echo \"K 0 " + " ".join(f"{n}=$&{n}" for n in checks) + "\"", "destroy all"]
         out, _ = self.s.cmd(L)
-        return deckkit.echoes(out, "K").get("0", {})
+        got = deckkit.echoes(out, "K").get("0", {})
+        lost = [n for n in checks if got.get(n) is None]
+        if lost:
+            raise KompaError(f"{self.s.what}: transient to {tend:.4g} ns: no value of {', '.join(lost)}")
+        return got
 
 
 def _tmax(slew, settle):

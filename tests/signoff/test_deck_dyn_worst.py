@@ -27,3 +27,46 @@ def test_weakest_output_pull_greatest_over_outputs_least_over_paths(monkeypatch,
     monkeypatch.setattr(D, "_paths", lambda devs, o, rail, kinds: paths.get((o, rail), []))
     monkeypatch.setattr(_Spec, "outputs", _Spec.outputs[::order])
     assert D._r_out(_Spec()) == pytest.approx(14.0)
+
+
+class _Session:
+    what = "kompa__x tt_025C_1v80 (libcheck deck_dyn)"
+
+    def __init__(self, out):
+        self.out = out
+
+    def cmd(self, lines, files=()):
+        return self.out(lines), {"dyn.txt": self.out(lines)}
+
+
+def _bench(out):
+    b = object.__new__(D.Bench)
+    b.s = out
+    b._tran_gmin = lambda: None
+    b._waves = lambda w, tend: []
+    b.spec = type("S", (), {"outputs": ["Y"]})()
+    return b
+
+
+def test_a_measure_ngspice_could_not_take_fails_naming_the_run():
+    """Planted: the transient of a trial ends before its check time (the .meas fails: it was a failed
+    trial of the search)."""
+    b = _bench(_Session(lambda lines: "K 0 vc0=1.79 vc1=failed\n"))
+    with pytest.raises(D.KompaError, match=r"^kompa__x tt_025C_1v80 \(libcheck deck_dyn\): transient to 8 ns: no value of vc1$"):
+        b.trial({}, 0.001, 8.0, 0.01, {"vc0": ("Y", 2.0), "vc1": ("Y", 7.9)})
+    assert b.trial({}, 0.001, 8.0, 0.01, {"vc0": ("Y", 2.0)}) == {"vc0": 1.79, "vc1": None}
+
+
+def _table(end_ns):
+    return lambda lines: "".join(f" {k * end_ns * 1e-10:.8e}  {0.1 * k:.8e} \n" for k in range(11))
+
+
+def test_a_transient_cut_short_fails_naming_the_run():
+    """Planted: ngspice's table ends at 4 ns of 8 (Wave.at gave its last sample past the end)."""
+    b = _bench(_Session(_table(4.0)))
+    with pytest.raises(D.KompaError, match=r"^kompa__x tt_025C_1v80 \(libcheck deck_dyn\): the transient ended at 4 ns of 8 ns$"):
+        b.tran({}, 0.001, 8.0, 0.01, ["v(Y)"])
+    w = _bench(_Session(_table(8.0))).tran({}, 0.001, 8.0, 0.01, ["v(Y)"])
+    assert w.at("v(Y)", 8.0) == pytest.approx(1.0)
+    with pytest.raises(D.KompaError, match=r"v\(Y\) read at 8\.5 ns, past the transient's end 8 ns"):
+        w.at("v(Y)", 8.5)
