@@ -74,6 +74,11 @@ signoff: $(DEPS)
 # the damage campaign of tests/cases/damages.toml on copies under build/damage/ (test machinery: tests/damagekit.py)
 damage: $(DEPS)
 	$(PY) tests/damagekit.py
+# the mutants of tests/mutants/*.toml: max <-> min (and < <-> <=) at each listed reduction, each on its own copy of
+# the tracked tree under build/mutants/, the site's tests run there -> reports/mutants.md (tests/mutants.py)
+.PHONY: mutants
+mutants: $(DEPS)
+	$(PY) tests/mutants.py -j $(J)
 # reports/unmet.md: targets.toml against the committed reports (other helpers add rows to targets.toml)
 unmet: $(DEPS)
 	@$(PY) -m kompa.signoff unmet

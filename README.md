@@ -68,6 +68,7 @@ OMP_NUM_THREADS=1 and needs nothing in HOME.
 | `make libcheck [CELL=...] [CORNER=...]` | every entry type of every cell's Liberty (delays, transitions, internal energy, pin capacitance, leakage per state, clock-to-output, setup / hold / recovery / removal / pulse width, three-state arcs) re-simulated on the extracted cells by the check's own decks at tt_025C_1v80 and ss_100C_1v60 (kompa/signoff/libcheck.py; tolerances there); one FAIL line per point naming cell, pin, entry and corner; the table of entry type x corner, the points checked and failing per corner and every failing line into reports/libcheck.md (targets.toml reads the failing counts; `make test` runs it with its planted damages: tests/signoff/test_libcheck.py); `python3 -m kompa.signoff.libcheck --cell X --every-point` checks every value (every table position) of the named cells instead of the plan's points |
 | `make signoff` | the user's CI order in one pytest run (tests/signoff + the foundation, views and dynamic tests): see "Sign-off" below |
 | `make damage` | the damage campaign of tests/cases/damages.toml on copies under build/damage/: each damage against the checks named beside it (tests/damagekit.py) |
+| `make mutants` | every site of tests/mutants/*.toml (a reduction whose result is judged, reported or written to Liberty: its `max` made `min`, `<` made `<=` and the like) on its own copy of the tracked tree under build/mutants/<site>/, the site's tests run there with pytest, J sites at once -> reports/mutants.md, each site killed (its tests fail) or survived (they pass: an unmet figure, targets.toml reads the count). A site that cannot run (a garbled toml, a find that is not in its file exactly once, a pytest run that crashes or collects nothing, a site's test failing on the unchanged tree) stops the run with one line and leaves the report as it was (tests/mutants.py, tests/test_mutants.py) |
 | `make unmet` | reports/unmet.md: targets.toml against the committed reports, one row per figure not met |
 | `make bench-ci [CORES=0,1]` | the speed figures measured, never typed: `.ci/run` on a clean clone of the committed HEAD under `taskset -c CORES`, CI=true, an empty HOME; its wall time, CPU seconds, pass counts and the duration of the lib-check test in it (the three committed corners from scratch) -> the rows of reports/bench_ci.md that targets.toml reads (kompa/signoff/benchci.py). A failed run writes its time and "failed (...)": the figure is then unmet as "<minutes>, <commit>, failed run"; a figure whose commit is older than the last change to kompa/, tests/, Makefile, .ci/, lib/, platforms/ or requirements.txt is unmet as "not measured since <commit>" (kompa/signoff/unmet.py `provenance`) |
 | `make bench-make [CORES=0,1]` | the same for a newcomer's first `make` on a clean clone (empty HOME): its wall time, CPU seconds and closing line -> reports/bench_ci.md |
