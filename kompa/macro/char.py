@@ -25,6 +25,7 @@ of A -> MATCH fall, A -> PAR rise and fall (`check`, tt): the Liberty holds the 
 import os
 
 from kompa import tech
+from kompa.bench.reduce import greatest, index_of_greatest
 from kompa.errors import KompaError
 from kompa.draw.layout import write_atomic
 from kompa.macro.build import NAME, load, save, log
@@ -144,7 +145,7 @@ def bit_sweep(w, text, corner="tt_025C_1v80", slew=SLEWS[1], load=LOADS[1]):
     ts, wv = _run_cols(deck, f"{NAME(w)} bit sweep {corner} {slew}/{load}",
                        ["MATCH", "PAR"] + [f"A{i}" for i in range(w)])
     inp = lambda k: T0 + k * T - 2e-9
-    out = {"a_match_fall": [], "a_par_rise": [], "a_par_fall": []}
+    edges = []
     for i in range(w):
         v = dict(wv, A=wv[f"A{i}"])
         k = 4 * i
@@ -154,11 +155,21 @@ def bit_sweep(w, text, corner="tt_025C_1v80", slew=SLEWS[1], load=LOADS[1]):
         pf, _ = _delay(ts, v, "A", "PAR", inp(k + 3), vdd, False, False, WIN_PAR)
         if None in (m1, m2, pr, pf):
             raise KompaError(f"{NAME(w)} bit sweep {corner}: bit {i}: MATCH/PAR did not switch where expected")
-        out["a_match_fall"].append(max(m1, m2))
+        edges.append((m1, m2, pr, pf))
+    out, worst = sweep_reduce(edges)
+    return {"corner": corner, "slew": slew, "load": load, "delays_ns": out, "worst_bit": worst}
+
+
+def sweep_reduce(edges):
+    """Per bit (A -> MATCH fall as A rises, as A falls, A -> PAR rise, A -> PAR fall) ->
+    ({arc: [delay of bit 0 .. W-1]}, the slowest bit of A -> MATCH fall): a bit's A -> MATCH fall is
+    the slower of its two edges."""
+    out = {"a_match_fall": [], "a_par_rise": [], "a_par_fall": []}
+    for m1, m2, pr, pf in edges:
+        out["a_match_fall"].append(greatest((m1, m2)))
         out["a_par_rise"].append(pr)
         out["a_par_fall"].append(pf)
-    worst = max(range(w), key=lambda i: out["a_match_fall"][i])
-    return {"corner": corner, "slew": slew, "load": load, "delays_ns": out, "worst_bit": worst}
+    return out, index_of_greatest(out["a_match_fall"])
 
 
 def worst_bit(w, text=None):
@@ -187,19 +198,25 @@ def table_point(w, text, corner, slew, load, bit=0, seq=None):
     r["a_par_rise"] = [_delay(ts, wv, "A", "PAR", inp(2), vdd, True, True, WIN_PAR)]
     r["a_par_fall"] = [_delay(ts, wv, "A", "PAR", inp(6), vdd, False, False, WIN_PAR)]
     r["sleep_match_fall"] = [_delay(ts, wv, "SLEEP", "MATCH", inp(4), vdd, True, False)]
-    out = {}
-    for k, v in r.items():
-        ds = [d for d, _ in v if d is not None]
-        trs = [t for _, t in v if t is not None]
-        if len(ds) != len(v) or len(trs) != len(v):
-            raise KompaError(f"{NAME(w)} char {corner} slew {slew} load {load}: arc {k} not seen "
-                             f"(MATCH/PAR did not switch where expected)")
-        out[k] = {"delay": max(ds), "transition": max(trs)}
+    out = arcs_worst(r, f"{NAME(w)} char {corner} slew {slew} load {load}")
     caps = {"A": _charge(ts, wv["IA"], inp(2) - 0.1e-9, inp(2) + 1.5e-9) / vdd,
             "B": _charge(ts, wv["IB"], inp(3) - 0.1e-9, inp(3) + 1.5e-9) / vdd,
             "CLK": _charge(ts, wv["ICLK"], clk(1) - 0.1e-9, clk(1) + 1.5e-9) / vdd,
             "SLEEP": _charge(ts, wv["ISLEEP"], inp(4) - 0.1e-9, inp(4) + 1.5e-9) / vdd}
     out["cap_pf"] = {k: v * 1e12 for k, v in caps.items()}
+    return out
+
+
+def arcs_worst(r, what):
+    """{arc: [(delay, transition) of each edge]} -> {arc: {"delay": the slowest edge's, "transition": the
+    slowest transition}} (the Liberty's value of a table point); an edge not seen fails naming `what`."""
+    out = {}
+    for k, v in r.items():
+        ds = [d for d, _ in v if d is not None]
+        trs = [t for _, t in v if t is not None]
+        if len(ds) != len(v) or len(trs) != len(v):
+            raise KompaError(f"{what}: arc {k} not seen (MATCH/PAR did not switch where expected)")
+        out[k] = {"delay": greatest(ds), "transition": greatest(trs)}
     return out
 
 
@@ -340,16 +357,24 @@ def check(w, corner="tt_025C_1v80", slew=SLEWS[1], load=LOADS[1]):
     sw = load_json(w, "bitsweep") or {}
     if (sw.get("corner"), sw.get("slew"), sw.get("load")) != (corner, slew, load):
         raise KompaError(f"{NAME(w)} check: no bit sweep at {corner} {slew}/{load} (make macro-char WIDTH={w})")
-    worst = []
-    for arc, d in sw["delays_ns"].items():
-        i = max(range(w), key=lambda j: d[j])
-        over = (d[i] - ref[arc]["delay"]) / ref[arc]["delay"]
-        ok &= abs(over) <= 0.10
-        worst.append({"arc": arc, "slowest_bit": i, "sweep_ns": d[i], "liberty_ns": ref[arc]["delay"], "over": over})
-        log(f"{NAME(w)} check {arc}: slowest bit {i} {d[i]:.4f} ns vs Liberty {ref[arc]['delay']:.4f} ns "
-            f"({100 * over:+.1f} %) {'ok' if abs(over) <= 0.10 else 'FAIL'}")
+    worst = slowest_bits(sw["delays_ns"], ref)
+    for x in worst:
+        ok &= abs(x["over"]) <= 0.10
+        log(f"{NAME(w)} check {x['arc']}: slowest bit {x['slowest_bit']} {x['sweep_ns']:.4f} ns vs Liberty "
+            f"{x['liberty_ns']:.4f} ns ({100 * x['over']:+.1f} %) {'ok' if abs(x['over']) <= 0.10 else 'FAIL'}")
     out = {"ok": ok, "corner": corner, "slew": slew, "load": load, "bit": b, "rows": rows, "worst": worst}
     save(w, "charcheck", out)
+    return out
+
+
+def slowest_bits(delays_ns, ref):
+    """Per arc of a bit sweep ({arc: [delay of each bit]}) its slowest bit against the Liberty's table
+    point ref ({arc: {"delay": ...}}): [{arc, slowest_bit, sweep_ns, liberty_ns, over}]."""
+    out = []
+    for arc, d in delays_ns.items():
+        i = index_of_greatest(d)
+        over = (d[i] - ref[arc]["delay"]) / ref[arc]["delay"]
+        out.append({"arc": arc, "slowest_bit": i, "sweep_ns": d[i], "liberty_ns": ref[arc]["delay"], "over": over})
     return out
 
 

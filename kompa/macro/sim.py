@@ -14,6 +14,7 @@ import os
 import random
 
 from kompa import tech
+from kompa.bench.reduce import greatest, least, rail_distance
 from kompa.errors import KompaError
 from kompa.macro.build import NAME, OUTPUTS, path, save, log, step_pex
 from kompa.macro.vectors import read_vectors, golden
@@ -87,7 +88,8 @@ def _subckts(text):
 
 def _gate_nets(text, w):
     """ngspice names of every net of the extracted macro that drives a cell input (a gate),
-    and the two outputs: the static nodes of the sleep check."""
+    and the two outputs: the static nodes of the sleep check.  An instance of a subckt of the netlist
+    that is not a library cell fails (its input nets would leave the check unseen)."""
     from kompa import cells
     subs = _subckts(text)
     top = subs[NAME(w)]
@@ -99,7 +101,8 @@ def _gate_nets(text, w):
         try:
             spec = cells.get(t[-1])
         except KompaError:
-            continue
+            raise KompaError(f"{NAME(w)} sleep bench: instance {t[0]} is a {t[-1]}, not a library cell: "
+                             f"the static nodes it reads are not known") from None
         ports = subs[t[-1]]["ports"]
         for pin in spec.inputs:
             if pin in ports:
@@ -209,11 +212,17 @@ def run_vectors(w, first=None, corner="tt_025C_1v80"):
             e += -(wv["I"][k] + wv["I"][k - 1]) / 2 * (ts[k] - ts[k - 1]) * vdd
     ncy = len(vec) - 1
     return {"cycles": len(vec), "passed": len(vec) - len(fails), "fails": fails[:50], "corner": corner,
-            "clk_to_match_ps": {"max": max(delays_m) * 1e12 if delays_m else None,
-                                "mean": sum(delays_m) / len(delays_m) * 1e12 if delays_m else None},
-            "a_to_par_ps": {"max": max(delays_p) * 1e12 if delays_p else None},
+            **delay_summary(delays_m, delays_p),
             "energy_per_cycle_fJ": e / ncy * 1e15 if ncy > 0 else None,
             "runtime_s": runtime}
+
+
+def delay_summary(delays_m, delays_p):
+    """The slowest (and the mean) CLK -> MATCH and the slowest A -> PAR delay of a vector run, in ps;
+    None where no such edge was measured."""
+    return {"clk_to_match_ps": {"max": greatest(delays_m) * 1e12 if delays_m else None,
+                                "mean": sum(delays_m) / len(delays_m) * 1e12 if delays_m else None},
+            "a_to_par_ps": {"max": greatest(delays_p) * 1e12 if delays_p else None}}
 
 
 def step_vectors(w, first=None):
@@ -258,9 +267,7 @@ def step_glitch(w):
         m, _ = golden(a, b)
         t_from = T0 + (j * HOLD + 1) * T          # from the first CLK rise after the change + 1 cycle
         t_to = T0 + (j + 1) * HOLD * T - 2.05e-9   # until the inputs change again
-        vals = [v for t, v in zip(ts, wv["MATCH"]) if t_from <= t <= t_to]
-        worst = min(vals) if m else max(vals)
-        dev = (vdd - worst) if m else worst
+        worst, dev = held_worst([v for t, v in zip(ts, wv["MATCH"]) if t_from <= t <= t_to], m, vdd)
         good = dev <= 0.1 * vdd
         ok &= good
         out.append({"A": f"{a:0{hx}x}", "B": f"{b:0{hx}x}", "match": m, "cycles": HOLD - 1,
@@ -270,6 +277,13 @@ def step_glitch(w):
     res = {"ok": ok, "states": out}
     save(w, "glitch", res)
     return res
+
+
+def held_worst(vals, m, vdd):
+    """The sample of an output held at m (1: high, 0: low) farthest from that rail, and its distance
+    from the rail (the glitch check's deviation)."""
+    worst = least(vals) if m else greatest(vals)
+    return worst, (vdd - worst) if m else worst
 
 
 SLEEP_SEED = 11         # the random states of the SLEEP bench (random.Random)
@@ -343,30 +357,39 @@ def run_sleep(w, corner="tt_025C_1v80", states=None, sleep=1, dn=None):
         raise KompaError(f"{NAME(w)} sleep bench: {len(rows)} of {len(states)} operating points, "
                          f"or node voltages missing (want {nodes})")
     statics = _gate_nets(text, w)
-    worst, worst_s = 0.0, 0.0
-    bad = []
+    worst, worst_s, bad = sleep_verdict(w, states, rows, nodes, statics, vdd, sleep)
+    return {"corner": corner, "states": len(states), "nodes": nodes, "static_nodes": len(statics),
+            "worst_from_rail_V": worst, "worst_static_from_rail_V": worst_s,
+            "bad": bad[:20], "ok": not bad, **leak_summary(rows, vdd)}
+
+
+def leak_summary(rows, vdd):
+    """The VPWR leakage of each operating point (W) and its mean, greatest and least."""
+    leak = [-r["vvpwr#branch"] * vdd for r in rows]
+    return {"leakage_W_mean": sum(leak) / len(leak), "leakage_W_max": greatest(leak), "leakage_W_min": least(leak),
+            "leakage_W": leak}
+
+
+def sleep_verdict(w, states, rows, nodes, statics, vdd, sleep):
+    """The sleep check over the operating points rows ({node: V}, one per state): (the greatest distance
+    of a dynamic node from its nearer rail, the same of the static nodes, [the nodes more than 10 % of
+    VDD from a rail]); the static nodes are judged only asleep (sleep = 1)."""
+    dyn, stat, bad = [0.0], [0.0], []
     hx = (w + 3) // 4
     for (a, b), r in zip(states, rows):
         for n in nodes:
-            v = r[n]
-            d = min(abs(v), abs(vdd - v))
-            worst = max(worst, d)
+            d = rail_distance(r[n], vdd)
+            dyn.append(d)
             if d > 0.1 * vdd:
-                bad.append(f"A={a:0{hx}x} B={b:0{hx}x}: dynamic {n} = {v:.3f} V")
+                bad.append(f"A={a:0{hx}x} B={b:0{hx}x}: dynamic {n} = {r[n]:.3f} V")
         for n in statics:
             if n not in r:
                 raise KompaError(f"{NAME(w)} sleep bench: node {n} missing from the operating point")
-            if True:
-                v = r[n]
-                d = min(abs(v), abs(vdd - v))
-                worst_s = max(worst_s, d)
-                if sleep and d > 0.1 * vdd:
-                    bad.append(f"A={a:0{hx}x} B={b:0{hx}x}: static {n} = {v:.3f} V")
-    leak = [-r["vvpwr#branch"] * vdd for r in rows]
-    return {"corner": corner, "states": len(states), "nodes": nodes, "static_nodes": len(statics),
-            "worst_from_rail_V": worst, "worst_static_from_rail_V": worst_s,
-            "bad": bad[:20], "ok": not bad, "leakage_W_mean": sum(leak) / len(leak),
-            "leakage_W_max": max(leak), "leakage_W_min": min(leak), "leakage_W": leak}
+            d = rail_distance(r[n], vdd)
+            stat.append(d)
+            if sleep and d > 0.1 * vdd:
+                bad.append(f"A={a:0{hx}x} B={b:0{hx}x}: static {n} = {r[n]:.3f} V")
+    return greatest(dyn), greatest(stat), bad
 
 
 def step_sleep(w):
