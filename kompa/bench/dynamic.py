@@ -33,7 +33,9 @@ from kompa import cells, tech
 from kompa.errors import KompaError, report_failures
 from kompa.bench import deck
 from kompa.bench.deck import Dut, clock_src, cp_conn, data_inputs, noise_pulse, pwl, rails, steps_pwl
+from kompa.bench.dynjudge import glitch_summary, sleep_worst, slowest_edge_ps
 from kompa.bench.measure import columns, crossing, ung, value_at, window
+from kompa.bench.reduce import greatest, least
 from kompa.bench.toolkit import write_report
 from kompa.draw.layout import write_atomic
 from kompa.verify import ngspice, run_main
@@ -182,9 +184,9 @@ def cp_metrics(dut, ck, corner, load=LOAD):
         res = list(ex.map(lambda d: run_deck(d[0], d[1], ["w.txt"])[1]["w.txt"], decks))
     vdd = CORNERS[corner][2]
     r = {}
-    r.update(_main_analyse(columns(res[0], decks[0][2]), vdd))
-    r.update(_ung_analyse(columns(res[1], decks[1][2]), vdd, decks[1][3]))
-    r.update(_tdmin_analyse(columns(res[2], decks[2][2]), vdd))
+    r.update(_main_analyse(columns(res[0], decks[0][2], decks[0][1]), vdd))
+    r.update(_ung_analyse(columns(res[1], decks[1][2], decks[1][1]), vdd, decks[1][3]))
+    r.update(_tdmin_analyse(columns(res[2], decks[2][2], decks[2][1]), vdd))
     return r
 
 
@@ -266,8 +268,8 @@ def _main_analyse(w, vdd):
     r = {}
     ts = w["t"]
     # contention (A0 high, cycles 0-1): dn bump and X dip
-    r["dn_bump"] = max(window(w, "dn", T0, T0 + 1.7 * P))
-    r["x_dip"] = vdd - min(window(w, "X", T0 + 0.05 * P, T0 + 1.7 * P))
+    r["dn_bump"] = greatest(window(w, "dn", T0, T0 + 1.7 * P))
+    r["x_dip"] = vdd - least(window(w, "X", T0 + 0.05 * P, T0 + 1.7 * P))
     # precharge: CLK rise of cycle 2 -> X fall
     tc = T0 + 2 * P
     tx = crossing(ts, w["X"], vdd / 2, tc, tc + P / 2, -1)
@@ -352,9 +354,9 @@ def hold_deck(dut, ck, corner=HOLD_CORNER, amp_frac=NOISE_FRACTION, t_hold=HOLD_
 def hold_analyse(w, vdd, info):
     t_start, t_end, n_pulses, amp = info
     seg = window(w, "dn", t_start, t_end)
-    droop = vdd - min(seg)
+    droop = vdd - least(seg)
     return {"droop_v": droop, "droop_frac": droop / vdd, "dn_start": value_at(w, "dn", t_start),
-            "dn_end": value_at(w, "dn", t_end), "x_max": max(window(w, "X", t_start, t_end)),
+            "dn_end": value_at(w, "dn", t_end), "x_max": greatest(window(w, "X", t_start, t_end)),
             "pulses": n_pulses, "noise_amp_v": amp, "hold_ns": (t_end - t_start) * 1e9,
             "pass": droop < TOL * vdd and value_at(w, "dn", t_start) >= (1 - TOL) * vdd}
 
@@ -371,7 +373,7 @@ def float_low_one(dut, ck, corner=HOLD_CORNER, t_hold=2e-6):
               dut.inst("d", cp_conn(spec, {"A0": "A0"})), f"CX X 0 {LOAD:g}"]
     names = _finish(lines, ["v(xd.dn)", "v(X)"], ["dn", "X"], T0 + P + t_hold, step=1e-9)
     _, d = run_deck(lines, f"{spec.name} float {corner}", ["w.txt"])
-    w = columns(d["w.txt"], names)
+    w = columns(d["w.txt"], names, f"{spec.name} float {corner}")
     t_flip = crossing(w["t"], w["X"], vdd / 2, T0 + P, T0 + P + t_hold, -1)
     return {"corner": corner, "hold_ns": t_hold * 1e9, "dn_start": value_at(w, "dn", T0 + P),
             "dn_end": value_at(w, "dn", T0 + P + t_hold),
@@ -381,7 +383,7 @@ def float_low_one(dut, ck, corner=HOLD_CORNER, t_hold=2e-6):
 def hold_one(dut, ck, corner=HOLD_CORNER, amp_frac=NOISE_FRACTION):
     lines, what, names, info = hold_deck(dut, ck, corner, amp_frac)
     _, d = run_deck(lines, what, ["w.txt"])
-    r = hold_analyse(columns(d["w.txt"], names), CORNERS[corner][2], info)
+    r = hold_analyse(columns(d["w.txt"], names, what), CORNERS[corner][2], info)
     r["corner"] = corner
     r["summary"] = (f"droop {r['droop_v'] * 1e3:.1f} mV ({100 * r['droop_frac']:.1f} % VDD) over {r['hold_ns']:.0f} ns, "
                     f"{r['pulses']} noise pulses of {r['noise_amp_v']:.2f} V: {'PASS' if r['pass'] else 'FAIL'}")
@@ -428,12 +430,12 @@ def glitch_analyse(spec, w, vdd, states, cycles=GLITCH_CYCLES):
         t0, t1 = rise0 + P / 2, rise0 + cycles * P - P / 4
         exp = spec.evaluate(st)["X"]
         xs = window(w, "X", t0, t1)
-        dev = max(abs(x - exp * vdd) for x in xs)
+        dev = greatest(abs(x - exp * vdd) for x in xs)
         # cycles whose X leaves the 10 % band (the precharge pulses of standard domino)
         bad = 0
         for k in range(1, cycles - 1):          # whole cycles inside the window
             seg = window(w, "X", rise0 + k * P, rise0 + (k + 1) * P)
-            if seg and max(abs(x - exp * vdd) for x in seg) > TOL * vdd:
+            if seg and greatest(abs(x - exp * vdd) for x in seg) > TOL * vdd:
                 bad += 1
         dn = window(w, "dn", t0, t1)
         # energy per cycle from the cell's supply over the window's whole cycles
@@ -444,7 +446,7 @@ def glitch_analyse(spec, w, vdd, states, cycles=GLITCH_CYCLES):
             if ta <= ts[k - 1] and ts[k] <= tb:
                 e += -0.5 * (iv[k - 1] + iv[k]) * vdd * (ts[k] - ts[k - 1])
         out.append({"state": label, "expect": exp, "max_dev_v": dev, "max_dev_frac": dev / vdd,
-                    "cycles_out_of_band": bad, "dn_min": min(dn), "dn_max": max(dn),
+                    "cycles_out_of_band": bad, "dn_min": least(dn), "dn_max": greatest(dn),
                     "e_per_cycle_fj": e / (cycles - 2) * 1e15, "window_cycles": (t1 - t0) / P,
                     "pass": dev <= TOL * vdd})
     return out
@@ -457,13 +459,8 @@ def glitch_one(name, corner="tt_025C_1v80", dut=None, ck=None):
         ck = lib_dut("ckdly_1")
     lines, what, names, states = glitch_deck(dut, ck, corner)
     _, d = run_deck(lines, what, ["w.txt"])
-    res = glitch_analyse(spec, columns(d["w.txt"], names), CORNERS[corner][2], states)
-    worst = max(r["max_dev_frac"] for r in res)
-    r = {"cell": name, "corner": corner, "states": res, "worst_dev_frac": worst,
-         "pass": all(x["pass"] for x in res),
-         "summary": "; ".join(f"{x['state']}: {100 * x['max_dev_frac']:.1f} % ({x['cycles_out_of_band']} pulses)"
-                              for x in res)}
-    return r
+    return glitch_summary(name, corner, glitch_analyse(spec, columns(d["w.txt"], names, what), CORNERS[corner][2],
+                                                       states))
 
 
 # ------------------------------------------------------------------------------------------
@@ -545,7 +542,7 @@ def function_one(name, corner="tt_025C_1v80", dut=None, ck=None, quick=False):
     vectors = function_vectors(spec, quick)
     lines, what, names = function_deck(dut, ck, corner, vectors)
     _, d = run_deck(lines, what, ["w.txt"])
-    w = columns(d["w.txt"], names)
+    w = columns(d["w.txt"], names, what)
     vdd = CORNERS[corner][2]
     P = PERIOD
     fails, checks = [], 0
@@ -643,7 +640,7 @@ def sizing(cell_names=CP_CELLS, jobs=3, points=None, corners=SIZING_CORNERS):
             return key, json.load(open(path)), True
         rows = run_deck(dk[0], dk[1], ["w.txt"])[1]["w.txt"]
         vdd = CORNERS[corner][2]
-        w = columns(rows, dk[2])
+        w = columns(rows, dk[2], dk[1])
         if kind == "main":
             r = _main_analyse(w, vdd)
         elif kind == "ung":
@@ -808,8 +805,7 @@ def sleep_one(name, corners=("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", HOL
                 ok &= good
                 rows.append({"corner": corner, "state": r["state"], "node": n, "v": v, "power_pw": r["power_pw"],
                              "pass": good})
-    worst = max((min(abs(x["v"]), abs(CORNERS[x["corner"]][2] - x["v"])) for x in rows if x["v"] is not None),
-                default=None)
+    worst = sleep_worst(rows, lambda c: CORNERS[c][2])
     return {"cell": name, "rows": rows, "pass": ok,
             "summary": f"{len(rows)} node checks, worst distance from a rail {worst * 1e3:.2f} mV: "
                        f"{'PASS' if ok else 'FAIL'}"}
@@ -1031,7 +1027,7 @@ def ckdly_one(dut=None, load_dut=None, cycles=4):
     with ThreadPoolExecutor(max_workers=len(decks)) as ex:
         outs = list(ex.map(lambda d: run_deck(d[1], f"ckdly {d[0]}", ["w.txt"])[1]["w.txt"], decks))
     for (corner, _, names, vdd), tab in zip(decks, outs):
-        w = columns(tab, names)
+        w = columns(tab, names, f"ckdly {corner}")
         follow = True
         for k in range(cycles):
             for half, lvl in ((0.45, 1), (0.95, 0)):
@@ -1039,8 +1035,8 @@ def ckdly_one(dut=None, load_dut=None, cycles=4):
                 follow &= abs(v - lvl * vdd) <= TOL * vdd
         tr = [crossing(w["t"], w["CLKd"], vdd / 2, T0 + k * P, T0 + (k + 0.5) * P, 1) for k in range(1, cycles)]
         tf = [crossing(w["t"], w["CLKd"], vdd / 2, T0 + (k + 0.5) * P, T0 + (k + 1) * P, -1) for k in range(1, cycles)]
-        td = None if None in tr else max(t - (T0 + k * P) - EDGE / 2 for k, t in enumerate(tr, 1)) * 1e12
-        tdf = None if None in tf else max(t - (T0 + (k + 0.5) * P) - EDGE / 2 for k, t in enumerate(tf, 1)) * 1e12
+        td = slowest_edge_ps(tr, lambda k: T0 + k * P, EDGE)
+        tdf = slowest_edge_ps(tf, lambda k: T0 + (k + 0.5) * P, EDGE)
         lim_ok = True
         if corner.startswith("ss"):
             lim_ok = td is not None and td >= TD_SS_MIN_PS
@@ -1092,9 +1088,9 @@ def sizing_choice(data):
                 why.append("no delay at tt")
             pt["rejected"] = why
             if not why:
-                pt["score"] = max(tt["t_eval_ps"], tt["t_pre_ps"]) * (tt["e_toggle_fj"] + tt["e_hi_fj"])
+                pt["score"] = greatest((tt["t_eval_ps"], tt["t_pre_ps"])) * (tt["e_toggle_fj"] + tt["e_hi_fj"])
                 keep.append(pt)
-        out[cell] = min(keep, key=lambda p: p["score"]) if keep else None
+        out[cell] = least(keep, key=lambda p: p["score"]) if keep else None
     return out
 
 

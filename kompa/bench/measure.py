@@ -3,11 +3,18 @@ values between samples, windows, integrals and the unity noise gain."""
 from kompa.errors import KompaError
 
 
-def columns(rows, names):
-    """wrdata rows written with wr_singlescale (t y1 y2 ...) -> {'t': [...], name: [...]}."""
+class Wave(dict):
+    """{'t': [...], name: [...]} of one run; .run names it (for the one line of a run cut short)."""
+    run = ""
+
+
+def columns(rows, names, run=""):
+    """wrdata rows written with wr_singlescale (t y1 y2 ...) -> {'t': [...], name: [...]} (a Wave named run)."""
     if not rows or len(rows[0]) != len(names) + 1:
-        raise KompaError(f"wrdata table has {len(rows[0]) if rows else 0} columns, expected {len(names) + 1}")
-    w = {"t": [r[0] for r in rows]}
+        raise KompaError(f"{run + ': ' if run else ''}wrdata table has {len(rows[0]) if rows else 0} columns, "
+                         f"expected {len(names) + 1}")
+    w = Wave(t=[r[0] for r in rows])
+    w.run = run
     for k, n in enumerate(names):
         w[n] = [r[k + 1] for r in rows]
     return w
@@ -69,15 +76,25 @@ def interp(ts, vs, t):
     return vs[lo] + f * (vs[hi] - vs[lo])
 
 
+# relative: a time this close past the last sample is read there: the benches write tran's stop time with
+# 6 significant digits ({tstop:g}), which may round it down by up to 5e-6 of itself
+END_SLACK = 1e-5
+
+
 def value_at(w, name, t):
     """Column `name` of the waveform w at time t: linear between the first sample at or after t
-    and the one before it (extrapolated from the first two samples before them)."""
+    and the one before it (extrapolated from the first two samples before them).  A time past the
+    last sample is a transient that stopped early: it fails, naming the run (w.run), never the last
+    sample's value."""
     ts, vs = w["t"], w[name]
     for k in range(1, len(ts)):
         if ts[k] >= t:
             a = (t - ts[k - 1]) / (ts[k] - ts[k - 1]) if ts[k] > ts[k - 1] else 0
             return vs[k - 1] + a * (vs[k] - vs[k - 1])
-    return vs[-1]
+    if ts and t <= ts[-1] + END_SLACK * abs(ts[-1]):
+        return vs[-1]
+    raise KompaError(f"{getattr(w, 'run', '') or 'a transient'}: {name} asked at {t * 1e9:.4g} ns, but the run ends at "
+                     f"{ts[-1] * 1e9 if ts else 0:.4g} ns (stopped before its stop time)")
 
 
 def window(w, name, t0, t1):

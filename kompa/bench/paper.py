@@ -386,7 +386,7 @@ def _power_results(meta, outs):
     from kompa.verify import ngspice
     results = {}
     for (key, dut, names, insts, vdd), (_, data) in zip(meta, outs):
-        w = columns(ngspice.read_table(data["w.txt"]), names)
+        w = columns(ngspice.read_table(data["w.txt"]), names, f"power {key}")
         res = power_analyse(dut.spec, w, insts, vdd)
         results[key] = {"instances": res, "summary": summarize("cp" if dut.spec.clock_delayed else "dom", res)}
     return results

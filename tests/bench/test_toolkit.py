@@ -147,7 +147,9 @@ def test_index_at_interp_value_at():
     w = {"t": TS, "v": UP_DOWN}
     assert measure.value_at(w, "v", 0.25) == pytest.approx(0.25)
     assert measure.value_at(w, "v", 3.5) == pytest.approx(0.5)
-    assert measure.value_at(w, "v", 9) == 0.0
+    assert measure.value_at(w, "v", TS[-1]) == 0.0
+    with pytest.raises(KompaError, match="^a transient: v asked at 9e\\+09 ns, but the run ends at"):
+        measure.value_at(w, "v", 9)                      # past the data: the run stopped early
 
 
 def test_window():
