@@ -7,6 +7,7 @@ from itertools import product
 from kompa import cells, tech
 from kompa.bench import deck
 from kompa.bench.measure import crossing, interp
+from kompa.bench.reduce import slowest_arc
 from kompa.errors import KompaError
 from kompa.check import flow
 from kompa.verify import ngspice
@@ -135,9 +136,8 @@ def _check_tristate(spec, pex_text, ports, corner, load, expected):
             ok[k] = False
             fails.append(f"{line} (output pulled to {pv}{', high impedance' if not all(driven[k].values()) else ''})")
         delays += d
-    worst = max(delays) if delays else (None, "")
     return {"cell": spec.name, "corner": corner, "passed": sum(ok), "total": len(steps), "fails": fails,
-            "worst_delay_ps": None if worst[0] is None else worst[0] * 1e12, "worst_arc": worst[1],
+            **worst_fields(delays),
             "pulled": f"each vector with the output pulled to VGND and to VPWR through {PULL_R / 1e3:g} kohm"}
 
 
@@ -157,9 +157,14 @@ def check_cell(spec, pex_path, corner="tt_025C_1v80", load=10e-15, expected=None
     vdd = tech.CORNERS[corner][2]
     exp = expected(steps) if expected else None
     passed, total, fails, delays = analyse(spec, data["wave.txt"], steps, t0, period, vdd, exp)
-    worst = max(delays) if delays else (None, "")
     return {"cell": spec.name, "corner": corner, "passed": passed, "total": total, "fails": fails,
-            "worst_delay_ps": None if worst[0] is None else worst[0] * 1e12, "worst_arc": worst[1]}
+            **worst_fields(delays)}
+
+
+def worst_fields(delays):
+    """The worst delay of a vector run as reports/cells.md gives it, from [(delay s, arc)]."""
+    worst = slowest_arc(delays)
+    return {"worst_delay_ps": None if worst[0] is None else worst[0] * 1e12, "worst_arc": worst[1]}
 
 
 # --- the flow's sim step: every input vector on the extracted netlist ----------------------

@@ -35,6 +35,7 @@ from itertools import product
 
 from kompa.bench import deck, toolkit
 from kompa.bench.measure import crossing, index_at
+from kompa.bench.reduce import slowest_arc
 from kompa.verify import ngspice as _ngspice
 from kompa import tech
 from kompa.errors import KompaError
@@ -376,7 +377,7 @@ def analyse_tran(dut, table, steps, load, leak_w, period=PERIOD):
     e_dyn = e_total - leak_w * (t_b - t_a)
     e_int = (e_dyn - n_rise * load * VDD ** 2) / max(n_trans, 1)
     caps = {p: (sum(v) / len(v) / VDD if v else 0.0) for p, v in pin_q.items()}
-    return {"delay": max(delays) if delays else (None, ""), "slew": max(slews) if slews else (None, ""),
+    return {"delay": slowest_arc(delays), "slew": slowest_arc(slews),
             "energy": e_int, "energy_total": e_dyn / max(n_trans, 1), "pin_cap": caps,
             "fails": fails, "transitions": n_trans, "per_arc": per_arc}
 

@@ -39,6 +39,12 @@ def index_of_greatest(values):
     return max(range(len(vals)), key=lambda i: vals[i])
 
 
+def slowest_arc(pairs):
+    """The slowest (time, arc) pair of a run (of equal times the greater arc name), or (None, "")
+    when no arc was measured."""
+    return greatest(pairs) if pairs else (None, "")
+
+
 def rail_distance(v, vdd):
     """How far v is from the nearer rail (0 or vdd): a node that should sit on a rail is judged on
     the greatest of these."""

@@ -15,6 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from kompa import cells, tech
 from kompa.bench import compare, seqarcs, seqchar, seqstate
+from kompa.bench.reduce import greatest
 from kompa.bench.seqsim import seq_cells
 from kompa.bench.toolkit import write_report
 from kompa.check import flow
@@ -63,12 +64,17 @@ def rows_of(cell, corner=CORNER, cache=None):
         vals = seqchar.sweep(cell, corner, tests)
         e = seqstate.clock_energy(cell, corner)
         leak = seqstate.leakage(cell, corner)
-    setup = max(vals[k] for k in vals if k.startswith("setup"))
-    hold = max(vals[k] for k in vals if k.startswith("hold"))
+    setup, hold = constraint_worst(vals)
     return {"arc": f"{arc[1]}->{arc[2]}", "rise": t.get("cell_rise", [[None]])[0][0],
             "fall": t.get("cell_fall", [[None]])[0][0], "setup": setup, "hold": hold,
             "e_change": e["with_change"], "e_same": e["without_change"],
             "leak": sum(x["nw"] for x in leak) / len(leak)}
+
+
+def constraint_worst(vals):
+    """The worst (greatest) setup and the worst hold of a cell's constraint sweep ({key: ns})."""
+    return (greatest(vals[k] for k in vals if k.startswith("setup")),
+            greatest(vals[k] for k in vals if k.startswith("hold")))
 
 
 def compare_cell(name):
@@ -93,7 +99,7 @@ def _ratios(r, k):
     """clock-to-output (worse edge), setup + hold, leakage: ours / the kit side k."""
     o = r["ours"]
     sh_k = k["setup"] + k["hold"]
-    return {"clk_q": _r(max(o["rise"], o["fall"]), max(k["rise"], k["fall"])),
+    return {"clk_q": _r(greatest((o["rise"], o["fall"])), greatest((k["rise"], k["fall"]))),
             "setup_hold": _r(o["setup"] + o["hold"], sh_k) if sh_k > 0 else None, "leakage": _r(o["leak"], k["leak"])}
 
 
