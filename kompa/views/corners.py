@@ -15,6 +15,7 @@ import re
 import sys
 
 from kompa import cells, tech
+from kompa.bench.reduce import greatest
 from kompa.char import arcs, characterize
 from kompa.errors import KompaError
 from kompa.verify import run_main
@@ -35,14 +36,10 @@ def lib_of(corner):
 
 
 def worst_delay(cell):
-    best = None
-    for pin in cell.sub("pin"):
-        for t in pin.sub("timing"):
-            for tab in t.groups:
-                if tab.kind in ("cell_rise", "cell_fall"):
-                    v = max(max(r) for r in libparse.table(tab)[2])
-                    best = v if best is None else max(best, v)
-    return best
+    """The largest cell_rise / cell_fall entry over every arc of a Liberty cell group (None: no table)."""
+    vals = [v for pin in cell.sub("pin") for t in pin.sub("timing") for tab in t.groups
+            if tab.kind in ("cell_rise", "cell_fall") for r in libparse.table(tab)[2] for v in r]
+    return greatest(vals) if vals else None
 
 
 def remeasure(name, corner):

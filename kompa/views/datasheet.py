@@ -9,6 +9,7 @@ import tempfile
 
 from kompa.char import arcs, conventions
 from kompa import cells
+from kompa.bench.reduce import greatest
 from kompa.check import flow
 from kompa import tech
 from kompa.draw.layout import write_atomic
@@ -117,7 +118,7 @@ def _worst_delay(cell, slew, load, outputs=None):
                 if g is not None:
                     v = libparse.lookup(g, slew, load)
                     key = (t.get("related_pin"), pin.args[0], d)
-                    worst[key] = max(worst.get(key, -1e9), v)
+                    worst[key] = greatest((worst.get(key, -1e9), v))
     return worst
 
 
@@ -159,6 +160,11 @@ def _constraints(spec, lib_cell):
 
 def _fmt_ps(v):
     return f"{v * 1000:.1f}"
+
+
+def _twin_row(what, ours, kit, fmt):
+    """A row of the twin table: the greatest of our values ({pin or arc: value}) and of the kit's."""
+    return f"| {what} | {fmt(greatest(ours.values()))} | {fmt(greatest(kit.values()))} |"
 
 
 def _input_caps(cell):
@@ -304,14 +310,13 @@ def sheet(name, pic_path):
             kc = _input_caps(kcell)
             oc = _input_caps(ours)
             if oc and kc:
-                L.append(f"| max input capacitance (fF) | {max(oc.values()) * 1000:.2f} | {max(kc.values()) * 1000:.2f} |")
+                L.append(_twin_row("max input capacitance (fF)", oc, kc, lambda v: f"{v * 1000:.2f}"))
             if slews:
                 for load in (l1, l2):
                     ow = _worst_delay(ours, s, load)
                     kw = _worst_delay(kcell, s, load)
                     if ow and kw:
-                        L.append(f"| worst delay @{load * 1000:.1f} fF, {s} ns (ps) | {_fmt_ps(max(ow.values()))} | "
-                                 f"{_fmt_ps(max(kw.values()))} |")
+                        L.append(_twin_row(f"worst delay @{load * 1000:.1f} fF, {s} ns (ps)", ow, kw, _fmt_ps))
             L.append(f"| leakage (pW, cell_leakage_power) | {float(ours.get('cell_leakage_power', 0)) * 1000:.3f} | "
                      f"{float(kcell.get('cell_leakage_power', 0)) * 1000 * n:.3f} |")
         elif kcell is None:

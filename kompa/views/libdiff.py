@@ -16,6 +16,7 @@ import argparse
 import statistics
 import sys
 
+from kompa.bench.reduce import greatest
 from kompa.errors import KompaError
 from kompa.verify import run_main
 from kompa.views import libparse
@@ -74,28 +75,44 @@ def _values(tab):
     return i1, i2, vals
 
 
+def _input_power(cell, key):
+    """An internal power table of an input pin of cell (the kit's Liberty has them; ours has none:
+    the one kind of entry one side lacks by rule)."""
+    pin = cell.first("pin", key[0])
+    return len(key) == 5 and key[2] == "power" and pin is not None and pin.attrs.get("direction") == "input"
+
+
 def compare_cells(ref, new, kinds=KINDS):
-    """[(kind, key, point, ref value, new value, relative difference)] over the entries both have."""
+    """[(kind, key, point, ref value, new value, relative difference)] over the entries both have.
+    Every entry of either side (of kinds) is compared, or read into the worst / mean of the new side's
+    per-`when` arcs, or is an input pin's internal power of the reference: another entry one side
+    lacks (or a table point the other cannot give) fails, naming the cell and the entry."""
     rt, nt = tables(ref), tables(new)
-    rows = []
+    rows, used, lost = [], set(), []
+    cell = ref.args[0] if getattr(ref, "args", None) else "?"
     for key in sorted(rt, key=str):
         kind, rg, rs, sense = rt[key]
         if kind not in kinds:
             continue
         if key in nt and nt[key][3] == sense:
             _, ng, ns, _ = nt[key]
+            used.add(key)
         elif rg is not None and len(key) == 5 and (not key[3] or key[3].startswith("~")):
             # the reference has one unconditional arc where the new side has one per `when`:
             # compare with the worst of them (delay, transition) or their mean (power)
-            alts = [nt[k][1] for k in sorted(nt, key=str) if k[:3] == key[:3] and k[4] == key[4]
-                    and (not sense or nt[k][3] == sense) and nt[k][1] is not None]
-            if not alts:
+            ks = [k for k in sorted(nt, key=str) if k[:3] == key[:3] and k[4] == key[4]
+                  and (not sense or nt[k][3] == sense) and nt[k][1] is not None]
+            if not ks:
+                lost += [] if _input_power(ref, key) else [f"{'/'.join(key)} only in the reference"]
                 continue
-            ng, ns = _combine(alts, "mean" if kind == "power" else "max"), None
+            used.update(ks)
+            ng, ns = _combine([nt[k][1] for k in ks], "mean" if kind == "power" else "max"), None
         else:
+            lost += [] if _input_power(ref, key) else [f"{'/'.join(key)} only in the reference"]
             continue
         if rg is None:
             if rs is None or ns is None:
+                lost.append(f"{'/'.join(key)}: a value on one side only")
                 continue
             rows.append((kind, key, "", rs, ns, _rel(ns - rs, abs(rs))))
             continue
@@ -113,9 +130,14 @@ def compare_cells(ref, new, kinds=KINDS):
                 else:
                     n = None
                 if n is None:
+                    lost.append(f"{'/'.join(key)} at ({a}, {b}): no point of the new side there")
                     continue
                 den = scale if kind in _NORM_BY_TABLE else abs(r)
                 rows.append((kind, key, (a, b), r, n, _rel(n - r, den)))
+    lost += [f"{'/'.join(k)} only in the new side" for k in sorted(nt, key=str) if nt[k][0] in kinds and k not in used]
+    if lost:
+        raise KompaError(f"{cell}: {len(lost)} entries not compared (one side lacks them): " + "; ".join(lost[:5])
+                         + (" ..." if len(lost) > 5 else ""))
     return rows
 
 
@@ -131,7 +153,7 @@ class _Merged:
 def _combine(groups, how):
     tabs = [libparse.table(g) for g in groups]
     i1, i2, _ = tabs[0]
-    vals = [[(max if how == "max" else (lambda xs: sum(xs) / len(xs)))([t[2][a][b] for t in tabs])
+    vals = [[(greatest if how == "max" else (lambda xs: sum(xs) / len(xs)))([t[2][a][b] for t in tabs])
              for b in range(len(tabs[0][2][a]))] for a in range(len(tabs[0][2]))]
     return _Merged(i1, i2, vals)
 
@@ -150,9 +172,9 @@ def summary(rows):
         if not sel:
             continue
         mags = [abs(r[5]) for r in sel]
-        w = max(sel, key=lambda r: abs(r[5]))
+        w = greatest(sel, key=lambda r: abs(r[5]))
         out[kind] = {"n": len(sel), "median": statistics.median(mags), "worst": abs(w[5]),
-                     "worst_abs": max(abs(r[4] - r[3]) for r in sel), "where": w}
+                     "worst_abs": greatest(abs(r[4] - r[3]) for r in sel), "where": w}
     return out
 
 

@@ -22,6 +22,7 @@ import time
 from kompa import tech
 from kompa.char import characterize, liberty, seqlib
 from kompa.char.lod import layout_lod, with_lod
+from kompa.bench.reduce import greatest
 from kompa.errors import KompaError
 from kompa.verify import run_main
 from kompa.views import libdiff, libparse
@@ -576,8 +577,8 @@ def explain_report(corner, res):
         t = [abs(r[7]) for r in rows if r[4].endswith("_transition")]
         sig = [" / ".join(med([r[7] for r in rows if r[3] == li and r[4] == k]) for k in EXPLAIN_KINDS)
                for li in EXPLAIN_LOADS]
-        L.append(f"| {name} | {_pct(statistics.median(d))} | {_pct(max(d))} | {_pct(statistics.median(t))} | "
-                 f"{_pct(max(t))} | " + " | ".join(sig) + " |")
+        L.append(f"| {name} | {_pct(statistics.median(d))} | {_pct(greatest(d))} | {_pct(statistics.median(t))} | "
+                 f"{_pct(greatest(t))} | " + " | ".join(sig) + " |")
     return "\n".join(L) + "\n"
 
 
