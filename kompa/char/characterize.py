@@ -33,6 +33,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from kompa.bench import seqchar
 from kompa.char import arcs, clocked, energy, seqlib
+from kompa.char.merge import constraint_point, merged, pin_caps
 # the constraint tables' constants: beside the definitions the Liberty header states (conventions.clocked)
 from kompa.char.conventions import (BISECT_STEPS, CLOCKED_BAND, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, READ_AFTER,
                                     TAU_HI, TAU_LO)
@@ -768,7 +769,7 @@ def reduce_cell(spec, corner, points, states, outs, meta):
                                              [[None] * len(cs) for _ in cs]})
             row, col = (0, pt["ri"]) if one_d else (pt["ri"], pt["ci"])
             old = t["values"][row][col]          # stimuli of one group (the window's histories): the largest
-            t["values"][row][col] = r["tau"] * 1e9 if old is None else max(old, r["tau"] * 1e9)
+            t["values"][row][col] = constraint_point(old, r["tau"] * 1e9)
             continue
         r = P.get(idx)
         where = f"{spec.full} {corner} {stim['id']} slew {pt['slew']} ns load {pt['load']} pF"
@@ -816,13 +817,9 @@ def reduce_cell(spec, corner, points, states, outs, meta):
                     g = res["groups"].setdefault(gkey, {})
                     tab = g.setdefault(name, {})
                     key = f"{pt['si']},{pt['li']}"
-                    cur = tab.get(key)
                     # stimuli merged into one group: the worst value per point
-                    if cur is None or (abs(val) > abs(cur) if name.endswith("power") else val > cur):
-                        tab[key] = val
-    for pin, d in caps.items():
-        res["cap"][pin] = {"rise": max(d["rise"]) if d["rise"] else None,
-                           "fall": max(d["fall"]) if d["fall"] else None}
+                    tab[key] = merged(tab.get(key), val, name.endswith("power"))
+    res["cap"].update(pin_caps(caps))
     ns, nl = len(meta["slews"]), len(meta["loads"])
     for key, g in res["groups"].items():
         for name, tab in list(g.items()):

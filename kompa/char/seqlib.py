@@ -17,6 +17,7 @@ import re
 
 from kompa import tech
 from kompa.bench import seqarcs, seqchar, seqstate
+from kompa.bench.reduce import greatest
 from kompa.char.liberty import _table, footprint, lnum, num, pg_pins
 from kompa.errors import KompaError
 
@@ -95,6 +96,11 @@ def constraint_tables(cell, corner, cslews, jobs=1):
     return worst_stored(list(tabs.values()))
 
 
+def worst_value(cons):
+    """The scalar constraint written for one edge of a pin: the worst (largest) of its entries."""
+    return greatest(c["value"] for c in cons)
+
+
 def worst_stored(cons):
     """Constraints measured storing 0 and storing 1 (test keys seqchar.stored_key(key, q)) joined into
     one entry per constraint: key `key`, the larger value (a table: the larger at each point), the
@@ -121,9 +127,10 @@ def worst_stored(cons):
         a, b = st["0"], st["1"]
         if isinstance(a, list):
             first = next(c for c in cons if seqchar.split_key(c["key"])[0] == base and "table" in c)
-            j["table"] = {**first["table"], "values": [[max(x, y) for x, y in zip(ra, rb)] for ra, rb in zip(a, b)]}
+            j["table"] = {**first["table"], "values": [[greatest((x, y)) for x, y in zip(ra, rb)]
+                                                       for ra, rb in zip(a, b)]}
         else:
-            j["value"] = max(a, b)
+            j["value"] = greatest((a, b))
     return out
 
 
@@ -200,7 +207,7 @@ def cell(spec, width, corner, res):
                     L += _table(f"{edge}_constraint", "constraint_3" if tb["index_2"] is None else "constraint_3_3",
                                 tb["index_1"], tb["index_2"], tb["values"], 16)
                 else:
-                    L.append(f'{i2}        {edge}_constraint ("scalar") {{ values("{num(max(c["value"] for c in v))}"); }}')
+                    L.append(f'{i2}        {edge}_constraint ("scalar") {{ values("{num(worst_value(v))}"); }}')
             L.append(f"{i2}    }}")
         L.append(f"{i2}}}")
     for o in spec.outputs:
