@@ -795,14 +795,12 @@ DIFFERENCES = """\
 
 
 def write_report():
+    toolkit.pyplot()                 # no plotting package: one line, before the report is written
     table, temp, noise = (_try_load(k) for k in ("table", "temp", "noise"))
     text = report_text(table, temp, noise)
     toolkit.write_report(REPORT, text if text.endswith("\n") else text + "\n")
     log(f"report: {REPORT}")
-    try:
-        plots(table, temp, noise)
-    except ImportError:
-        log("plots: matplotlib not installed (pip install -r requirements.txt); no PNGs")
+    plots(table, temp, noise)
 
 
 def _try_load(kind):
@@ -821,9 +819,7 @@ def _save_plot(plt, fig, axes, titles, name):
 
 
 def plots(table, temp, noise):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = toolkit.pyplot()
     os.makedirs(WORK, exist_ok=True)
     if table:
         P = table["points"]
@@ -906,6 +902,7 @@ def main(argv=None):
 
     def body():
         from kompa.verify import need_tool
+        toolkit.pyplot()
         if args.step != "report":
             for t in ("magic", "netgen", "ngspice"):
                 need_tool(t)

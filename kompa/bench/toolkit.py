@@ -5,6 +5,20 @@ that another target made)."""
 import os
 
 from kompa.draw.layout import write_atomic
+from kompa.errors import KompaError
+
+
+def pyplot():
+    """matplotlib.pyplot on the Agg backend.  A bench whose plots are part of its output fails with one
+    line when the package is missing (never a report without its plots and a pass)."""
+    try:
+        import matplotlib
+    except ImportError:
+        raise KompaError("matplotlib is not installed (pip install -r requirements.txt): the plots cannot be "
+                         "made") from None
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
 
 
 def _sections(text):
