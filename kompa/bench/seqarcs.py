@@ -29,6 +29,7 @@ A table entry is the worst over the side-input states (worst_over_states): the l
 transition, the energy of the largest magnitude."""
 from kompa.bench.seqchar import (OTHER_SLEW, SLEW_FRACTION, TABLE_SLEWS, Inst, _own_bench, cross, energy,
                                  idle, value_at)
+from kompa.bench.reduce import greatest, greatest_abs
 from kompa.errors import KompaError
 
 GAP = 4.0              # ns between a ramp's end and the next ramp's start around a measured edge
@@ -238,7 +239,7 @@ def worst_over_states(per_state):
             r = []
             for j in range(len(row)):
                 vals = [t[kind][i][j] for t in tabs]
-                r.append(max(vals, key=abs) if kind.endswith("_power") else max(vals))
+                r.append(greatest_abs(vals) if kind.endswith("_power") else greatest(vals))
             rows.append(r)
         out[kind] = rows
     return out

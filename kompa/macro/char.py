@@ -257,8 +257,7 @@ def setup_hold(w, text, corner, nominal_ns, slew=SLEWS[0], load=LOADS[0]):
     okh = []
     for k, th in enumerate(HOLD_TH):
         tr = T0 + (2 * k + 1) * T
-        peak = max((v for t, v in zip(ts, wv["MATCH"]) if tr <= t <= tr + T / 2), default=0)
-        okh.append(peak >= 0.9 * vdd)
+        okh.append(hold_completes(ts, wv["MATCH"], tr, tr + T / 2, vdd))
     hold = None
     for k in range(len(HOLD_TH) - 1, -1, -1):
         if all(okh[k:]):
@@ -266,6 +265,12 @@ def setup_hold(w, text, corner, nominal_ns, slew=SLEWS[0], load=LOADS[0]):
     if not okh[-1]:
         raise KompaError(f"{NAME(w)} hold {corner}: MATCH never completes within {HOLD_TH[-1]} ns")
     return {"setup_ns": setup, "hold_ns": hold, "setup_pass": ok, "hold_pass": okh}
+
+
+def hold_completes(ts, match, t0, t1, vdd):
+    """MATCH reaches 90 % of VDD between t0 and t1 (its highest sample there; no sample: it does not)."""
+    vals = [v for t, v in zip(ts, match) if t0 <= t <= t1]
+    return bool(vals) and greatest(vals) >= 0.9 * vdd
 
 
 def run(w, corners=None):

@@ -99,3 +99,12 @@ def test_sleep_check_refuses_an_instance_that_is_not_a_library_cell():
     # the same netlist without it: the inverter's input is a static node
     assert sim._gate_nets(PLANTED.replace("Xblk_0 n1 VGND VPWR PAR mystery_block\n", ""), 8) == \
         ["a_0", "match", "par"]
+
+
+@pytest.mark.parametrize("vals", [[1.7, 0.2, 0.1, 0.0], [0.0, 0.1, 0.2, 1.7]])
+def test_hold_completion_is_the_highest_sample_both_orders(vals):
+    ts = [0.0, 1.0, 2.0, 3.0]
+    assert char.hold_completes(ts, vals, 0.0, 3.0, VDD) is True
+    assert char.hold_completes(ts, [v / 2 for v in vals], 0.0, 3.0, VDD) is False
+    assert char.hold_completes(ts, vals, 5.0, 6.0, VDD) is False          # no sample: not completed
+    assert char.hold_completes(ts, [0.0, 0.9 * VDD], 0.0, 3.0, VDD) is True   # 90 % of VDD reached is reached
