@@ -944,11 +944,11 @@ def sleep_summary(table):
              "|---|---|---|---|---|---|"]
     for c in cp:
         for cn in LEAK_CORNERS:
-            sl = min(v[cn] for st, kind, v in table[c] if kind == "sleep")
+            sl = least(v[cn] for st, kind, v in table[c] if kind == "sleep")
             hi = [v[cn] for st, kind, v in table[c] if kind == "parked" and "dn high" in st]
             lo = [v[cn] for st, kind, v in table[c] if kind == "parked" and "dn low" in st]
-            lines.append(f"| {cells.get(c).full} | {cn} | {sl:.1f} | {min(hi):.1f}..{max(hi):.1f} | "
-                         f"{min(lo):.1f}..{max(lo):.1f} | {min(hi) / sl:.1f}x |")
+            lines.append(f"| {cells.get(c).full} | {cn} | {sl:.1f} | {least(hi):.1f}..{greatest(hi):.1f} | "
+                         f"{least(lo):.1f}..{greatest(lo):.1f} | {least(hi) / sl:.1f}x |")
     return lines + ["",
                     "SLEEP parks dn low (X = 1): every pull-down then sees Vds = 0, and what is left to leak is the",
                     "keeper pfet (off, Vds = VDD), the output nfet and, with CLK low, M2 (with CLK high: M1). The lowest",

@@ -114,3 +114,14 @@ def test_contention_dn_bump_and_x_dip_both_orders(first):
                         ["dn", "X", "CLKd", "ivdd", "CLK", "ick", "ickd"], "cp main tt")
     r = dynamic._main_analyse(w, VDD)
     assert r["dn_bump"] == 1.79 and r["x_dip"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("rev", [False, True])
+def test_leakage_report_sleep_lines_least_and_greatest_both_orders(rev):
+    def rows(kind, st, vals):
+        vals = vals[::-1] if rev else vals
+        return [(f"{st} {k}", kind, {c: v for c in dynamic.LEAK_CORNERS}) for k, v in enumerate(vals)]
+    table = {"dor8_cp": rows("sleep", "sleep", [9.0, 2.0, 5.0]) + rows("parked", "dn high", [8.0, 4.0, 6.0])
+             + rows("parked", "dn low", [30.0, 10.0, 20.0])}
+    line = next(l for l in dynamic.sleep_summary(table) if l.startswith("| kompa__dor8_cp | tt_025C_1v80 |"))
+    assert line == "| kompa__dor8_cp | tt_025C_1v80 | 2.0 | 4.0..8.0 | 10.0..30.0 | 2.0x |"
