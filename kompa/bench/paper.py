@@ -43,6 +43,7 @@ from kompa.verify import run_main
 from kompa.bench import deck, toolkit
 from kompa.bench.deck import Dut, clock_src, cp_conn, data_inputs, noise_pulse, pwl
 from kompa.bench.measure import columns, crossing, energy, ung, value_at, window
+from kompa.bench.reduce import greatest, least
 from kompa.draw.layout import Layout, write_atomic
 
 WORK = os.path.join("build", "paper")
@@ -349,14 +350,9 @@ def power_analyse(spec, w, insts, vdd):
 def summarize(style, res):
     """One table row from the instance results of one cell at one load."""
     sw = {k: v for k, v in res.items() if k.startswith("sw_")}
-    worst = None
-    arc = None
-    for k, v in sw.items():
-        if v["t_rise_ps"] is None:
-            worst, arc = None, k[3:] + " (X does not rise)"
-            break
-        if worst is None or v["t_rise_ps"] > worst:
-            worst, arc = v["t_rise_ps"], k[3:]
+    stuck = next((k for k, v in sw.items() if v["t_rise_ps"] is None), None)     # the first arc X never rises on
+    k = stuck or greatest(sw, key=lambda k: sw[k]["t_rise_ps"])
+    worst, arc = (None, k[3:] + " (X does not rise)") if stuck else (sw[k]["t_rise_ps"], k[3:])
     first = sw[sorted(sw)[0]]
     p50 = first["p_uw"]
     s = {"p50_uw": p50, "p50_with_ckdly_uw": first["p_with_ckdly_uw"],
@@ -365,7 +361,7 @@ def summarize(style, res):
          "phigh_uw": res["high"]["p_uw"], "phigh_with_ckdly_uw": res["high"]["p_with_ckdly_uw"],
          "pstby_uw": res["low"]["p_uw"], "pstby_with_ckdly_uw": res["low"]["p_with_ckdly_uw"],
          "delay_ps": worst, "delay_arc": arc,
-         "t_fall_ps": None if any(v["t_fall_ps"] is None for v in sw.values()) else max(v["t_fall_ps"] for v in sw.values()),
+         "t_fall_ps": None if any(v["t_fall_ps"] is None for v in sw.values()) else greatest(v["t_fall_ps"] for v in sw.values()),
          "pdp_fj": p50 * worst * 1e-3 if worst else None,
          "function_ok": all(v["function_ok"] for v in res.values()),
          "function_fails": [f"{k}: {x}" for k, v in res.items() for x in v["function_fails"]][:6],
@@ -472,8 +468,8 @@ def noise_analyse(w, amps, vdd):
     for k, a in enumerate(amps):
         x = window(w, f"X{k}", t0, t1)
         dn = window(w, f"dn{k}", t0, t1)
-        rows.append({"amp": a, "x_peak": max(x) - value_at(w, f"X{k}", t0 - 1e-12),
-                     "dn_dip": value_at(w, f"dn{k}", t0 - 1e-12) - min(dn),
+        rows.append({"amp": a, "x_peak": greatest(x) - value_at(w, f"X{k}", t0 - 1e-12),
+                     "dn_dip": value_at(w, f"dn{k}", t0 - 1e-12) - least(dn),
                      "dn_before": value_at(w, f"dn{k}", t0 - 1e-12),
                      "x_before": value_at(w, f"X{k}", t0 - 1e-12)})
     return rows
