@@ -19,6 +19,7 @@ import json
 import os
 import re
 
+from kompa.bench.reduce import greatest, least
 from kompa.errors import KompaError
 from kompa.draw.layout import write_atomic
 from kompa.verify import ngspice
@@ -56,9 +57,13 @@ def cell_options():
         for c in CORNERS:
             rows = _sleep_rows(name, r["corners"][c])
             p = [x["power_pw"] for x in rows]
-            out[name][c] = {"mean": sum(p) / len(p), "min": min(p), "max": max(p),
-                            "states": {x["state"]: x["power_pw"] for x in rows}}
+            out[name][c] = {**power_spread(p), "states": {x["state"]: x["power_pw"] for x in rows}}
     return out
+
+
+def power_spread(p):
+    """The mean, least and greatest of a cell's per-state leakage (pW)."""
+    return {"mean": sum(p) / len(p), "min": least(p), "max": greatest(p)}
 
 
 def junction_split(name="xor2l_1", corner="ss_100C_1v60", state=None):

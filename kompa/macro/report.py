@@ -4,6 +4,7 @@ Every figure comes from a result file written by a run (kompa/macro/build.py, si
 baseline.py, leakstudy.py); a missing result is written as "not run", never estimated."""
 import os
 
+from kompa.bench.reduce import greatest
 from kompa.bench.toolkit import write_report
 from kompa.errors import KompaError
 from kompa.draw.layout import write_atomic
@@ -13,6 +14,18 @@ CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 TARGETS = {"area": 2.0, "delay": 1.0, "leakage": 0.5}
 NR = "not run"
 
+
+
+def glitch_cell(r):
+    """The no-glitch row of reports/macro.md: the verdict and the worst state's distance from its rail."""
+    return ("pass, " if r["ok"] else "FAIL, ") + f"{greatest(s['deviation_pct'] for s in r['states'])} %"
+
+
+def charcheck_cell(r):
+    """The Liberty re-simulation row: the worst relative difference of the arcs, and the worst |excess| of
+    the sweep's slowest bit over the Liberty."""
+    return (("pass" if r["ok"] else "FAIL") + f", bit {r.get('bit')}: {100 * greatest(x['rel'] for x in r['rows']):.1f} %; "
+            + (f"{100 * greatest(abs(x['over']) for x in r['worst']):.1f} %" if r.get("worst") else NR))
 
 def _v(x, fmt="{:.1f}"):
     return NR if x is None else fmt.format(x)
@@ -98,17 +111,13 @@ def write(widths=WIDTHS):
     row("vectors (ngspice, 200 MHz, extracted)", lambda w: (lambda r: f"{r['passed']}/{r['cycles']} cycles agree"
                                                              if r else NR)(load(w, "vectors")))
     row("no-glitch (MATCH held 20 cycles, worst % from rail)",
-        lambda w: (lambda r: ("pass, " if r["ok"] else "FAIL, ") + f"{max(s['deviation_pct'] for s in r['states'])} %"
-                   if r else NR)(load(w, "glitch")))
+        lambda w: (lambda r: glitch_cell(r) if r else NR)(load(w, "glitch")))
     row("sleep .op, 64 states: dynamic nodes / gate-driving nodes within 10 % of a rail",
         lambda w: (lambda r: ("pass" if r["ok"] else "FAIL") + f", worst {r['worst_from_rail_V'] * 1e3:.1f} / "
                    f"{r['worst_static_from_rail_V'] * 1e3:.1f} mV ({r['static_nodes']} nodes)" if r else NR)(load(w, "sleep")))
     row("Liberty re-simulation (the characterized slowest bit, other history, tt), worst of 5 arcs; "
         "slowest bit of the sweep vs the Liberty, worst of 3 A arcs",
-        lambda w: (lambda r: ("pass" if r["ok"] else "FAIL") + f", bit {r.get('bit')}: "
-                   f"{100 * max(x['rel'] for x in r['rows']):.1f} %; "
-                   + (f"{100 * max(abs(x['over']) for x in r['worst']):.1f} %" if r.get("worst") else NR)
-                   if r else NR)(load(w, "charcheck")))
+        lambda w: (lambda r: charcheck_cell(r) if r else NR)(load(w, "charcheck")))
     L.append("")
     # ---- timing
     L += ["## Timing and energy", "",

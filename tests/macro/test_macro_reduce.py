@@ -108,3 +108,23 @@ def test_hold_completion_is_the_highest_sample_both_orders(vals):
     assert char.hold_completes(ts, [v / 2 for v in vals], 0.0, 3.0, VDD) is False
     assert char.hold_completes(ts, vals, 5.0, 6.0, VDD) is False          # no sample: not completed
     assert char.hold_completes(ts, [0.0, 0.9 * VDD], 0.0, 3.0, VDD) is True   # 90 % of VDD reached is reached
+
+
+@pytest.mark.parametrize("pcts", [[4.2, 0.5, 1.0], [0.5, 1.0, 4.2]])
+def test_macro_report_glitch_worst_state_both_orders(pcts):
+    from kompa.macro import report
+    assert report.glitch_cell({"ok": True, "states": [{"deviation_pct": p} for p in pcts]}) == "pass, 4.2 %"
+
+
+@pytest.mark.parametrize("rel,over", [([0.08, 0.01], [-0.15, 0.05, 0.02]), ([0.01, 0.08], [0.02, 0.05, -0.15])])
+def test_macro_report_charcheck_worsts_both_orders(rel, over):
+    # the most negative excess (-15 %) is the worst |excess|, not the largest (+5 %)
+    from kompa.macro import report
+    r = {"ok": False, "bit": 3, "rows": [{"rel": x} for x in rel], "worst": [{"over": x} for x in over]}
+    assert report.charcheck_cell(r) == "FAIL, bit 3: 8.0 %; 15.0 %"
+
+
+@pytest.mark.parametrize("p", [[5.0, 1.0, 3.0], [1.0, 3.0, 5.0]])
+def test_leakstudy_spread_both_orders(p):
+    from kompa.macro import leakstudy
+    assert leakstudy.power_spread(p) == {"mean": 3.0, "min": 1.0, "max": 5.0}
