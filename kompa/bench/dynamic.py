@@ -291,11 +291,11 @@ def _main_analyse(w, vdd):
 
 def _ung_analyse(w, vdd, amps):
     tn = UNG_T
-    peaks = [max(window(w, f"Xu{k}", tn, tn + 1.5e-9)) for k in range(len(amps))]
+    peaks = [greatest(window(w, f"Xu{k}", tn, tn + 1.5e-9)) for k in range(len(amps))]
     u = ung(amps, peaks)
     r = {"ung_v": u, "ung_above_v": amps[-1] if u is None and peaks[-1] < amps[-1] else None,
          "ung_curve": [(round(a, 4), round(p, 4)) for a, p in zip(amps, peaks)],
-         "ung_dn_dip": [round(vdd - min(window(w, f"dnu{k}", tn, tn + 1.5e-9)), 4) for k in range(len(amps))],
+         "ung_dn_dip": [round(vdd - least(window(w, f"dnu{k}", tn, tn + 1.5e-9)), 4) for k in range(len(amps))],
          "ung_precharged": all(value_at(w, f"dnu{k}", tn - 1e-12) >= 0.9 * vdd for k in range(len(amps)))}
     return r
 

@@ -125,3 +125,31 @@ def test_leakage_report_sleep_lines_least_and_greatest_both_orders(rev):
              + rows("parked", "dn low", [30.0, 10.0, 20.0])}
     line = next(l for l in dynamic.sleep_summary(table) if l.startswith("| kompa__dor8_cp | tt_025C_1v80 |"))
     assert line == "| kompa__dor8_cp | tt_025C_1v80 | 2.0 | 4.0..8.0 | 10.0..30.0 | 2.0x |"
+
+
+# --- the limits themselves, at the limit (vdd = 10 V: 10 % of it is 1.0 V exactly) ------------------------
+def test_hold_droop_of_exactly_ten_percent_fails():
+    r = dynamic.hold_analyse(wave(dn=[10.0, 10.0, 9.0, 9.5, 10.0, 10.0], X=[0.0] * 6), 10.0, (1.0, 5.0, 4, 0.36))
+    assert r["droop_v"] == 1.0 and r["pass"] is False            # the limit: droop < 10 % of VDD
+
+
+def test_glitch_deviation_of_exactly_ten_percent_passes():
+    P, T0, cyc = dynamic.PERIOD, dynamic.T0, 4
+    ts = [k * P / 8 for k in range(int((T0 + cyc * P) / (P / 8)) + 1)]
+    x = [10.0] * len(ts)
+    x[len(ts) // 2] = 9.0
+    w = measure.columns([[t, a, 10.0, 0.0] for t, a in zip(ts, x)], ["X", "dn", "ivdd"], "g")
+    spec = SimpleNamespace(evaluate=lambda st: {"X": 1})
+    (r,) = dynamic.glitch_analyse(spec, w, 10.0, [("all high", {"A0": 1})], cycles=cyc)
+    assert r["max_dev_v"] == 1.0 and r["pass"] is True            # the limit: within 10 % of VDD
+
+
+@pytest.mark.parametrize("amps_first", [True, False])
+def test_ung_peaks_and_dn_dip_both_orders(amps_first):
+    tn = dynamic.UNG_T
+    ts = [tn - 2e-12, tn - 1e-12, tn + 0.2e-9, tn + 0.7e-9, tn + 1.2e-9]
+    xu = [0.0, 0.0, 0.9, 0.1, 0.05] if amps_first else [0.0, 0.0, 0.05, 0.1, 0.9]
+    dnu = [1.8, 1.8, 1.1, 1.7, 1.75] if amps_first else [1.8, 1.8, 1.75, 1.7, 1.1]
+    w = measure.columns([list(r) for r in zip(ts, xu, dnu)], ["Xu0", "dnu0"], "ung")
+    r = dynamic._ung_analyse(w, 1.8, [0.5])
+    assert r["ung_curve"] == [(0.5, 0.9)] and r["ung_dn_dip"] == [pytest.approx(0.7)]

@@ -128,3 +128,9 @@ def test_macro_report_charcheck_worsts_both_orders(rel, over):
 def test_leakstudy_spread_both_orders(p):
     from kompa.macro import leakstudy
     assert leakstudy.power_spread(p) == {"mean": 3.0, "min": 1.0, "max": 5.0}
+
+
+def test_sleep_node_exactly_ten_percent_from_a_rail_passes():
+    rows = [{"dn": 1.0, "s": 9.0}]                                  # vdd 10 V: 10 % is 1.0 V exactly
+    worst, worst_s, bad = sim.sleep_verdict(8, [(0, 0)], rows, ["dn"], ["s"], 10.0, 1)
+    assert (worst, worst_s, bad) == (1.0, 1.0, [])
