@@ -25,6 +25,7 @@ import threading
 from dataclasses import dataclass, field
 
 from kompa import tech
+from kompa.bench.reduce import greatest
 from kompa.errors import KompaError
 from kompa.verify import ngspice
 
@@ -626,7 +627,7 @@ def _judge(ts, w, k, chk, vdd, nominal):
     if kind == "stay":
         t0, t1, val = chk[2], chk[3], chk[4]
         seg = [v for t, v in zip(ts, q) if t0 <= t <= t1 + 2.0]
-        dev = max(abs(v - val * vdd) for v in seg)
+        dev = greatest(abs(v - val * vdd) for v in seg)
         return dev <= BAND * vdd, None
     if kind == "settle":
         # the output comes within BAND of the value after t0 and stays there through t1 + 2 ns

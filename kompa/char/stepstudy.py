@@ -18,6 +18,7 @@ import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
+from kompa.bench.reduce import greatest
 from kompa.errors import KompaError
 
 # the committed step control is characterize.TRAN_OPTIONS with characterize.TMAX_STEPS; a setting
@@ -111,9 +112,9 @@ def worst(ref, got):
     (the largest excess per kind); delay and transition against max(2 %, 2 ps) of the reference, the
     window charge qp + qb against 2 % of the reference's largest. A measure the reference has and the
     setting lacks is an error."""
-    qmax = max((abs(v[n] + v.get("qb" + n[2:], 0.0)) for v in ref.values() for n in v
-                if _kind(n) == "charge" and v[n] is not None), default=0.0)
-    out = {}
+    qmax = greatest([0.0] + [abs(v[n] + v.get("qb" + n[2:], 0.0)) for v in ref.values() for n in v
+                             if _kind(n) == "charge" and v[n] is not None])
+    per = {}
     for k, rv in sorted(ref.items()):
         for name, r in sorted(rv.items()):
             kind = _kind(name)
@@ -131,9 +132,8 @@ def worst(ref, got):
                 r, x = abs(r), abs(x)
                 diff = abs(x - r)
                 excess, rel = diff / max(DELAY_TOL[0] * r, DELAY_TOL[1]), diff / r if r else 0.0
-            if kind not in out or excess > out[kind][0]:
-                out[kind] = (excess, rel, f"point {k} {name}: {r:.4g} -> {x:.4g}")
-    return out
+            per.setdefault(kind, []).append((excess, rel, f"point {k} {name}: {r:.4g} -> {x:.4g}"))
+    return {kind: greatest(v, key=lambda e: e[0]) for kind, v in per.items()}
 
 
 def table(cell, corner, n, results):
