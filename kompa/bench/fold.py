@@ -46,6 +46,7 @@ import sys
 from dataclasses import replace
 
 from kompa import tech
+from kompa.bench.reduce import greatest, least
 from kompa.errors import KompaError
 
 MAX_CANDIDATES = 20000           # sizings examined per cell (placement, delay, routing)
@@ -305,7 +306,7 @@ class DelayJudge:
         over = [(got[l] / self.kit[l] / self.limit[l], l) for l in JUDGED_LOADS if got[l] / self.kit[l] > self.limit[l] + 1e-9]
         if not over:
             return None
-        _, l = max(over)
+        _, l = greatest(over)
         return (f"{what} delay {got[l] / self.kit[l]:.2f} x the kit layout at {l * 1e15:.0f} fF, over "
                 f"{self.limit[l]:.2f}")
 
@@ -332,7 +333,7 @@ def best(wins):
     fewest poly contacts, then the least li1, then the rows' text (a fixed order)."""
     if not wins:
         raise KompaError("fold: no candidate to choose from")
-    return min(wins, key=lambda t: t[:7])
+    return least(wins, key=lambda t: t[:7])
 
 
 def _cpu():
@@ -526,7 +527,7 @@ def next_narrower(stopped):
     search's order."""
     if not stopped:
         raise KompaError("fold: no refused shape to report")
-    return min(stopped, key=lambda t: (t[0], -t[3]))
+    return least(stopped, key=lambda t: (t[0], -t[3]))
 
 
 def table(results):
