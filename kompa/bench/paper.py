@@ -323,7 +323,7 @@ def power_analyse(spec, w, insts, vdd):
         r["function_fails"] = bad[:4]
         # X swing seen in the window: precharge pulses of standard domino
         xs = window(w, f"X{k}", t0, t1)
-        r["x_min"], r["x_max"] = min(xs), max(xs)
+        r["x_min"], r["x_max"] = least(xs), greatest(xs)
         # delays: every SW rise in the window -> X rise, SW fall -> X fall (50 %)
         if any(v == "sw" for v in levels.values()):
             rises, falls = [], []
@@ -341,8 +341,8 @@ def power_analyse(spec, w, insts, vdd):
                 t += IN_CYCLES * PERIOD
             r["rise_delays_ps"] = rises
             r["fall_delays_ps"] = falls
-            r["t_rise_ps"] = None if (not rises or None in rises) else max(rises)
-            r["t_fall_ps"] = None if (not falls or None in falls) else max(falls)
+            r["t_rise_ps"] = None if (not rises or None in rises) else greatest(rises)
+            r["t_fall_ps"] = None if (not falls or None in falls) else greatest(falls)
         res[tag] = r
     return res
 
