@@ -104,13 +104,16 @@ and fails on a circle or an upward import):
     5      kompa/bench/      the bench toolkit: deck.py (the device under test, deck header, supplies, PWL / vector /
                              clock / noise stimuli, port map of a dynamic cell), measure.py (wrdata columns, crossings,
                              values between samples, windows, integrals, unity noise gain), toolkit.py (reports that
-                             several targets write); the benches on extracted cells: cellsim.py (every vector; the
-                             flow's sim step), compare.py (against the kit's twins), dynamic.py (the dynamic cells),
-                             paper.py (the source paper)
+                             several targets write), reduce.py (one function per kind of worst / least / greatest
+                             value that is judged, reported or written to Liberty: `make mutants` swaps them); the
+                             benches on extracted cells: cellsim.py (every vector; the flow's sim step), compare.py
+                             (against the kit's twins), dynamic.py (the dynamic cells; their worst values of many
+                             states and cycles: dynjudge.py), paper.py (the source paper)
     6      kompa/char/       characterization: arcs.py (timing arcs of a cell), clocked.py (switch model of clocked cells),
                              seqlib.py (flip-flops, latches, clock gates on kompa/bench/seqchar.py, seqarcs.py (delay
                              tables, energy windows) and seqstate.py: ours and the kit's), characterize.py (ngspice
-                             runs, every cell), liberty.py (the writer), conventions.py (what a constraint value and a
+                             runs, every cell; merge.py: the worst of the stimuli merged into a table point),
+                             liberty.py (the writer), conventions.py (what a constraint value and a
                              sequential cell's energy mean: the Liberty header comment, the datasheets),
                              lod.py (sa / sb of each transistor from a layout: `characterize --lod`, validation)
     7      kompa/views/      lef.py, verilog.py, libparse.py (Liberty reader), datasheet.py (python -m kompa.views); libdiff.py
