@@ -153,3 +153,16 @@ def test_ung_peaks_and_dn_dip_both_orders(amps_first):
     w = measure.columns([list(r) for r in zip(ts, xu, dnu)], ["Xu0", "dnu0"], "ung")
     r = dynamic._ung_analyse(w, 1.8, [0.5])
     assert r["ung_curve"] == [(0.5, 0.9)] and r["ung_dn_dip"] == [pytest.approx(0.7)]
+
+
+@pytest.mark.parametrize("at", [0, -1])
+def test_glitch_pulses_counted_on_the_greatest_deviation_of_a_cycle_both_orders(at):
+    P, T0, cyc = dynamic.PERIOD, dynamic.T0, 4
+    ts = [k * P / 8 for k in range(int((T0 + cyc * P) / (P / 8)) + 1)]
+    x = [VDD] * len(ts)
+    in_cycle_1 = [k for k, t in enumerate(ts) if T0 + P < t < T0 + 2 * P]
+    x[in_cycle_1[at]] = 1.0                                 # one sample 0.8 V off, first or last of cycle 1
+    w = measure.columns([[t, a, VDD, 0.0] for t, a in zip(ts, x)], ["X", "dn", "ivdd"], "g")
+    spec = SimpleNamespace(evaluate=lambda st: {"X": 1})
+    (r,) = dynamic.glitch_analyse(spec, w, VDD, [("all high", {"A0": 1})], cycles=cyc)
+    assert r["cycles_out_of_band"] == 1
