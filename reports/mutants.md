@@ -2,10 +2,10 @@
 
 Made by `make mutants` (tests/mutants.py) from tests/mutants/*.toml (1 files): each site's find text replaced by its swap on a copy of the tracked tree under build/mutants/, the site's tests run there (pytest). killed: the tests fail on the mutant; survived: they pass (an unmet figure: targets.toml).
 
-- sites: 97
-- killed: 97
+- sites: 100
+- killed: 100
 - survived: 0
-- CPU s: 268 (every pytest process, the base run included; -j 1)
+- CPU s: 271 (every pytest process, the base run included; -j 1)
 
 | site | file | find -> swap | verdict | tests on the mutant |
 |---|---|---|---|---|
@@ -106,5 +106,8 @@ Made by `make mutants` (tests/mutants.py) from tests/mutants/*.toml (1 files): e
 | fold: the worse load named in a delay refusal | kompa/bench/fold.py | `_, l = greatest(over)` -> `_, l = least(over)` | killed | 2 failed, 4 passed |
 | fold: the winner, the least candidate | kompa/bench/fold.py | `return least(wins, key=lambda t: t[:7])` -> `return greatest(wins, key=lambda t: t[:7])` | killed | 2 failed |
 | fold: the reported refusal, the narrowest that got furthest | kompa/bench/fold.py | `return least(stopped, key=lambda t: (t[0], -t[3]))` -> `return greatest(stopped, key=lambda t: (t[0], -t[3]))` | killed | 2 failed |
+| paper: an instance's slowest rise | kompa/bench/paper.py | `else greatest(rises)` -> `else least(rises)` | killed | 2 failed |
+| paper: an instance's slowest fall | kompa/bench/paper.py | `else greatest(falls)` -> `else least(falls)` | killed | 2 failed |
+| dynamic glitch: a cycle out of the band, its greatest deviation | kompa/bench/dynamic.py | `if seg and greatest(abs(x - exp * vdd) for x in seg) > TOL * vdd:` -> `if seg and least(abs(x - exp * vdd) for x in seg) > TOL * vdd:` | killed | 2 failed |
 
 Survivors: none.
