@@ -43,6 +43,7 @@ from kompa.verify import run_main
 from kompa.bench import deck, toolkit
 from kompa.bench.deck import Dut, clock_src, cp_conn, data_inputs, noise_pulse, pwl
 from kompa.bench.measure import columns, crossing, energy, ung, value_at, window
+from kompa.bench.reduce import greatest, least
 from kompa.draw.layout import Layout, write_atomic
 
 WORK = os.path.join("build", "paper")
@@ -322,7 +323,7 @@ def power_analyse(spec, w, insts, vdd):
         r["function_fails"] = bad[:4]
         # X swing seen in the window: precharge pulses of standard domino
         xs = window(w, f"X{k}", t0, t1)
-        r["x_min"], r["x_max"] = min(xs), max(xs)
+        r["x_min"], r["x_max"] = least(xs), greatest(xs)
         # delays: every SW rise in the window -> X rise, SW fall -> X fall (50 %)
         if any(v == "sw" for v in levels.values()):
             rises, falls = [], []
@@ -340,8 +341,8 @@ def power_analyse(spec, w, insts, vdd):
                 t += IN_CYCLES * PERIOD
             r["rise_delays_ps"] = rises
             r["fall_delays_ps"] = falls
-            r["t_rise_ps"] = None if (not rises or None in rises) else max(rises)
-            r["t_fall_ps"] = None if (not falls or None in falls) else max(falls)
+            r["t_rise_ps"] = None if (not rises or None in rises) else greatest(rises)
+            r["t_fall_ps"] = None if (not falls or None in falls) else greatest(falls)
         res[tag] = r
     return res
 
@@ -349,14 +350,9 @@ def power_analyse(spec, w, insts, vdd):
 def summarize(style, res):
     """One table row from the instance results of one cell at one load."""
     sw = {k: v for k, v in res.items() if k.startswith("sw_")}
-    worst = None
-    arc = None
-    for k, v in sw.items():
-        if v["t_rise_ps"] is None:
-            worst, arc = None, k[3:] + " (X does not rise)"
-            break
-        if worst is None or v["t_rise_ps"] > worst:
-            worst, arc = v["t_rise_ps"], k[3:]
+    stuck = next((k for k, v in sw.items() if v["t_rise_ps"] is None), None)     # the first arc X never rises on
+    k = stuck or greatest(sw, key=lambda k: sw[k]["t_rise_ps"])
+    worst, arc = (None, k[3:] + " (X does not rise)") if stuck else (sw[k]["t_rise_ps"], k[3:])
     first = sw[sorted(sw)[0]]
     p50 = first["p_uw"]
     s = {"p50_uw": p50, "p50_with_ckdly_uw": first["p_with_ckdly_uw"],
@@ -365,7 +361,7 @@ def summarize(style, res):
          "phigh_uw": res["high"]["p_uw"], "phigh_with_ckdly_uw": res["high"]["p_with_ckdly_uw"],
          "pstby_uw": res["low"]["p_uw"], "pstby_with_ckdly_uw": res["low"]["p_with_ckdly_uw"],
          "delay_ps": worst, "delay_arc": arc,
-         "t_fall_ps": None if any(v["t_fall_ps"] is None for v in sw.values()) else max(v["t_fall_ps"] for v in sw.values()),
+         "t_fall_ps": None if any(v["t_fall_ps"] is None for v in sw.values()) else greatest(v["t_fall_ps"] for v in sw.values()),
          "pdp_fj": p50 * worst * 1e-3 if worst else None,
          "function_ok": all(v["function_ok"] for v in res.values()),
          "function_fails": [f"{k}: {x}" for k, v in res.items() for x in v["function_fails"]][:6],
@@ -386,7 +382,7 @@ def _power_results(meta, outs):
     from kompa.verify import ngspice
     results = {}
     for (key, dut, names, insts, vdd), (_, data) in zip(meta, outs):
-        w = columns(ngspice.read_table(data["w.txt"]), names)
+        w = columns(ngspice.read_table(data["w.txt"]), names, f"power {key}")
         res = power_analyse(dut.spec, w, insts, vdd)
         results[key] = {"instances": res, "summary": summarize("cp" if dut.spec.clock_delayed else "dom", res)}
     return results
@@ -472,8 +468,8 @@ def noise_analyse(w, amps, vdd):
     for k, a in enumerate(amps):
         x = window(w, f"X{k}", t0, t1)
         dn = window(w, f"dn{k}", t0, t1)
-        rows.append({"amp": a, "x_peak": max(x) - value_at(w, f"X{k}", t0 - 1e-12),
-                     "dn_dip": value_at(w, f"dn{k}", t0 - 1e-12) - min(dn),
+        rows.append({"amp": a, "x_peak": greatest(x) - value_at(w, f"X{k}", t0 - 1e-12),
+                     "dn_dip": value_at(w, f"dn{k}", t0 - 1e-12) - least(dn),
                      "dn_before": value_at(w, f"dn{k}", t0 - 1e-12),
                      "x_before": value_at(w, f"X{k}", t0 - 1e-12)})
     return rows
@@ -795,14 +791,12 @@ DIFFERENCES = """\
 
 
 def write_report():
+    toolkit.pyplot()                 # no plotting package: one line, before the report is written
     table, temp, noise = (_try_load(k) for k in ("table", "temp", "noise"))
     text = report_text(table, temp, noise)
     toolkit.write_report(REPORT, text if text.endswith("\n") else text + "\n")
     log(f"report: {REPORT}")
-    try:
-        plots(table, temp, noise)
-    except ImportError:
-        log("plots: matplotlib not installed (pip install -r requirements.txt); no PNGs")
+    plots(table, temp, noise)
 
 
 def _try_load(kind):
@@ -821,9 +815,7 @@ def _save_plot(plt, fig, axes, titles, name):
 
 
 def plots(table, temp, noise):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = toolkit.pyplot()
     os.makedirs(WORK, exist_ok=True)
     if table:
         P = table["points"]
@@ -906,6 +898,7 @@ def main(argv=None):
 
     def body():
         from kompa.verify import need_tool
+        toolkit.pyplot()
         if args.step != "report":
             for t in ("magic", "netgen", "ngspice"):
                 need_tool(t)
