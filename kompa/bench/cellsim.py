@@ -68,7 +68,7 @@ def analyse(spec, table, steps, t0, period, vdd, expected=None, driven=None):
     """expected: the outputs per step (e.g. from the Verilog model); default the cell's function.
     driven: per step {output: True when it drives} (tristate cells): a delay is measured only
     between two driven values (a released output moves at the pull's pace)."""
-    rows = ngspice.read_table(table)
+    rows = ngspice.read_table(table, f"{spec.full} vector bench")
     t_end = t0 + len(steps) * period
     if not rows or rows[-1][0] < t_end * 0.999:
         raise KompaError(f"{spec.full}: the vector run stopped early at {rows[-1][0] * 1e9 if rows else 0:.1f} ns "

@@ -328,7 +328,7 @@ def _integral(ts, ys, t_from, t_to):
 
 def analyse_tran(dut, table, steps, load, leak_w, period=PERIOD):
     from kompa.verify import ngspice
-    rows = ngspice.read_table(table)
+    rows = ngspice.read_table(table, f"{dut.label} transient")
     if not rows or rows[-1][0] < T0 + (len(steps) - 0.01) * period:
         raise KompaError(f"{dut.label}: the transient run stopped early (ngspice: timestep too small)")
     ts = [r[0] for r in rows]

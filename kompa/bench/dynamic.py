@@ -124,7 +124,7 @@ def run_deck(lines, what, files):
     from kompa.verify import ngspice
     with _TOOL_SLOTS:
         out, data = ngspice.run("\n".join(lines) + "\n", what, files)
-    return out, {k: ngspice.read_table(v) for k, v in data.items()}
+    return out, {k: ngspice.read_table(v, f"{what} ({k})") for k, v in data.items()}
 
 
 def run_parallel(jobs, n_jobs, label):

@@ -382,7 +382,7 @@ def _power_results(meta, outs):
     from kompa.verify import ngspice
     results = {}
     for (key, dut, names, insts, vdd), (_, data) in zip(meta, outs):
-        w = columns(ngspice.read_table(data["w.txt"]), names, f"power {key}")
+        w = columns(ngspice.read_table(data["w.txt"], f"power {key}"), names, f"power {key}")
         res = power_analyse(dut.spec, w, insts, vdd)
         results[key] = {"instances": res, "summary": summarize("cp" if dut.spec.clock_delayed else "dom", res)}
     return results
@@ -497,7 +497,7 @@ def step_noise(jobs, cells_=NOISE_CELLS, corners=tuple(NOISE_CORNERS)):
             decks.append(("\n".join(lines) + "\n", f"{label} {name} {corner}", ["w.txt"]))
             meta.append(((name, corner), names, amps, vdd))
         outs = ngspice.run_many(decks, jobs, progress)
-        return {key: noise_analyse(columns(ngspice.read_table(d["w.txt"]), names), amps, vdd)
+        return {key: noise_analyse(columns(ngspice.read_table(d["w.txt"], f"{label} {key[0]} {key[1]}"), names), amps, vdd)
                 for (key, names, amps, vdd), (_, d) in zip(meta, outs)}
 
     keys = [(n, c) for n in cells_ for c in corners]
@@ -555,7 +555,7 @@ def spot_check(ung_near, jobs=2):
                                 ("cp_buf_100fF", built["paper_cp_buf"][0], ck, 100e-15, "tt", 25.0, VDD),
                                 ("cp_buf_70C", built["paper_cp_buf"][0], ck, TEMP_LOAD, "tt", 70.0, VDD)], "spot")
     outs = ngspice.run_many(decks + pdecks, jobs, _progress())
-    rows = noise_analyse(columns(ngspice.read_table(outs[0][1]["w.txt"]), names), amps, vdd)
+    rows = noise_analyse(columns(ngspice.read_table(outs[0][1]["w.txt"], "spot UNG dor8_cp tt"), names), amps, vdd)
     res = _power_results(meta, outs[1:])
     return {k: v["summary"] for k, v in res.items()} | {"ung_x_v": _cross(rows, "x_peak")}
 

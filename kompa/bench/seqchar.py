@@ -235,7 +235,7 @@ def cpu_counter():
 def run(cell, insts, corner, tend, what, probes=True, gmin=None, tstep=None):
     text, cols = deck(cell, insts, corner, tend, probes, gmin, tstep)
     _, data = ngspice.run(text, f"{cell.name} {corner} {what}", ["out.txt"], usage=getattr(_USAGE, "list", None))
-    rows = ngspice.read_table(data["out.txt"])
+    rows = ngspice.read_table(data["out.txt"], f"{cell.name} {corner} {what}")
     ts = [r[0] * 1e9 for r in rows]
     waves = {c: [r[1 + k] for r in rows] for k, c in enumerate(cols)}
     return ts, waves
@@ -295,7 +295,7 @@ class Bench:
                 _, data = self.session.cmd(L, ["out.txt"])
             except KompaError as e:
                 raise KompaError(f"{self.cell.name} {self.corner} {what}: {e}") from None
-            rows = ngspice.read_table(data["out.txt"])
+            rows = ngspice.read_table(data["out.txt"], f"{self.cell.name} {self.corner} {what}")
             self.memo[key] = ([r[0] * 1e9 for r in rows], {c: [r[1 + k] for r in rows] for k, c in enumerate(cols)})
         return self.memo[key]
 

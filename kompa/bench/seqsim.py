@@ -149,7 +149,7 @@ def analog(spec, corner, init, events, tend):
     ports = ngspice.subckt_ports(pex, spec.full)
     out, data = ngspice.run(spice_deck(spec, pex, ports, corner, init, events, tend),
                             f"{spec.full} {corner}", ["out.txt"])
-    rows = ngspice.read_table(data["out.txt"])
+    rows = ngspice.read_table(data["out.txt"], f"{spec.full} {corner}")
     ts = [r[0] * 1e9 for r in rows]
     return ts, {o: [r[1 + k] for r in rows] for k, o in enumerate(spec.outputs)}
 

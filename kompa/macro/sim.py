@@ -147,8 +147,8 @@ def _wave_sources(seq, vdd, w, clk=True):
     return lines
 
 
-def _read(text, cols):
-    rows = ngspice.read_table(text)
+def _read(text, cols, what):
+    rows = ngspice.read_table(text, what)
     ts = [r[0] for r in rows]
     return ts, {c: [r[1 + k] for r in rows] for k, c in enumerate(cols)}
 
@@ -184,7 +184,7 @@ def run_vectors(w, first=None, corner="tt_025C_1v80"):
     t_start = time.time()
     _, data = ngspice.run("\n".join(lines) + "\n", f"{NAME(w)} vectors", ["wave.txt"])
     runtime = time.time() - t_start
-    ts, wv = _read(data["wave.txt"], ["MATCH", "PAR", "CLK", "A0", "I"])
+    ts, wv = _read(data["wave.txt"], ["MATCH", "PAR", "CLK", "A0", "I"], f"{NAME(w)} vectors")
     fails = []
     delays_m, delays_p = [], []
     hx = (w + 3) // 4
@@ -259,7 +259,7 @@ def step_glitch(w):
               "wrdata wave.txt v(MATCH)", "quit", ".endc", ".end"]
     log(f"{NAME(w)} glitch: {len(states)} held states x {HOLD} cycles ...")
     _, data = ngspice.run("\n".join(lines) + "\n", f"{NAME(w)} glitch", ["wave.txt"])
-    ts, wv = _read(data["wave.txt"], ["MATCH"])
+    ts, wv = _read(data["wave.txt"], ["MATCH"], f"{NAME(w)} glitch")
     out = []
     ok = True
     hx = (w + 3) // 4

@@ -120,10 +120,15 @@ def compare_cells(ref, new, kinds=KINDS):
         j1, j2, nv = _values(ng)
         same = (len(i1) == len(j1) and len(i2) == len(j2)
                 and all(abs(a - b) <= 1e-6 * max(1.0, abs(a)) for a, b in zip(i1 + i2, j1 + j2)))
+        # a table without indices on the new side (a `scalar` template: dfxtp_1's CLK internal power)
+        # holds one value for every point, as Liberty reads it: each reference point is compared with it
+        flat = not j1 and not j2 and len(nv) == 1 and len(nv[0]) == 1
         scale = max((abs(v) for row in rv for v in row), default=0.0)
         for a, row in enumerate(rv):
             for b, r in enumerate(row):
-                if same:
+                if flat:
+                    n = nv[0][0]
+                elif same:
                     n = nv[a][b] if len(nv) > a and len(nv[a]) > b else None
                 elif i2 and j2 and len(j1) > 1 and len(j2) > 1:
                     n = libparse.lookup(ng, i1[a], i2[b])

@@ -2,6 +2,8 @@
 each test fails when min and max change places (tests/mutants/bench.toml swaps them)."""
 import pytest
 
+from kompa.errors import KompaError
+
 from kompa.bench import reduce
 
 
@@ -41,5 +43,5 @@ def test_rail_distance_is_to_the_nearer_rail(v, d):
 
 @pytest.mark.parametrize("fn", [reduce.greatest, reduce.least, reduce.greatest_abs, reduce.index_of_greatest])
 def test_no_values_is_an_error_not_a_zero(fn):
-    with pytest.raises(ValueError):
+    with pytest.raises(KompaError):
         fn([])

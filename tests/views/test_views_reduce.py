@@ -86,12 +86,24 @@ def test_char_validation_fails_on_an_arc_the_reference_lacks():
         libdiff.compare_cells(_cell([SLOW]), _cell([SLOW, FAST]))
 
 
-def test_char_validation_fails_on_a_table_point_the_new_side_cannot_give():
-    """Planted: the reference's 1-D table against our scalar (the kit's CLK power of dfxtp_1)."""
+def test_char_validation_compares_every_reference_point_with_a_scalar():
+    """The reference's 1-D table against our scalar (the kit's CLK power of dfxtp_1): a scalar holds
+    for every point, as Liberty reads it, so each reference point is compared with it."""
     one_d = 'internal_power () { rise_power (p) { index_1 ("0.1, 0.2"); values ("0.02, 0.03"); } }'
     scalar = 'internal_power () { rise_power (scalar) { values ("0.01"); } }'
     ref = _cell([SLOW], extra=f"pin (CLK) {{ direction : output; {one_d} }}")
     new = _cell([SLOW], extra=f"pin (CLK) {{ direction : output; {scalar} }}")
+    clk = [r for r in libdiff.compare_cells(ref, new) if r[1][0] == "CLK"]
+    assert [(r[3], r[4]) for r in clk] == [(0.02, 0.01), (0.03, 0.01)]
+
+
+def test_char_validation_fails_on_a_table_point_the_new_side_cannot_give():
+    """Planted: the reference's 2-D table against a 1-D table of ours (no load index to look up)."""
+    two_d = ('internal_power () { rise_power (p) { index_1 ("0.1, 0.2"); index_2 ("0.001, 0.01"); '
+             'values ("0.02, 0.03", "0.04, 0.05"); } }')
+    one_d = 'internal_power () { rise_power (p) { index_1 ("0.1, 0.2"); values ("0.02, 0.03"); } }'
+    ref = _cell([SLOW], extra=f"pin (CLK) {{ direction : output; {two_d} }}")
+    new = _cell([SLOW], extra=f"pin (CLK) {{ direction : output; {one_d} }}")
     with pytest.raises(KompaError, match=r"CLK//power//rise_power at \(0, 0\): no point of the new side there"):
         libdiff.compare_cells(ref, new)
 
