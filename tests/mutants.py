@@ -43,8 +43,15 @@ class SiteError(Exception):
     """A site that cannot run: the message is the one line printed."""
 
 
+# comparison signs in a site's name, spelled out in its folder name ('a <= target' and 'a >= target' differ)
+_SIGNS = (("<=", " le "), (">=", " ge "), ("==", " eq "), ("!=", " ne "), ("<", " lt "), (">", " gt "))
+
+
 def slug(name):
-    s = re.sub(r"[^a-z0-9]+", "-", name.lower()).strip("-")
+    low = name.lower()
+    for sign, word in _SIGNS:
+        low = low.replace(sign, word)
+    s = re.sub(r"[^a-z0-9]+", "-", low).strip("-")
     if not s:
         raise SiteError(f"site {name!r}: its name gives no folder name")
     return s

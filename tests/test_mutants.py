@@ -107,3 +107,12 @@ def test_a_collection_error_on_the_mutant_fails(tmp_path):
     p, rep = run(r)
     assert p.returncode == 2 and "site 'syntax': pytest exit " in p.stderr
     assert rep is None
+
+
+def test_comparison_signs_give_distinct_folder_names(tmp_path):
+    """'a <= target' and 'a >= target' (two sites of tests/mutants/signoff.toml) must not share a folder."""
+    toml = site("a <= b", "max(vals)", "min(vals)", ["tests/test_m.py::test_top_unequal"]) + "\n" + \
+        site("a >= b", "max(vals)", "min(vals)", ["tests/test_m.py::test_top_unequal"])
+    p, report = run(repo(tmp_path, toml))
+    assert p.returncode == 0, p.stderr[-300:]
+    assert report.count("killed") >= 2

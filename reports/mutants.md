@@ -1,19 +1,15 @@
 # Mutants: max and min (and < and <=) swapped at each listed reduction
 
-Made by `make mutants` (tests/mutants.py) from tests/mutants/*.toml (1 files): each site's find text replaced by its swap on a copy of the tracked tree under build/mutants/, the site's tests run there (pytest). killed: the tests fail on the mutant; survived: they pass (an unmet figure: targets.toml).
+Made by `make mutants` (tests/mutants.py) from tests/mutants/*.toml (2 files): each site's find text replaced by its swap on a copy of the tracked tree under build/mutants/, the site's tests run there (pytest). killed: the tests fail on the mutant; survived: they pass (an unmet figure: targets.toml).
 
-- sites: 100
-- killed: 100
+- sites: 144
+- killed: 144
 - survived: 0
-- CPU s: 271 (every pytest process, the base run included; -j 1)
+- CPU s: 306 (every pytest process, the base run included; -j 1)
 
 | site | file | find -> swap | verdict | tests on the mutant |
 |---|---|---|---|---|
-| reduce: greatest | kompa/bench/reduce.py | `return max(vals, key=key)` -> `return min(vals, key=key)` | killed | 2 failed |
-| reduce: least | kompa/bench/reduce.py | `return min(vals, key=key)` -> `return max(vals, key=key)` | killed | 2 failed |
-| reduce: greatest_abs | kompa/bench/reduce.py | `return max(vals, key=abs)` -> `return min(vals, key=abs)` | killed | 4 failed |
-| reduce: greatest_abs as the greatest value | kompa/bench/reduce.py | `return max(vals, key=abs)` -> `return max(vals)` | killed | 4 failed |
-| reduce: index_of_greatest | kompa/bench/reduce.py | `return max(range(len(vals)), key=lambda i: vals[i])` -> `return min(range(len(vals)), key=lambda i: vals[i])` | killed | 2 failed |
+| reduce: index_of_greatest | kompa/bench/reduce.py | `return greatest(range(len(vals)), key=lambda i: vals[i]` -> `return least(range(len(vals)), key=lambda i: vals[i]` | killed | 2 failed |
 | reduce: rail_distance | kompa/bench/reduce.py | `return min(abs(v), abs(vdd - v))` -> `return max(abs(v), abs(vdd - v))` | killed | 2 failed, 1 passed |
 | macro char: a bit's A -> MATCH fall, the slower edge | kompa/macro/char.py | `greatest((m1, m2))` -> `min((m1, m2))` | killed | 2 failed |
 | macro char: the slowest bit of the bit sweep | kompa/macro/char.py | `return out, index_of_greatest(out["a_match_fall"])` -> `return out, min(range(len(out["a_match_fall"])), key=out["a_match_fall"].__getitem__)` | killed | 2 failed |
@@ -109,5 +105,53 @@ Made by `make mutants` (tests/mutants.py) from tests/mutants/*.toml (1 files): e
 | paper: an instance's slowest rise | kompa/bench/paper.py | `else greatest(rises)` -> `else least(rises)` | killed | 2 failed |
 | paper: an instance's slowest fall | kompa/bench/paper.py | `else greatest(falls)` -> `else least(falls)` | killed | 2 failed |
 | dynamic glitch: a cycle out of the band, its greatest deviation | kompa/bench/dynamic.py | `if seg and greatest(abs(x - exp * vdd) for x in seg) > TOL * vdd:` -> `if seg and least(abs(x - exp * vdd) for x in seg) > TOL * vdd:` | killed | 2 failed |
+| worst: least | kompa/verify/worst.py | `return min(_list(values, what), key=key)` -> `return max(_list(values, what), key=key)` | killed | 4 failed |
+| worst: greatest | kompa/verify/worst.py | `return max(_list(values, what), key=key)` -> `return min(_list(values, what), key=key)` | killed | 4 failed |
+| worst: greatest_abs as least_abs | kompa/verify/worst.py | `return max(_list(values, what), key=abs)` -> `return min(_list(values, what), key=abs)` | killed | 6 failed |
+| worst: greatest_abs as the greatest value | kompa/verify/worst.py | `return max(_list(values, what), key=abs)` -> `return max(_list(values, what))` | killed | 3 failed, 3 passed |
+| worst: greatest_abs as the least value | kompa/verify/worst.py | `return max(_list(values, what), key=abs)` -> `return min(_list(values, what))` | killed | 3 failed, 3 passed |
+| block flow: WNS | kompa/blocks/flow.py | `return least([0.0, worst], what="slacks")` -> `return greatest([0.0, worst], what="slacks")` | killed | 4 failed, 1 passed |
+| block flow: widest used cell of the tap pitch | kompa/blocks/flow.py | `widest = greatest([sites.get(c, 0)` -> `widest = least([sites.get(c, 0)` | killed | 3 failed |
+| block flow: tap pitch at least the library's | kompa/blocks/flow.py | `n = greatest([tech.TAP_PITCH_SITES` -> `n = least([tech.TAP_PITCH_SITES` | killed | 3 failed |
+| macro block: worse of setup and hold slack | kompa/blocks/macroblock.py | `return least(sta_slacks(d, corner, libs, period, "minperiod"), what=f"slacks at {corner}")` -> `return max(sta_slacks(d, corner, libs, period, "minperiod"))` | killed | 3 failed |
+| macro block: a slack of 0 closes (>= 0) | kompa/blocks/macroblock.py | `what=f"slacks at {corner}") >= 0` -> `what=f"slacks at {corner}") > 0` | killed | 1 failed |
+| macro block: setup slack limit (< 0) | kompa/blocks/macroblock.py | `if res["worst_slack_ns"][c] < 0:` -> `if res["worst_slack_ns"][c] <= 0:` | killed | 1 failed, 1 passed |
+| macro block: hold slack limit (< 0) | kompa/blocks/macroblock.py | `if res["worst_hold_slack_ns"][c] < 0:` -> `if res["worst_hold_slack_ns"][c] <= 0:` | killed | 1 failed, 1 passed |
+| macro block: stripes' low clearance (<=) | kompa/blocks/macroblock.py | `res["macro_met3_free_um"][0] + 0.3 <= res["macro_pdn_band_um"][0]` -> `res["macro_met3_free_um"][0] + 0.3 < res["macro_pdn_band_um"][0]` | killed | 1 failed, 2 passed |
+| macro block: stripes' high clearance (<=) | kompa/blocks/macroblock.py | `res["macro_pdn_band_um"][1] <= res["macro_met3_free_um"][1] - 0.3` -> `res["macro_pdn_band_um"][1] < res["macro_met3_free_um"][1] - 0.3` | killed | 1 failed, 2 passed |
+| macro block bands: covered to the greatest span end | kompa/blocks/bands.py | `cur = greatest([cur, b], what="span ends")` -> `cur = least([cur, b], what="span ends")` | killed | 3 failed |
+| macro block bands: widest met3-free band | kompa/blocks/bands.py | `return greatest(gaps, key=lambda g: g[1] - g[0]` -> `return least(gaps, key=lambda g: g[1] - g[0]` | killed | 3 failed |
+| macro block bands: lowest stripe edge | kompa/blocks/bands.py | `[least(ys, what="stripe edges"),` -> `[greatest(ys, what="stripe edges"),` | killed | 3 failed |
+| macro block bands: highest stripe edge | kompa/blocks/bands.py | ` greatest(ys, what="stripe edges")]` -> ` least(ys, what="stripe edges")]` | killed | 3 failed |
+| block report: a <= target met exactly | kompa/blocks/report.py | `(op == "<=" and r > lim)` -> `(op == "<=" and r >= lim)` | killed | 2 failed, 1 passed |
+| block report: a >= target met exactly | kompa/blocks/report.py | `(op == ">=" and r < lim)` -> `(op == ">=" and r <= lim)` | killed | 1 failed, 2 passed |
+| libinfo: smallest tie cell | kompa/blocks/libinfo.py | `least(cands[v], key=lambda a: a[0], what="tie cells")` -> `max(cands[v], key=lambda a: a[0])` | killed | 2 failed |
+| libinfo: smallest twin of a gate | kompa/blocks/libinfo.py | `least(twins, key=lambda b: b[0], what=f"cells of {gate}")` -> `max(twins, key=lambda b: b[0])` | killed | 2 failed |
+| libcheck: the plan's largest energy of a table | kompa/signoff/libcheck.py | `greatest(pts, key=lambda q: (abs(q.value), -q.i, -q.j), what="energies of a table")` -> `min(pts, key=lambda q: (abs(q.value), -q.i, -q.j))` | killed | 5 failed |
+| libcheck: the plan's power floor (<) | kompa/signoff/libcheck.py | `if abs(pick.value) < POWER_FLOOR * abs(big.value):` -> `if abs(pick.value) <= POWER_FLOOR * abs(big.value):` | killed | 1 failed |
+| libcheck: energy of largest magnitude as the least magnitude | kompa/signoff/libcheck.py | `out[p.skey] = greatest_abs(vals)` -> `out[p.skey] = min(vals, key=abs)` | killed | 4 failed |
+| libcheck: energy of largest magnitude as the least value | kompa/signoff/libcheck.py | `out[p.skey] = greatest_abs(vals)` -> `out[p.skey] = min(vals)` | killed | 2 failed, 2 passed |
+| libcheck: energy of largest magnitude as the greatest value | kompa/signoff/libcheck.py | `out[p.skey] = greatest_abs(vals)` -> `out[p.skey] = max(vals)` | killed | 2 failed, 2 passed |
+| libcheck: the largest delay, transition, capacitance, constraint | kompa/signoff/libcheck.py | `out[p.skey] = greatest(vals)` -> `out[p.skey] = min(vals)` | killed | 16 failed |
+| libcheck: the tolerance is the larger term | kompa/signoff/libcheck.py | `greatest([rel * abs(measured), ab], what=f"{kind} tolerances")` -> `min([rel * abs(measured), ab])` | killed | 12 failed |
+| libcheck: a difference at the limit passes (<=) | kompa/signoff/libcheck.py | `ok = abs(diff) <= lim + 1e-12` -> `ok = abs(diff) < lim + 1e-12` | killed | 1 failed |
+| libcheck: the summary's worst ratio | kompa/signoff/libcheck.py | `p, m = greatest(got, key=` -> `p, m = min(got, key=` | killed | 2 failed |
+| XOR: the closest kit cell | kompa/signoff/layout.py | `best = least(rows, key=lambda r: r[1], what=f"XOR areas of {cell}")` -> `best = max(rows, key=lambda r: r[1])` | killed | 4 failed |
+| deck_seq: the rising load's charge | kompa/signoff/deck_seq.py | `e -= load * vdd * greatest([gain, 0.0])` -> `e -= load * vdd * min([gain, 0.0])` | killed | 2 failed |
+| deck_seq: a stay trial's greatest deviation | kompa/signoff/deck_seq.py | `return greatest(abs(x - val * vdd) for t, x in zip(ts, q) if t >= t0)` -> `return min(abs(x - val * vdd) for t, x in zip(ts, q) if t >= t0)` | killed | 2 failed, 2 passed |
+| deck_seq: a fallstay trial's greatest value | kompa/signoff/deck_seq.py | `t1 is not None and greatest(x for t, x in zip(ts, q) if t >= t1)` -> `t1 is not None and min(x for t, x in zip(ts, q) if t >= t1)` | killed | 2 failed, 1 passed |
+| waves: swing's greatest | kompa/signoff/waves.py | `return greatest(seg, what="samples") - ` -> `return least(seg, what="samples") - ` | killed | 4 failed |
+| waves: swing's least | kompa/signoff/waves.py | ` - least(seg, what="samples")` -> ` - greatest(seg, what="samples")` | killed | 4 failed |
+| waves: distance to the nearer rail | kompa/signoff/waves.py | `return least([abs(v), abs(v - vdd)])` -> `return greatest([abs(v), abs(v - vdd)])` | killed | 2 failed, 1 passed |
+| deck_dyn: the weakest output pull | kompa/signoff/deck_dyn.py | `worst = greatest([worst, least(` -> `worst = least([worst, least(` | killed | 2 failed |
+| deck_dyn: the strongest path of a pull | kompa/signoff/deck_dyn.py | `least(sum(R_UNIT[kind] / d.w for d in used) for _, used in ps)` -> `greatest(sum(R_UNIT[kind] / d.w for d in used) for _, used in ps)` | killed | 2 failed |
+| unmet: a figure at its max is met (<=) | kompa/signoff/unmet.py | `v <= t["max"]` -> `v < t["max"]` | killed | 2 failed, 1 passed |
+| unmet: a figure at its min is met (>=) | kompa/signoff/unmet.py | `v >= t["min"]` -> `v > t["min"]` | killed | 2 failed, 1 passed |
+| router: density is the busiest column | kompa/pnr/router.py | `return greatest(per_column + [0]` -> `return least(per_column + [0]` | killed | 2 failed |
+| router: a net's span from its leftmost pin | kompa/pnr/router.py | `spans[n] = (least([lo, c]), ` -> `spans[n] = (greatest([lo, c]), ` | killed | 2 failed |
+| router: a net's span to its rightmost pin | kompa/pnr/router.py | `greatest([hi, c]))` -> `least([hi, c]))` | killed | 2 failed |
+| ci profile: phases by CPU, the largest first | kompa/signoff/ciprofile.py | `key=lambda r: (-r[2], r[0]))` -> `key=lambda r: (r[2], r[0]))` | killed | 2 failed |
+| ci profile: the tests with the most CPU | kompa/signoff/ciprofile.py | `key=lambda kv: -kv[1][0])[:top]` -> `key=lambda kv: kv[1][0])[:top]` | killed | 2 failed |
+| tiler: the rows' common width is the widest | kompa/pnr/tiler.py | `W = greatest(need + [width or 0], what="row widths")` -> `W = min(need + [width or 0])` | killed | 3 failed |
 
 Survivors: none.
