@@ -208,6 +208,22 @@ def write_atomic(path, text):
     os.replace(tmp, path)
 
 
+def need_kit(root):
+    """The project's sites run its tests, which need the kit: $PDK_ROOT/$PDK checked before any copy
+    (one line naming the kit, as every entry point gives). A root without kompa/ (the runner's own
+    tests' small repositories) runs no kit."""
+    if not os.path.isdir(os.path.join(root, "kompa")):
+        return
+    if root not in sys.path:
+        sys.path.insert(0, root)
+    from kompa.errors import KompaError
+    from kompa.verify import pdk_root
+    try:
+        pdk_root()
+    except KompaError as e:
+        raise SiteError(str(e)) from None
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="mutants", description=__doc__.split("\n")[0])
     ap.add_argument("-j", "--jobs", type=int, default=1)
@@ -222,6 +238,7 @@ def main(argv=None):
     try:
         if a.jobs < 1:
             raise SiteError(f"-j {a.jobs}: needs at least 1")
+        need_kit(root)
         sites = load_sites(sites_dir)
         files = tracked(root)
         check_sites(sites, root, files)

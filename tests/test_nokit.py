@@ -31,7 +31,7 @@ ENTRIES = [
     ("kompa.signoff", ["unmet"]), ("kompa.signoff", ["unmet", "--check"]), ("kompa.signoff", ["release", "9.9"]),
     ("kompa.signoff.benchci", []), ("kompa.signoff.libcheck", []),
     ("kompa.signoff.verdict", ["--since", "0"]),
-    ("tests/damagekit.py", []), ("tests/faultkit.py", []),
+    ("tests/damagekit.py", []), ("tests/faultkit.py", []), ("tests/mutants.py", []),
 ]
 
 
