@@ -25,6 +25,7 @@ import threading
 from dataclasses import dataclass, field
 
 from kompa import tech
+from kompa.bench.reduce import greatest
 from kompa.errors import KompaError
 from kompa.verify import ngspice
 
@@ -234,7 +235,7 @@ def cpu_counter():
 def run(cell, insts, corner, tend, what, probes=True, gmin=None, tstep=None):
     text, cols = deck(cell, insts, corner, tend, probes, gmin, tstep)
     _, data = ngspice.run(text, f"{cell.name} {corner} {what}", ["out.txt"], usage=getattr(_USAGE, "list", None))
-    rows = ngspice.read_table(data["out.txt"])
+    rows = ngspice.read_table(data["out.txt"], f"{cell.name} {corner} {what}")
     ts = [r[0] * 1e9 for r in rows]
     waves = {c: [r[1 + k] for r in rows] for k, c in enumerate(cols)}
     return ts, waves
@@ -294,7 +295,7 @@ class Bench:
                 _, data = self.session.cmd(L, ["out.txt"])
             except KompaError as e:
                 raise KompaError(f"{self.cell.name} {self.corner} {what}: {e}") from None
-            rows = ngspice.read_table(data["out.txt"])
+            rows = ngspice.read_table(data["out.txt"], f"{self.cell.name} {self.corner} {what}")
             self.memo[key] = ([r[0] * 1e9 for r in rows], {c: [r[1 + k] for r in rows] for k, c in enumerate(cols)})
         return self.memo[key]
 
@@ -626,7 +627,7 @@ def _judge(ts, w, k, chk, vdd, nominal):
     if kind == "stay":
         t0, t1, val = chk[2], chk[3], chk[4]
         seg = [v for t, v in zip(ts, q) if t0 <= t <= t1 + 2.0]
-        dev = max(abs(v - val * vdd) for v in seg)
+        dev = greatest(abs(v - val * vdd) for v in seg)
         return dev <= BAND * vdd, None
     if kind == "settle":
         # the output comes within BAND of the value after t0 and stays there through t1 + 2 ns
