@@ -98,14 +98,15 @@ and fails on a circle or an upward import):
                              line); one thin driver per tool: magic.py (DRC, extraction), netgen.py (LVS), ngspice.py (runs decks,
                              pipe-mode sessions (Session), reads wrdata tables and .subckt ports; models(section,
                              netlist) loads only the devices a netlist names out of the kit's model library: the
-                             same numbers, 0.1-0.3 instead of 6 CPU s per run)
+                             same numbers, 0.1-0.3 instead of 6 CPU s per run); worst.py (least, greatest,
+                             greatest_abs: the one definition of each plain kind, an empty set an error)
     3      kompa/cells/      the library: one module per family (support, xor, dynamic), each defines CELLS
     4      kompa/check/      flow.py, the per-cell flow: GDS, CDL, DRC between taps, LVS, extraction, abutment, reports/cells.md
     5      kompa/bench/      the bench toolkit: deck.py (the device under test, deck header, supplies, PWL / vector /
                              clock / noise stimuli, port map of a dynamic cell), measure.py (wrdata columns, crossings,
                              values between samples, windows, integrals, unity noise gain), toolkit.py (reports that
-                             several targets write), reduce.py (one function per kind of worst / least / greatest
-                             value that is judged, reported or written to Liberty: `make mutants` swaps them); the
+                             several targets write), reduce.py (the benches' kinds of worst value, the plain ones from
+                             kompa/verify/worst.py: `make mutants` swaps them at each listed place); the
                              benches on extracted cells: cellsim.py (every vector; the flow's sim step), compare.py
                              (against the kit's twins), dynamic.py (the dynamic cells; their worst values of many
                              states and cycles: dynjudge.py), paper.py (the source paper)
@@ -126,17 +127,19 @@ and fails on a circle or an upward import):
                              + one top per width); python -m kompa.macro
     10     kompa/blocks/     the block flow (make block / blocks / orfs): flow.py (the steps), synth.py (Yosys; direct map by
                              Liberty function where ABC cannot use the library), libinfo.py (what a Liberty
-                             offers), pinaccess.py (cells whose pins OpenROAD's detailed router cannot reach), gatesim.py (netlist vs RTL), pnr.tcl (OpenROAD), report.py, designs.py,
+                             offers), pinaccess.py (cells whose pins OpenROAD's detailed router cannot reach), gatesim.py (netlist vs RTL), pnr.tcl (OpenROAD), report.py, designs.py, bands.py (the macro block's met3-free and stripe bands),
                              orfs.py (platforms/kompa), secded.py (the SECDED RTL and its reference model)
     11     kompa/signoff/    sign-off over every layer: layout.py (KLayout deck, abutment array, LEF against layout,
                              XOR against the kit), sim.py (extracted cells against lib/kompa.v at tt and ss, ties,
-                             decap, taps, OpenSTA), libcheck.py + deck_*.py (every Liberty entry type re-simulated), unmet.py (targets)
+                             decap, taps, OpenSTA), libcheck.py + deck_*.py (every Liberty entry type re-simulated; waves.py their
+                             waveform arithmetic), unmet.py (targets)
     12     kompa/cli.py      python -m kompa <step> (kompa/__main__.py)
            tests/<package>/  the tests of each package; tests/test_architecture.py the import rules and the
                              scan for planted faults (kompa/ holds none); tests/cases/ inputs the project writes;
                              tests/fixtures/ files from elsewhere; the test machinery that damages copies:
                              tests/damagekit.py (the damage campaign), tests/libdamage.py (Liberty copies),
-                             tests/faultkit.py + tests/faults/ (the layout faults as patches)
+                             tests/faultkit.py + tests/faults/ (the layout faults as patches), tests/mutants.py +
+                             tests/mutants/*.toml (make mutants)
 
 How the data flows:
 
