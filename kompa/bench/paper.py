@@ -43,7 +43,7 @@ from kompa.verify import run_main
 from kompa.bench import deck, toolkit
 from kompa.bench.deck import Dut, clock_src, cp_conn, data_inputs, noise_pulse, pwl
 from kompa.bench.measure import columns, crossing, energy, ung, value_at, window
-from kompa.bench.reduce import greatest, least
+from kompa.bench.reduce import greatest, least, span
 from kompa.draw.layout import Layout, write_atomic
 
 WORK = os.path.join("build", "paper")
@@ -622,7 +622,8 @@ def report_text(table, temp, noise):
         P = table["points"]
         td = [v["summary"]["td_ps"] for k, v in P.items() if k.startswith("cp_") and v["summary"]["td_ps"]]
         if td:
-            rng = f"{min(td):.0f}" if round(min(td)) == round(max(td)) else f"{min(td):.0f}-{max(td):.0f}"
+            lo, hi = span(td, "ckdly_1 Td values")
+            rng = f"{lo:.0f}" if round(lo) == round(hi) else f"{lo:.0f}-{hi:.0f}"
             L += [f"ckdly_1 Td (CLK rise -> CLKd rise, 50 %) in the benches: {rng} ps.", ""]
         for ld in LOADS:
             lt = f"{ld * 1e15:.0f}fF"
@@ -721,8 +722,8 @@ def headline(table, temp, noise):
         sav = [_sav(_s(P, f"dom_{t}_100fF").get("p50_uw"), _s(P, f"cp_{t}_100fF").get("p50_uw")) for _, t, _, _ in FUNCS]
         sav = [x for x in sav if x is not None]
         if sav:
-            H.append(f"- Saving at 100 fF over the four functions: {min(sav):.1f} to {max(sav):.1f} % "
-                     f"(paper {min(v[2] for v in PAPER_T1.values())} to {max(v[2] for v in PAPER_T1.values())} %).")
+            (lo, hi), (plo, phi) = span(sav, "savings"), span((v[2] for v in PAPER_T1.values()), "paper savings")
+            H.append(f"- Saving at 100 fF over the four functions: {lo:.1f} to {hi:.1f} % (paper {plo} to {phi} %).")
         a, b = _s(P, "dom_buf_100fF"), _s(P, "cp_buf_100fF")
         if a and b:
             H.append(f"- Delay (input rise -> X rise) at 100 fF: std {_f(a['delay_ps'])} ps, CP {_f(b['delay_ps'])} ps: "

@@ -15,6 +15,13 @@ def index_of_greatest(values):
     return greatest(range(len(vals)), key=lambda i: vals[i], what="values for index_of_greatest()")
 
 
+def span(values, what="values"):
+    """(least, greatest) of values: a range a report prints (ckdly_1's Td over the benches, the
+    savings over the paper's functions)."""
+    vals = list(values)
+    return least(vals, what=what), greatest(vals, what=what)
+
+
 def slowest_arc(pairs):
     """The slowest (time, arc) pair of a run (of equal times the greater arc name), or (None, "")
     when no arc was measured."""

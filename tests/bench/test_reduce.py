@@ -45,3 +45,11 @@ def test_rail_distance_is_to_the_nearer_rail(v, d):
 def test_no_values_is_an_error_not_a_zero(fn):
     with pytest.raises(KompaError):
         fn([])
+
+
+@pytest.mark.parametrize("vals", [[3.0, 1.0, 2.0], [1.0, 2.0, 3.0], [2.0, 3.0, 1.0]])
+def test_span_is_least_then_greatest_in_any_order(vals):
+    """A range a report prints (paper.md: ckdly_1's Td, the savings): least first, greatest second."""
+    assert reduce.span(vals) == (1.0, 3.0)
+    with pytest.raises(KompaError):
+        reduce.span([])
