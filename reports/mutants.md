@@ -2,10 +2,10 @@
 
 Made by `make mutants` (tests/mutants.py) from tests/mutants/*.toml (2 files): each site's find text replaced by its swap on a copy of the tracked tree under build/mutants/, the site's tests run there (pytest). killed: the tests fail on the mutant; survived: they pass (an unmet figure: targets.toml).
 
-- sites: 144
-- killed: 144
+- sites: 146
+- killed: 146
 - survived: 0
-- CPU s: 306 (every pytest process, the base run included; -j 1)
+- CPU s: 257 (every pytest process, the base run included; -j 2)
 
 | site | file | find -> swap | verdict | tests on the mutant |
 |---|---|---|---|---|
@@ -105,6 +105,8 @@ Made by `make mutants` (tests/mutants.py) from tests/mutants/*.toml (2 files): e
 | paper: an instance's slowest rise | kompa/bench/paper.py | `else greatest(rises)` -> `else least(rises)` | killed | 2 failed |
 | paper: an instance's slowest fall | kompa/bench/paper.py | `else greatest(falls)` -> `else least(falls)` | killed | 2 failed |
 | dynamic glitch: a cycle out of the band, its greatest deviation | kompa/bench/dynamic.py | `if seg and greatest(abs(x - exp * vdd) for x in seg) > TOL * vdd:` -> `if seg and least(abs(x - exp * vdd) for x in seg) > TOL * vdd:` | killed | 2 failed |
+| reduce: span, its ends swapped | kompa/bench/reduce.py | `return least(vals, what=what), greatest(vals, what=what)` -> `return greatest(vals, what=what), least(vals, what=what)` | killed | 3 failed |
+| reduce: span, the least taken as the greatest | kompa/bench/reduce.py | `return least(vals, what=what), greatest(vals, what=what)` -> `return least(vals, what=what), least(vals, what=what)` | killed | 3 failed |
 | worst: least | kompa/verify/worst.py | `return min(_list(values, what), key=key)` -> `return max(_list(values, what), key=key)` | killed | 4 failed |
 | worst: greatest | kompa/verify/worst.py | `return max(_list(values, what), key=key)` -> `return min(_list(values, what), key=key)` | killed | 4 failed |
 | worst: greatest_abs as least_abs | kompa/verify/worst.py | `return max(_list(values, what), key=abs)` -> `return min(_list(values, what), key=abs)` | killed | 6 failed |
