@@ -434,9 +434,10 @@ wall seconds; the lib-check test's wall seconds there are its wait at the end, i
 session). A figure is read with its commit: one whose run failed, or whose commit is older than the last change to
 what it measures, is unmet with that reason (reports/unmet.md).
 
-Last measured: **50.7 min, 6053 CPU s, 1323 passed** (commit 5fbc68d, `make bench-ci CORES=0,1`; a one-core
-fold-search job on core 7 throughout, as at 6d6ed4c); the lib-check in it ngspice 12.7 CPU s per cell and corner.
-Before it: 51.4 min, 6132 CPU s, 1265 passed at e1dcda5, nothing else running; the lib-check 3503 CPU s (ngspice
+Last measured: **43.8 min, 5241 CPU s, 1605 passed** (commit 140c2cf, `make bench-ci CORES=0,1`; a one-core
+fold-search job on core 7 for its first 33 min, a 51-CPU-s one on core 6 near its start); the lib-check in it ngspice
+10.8 CPU s per cell and corner (2811 CPU s). Before it: 50.7 min, 6053 CPU s, 1323 passed at 5fbc68d (a one-core
+fold-search job on core 7 throughout); the lib-check 12.7 CPU s per cell and corner. Before that: 51.4 min, 6132 CPU s, 1265 passed at e1dcda5, nothing else running; the lib-check 3503 CPU s (ngspice
 13.0 per cell and corner). The same suite at
 c8a6d29 took 43.5 min and 5204 CPU s: on this machine on 2026-12-18 the phases whose code did not change took
 5-28 % more CPU than then (reports/ci_profile.md), and the lib-check 19 % more. Since 14f2ab9 the
@@ -451,6 +452,7 @@ process's session), so the tests keep both cores busy (CPU / wall 1.99-2.00, rep
 | 6d6ed4c, a one-core fold-search job on core 7 throughout | 50.4 | (profile: 6020) | 1247 passed |
 | e1dcda5, alone | 51.4 | (profile: 6132) | 1265 passed |
 | 5fbc68d, a one-core fold-search job on core 7 throughout | 50.7 | 6053 | 1323 passed |
+| 140c2cf, a one-core fold-search job on core 7 for the first 33 min | 43.8 | 5241 | 1605 passed |
 
 One thread per ngspice run (issue 22), on 2 cores (`taskset -c 0,1`, fresh clones, empty HOME):
 

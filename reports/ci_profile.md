@@ -5,6 +5,44 @@ writes in the measured run: CPU seconds (user + system of pytest and of every to
 waited for) and wall seconds of each test, grouped by phase (ciprofile.PHASES: groups of test files). One
 section per commit and core set, newest first; a run replaces its own section.
 
+## 140c2cf, taskset -c 0,1, 2026-12-18
+
+.ci/run 43.8 min (1605 passed); the tests: 2626 wall s, 5238 CPU s (CPU / wall 1.99 on 2 cores).
+
+| phase | tests | CPU s | wall s | share of CPU |
+|---|---|---|---|---|
+| characterization: make lib-check (every cell, three corners, from scratch) | 1 | 2894 | 1110 | 55.3 % |
+| Liberty check (the check's own decks, tt and ss) | 111 | 529 | 302 | 10.1 % |
+| sign-off: KLayout deck per cell, abutment array, vectors at tt and ss, ties, wells, dynamic function | 332 | 509 | 297 | 9.7 % |
+| vector, dynamic, sequential and comparison benches | 330 | 325 | 252 | 6.2 % |
+| Magic DRC, LVS, abutment of every pair | 196 | 307 | 167 | 5.9 % |
+| layouts routed at the session's start (all cores) | 0 | 203 | 103 | 3.9 % |
+| views: LEF, Verilog, CDL, Liberty readers, datasheets | 49 | 154 | 101 | 2.9 % |
+| blocks: Yosys, OpenROAD, ORFS, the macro block | 77 | 110 | 108 | 2.1 % |
+| macro | 61 | 65 | 66 | 1.2 % |
+| layouts: router, rows, pin access, determinism | 65 | 44 | 28 | 0.8 % |
+| tools, rules and reports | 192 | 43 | 45 | 0.8 % |
+| layout faults: patches applied to copies of the tree, each cell built and checked there | 15 | 24 | 16 | 0.5 % |
+| characterization: other tests of the characterizer | 140 | 20 | 20 | 0.4 % |
+| damage campaign | 36 | 12 | 12 | 0.2 % |
+
+The 12 tests with the most CPU seconds:
+
+| test | CPU s | wall s |
+|---|---|---|
+| tests/char/test_char.py::test_lib_check_regenerates_every_committed_corner | 2894 | 1110 |
+| tests/signoff/test_signoff.py::test_klayout_deck_between_taps[a211oi_1] | 491 | 278 |
+| tests/signoff/test_libcheck.py::test_the_check_measures_every_chosen_point[tt_025C_1v80] | 477 | 250 |
+| tests/check/test_foundation.py::test_abutment_all_pairs | 266 | 137 |
+| tests/bench/test_compare_reduce.py::test_cells_md_worst_delay_both_orders[delays0] | 203 | 103 |
+| tests/bench/test_seqsim.py::test_extracted_matches_model[dfrbp_1-tt_025C_1v80] | 107 | 60 |
+| tests/views/test_pin_access.py::test_every_row_cell_pin_has_an_access_point | 76 | 39 |
+| tests/blocks/test_block_flow.py::test_every_key_for_both_libraries | 61 | 61 |
+| tests/views/test_pin_access.py::test_every_row_cell_routes_in_a_block | 44 | 31 |
+| tests/blocks/test_macro_block.py::test_every_check_passes | 44 | 41 |
+| tests/bench/test_fold.py::test_the_delay_judge_refuses_a_slower_schematic | 43 | 43 |
+| tests/bench/test_fold.py::test_a_winner_an_earlier_run_wrote_goes_when_the_search_finds_none | 42 | 42 |
+
 ## 5fbc68d, taskset -c 0,1, 2026-12-18
 
 .ci/run 50.7 min (1323 passed); the tests: 3034 wall s, 6049 CPU s (CPU / wall 1.99 on 2 cores).

@@ -131,14 +131,13 @@ Made by `make unmet` from targets.toml (398 figures) and the committed reports; 
 | block block_small: leakage KOMPA / sky130_fd_sc_hd (tt) | <= 0.3 | 0.96 | reports/block.md |
 | block secded_dec: routed die area KOMPA / sky130_fd_sc_hd | <= 1.5 | 1.89 | reports/block.md |
 | block secded_dec: leakage KOMPA / sky130_fd_sc_hd (tt) | <= 0.3 | 0.68 | reports/block.md |
-| .ci/run wall time on 2 cores (taskset -c 0,1), minutes | <= 60 | 50.7, 5fbc68d, not measured since c59b08b | reports/bench_ci.md |
-| .ci/run wall time on 2 cores (taskset -c 0,1), minutes: room to grow | <= 40 | 50.7, 5fbc68d, not measured since c59b08b | reports/bench_ci.md |
-| make lib: ngspice CPU seconds per cell and corner (the lib-check of the 2-core .ci/run) | <= 6 | 12.7, 5fbc68d, not measured since c59b08b | reports/bench_ci.md |
+| .ci/run wall time on 2 cores (taskset -c 0,1), minutes: room to grow | <= 40 | 43.8 | reports/bench_ci.md |
+| make lib: ngspice CPU seconds per cell and corner (the lib-check of the 2-core .ci/run) | <= 6 | 10.8 | reports/bench_ci.md |
 | characterizer validation, tt_025C_1v80 (first table: the kit netlist): median delay difference, % | <= 5 | 12.8 % | reports/char_validation.md |
 | characterizer validation, tt_025C_1v80 (first table: the kit netlist): median transition difference, % | <= 5 | 10.5 % | reports/char_validation.md |
 | characterizer validation, tt_025C_1v80 (first table: the kit netlist): worst delay difference, % | <= 15 | 1582.2 % | reports/char_validation.md |
 | characterizer validation, tt_025C_1v80 (first table: the kit netlist): worst transition difference, % | <= 15 | 41.9 % | reports/char_validation.md |
-| the three committed Liberty corners from scratch (the lib-check of .ci/run): ngspice CPU seconds / 2 cores | <= 900 | 1663, 5fbc68d, not measured since c59b08b | reports/bench_ci.md |
+| the three committed Liberty corners from scratch (the lib-check of .ci/run): ngspice CPU seconds / 2 cores | <= 900 | 1406 | reports/bench_ci.md |
 | kompa__dfxtp_1 (sequential) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.60 | reports/compare_hd.md |
 | kompa__dfxtp_2 (sequential) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.55 | reports/compare_hd.md |
 | kompa__dfxtp_4 (sequential) sites to its site limit (sites <= max(3, 0.65 x twin sites)) | <= 1.0 | 1.58 | reports/compare_hd.md |
